@@ -1,0 +1,57 @@
+# junco-wake build, simulation and sign-off
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+STDCELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(patsubst %,build/cells/%.spice,$(CELLS)) build/cells/wake_ctrl.spice
+
+export TMPDIR := /tmp
+
+.PHONY: all netlists logic sim test tests signoff stages clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# LEAF CELLS
+build/cells/%.spice: cells/%.sch cells/%.sym
+	@mkdir -p build/cells $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/cells $<
+	@grep -q '^\.ends' $@ || { echo "xschem wrote no complete netlist for $*"; rm -f $@; exit 1; }
+
+# CONTROL LOGIC
+build/logic/wake_ctrl.v: rtl/wake_ctrl.sv flow/synth.tcl
+	@mkdir -p build/logic
+	yosys -q -c flow/synth.tcl
+
+build/cells/wake_ctrl.spice: build/logic/wake_ctrl.v flow/verilog_to_spice.tcl
+	@mkdir -p build/cells
+	tclsh flow/verilog_to_spice.tcl $< $(STDCELLS)/spice/sky130_fd_sc_hd.spice $@
+
+logic: build/cells/wake_ctrl.spice
+
+# MAIN JOB
+sim: netlists
+	signoff sim signoff/junco_wake.toml rf --corner tt
+
+# TESTS AND SIGN-OFF
+tests:
+	tclsh tests/run.tcl
+
+signoff: netlists
+	@status=0; for config in $(CONFIGS); do \
+	  signoff run $$config 2>&1 | tee build/signoff-$$(basename $$config .toml).log; \
+	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
+	done; exit $$status
+
+test: netlists
+	$(MAKE) --no-print-directory tests
+	$(MAKE) --no-print-directory signoff
+	@echo "== signoff/pending"; cat signoff/pending
+
+clean:
+	rm -rf build
