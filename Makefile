@@ -38,6 +38,10 @@ logic: build/cells/wake_ctrl.spice
 sim: netlists
 	signoff sim signoff/junco_wake.toml rf --corner tt
 
+# STAGE COUNT
+stages: netlists
+	tclsh bench/stages.tcl
+
 # TESTS AND SIGN-OFF
 tests:
 	tclsh tests/run.tcl

@@ -26,8 +26,8 @@ proc spice::run {dir name text} {
     if {$status} {
         error "ngspice failed on $deck: [spice::tail $output]"
     }
-    foreach pattern {{(?i)\merror\M} {(?i)simulation interrupted} {(?i)doAnalyses: }} {
-        if {[regexp -line "^.*$pattern.*$" $output line]} {
+    foreach pattern {{\merror\M} {simulation interrupted} {doAnalyses: } {measure .* failed}} {
+        if {[regexp -nocase -line "^.*$pattern.*$" $output line]} {
             error "ngspice reported '$line' in $log"
         }
     }

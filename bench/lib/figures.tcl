@@ -1,0 +1,61 @@
+# Figures of the whole-macro benches, from the measures that the decks print
+
+namespace eval figures {
+    variable vreg_low 1.14
+    variable vreg_high 1.26
+}
+
+proc figures::number {value what} {
+    if {![string is double -strict $value]} {
+        error "$what '$value' is not a number"
+    }
+    return $value
+}
+
+# Rail mean of the later half of the window less that of the earlier half, in mV.
+proc figures::rail_rise_mv {early_v late_v} {
+    figures::number $early_v "early rail mean"
+    figures::number $late_v "late rail mean"
+    return [expr {1000.0 * ($late_v - $early_v)}]
+}
+
+# Reset counts as released while rst_n stays above 80 % of vreg.
+proc figures::released {rst_n_min_v vreg_min_v} {
+    figures::number $rst_n_min_v "lowest rst_n"
+    figures::number $vreg_min_v "lowest vreg"
+    return [expr {$vreg_min_v > 0 && $rst_n_min_v >= 0.8 * $vreg_min_v ? 1 : 0}]
+}
+
+# Alive: vreg in its window, the rail not falling and reset released, all over the judged window.
+proc figures::alive {vreg_min_v vreg_max_v rail_rise_mv rst_n_min_v} {
+    variable vreg_low
+    variable vreg_high
+    foreach {value what} [list $vreg_min_v "lowest vreg" $vreg_max_v "highest vreg" $rail_rise_mv "rail rise"] {
+        figures::number $value $what
+    }
+    if {$vreg_max_v < $vreg_min_v} {
+        error "highest vreg $vreg_max_v is below the lowest $vreg_min_v"
+    }
+    set window [expr {$vreg_min_v >= $vreg_low && $vreg_max_v <= $vreg_high}]
+    set held [expr {$rail_rise_mv >= 0}]
+    set released [figures::released $rst_n_min_v $vreg_min_v]
+    return [expr {$window && $held && $released ? 1 : 0}]
+}
+
+proc figures::dbm {watts} {
+    figures::number $watts "power"
+    if {$watts <= 0} {
+        error "power $watts W is not positive"
+    }
+    return [expr {10.0 * log10($watts / 1e-3)}]
+}
+
+# Unsigned error from the target, in per cent.
+proc figures::error_pct {value target} {
+    figures::number $value "value"
+    figures::number $target "target"
+    if {$target == 0} {
+        error "zero target"
+    }
+    return [expr {100.0 * abs($value - $target) / abs($target)}]
+}

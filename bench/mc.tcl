@@ -1,0 +1,38 @@
+# Mismatch sample on a forced rail: vreg after trim and reset release after power-down is lifted
+
+set root [pwd]
+source [file join $root bench lib spice.tcl]
+source [file join $root bench lib macro.tcl]
+source [file join $root bench lib figures.tcl]
+source [file join $root bench trim.tcl]
+
+set dir $env(SIGNOFF_DIR)
+set rail $env(SIGNOFF_VDD)
+set target 1.2
+
+# TRIM CODE
+# The search runs on the nominal models at 27 C, so every sample of a corner gets the same code.
+set code [trim::search [file join $dir trim]]
+puts "trim_code = $code"
+
+# SAMPLE RUN
+set deck "* mc bench, sample $env(SIGNOFF_SEED)\n[spice::header]\n[spice::netlist]\n[macro::includes]\n[macro::instance]\n"
+append deck "[macro::trim_straps $code]\n"
+append deck "vrail supply 0 pwl(0 0 1u $rail)\nrrail supply vrect 10\n"
+append deck "vpd pd_drive 0 pwl(0 $rail 20u $rail 20.01u 0)\nrpd pd_drive pd 1k\n"
+append deck "vrf rf 0 dc 0\n"
+append deck ".save v(vreg) v(rst_n)\n"
+append deck ".control\ntran 20n 120u\n"
+append deck "meas tran vreg_v avg v(vreg) from=110u to=120u\n"
+append deck "meas tran vreg_min_v min v(vreg) from=110u to=120u\n"
+append deck "meas tran rst_n_min_v min v(rst_n) from=110u to=120u\n"
+foreach name {vreg_v vreg_min_v rst_n_min_v} {
+    append deck "print $name\n"
+}
+append deck ".endc\n.end\n"
+set values [spice::run $dir sample $deck]
+
+set vreg_v [spice::get $values vreg_v]
+puts "vreg_v = $vreg_v"
+puts "vreg_error_pct = [figures::error_pct $vreg_v $target]"
+puts "released = [figures::released [spice::get $values rst_n_min_v] [spice::get $values vreg_min_v]]"

@@ -1,0 +1,68 @@
+# Whole macro on the carrier from a settled start: vreg window, rail trend, reset and pin power
+
+set root [pwd]
+source [file join $root bench lib spice.tcl]
+source [file join $root bench lib macro.tcl]
+source [file join $root bench lib figures.tcl]
+source [file join $root bench trim.tcl]
+
+set dir $env(SIGNOFF_DIR)
+set prf_dbm [expr {[info exists env(SIGNOFF_PRF_DBM)] ? $env(SIGNOFF_PRF_DBM) : -10}]
+set rail_start 1.40
+set carrier_time 4e-6
+set cycles 100
+
+# TRIM CODE
+set code [trim::search [file join $dir trim]]
+puts "trim_code = $code"
+
+# SETTLED START
+# The rail is held at 1.40 V with the carrier off, so the judged window carries no leftover settling.
+set circuit [join [list [spice::header] [spice::netlist] [macro::includes] [macro::instance] \
+    [macro::trim_straps $code] "vpd pd_drive 0 dc 0" "rpd pd_drive pd 1k"] \n]
+set settle_deck "* rf bench, settling with the rail held\n$circuit\n[macro::carrier $prf_dbm 1]\n"
+append settle_deck "vforce force 0 pwl(0 0 1u $rail_start)\nrforce force vrect 10\n"
+set state [macro::settle $dir settle $settle_deck 150e-6]
+foreach node {vreg vrect rst_n} {
+    if {![dict exists $state $node]} {
+        error "settled state has no $node"
+    }
+}
+puts "settled_vreg_v = [dict get $state vreg]"
+
+# CARRIER RUN
+set period $macro::period
+set step [expr {$period / 40.0}]
+set stop $carrier_time
+set window_start [expr {$stop - $cycles * $period}]
+set window_middle [expr {$stop - $cycles / 2 * $period}]
+set deck "* rf bench, carrier at $prf_dbm dBm\n$circuit\n[macro::carrier $prf_dbm]\n"
+append deck [macro::initial_conditions $state] \n
+append deck ".options reltol=1e-4\n"
+append deck ".save v(vreg) v(vrect) v(rst_n) v(pin_w)\n"
+append deck ".control\n"
+append deck "tran $step $stop 0 $step uic\n"
+append deck "meas tran vreg_min_v min v(vreg) from=$window_start to=$stop\n"
+append deck "meas tran vreg_max_v max v(vreg) from=$window_start to=$stop\n"
+append deck "meas tran rail_early_v avg v(vrect) from=$window_start to=$window_middle\n"
+append deck "meas tran rail_late_v avg v(vrect) from=$window_middle to=$stop\n"
+append deck "meas tran rst_n_min_v min v(rst_n) from=$window_start to=$stop\n"
+append deck "meas tran pin_w avg v(pin_w) from=$window_start to=$stop\n"
+foreach name {vreg_min_v vreg_max_v rail_early_v rail_late_v rst_n_min_v pin_w} {
+    append deck "print $name\n"
+}
+append deck ".endc\n.end\n"
+set values [spice::run $dir carrier $deck]
+
+# FIGURES
+foreach name {vreg_min_v vreg_max_v rail_early_v rail_late_v rst_n_min_v pin_w} {
+    set $name [spice::get $values $name]
+}
+set rail_rise_mv [figures::rail_rise_mv $rail_early_v $rail_late_v]
+puts "vreg_min_v = $vreg_min_v"
+puts "vreg_max_v = $vreg_max_v"
+puts "rail_v = $rail_late_v"
+puts "rail_rise_mv = $rail_rise_mv"
+puts "rst_n_min_v = $rst_n_min_v"
+puts "pin_dbm = [figures::dbm $pin_w]"
+puts "alive = [figures::alive $vreg_min_v $vreg_max_v $rail_rise_mv $rst_n_min_v]"

@@ -1,0 +1,92 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root bench lib spice.tcl]
+source [file join $root bench lib macro.tcl]
+source [file join $root bench lib figures.tcl]
+
+# RAIL TREND
+case rail_rise_sign {
+    expect_near [figures::rail_rise_mv 1.400 1.401] 1.0 1e-9
+    expect_near [figures::rail_rise_mv 1.401 1.400] -1.0 1e-9
+}
+case rail_rise_garbled {
+    expect_error { figures::rail_rise_mv 1.4 "" }
+    expect_error { figures::rail_rise_mv abc 1.4 }
+}
+
+# A rail with a known 0.2 uA surplus or deficit in 500 pF rises or falls by 21.9 uV between the two halves.
+foreach {name imbalance expected} {rail_imbalance_surplus 0.2u 0.02186 rail_imbalance_deficit -0.2u -0.02186} {
+    case $name [string map [list @I $imbalance @E $expected] {
+        set dir [file join /tmp junco-wake-tests [pid] @I]
+        set text [spice::read_file [case_file rail_imbalance.sp]]
+        regsub {\.param imbalance=\S+} $text {.param imbalance=@I} text
+        set values [spice::run $dir rail $text]
+        set rise [figures::rail_rise_mv [spice::get $values rail_early_v] [spice::get $values rail_late_v]]
+        expect_near $rise @E 0.005 "rail_rise_mv"
+    }]
+}
+
+# ALIVE
+case alive_all_held {
+    expect {[figures::alive 1.15 1.25 0.01 1.15] == 1}
+}
+case alive_each_miss {
+    expect {[figures::alive 1.13 1.25 0.01 1.15] == 0} "vreg low"
+    expect {[figures::alive 1.15 1.27 0.01 1.15] == 0} "vreg high"
+    expect {[figures::alive 1.15 1.25 -0.01 1.15] == 0} "rail falling"
+    expect {[figures::alive 1.15 1.25 0.01 0.3] == 0} "reset held"
+}
+case alive_swapped_extremes {
+    expect_error { figures::alive 1.25 1.15 0.01 1.15 }
+}
+case alive_garbled {
+    expect_error { figures::alive 1.15 "" 0.01 1.15 }
+}
+
+# RESET AND ERRORS
+case released_levels {
+    expect {[figures::released 1.19 1.2] == 1}
+    expect {[figures::released 0.5 1.2] == 0}
+    expect {[figures::released 0.0 0.0] == 0}
+}
+case error_pct_both_sides {
+    expect_near [figures::error_pct 1.26 1.2] 5.0 1e-9
+    expect_near [figures::error_pct 1.14 1.2] 5.0 1e-9
+    expect_near [figures::error_pct 1.2 1.2] 0.0 1e-12
+    expect_error { figures::error_pct 1.2 0 }
+}
+case dbm_known {
+    expect_near [figures::dbm 1e-4] -10.0 1e-9
+    expect_near [figures::dbm 1e-3] 0.0 1e-9
+    expect_error { figures::dbm -1e-4 }
+    expect_error { figures::dbm "" }
+}
+
+# SETTLED STATE
+case state_last_point {
+    set state [macro::read_state [case_file state_good.state]]
+    expect_near [dict get $state vrect] 1.4 1e-12
+    expect_near [dict get $state xdut.xldo.gate] 0.75 1e-12
+    expect {![dict exists $state i(vforce)]} "currents are left out"
+    set lines [macro::initial_conditions $state]
+    expect {[string match "*.ic v(xdut.xldo.gate)=0.75*" $lines]}
+}
+case state_garbled {
+    expect_error { macro::read_state [case_file state_garbled.state] }
+}
+case state_missing {
+    expect_error { macro::read_state [case_file no_such_state.state] }
+}
+case trim_straps_code {
+    set lines [macro::trim_straps 9]
+    expect {[string match "*rtrim0 trim0 vrect 1k*rtrim1 trim1 0 1k*rtrim3 trim3 vrect 1k*" $lines]}
+    expect_error { macro::trim_straps 16 }
+    expect_error { macro::trim_straps x }
+}
+
+# NGSPICE OUTPUT
+case figures_parse {
+    set values [spice::figures "vreg_v = 1.2\nnoise line\nalive = 1\nvreg_v = 1.21\nbad = xyz"]
+    expect_near [dict get $values vreg_v] 1.21 1e-12
+    expect {![dict exists $values bad]}
+    expect_error { spice::get $values missing_figure }
+}
