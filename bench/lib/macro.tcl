@@ -43,7 +43,8 @@ proc macro::carrier {prf_dbm {delay 0}} {
 # Run a transient and return the last value of every node voltage inside the macro.
 proc macro::settle {dir name text stop} {
     set tstart [expr {$stop * 0.999}]
-    append text "\n.control\nset filetype=ascii\ntran [expr {$stop / 2000.0}] $stop $tstart\nwrite $name.state\n.endc\n.end\n"
+    set step [expr {$stop / 2000.0}]
+    append text "\n.control\nset filetype=ascii\ntran $step $stop $tstart $step\nwrite $name.state\n.endc\n.end\n"
     spice::run $dir $name $text
     return [macro::read_state [file join $dir $name.state]]
 }

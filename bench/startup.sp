@@ -1,0 +1,72 @@
+* junco-wake reference start-up and reset release
+.param vdd=1.5
+.include top/junco_wake.spice
+.include bench/load.inc
+
+* Three copies of the macro, awake and loaded with 2 uA, trim at mid code 8.
+* Cases 1 and 2 ramp the rail through 10 ohm in 1 us and 100 us and ramp it down again.
+* Case 3 charges an empty cstore from 5 uA, so the limiter sees the rail rise with no reference.
+.subckt startup_macro vrect vreg rst_n vss
+xdut rf vss vrect vreg rst_n pd trim0 trim1 trim2 trim3 junco_wake
+xload vreg vss load2u
+rtrim0 trim0 vss 1k
+rtrim1 trim1 vss 1k
+rtrim2 trim2 vss 1k
+rtrim3 trim3 vrect 1k
+rpd pd vss 1k
+rrf rf vss 50
+.ends startup_macro
+
+* RAILS
+vfast fast 0 pwl(0 0 1u {vdd} 100u {vdd} 120u 0)
+rfast fast vrect1 10
+vslow slow 0 pwl(0 0 100u {vdd} 220u {vdd} 240u 0)
+rslow slow vrect2 10
+icharge 0 vrect3 dc 5u
+
+x1 vrect1 vreg1 rst_n1 0 startup_macro
+x2 vrect2 vreg2 rst_n2 0 startup_macro
+x3 vrect3 vreg3 rst_n3 0 startup_macro
+
+* CORE CURRENT
+* The core current is the voltage on R1 over R1, whose value at this corner is read from a copy.
+vsense sense 0 1
+xrsense sense 0 0 sky130_fd_pr__res_high_po W=0.35 L=3600
+
+.save v(vrect1) v(vrect2) v(vrect3) v(vreg1) v(vreg2) v(vreg3) v(rst_n1) v(rst_n2) v(rst_n3)
+.save v(x1.xdut.xref.ns) i(vsense)
+.control
+tran 200n 400u
+
+* RELEASE AND EARLY RELEASE
+let released = 1
+foreach case 1 2 3
+  let high = (v(rst_n$case) gt 0.3) * (v(rst_n$case) gt 0.5*v(vreg$case))
+  let early = high * (v(vreg$case) lt 0.93)
+  meas tran early_max$case max early
+  if early_max$case gt 0
+    echo "case $case: rst_n high while vreg is below 0.93 V"
+    let released = 0
+  end
+end
+meas tran rst1 find v(rst_n1) at=95u
+meas tran reg1 find v(vreg1) at=95u
+meas tran rst2 find v(rst_n2) at=215u
+meas tran reg2 find v(vreg2) at=215u
+meas tran rst3 find v(rst_n3) at=395u
+meas tran reg3 find v(vreg3) at=395u
+foreach case 1 2 3
+  if rst$case lt 0.8*reg$case
+    echo "case $case: rst_n not released"
+    let released = 0
+  end
+end
+echo "released = $&released"
+
+meas tran ns_v avg v(x1.xdut.xref.ns) from=80u to=95u
+meas tran sense_a avg i(vsense) from=80u to=95u
+let iref_na = -ns_v*sense_a*1e9
+echo "iref_na = $&iref_na"
+meas tran rail3_v find v(vrect3) at=395u
+.endc
+.end

@@ -1,0 +1,79 @@
+# Wake-up from a settled power-down, and a short power-down pulse with vreg still up
+
+set root [pwd]
+source [file join $root bench lib spice.tcl]
+source [file join $root bench lib macro.tcl]
+source [file join $root bench trim.tcl]
+
+set dir $env(SIGNOFF_DIR)
+set rail $env(SIGNOFF_VDD)
+set settle_time 150e-6
+set edge 10e-9
+set pd_fall 2e-6
+set pulse_width 1e-6
+set stop 60e-6
+
+# TRIM CODE
+set code [trim::search [file join $dir trim]]
+puts "trim_code = $code"
+
+set circuit [join [list [spice::header] [spice::netlist] [macro::includes] [macro::instance] \
+    [macro::trim_straps $code] "rrail supply vrect 10" "rpd pd_drive pd 1k" "vrf rf 0 dc 0"] \n]
+
+# SETTLED STATES
+set deck "* wake bench, settling in power-down\n$circuit\nvrail supply 0 pwl(0 0 1u $rail)\nvpd pd_drive 0 dc $rail\n"
+set asleep [macro::settle $dir asleep $deck $settle_time]
+
+set deck "* wake bench, settling awake\n$circuit\nvrail supply 0 pwl(0 0 1u $rail)\nvpd pd_drive 0 dc 0\n"
+set awake [macro::settle $dir awake $deck $settle_time]
+if {abs([dict get $awake vreg] - 1.2) > 0.06} {
+    error "awake state did not regulate: vreg [dict get $awake vreg] V"
+}
+
+# One transient from a settled state, timed from the last falling edge of pd.
+proc wake_run {name state pd_source fall} {
+    global circuit dir rail stop
+    set release_level [expr {0.5 * 1.2}]
+    set deck "* wake bench, $name\n$circuit\nvrail supply 0 dc $rail\n$pd_source\n"
+    append deck [macro::initial_conditions $state] \n
+    append deck ".save v(vreg) v(rst_n) v(pd)\n"
+    append deck ".control\ntran 10n $stop 0 10n uic\n"
+    append deck "let release_s = -1\n"
+    append deck "meas tran release_s when v(rst_n)=$release_level rise=last\n"
+    append deck "meas tran vreg_peak_v max v(vreg) from=$fall to=$stop\n"
+    append deck "meas tran vreg_end_v avg v(vreg) from=[expr {$stop - 5e-6}] to=$stop\n"
+    append deck "meas tran rst_n_end_v min v(rst_n) from=[expr {$stop - 5e-6}] to=$stop\n"
+    append deck "print release_s vreg_peak_v vreg_end_v rst_n_end_v\n.endc\n.end\n"
+    set values [spice::run $dir $name $deck]
+    set release [spice::get $values release_s]
+    if {$release < $fall} {
+        error "$name: rst_n was never released after pd fell"
+    }
+    if {[spice::get $values rst_n_end_v] < $release_level} {
+        error "$name: rst_n low again at the end of the run"
+    }
+    return [list [expr {($release - $fall) * 1e6}] [spice::get $values vreg_peak_v] [spice::get $values vreg_end_v]]
+}
+
+# WAKE FROM POWER-DOWN
+set fall_end [expr {$pd_fall + $edge}]
+set source "vpd pd_drive 0 pwl(0 $rail $pd_fall $rail $fall_end 0)"
+lassign [wake_run wake $asleep $source $fall_end] wake_us peak_wake end_wake
+
+# SHORT POWER-DOWN PULSE
+# vreg starts at 1.2 V and is still near 1.16 V when pd falls, while por_ok is low, so boost
+# must stay off through vreg_hi.
+set rise_end [expr {$pd_fall + $edge}]
+set pulse_fall [expr {$rise_end + $pulse_width}]
+set pulse_end [expr {$pulse_fall + $edge}]
+set source "vpd pd_drive 0 pwl(0 0 $pd_fall 0 $rise_end $rail $pulse_fall $rail $pulse_end 0)"
+lassign [wake_run pulse $awake $source $pulse_end] pulse_us peak_pulse end_pulse
+
+# FIGURES
+puts "wake_us = $wake_us"
+puts "vreg_peak_wake_v = $peak_wake"
+puts "vreg_end_wake_v = $end_wake"
+puts "pulse_release_us = $pulse_us"
+puts "vreg_peak_pulse_v = $peak_pulse"
+puts "vreg_end_pulse_v = $end_pulse"
+puts "vreg_peak_v = [expr {max($peak_wake, $peak_pulse)}]"

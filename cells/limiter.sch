@@ -1,0 +1,147 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {DIVIDER} -40 -120 0 0 0.4 0.4 {}
+T {OTA AND ADAPTIVE BIAS} -40 480 0 0 0.4 0.4 {}
+T {CLAMP AND COMPENSATION} -40 1080 0 0 0.4 0.4 {}
+T {START-UP HOLD} 1160 1080 0 0 0.4 0.4 {}
+C {devices/iopin.sym} -400 0 0 0 {name=p1 lab=vrect}
+C {devices/iopin.sym} -400 40 0 0 {name=p2 lab=vss}
+C {devices/ipin.sym} -400 80 0 0 {name=p3 lab=vref}
+C {devices/ipin.sym} -400 120 0 0 {name=p4 lab=ib_lim}
+C {devices/ipin.sym} -400 160 0 0 {name=p5 lab=ref_ok}
+C {sky130_fd_pr/res_xhigh_po.sym} 0 0 0 0 {name=R1 W=0.35 L=980 model=res_xhigh_po spiceprefix=X mult=1}
+T {0.35 x 980: unit of 6, 6.7 MOhm, 37 nA for the chain at 1.5 V} 30 -50 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=vrect}
+C {devices/lab_pin.sym} 0 30 0 0 {name=l2 lab=d1}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=vss}
+C {sky130_fd_pr/res_xhigh_po.sym} 400 0 0 0 {name=R2 W=0.35 L=980 model=res_xhigh_po spiceprefix=X mult=1}
+T {unit} 430 -50 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 400 -30 0 0 {name=l4 lab=d1}
+C {devices/lab_pin.sym} 400 30 0 0 {name=l5 lab=d2}
+C {devices/lab_pin.sym} 380 0 0 0 {name=l6 lab=vss}
+C {sky130_fd_pr/res_xhigh_po.sym} 800 0 0 0 {name=R3 W=0.35 L=980 model=res_xhigh_po spiceprefix=X mult=1}
+T {unit} 830 -50 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 800 -30 0 0 {name=l7 lab=d2}
+C {devices/lab_pin.sym} 800 30 0 0 {name=l8 lab=d3}
+C {devices/lab_pin.sym} 780 0 0 0 {name=l9 lab=vss}
+C {sky130_fd_pr/res_xhigh_po.sym} 1200 0 0 0 {name=R4 W=0.35 L=980 model=res_xhigh_po spiceprefix=X mult=1}
+T {unit, four on top for a 1/3 tap} 1230 -50 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1200 -30 0 0 {name=l10 lab=d3}
+C {devices/lab_pin.sym} 1200 30 0 0 {name=l11 lab=tap}
+C {devices/lab_pin.sym} 1180 0 0 0 {name=l12 lab=vss}
+C {sky130_fd_pr/res_xhigh_po.sym} 1600 0 0 0 {name=R5 W=0.35 L=980 model=res_xhigh_po spiceprefix=X mult=1}
+T {unit} 1630 -50 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1600 -30 0 0 {name=l13 lab=tap}
+C {devices/lab_pin.sym} 1600 30 0 0 {name=l14 lab=d5}
+C {devices/lab_pin.sym} 1580 0 0 0 {name=l15 lab=vss}
+C {sky130_fd_pr/res_xhigh_po.sym} 2000 0 0 0 {name=R6 W=0.35 L=980 model=res_xhigh_po spiceprefix=X mult=1}
+T {unit} 2030 -50 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 2000 -30 0 0 {name=l16 lab=d5}
+C {devices/lab_pin.sym} 2000 30 0 0 {name=l17 lab=vss}
+C {devices/lab_pin.sym} 1980 0 0 0 {name=l18 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=C1 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+T {16 x 16: 0.5 pF across the top leg, cancels the tap pole with C2} 30 250 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 0 270 0 0 {name=l19 lab=tap}
+C {devices/lab_pin.sym} 0 330 0 0 {name=l20 lab=vrect}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 300 0 0 {name=C2 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+T {22 x 22: about twice C1, so the tap ratio holds above the divider pole} 430 250 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 400 270 0 0 {name=l21 lab=tap}
+C {devices/lab_pin.sym} 400 330 0 0 {name=l22 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=Mn1 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {W/L 2/8: ib_lim diode, below 0.5 V at 20 nA} 40 530 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 20 570 0 0 {name=l23 lab=ib_lim}
+C {devices/lab_pin.sym} -20 600 0 0 {name=l24 lab=ib_lim}
+C {devices/lab_pin.sym} 20 630 0 0 {name=l25 lab=vss}
+C {devices/lab_pin.sym} 20 600 0 0 {name=l26 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 600 0 0 {name=Mn2 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {W/L 1/8: half of ib_lim, 10 nA bias branch} 440 530 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 420 570 0 0 {name=l27 lab=bp}
+C {devices/lab_pin.sym} 380 600 0 0 {name=l28 lab=ib_lim}
+C {devices/lab_pin.sym} 420 630 0 0 {name=l29 lab=vss}
+C {devices/lab_pin.sym} 420 600 0 0 {name=l30 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 600 0 0 {name=Mp1 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {W/L 1/4: tail mirror diode, sums floor and replica} 840 530 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 820 570 0 0 {name=l31 lab=vrect}
+C {devices/lab_pin.sym} 780 600 0 0 {name=l32 lab=bp}
+C {devices/lab_pin.sym} 820 630 0 0 {name=l33 lab=bp}
+C {devices/lab_pin.sym} 820 600 0 0 {name=l34 lab=vrect}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 600 0 0 {name=Mp2 L=4 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {W/L 5/4: tail, five times Mp1, 50 nA floor} 1240 530 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1220 570 0 0 {name=l35 lab=vrect}
+C {devices/lab_pin.sym} 1180 600 0 0 {name=l36 lab=bp}
+C {devices/lab_pin.sym} 1220 630 0 0 {name=l37 lab=tail}
+C {devices/lab_pin.sym} 1220 600 0 0 {name=l38 lab=vrect}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 600 0 0 {name=Mn3 L=16 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {W/L 0.42/16: clamp replica near 1/1500, tail near 1/300 of the clamp} 1640 530 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1620 570 0 0 {name=l39 lab=bp}
+C {devices/lab_pin.sym} 1580 600 0 0 {name=l40 lab=out}
+C {devices/lab_pin.sym} 1620 630 0 0 {name=l41 lab=vss}
+C {devices/lab_pin.sym} 1620 600 0 0 {name=l42 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 900 0 0 {name=Mp3 L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {W/L 8/4: input pair, area for 8 mV of rail offset (1 sigma)} 40 830 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 20 870 0 0 {name=l43 lab=tail}
+C {devices/lab_pin.sym} -20 900 0 0 {name=l44 lab=tap}
+C {devices/lab_pin.sym} 20 930 0 0 {name=l45 lab=n1}
+C {devices/lab_pin.sym} 20 900 0 0 {name=l46 lab=vrect}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 900 0 0 {name=Mp4 L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {W/L 8/4: input pair} 440 830 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 420 870 0 0 {name=l47 lab=tail}
+C {devices/lab_pin.sym} 380 900 0 0 {name=l48 lab=vref}
+C {devices/lab_pin.sym} 420 930 0 0 {name=l49 lab=out}
+C {devices/lab_pin.sym} 420 900 0 0 {name=l50 lab=vrect}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 900 0 0 {name=Mn4 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {W/L 2/8: load mirror, pulls out to vss below onset} 840 830 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 820 870 0 0 {name=l51 lab=n1}
+C {devices/lab_pin.sym} 780 900 0 0 {name=l52 lab=n1}
+C {devices/lab_pin.sym} 820 930 0 0 {name=l53 lab=vss}
+C {devices/lab_pin.sym} 820 900 0 0 {name=l54 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 900 0 0 {name=Mn5 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {W/L 2/8: load mirror} 1240 830 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1220 870 0 0 {name=l55 lab=out}
+C {devices/lab_pin.sym} 1180 900 0 0 {name=l56 lab=n1}
+C {devices/lab_pin.sym} 1220 930 0 0 {name=l57 lab=vss}
+C {devices/lab_pin.sym} 1220 900 0 0 {name=l58 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=Mn6 L=0.5 W=40 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {W/L 40/0.5: 1 mA at 1.95 V with about 1 V of gate at ss_cold, weak inversion at 10 uA} 40 1130 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 20 1170 0 0 {name=l59 lab=vrect}
+C {devices/lab_pin.sym} -20 1200 0 0 {name=l60 lab=out}
+C {devices/lab_pin.sym} 20 1230 0 0 {name=l61 lab=vss}
+C {devices/lab_pin.sym} 20 1200 0 0 {name=l62 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1200 0 0 {name=C3 model=cap_mim_m3_1 W=38 L=38 MF=1 spiceprefix=X}
+T {38 x 38: 3 pF Miller capacitor, OTA output dominant at 10 uA} 430 1150 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 400 1170 0 0 {name=l63 lab=out}
+C {devices/lab_pin.sym} 400 1230 0 0 {name=l64 lab=vrect}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1200 0 0 {name=Mp5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {W/L 1/0.5 lvt: strong pull-up that works on a 0.6 V rail at ss_cold, so hold stays high while ref_ok is undecided} 1240 1130 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1220 1170 0 0 {name=l65 lab=vrect}
+C {devices/lab_pin.sym} 1180 1200 0 0 {name=l66 lab=ref_ok}
+C {devices/lab_pin.sym} 1220 1230 0 0 {name=l67 lab=hold}
+C {devices/lab_pin.sym} 1220 1200 0 0 {name=l68 lab=vrect}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1200 0 0 {name=Mn7 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {W/L 0.42/8: weak pull-down, releases only on a full ref_ok} 1640 1130 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1620 1170 0 0 {name=l69 lab=hold}
+C {devices/lab_pin.sym} 1580 1200 0 0 {name=l70 lab=ref_ok}
+C {devices/lab_pin.sym} 1620 1230 0 0 {name=l71 lab=vss}
+C {devices/lab_pin.sym} 1620 1200 0 0 {name=l72 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 1200 0 0 {name=Mn8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {W/L 2/0.5 lvt: holds out low until ref_ok, stronger than the OTA and the Miller current of C3 on a 0.6 V rail} 2040 1130 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 2020 1170 0 0 {name=l73 lab=out}
+C {devices/lab_pin.sym} 1980 1200 0 0 {name=l74 lab=hold}
+C {devices/lab_pin.sym} 2020 1230 0 0 {name=l75 lab=vss}
+C {devices/lab_pin.sym} 2020 1200 0 0 {name=l76 lab=vss}
+C {devices/capa.sym} 800 300 0 0 {name=cw_tap m=1 value=3f}
+T {routing estimate} 830 250 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 800 270 0 0 {name=l77 lab=tap}
+C {devices/lab_pin.sym} 800 330 0 0 {name=l78 lab=vss}
+C {devices/capa.sym} 1200 300 0 0 {name=cw_out m=1 value=3f}
+T {routing estimate} 1230 250 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1200 270 0 0 {name=l79 lab=out}
+C {devices/lab_pin.sym} 1200 330 0 0 {name=l80 lab=vss}
+C {devices/capa.sym} 1600 300 0 0 {name=cw_bp m=1 value=2f}
+T {routing estimate} 1630 250 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1600 270 0 0 {name=l81 lab=bp}
+C {devices/lab_pin.sym} 1600 330 0 0 {name=l82 lab=vss}

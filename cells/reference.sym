@@ -1,0 +1,36 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -100 80 -100 {}
+L 4 -80 100 80 100 {}
+L 4 -80 -100 -80 100 {}
+L 4 80 -100 80 100 {}
+B 5 -102.5 -62.5 -97.5 -57.5 {name=vrect dir=inout}
+L 7 -100 -60 -80 -60 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=vss dir=inout}
+L 7 -100 60 -80 60 {}
+B 5 97.5 -82.5 102.5 -77.5 {name=vref dir=out}
+L 7 80 -80 100 -80 {}
+B 5 97.5 -42.5 102.5 -37.5 {name=ib_ldo dir=out}
+L 7 80 -40 100 -40 {}
+B 5 97.5 -2.5 102.5 2.5 {name=ib_por dir=out}
+L 7 80 0 100 0 {}
+B 5 97.5 37.5 102.5 42.5 {name=ib_lim dir=out}
+L 7 80 40 100 40 {}
+B 5 97.5 77.5 102.5 82.5 {name=ref_ok dir=out}
+L 7 80 80 100 80 {}
+T {vrect} -75 -70 0 0 0.2 0.2 {}
+T {vss} -75 50 0 0 0.2 0.2 {}
+T {vref} 75 -90 0 1 0.2 0.2 {}
+T {ib_ldo} 75 -50 0 1 0.2 0.2 {}
+T {ib_por} 75 -10 0 1 0.2 0.2 {}
+T {ib_lim} 75 30 0 1 0.2 0.2 {}
+T {ref_ok} 75 70 0 1 0.2 0.2 {}
+T {@symname} -40 -5 0 0 0.25 0.25 {}
+T {@name} -75 -125 0 0 0.2 0.2 {}
