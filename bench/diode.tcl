@@ -1,0 +1,204 @@
+# Multiplier diode: geometry, characterisation deck and piecewise-linear fit
+
+namespace eval diode {
+    variable length 0.35
+    variable fingers 2
+    variable wells omitted
+}
+
+# WELL GEOMETRY
+# Drawn estimates in um for one isolated device: p-well around the fingers and the tap,
+# deep n-well with the n-well ring around it.
+proc diode::pwell {width {fingers {}}} {
+    if {$fingers eq {}} { set fingers $diode::fingers }
+    set x [expr {double($width) / $fingers + 1.4}]
+    set y [expr {2.8 + ($fingers - 1) * ($diode::length + 0.5)}]
+    return [list [expr {$x * $y}] [expr {2 * ($x + $y)}]]
+}
+
+proc diode::dnwell {width {fingers {}}} {
+    if {$fingers eq {}} { set fingers $diode::fingers }
+    set x [expr {double($width) / $fingers + 1.4 + 2.2}]
+    set y [expr {2.8 + ($fingers - 1) * ($diode::length + 0.5) + 2.2}]
+    return [list [expr {$x * $y}] [expr {2 * ($x + $y)}]]
+}
+
+# Drain and source diffusions as the kit's symbol counts them. With an even finger count the
+# drain (anode) strips are all inner ones, which keeps the reversed diode's drain junction small.
+proc diode::junction {width {fingers {}}} {
+    if {$fingers eq {}} { set fingers $diode::fingers }
+    set finger [expr {double($width) / $fingers}]
+    set drains [expr {($fingers + 1) / 2}]
+    set sources [expr {($fingers + 2) / 2}]
+    return [list \
+        [format %.4g [expr {$drains * $finger * 0.29}]] \
+        [format %.4g [expr {2 * $drains * ($finger + 0.29)}]] \
+        [format %.4g [expr {$sources * $finger * 0.29}]] \
+        [format %.4g [expr {2 * $sources * ($finger + 0.29)}]]]
+}
+
+# One diode-connected device as the cell places it (anode cathode rail vss). The well diodes
+# are written only with wells set to kit, as in the cell generator.
+proc diode::subckt {width {body cathode} {fingers {}}} {
+    if {$fingers eq {}} { set fingers $diode::fingers }
+    variable wells
+    lassign [diode::junction $width $fingers] ad pd as ps
+    lassign [diode::pwell $width $fingers] pw_area pw_perimeter
+    lassign [diode::dnwell $width $fingers] dn_area dn_perimeter
+    set text ".subckt junco_diode anode cathode rail vss\n"
+    append text "xm anode anode cathode $body sky130_fd_pr__nfet_01v8_lvt L=$diode::length W=$width nf=$fingers\n"
+    append text "+ ad=$ad as=$as pd=$pd ps=$ps nrd=0 nrs=0 sa=0 sb=0 sd=0\n"
+    if {$wells eq "kit"} {
+        append text "xpw $body rail sky130_fd_pr__model__parasitic__diode_pw2dn area=$pw_area perim=$pw_perimeter\n"
+        append text "xdn vss rail sky130_fd_pr__model__parasitic__diode_ps2dn area=$dn_area perim=$dn_perimeter\n"
+    }
+    append text ".ends junco_diode\n"
+    return $text
+}
+
+# CHARACTERISATION DECK
+# The kit's vertical npn (n+ drain, p-well, deep n-well) exists only at a 1 um x 1 um emitter,
+# so it can sit beside the device to size the collector current that the rail feeds. It is left
+# out while the cell has no well diodes, to keep the fit on the cell's own devices.
+proc diode::deck {header width rail reverse {body cathode}} {
+    set text "* junco-wake multiplier diode characterisation\n$header\n"
+    append text [diode::subckt $width $body]
+    append text "xd anode 0 rail 0 junco_diode\n"
+    if {$body eq "cathode" && $diode::wells eq "kit"} {
+        append text "xq rail 0 emitter 0 sky130_fd_pr__npn_05v5_W1p00L1p00\n"
+    } else {
+        append text "rq emitter 0 1g\n"
+    }
+    append text "vemitter emitter anode dc 0\n"
+    append text "va anode 0 dc 0\n"
+    append text "vrail rail 0 dc $rail\n"
+    append text "vac probe 0 dc 0 ac 1\n"
+    append text ".control\n"
+    append text "set wr_singlescale\nset wr_vecnames\noption numdgt=8\n"
+    append text "dc va -$reverse 0.9 0.005\n"
+    append text "let id = -i(va) + i(vemitter)\nlet icollector = -i(vrail)\n"
+    append text "wrdata sweep.txt id icollector\n"
+    append text ".endc\n.end\n"
+    return $text
+}
+
+# Capacitances at the diode's two ends, each with the other end and the rail grounded, at a bias of -bias.
+proc diode::cap_deck {header width rail bias {body cathode}} {
+    set text "* junco-wake multiplier diode capacitance\n$header\n"
+    append text [diode::subckt $width $body]
+    append text "xa node_a 0 rail 0 junco_diode\n"
+    append text "va node_a 0 dc -$bias ac 1\n"
+    append text "xk 0 node_k rail 0 junco_diode\n"
+    append text "vk node_k 0 dc $bias ac 1\n"
+    append text "vrail rail 0 dc $rail\n"
+    append text ".control\nac lin 1 915e6 915e6\n"
+    append text "let anode_cap = -imag(i(va))/(2*pi*915e6)\n"
+    append text "let cathode_cap = -imag(i(vk))/(2*pi*915e6)\n"
+    append text "print anode_cap cathode_cap\n.endc\n.end\n"
+    return $text
+}
+
+# SWEEP FILE
+proc diode::read_sweep {path} {
+    set handle [open $path]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    set header [lindex $lines 0]
+    if {[llength $header] < 3} {
+        error "sweep $path has no header"
+    }
+    set volts {}
+    set currents {}
+    set collector {}
+    foreach line [lrange $lines 1 end] {
+        if {[llength $line] != [llength $header]} {
+            error "sweep $path has a garbled line: $line"
+        }
+        foreach value $line {
+            if {![string is double -strict $value]} {
+                error "sweep $path has a value that is not a number: $value"
+            }
+        }
+        lappend volts [lindex $line 0]
+        lappend currents [lindex $line 1]
+        lappend collector [lindex $line 2]
+    }
+    if {[llength $volts] < 10} {
+        error "sweep $path has too few points"
+    }
+    return [list $volts $currents $collector]
+}
+
+# FORWARD FIT
+# Least squares of V = Von + Rd*I over the points whose current lies in [low, high].
+proc diode::fit {volts currents low high} {
+    if {[llength $volts] != [llength $currents]} {
+        error "fit needs as many voltages as currents"
+    }
+    set n 0
+    set si 0.0
+    set sv 0.0
+    set sii 0.0
+    set siv 0.0
+    foreach v $volts i $currents {
+        if {$i >= $low && $i <= $high} {
+            incr n
+            set si [expr {$si + $i}]
+            set sv [expr {$sv + $v}]
+            set sii [expr {$sii + $i * $i}]
+            set siv [expr {$siv + $i * $v}]
+        }
+    }
+    if {$n < 3} {
+        error "fit has $n points between $low and $high A"
+    }
+    set denominator [expr {$n * $sii - $si * $si}]
+    if {$denominator <= 0} {
+        error "fit window holds one current only"
+    }
+    set rd [expr {($n * $siv - $si * $sv) / $denominator}]
+    set von [expr {($sv - $rd * $si) / $n}]
+    if {$rd <= 0} {
+        error "fit gives a resistance of $rd ohm"
+    }
+    return [list $von $rd]
+}
+
+# REVERSE BRANCH
+# Linear interpolation of a table at x; the table must span x.
+proc diode::interpolate {xs ys x} {
+    set previous_x {}
+    foreach xi $xs yi $ys {
+        if {$previous_x ne {}} {
+            if {($previous_x - $x) * ($xi - $x) <= 0 && $xi != $previous_x} {
+                return [expr {$previous_y + ($yi - $previous_y) * ($x - $previous_x) / ($xi - $previous_x)}]
+            }
+        }
+        set previous_x $xi
+        set previous_y $yi
+    }
+    error "table does not reach $x"
+}
+
+# Reverse current as i0*exp((vr - v0)/slope), from the currents at vr = v0 and v0 - 0.1 V.
+proc diode::leakage {volts currents v0} {
+    set high [expr {-[diode::interpolate $volts $currents [expr {-$v0}]]}]
+    set low [expr {-[diode::interpolate $volts $currents [expr {-($v0 - 0.1)}]]}]
+    if {$high <= 0 || $low <= 0 || $high <= $low} {
+        error "reverse branch is not a rising leakage near $v0 V ($low, $high A)"
+    }
+    set slope [expr {0.1 / log($high / $low)}]
+    return [list $high $slope]
+}
+
+# CORNER CHARACTERISATION
+# Runs both decks on a corner header and returns the sweep and the node capacitances.
+proc diode::characterise {dir header width rail reverse {body cathode}} {
+    file mkdir $dir
+    set deck [diode::deck $header $width $rail $reverse $body]
+    spice::run $dir diode_sweep $deck
+    set sweep [diode::read_sweep [file join $dir sweep.txt]]
+    set caps [spice::run $dir diode_caps [diode::cap_deck $header $width 1.5 0.3 $body]]
+    return [list sweep $sweep \
+        anode_cap [spice::get $caps anode_cap] cathode_cap [spice::get $caps cathode_cap]]
+}

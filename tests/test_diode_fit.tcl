@@ -1,0 +1,67 @@
+source [file join [file dirname [info script]] .. bench diode.tcl]
+
+# SYNTHETIC DIODE
+# Von 0.45 V and Rd 800 ohm above turn-on, an exponential reverse branch of 50 mV a decade-e.
+proc synthetic {von rd} {
+    set volts {}
+    set currents {}
+    for {set k -180} {$k <= 180} {incr k} {
+        set v [expr {$k * 0.005}]
+        if {$v >= $von} {
+            set i [expr {($v - $von) / $rd}]
+        } elseif {$v < 0} {
+            set i [expr {-1e-9 * exp((-$v - 0.6) / 0.05)}]
+        } else {
+            set i 0.0
+        }
+        lappend volts $v
+        lappend currents $i
+    }
+    return [list $volts $currents]
+}
+
+case fit_recovers_von_and_rd {
+    lassign [synthetic 0.45 800] volts currents
+    lassign [diode::fit $volts $currents 10e-6 80e-6] von rd
+    expect_near $von 0.45 1e-6 von
+    expect_near $rd 800 1e-3 rd
+}
+
+case fit_tracks_a_second_diode {
+    lassign [synthetic 0.3 1600] volts currents
+    lassign [diode::fit $volts $currents 10e-6 80e-6] von rd
+    expect_near $von 0.3 1e-6 von
+    expect_near $rd 1600 1e-3 rd
+}
+
+case fit_needs_points_in_window {
+    lassign [synthetic 0.45 800] volts currents
+    expect_error { diode::fit $volts $currents 1 2 }
+}
+
+case fit_rejects_unequal_lists {
+    expect_error { diode::fit {0.1 0.2 0.3} {1e-6 2e-6} 0 1 }
+}
+
+case leakage_reads_reverse_branch {
+    lassign [synthetic 0.45 800] volts currents
+    lassign [diode::leakage $volts $currents 0.6] current slope
+    expect_near $current 1e-9 1e-12 current
+    expect_near $slope 0.05 1e-3 slope
+}
+
+case leakage_rejects_forward_side {
+    lassign [synthetic 0.45 800] volts currents
+    expect_error { diode::leakage [lreverse $volts] [lreverse $currents] -0.6 }
+}
+
+case interpolate_outside_table {
+    expect_error { diode::interpolate {0 1 2} {0 1 2} 3 }
+    expect_near [diode::interpolate {0 1 2} {0 10 40} 1.5] 25 1e-9 interpolated
+    expect_near [diode::interpolate {2 1 0} {40 10 0} 0.5] 5 1e-9 descending
+}
+
+case garbled_sweep_fails {
+    expect_error { diode::read_sweep [case_file multiplier_garbled_sweep.txt] }
+    expect_error { diode::read_sweep [case_file multiplier_missing_sweep.txt] }
+}
