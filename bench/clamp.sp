@@ -2,14 +2,13 @@
 .param vdd=1.5
 .param prf_dbm=0
 .param freq=915e6
-.param vsource={2*sqrt(2*50*1e-3*pow(10, prf_dbm/10))}
 .include top/junco_wake.spice
 .include bench/lnet.inc
 .option reltol=1e-4
 
 * CARRIER
 * Open-circuit amplitude of a 50 ohm source with prf_dbm available.
-vcarrier carrier 0 sin(0 {vsource} {freq})
+vcarrier carrier 0 sin(0 {2*sqrt(2*50*1e-3*pow(10, {prf_dbm}/10))} {freq})
 rsource carrier source 50
 xnet source rf 0 lnet
 

@@ -6,8 +6,9 @@ S {}
 E {}
 T {CORE} -40 -120 0 0 0.4 0.4 {}
 T {VREF BRANCH} 760 -120 0 0 0.4 0.4 {}
-T {REF_OK DETECTOR AND START-UP} 1160 -120 0 0 0.4 0.4 {}
+T {REF_OK DETECTOR} 1160 -120 0 0 0.4 0.4 {}
 T {BIAS OUTPUTS} 1560 -120 0 0 0.4 0.4 {}
+T {START-UP AND TIMER} -40 1380 0 0 0.4 0.4 {}
 T {BUFFERS} -40 780 0 0 0.4 0.4 {}
 C {devices/iopin.sym} -400 0 0 0 {name=p1 lab=vrect}
 C {devices/iopin.sym} -400 40 0 0 {name=p2 lab=vss}
@@ -19,129 +20,175 @@ C {devices/opin.sym} -400 240 0 0 {name=p7 lab=ref_ok}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=Mp1 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {W/L 1/20: 20 nA mirror, lvt for headroom at ss_cold on 1.40 V} 40 -70 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=vrect}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=pg}
-C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=ng}
+C {devices/lab_pin.sym} 20 30 0 0 {name=l2 lab=ng}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=pg}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vrect}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=Mp2 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {W/L 1/20: mirror diode, same as Mp1} 440 -70 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l5 lab=vrect}
-C {devices/lab_pin.sym} 380 0 0 0 {name=l6 lab=pg}
-C {devices/lab_pin.sym} 420 30 0 0 {name=l7 lab=pg}
+C {devices/lab_pin.sym} 420 30 0 0 {name=l6 lab=pg}
+C {devices/lab_pin.sym} 380 0 0 0 {name=l7 lab=pg}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l8 lab=vrect}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 0 0 0 {name=Mp3 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {W/L 1/20: copy of the core current for vref} 840 -70 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 820 -30 0 0 {name=l9 lab=vrect}
-C {devices/lab_pin.sym} 780 0 0 0 {name=l10 lab=pg}
-C {devices/lab_pin.sym} 820 30 0 0 {name=l11 lab=vref}
+C {devices/lab_pin.sym} 820 30 0 0 {name=l10 lab=vref}
+C {devices/lab_pin.sym} 780 0 0 0 {name=l11 lab=pg}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l12 lab=vrect}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=Mp4 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {W/L 1/20: unit copy against Mn4} 1240 -70 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=Mp4 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {W/L 1/4: copy of the Mn9 current against Mn4, short for a fast mirror} 1240 -70 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l13 lab=vrect}
-C {devices/lab_pin.sym} 1180 0 0 0 {name=l14 lab=pg}
-C {devices/lab_pin.sym} 1220 30 0 0 {name=l15 lab=det}
+C {devices/lab_pin.sym} 1220 30 0 0 {name=l14 lab=det}
+C {devices/lab_pin.sym} 1180 0 0 0 {name=l15 lab=dm}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l16 lab=vrect}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -300 0 0 {name=Mp10 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {W/L 1/4: detector mirror diode, same as Mp4} 1240 -370 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1220 -330 0 0 {name=l17 lab=vrect}
+C {devices/lab_pin.sym} 1220 -270 0 0 {name=l18 lab=dm}
+C {devices/lab_pin.sym} 1180 -300 0 0 {name=l19 lab=dm}
+C {devices/lab_pin.sym} 1220 -300 0 0 {name=l20 lab=vrect}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 0 0 0 {name=Mp5 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {W/L 1/20: 20 nA to the LDO} 1640 -70 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1620 -30 0 0 {name=l17 lab=vrect}
-C {devices/lab_pin.sym} 1580 0 0 0 {name=l18 lab=pg}
-C {devices/lab_pin.sym} 1620 30 0 0 {name=l19 lab=ib_ldo}
-C {devices/lab_pin.sym} 1620 0 0 0 {name=l20 lab=vrect}
+C {devices/lab_pin.sym} 1620 -30 0 0 {name=l21 lab=vrect}
+C {devices/lab_pin.sym} 1620 30 0 0 {name=l22 lab=ib_ldo}
+C {devices/lab_pin.sym} 1580 0 0 0 {name=l23 lab=pg}
+C {devices/lab_pin.sym} 1620 0 0 0 {name=l24 lab=vrect}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 0 0 0 {name=Mp6 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {W/L 1/20: 20 nA to the POR} 2040 -70 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 2020 -30 0 0 {name=l21 lab=vrect}
-C {devices/lab_pin.sym} 1980 0 0 0 {name=l22 lab=pg}
-C {devices/lab_pin.sym} 2020 30 0 0 {name=l23 lab=ib_por}
-C {devices/lab_pin.sym} 2020 0 0 0 {name=l24 lab=vrect}
+C {devices/lab_pin.sym} 2020 -30 0 0 {name=l25 lab=vrect}
+C {devices/lab_pin.sym} 2020 30 0 0 {name=l26 lab=ib_por}
+C {devices/lab_pin.sym} 1980 0 0 0 {name=l27 lab=pg}
+C {devices/lab_pin.sym} 2020 0 0 0 {name=l28 lab=vrect}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 0 0 0 {name=Mp7 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {W/L 1/20: 20 nA to the limiter} 2440 -70 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 2420 -30 0 0 {name=l25 lab=vrect}
-C {devices/lab_pin.sym} 2380 0 0 0 {name=l26 lab=pg}
-C {devices/lab_pin.sym} 2420 30 0 0 {name=l27 lab=ib_lim}
-C {devices/lab_pin.sym} 2420 0 0 0 {name=l28 lab=vrect}
+C {devices/lab_pin.sym} 2420 -30 0 0 {name=l29 lab=vrect}
+C {devices/lab_pin.sym} 2420 30 0 0 {name=l30 lab=ib_lim}
+C {devices/lab_pin.sym} 2380 0 0 0 {name=l31 lab=pg}
+C {devices/lab_pin.sym} 2420 0 0 0 {name=l32 lab=vrect}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=Mn1 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 T {W/L 4/8: unit of K = 8, deep weak inversion at 20 nA} 40 230 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 20 270 0 0 {name=l29 lab=ng}
-C {devices/lab_pin.sym} -20 300 0 0 {name=l30 lab=ng}
-C {devices/lab_pin.sym} 20 330 0 0 {name=l31 lab=vss}
-C {devices/lab_pin.sym} 20 300 0 0 {name=l32 lab=vss}
+C {devices/lab_pin.sym} 20 270 0 0 {name=l33 lab=ng}
+C {devices/lab_pin.sym} 20 330 0 0 {name=l34 lab=vss}
+C {devices/lab_pin.sym} -20 300 0 0 {name=l35 lab=ng}
+C {devices/lab_pin.sym} 20 300 0 0 {name=l36 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 300 0 0 {name=Mn2 L=8 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 T {W/L 32/8: K = 8 units, ln K sets 70 mV across R1} 440 230 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 420 270 0 0 {name=l33 lab=pg}
-C {devices/lab_pin.sym} 380 300 0 0 {name=l34 lab=ng}
-C {devices/lab_pin.sym} 420 330 0 0 {name=l35 lab=ns}
-C {devices/lab_pin.sym} 420 300 0 0 {name=l36 lab=vss}
+C {devices/lab_pin.sym} 420 270 0 0 {name=l37 lab=pg}
+C {devices/lab_pin.sym} 420 330 0 0 {name=l38 lab=ns}
+C {devices/lab_pin.sym} 380 300 0 0 {name=l39 lab=ng}
+C {devices/lab_pin.sym} 420 300 0 0 {name=l40 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 300 0 0 {name=Mn3 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 T {W/L 4/8: CTAT Vgs, density as Mn1} 840 230 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 820 270 0 0 {name=l37 lab=nv}
-C {devices/lab_pin.sym} 780 300 0 0 {name=l38 lab=nv}
-C {devices/lab_pin.sym} 820 330 0 0 {name=l39 lab=vss}
-C {devices/lab_pin.sym} 820 300 0 0 {name=l40 lab=vss}
+C {devices/lab_pin.sym} 820 270 0 0 {name=l41 lab=nv}
+C {devices/lab_pin.sym} 820 330 0 0 {name=l42 lab=vss}
+C {devices/lab_pin.sym} 780 300 0 0 {name=l43 lab=nv}
+C {devices/lab_pin.sym} 820 300 0 0 {name=l44 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 300 0 0 {name=Mn4 L=8 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 T {W/L 8/8: two units over R3, trips near half the core current} 1240 230 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1220 270 0 0 {name=l41 lab=det}
-C {devices/lab_pin.sym} 1180 300 0 0 {name=l42 lab=ng}
-C {devices/lab_pin.sym} 1220 330 0 0 {name=l43 lab=nk}
-C {devices/lab_pin.sym} 1220 300 0 0 {name=l44 lab=vss}
+C {devices/lab_pin.sym} 1220 270 0 0 {name=l45 lab=det}
+C {devices/lab_pin.sym} 1220 330 0 0 {name=l46 lab=nk}
+C {devices/lab_pin.sym} 1180 300 0 0 {name=l47 lab=ng}
+C {devices/lab_pin.sym} 1220 300 0 0 {name=l48 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 600 0 0 {name=Mn9 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {W/L 4/8: unit copy of Mn1 read from ng} 1240 530 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1220 570 0 0 {name=l49 lab=dm}
+C {devices/lab_pin.sym} 1220 630 0 0 {name=l50 lab=vss}
+C {devices/lab_pin.sym} 1180 600 0 0 {name=l51 lab=ng}
+C {devices/lab_pin.sym} 1220 600 0 0 {name=l52 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 300 0 0 {name=Mn5 L=0.5 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 T {W/L 0.42/0.5: off-state leak, holds det low while the core is off} 1640 230 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1620 270 0 0 {name=l45 lab=det}
-C {devices/lab_pin.sym} 1580 300 0 0 {name=l46 lab=vss}
-C {devices/lab_pin.sym} 1620 330 0 0 {name=l47 lab=vss}
-C {devices/lab_pin.sym} 1620 300 0 0 {name=l48 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 300 0 0 {name=Mn6 L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-T {W/L 0.42/4: start-up path from pg into ng, charges the large ng node while start is high} 2040 230 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 2020 270 0 0 {name=l49 lab=pg}
-C {devices/lab_pin.sym} 1980 300 0 0 {name=l50 lab=start}
-C {devices/lab_pin.sym} 2020 330 0 0 {name=l51 lab=ng}
-C {devices/lab_pin.sym} 2020 300 0 0 {name=l52 lab=vss}
+C {devices/lab_pin.sym} 1620 270 0 0 {name=l53 lab=det}
+C {devices/lab_pin.sym} 1620 330 0 0 {name=l54 lab=vss}
+C {devices/lab_pin.sym} 1580 300 0 0 {name=l55 lab=vss}
+C {devices/lab_pin.sym} 1620 300 0 0 {name=l56 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 0 600 0 0 {name=R1 W=0.35 L=3600 model=res_high_po spiceprefix=X mult=1}
 T {0.35 x 3600: 3.7 MOhm, 20 nA at tt} 30 550 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 0 570 0 0 {name=l53 lab=ns}
-C {devices/lab_pin.sym} 0 630 0 0 {name=l54 lab=vss}
-C {devices/lab_pin.sym} -20 600 0 0 {name=l55 lab=vss}
+C {devices/lab_pin.sym} 0 570 0 0 {name=l57 lab=ns}
+C {devices/lab_pin.sym} 0 630 0 0 {name=l58 lab=vss}
+C {devices/lab_pin.sym} -20 600 0 0 {name=l59 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 400 600 0 0 {name=R2 W=0.35 L=11800 model=res_high_po spiceprefix=X mult=1}
 T {0.35 x 11800: PTAT part of vref, ratio to R1 sets the temperature slope} 430 550 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 400 570 0 0 {name=l56 lab=vref}
-C {devices/lab_pin.sym} 400 630 0 0 {name=l57 lab=nv}
-C {devices/lab_pin.sym} 380 600 0 0 {name=l58 lab=vss}
+C {devices/lab_pin.sym} 400 570 0 0 {name=l60 lab=vref}
+C {devices/lab_pin.sym} 400 630 0 0 {name=l61 lab=nv}
+C {devices/lab_pin.sym} 380 600 0 0 {name=l62 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 800 600 0 0 {name=R3 W=0.35 L=2500 model=res_high_po spiceprefix=X mult=1}
 T {0.35 x 2500: 0.69 of R1, sets the ref_ok threshold} 830 550 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 800 570 0 0 {name=l59 lab=nk}
-C {devices/lab_pin.sym} 800 630 0 0 {name=l60 lab=vss}
-C {devices/lab_pin.sym} 780 600 0 0 {name=l61 lab=vss}
-C {devices/capa.sym} 1200 600 0 0 {name=cw_pg m=1 value=3f}
-T {routing estimate} 1230 550 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1200 570 0 0 {name=l62 lab=pg}
-C {devices/lab_pin.sym} 1200 630 0 0 {name=l63 lab=vss}
-C {devices/capa.sym} 1600 600 0 0 {name=cw_ng m=1 value=3f}
+C {devices/lab_pin.sym} 800 570 0 0 {name=l63 lab=nk}
+C {devices/lab_pin.sym} 800 630 0 0 {name=l64 lab=vss}
+C {devices/lab_pin.sym} 780 600 0 0 {name=l65 lab=vss}
+C {devices/capa.sym} 1600 600 0 0 {name=cw_pg m=1 value=3f}
 T {routing estimate} 1630 550 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1600 570 0 0 {name=l64 lab=ng}
-C {devices/lab_pin.sym} 1600 630 0 0 {name=l65 lab=vss}
-C {devices/capa.sym} 2000 600 0 0 {name=cw_det m=1 value=2f}
+C {devices/lab_pin.sym} 1600 570 0 0 {name=l66 lab=pg}
+C {devices/lab_pin.sym} 1600 630 0 0 {name=l67 lab=vss}
+C {devices/capa.sym} 2000 600 0 0 {name=cw_ng m=1 value=3f}
 T {routing estimate} 2030 550 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 2000 570 0 0 {name=l66 lab=det}
-C {devices/lab_pin.sym} 2000 630 0 0 {name=l67 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 900 0 0 {name=Mp8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-T {W/L 0.42/1: inverter, leakage only when settled} 40 830 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 20 870 0 0 {name=l68 lab=vrect}
-C {devices/lab_pin.sym} -20 900 0 0 {name=l69 lab=det}
-C {devices/lab_pin.sym} 20 930 0 0 {name=l70 lab=start}
-C {devices/lab_pin.sym} 20 900 0 0 {name=l71 lab=vrect}
-C {sky130_fd_pr/nfet_01v8.sym} 400 900 0 0 {name=Mn7 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-T {W/L 0.42/1: inverter} 440 830 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 420 870 0 0 {name=l72 lab=start}
-C {devices/lab_pin.sym} 380 900 0 0 {name=l73 lab=det}
-C {devices/lab_pin.sym} 420 930 0 0 {name=l74 lab=vss}
-C {devices/lab_pin.sym} 420 900 0 0 {name=l75 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 800 900 0 0 {name=Mp9 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-T {W/L 0.42/1: output inverter} 840 830 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 820 870 0 0 {name=l76 lab=vrect}
-C {devices/lab_pin.sym} 780 900 0 0 {name=l77 lab=start}
-C {devices/lab_pin.sym} 820 930 0 0 {name=l78 lab=ref_ok}
-C {devices/lab_pin.sym} 820 900 0 0 {name=l79 lab=vrect}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 900 0 0 {name=Mn8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-T {W/L 0.42/1: output inverter} 1240 830 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1220 870 0 0 {name=l80 lab=ref_ok}
-C {devices/lab_pin.sym} 1180 900 0 0 {name=l81 lab=start}
-C {devices/lab_pin.sym} 1220 930 0 0 {name=l82 lab=vss}
-C {devices/lab_pin.sym} 1220 900 0 0 {name=l83 lab=vss}
+C {devices/lab_pin.sym} 2000 570 0 0 {name=l68 lab=ng}
+C {devices/lab_pin.sym} 2000 630 0 0 {name=l69 lab=vss}
+C {devices/capa.sym} 2400 600 0 0 {name=cw_det m=1 value=2f}
+T {routing estimate} 2430 550 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 2400 570 0 0 {name=l70 lab=det}
+C {devices/lab_pin.sym} 2400 630 0 0 {name=l71 lab=vss}
+C {devices/capa.sym} 2400 1500 0 0 {name=cw_dly m=1 value=2f}
+T {routing estimate} 2430 1450 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 2400 1470 0 0 {name=l72 lab=dly}
+C {devices/lab_pin.sym} 2400 1530 0 0 {name=l73 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1500 0 0 {name=Mn6 L=16 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {W/L 0.42/16: start-up path from pg into ng while start is high} 40 1430 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 20 1470 0 0 {name=l74 lab=pg}
+C {devices/lab_pin.sym} 20 1530 0 0 {name=l75 lab=ng}
+C {devices/lab_pin.sym} -20 1500 0 0 {name=l76 lab=start}
+C {devices/lab_pin.sym} 20 1500 0 0 {name=l77 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1500 0 0 {name=Mp11 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {W/L 1/20: core copy charging the ref_ok delay} 440 1430 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 420 1470 0 0 {name=l78 lab=vrect}
+C {devices/lab_pin.sym} 420 1530 0 0 {name=l79 lab=dly}
+C {devices/lab_pin.sym} 380 1500 0 0 {name=l80 lab=pg}
+C {devices/lab_pin.sym} 420 1500 0 0 {name=l81 lab=vrect}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1500 0 0 {name=Mn10 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {W/L 0.42/1: holds the delay empty while start is high} 840 1430 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 820 1470 0 0 {name=l82 lab=dly}
+C {devices/lab_pin.sym} 820 1530 0 0 {name=l83 lab=vss}
+C {devices/lab_pin.sym} 780 1500 0 0 {name=l84 lab=start}
+C {devices/lab_pin.sym} 820 1500 0 0 {name=l85 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1500 0 0 {name=Mn11 L=20 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {W/L 10/20: delay gate capacitance, holds ref_ok until vref has charged} 1240 1430 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1220 1470 0 0 {name=l86 lab=vss}
+C {devices/lab_pin.sym} 1220 1530 0 0 {name=l87 lab=vss}
+C {devices/lab_pin.sym} 1180 1500 0 0 {name=l88 lab=dly}
+C {devices/lab_pin.sym} 1220 1500 0 0 {name=l89 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 900 0 0 {name=Mp8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {W/L 1/1: lvt so that it switches at 1.0 V at ss_cold} 40 830 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 20 870 0 0 {name=l90 lab=vrect}
+C {devices/lab_pin.sym} 20 930 0 0 {name=l91 lab=start}
+C {devices/lab_pin.sym} -20 900 0 0 {name=l92 lab=det}
+C {devices/lab_pin.sym} 20 900 0 0 {name=l93 lab=vrect}
+C {sky130_fd_pr/nfet_01v8.sym} 400 900 0 0 {name=Mn7 L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {W/L 0.42/4: weak pull-down keeps start high until det is well up} 440 830 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 420 870 0 0 {name=l94 lab=start}
+C {devices/lab_pin.sym} 420 930 0 0 {name=l95 lab=vss}
+C {devices/lab_pin.sym} 380 900 0 0 {name=l96 lab=det}
+C {devices/lab_pin.sym} 420 900 0 0 {name=l97 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 900 0 0 {name=Mp12 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {W/L 1/4: slow input, long channel limits the crossover current} 840 830 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 820 870 0 0 {name=l98 lab=vrect}
+C {devices/lab_pin.sym} 820 930 0 0 {name=l99 lab=rdy_b}
+C {devices/lab_pin.sym} 780 900 0 0 {name=l100 lab=dly}
+C {devices/lab_pin.sym} 820 900 0 0 {name=l101 lab=vrect}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 900 0 0 {name=Mn12 L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {W/L 0.42/4: as Mp12} 1240 830 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1220 870 0 0 {name=l102 lab=rdy_b}
+C {devices/lab_pin.sym} 1220 930 0 0 {name=l103 lab=vss}
+C {devices/lab_pin.sym} 1180 900 0 0 {name=l104 lab=dly}
+C {devices/lab_pin.sym} 1220 900 0 0 {name=l105 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 900 0 0 {name=Mp9 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {W/L 1/1: output inverter} 1640 830 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1620 870 0 0 {name=l106 lab=vrect}
+C {devices/lab_pin.sym} 1620 930 0 0 {name=l107 lab=ref_ok}
+C {devices/lab_pin.sym} 1580 900 0 0 {name=l108 lab=rdy_b}
+C {devices/lab_pin.sym} 1620 900 0 0 {name=l109 lab=vrect}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 900 0 0 {name=Mn8 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {W/L 0.42/1: output inverter} 2040 830 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 2020 870 0 0 {name=l110 lab=ref_ok}
+C {devices/lab_pin.sym} 2020 930 0 0 {name=l111 lab=vss}
+C {devices/lab_pin.sym} 1980 900 0 0 {name=l112 lab=rdy_b}
+C {devices/lab_pin.sym} 2020 900 0 0 {name=l113 lab=vss}

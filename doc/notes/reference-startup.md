@@ -2,24 +2,56 @@
 
 ## Design
 
-The reference is a beta multiplier in weak inversion. Mn1 (one unit, 4/8 lvt) and Mn2 (K = 8 units) carry the same current set by the Mp1 and Mp2 mirror, and R1 (res_high_po, 3.7 MOhm) takes n·Vt·ln K, about 70 mV. vref is the Vgs of Mn3 plus the PTAT drop of a copy of the core current on R2. ref_ok comes from a current comparison. A unit PMOS copy (Mp4) pulls det up against Mn4, a two-unit copy of Mn1 with R3 on its source. At low current Mn4 sinks twice the copy and det is low. Near the operating point R3 limits Mn4 to about 0.73 of the core current and det rises to the rail. The threshold sits near half the core current and follows from the ratio of R3 to R1, not from vref. Two inverters give start (high while det is low) and ref_ok.
+The reference is a beta multiplier in weak inversion. Mn1 (one unit, 4/8 lvt) and Mn2 (K = 8 units) carry the current set by the Mp1 and Mp2 mirror, and R1 (res_high_po, 3.7 MOhm) takes n·Vt·ln K, about 70 mV. vref is the Vgs of Mn3 plus the PTAT drop of a copy of the core current on R2.
+
+While start is high, Mn6 (0.42/16) conducts from pg into ng. This pulls the mirror gates down and charges the large ng node at once. start is the inverse of det.
+
+The ref_ok detector reads the core current from ng alone. Mn9, a unit copy of Mn1, feeds a local lvt mirror (Mp10, Mp4) that pulls det up against Mn4, a two-unit copy of Mn1 with R3 on its source. At low current Mn4 sinks twice the copy and det is low. Near the operating point R3 limits Mn4 to about 0.73 of the copy and det rises to the rail. The trip point sits near half the core current and follows from the ratio of R3 to R1 and the device ratios, not from vref. Because ng is the Mn1 diode node, the detector sees the real Mn1 current even while ng is still charging.
+
+Once det is high, Mp11 (a core copy) charges the gate of Mn11 (10/20), and ref_ok follows through two inverters when that node passes the threshold of Mp12 and Mn12. The delay is about 28 us after a 1 us ramp. It gives the vref node time to charge, because vref has 0.5 to 1.2 pF of gate load in the macro and only 20 nA to charge it. The delay and the vref slew both scale as C/I, so they track over the corners. Mn10 empties the delay node whenever start is high, so every restart of the core restarts the delay.
+
+Every inverter pull-up is pfet_01v8_lvt, so ref_ok switches rail to rail at 1.1 V and above at ss_cold. At 1.0 V at ss_cold the core runs at 13 nA with vref at 0.52 V, start stays high and ref_ok stays low, which is the intended state.
+
+## Figures
+
+The reference alone, outputs into diode-connected nfets, after a 1 us ramp and 280 us of settling:
 
 | Figure | tt, 1.5 V, 27 C | ss, 1.4 V, 0 C | ff, 1.65 V, 70 C |
 |---|---|---|---|
-| core current (nA) | 19.2 | 15.6 | 25.2 |
+| core current (nA) | 19.8 | 16.9 | 24.5 |
 | vref (V) | 0.590 | 0.610 | 0.574 |
-| supply current, outputs excluded (nA) | 77 | 68 | 93 |
+| supply current, outputs excluded (nA) | 99 | 83 | 132 |
+| ref_ok after the ramp starts (us) | 28.6 | 29.1 | 29.7 |
 
-The three outputs add 20 nA each at tt. vref is 0.597 V on a 1.8 V rail at tt because the lvt mirrors have a finite output resistance (about 26 mV/V at ss).
+The three outputs add about 20 nA each at tt. vref is 0.580 V on a 1.95 V rail at ff_hot.
 
-## Failure: premature ref_ok while the rail charges
+The startup bench (`signoff sim signoff/junco_wake.toml startup`) gives:
 
-With an empty cstore charged from 5 uA, the first cut let the rail park near 0.7 V at tt. The start-up device pulled pg to vss. This switched the PMOS copies on hard, so det rose and start fell within microseconds, while ng had barely moved. The ng node carries about 3.5 pF of gate (Mn2 alone is 256 um²), and the core then grew from below 1 nA at the rate that sub-nA currents can charge that node. ref_ok had already released the limiter hold, so the OTA saw vref far below the tap and switched the clamp on.
+| Corner | released | iref_na |
+|---|---|---|
+| tt | 0 | 19.76 |
+| ss_cold | 0 | 16.89 |
+| ff_hot | 0 | 24.46 |
 
-The fix moves the source of the start-up device from vss to ng. The start-up current now flows from the Mp2 diode into ng and charges the large node directly. With this change the rail reaches the limiter onset at tt and ss in 240 us from 5 uA. At ff_hot the rail still parks near 0.81 V for more than 150 us before the core current recovers, because ref_ok is still asserted early.
+At all three corners rst_n no longer rises early while the rail comes up. The remaining early releases are on the ramp down of cases 1 and 2, described below, and at ff_hot also in case 3.
 
-A detector on the PMOS side with the degeneration on the PMOS source was tried. It waits for ng correctly at tt, but at ff_hot det sits mid-rail on a 2 V rail and the hold stays engaged, and at ss_cold det is decided by leakage while the core is off. It was not kept.
+## Failure: ref_ok asserted while the core was still starting
 
-Open points:
-- ref_ok must not be asserted before ng has settled. A delay from the slow node (a copy of the Mn1 current charging a small capacitor) or a detector fed only from ng is the next step.
-- The reference inverters use pfet_01v8, which does not switch below about 1 V at ss_cold.
+The first detector compared a pg copy (Mp4) with Mn4 on ng. While the loop grows from a small current, Mn2 carries about K times the Mn1 current, because the drop on R1 is still negligible. The pg copy then exceeds Mn4 by a factor of four and det rises as soon as any current flows. On the 100 us ramp det was high with the core at 3.5 nA and the rail at 0.9 V. Start-up ended, and the core then grew slowly from there.
+
+The fix feeds the detector from ng only, through the local mirror described above. A detector on ng cannot be fooled by the pg side, because Mn1 is the diode that sets ng.
+
+## Failure: POR released against a vref that was still charging
+
+With a settled core after 2 us on the 1 us ramp, vref was still 0.29 V at 5 us and 0.52 V at 20 us. The LDO regulates vreg to a fixed multiple of vref and the POR trips at 1.72 times vref, so the POR released rst_n with vreg near 0.55 V. ref_ok was high at that point and did not hold the release. The delay on ref_ok fixes this. At ref_ok vref is within 1 % at tt and within 7 % at ss_cold.
+
+## Attempts that were not kept
+
+- Injecting from vrect into ng instead of from pg. With the old detector the core latched at 56 nA. With the new detector it does start, but pg stays near the rail for tens of microseconds, because only the core current discharges the mirror gates.
+- A switched precharge branch (a pg copy of about 20 times Mp3 into a scaled copy of R2 and Mn3) that was active between det and ref_ok. Its current follows pg exponentially, and pg is still up to 0.15 V low just after start ends. vref overshot to 0.8 to 1.0 V and then relaxed for tens of microseconds, which drove vreg to 1.3 to 1.45 V.
+
+## Open points
+
+- Ramp down of cases 1 and 2. The rail falls 75 mV/us (82 mV/us at ff_hot), and rst_n is still high when vreg passes 0.93 V with the rail near 1.0 V at tt (1.17 V at ff_hot). vref sags by about 60 mV in the macro at that point, against 20 mV for the reference alone, and about half of the sag comes from the limiter input. The sag is not the cause, however. With the LDO and the POR fed from an ideal 0.59 V the early release at tt is unchanged (rst_n high at vreg 0.916 V with the rail at 0.97 V), so the POR does not assert reset at that rail and slew. ref_ok cannot cover this, because the core current is still above 85 % there, and a rail threshold from stacked Vgs tracks the process the wrong way (1.40 V at ss_cold, 1.16 V at ff_hot).
+- Case 3 at ff_hot. The bench starts from a DC operating point with the rail near 0.93 V, where rst_n is already high with vreg at 0.66 V. This is a state of the POR at low rail and not a start-up of the reference.
+- The core has a time constant of about 8 us near its operating point (3.3 pF on ng at 20 nA, with a loop gain of 1/(1 + ln K)). It settles within 10 % about 8 us after the 1 us ramp, and ref_ok comes after about 28 us. This misses the 3 us that the wake budget gives the bias. Meeting it needs less gate area on ng or a buffered vref, and both conflict with the mismatch sizing and the current budget.
