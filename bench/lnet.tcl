@@ -8,7 +8,8 @@ namespace eval lnet {
     variable source_ohm 50.0
     variable inductor_q 30.0
     variable vrect 1.40
-    variable iload 4.5e-6
+    variable iload 3.0e-6       ;# 2 uA load and the quiescent current at 1.40 V
+    variable source_dbm -10.0
 }
 
 # MATCH
@@ -103,6 +104,30 @@ proc lnet::pin_run {dir header netlist state amplitude stop cycles {rail {}}} {
     return [list $current [lnet::impedance $voltage $pin_current] [eff::mean_product $into 1 2 $t1 $t2]]
 }
 
+# SENSITIVITY CHECK
+# The multiplier alone behind the network, at the available power, with the rail held. Returns the
+# mean current that it pushes into the rail and the power into its pin over the last cycles.
+proc lnet::check {dir header netlist state network stop cycles} {
+    set period [expr {1.0 / $lnet::frequency}]
+    set step [expr {$period / 40.0}]
+    set peak [expr {sqrt(8.0 * $lnet::source_ohm * 1e-3 * pow(10.0, $lnet::source_dbm / 10.0))}]
+    lassign [eff::window $stop $period $cycles] t1 t2
+    set text "* junco-wake multiplier behind the L-network\n$header\n$netlist\n"
+    append text ".subckt lnet src rf vss\ncshunt src vss [dict get $network capacitance]\n"
+    append text "lseries src coil [dict get $network inductance]\nrcoil coil rf [dict get $network resistance]\n.ends lnet\n"
+    append text "vcarrier gen 0 dc 0 sin(0 $peak $lnet::frequency)\nrsource gen src $lnet::source_ohm\n"
+    append text "xnet src rfin 0 lnet\nvprobe rfin rf dc 0\nxm rf vrect 0 multiplier\n"
+    append text "vhold held 0 dc $lnet::vrect\nrhold held vrect 10\n"
+    append text "$state\n.option reltol=1e-4 method=gear\n"
+    append text ".control\nsave v(rf) i(vprobe) i(vhold)\ntran $step $stop [expr {$t1 - 2 * $step}] $step\n"
+    append text "set wr_singlescale\nset wr_vecnames\noption numdgt=10\n"
+    append text "wrdata check.txt v(rf) i(vprobe) i(vhold)\n.endc\n.end\n"
+    file delete -force [file join $dir check.txt]
+    spice::run $dir check $text
+    set table [eff::read_table [file join $dir check.txt] 3]
+    return [list [eff::mean $table 3 $t1 $t2] [eff::mean_product $table 1 2 $t1 $t2]]
+}
+
 # MAIN
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     set root [file dirname $here]
@@ -137,6 +162,8 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
         lassign $found r x
         set network [lnet::design $r $x]
         lnet::write [file join $root bench lnet.inc] $network $r $x "bench/lnet.tcl on the tt header and build/cells/multiplier.spice"
+        lassign [lnet::check $dir $header $netlist $state $network 2e-6 100] current power
+        puts "at $lnet::source_dbm dBm: rail current [format %.4g $current] A at $lnet::vrect V, pin [format %.2f [eff::dbm $power]] dBm"
     } message]} {
         puts stderr "lnet failed: $message"
         exit 1

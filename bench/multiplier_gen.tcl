@@ -3,7 +3,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here diode.tcl]
 
-set options [dict create -stages 12 -width 40 -length 0.35 -fingers 2 -coupling 32 -holding 32 -body cathode -wells omitted -out [file join $here .. cells multiplier.sch]]
+set options [dict create -stages 12 -width 14 -length 0.35 -fingers 2 -coupling 32 -holding 32 -body cathode -wells omitted -out [file join $here .. cells multiplier.sch]]
 foreach {key value} $argv {
     if {![dict exists $options $key]} {
         puts stderr "unknown option $key"
@@ -103,14 +103,14 @@ for {set k 1} {$k <= $stages} {incr k} {
     set above [hold_net $k]
 
     mim xcc$k $x 0 $pump rf $coupling
-    note [expr {$x + 30}] -20 "${coupling}x$coupling um: about 15x the pump node capacitance, bottom plate on rf"
+    note [expr {$x + 30}] -20 "${coupling}x$coupling um: tens of times the pump node capacitance, bottom plate on rf"
     lappend lines "C {devices/capa.sym} [expr {$x + 200}] 0 0 0 {name=cw_bottom$k value=5f m=1}"
     pin [expr {$x + 200}] -30 rf
     pin [expr {$x + 200}] 30 vss
     note [expr {$x + 230}] -20 "routing estimate: bottom plate of xcc$k to substrate, which the kit omits"
 
     fet xd${k}a $x 200 $below $pump
-    note [expr {$x + 60}] 180 "W/L $width/$length, nf $fingers: weak inversion at the load, drain (anode) on inner strips to halve the reversed junction"
+    note [expr {$x + 60}] 180 "W/L $width/$length, nf $fingers: least source power at -10 dBm with the coil loss, anode on inner strips to halve the reversed junction"
     wells xd${k}a [expr {$x + 300}] 200 [expr {$body eq "cathode" ? $pump : $below}]
 
     fet xd${k}b $x 400 $pump $above

@@ -10,6 +10,7 @@ set dir $env(SIGNOFF_DIR)
 set prf_dbm [expr {[info exists env(SIGNOFF_PRF_DBM)] ? $env(SIGNOFF_PRF_DBM) : -10}]
 set rail_start 1.40
 set carrier_time 4e-6
+set release 1.5e-6
 set cycles 100
 
 # TRIM CODE
@@ -38,6 +39,11 @@ set window_start [expr {$stop - $cycles * $period}]
 set window_middle [expr {$stop - $cycles / 2 * $period}]
 set deck "* rf bench, carrier at $prf_dbm dBm\n$circuit\n[macro::carrier $prf_dbm]\n"
 append deck [macro::initial_conditions $state] \n
+# The rail stays held for the first 1.5 us of carrier while the coupling capacitors take their
+# charge, then it is released and left to the multiplier and the load.
+append deck "vhold held 0 dc $rail_start\nshold held vrect release 0 hold_switch\n"
+append deck "vrelease release 0 pwl(0 1 $release 1 [expr {$release + 100e-12}] 0)\n"
+append deck ".model hold_switch sw vt=0.5 vh=0 ron=10 roff=1e12\n"
 append deck ".options reltol=1e-4\n"
 append deck ".save v(vreg) v(vrect) v(rst_n) v(pin_w)\n"
 append deck ".control\n"
