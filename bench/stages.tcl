@@ -7,10 +7,15 @@ source [file join $here lnet.tcl]
 set root [file dirname $here]
 set dir [file join $root build stages]
 file mkdir $dir
-set vout 1.5
-set iload [expr {$vout / 150e3}]
-set counts {2 3 4 5 6 7 8 9 10 11 12 13}
+set counts {6 7 8 9 10 11 12 13 14 15 16}
 set corners {ss_cold tt ff_hot}
+
+# OPERATING POINTS
+# The efficiency row's 1.5 V into 150 kOhm, and the rail at 1.40 V with the 2 uA load and the
+# quiescent current at -10 dBm. N is chosen at the second.
+set points {efficiency sensitivity}
+set point_vout [dict create efficiency 1.5 sensitivity 1.40]
+set point_iload [dict create efficiency [expr {1.5 / 150e3}] sensitivity 3.0e-6]
 
 # CELL AS GENERATED
 # Width, length, fingers and capacitors come from the generator's defaults, read off the checked-in schematic.
@@ -56,17 +61,37 @@ proc header {corner} {
     return $text
 }
 
-# SOLVER FOR EACH CORNER AND COUNT
+# SOURCE POWER
+# The pin as a series load, matched by the L-network design with its coil loss. A pin that the
+# network cannot match gives "no match". The solver gives the pin as a parallel R and C.
+proc series_source_dbm {pin_dbm r x} {
+    if {[catch {lnet::design $r $x} network]} {
+        return "no match"
+    }
+    return [expr {$pin_dbm - 10 * log10($r / ($r + [dict get $network resistance]))}]
+}
+
+proc source_dbm {pin_dbm rin cin} {
+    set q [expr {2 * acos(-1) * $lnet::frequency * $rin * $cin}]
+    return [series_source_dbm $pin_dbm [expr {$rin / (1 + $q * $q)}] [expr {-$rin * $q / (1 + $q * $q)}]]
+}
+
+# SOLVER FOR EACH CORNER, POINT AND COUNT
+# The fit window follows the peak currents of a conduction angle near 60 degrees at each point's load.
 set solver [file join $dir solver.vvp]
 exec iverilog -g2012 -o $solver [file join $root model multiplier.sv]
 set model [dict create]
+set source [dict create]
 set fits [dict create]
 foreach corner $corners {
     set corner_dir [file join $dir $corner]
     if {[catch {
         set data [diode::characterise $corner_dir [header $corner] $width 1.95 1.0 $body]
         lassign [dict get $data sweep] volts currents
-        lassign [diode::fit $volts $currents [expr {3 * $iload}] [expr {15 * $iload}]] von rd
+        foreach point $points {
+            set iload [dict get $point_iload $point]
+            dict set fits $corner $point [diode::fit $volts $currents [expr {3 * $iload}] [expr {15 * $iload}]]
+        }
         set handle [open [file join $corner_dir reverse.txt] w]
         foreach v [lreverse $volts] i [lreverse $currents] {
             if {$v < 0} { puts $handle "[expr {-$v}] [expr {max(-$i, 0.0)}]" }
@@ -76,30 +101,58 @@ foreach corner $corners {
         puts stderr "diode fit at $corner failed: $message"
         exit 1
     }
-    dict set fits $corner [list $von $rd]
     set node_cap [expr {[dict get $data anode_cap] + [dict get $data cathode_cap]}]
-    foreach count $counts {
-        set output [exec vvp -n $solver +von=$von +rd=$rd +leak_file=[file join $corner_dir reverse.txt] \
-            +coupling=$coupling +node_cap=$node_cap +bottom_cap=5e-15 \
-            +stages=$count +vout=$vout +iload=$iload +freq=915e6]
-        if {[regexp -line {^error: no amplitude.*$} $output]} {
-            dict set model $corner $count none
-        } elseif {[regexp -line {^error: .*$} $output line]} {
-            puts stderr "solver at $corner, N = $count: $line"
-            exit 1
-        } else {
-            dict set model $corner $count [spice::get [spice::figures $output] pin_dbm]
+    foreach point $points {
+        lassign [dict get $fits $corner $point] von rd
+        foreach count $counts {
+            set output [exec vvp -n $solver +von=$von +rd=$rd +leak_file=[file join $corner_dir reverse.txt] \
+                +coupling=$coupling +node_cap=$node_cap +bottom_cap=5e-15 +stages=$count \
+                +vout=[dict get $point_vout $point] +iload=[dict get $point_iload $point] +freq=915e6]
+            if {[regexp -line {^error: no amplitude.*$} $output]} {
+                dict set model $point $corner $count none
+                dict set source $point $corner $count none
+            } elseif {[regexp -line {^error: .*$} $output line]} {
+                puts stderr "solver at $corner, $point, N = $count: $line"
+                exit 1
+            } else {
+                set figures [spice::figures $output]
+                dict set model $point $corner $count [spice::get $figures pin_dbm]
+                dict set source $point $corner $count [source_dbm [spice::get $figures pin_dbm] \
+                    [spice::get $figures rin_ohm] [spice::get $figures cin_f]]
+            }
+            puts "$point $corner N=$count: [dict get $model $point $corner $count] at the pin"
         }
-        puts "$corner N=$count: [dict get $model $corner $count]"
     }
 }
 
+# CHOICE OF N
+# The count that needs the least source power at the sensitivity point at ss_cold.
+set chosen {}
+foreach count $counts {
+    set value [dict get $source sensitivity ss_cold $count]
+    if {[string is double -strict $value] && ($chosen eq {} || $value < [dict get $source sensitivity ss_cold $chosen])} {
+        set chosen $count
+    }
+}
+if {$chosen eq {}} {
+    puts stderr "the solver finds no count that holds the sensitivity point at ss_cold"
+    exit 1
+}
+puts "chosen N = $chosen"
+
 # TRANSISTOR RUNS AT TT
-# The cell is regenerated at N and N +/- 1 into build/stages and netlisted by xschem. The rail is
-# held at 1.5 V and the pin amplitude bisected until it takes the load.
+# The cell is regenerated at N and N +/- 1 into build/stages and netlisted by xschem. At each point
+# the rail is held through 10 Ohm and the pin amplitude bisected until it takes the load.
 set spice_pin [dict create]
+set spice_source [dict create]
 set header [header tt]
-foreach count [list [expr {$cell_stages - 1}] $cell_stages [expr {$cell_stages + 1}]] {
+set runs {}
+foreach center [list $chosen $cell_stages] {
+    foreach count [list [expr {$center - 1}] $center [expr {$center + 1}]] {
+        if {$count ni $runs} { lappend runs $count }
+    }
+}
+foreach count [lsort -integer $runs] {
     set cell_dir [file join $dir cell$count]
     file mkdir $cell_dir
     file copy -force [file join $root cells multiplier.sym] $cell_dir
@@ -109,45 +162,70 @@ foreach count [list [expr {$cell_stages - 1}] $cell_stages [expr {$cell_stages +
         exec xschem -n -s -q -x --rcfile [pdk_root]/sky130A/libs.tech/xschem/xschemrc \
             --tcl {set top_is_subckt 1; set undo_type memory} -o $cell_dir [file join $cell_dir multiplier.sch] >& /dev/null
         set netlist [spice::read_file [file join $cell_dir multiplier.spice]]
-        set state [eff::even_split $count $vout]
-        set low 0.4
-        set high 0.9
-        set found {}
-        for {set k 0} {$k < 7} {incr k} {
-            set middle [expr {0.5 * ($low + $high)}]
-            lassign [lnet::pin_run $cell_dir $header $netlist $state $middle 600e-9 100 $vout] current impedance power
-            if {$current < $iload} { set low $middle } else { set high $middle; set found $power }
+        foreach point $points {
+            set vout [dict get $point_vout $point]
+            set iload [dict get $point_iload $point]
+            set state [eff::even_split $count $vout]
+            set low 0.4
+            set high 1.3
+            set found {}
+            for {set k 0} {$k < 7} {incr k} {
+                set middle [expr {0.5 * ($low + $high)}]
+                lassign [lnet::pin_run $cell_dir $header $netlist $state $middle 600e-9 100 $vout] current impedance power
+                if {$current < $iload} { set low $middle } else { set high $middle; set found [list $power $impedance] }
+            }
+            if {$found eq {}} {
+                dict set spice_pin $point $count none
+                dict set spice_source $point $count none
+            } else {
+                lassign $found power impedance
+                dict set spice_pin $point $count [eff::dbm $power]
+                dict set spice_source $point $count [series_source_dbm [eff::dbm $power] {*}$impedance]
+            }
+            puts "tt transistors $point N=$count: [dict get $spice_pin $point $count]"
         }
     } message]} {
         puts stderr "transistor run at N = $count failed: $message"
         exit 1
     }
-    dict set spice_pin $count [expr {$found eq {} ? "none" : [eff::dbm $found]}]
-    puts "tt transistors N=$count: [dict get $spice_pin $count]"
 }
 
 # REPORT
 proc cell {value} {
     if {$value eq "none"} { return "no solution" }
+    if {![string is double -strict $value]} { return $value }
     return [format %.2f $value]
 }
 set lines {}
 lappend lines "# Multiplier stage count" ""
 lappend lines "Generated by \`tclsh bench/stages.tcl\` (\`make stages\`) on [clock format [clock seconds] -format {%Y-%m-%d} -gmt 1]; do not edit by hand." ""
-lappend lines "The class-C solver gives the input power at the pins (dBm) for 1.5 V into 150 kOhm, with the diode fit of each corner (W/L $width/$diode::length, $diode::fingers fingers, body on the $body, well diodes $diode::wells). The cell is checked in at N = $cell_stages." ""
-lappend lines "| Corner | Von (V) | Rd (Ohm) |" "|---|---|---|"
+lappend lines "The class-C solver gives the input power at the pins (dBm) with the diode fit of each corner (W/L $width/$diode::length, $diode::fingers fingers, body on the $body, well diodes $diode::wells). The sensitivity point is the rail at 1.40 V taking 3 uA, the 2 uA load and the quiescent current. The efficiency point is 1.5 V into 150 kOhm. The fit window is 3 to 15 times each point's load current." ""
+lappend lines "The count that needs the least source power at the sensitivity point at ss_cold is N = $chosen. The cell is checked in at N = $cell_stages." ""
+lappend lines "| Corner | Von, sensitivity (V) | Rd, sensitivity (Ohm) | Von, efficiency (V) | Rd, efficiency (Ohm) |" "|---|---|---|---|---|"
 foreach corner $corners {
-    lassign [dict get $fits $corner] von rd
-    lappend lines "| $corner | [format %.3f $von] | [format %.0f $rd] |"
+    lassign [dict get $fits $corner sensitivity] von_s rd_s
+    lassign [dict get $fits $corner efficiency] von_e rd_e
+    lappend lines "| $corner | [format %.3f $von_s] | [format %.0f $rd_s] | [format %.3f $von_e] | [format %.0f $rd_e] |"
 }
-lappend lines "" "| N | ss_cold | tt | ff_hot | tt, transistors |" "|---|---|---|---|---|"
+foreach point $points heading {"Efficiency point, 1.5 V into 150 kOhm" "Sensitivity point, 3 uA at 1.40 V"} {
+    lappend lines "" "## $heading" "" "| N | ss_cold | tt | ff_hot | tt, transistors |" "|---|---|---|---|---|"
+    foreach count $counts {
+        set row "| $count |"
+        foreach corner $corners { append row " [cell [dict get $model $point $corner $count]] |" }
+        append row " [expr {[dict exists $spice_pin $point $count] ? [cell [dict get $spice_pin $point $count]] : {not run}}] |"
+        lappend lines $row
+    }
+}
+lappend lines "" "## Source power at the sensitivity point" "" "Available power (dBm) that the pin power needs through the L-network designed for the pin impedance at that count, with the coil's Q of 30." "" "| N | ss_cold | tt | ff_hot | tt, transistors |" "|---|---|---|---|---|"
 foreach count $counts {
     set row "| $count |"
-    foreach corner $corners { append row " [cell [dict get $model $corner $count]] |" }
-    append row " [expr {[dict exists $spice_pin $count] ? [cell [dict get $spice_pin $count]] : {not run}}] |"
+    foreach corner $corners {
+        append row " [cell [dict get $source sensitivity $corner $count]] |"
+    }
+    append row " [expr {[dict exists $spice_source sensitivity $count] ? [cell [dict get $spice_source sensitivity $count]] : {not run}}] |"
     lappend lines $row
 }
-lappend lines "" "The transistor column holds the rail at 1.5 V through 10 Ohm and bisects the pin amplitude, driven from 1 Ohm, until the rail takes 10 uA over the last 100 cycles of 600 ns. Solver and transistors disagree on the trend because the piecewise-linear fit misses the exponential forward current below its window."
+lappend lines "" "The transistor column holds the rail through 10 Ohm and bisects the pin amplitude, driven from 1 Ohm, until the rail takes the load over the last 100 cycles of 600 ns. The pin power excludes the L-network. Solver and transistors disagree where the piecewise-linear fit misses the exponential forward current below its window, and where the drain junction's reverse current outgrows the fitted forward current."
 set handle [open [file join $root doc stages.md] w]
 puts $handle [join $lines \n]
 close $handle

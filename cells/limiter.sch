@@ -43,12 +43,12 @@ T {unit} 2030 -50 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 2000 -30 0 0 {name=l16 lab=d5}
 C {devices/lab_pin.sym} 2000 30 0 0 {name=l17 lab=vss}
 C {devices/lab_pin.sym} 1980 0 0 0 {name=l18 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=C1 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
-T {16 x 16: 0.5 pF across the top leg, cancels the tap pole with C2} 30 250 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=C1 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+T {32 x 32: 2.1 pF across the top leg, a lead above the divider pole that outweighs the rail coupled into vref through the OTA pair} 30 250 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 0 270 0 0 {name=l19 lab=tap}
 C {devices/lab_pin.sym} 0 330 0 0 {name=l20 lab=vrect}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 300 0 0 {name=C2 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-T {22 x 22: about twice C1, so the tap ratio holds above the divider pole} 430 250 0 0 0.15 0.15 {}
+T {22 x 22: with C1 and the OTA gate, the tap takes about 0.6 of the rail at high frequency} 430 250 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 400 270 0 0 {name=l21 lab=tap}
 C {devices/lab_pin.sym} 400 330 0 0 {name=l22 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=Mn1 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}

@@ -41,4 +41,6 @@ On transistors at W = 40 um, held at 1.5 V from a 1 Ohm source, N = 10, 11, 12 a
 
 ## Fix
 
-None within the architecture as specified. The cell is kept at N = 12, W/L 40/0.35 with two fingers and the body on the cathode as a first cut on transistors, past which more stages add little. Tying the body to the anode instead (`-body anode` in the cell generator) reverse-biases both junctions of the off diode and gives about four times the forward current at 0.5 to 0.6 V. At the same ten-stage sizes it reached 9.8 % at tt in the eff bench, against 4.5 % with the body on the cathode, although both of those runs used the earlier settling that the note on the efficiency bench describes. That changes the architecture and needs the same design review as any other change before it replaces the checked-in cell.
+None within the architecture as specified. Tying the body to the anode instead (`-body anode` in the cell generator) reverse-biases both junctions of the off diode and gives about four times the forward current at 0.5 to 0.6 V. At the same ten-stage sizes it reached 9.8 % at tt in the eff bench, against 4.5 % with the body on the cathode, although both of those runs used the earlier settling that the note on the efficiency bench describes. The specification ties the body to the source, so that change is not taken.
+
+The cell was later narrowed to W = 14 um for the sensitivity point, as the note on the coil loss explains. At the efficiency point the narrow device runs at a higher forward voltage and the eff bench gives 4.9 % at tt (`signoff sim signoff/junco_wake.toml eff --corner tt`, schematic). The efficiency row stays unmet.
