@@ -36,7 +36,9 @@ xrsense sense 0 0 sky130_fd_pr__res_high_po W=0.35 L=3600
 .save v(vrect1) v(vrect2) v(vrect3) v(vreg1) v(vreg2) v(vreg3) v(rst_n1) v(rst_n2) v(rst_n3)
 .save v(x1.xdut.xref.ns) i(vsense)
 .control
-tran 200n 400u
+* Every node starts at zero. An operating point would find cstore of case 3 already charged to
+* about 1 V, and can leave the POR's hysteresis on its balance point.
+tran 200n 400u uic
 
 * RELEASE AND EARLY RELEASE
 let released = 1
