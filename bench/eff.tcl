@@ -184,6 +184,16 @@ proc eff::even_split {stages vout} {
     return [join $lines \n]
 }
 
+# Run a transient that saves vectors from two steps before t1, and return them as a table.
+proc eff::transient {dir name text step stop t1 vectors} {
+    append text ".control\nsave $vectors\ntran $step $stop [expr {$t1 - 2 * $step}] $step\n"
+    append text "set wr_singlescale\nset wr_vecnames\noption numdgt=10\n"
+    append text "wrdata $name.txt $vectors\n.endc\n.end\n"
+    file delete -force [file join $dir $name.txt]
+    spice::run $dir $name $text
+    return [eff::read_table [file join $dir $name.txt] [llength $vectors]]
+}
+
 # One run a power: the output is held at 1.5 V through 10 ohm until release, so that the stage
 # nodes settle with the carrier on, then left on 150 kohm and the holding capacitor. A single
 # run keeps the coupling capacitors' charge in phase with the carrier, which a restart from a
@@ -202,13 +212,7 @@ proc eff::run {dir header netlist source_dbm release stop cycles} {
     append text "vrelease release 0 pwl(0 1 $release 1 [expr {$release + 100e-12}] 0)\n"
     append text ".model hold_switch sw vt=0.5 vh=0 ron=10 roff=1e12\n"
     append text ".ic v(vrect)=$eff::vout\n[eff::even_split $stages $eff::vout]\n.option reltol=1e-4 method=gear\n"
-    append text ".control\nsave v(vrect) v(rf) i(vprobe)\n"
-    append text "tran $step $stop [expr {$t1 - 2 * $step}] $step\n"
-    append text "set wr_singlescale\nset wr_vecnames\noption numdgt=10\n"
-    append text "wrdata free.txt v(vrect) v(rf) i(vprobe)\n.endc\n.end\n"
-    file delete -force [file join $dir free.txt]
-    spice::run $dir free $text
-    set table [eff::read_table [file join $dir free.txt] 3]
+    set table [eff::transient $dir free $text $step $stop $t1 "v(vrect) v(rf) i(vprobe)"]
     set vmean [eff::mean $table 1 $t1 $t2]
     set drift [eff::slope $table 1 $t1 $t2]
     set pin [eff::mean_product $table 2 3 $t1 $t2]

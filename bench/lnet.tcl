@@ -40,6 +40,75 @@ proc lnet::design {r x} {
     return [dict create inductance [expr {($reactance - $x) / $w}] resistance $loss capacitance $capacitance]
 }
 
+# Available power that a pin power needs through the network designed for the pin r + jx. A pin that
+# the network cannot match gives "no match".
+proc lnet::source_dbm {pin_dbm r x} {
+    foreach value [list $pin_dbm $r $x] {
+        if {![string is double -strict $value]} {
+            error "source power needs numbers, not '$value'"
+        }
+    }
+    if {$r <= 0} {
+        error "load $r + j$x ohm has no positive resistance"
+    }
+    if {[catch {lnet::design $r $x} network]} {
+        return "no match"
+    }
+    return [expr {$pin_dbm - 10 * log10($r / ($r + [dict get $network resistance]))}]
+}
+
+# The same for a pin given as a parallel resistance and capacitance.
+proc lnet::parallel_source_dbm {pin_dbm rin cin} {
+    foreach value [list $rin $cin] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "parallel pin needs a positive resistance and capacitance, not '$value'"
+        }
+    }
+    set q [expr {2 * acos(-1) * $lnet::frequency * $rin * $cin}]
+    return [lnet::source_dbm $pin_dbm [expr {$rin / (1 + $q * $q)}] [expr {-$rin * $q / (1 + $q * $q)}]]
+}
+
+# Smallest amplitude whose first measured value reaches target. The value can fall again at large
+# amplitudes, so the bracket comes from a walk up from start, then count bisections narrow it.
+# measure is a command prefix that takes the amplitude and returns a list led by the value.
+# Returns the amplitude and the measure's list there, or an empty list if nothing up to stop reaches it.
+proc lnet::walk_search {measure start step stop count target} {
+    if {$step <= 0 || $stop < $start} {
+        error "walk needs a positive step and stop at or above start"
+    }
+    set low {}
+    set found {}
+    for {set amplitude $start} {$amplitude <= $stop + 1e-9} {set amplitude [expr {$amplitude + $step}]} {
+        set result [{*}$measure $amplitude]
+        if {![string is double -strict [lindex $result 0]]} {
+            error "measure gave '[lindex $result 0]' at $amplitude"
+        }
+        if {[lindex $result 0] >= $target} {
+            set found [list $amplitude $result]
+            break
+        }
+        set low $amplitude
+    }
+    if {$found eq {} || $low eq {}} {
+        return $found
+    }
+    set high [lindex $found 0]
+    for {set k 0} {$k < $count} {incr k} {
+        set middle [expr {0.5 * ($low + $high)}]
+        set result [{*}$measure $middle]
+        if {![string is double -strict [lindex $result 0]]} {
+            error "measure gave '[lindex $result 0]' at $middle"
+        }
+        if {[lindex $result 0] < $target} {
+            set low $middle
+        } else {
+            set high $middle
+            set found [list $middle $result]
+        }
+    }
+    return $found
+}
+
 # Impedance into src with the network and the load r + jx.
 proc lnet::input {network r x} {
     set w [expr {2 * acos(-1) * $lnet::frequency}]
@@ -88,12 +157,7 @@ proc lnet::pin_run {dir header netlist state amplitude stop cycles {rail {}}} {
     append text "vrf src 0 dc 0 sin(0 $amplitude $lnet::frequency)\nrsrc src rf 1\nxm rf vrect 0 multiplier\n"
     append text "vhold held 0 dc $rail\nrhold held vrect 10\n"
     append text "$state\n.option reltol=1e-4 method=gear\n"
-    append text ".control\nsave v(rf) i(vrf) i(vhold)\ntran $step $stop [expr {$t1 - 2 * $step}] $step\n"
-    append text "set wr_singlescale\nset wr_vecnames\noption numdgt=10\n"
-    append text "wrdata pin.txt v(rf) i(vrf) i(vhold)\n.endc\n.end\n"
-    file delete -force [file join $dir pin.txt]
-    spice::run $dir pin $text
-    set table [eff::read_table [file join $dir pin.txt] 3]
+    set table [eff::transient $dir pin $text $step $stop $t1 "v(rf) i(vrf) i(vhold)"]
     set current [eff::mean $table 3 $t1 $t2]
     set into {}
     foreach row $table {
@@ -119,12 +183,7 @@ proc lnet::check {dir header netlist state network stop cycles} {
     append text "xnet src rfin 0 lnet\nvprobe rfin rf dc 0\nxm rf vrect 0 multiplier\n"
     append text "vhold held 0 dc $lnet::vrect\nrhold held vrect 10\n"
     append text "$state\n.option reltol=1e-4 method=gear\n"
-    append text ".control\nsave v(rf) i(vprobe) i(vhold)\ntran $step $stop [expr {$t1 - 2 * $step}] $step\n"
-    append text "set wr_singlescale\nset wr_vecnames\noption numdgt=10\n"
-    append text "wrdata check.txt v(rf) i(vprobe) i(vhold)\n.endc\n.end\n"
-    file delete -force [file join $dir check.txt]
-    spice::run $dir check $text
-    set table [eff::read_table [file join $dir check.txt] 3]
+    set table [eff::transient $dir check $text $step $stop $t1 "v(rf) i(vprobe) i(vhold)"]
     return [list [eff::mean $table 3 $t1 $t2] [eff::mean_product $table 1 2 $t1 $t2]]
 }
 

@@ -21,7 +21,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - Rows ``limiter_stability`` (10 uA to 1 mA) and ``limiter`` at every corner. Recorded run of a step from no carrier to 0 dBm.
    * - RF runs are judged before the LDO has settled. Its closed-loop time constant is 4 to 6 us against a 4 us run, a creg precharged to 1.200 V carries the trimmed offset into the window, and its settling current sets the sign of ``rail_rise_mv``. At reltol 1e-3 a 1.4 V node carries 1.4 mV of error.
      - serious
-     - Every RF run starts from the state of the same netlist settled at the corner with the rail held at 1.40 V and the bench's trim code, and runs at reltol 1e-4.
+     - Every RF run starts from the state of the same netlist settled at the corner with the rail held at 1.40 V and the bench's trim code, and runs at reltol 1e-4. The rail stays held for the first 1.5 us of carrier while the coupling capacitors take their charge, and the judged window starts 2.4 us after its release.
      - The imbalance cases of the rail trend test (a 500 pF rail with a known 0.2 uA surplus and deficit), rows ``function_typical``, ``function`` and ``sensitivity_*``.
    * - The reference's mismatch budget is 3 to 8 times too small. A 20 um2 lvt pair gives 3.4 mV of threshold mismatch, 10 % of current in weak inversion and about 6 % on vref, against about 1 %. The trim residual was also 0.67 %, not 0.6 %.
      - serious
@@ -42,11 +42,11 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - The limiter can clamp the rail below the reference's start-up voltage. With cstore empty the reference has not started, the Miller capacitor lifts the clamp gate with the rail, and a clamp sized for 1 mA holds the rail near 0.65 V where the reference cannot start at ss_cold.
      - serious
      - The clamp gate is held low until ``ref_ok`` reports a running reference core.
-     - Start-up bench, case charging an empty cstore from about 5 uA.
+     - Start-up bench, case 3, which charges an empty cstore from 5 uA. Every case starts from zero, and the rail of case 3 reaches the limiter's onset at every corner.
    * - Reset can release while vref is still rising, because the POR trips at 1.72 times vref and cannot see a low vref. When boost ends the LDO aims at twice a low vref and the load pulls vreg down with rst_n high.
      - serious
-     - ``rst`` is also asserted while ``ref_ok`` is low, and ``ref_ok`` is decided from the core current, not from vref.
-     - Start-up bench: ``released`` is 0 if rst_n is ever high while vreg is below 0.93 V, on rail ramps up and down.
+     - ``rst`` is also asserted while ``ref_ok`` is low, and ``ref_ok`` is decided from the core current, not from vref. ``ref_ok`` follows the core by about 28 us, so vref has settled when it rises. The POR comparator's mirror load is lvt, so it still decides at a 1 V rail.
+     - Start-up bench: ``released`` is 0 if rst_n is ever high while vreg is below 0.93 V, on rail ramps up and down. The ramps up pass at every corner. The ramps down still fail at tt and ff_hot, where reset comes about 1 us late, and stand on the pending list.
    * - The limiter row can pass with the limiter disconnected. A 4 us run from 1.40 V at 0 dBm reaches only about 1.82 V with no clamp at all.
      - serious
      - The clamp run starts from the netlist settled with the rail held at 1.95 V and then releases it at 0 dBm, so an inadequate limiter lets the rail rise.

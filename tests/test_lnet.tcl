@@ -40,3 +40,55 @@ case impedance_from_phasors {
     expect_near $x 0 1e-9 "rotated reactance"
     expect_error { lnet::impedance {1.0 0.0} {0.0 0.0} }
 }
+
+# 10 - j100 ohm: the coil loss settles near 4.083 ohm, so the network passes 10/14.083 of the power.
+case source_power_adds_the_coil_loss {
+    expect_near [lnet::source_dbm -12.0 10 -100] [expr {-12.0 - 10 * log10(10 / 14.083)}] 0.01 "source power"
+    expect_near [lnet::source_dbm -12.0 10 -100] -10.513 0.01 "source power"
+    expect {[lnet::source_dbm -12.0 20 -100] < [lnet::source_dbm -12.0 10 -100]} "a larger pin resistance loses less"
+}
+
+case source_power_of_an_unmatched_pin {
+    expect {[lnet::source_dbm -12.0 60 -100] eq "no match"}
+    expect {[lnet::source_dbm -12.0 45 -300] eq "no match"} "the coil loss takes the total past 50 ohm"
+    expect_error { lnet::source_dbm -12.0 0 -100 }
+    expect_error { lnet::source_dbm abc 10 -100 }
+    expect_error { lnet::source_dbm -12.0 10 {} }
+}
+
+# 1 kOhm parallel with a Q of 5 is 38.46 - j192.3 ohm in series.
+case parallel_pin_as_a_series_load {
+    set cin [expr {5.0 / (2 * acos(-1) * 915e6 * 1000.0)}]
+    expect_near [lnet::parallel_source_dbm -12.0 1000 $cin] [lnet::source_dbm -12.0 38.4615 -192.3077] 0.001 "series equivalent"
+    expect {[lnet::parallel_source_dbm -12.0 1000 $cin] > -12.0} "the network loses power"
+    expect_error { lnet::parallel_source_dbm -12.0 -1000 $cin }
+    expect_error { lnet::parallel_source_dbm -12.0 1000 garbled }
+}
+
+# A value that rises to 4 at 0.8 and falls beyond it: the search must find 0.6 on the rising side.
+proc rising_then_falling {amplitude} {
+    if {$amplitude <= 0.8} {
+        return [list [expr {10.0 * ($amplitude - 0.4)}] rising]
+    }
+    return [list [expr {4.0 - 10.0 * ($amplitude - 0.8)}] falling]
+}
+
+case walk_search_takes_the_rising_side {
+    lassign [lnet::walk_search rising_then_falling 0.45 0.05 1.3 8 2.0] amplitude result
+    expect_near $amplitude 0.6 0.002 amplitude
+    expect {[lindex $result 1] eq "rising"}
+    lassign [lnet::walk_search rising_then_falling 0.45 0.05 1.3 8 3.5] amplitude result
+    expect_near $amplitude 0.75 0.002 "higher target"
+}
+
+case walk_search_finds_nothing_above_the_peak {
+    expect {[lnet::walk_search rising_then_falling 0.45 0.05 1.3 8 5.0] eq {}}
+}
+
+proc garbled_value {amplitude} { return [list nan?] }
+
+case walk_search_rejects_bad_input {
+    expect_error { lnet::walk_search garbled_value 0.45 0.05 1.3 8 2.0 }
+    expect_error { lnet::walk_search rising_then_falling 0.45 0 1.3 8 2.0 }
+    expect_error { lnet::walk_search rising_then_falling 1.3 0.05 0.45 8 2.0 }
+}

@@ -2,17 +2,17 @@
 
 ## What failed
 
-The clamp bench starts with the rail held at 1.95 V and releases it at 0 dBm with the macro powered down. At tt the rail does not settle near the limiter's onset of about 1.8 V. It falls to 1.29 V within 2 us and is still there, rising by about 5 mV/us, at the end of the 4 us run. The row limiter is met (1.25 V in `signoff sim signoff/junco_wake.toml clamp --corner tt`), but the judged window sees a rail that is recovering from the limiter's own undershoot rather than the limiter's clamping level.
+The clamp bench starts with the rail held at 1.95 V and releases it at 0 dBm with the macro powered down. At tt the rail does not settle near the limiter's onset of about 1.8 V. It falls to 1.35 V within 1.6 us and is rising by about 7 mV/us at the end of the 4 us run. The row limiter is met (1.375 V in `signoff sim signoff/junco_wake.toml clamp --corner tt`, 1.365 and 1.387 V at ss_cold and ff_hot), but the judged window sees a rail that is recovering from the limiter's own undershoot rather than the limiter's clamping level.
 
-The same deck, run by ngspice with the clamp gate saved, gave the following.
+The same deck, run by ngspice with signoff's `.spiceinit` and the clamp gate saved, gave the following with the 2.1 pF top-leg capacitor (before it was raised, the rail fell to 1.29 V).
 
 | Time after release (us) | vrect (V) | Clamp gate (V) |
 |---|---|---|
-| 0.1 | 1.53 | 0.93 |
-| 0.5 | 1.33 | 0.68 |
-| 1 | 1.30 | 0.63 |
-| 2 | 1.29 | 0.60 |
-| 4 | 1.30 | 0.58 |
+| 0.1 | 1.54 | 0.91 |
+| 0.5 | 1.38 | 0.66 |
+| 1 | 1.36 | 0.62 |
+| 2 | 1.36 | 0.58 |
+| 4 | 1.38 | 0.56 |
 
 ## Cause
 
