@@ -68,6 +68,28 @@ proc lnet::parallel_source_dbm {pin_dbm rin cin} {
     return [lnet::source_dbm $pin_dbm [expr {$rin / (1 + $q * $q)}] [expr {-$rin * $q / (1 + $q * $q)}]]
 }
 
+# Largest count whose source power lies within margin dB of the least, from a dict of count and
+# source power. Values that are not numbers ("no match", "none") are passed over.
+proc lnet::least_count {powers margin} {
+    set best {}
+    dict for {count value} $powers {
+        if {![string is integer -strict $count]} {
+            error "count '$count' is not a whole number"
+        }
+        if {[string is double -strict $value] && ($best eq {} || $value < $best)} {
+            set best $value
+        }
+    }
+    set chosen {}
+    dict for {count value} $powers {
+        if {$best ne {} && [string is double -strict $value] && $value <= $best + $margin
+            && ($chosen eq {} || $count > $chosen)} {
+            set chosen $count
+        }
+    }
+    return $chosen
+}
+
 # Smallest amplitude whose first measured value reaches target. The value can fall again at large
 # amplitudes, so the bracket comes from a walk up from start, then count bisections narrow it.
 # measure is a command prefix that takes the amplitude and returns a list led by the value.

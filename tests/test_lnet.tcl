@@ -92,3 +92,22 @@ case walk_search_rejects_bad_input {
     expect_error { lnet::walk_search rising_then_falling 0.45 0 1.3 8 2.0 }
     expect_error { lnet::walk_search rising_then_falling 1.3 0.05 0.45 8 2.0 }
 }
+
+case least_count_takes_the_least_power {
+    expect {[lnet::least_count {10 -11.8 11 -11.5 12 -11.2} 0.0] == 10}
+    expect {[lnet::least_count {10 -11.2 11 -11.5 12 -11.8} 0.0] == 12} "reversed order"
+    expect {[lnet::least_count {9 "no match" 10 -11.0 11 -11.1} 0.0] == 11} "no match passed over"
+}
+
+case least_count_takes_the_largest_within_the_margin {
+    expect {[lnet::least_count {11 -11.09 12 -10.99 13 -10.84} 0.2] == 12}
+    expect {[lnet::least_count {11 -10.84 12 -10.99 13 -11.09} 0.2] == 13} "reversed values"
+    expect {[lnet::least_count {11 -11.09 12 -10.99 13 -10.84} 0.05] == 11} "tight margin"
+}
+
+case least_count_of_nothing_or_garbage {
+    expect {[lnet::least_count {9 none 10 "no match"} 0.2] eq {}}
+    expect {[lnet::least_count {} 0.2] eq {}}
+    expect_error { lnet::least_count {ten -11.0} 0.2 }
+    expect_error { lnet::least_count {10 -11.0 11} 0.2 }
+}

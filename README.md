@@ -1,6 +1,6 @@
 # junco-wake
 
-junco-wake is the RF power front end of a passive UHF RFID tag, built as a SKY130 hard macro at transistor level. A Dickson multiplier rectifies the 866 to 953 MHz carrier into a rail (vrect), a shunt limiter holds that rail below 1.95 V, a beta-multiplier reference gives the bias currents and a 0.6 V reference, an LDO regulates a trimmed 1.2 V supply (vreg), and a power-on reset tells the tag's logic when vreg can be used. Every block runs from vrect, so the control logic keeps working when vreg is gone.
+junco-wake is the RF power front end of a passive UHF RFID tag, built as a SKY130 hard macro at transistor level. A twelve-stage Dickson multiplier rectifies the 866 to 953 MHz carrier into a rail (vrect), a shunt limiter holds that rail below 1.95 V, a beta-multiplier reference gives the bias currents and a 0.6 V reference, an LDO regulates a trimmed 1.2 V supply (vreg), and a power-on reset tells the tag's logic when vreg can be used. Every block runs from vrect, so the control logic keeps working when vreg is gone.
 
 ```
 rf ──► multiplier ──► vrect ──┬── limiter ◄──────────── ref_ok
@@ -16,7 +16,7 @@ rf ──► multiplier ──► vrect ──┬── limiter ◄────�
 |---|---|---|
 | rf | input | carrier from the matching network, referred to vss |
 | vss | ground | RF return and substrate |
-| vrect | output | rectified rail, 1.40 to 1.65 V regulating, at most 1.95 V under the limiter |
+| vrect | output | rectified rail, about 1.40 V at the sensitivity point, held below 1.95 V by the limiter |
 | vreg | output | 1.2 V after trim, 2 uA load |
 | rst_n | output | low while vreg is not good, the reference has not started, or pd is high |
 | pd | input | power-down, active high, in the vrect domain |
@@ -24,7 +24,13 @@ rf ──► multiplier ──► vrect ──┬── limiter ◄────�
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic netlists (no block is drawn or extracted yet), from `signoff run signoff/junco_wake.toml` as CI runs it (`make test`, RUN_DATE). The worst corner is given where a row runs at several. Rows that are not met stand in `signoff/pending` with the reason.
+
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+RESULT_ROWS
+
+The design notes in `doc/notes/` give the cause and fix of each failure met on the way, and `doc/stages.md` the stage-count table (`make stages`, class-C solver and tt transistors).
 
 ## Use
 
