@@ -8,7 +8,7 @@ The same deck run by ngspice without the `.spiceinit` that signoff writes gave 8
 
 ## Cause
 
-At 1 mA the loop gain fell from 0 dB into a notch near 100 kHz, with the phase at -151 degrees at the unity crossing. The rail reaches vref as well as the tap. Above a few kHz vref follows the rail by -9.6 dB, mostly through the gate capacitance of the OTA's vref input, whose source sits on the tail that moves with the tap. The compensated divider gives the tap -9.0 dB of the rail at the same frequencies. The OTA sees the small difference of the two, so the loop gain collapses where they meet. Blackman's formula in the bench opens both inputs, which is right, because both paths are loops through the OTA.
+At 1 mA the loop gain fell from 0 dB into a notch near 100 kHz, with the phase at -151 degrees at the unity crossing. The rail reaches vref as well as the tap. Above a few kHz vref follows the rail by -9.6 dB. Part of that comes through the gate capacitance of the OTA's vref input, whose source sits on the tail that moves with the tap, and part from the reference itself, as the note on the POR at a low rail describes. The compensated divider gives the tap -9.0 dB of the rail at the same frequencies. The OTA sees the small difference of the two, so the loop gain collapses where they meet. Blackman's formula in the bench opens both inputs, which is right, because both paths are loops through the OTA.
 
 ## Fix
 

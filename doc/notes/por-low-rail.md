@@ -22,6 +22,20 @@ With both, case 3 holds reset until vreg is above 1.03 V at every corner, and th
 Cases 1 and 2 still fail at tt and ff_hot on the ramp down, where the rail falls at 75 mV/us. vreg then falls at about 45 mV/us and passes 0.93 V about 1 us before reset is asserted (at tt, vreg is 0.91 V with the rail at 0.98 V). Two effects add up:
 
 - The comparator's decision takes about 1 us at its 20 nA bias.
-- vref sags during the ramp, from 0.59 V to 0.51 V by a rail of 1.05 V, because the rail reaches it through the gate-to-well capacitance of the limiter's vref input and through the reference's slow core. The POR compares against the sagging vref, so its threshold falls with it.
+- vref sags during the ramp, from 0.59 V to 0.51 V by a rail of 1.05 V. The POR compares against the sagging vref, so its threshold falls with it.
 
-A faster comparator costs quiescent current that the sensitivity point does not have to spare. The limiter's input pair on its own n-well tied to its tail cut the sag at a 1.2 V rail from 57 to 49 mV, not enough on its own, and was not kept. The ramp-down cases stay on the pending list.
+An AC run of the macro with the rail forced at 1.3 V (tt, LDO and POR awake, 2 uA load) shows where the sag comes from. vref follows the rail by -32 dB at DC, rising above 3 kHz to -11.7 dB at 32 kHz.
+
+| Case at 32 kHz | vref over rail (dB) |
+|---|---|
+| macro as drawn | -11.7 |
+| limiter's vref input on a separate 0.59 V source | -15.4 |
+| LDO's and POR's vref inputs on a separate source | -12.2 and -11.6 |
+| all three inputs on a separate source | -16.4 |
+| as drawn, with 1 pF from the reference's mirror gate pg to vrect | -14.3 |
+| as drawn, with 3 pF from pg to vrect | -16.1 |
+| loads removed, Mp3 replaced by an ideal 19.8 nA source | no coupling |
+
+The reference's own share comes from its vref branch. The mirror gate pg follows the rail to within about 2 % at 32 kHz, because its capacitance to ground is not negligible against 1/gm of the diode Mp2, and in weak inversion those 2 % of the rail on Vsg modulate the Mp3 current strongly. The limiter's vref input adds the rest. A capacitor from pg to vrect helps, but slows the start-up, where Mn6 must pull pg down. The limiter's input pair on its own n-well tied to its tail cut the transient sag at a 1.2 V rail only from 57 to 49 mV and was not kept.
+
+A faster comparator costs quiescent current that the sensitivity point does not have to spare. The ramp-down cases stay on the pending list.
