@@ -24,7 +24,7 @@ Cases 1 and 2 still fail at tt and ff_hot on the ramp down, where the rail falls
 - The comparator's decision takes about 1 us at its 20 nA bias.
 - vref sags during the ramp, from 0.59 V to 0.51 V by a rail of 1.05 V. The POR compares against the sagging vref, so its threshold falls with it.
 
-An AC run of the macro with the rail forced at 1.3 V (tt, LDO and POR awake, 2 uA load) shows where the sag comes from. vref follows the rail by -32 dB at DC, rising above 3 kHz to -11.7 dB at 32 kHz.
+An AC run of the macro with the rail forced at 1.3 V (tt, LDO and POR awake, 2 uA load, from a deck that is not kept) shows where the sag comes from. vref follows the rail by -32 dB at DC, rising above 3 kHz to -11.7 dB at 32 kHz.
 
 | Case at 32 kHz | vref over rail (dB) |
 |---|---|
