@@ -131,6 +131,27 @@ proc diode::read_sweep {path} {
 
 # FORWARD FIT
 # Least squares of V = Von + Rd*I over the points whose current lies in [low, high].
+# Reverse branch of a sweep as the solver reads it: the reverse bias and the reverse current, each
+# positive, from the smallest bias up. A current that runs forward there is taken as zero.
+proc diode::write_reverse {path volts currents} {
+    if {[llength $volts] != [llength $currents] || [llength $volts] == 0} {
+        error "reverse branch needs as many currents as voltages"
+    }
+    set lines {}
+    foreach v [lreverse $volts] i [lreverse $currents] {
+        if {![string is double -strict $v] || ![string is double -strict $i]} {
+            error "reverse branch has a value that is not a number: $v $i"
+        }
+        if {$v < 0} { lappend lines "[expr {-$v}] [expr {max(-$i, 0.0)}]" }
+    }
+    if {[llength $lines] == 0} {
+        error "the sweep has no reverse branch"
+    }
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+}
+
 proc diode::fit {volts currents low high} {
     if {[llength $volts] != [llength $currents]} {
         error "fit needs as many voltages as currents"

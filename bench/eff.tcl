@@ -159,12 +159,15 @@ proc eff::stages {netlist} {
     return $stages
 }
 
-proc eff::carrier {source_dbm} {
+# 50 ohm source behind the L-network of bench/lnet.inc, or behind the lnet subcircuit given as text.
+proc eff::carrier {source_dbm {network {}}} {
     set watts [expr {1e-3 * pow(10.0, $source_dbm / 10.0)}]
     set peak [expr {sqrt(8.0 * 50.0 * $watts)}]
-    set root [file dirname $::here]
+    if {$network eq {}} {
+        set network ".include [file join [file dirname $::here] bench lnet.inc]"
+    }
     return [join [list \
-        ".include $root/bench/lnet.inc" \
+        $network \
         "vcarrier gen 0 dc 0 sin(0 $peak $eff::frequency)" \
         "rsource gen src 50" \
         "xnet src rfin 0 lnet" \

@@ -31,11 +31,7 @@ if {[catch {
     # Fit over the peak currents of a conduction angle near 60 degrees at the load. The line
     # through the low currents misses the exponential knee and finds no solution at all.
     lassign [diode::fit $volts $currents [expr {3 * $iload}] [expr {15 * $iload}]] von rd
-    set handle [open [file join $dir reverse.txt] w]
-    foreach v [lreverse $volts] i [lreverse $currents] {
-        if {$v < 0} { puts $handle "[expr {-$v}] [expr {max(-$i, 0.0)}]" }
-    }
-    close $handle
+    diode::write_reverse [file join $dir reverse.txt] $volts $currents
 } message]} {
     puts stderr "diode fit failed: $message"
     exit 1

@@ -77,11 +77,7 @@ foreach corner $corners {
             set iload [dict get $point_iload $point]
             dict set fits $corner $point [diode::fit $volts $currents [expr {3 * $iload}] [expr {15 * $iload}]]
         }
-        set handle [open [file join $corner_dir reverse.txt] w]
-        foreach v [lreverse $volts] i [lreverse $currents] {
-            if {$v < 0} { puts $handle "[expr {-$v}] [expr {max(-$i, 0.0)}]" }
-        }
-        close $handle
+        diode::write_reverse [file join $corner_dir reverse.txt] $volts $currents
     } message]} {
         puts stderr "diode fit at $corner failed: $message"
         exit 1

@@ -65,3 +65,29 @@ case garbled_sweep_fails {
     expect_error { diode::read_sweep [case_file multiplier_garbled_sweep.txt] }
     expect_error { diode::read_sweep [case_file multiplier_missing_sweep.txt] }
 }
+
+# Sweep from -0.2 V to 0.1 V: the reverse branch comes out from the smallest bias up, with signs
+# turned, and a forward-running current in it reads as zero.
+case reverse_branch_known_answer {
+    set path [file join [pwd] build tests reverse.txt]
+    file mkdir [file dirname $path]
+    diode::write_reverse $path {-0.2 -0.1 0.0 0.1} {-3e-9 1e-12 0.0 5e-6}
+    set handle [open $path]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    expect {[llength $lines] == 2} "two reverse points"
+    lassign [lindex $lines 0] v0 i0
+    lassign [lindex $lines 1] v1 i1
+    expect_near $v0 0.1 1e-12 "first bias"
+    expect_near $i0 0.0 1e-15 "forward-running current"
+    expect_near $v1 0.2 1e-12 "second bias"
+    expect_near $i1 3e-9 1e-15 "reverse current"
+}
+
+case reverse_branch_rejects_bad_sweeps {
+    set path [file join [pwd] build tests reverse.txt]
+    expect_error { diode::write_reverse $path {-0.2 -0.1} {1e-9} }
+    expect_error { diode::write_reverse $path {0.0 0.1} {0.0 1e-6} }
+    expect_error { diode::write_reverse $path {-0.2 x} {1e-9 2e-9} }
+    expect_error { diode::write_reverse $path {} {} }
+}

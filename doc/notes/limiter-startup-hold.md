@@ -24,3 +24,7 @@ The hold is now a 2/0.5 nfet_01v8_lvt, driven by an inverter with a 1/0.5 pfet_0
 ## Overshoot after release
 
 At tt the rail overshoots to 1.97 V when charged from 5 uA, because the clamp gate must move about 0.5 V from the hold level before the clamp conducts, and the OTA slews 3 pF with its 50 nA floor. This exceeds 1.95 V. The clamp bench starts from a settled 1.95 V rail and does not cover it. A clamp gate that idles near its threshold, or a smaller Miller capacitor with more floor current, would shorten the delay.
+
+Since the top-leg capacitor went from 0.5 to 2.1 pF (note 'Limiter: loop notch from the rail coupled into vref'), the tap carries more of a fast rail edge and the clamp acts sooner. The peak of the rail in startup case 3, which charges an empty cstore from 5 uA, is 1.865 V at tt, 1.924 V at ss_cold and 1.797 V at ff_hot. These come from the startup decks of the CI run, run again by ngspice with the peak measured. No row holds this peak, and ss_cold leaves only 26 mV to 1.95 V, so it stays on the pending list.
+
+The phase margins in the table above were not reproduced by the limiter_loop bench under signoff, which gave 28.5 degrees at tt before the top-leg capacitor was raised. That note gives the figures that stand.

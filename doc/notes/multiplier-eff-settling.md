@@ -15,4 +15,6 @@ A single run held at 1.5 V through 10 Ohm from the even split of the output show
 
 ## Fix
 
-Each search run is now one transient at a step of 1/40 of a period. The output is held at 1.5 V through a 10 Ohm switch for 600 ns and then released onto 150 kOhm and 200 pF, and the last 100 cycles before 1 us are measured. With that, tt gives 7.3 % and the source power at which the output holds 1.5 V agrees within 0.1 dB with the held run. Note that the same step hazard applies to any settling of the macro with the carrier on.
+Each search run is now one transient at a step of 1/40 of a period. The output is held at 1.5 V through a 10 Ohm switch for 600 ns and then released onto 150 kOhm and 200 pF, and the last 100 cycles before 1 us are measured. With that, the 40 um cell of the time gave 7.3 % at tt and the source power at which the output holds 1.5 V agrees within 0.1 dB with the held run. Note that the same step hazard applies to any settling of the macro with the carrier on.
+
+The 14 um cell that replaced it gives 4.9 % at tt in the same bench (`signoff sim signoff/junco_wake.toml eff --corner tt`), as the note on the coil loss explains.

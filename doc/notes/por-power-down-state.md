@@ -12,4 +12,4 @@ The comparator inputs are swapped, so that c1 is high while vreg is below the th
 
 ## Result
 
-With an ideal 0.6 V vref and a slow ramp, the POR releases at 1.039 V (tt), 1.041 V (ss_cold) and 1.041 V (ff_hot) and asserts at 0.920 V, 0.921 V and 0.922 V. In power-down at ff_hot and 1.65 V it draws 3.6 nA with vreg collapsed and 7.2 nA with vreg still at 1.2 V, ib_por excluded. The real vref spread adds to these thresholds directly, about 1.7 mV of vreg for each mV of vref.
+In runs of the POR alone on the schematic, with an ideal 0.6 V vref and a slow ramp (decks that are not kept, and made before the comparator load moved to lvt devices as the note on the POR at a low rail describes), the POR releases at 1.039 V (tt), 1.041 V (ss_cold) and 1.041 V (ff_hot) and asserts at 0.920 V, 0.921 V and 0.922 V. In power-down at ff_hot and 1.65 V it draws 3.6 nA with vreg collapsed and 7.2 nA with vreg still at 1.2 V, ib_por excluded. The real vref spread adds to these thresholds directly, about 1.7 mV of vreg for each mV of vref.
