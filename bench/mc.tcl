@@ -22,17 +22,25 @@ append deck "vrail supply 0 pwl(0 0 1u $rail)\nrrail supply vrect 10\n"
 append deck "vpd pd_drive 0 pwl(0 $rail 20u $rail 20.01u 0)\nrpd pd_drive pd 1k\n"
 append deck "vrf rf 0 dc 0\n"
 append deck ".save v(vreg) v(rst_n)\n"
-append deck ".control\ntran 20n 120u\n"
-append deck "meas tran vreg_v avg v(vreg) from=110u to=120u\n"
-append deck "meas tran vreg_min_v min v(vreg) from=110u to=120u\n"
-append deck "meas tran rst_n_min_v min v(rst_n) from=110u to=120u\n"
-foreach name {vreg_v vreg_min_v rst_n_min_v} {
+append deck ".control\ntran 50n 300u\n"
+append deck "meas tran vreg_v avg v(vreg) from=280u to=300u\n"
+append deck "meas tran vreg_early_v avg v(vreg) from=260u to=280u\n"
+append deck "meas tran vreg_min_v min v(vreg) from=280u to=300u\n"
+append deck "meas tran rst_n_min_v min v(rst_n) from=280u to=300u\n"
+foreach name {vreg_v vreg_early_v vreg_min_v rst_n_min_v} {
     append deck "print $name\n"
 }
 append deck ".endc\n.end\n"
 set values [spice::run $dir sample $deck]
 
 set vreg_v [spice::get $values vreg_v]
+set drift [expr {$vreg_v - [spice::get $values vreg_early_v]}]
+
+# A sample still moving by more than a tenth of a trim step was judged too early.
+if {abs($drift) > 1.2e-3} {
+    error "vreg of sample $env(SIGNOFF_SEED) not settled: moved [format %.2f [expr {$drift * 1e3}]] mV in the last 20 us"
+}
 puts "vreg_v = $vreg_v"
+puts "vreg_mv = [expr {$vreg_v * 1000.0}]"
 puts "vreg_error_pct = [figures::error_pct $vreg_v $target]"
 puts "released = [figures::released [spice::get $values rst_n_min_v] [spice::get $values vreg_min_v]]"

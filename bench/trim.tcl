@@ -3,7 +3,7 @@
 namespace eval trim {
     variable target 1.2
     variable rail 1.5
-    variable stop 150e-6
+    variable stop 300e-6
 }
 
 # CODE PICKING

@@ -17,24 +17,69 @@ C {devices/opin.sym} -400 120 0 0 {name=p4 lab=ib_ldo}
 C {devices/opin.sym} -400 160 0 0 {name=p5 lab=ib_por}
 C {devices/opin.sym} -400 200 0 0 {name=p6 lab=ib_lim}
 C {devices/opin.sym} -400 240 0 0 {name=p7 lab=ref_ok}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=Mp1 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {W/L 1/20: 20 nA mirror, lvt for headroom at ss_cold on 1.40 V} 40 -70 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=vrect}
-C {devices/lab_pin.sym} 20 30 0 0 {name=l2 lab=ng}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=pg}
-C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vrect}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=Mp2 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {W/L 1/20: mirror diode, same as Mp1} 440 -70 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 420 -30 0 0 {name=l5 lab=vrect}
-C {devices/lab_pin.sym} 420 30 0 0 {name=l6 lab=pg}
-C {devices/lab_pin.sym} 380 0 0 0 {name=l7 lab=pg}
-C {devices/lab_pin.sym} 420 0 0 0 {name=l8 lab=vrect}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 0 0 0 {name=Mp3 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {W/L 1/20: copy of the core current for vref} 840 -70 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 820 -30 0 0 {name=l9 lab=vrect}
-C {devices/lab_pin.sym} 820 30 0 0 {name=l10 lab=vref}
-C {devices/lab_pin.sym} 780 0 0 0 {name=l11 lab=pg}
-C {devices/lab_pin.sym} 820 0 0 0 {name=l12 lab=vrect}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=Mp1a L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {W/L 4 x 0.42/20 in series: core mirror, long and narrow so that gm/I is 5 /V, 1.3 % of current for the pair} 40 -70 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 20 -30 0 0 {name=l201 lab=vrect}
+C {devices/lab_pin.sym} 20 30 0 0 {name=l202 lab=mp1_1}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l203 lab=pg}
+C {devices/lab_pin.sym} 20 0 0 0 {name=l204 lab=vrect}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 0 0 0 {name=Mp1b L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 120 -30 0 0 {name=l205 lab=mp1_1}
+C {devices/lab_pin.sym} 120 30 0 0 {name=l206 lab=mp1_2}
+C {devices/lab_pin.sym} 80 0 0 0 {name=l207 lab=pg}
+C {devices/lab_pin.sym} 120 0 0 0 {name=l208 lab=vrect}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 0 0 0 {name=Mp1c L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 220 -30 0 0 {name=l209 lab=mp1_2}
+C {devices/lab_pin.sym} 220 30 0 0 {name=l210 lab=mp1_3}
+C {devices/lab_pin.sym} 180 0 0 0 {name=l211 lab=pg}
+C {devices/lab_pin.sym} 220 0 0 0 {name=l212 lab=vrect}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 0 0 0 {name=Mp1d L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 320 -30 0 0 {name=l213 lab=mp1_3}
+C {devices/lab_pin.sym} 320 30 0 0 {name=l214 lab=ng}
+C {devices/lab_pin.sym} 280 0 0 0 {name=l215 lab=pg}
+C {devices/lab_pin.sym} 320 0 0 0 {name=l216 lab=vrect}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=Mp2a L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {W/L 4 x 0.42/20 in series: mirror diode, same as Mp1} 440 -70 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 420 -30 0 0 {name=l217 lab=vrect}
+C {devices/lab_pin.sym} 420 30 0 0 {name=l218 lab=mp2_1}
+C {devices/lab_pin.sym} 380 0 0 0 {name=l219 lab=pg}
+C {devices/lab_pin.sym} 420 0 0 0 {name=l220 lab=vrect}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 0 0 0 {name=Mp2b L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 520 -30 0 0 {name=l221 lab=mp2_1}
+C {devices/lab_pin.sym} 520 30 0 0 {name=l222 lab=mp2_2}
+C {devices/lab_pin.sym} 480 0 0 0 {name=l223 lab=pg}
+C {devices/lab_pin.sym} 520 0 0 0 {name=l224 lab=vrect}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 0 0 0 {name=Mp2c L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 620 -30 0 0 {name=l225 lab=mp2_2}
+C {devices/lab_pin.sym} 620 30 0 0 {name=l226 lab=mp2_3}
+C {devices/lab_pin.sym} 580 0 0 0 {name=l227 lab=pg}
+C {devices/lab_pin.sym} 620 0 0 0 {name=l228 lab=vrect}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 0 0 0 {name=Mp2d L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 720 -30 0 0 {name=l229 lab=mp2_3}
+C {devices/lab_pin.sym} 720 30 0 0 {name=l230 lab=pg}
+C {devices/lab_pin.sym} 680 0 0 0 {name=l231 lab=pg}
+C {devices/lab_pin.sym} 720 0 0 0 {name=l232 lab=vrect}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 0 0 0 {name=Mp3a L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {W/L 4 x 0.42/20 in series: copy of the core current for vref, matched to Mp2} 840 -70 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 820 -30 0 0 {name=l233 lab=vrect}
+C {devices/lab_pin.sym} 820 30 0 0 {name=l234 lab=mp3_1}
+C {devices/lab_pin.sym} 780 0 0 0 {name=l235 lab=pg}
+C {devices/lab_pin.sym} 820 0 0 0 {name=l236 lab=vrect}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 0 0 0 {name=Mp3b L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 920 -30 0 0 {name=l237 lab=mp3_1}
+C {devices/lab_pin.sym} 920 30 0 0 {name=l238 lab=mp3_2}
+C {devices/lab_pin.sym} 880 0 0 0 {name=l239 lab=pg}
+C {devices/lab_pin.sym} 920 0 0 0 {name=l240 lab=vrect}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 0 0 0 {name=Mp3c L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1020 -30 0 0 {name=l241 lab=mp3_2}
+C {devices/lab_pin.sym} 1020 30 0 0 {name=l242 lab=mp3_3}
+C {devices/lab_pin.sym} 980 0 0 0 {name=l243 lab=pg}
+C {devices/lab_pin.sym} 1020 0 0 0 {name=l244 lab=vrect}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 0 0 0 {name=Mp3d L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1120 -30 0 0 {name=l245 lab=mp3_3}
+C {devices/lab_pin.sym} 1120 30 0 0 {name=l246 lab=vref}
+C {devices/lab_pin.sym} 1080 0 0 0 {name=l247 lab=pg}
+C {devices/lab_pin.sym} 1120 0 0 0 {name=l248 lab=vrect}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=Mp4 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {W/L 1/4: copy of the Mn9 current against Mn4, short for a fast mirror} 1240 -70 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l13 lab=vrect}
@@ -47,50 +92,95 @@ C {devices/lab_pin.sym} 1220 -330 0 0 {name=l17 lab=vrect}
 C {devices/lab_pin.sym} 1220 -270 0 0 {name=l18 lab=dm}
 C {devices/lab_pin.sym} 1180 -300 0 0 {name=l19 lab=dm}
 C {devices/lab_pin.sym} 1220 -300 0 0 {name=l20 lab=vrect}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 0 0 0 {name=Mp5 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {W/L 1/20: 20 nA to the LDO} 1640 -70 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1620 -30 0 0 {name=l21 lab=vrect}
-C {devices/lab_pin.sym} 1620 30 0 0 {name=l22 lab=ib_ldo}
-C {devices/lab_pin.sym} 1580 0 0 0 {name=l23 lab=pg}
-C {devices/lab_pin.sym} 1620 0 0 0 {name=l24 lab=vrect}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 0 0 0 {name=Mp6 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {W/L 1/20: 20 nA to the POR} 2040 -70 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 2020 -30 0 0 {name=l25 lab=vrect}
-C {devices/lab_pin.sym} 2020 30 0 0 {name=l26 lab=ib_por}
-C {devices/lab_pin.sym} 1980 0 0 0 {name=l27 lab=pg}
-C {devices/lab_pin.sym} 2020 0 0 0 {name=l28 lab=vrect}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 0 0 0 {name=Mp7 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {W/L 1/20: 20 nA to the limiter} 2440 -70 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 2420 -30 0 0 {name=l29 lab=vrect}
-C {devices/lab_pin.sym} 2420 30 0 0 {name=l30 lab=ib_lim}
-C {devices/lab_pin.sym} 2380 0 0 0 {name=l31 lab=pg}
-C {devices/lab_pin.sym} 2420 0 0 0 {name=l32 lab=vrect}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=Mn1 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {W/L 4/8: unit of K = 8, deep weak inversion at 20 nA} 40 230 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 0 0 0 {name=Mp5a L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {W/L 4 x 0.42/20 in series: 20 nA to the LDO, same stack as Mp2 so the ratio holds over the corners} 1640 -70 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1620 -30 0 0 {name=l249 lab=vrect}
+C {devices/lab_pin.sym} 1620 30 0 0 {name=l250 lab=mp5_1}
+C {devices/lab_pin.sym} 1580 0 0 0 {name=l251 lab=pg}
+C {devices/lab_pin.sym} 1620 0 0 0 {name=l252 lab=vrect}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 0 0 0 {name=Mp5b L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1720 -30 0 0 {name=l253 lab=mp5_1}
+C {devices/lab_pin.sym} 1720 30 0 0 {name=l254 lab=mp5_2}
+C {devices/lab_pin.sym} 1680 0 0 0 {name=l255 lab=pg}
+C {devices/lab_pin.sym} 1720 0 0 0 {name=l256 lab=vrect}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 0 0 0 {name=Mp5c L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1820 -30 0 0 {name=l257 lab=mp5_2}
+C {devices/lab_pin.sym} 1820 30 0 0 {name=l258 lab=mp5_3}
+C {devices/lab_pin.sym} 1780 0 0 0 {name=l259 lab=pg}
+C {devices/lab_pin.sym} 1820 0 0 0 {name=l260 lab=vrect}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 0 0 0 {name=Mp5d L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1920 -30 0 0 {name=l261 lab=mp5_3}
+C {devices/lab_pin.sym} 1920 30 0 0 {name=l262 lab=ib_ldo}
+C {devices/lab_pin.sym} 1880 0 0 0 {name=l263 lab=pg}
+C {devices/lab_pin.sym} 1920 0 0 0 {name=l264 lab=vrect}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 0 0 0 {name=Mp6a L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {W/L 4 x 0.42/20 in series: 20 nA to the POR} 2040 -70 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 2020 -30 0 0 {name=l265 lab=vrect}
+C {devices/lab_pin.sym} 2020 30 0 0 {name=l266 lab=mp6_1}
+C {devices/lab_pin.sym} 1980 0 0 0 {name=l267 lab=pg}
+C {devices/lab_pin.sym} 2020 0 0 0 {name=l268 lab=vrect}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 0 0 0 {name=Mp6b L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2120 -30 0 0 {name=l269 lab=mp6_1}
+C {devices/lab_pin.sym} 2120 30 0 0 {name=l270 lab=mp6_2}
+C {devices/lab_pin.sym} 2080 0 0 0 {name=l271 lab=pg}
+C {devices/lab_pin.sym} 2120 0 0 0 {name=l272 lab=vrect}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 0 0 0 {name=Mp6c L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2220 -30 0 0 {name=l273 lab=mp6_2}
+C {devices/lab_pin.sym} 2220 30 0 0 {name=l274 lab=mp6_3}
+C {devices/lab_pin.sym} 2180 0 0 0 {name=l275 lab=pg}
+C {devices/lab_pin.sym} 2220 0 0 0 {name=l276 lab=vrect}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 0 0 0 {name=Mp6d L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2320 -30 0 0 {name=l277 lab=mp6_3}
+C {devices/lab_pin.sym} 2320 30 0 0 {name=l278 lab=ib_por}
+C {devices/lab_pin.sym} 2280 0 0 0 {name=l279 lab=pg}
+C {devices/lab_pin.sym} 2320 0 0 0 {name=l280 lab=vrect}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 0 0 0 {name=Mp7a L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {W/L 4 x 0.42/20 in series: 20 nA to the limiter} 2440 -70 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 2420 -30 0 0 {name=l281 lab=vrect}
+C {devices/lab_pin.sym} 2420 30 0 0 {name=l282 lab=mp7_1}
+C {devices/lab_pin.sym} 2380 0 0 0 {name=l283 lab=pg}
+C {devices/lab_pin.sym} 2420 0 0 0 {name=l284 lab=vrect}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 0 0 0 {name=Mp7b L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2520 -30 0 0 {name=l285 lab=mp7_1}
+C {devices/lab_pin.sym} 2520 30 0 0 {name=l286 lab=mp7_2}
+C {devices/lab_pin.sym} 2480 0 0 0 {name=l287 lab=pg}
+C {devices/lab_pin.sym} 2520 0 0 0 {name=l288 lab=vrect}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 0 0 0 {name=Mp7c L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2620 -30 0 0 {name=l289 lab=mp7_2}
+C {devices/lab_pin.sym} 2620 30 0 0 {name=l290 lab=mp7_3}
+C {devices/lab_pin.sym} 2580 0 0 0 {name=l291 lab=pg}
+C {devices/lab_pin.sym} 2620 0 0 0 {name=l292 lab=vrect}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2700 0 0 0 {name=Mp7d L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2720 -30 0 0 {name=l293 lab=mp7_3}
+C {devices/lab_pin.sym} 2720 30 0 0 {name=l294 lab=ib_lim}
+C {devices/lab_pin.sym} 2680 0 0 0 {name=l295 lab=pg}
+C {devices/lab_pin.sym} 2720 0 0 0 {name=l296 lab=vrect}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=Mn1 L=16 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {W/L 4/16: unit of K = 8, 64 um2 so that the pair with Mn2 adds 0.7 mV to the 70 mV on R1} 40 230 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 20 270 0 0 {name=l33 lab=ng}
 C {devices/lab_pin.sym} 20 330 0 0 {name=l34 lab=vss}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l35 lab=ng}
 C {devices/lab_pin.sym} 20 300 0 0 {name=l36 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 300 0 0 {name=Mn2 L=8 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {W/L 32/8: K = 8 units, ln K sets 70 mV across R1} 440 230 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 300 0 0 {name=Mn2 L=16 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {W/L 32/16: K = 8 units, ln K sets 70 mV across R1} 440 230 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 420 270 0 0 {name=l37 lab=pg}
 C {devices/lab_pin.sym} 420 330 0 0 {name=l38 lab=ns}
 C {devices/lab_pin.sym} 380 300 0 0 {name=l39 lab=ng}
 C {devices/lab_pin.sym} 420 300 0 0 {name=l40 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 300 0 0 {name=Mn3 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {W/L 4/8: CTAT Vgs, density as Mn1} 840 230 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 300 0 0 {name=Mn3 L=16 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {W/L 4/16: CTAT Vgs, density as Mn1, 64 um2 for 0.7 mV on vref} 840 230 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 820 270 0 0 {name=l41 lab=nv}
 C {devices/lab_pin.sym} 820 330 0 0 {name=l42 lab=vss}
 C {devices/lab_pin.sym} 780 300 0 0 {name=l43 lab=nv}
 C {devices/lab_pin.sym} 820 300 0 0 {name=l44 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 300 0 0 {name=Mn4 L=8 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {W/L 8/8: two units over R3, trips near half the core current} 1240 230 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 300 0 0 {name=Mn4 L=16 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {W/L 4/16: twice Mn9 over R3, trips near half the core current} 1240 230 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1220 270 0 0 {name=l45 lab=det}
 C {devices/lab_pin.sym} 1220 330 0 0 {name=l46 lab=nk}
 C {devices/lab_pin.sym} 1180 300 0 0 {name=l47 lab=ng}
 C {devices/lab_pin.sym} 1220 300 0 0 {name=l48 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 600 0 0 {name=Mn9 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {W/L 4/8: unit copy of Mn1 read from ng} 1240 530 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 600 0 0 {name=Mn9 L=16 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {W/L 2/16: half-unit copy of Mn1 read from ng, 10 nA} 1240 530 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1220 570 0 0 {name=l49 lab=dm}
 C {devices/lab_pin.sym} 1220 630 0 0 {name=l50 lab=vss}
 C {devices/lab_pin.sym} 1180 600 0 0 {name=l51 lab=ng}
@@ -111,8 +201,8 @@ T {0.35 x 11800: PTAT part of vref, ratio to R1 sets the temperature slope} 430 
 C {devices/lab_pin.sym} 400 570 0 0 {name=l60 lab=vref}
 C {devices/lab_pin.sym} 400 630 0 0 {name=l61 lab=nv}
 C {devices/lab_pin.sym} 380 600 0 0 {name=l62 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 800 600 0 0 {name=R3 W=0.35 L=2500 model=res_high_po spiceprefix=X mult=1}
-T {0.35 x 2500: 0.69 of R1, sets the ref_ok threshold} 830 550 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 800 600 0 0 {name=R3 W=0.35 L=5000 model=res_high_po spiceprefix=X mult=1}
+T {0.35 x 5000: 1.39 of R1 for the half-unit detector, sets the ref_ok threshold} 830 550 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 800 570 0 0 {name=l63 lab=nk}
 C {devices/lab_pin.sym} 800 630 0 0 {name=l64 lab=vss}
 C {devices/lab_pin.sym} 780 600 0 0 {name=l65 lab=vss}
@@ -138,12 +228,27 @@ C {devices/lab_pin.sym} 20 1470 0 0 {name=l74 lab=pg}
 C {devices/lab_pin.sym} 20 1530 0 0 {name=l75 lab=ng}
 C {devices/lab_pin.sym} -20 1500 0 0 {name=l76 lab=start}
 C {devices/lab_pin.sym} 20 1500 0 0 {name=l77 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1500 0 0 {name=Mp11 L=20 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {W/L 1/20: core copy charging the ref_ok delay} 440 1430 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 420 1470 0 0 {name=l78 lab=vrect}
-C {devices/lab_pin.sym} 420 1530 0 0 {name=l79 lab=dly}
-C {devices/lab_pin.sym} 380 1500 0 0 {name=l80 lab=pg}
-C {devices/lab_pin.sym} 420 1500 0 0 {name=l81 lab=vrect}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1500 0 0 {name=Mp11a L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {W/L 4 x 0.42/20 in series: core copy charging the ref_ok delay} 440 1430 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 420 1470 0 0 {name=l297 lab=vrect}
+C {devices/lab_pin.sym} 420 1530 0 0 {name=l298 lab=mp11_1}
+C {devices/lab_pin.sym} 380 1500 0 0 {name=l299 lab=pg}
+C {devices/lab_pin.sym} 420 1500 0 0 {name=l300 lab=vrect}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 1500 0 0 {name=Mp11b L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 520 1470 0 0 {name=l301 lab=mp11_1}
+C {devices/lab_pin.sym} 520 1530 0 0 {name=l302 lab=mp11_2}
+C {devices/lab_pin.sym} 480 1500 0 0 {name=l303 lab=pg}
+C {devices/lab_pin.sym} 520 1500 0 0 {name=l304 lab=vrect}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1500 0 0 {name=Mp11c L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 620 1470 0 0 {name=l305 lab=mp11_2}
+C {devices/lab_pin.sym} 620 1530 0 0 {name=l306 lab=mp11_3}
+C {devices/lab_pin.sym} 580 1500 0 0 {name=l307 lab=pg}
+C {devices/lab_pin.sym} 620 1500 0 0 {name=l308 lab=vrect}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 1500 0 0 {name=Mp11d L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 720 1470 0 0 {name=l309 lab=mp11_3}
+C {devices/lab_pin.sym} 720 1530 0 0 {name=l310 lab=dly}
+C {devices/lab_pin.sym} 680 1500 0 0 {name=l311 lab=pg}
+C {devices/lab_pin.sym} 720 1500 0 0 {name=l312 lab=vrect}
 C {sky130_fd_pr/nfet_01v8.sym} 800 1500 0 0 {name=Mn10 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 T {W/L 0.42/1: holds the delay empty while start is high} 840 1430 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 820 1470 0 0 {name=l82 lab=dly}
