@@ -34,13 +34,11 @@ append deck ".endc\n.end\n"
 set values [spice::run $dir sample $deck]
 
 set vreg_v [spice::get $values vreg_v]
-set drift [expr {$vreg_v - [spice::get $values vreg_early_v]}]
 
 # A sample still moving by more than a tenth of a trim step was judged too early.
-if {abs($drift) > 1.2e-3} {
-    error "vreg of sample $env(SIGNOFF_SEED) not settled: moved [format %.2f [expr {$drift * 1e3}]] mV in the last 20 us"
-}
+set drift [figures::drift [spice::get $values vreg_early_v] $vreg_v 1.2e-3 "vreg of sample $env(SIGNOFF_SEED)"]
 puts "vreg_v = $vreg_v"
+puts "vreg_drift_mv = [expr {$drift * 1000.0}]"
 puts "vreg_mv = [expr {$vreg_v * 1000.0}]"
 puts "vreg_error_pct = [figures::error_pct $vreg_v $target]"
 puts "released = [figures::released [spice::get $values rst_n_min_v] [spice::get $values vreg_min_v]]"

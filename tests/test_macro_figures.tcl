@@ -90,3 +90,21 @@ case figures_parse {
     expect {![dict exists $values bad]}
     expect_error { spice::get $values missing_figure }
 }
+
+# SETTLING
+case drift_known_change {
+    expect {abs([figures::drift 1.2000 1.2005 1.2e-3 vreg] - 0.0005) < 1e-9}
+    expect {abs([figures::drift 1.2005 1.2000 1.2e-3 vreg] + 0.0005) < 1e-9} "a falling value keeps its sign"
+}
+
+case drift_over_limit_fails {
+    expect_error {figures::drift 1.1950 1.2000 1.2e-3 vreg}
+    expect_error {figures::drift 1.2000 1.1950 1.2e-3 vreg}
+    expect {abs([figures::drift 1.1995 1.2000 1.2e-3 vreg] - 0.0005) < 1e-9} "half the limit passes"
+}
+
+case drift_bad_input {
+    expect_error {figures::drift {} 1.2 1.2e-3 vreg}
+    expect_error {figures::drift 1.2 volt 1.2e-3 vreg}
+    expect_error {figures::drift 1.2 1.2 nan vreg}
+}

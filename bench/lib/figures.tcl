@@ -59,3 +59,15 @@ proc figures::error_pct {value target} {
     }
     return [expr {100.0 * abs($value - $target) / abs($target)}]
 }
+
+# Change between two window means, checked against a limit, in the unit of the values.
+proc figures::drift {early late limit what} {
+    figures::number $early "early $what"
+    figures::number $late "late $what"
+    figures::number $limit "drift limit"
+    set change [expr {$late - $early}]
+    if {abs($change) > $limit} {
+        error "$what not settled: $early then $late"
+    }
+    return $change
+}
