@@ -21,25 +21,25 @@ vrf rf 0 dc 0
 
 .save i(vrail) i(vload) v(vreg)
 .control
-tran 20n 150u
-meas tran rail_a avg i(vrail) from=130u to=150u
-meas tran load_a avg i(vload) from=130u to=150u
-meas tran rail_early_a avg i(vrail) from=110u to=130u
-meas tran load_early_a avg i(vload) from=110u to=130u
+tran 20n 300u
+meas tran rail_a avg i(vrail) from=280u to=300u
+meas tran load_a avg i(vload) from=280u to=300u
+meas tran rail_early_a avg i(vrail) from=260u to=280u
+meas tran load_early_a avg i(vload) from=260u to=280u
 let iq_ua = (-rail_a - load_a) * 1e6
 let iq_early_ua = (-rail_early_a - load_early_a) * 1e6
 print iq_ua iq_early_ua
-meas tran vreg_v avg v(vreg) from=130u to=150u
+meas tran vreg_v avg v(vreg) from=280u to=300u
 
 * LOW RAIL
 * The macro's own current at the bottom of the regulation range sets the sensitivity point.
 alterparam vdd=1.4
 reset
-tran 20n 150u
-meas tran rail_low_a avg i(vrail) from=130u to=150u
-meas tran load_low_a avg i(vload) from=130u to=150u
+tran 20n 300u
+meas tran rail_low_a avg i(vrail) from=280u to=300u
+meas tran load_low_a avg i(vload) from=280u to=300u
 let iq_1v4_ua = (-rail_low_a - load_low_a) * 1e6
 print iq_1v4_ua
-meas tran vreg_1v4_v avg v(vreg) from=130u to=150u
+meas tran vreg_1v4_v avg v(vreg) from=280u to=300u
 .endc
 .end

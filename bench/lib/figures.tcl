@@ -65,6 +65,9 @@ proc figures::drift {early late limit what} {
     figures::number $early "early $what"
     figures::number $late "late $what"
     figures::number $limit "drift limit"
+    if {!($limit > 0)} {
+        error "drift limit '$limit' is not positive"
+    }
     set change [expr {$late - $early}]
     if {abs($change) > $limit} {
         error "$what not settled: $early then $late"
