@@ -216,6 +216,10 @@ C {devices/lab_pin.sym} 2000 570 0 0 {name=l68 lab=ng}
 C {devices/lab_pin.sym} 2000 630 0 0 {name=l69 lab=vss}
 C {devices/capa.sym} 2400 600 0 0 {name=cw_det m=1 value=2f}
 T {routing estimate} 2430 550 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 300 0 0 {name=XCD model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+T {5x5 um MIM, 50 fF: holds det low while a slow rail rises with the core off, against about 10 fF from det to the rail in Mp4 and Mp8} 2430 250 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 2400 270 0 0 {name=l400 lab=det}
+C {devices/lab_pin.sym} 2400 330 0 0 {name=l401 lab=vss}
 C {devices/lab_pin.sym} 2400 570 0 0 {name=l70 lab=det}
 C {devices/lab_pin.sym} 2400 630 0 0 {name=l71 lab=vss}
 C {devices/capa.sym} 2400 1500 0 0 {name=cw_dly m=1 value=2f}
