@@ -1,7 +1,13 @@
 # LDO trim steps
 
-The trim shorts four binary segments (60, 120, 240 and 480 kOhm) at the bottom of the divider, where the switches see at least 1.2 V of gate drive. Because vreg is proportional to 1 + Rtop/Rbottom, the step is not constant. At tt, in a run of the LDO alone with an ideal 0.6 V reference (a deck that is not kept), the codes span 1.120 V (code 0) to 1.304 V (code 15), which is -6.7 % to +8.6 % of 1.2 V, and the step grows from 0.78 % at code 0 to 1.3 % at code 15. Near the middle codes it is 1.0 to 1.1 %.
+The trim segments (290, 580, 1160 and 2320 kOhm of res_high_po) sit at the top of the divider, between vreg and the top leg. Because vreg = vref (1 + Rtop/Rbottom) is linear in the top leg, every code adds the same step, 0.0196 of the bottom leg or 1 % of vreg at a vref of 0.61 V. A high trim pin opens its switch and puts its segment in, so vreg rises with the code.
 
-## Open point
+The switches are pfet_01v8_lvt (W/L 4/0.35) with the gate on the trim pin. Their nodes are within 0.2 V of vreg, so a low pin gives them over 1 V of gate drive and about 4 kOhm, which is 1.3 % of the smallest segment. A high pin holds the gate at the rail, 0.2 V or more above the source.
 
-With steps up to 1.15 % at the codes the corners can need (about 4 to 12), the trim residual is up to ±0.58 %, against ±0.5 % in the error budget. Moving the segments into the top leg would make the steps equal, but the switches there would get only about 0.3 V of drive. A fix would be to grade the segment values, or to place the trim segments just above the tap with pfet switches on a higher gate drive. Neither was tried.
+## What failed before
+
+The first cut shorted binary segments at the bottom of the divider, where nfet switches had enough drive. vreg then goes as 1/Rbottom, so the step grew from 0.78 % at code 0 to 1.3 % at code 15 (LDO alone with an ideal 0.6 V reference, tt), and the trim residual reached ±0.58 % against the ±0.5 % of the error budget.
+
+## Result
+
+The trim search (`signoff sim signoff/junco_wake.toml wake --corner CORNER`, schematic, 2026-12-24) picks code 6 at tt (1.1951 V), code 4 at ss_cold (1.1995 V) and code 9 at ff_hot (1.2045 V), on the nominal models at 27 C. The residual is half a step, ±0.5 %, at most.

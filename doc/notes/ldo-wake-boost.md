@@ -11,7 +11,7 @@ Two smaller faults were found on the way:
 
 ## Fix
 
-While boost is high, n1 is tied to the drain of MBD, a replica of the driver at half its width, which carries the 1 uA boost pull-down. The driver and the pass mirror then turn the pass device on at about 25 times the boost current, and the Miller capacitor is charged at the driver operating point. When boost ends the loop already holds vreg. It rises a further 0.1 V or so as n1 follows vreg through the capacitor, and the amplifier then slews the last part to 1.2 V.
+While boost is high, n1 is tied to the drain of MBD, a replica of the driver at four times its width, which carries the 1 uA boost pull-down. The driver then carries a quarter of it, and the 4:1 pull-down and the pass mirror turn the pass device on, and the Miller capacitor is charged at the driver operating point. When boost ends the loop already holds vreg. It rises a further 0.1 V or so as n1 follows vreg through the capacitor, and the amplifier then slews the last part to 1.2 V.
 
 The switch is a transmission gate (MBSW, MBSWP) with a local inverter on boost, and the boost switch (MBSE) is placed in the drain of MBS.
 

@@ -2,13 +2,13 @@
 
 ## Design
 
-The reference is a beta multiplier in weak inversion. Mn1 (one unit, 4/8 lvt) and Mn2 (K = 8 units) carry the current set by the Mp1 and Mp2 mirror, and R1 (res_high_po, 3.7 MOhm) takes n·Vt·ln K, about 70 mV. vref is the Vgs of Mn3 plus the PTAT drop of a copy of the core current on R2.
+The reference is a beta multiplier in weak inversion. Mn1 (one unit, 4/16 lvt) and Mn2 (K = 8 units) carry the current set by the Mp1 and Mp2 mirror, and R1 (res_high_po, 3.7 MOhm) takes n·Vt·ln K, about 70 mV. vref is the Vgs of Mn3 plus the PTAT drop of a copy of the core current on R2.
 
 While start is high, Mn6 (0.42/16) conducts from pg into ng. This pulls the mirror gates down and charges the large ng node at once. start is the inverse of det.
 
-The ref_ok detector reads the core current from ng alone. Mn9, a unit copy of Mn1, feeds a local lvt mirror (Mp10, Mp4) that pulls det up against Mn4, a two-unit copy of Mn1 with R3 on its source. At low current Mn4 sinks twice the copy and det is low. Near the operating point R3 limits Mn4 to about 0.73 of the copy and det rises to the rail. The trip point sits near half the core current and follows from the ratio of R3 to R1 and the device ratios, not from vref. Because ng is the Mn1 diode node, the detector sees the real Mn1 current even while ng is still charging.
+The ref_ok detector reads the core current from ng alone. Mn9, a half-unit copy of Mn1, feeds a local lvt mirror (Mp10, Mp4) that pulls det up against Mn4, a one-unit copy of Mn1 with R3 on its source. At low current Mn4 sinks twice the copy and det is low. Near the operating point R3 limits Mn4 to about 0.73 of the copy and det rises to the rail. The trip point sits near half the core current and follows from the ratio of R3 to R1 and the device ratios, not from vref. Because ng is the Mn1 diode node, the detector sees the real Mn1 current even while ng is still charging.
 
-Once det is high, Mp11 (a core copy) charges the gate of Mn11 (10/20), and ref_ok follows through two inverters when that node passes the threshold of Mp12 and Mn12. The delay is about 28 us after a 1 us ramp. It gives the vref node time to charge, because vref has 0.5 to 1.2 pF of gate load in the macro and only 20 nA to charge it. The delay and the vref slew both scale as C/I, so they track over the corners. Mn10 empties the delay node whenever start is high, so every restart of the core restarts the delay.
+Once det is high, Mp11 (a core copy) charges the gate of Mn11 (10/20), and ref_ok follows through two inverters when that node passes the threshold of Mp12 and Mn12. The delay is about 33 us after a 1 us ramp. It gives the vref node time to charge, because vref has 0.5 to 1.2 pF of gate load in the macro and only 20 nA to charge it. The delay and the vref slew both scale as C/I, so they track over the corners. Mn10 empties the delay node whenever start is high, so every restart of the core restarts the delay.
 
 Every inverter pull-up is pfet_01v8_lvt, so ref_ok switches rail to rail at 1.1 V and above at ss_cold. At 1.0 V at ss_cold the core runs at 13 nA with vref at 0.52 V, start stays high and ref_ok stays low, which is the intended state.
 
@@ -34,6 +34,14 @@ The startup bench (`signoff sim signoff/junco_wake.toml startup`) gives:
 | ff_hot | 0 | 24.46 |
 
 At all three corners rst_n no longer rises early while the rail comes up. The remaining early releases are on the ramp down of cases 1 and 2, described below, and at ff_hot also in case 3.
+
+## Figures after the mismatch sizing
+
+The mirrors are now stacks of four W/L 0.42/20 devices and the core pair is at L = 16 um (note 'Reference and LDO pair sized for mismatch'). From the startup bench's case 1 (schematic, 2026-12-24), ref_ok and the release of rst_n come 32.3, 36.4 and 33.1 us after the 1 us ramp starts at tt, ss_cold and ff_hot, against about 28 us in the first cut. The core settles with a time constant near 25 us, so vref still rises by about 1.5 % after ref_ok. The 3 us of bias settling in the wake budget is not met. The reference stays on in power-down, so the wake row does not see this time.
+
+## Failure: det held high by the rail at ff_hot
+
+With the smaller detector devices, case 3 of the startup bench (an empty cstore charged from 5 uA) never started the core at ff_hot. det and dm followed the rail while no core current flowed, so start stayed low and the rail rose to 2.48 V with vref at 0.18 V. det is coupled to the rail by about 10 fF (the gate of Mp8 to its n-well and the drain of Mp4), and the smaller Mn4 left only a few femtofarads to vss, while the leakage of Mn5 is far below the 100 pA that a 10 mV/us rail drives through that coupling. XCD (5 x 5 um MIM, 50 fF) from det to vss holds det low, and case 3 now starts at every corner.
 
 ## Failure: ref_ok asserted while the core was still starting
 

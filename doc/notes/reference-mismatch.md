@@ -1,0 +1,28 @@
+# Reference and LDO pair sized for mismatch
+
+The kit draws each device's threshold with a sigma of A/sqrt(WL), where A is 10.89 mV·um for pfet_01v8_lvt, 5.86 for pfet_01v8 and 5.46 for nfet_01v8_lvt. A current mirror then errs by gm/I times the pair's threshold difference. In the first cut the mirrors were single pfet_01v8_lvt devices of W/L 1/20, which run at a gm/I of 11.4 /V at 20 nA, so a pair erred by 3.9 % of current. The copy that feeds the vref branch (Mp3 against Mp2) moves vref by about 0.28 V times that error, and the 30-sample run at ss_cold gave a sigma of vreg of 31 mV (2.58 %).
+
+## Sizing
+
+Each reference mirror (Mp1, Mp2, Mp3 and the copies Mp5, Mp6, Mp7, Mp11) is four pfet_01v8_lvt of W/L 0.42/20 in series. The long, narrow stack runs at a gm/I of 5.0 /V (tt) and 5.3 /V (ss, 0 C), so with 33.6 um² a pair errs by 1.3 % of current. Its source-gate drop is 0.88 V at tt and 1.01 V at ss_cold, which still leaves 0.3 V across Mn2 on a 1.40 V rail. The pfet_01v8 with its lower coefficient was not used, because its 1.1 V drop at ss_cold would stop the core near the bottom of the regulation range.
+
+| Term | Device | Share of vref (mV, one sigma) |
+|---|---|---|
+| vref copy against the core diode | Mp3, Mp2 | 3.7 |
+| core mirror | Mp1, Mp2 | 1.6 |
+| core pair, added to 70 mV on R1 | Mn1 4/16, Mn2 32/16 | 2.5 |
+| CTAT device | Mn3 4/16 | 0.7 |
+| LDO input pair and load, referred to vref | M1, M2 6/6 lvt, M3, M4 6/6 | 1.7 |
+
+These add to about 5 mV on a 0.61 V vref, 0.8 % of vreg. The mirrors of one stack go on pg, whose capacitance grew from 1.2 to 2.0 pF, and ng carries 5.7 pF. The detector copies Mn9 and Mn4 are half the size of before (2/16 and 4/16) with R3 doubled, so they draw 10 nA.
+
+## Result
+
+`signoff sim signoff/junco_wake.toml mc --corner ss_cold --samples 30` (schematic, 2026-12-24, 3 min 43 s on two cores) gives a sigma of vreg of 8.37 mV (0.70 %). The samples span 1.1886 to 1.2254 V, so the worst error is 2.12 %, and every sample releases reset. Every sample picks code 4, because the trim search runs on the nominal models at 27 C. The project row mismatch_sigma holds the sigma to 13.2 mV, the 1.1 % that the error budget leaves for mismatch.
+
+## What failed on the way
+
+- The mirrors as four W/L 1/20 devices (80 um², 1.2 % of current) put 4.7 pF on pg. The core then settled with a time constant of about 30 us, ref_ok came 72 us after the ramp, and the trim search found vreg still moving by 2.3 mV in 10 us at 140 us.
+- Mn1 and Mn2 back at L = 8 um, to take capacitance off ng, made it worse: start ended with the core at 70 % of its current and the core crept up for tens of microseconds.
+
+The trim search and the mc sample now run for 300 us, and the mc bench fails a sample whose vreg moves by more than 1.2 mV between its last two 20 us windows.
