@@ -158,26 +158,26 @@ C {devices/lab_pin.sym} 20 1200 0 0 {name=l94 sig_type=std_logic lab=vss}
 T {W/L 1/0.15: boost switch} 40 1250 0 0 0.2 0.2 {}
 T {DIVIDER AND TRIM} -40 1330 0 0 0.4 0.4 {}
 T {The trim segments sit at the top of the divider, because vreg is linear in the top leg, so every code step is the same 1 % of vreg. Their nodes are within 0.2 V of vreg, so pfet switches with the gate on the trim pin have over 1 V of drive.} -400 -280 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 1440 0 0 {name=RS3 L=2320 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 1440 0 0 {name=RS3 L=2400 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 1410 0 0 {name=l95 sig_type=std_logic lab=vreg}
 C {devices/lab_pin.sym} 0 1470 0 0 {name=l96 sig_type=std_logic lab=s3}
 C {devices/lab_pin.sym} -20 1440 0 0 {name=l97 sig_type=std_logic lab=vss}
-T {L 2320: trim3, 8 % of vreg, in while trim3 is high} 40 1490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 1440 0 0 {name=RS2 L=1160 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {L 2400: trim3, 8 % of vreg, in while trim3 is high} 40 1490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 1440 0 0 {name=RS2 L=1200 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 1410 0 0 {name=l98 sig_type=std_logic lab=s3}
 C {devices/lab_pin.sym} 400 1470 0 0 {name=l99 sig_type=std_logic lab=s2}
 C {devices/lab_pin.sym} 380 1440 0 0 {name=l100 sig_type=std_logic lab=vss}
-T {L 1160: trim2, 4 %} 440 1490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 800 1440 0 0 {name=RS1 L=580 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {L 1200: trim2, 4 %} 440 1490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 800 1440 0 0 {name=RS1 L=600 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 1410 0 0 {name=l101 sig_type=std_logic lab=s2}
 C {devices/lab_pin.sym} 800 1470 0 0 {name=l102 sig_type=std_logic lab=s1}
 C {devices/lab_pin.sym} 780 1440 0 0 {name=l103 sig_type=std_logic lab=vss}
-T {L 580: trim1, 2 %} 840 1490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1200 1440 0 0 {name=RS0 L=290 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {L 600: trim1, 2 %} 840 1490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1200 1440 0 0 {name=RS0 L=300 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 1410 0 0 {name=l104 sig_type=std_logic lab=s1}
 C {devices/lab_pin.sym} 1200 1470 0 0 {name=l105 sig_type=std_logic lab=t0}
 C {devices/lab_pin.sym} 1180 1440 0 0 {name=l106 sig_type=std_logic lab=vss}
-T {L 290: trim0, 1 % step at 0.61 V of vref, 1.96 % of the bottom leg} 1240 1490 0 0 0.2 0.2 {}
+T {L 300: trim0, 1 % step at 0.59 V of vref, 2.03 % of the bottom leg} 1240 1490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1440 0 0 {name=MS3 L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 1410 0 0 {name=l107 sig_type=std_logic lab=vreg}
 C {devices/lab_pin.sym} 1620 1470 0 0 {name=l108 sig_type=std_logic lab=s3}
@@ -202,31 +202,31 @@ C {devices/lab_pin.sym} 420 1710 0 0 {name=l120 sig_type=std_logic lab=t0}
 C {devices/lab_pin.sym} 380 1680 0 0 {name=l121 sig_type=std_logic lab=trim0}
 C {devices/lab_pin.sym} 420 1680 0 0 {name=l122 sig_type=std_logic lab=vrect}
 T {W/L 4/0.35} 440 1730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 800 1680 0 0 {name=RT1 L=2400 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 800 1680 0 0 {name=RT1 L=2600 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 1650 0 0 {name=l123 sig_type=std_logic lab=t0}
 C {devices/lab_pin.sym} 800 1710 0 0 {name=l124 sig_type=std_logic lab=t1}
 C {devices/lab_pin.sym} 780 1680 0 0 {name=l125 sig_type=std_logic lab=vss}
-T {L 2400: top leg, 5 x 2.4 MOhm below the trim, 1.2 V at tt between codes 7 and 8} 840 1730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1200 1680 0 0 {name=RT2 L=2400 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {L 2600: top leg, 5 x 2.6 MOhm below the trim, 1.2 V at tt between codes 7 and 8} 840 1730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1200 1680 0 0 {name=RT2 L=2600 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 1650 0 0 {name=l126 sig_type=std_logic lab=t1}
 C {devices/lab_pin.sym} 1200 1710 0 0 {name=l127 sig_type=std_logic lab=t2}
 C {devices/lab_pin.sym} 1180 1680 0 0 {name=l128 sig_type=std_logic lab=vss}
-T {L 2400} 1240 1730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1600 1680 0 0 {name=RT3 L=2400 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {L 2600} 1240 1730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1600 1680 0 0 {name=RT3 L=2600 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1600 1650 0 0 {name=l129 sig_type=std_logic lab=t2}
 C {devices/lab_pin.sym} 1600 1710 0 0 {name=l130 sig_type=std_logic lab=t3}
 C {devices/lab_pin.sym} 1580 1680 0 0 {name=l131 sig_type=std_logic lab=vss}
-T {L 2400} 1640 1730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2000 1680 0 0 {name=RT4 L=2400 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {L 2600} 1640 1730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2000 1680 0 0 {name=RT4 L=2600 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2000 1650 0 0 {name=l132 sig_type=std_logic lab=t3}
 C {devices/lab_pin.sym} 2000 1710 0 0 {name=l133 sig_type=std_logic lab=t4}
 C {devices/lab_pin.sym} 1980 1680 0 0 {name=l134 sig_type=std_logic lab=vss}
-T {L 2400} 2040 1730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 1920 0 0 {name=RT5 L=2400 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {L 2600} 2040 1730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 1920 0 0 {name=RT5 L=2600 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 1890 0 0 {name=l135 sig_type=std_logic lab=t4}
 C {devices/lab_pin.sym} 0 1950 0 0 {name=l136 sig_type=std_logic lab=fb}
 C {devices/lab_pin.sym} -20 1920 0 0 {name=l137 sig_type=std_logic lab=vss}
-T {L 2400} 40 1970 0 0 0.2 0.2 {}
+T {L 2600} 40 1970 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 400 1920 0 0 {name=RB1 L=2950 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 1890 0 0 {name=l138 sig_type=std_logic lab=fb}
 C {devices/lab_pin.sym} 400 1950 0 0 {name=l139 sig_type=std_logic lab=b1}

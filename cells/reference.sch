@@ -196,8 +196,8 @@ T {0.35 x 3600: 3.7 MOhm, 20 nA at tt} 30 550 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 0 570 0 0 {name=l57 lab=ns}
 C {devices/lab_pin.sym} 0 630 0 0 {name=l58 lab=vss}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l59 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 400 600 0 0 {name=R2 W=0.35 L=11800 model=res_high_po spiceprefix=X mult=1}
-T {0.35 x 11800: PTAT part of vref, ratio to R1 sets the temperature slope} 430 550 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 400 600 0 0 {name=R2 W=0.35 L=10780 model=res_high_po spiceprefix=X mult=1}
+T {0.35 x 10780: PTAT part of vref, ratio to R1 sets the temperature slope, vref 0.59 V at tt with Mn3 at L = 16 um} 430 550 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 400 570 0 0 {name=l60 lab=vref}
 C {devices/lab_pin.sym} 400 630 0 0 {name=l61 lab=nv}
 C {devices/lab_pin.sym} 380 600 0 0 {name=l62 lab=vss}

@@ -16,16 +16,16 @@ Command, for each bench and corner (schematic, 2026-12-24):
 
 | Figure | ff_hot_low_rail | ff_hot_passives_high | ss_cold_passives_low |
 |---|---|---|---|
-| LDO phase margin, worst load (deg) | 54.5 | 66.4 | 53.1 |
-| LDO unity gain, 2 uA (kHz) | 16.8 | 9.9 | 17.9 |
-| own current at 1.40 V, code 8 (uA) | 0.588 | 0.477 | 0.526 |
-| vreg at code 8 (V) | 1.177 | 1.146 | 1.287 |
+| LDO phase margin, worst load (deg) | 55.9 | 67.7 | 54.7 |
+| LDO unity gain, 2 uA (kHz) | 16.4 | 9.6 | 17.3 |
+| own current at 1.40 V, code 8 (uA) | 0.586 | 0.475 | 0.525 |
+| vreg at code 8 (V) | 1.175 | 1.143 | 1.295 |
 | core current (nA) | 24.2 | 18.0 | 23.3 |
 | reference_startup (released) | 0 | 0 | 1 |
-| rail of startup case 3 (V) | 1.814 | 1.739 | 1.995 |
+| rail of startup case 3 (V) | 1.742 | 1.671 | 1.930 |
 
 The LDO loop and the quiescent current hold in every crossed case.
 
 - The ramp-down cases of the startup bench fail at both ff crossings, as at ff_hot itself (note 'POR at a low rail'). reference_startup stays open, and ff_hot_low_rail should become a corner of that row once it passes.
-- With low resistors at ss and 0 C the core runs 35 % above its ss_cold current and vref rises with it, so code 8 gives 1.287 V. The trim search reaches such a vref, because the top-leg trim spans -7.5 % to +7.5 % of vreg, but no bench runs a trim at this case yet.
-- In the same case the limiter holds case 3's rail at 1.995 V, above the 1.95 V limit. The limiter's threshold follows vref, which is high here. This case should become a corner of the limiter row.
+- With low resistors at ss and 0 C the core runs 35 % above its ss_cold current and vref rises with it, so code 8 gives 1.295 V. Code 0 is eight steps lower, near 1.20 V, so the trim only just reaches this case, and no bench runs a trim there yet.
+- In the same case the limiter holds case 3's rail at 1.930 V, 20 mV from the 1.95 V limit, because its untrimmed threshold follows the high vref. This case should become a corner of the limiter row.

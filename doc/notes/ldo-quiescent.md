@@ -21,10 +21,10 @@ From `signoff sim signoff/junco_wake.toml iq --corner CORNER` (schematic, 2026-1
 
 | Corner | iq_ua at 1.5 V | iq_1v4_ua at 1.40 V |
 |---|---|---|
-| tt | 0.458 | 0.454 |
-| ss_cold | 0.416 | 0.413 |
-| ff_hot | 0.601 | 0.588 |
+| tt | 0.457 | 0.453 |
+| ss_cold | 0.414 | 0.412 |
+| ff_hot | 0.599 | 0.586 |
 
 At tt and 1.40 V the split is reference 0.137 (its three 20 nA outputs included), limiter 0.071, LDO 0.22 (driver chain 0.10, divider 0.04, tail 0.02 and boost leakage), POR 0.048 and its divider 0.034 uA. The limiter's 0.118 uA at ff_hot is most of the excess there.
 
-The LDO loop keeps 60.7, 64.4 and 54.6 degrees at tt, ss_cold and ff_hot (`ldo_loop`), worst at the 0.2 uA load. The wake takes 12.2, 12.3 and 17.0 us and vreg peaks at 1.190, 1.239 and 1.187 V (`wake`). The slew after the boost ends (about 11 mV/us, tail current over the Miller capacitor) sets the ff_hot wake, where vreg_hi ends the boost near 0.85 V.
+The LDO loop keeps 62.0, 65.8 and 56.0 degrees at tt, ss_cold and ff_hot (`ldo_loop`), worst at the 0.2 uA load. The wake takes 8.9, 10.2 and 10.2 us and vreg peaks at 1.192, 1.240 and 1.172 V (`wake`). The slew after the boost ends (about 11 mV/us, tail current over the Miller capacitor) sets most of the wake at ff_hot, where vreg_hi ends the boost earliest.

@@ -1,6 +1,6 @@
 # LDO trim steps
 
-The trim segments (290, 580, 1160 and 2320 kOhm of res_high_po) sit at the top of the divider, between vreg and the top leg. Because vreg = vref (1 + Rtop/Rbottom) is linear in the top leg, every code adds the same step, 0.0196 of the bottom leg or 1 % of vreg at a vref of 0.61 V. A high trim pin opens its switch and puts its segment in, so vreg rises with the code.
+The trim segments (300, 600, 1200 and 2400 kOhm of res_high_po) sit at the top of the divider, between vreg and the top leg. Because vreg = vref (1 + Rtop/Rbottom) is linear in the top leg, every code adds the same step, 0.0203 of the bottom leg or 1 % of vreg at a vref of 0.59 V. A high trim pin opens its switch and puts its segment in, so vreg rises with the code.
 
 The switches are pfet_01v8_lvt (W/L 4/0.35) with the gate on the trim pin. Their nodes are within 0.2 V of vreg, so a low pin gives them over 1 V of gate drive and about 4 kOhm, which is 1.3 % of the smallest segment. A high pin holds the gate at the rail, 0.2 V or more above the source.
 
@@ -10,4 +10,4 @@ The first cut shorted binary segments at the bottom of the divider, where nfet s
 
 ## Result
 
-The trim search (`signoff sim signoff/junco_wake.toml wake --corner CORNER`, schematic, 2026-12-24) picks code 6 at tt (1.1951 V), code 4 at ss_cold (1.1995 V) and code 9 at ff_hot (1.2045 V), on the nominal models at 27 C. The residual is half a step, ±0.5 %, at most.
+The trim search (`signoff sim signoff/junco_wake.toml wake --corner CORNER`, schematic, 2026-12-24) picks code 6 at tt (1.1986 V), code 4 at ss_cold (1.2041 V) and code 8 at ff_hot (1.1950 V), on the nominal models at 27 C. The residual is half a step, ±0.5 %, at most.

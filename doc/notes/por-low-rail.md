@@ -19,12 +19,12 @@ With both, case 3 holds reset until vreg is above 1.03 V at every corner, and th
 
 ## Ramp down after the quiescent-current changes
 
-With the new LDO and POR dividers and the stacked reference mirrors, the ramp-down cases pass at tt and ss_cold. rst_n falls 0.8 us (tt) and 2.3 us (ss_cold) before vreg passes 0.93 V on the 1 us case, with the rail at 0.88 and 0.81 V (startup bench, schematic, 2026-12-24). At ff_hot it still fails: vreg passes 0.93 V with the rail at 1.06 V, por_ok falls 2.0 us later and reset follows it.
+With the new LDO and POR dividers and the stacked reference mirrors, the ramp-down cases pass at tt and ss_cold. rst_n falls 0.7 us (tt) and 2.2 us (ss_cold) before vreg passes 0.93 V on the ramp down of case 1, with the rail at 0.88 and 0.80 V (startup bench, schematic, 2026-12-24). At ff_hot it still fails: vreg passes 0.93 V with the rail at 1.06 V, por_ok falls 2.3 us later and reset follows it.
 
 A run of case 1 at ff_hot with its waveforms saved shows why vreg falls so early:
 
 - The Miller capacitor holds n1 to vreg, while the driver MDRV needs n1 to follow the falling rail. The 20 nA tail can move n1 by about 11 mV/us against an 82 mV/us rail, so the driver and the pass device turn off and vreg falls under the 2 uA load at about 40 mV/us.
-- vref sags from 0.574 to 0.514 V by then. The POR compares a divided vreg with vref, so its threshold in vreg falls by the same 10 %.
+- vref sags from 0.571 to 0.494 V by then. The POR compares a divided vreg with vref, so its threshold in vreg falls by the same 13 %.
 
 A POR that trips on time at ff_hot needs either a pass device that stays on while the rail falls (a driver that does not hang on the Miller node) or a threshold that does not sag with vref. Neither was tried, and reference_startup stays open at ff_hot.
 

@@ -14,13 +14,15 @@ Each reference mirror (Mp1, Mp2, Mp3 and the copies Mp5, Mp6, Mp7, Mp11) is four
 | CTAT device | Mn3 4/16 | 0.7 |
 | LDO input pair and load, referred to vref | M1, M2 6/6 lvt, M3, M4 6/6 | 1.7 |
 
-These add to about 5 mV on a 0.61 V vref, 0.8 % of vreg. The mirrors of one stack go on pg, whose capacitance grew from 1.2 to 2.0 pF, and ng carries 5.7 pF. The detector copies Mn9 and Mn4 are half the size of before (2/16 and 4/16) with R3 doubled, so they draw 10 nA.
+These add to about 5 mV on a 0.59 V vref, 0.9 % of vreg. The mirrors of one stack go on pg, whose capacitance grew from 1.2 to 2.0 pF, and ng carries 5.7 pF. The detector copies Mn9 and Mn4 are half the size of before (2/16 and 4/16) with R3 doubled, so they draw 10 nA.
 
 ## Result
 
-`signoff sim signoff/junco_wake.toml mc --corner ss_cold --samples 30` (schematic, 2026-12-24, 3 min 43 s on two cores) gives a sigma of vreg of 8.37 mV (0.70 %). The samples span 1.1886 to 1.2254 V, so the worst error is 2.12 %, and every sample releases reset. Every sample picks code 4, because the trim search runs on the nominal models at 27 C. The project row mismatch_sigma holds the sigma to 13.2 mV, the 1.1 % that the error budget leaves for mismatch.
+`signoff sim signoff/junco_wake.toml mc --corner ss_cold --samples 30` (schematic, 2026-12-24, 4 min 28 s on two cores) gives a sigma of vreg of 9.17 mV (0.76 %). The samples span 1.1985 to 1.2320 V, so the worst error is 2.66 %, and every sample releases reset. The trim code is chosen at 27 C, and the samples at 0 C sit about 1.2 % above it on average. Every sample picks code 4, because the trim search runs on the nominal models at 27 C. The project row mismatch_sigma holds the sigma to 13.2 mV, the 1.1 % that the error budget leaves for mismatch.
 
 ## What failed on the way
+
+- Mn3 at L = 16 um raised vref by about 3.5 % at every corner (0.613 V at tt), which would have moved the untrimmed limiter and POR thresholds with it. R2 is 8.6 % shorter (0.35 x 10780 um), which brings vref back to about 0.59 V at tt.
 
 - The mirrors as four W/L 1/20 devices (80 um², 1.2 % of current) put 4.7 pF on pg. The core then settled with a time constant of about 30 us, ref_ok came 72 us after the ramp, and the trim search found vreg still moving by 2.3 mV in 10 us at 140 us.
 - Mn1 and Mn2 back at L = 8 um, to take capacitance off ng, made it worse: start ended with the core at 70 % of its current and the core crept up for tens of microseconds.

@@ -37,7 +37,7 @@ At all three corners rst_n no longer rises early while the rail comes up. The re
 
 ## Figures after the mismatch sizing
 
-The mirrors are now stacks of four W/L 0.42/20 devices and the core pair is at L = 16 um (note 'Reference and LDO pair sized for mismatch'). From the startup bench's case 1 (schematic, 2026-12-24), ref_ok and the release of rst_n come 32.3, 36.4 and 33.1 us after the 1 us ramp starts at tt, ss_cold and ff_hot, against about 28 us in the first cut. The core settles with a time constant near 25 us, so vref still rises by about 1.5 % after ref_ok. The 3 us of bias settling in the wake budget is not met. The reference stays on in power-down, so the wake row does not see this time.
+The mirrors are now stacks of four W/L 0.42/20 devices and the core pair is at L = 16 um (note 'Reference and LDO pair sized for mismatch'). From the startup bench's case 1 (schematic, 2026-12-24), ref_ok and the release of rst_n come 32.3, 36.3 and 33.2 us after the 1 us ramp starts at tt, ss_cold and ff_hot, against about 28 us in the first cut. The core settles with a time constant near 25 us, so vref still rises by about 1.5 % after ref_ok. The 3 us of bias settling in the wake budget is not met. The reference stays on in power-down, so the wake row does not see this time.
 
 ## Failure: det held high by the rail at ff_hot
 
