@@ -206,7 +206,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 800 1680 0 0 {name=RT1 L=2600 model=res_hi
 C {devices/lab_pin.sym} 800 1650 0 0 {name=l123 sig_type=std_logic lab=t0}
 C {devices/lab_pin.sym} 800 1710 0 0 {name=l124 sig_type=std_logic lab=t1}
 C {devices/lab_pin.sym} 780 1680 0 0 {name=l125 sig_type=std_logic lab=vss}
-T {L 2600: top leg, 5 x 2.6 MOhm below the trim, 1.2 V at tt between codes 7 and 8} 840 1730 0 0 0.2 0.2 {}
+T {L 2600: top leg, 5 x 2.6 MOhm below the trim, 1.2 V near code 7 at tt} 840 1730 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1200 1680 0 0 {name=RT2 L=2600 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 1650 0 0 {name=l126 sig_type=std_logic lab=t1}
 C {devices/lab_pin.sym} 1200 1710 0 0 {name=l127 sig_type=std_logic lab=t2}
