@@ -40,7 +40,7 @@ sim: netlists
 
 # STAGE COUNT
 stages: netlists
-	tclsh bench/stages.tcl
+	tclsh model/stages.tcl
 
 # TESTS AND SIGN-OFF
 tests:

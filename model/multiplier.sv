@@ -60,6 +60,9 @@ module multiplier_solver;
     end
   endtask
 
+  // Mean reverse current, or with weighted set the mean power that the carrier puts into it. The
+  // reverse current runs from cathode to anode while the drive is low, so that power is positive
+  // and adds to the forward branch's.
   function automatic real leak_average(input real amplitude, input real bias, input bit weighted);
     real sum, theta, vdiode;
     integer k;
@@ -67,7 +70,7 @@ module multiplier_solver;
     for (k = 0; k < STEPS; k = k + 1) begin
       theta = 2.0 * PI * (k + 0.5) / STEPS;
       vdiode = bias + amplitude * $cos(theta);
-      if (weighted) sum = sum + amplitude * $cos(theta) * reverse_current(vdiode);
+      if (weighted) sum = sum - amplitude * $cos(theta) * reverse_current(vdiode);
       else sum = sum + reverse_current(vdiode);
     end
     leak_average = sum / STEPS;
@@ -95,7 +98,7 @@ module multiplier_solver;
   endfunction
 
   // SOLUTION
-  real bias, low, high, amplitude, divider, vrf, power, phi, cin, rin, reverse_peak, peak, net;
+  real bias, low, high, amplitude, divider, vrf, power, forward, reverse, phi, cin, rin, reverse_peak, peak, net;
   integer k, iteration;
 
   initial begin
@@ -151,7 +154,9 @@ module multiplier_solver;
     // The coupling capacitor and the node parasitics divide the pin amplitude.
     divider = coupling / (coupling + node_cap);
     vrf = amplitude / divider;
-    power = 2.0 * stages * (forward_power(amplitude, bias) + leak_average(amplitude, bias, 1));
+    forward = forward_power(amplitude, bias);
+    reverse = leak_average(amplitude, bias, 1);
+    power = 2.0 * stages * (forward + reverse);
     phi = 2.0 * $acos((von - bias) / amplitude) * 180.0 / PI;
     cin = stages * (coupling * node_cap / (coupling + node_cap) + bottom_cap);
     rin = vrf * vrf / (2.0 * power);
@@ -160,6 +165,8 @@ module multiplier_solver;
     $display("vd_v = %.6e", amplitude);
     $display("vrf_v = %.6e", vrf);
     $display("pin_w = %.6e", power);
+    $display("forward_w = %.6e", forward);
+    $display("reverse_w = %.6e", reverse);
     $display("pin_dbm = %.6f", 10.0 * $log10(power / 1e-3));
     $display("eff_pct = %.6f", 100.0 * vout * iload / power);
     $display("phi_deg = %.4f", phi);

@@ -1,4 +1,4 @@
-source [file join [file dirname [info script]] .. bench diode.tcl]
+source [file join [file dirname [info script]] .. model diode.tcl]
 
 # SYNTHETIC DIODE
 # Von 0.45 V and Rd 800 ohm above turn-on, an exponential reverse branch of 50 mV a decade-e.

@@ -25,6 +25,63 @@ foreach {name imbalance expected} {rail_imbalance_surplus 0.2u 0.02186 rail_imba
     }]
 }
 
+# HELD RAIL BALANCE
+# The same imbalance on a rail held at 1.40 V through 10 Ohm flows into the holding source.
+foreach {name imbalance expected} {rail_held_surplus 0.2u 0.2 rail_held_deficit -0.2u -0.2} {
+    case $name [string map [list @I $imbalance @E $expected] {
+        set dir [file join /tmp junco-wake-tests [pid] held@I]
+        set text [spice::read_file [case_file rail_held.sp]]
+        regsub {\.param imbalance=\S+} $text {.param imbalance=@I} text
+        set values [spice::run $dir held $text]
+        expect_near [figures::microamps [spice::get $values held_late_a]] @E 0.005 "held current"
+        expect {[figures::settled [spice::get $values held_early_a] [spice::get $values held_late_a]] == 1} "settled"
+    }]
+}
+case carrier_windows_known {
+    set windows [figures::carrier_windows 1e-9 100 2.5e-6 4e-6]
+    expect_near [dict get $windows held_start] 2.3e-6 1e-15 "held start"
+    expect_near [dict get $windows held_middle] 2.4e-6 1e-15 "held middle"
+    expect_near [dict get $windows window_start] 3.9e-6 1e-15 "judged start"
+    expect_near [dict get $windows window_middle] 3.95e-6 1e-15 "judged middle"
+}
+case carrier_windows_rejects_overlap {
+    expect_error { figures::carrier_windows 1e-9 100 3.95e-6 4e-6 }
+    expect_error { figures::carrier_windows 1e-9 100 0.1e-6 4e-6 }
+    expect_error { figures::carrier_windows 0 100 2.5e-6 4e-6 }
+    expect_error { figures::carrier_windows 1e-9 "" 2.5e-6 4e-6 }
+}
+case settled_both_orders {
+    expect {[figures::settled 1.00e-7 1.15e-7] == 1} "rising within the limit"
+    expect {[figures::settled 1.15e-7 1.00e-7] == 1} "falling within the limit"
+    expect {[figures::settled 1.00e-7 1.30e-7] == 0} "rising past the limit"
+    expect {[figures::settled 1.30e-7 1.00e-7] == 0} "falling past the limit"
+    expect {[figures::settled -2.0e-7 -2.1e-7] == 1} "a settled deficit"
+}
+case settled_garbled {
+    expect_error { figures::settled "" 1e-7 }
+    expect_error { figures::settled 1e-7 abc }
+}
+case microamps_sign {
+    expect_near [figures::microamps 2.5e-7] 0.25 1e-12
+    expect_near [figures::microamps -2.5e-7] -0.25 1e-12
+    expect_error { figures::microamps x }
+}
+case even_split_of_the_rail {
+    set lines [macro::even_split 4 1.4]
+    expect {[string match "*.ic v(xdut.xmult.pump1)=0.175*" $lines]} "first pump node"
+    expect {[string match "*.ic v(xdut.xmult.hold3)=1.05*" $lines]} "last hold node"
+    expect {![string match "*hold4*" $lines]} "the last stage holds the rail itself"
+    expect {[macro::stages "Xxcc1 a b\nXxcc2 a b\nXxd1a c d"] == 2} "stage count"
+    expect_error { macro::even_split 0 1.4 }
+    expect_error { macro::stages "no stages here" }
+}
+case initial_conditions_skip {
+    set state [dict create xdut.xmult.pump1 0.3 xdut.xldo.gate 0.75 vrect 1.4]
+    set lines [macro::initial_conditions $state {vrect} xdut.xmult.*]
+    expect {![string match "*pump1*" $lines]} "multiplier nodes skipped"
+    expect {[string match "*xdut.xldo.gate*" $lines] && [string match "*v(vrect)*" $lines]}
+}
+
 # ALIVE
 case alive_all_held {
     expect {[figures::alive 1.15 1.25 0.01 1.15] == 1}

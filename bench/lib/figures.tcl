@@ -3,6 +3,7 @@
 namespace eval figures {
     variable vreg_low 1.14
     variable vreg_high 1.26
+    variable settle_a 20e-9
 }
 
 proc figures::number {value what} {
@@ -58,4 +59,42 @@ proc figures::error_pct {value target} {
         error "zero target"
     }
     return [expr {100.0 * abs($value - $target) / abs($target)}]
+}
+
+# RAIL BALANCE
+# Windows of the carrier run: two of cycles each before the release, on the held rail, and the
+# judged window of the last cycles before stop, in two halves.
+proc figures::carrier_windows {period cycles release stop} {
+    foreach {value what} [list $period period $cycles cycles $release release $stop stop] {
+        figures::number $value $what
+    }
+    if {$period <= 0 || $cycles < 2} {
+        error "windows need a period and at least two cycles"
+    }
+    set whole [expr {$cycles * $period}]
+    set half [expr {$cycles / 2 * $period}]
+    set windows [dict create held_start [expr {$release - 2 * $whole}] held_middle [expr {$release - $whole}] \
+        window_start [expr {$stop - 2 * $half}] window_middle [expr {$stop - $half}]]
+    if {[dict get $windows held_start] <= 0} {
+        error "the held windows start before the carrier"
+    }
+    if {[dict get $windows window_start] < $release} {
+        error "the judged window starts before the rail is released"
+    }
+    return $windows
+}
+
+# Held current in uA, positive where the multiplier gives more than the macro takes.
+proc figures::microamps {amps} {
+    figures::number $amps "held current"
+    return [expr {1e6 * $amps}]
+}
+
+# The held rail counts as settled while its mean current moves by less than settle_a between
+# the two held windows.
+proc figures::settled {early_a late_a} {
+    variable settle_a
+    figures::number $early_a "early held current"
+    figures::number $late_a "late held current"
+    return [expr {abs($late_a - $early_a) < $settle_a ? 1 : 0}]
 }

@@ -90,16 +90,44 @@ proc macro::read_state {path} {
     return $state
 }
 
-# Initial conditions for the nodes of the macro and its pins, from a settled state.
-proc macro::initial_conditions {state {pins {vrect vreg rst_n}}} {
+# Initial conditions for the nodes of the macro and its pins, from a settled state. Nodes that
+# match skip are left out.
+proc macro::initial_conditions {state {pins {vrect vreg rst_n}} {skip {}}} {
     set lines {}
     dict for {node value} $state {
+        if {$skip ne {} && [string match $skip $node]} {
+            continue
+        }
         if {[string match xdut.* $node] || $node in $pins} {
             lappend lines ".ic v($node)=$value"
         }
     }
     if {[llength $lines] == 0} {
         error "the settled state holds no node of the macro"
+    }
+    return [join $lines \n]
+}
+
+# MULTIPLIER START
+proc macro::stages {netlist} {
+    set stages [llength [regexp -all -inline -nocase {\mXxcc[0-9]+\M} $netlist]]
+    if {$stages < 1} {
+        error "no multiplier stages in the netlist"
+    }
+    return $stages
+}
+
+# The multiplier's stage nodes on the even split of the rail, as the carrier leaves them.
+proc macro::even_split {stages rail} {
+    if {![string is integer -strict $stages] || $stages < 1 || ![string is double -strict $rail]} {
+        error "even split needs a stage count and a rail, not '$stages' and '$rail'"
+    }
+    set lines {}
+    for {set k 1} {$k <= $stages} {incr k} {
+        lappend lines ".ic v(xdut.xmult.pump$k)=[format %.6g [expr {($k - 0.5) * $rail / $stages}]]"
+        if {$k < $stages} {
+            lappend lines ".ic v(xdut.xmult.hold$k)=[format %.6g [expr {$k * $rail / $stages}]]"
+        }
     }
     return [join $lines \n]
 }

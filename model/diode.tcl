@@ -1,9 +1,6 @@
-# Multiplier diode: geometry, characterisation deck and piecewise-linear fit
-
 namespace eval diode {
     variable length 0.35
     variable fingers 2
-    variable wells omitted
 }
 
 # WELL GEOMETRY
@@ -37,64 +34,101 @@ proc diode::junction {width {fingers {}}} {
         [format %.4g [expr {2 * $sources * ($finger + 0.29)}]]]
 }
 
-# One diode-connected device as the cell places it (anode cathode rail vss). The well diodes
-# are written only with wells set to kit, as in the cell generator.
+# PLAIN CAPACITANCES
+# Metal3 to substrate under a cap_mim_m3_1 of side um, from Magic's tech file. Returns the area
+# and edge parts in F.
+proc diode::bottom_plate {side} {
+    if {![string is double -strict $side] || $side <= 0} {
+        error "capacitor side '$side' is not a positive number"
+    }
+    return [list [expr {12.37e-18 * $side * $side}] [expr {40.99e-18 * 4 * $side}]]
+}
+
+# P-well to deep n-well at a reverse bias, from the kit's pw2dn law at its typical values
+# (0.3824 fF/um2, mj 0.33982, pb 0.58758; 0.3743 fF/um, mjsw 0.23357, php 0.5348). Returns the
+# area and edge parts in F. Every corner scales both by sw_pw_dnw_cj / 3.824e-4, as the kit does.
+proc diode::well_cap {width bias {fingers {}}} {
+    if {![string is double -strict $bias] || $bias < 0} {
+        error "well bias '$bias' is not a reverse bias"
+    }
+    lassign [diode::pwell $width $fingers] area perimeter
+    return [list \
+        [expr {$area * 0.3824e-15 * pow(1 + $bias / 0.58758, -0.33982)}] \
+        [expr {$perimeter * 0.3743e-15 * pow(1 + $bias / 0.5348, -0.23357)}]]
+}
+
+# Deep n-well to substrate, from the kit's ps2dn law (0.07743 fF/um2, mj 0.49; 0.81664 fF/um,
+# mjsw 0.20024; pb and php 0.5348), scaled at each corner by sw_dnw_sub_cj / 7.743e-5.
+proc diode::dnwell_cap {width bias {fingers {}}} {
+    lassign [diode::dnwell $width $fingers] area perimeter
+    return [list \
+        [expr {$area * 0.07743e-15 * pow(1 + $bias / 0.5348, -0.49)}] \
+        [expr {$perimeter * 0.81664e-15 * pow(1 + $bias / 0.5348, -0.20024)}]]
+}
+
+# The kit's corner parameter as an expression around a typical value in F.
+proc diode::corner_value {typical parameter nominal} {
+    return [format "{%.4e*%s/%g}" $typical $parameter $nominal]
+}
+
+# Reverse bias of the pump-side well of stage k, whose p-well sits at the pump node's mean and whose
+# deep n-well is on the rail.
+proc diode::pump_bias {k stages rail} {
+    return [expr {$rail - ($k - 0.5) * $rail / $stages}]
+}
+
+# Mean pump-side well capacitance of a chain at typical, in F.
+proc diode::mean_pump_well {width stages rail {fingers {}}} {
+    set sum 0.0
+    for {set k 1} {$k <= $stages} {incr k} {
+        lassign [diode::well_cap $width [diode::pump_bias $k $stages $rail] $fingers] area edge
+        set sum [expr {$sum + $area + $edge}]
+    }
+    return [expr {$sum / $stages}]
+}
+
+# One diode-connected device as the cell places it (anode cathode).
 proc diode::subckt {width {body cathode} {fingers {}}} {
     if {$fingers eq {}} { set fingers $diode::fingers }
-    variable wells
     lassign [diode::junction $width $fingers] ad pd as ps
-    lassign [diode::pwell $width $fingers] pw_area pw_perimeter
-    lassign [diode::dnwell $width $fingers] dn_area dn_perimeter
-    set text ".subckt junco_diode anode cathode rail vss\n"
+    set text ".subckt junco_diode anode cathode\n"
     append text "xm anode anode cathode $body sky130_fd_pr__nfet_01v8_lvt L=$diode::length W=$width nf=$fingers\n"
     append text "+ ad=$ad as=$as pd=$pd ps=$ps nrd=0 nrs=0 sa=0 sb=0 sd=0\n"
-    if {$wells eq "kit"} {
-        append text "xpw $body rail sky130_fd_pr__model__parasitic__diode_pw2dn area=$pw_area perim=$pw_perimeter\n"
-        append text "xdn vss rail sky130_fd_pr__model__parasitic__diode_ps2dn area=$dn_area perim=$dn_perimeter\n"
-    }
     append text ".ends junco_diode\n"
     return $text
 }
 
 # CHARACTERISATION DECK
-# The kit's vertical npn (n+ drain, p-well, deep n-well) exists only at a 1 um x 1 um emitter,
-# so it can sit beside the device to size the collector current that the rail feeds. It is left
-# out while the cell has no well diodes, to keep the fit on the cell's own devices.
-proc diode::deck {header width rail reverse {body cathode}} {
+proc diode::deck {header width reverse {body cathode}} {
     set text "* junco-wake multiplier diode characterisation\n$header\n"
     append text [diode::subckt $width $body]
-    append text "xd anode 0 rail 0 junco_diode\n"
-    if {$body eq "cathode" && $diode::wells eq "kit"} {
-        append text "xq rail 0 emitter 0 sky130_fd_pr__npn_05v5_W1p00L1p00\n"
-    } else {
-        append text "rq emitter 0 1g\n"
-    }
-    append text "vemitter emitter anode dc 0\n"
+    append text "xd anode 0 junco_diode\n"
     append text "va anode 0 dc 0\n"
-    append text "vrail rail 0 dc $rail\n"
-    append text "vac probe 0 dc 0 ac 1\n"
     append text ".control\n"
     append text "set wr_singlescale\nset wr_vecnames\noption numdgt=8\n"
     append text "dc va -$reverse 0.9 0.005\n"
-    append text "let id = -i(va) + i(vemitter)\nlet icollector = -i(vrail)\n"
-    append text "wrdata sweep.txt id icollector\n"
+    append text "let id = -i(va)\n"
+    append text "wrdata sweep.txt id\n"
     append text ".endc\n.end\n"
     return $text
 }
 
-# Capacitances at the diode's two ends, each with the other end and the rail grounded, at a bias of -bias.
-proc diode::cap_deck {header width rail bias {body cathode}} {
+# Capacitances at the diode's two ends, each with the other end grounded, at a bias of -bias, and
+# the pump-side well capacitance as the corner evaluates it.
+proc diode::cap_deck {header width bias well {body cathode}} {
     set text "* junco-wake multiplier diode capacitance\n$header\n"
     append text [diode::subckt $width $body]
-    append text "xa node_a 0 rail 0 junco_diode\n"
+    append text "xa node_a 0 junco_diode\n"
     append text "va node_a 0 dc -$bias ac 1\n"
-    append text "xk 0 node_k rail 0 junco_diode\n"
+    append text "xk 0 node_k junco_diode\n"
     append text "vk node_k 0 dc $bias ac 1\n"
-    append text "vrail rail 0 dc $rail\n"
+    append text "cwell node_w 0 $well\n"
+    append text "vw node_w 0 dc 0 ac 1\n"
     append text ".control\nac lin 1 915e6 915e6\n"
     append text "let anode_cap = -imag(i(va))/(2*pi*915e6)\n"
     append text "let cathode_cap = -imag(i(vk))/(2*pi*915e6)\n"
-    append text "print anode_cap cathode_cap\n.endc\n.end\n"
+    append text "let well_cap = -imag(i(vw))/(2*pi*915e6)\n"
+    append text "print anode_cap cathode_cap well_cap\n.endc\n.end\n"
     return $text
 }
 
@@ -104,12 +138,11 @@ proc diode::read_sweep {path} {
     set lines [split [string trim [read $handle]] \n]
     close $handle
     set header [lindex $lines 0]
-    if {[llength $header] < 3} {
+    if {[llength $header] < 2} {
         error "sweep $path has no header"
     }
     set volts {}
     set currents {}
-    set collector {}
     foreach line [lrange $lines 1 end] {
         if {[llength $line] != [llength $header]} {
             error "sweep $path has a garbled line: $line"
@@ -121,16 +154,14 @@ proc diode::read_sweep {path} {
         }
         lappend volts [lindex $line 0]
         lappend currents [lindex $line 1]
-        lappend collector [lindex $line 2]
     }
     if {[llength $volts] < 10} {
         error "sweep $path has too few points"
     }
-    return [list $volts $currents $collector]
+    return [list $volts $currents]
 }
 
-# FORWARD FIT
-# Least squares of V = Von + Rd*I over the points whose current lies in [low, high].
+# REVERSE TABLE
 # Reverse branch of a sweep as the solver reads it: the reverse bias and the reverse current, each
 # positive, from the smallest bias up. A current that runs forward there is taken as zero.
 proc diode::write_reverse {path volts currents} {
@@ -152,6 +183,8 @@ proc diode::write_reverse {path volts currents} {
     close $handle
 }
 
+# FORWARD FIT
+# Least squares of V = Von + Rd*I over the points whose current lies in [low, high].
 proc diode::fit {volts currents low high} {
     if {[llength $volts] != [llength $currents]} {
         error "fit needs as many voltages as currents"
@@ -213,13 +246,14 @@ proc diode::leakage {volts currents v0} {
 }
 
 # CORNER CHARACTERISATION
-# Runs both decks on a corner header and returns the sweep and the node capacitances.
-proc diode::characterise {dir header width rail reverse {body cathode}} {
+# Runs both decks on a corner header and returns the sweep and the node capacitances. well is the
+# typical pump-side well capacitance in F, which the corner scales.
+proc diode::characterise {dir header width reverse well {body cathode}} {
     file mkdir $dir
-    set deck [diode::deck $header $width $rail $reverse $body]
-    spice::run $dir diode_sweep $deck
+    spice::run $dir diode_sweep [diode::deck $header $width $reverse $body]
     set sweep [diode::read_sweep [file join $dir sweep.txt]]
-    set caps [spice::run $dir diode_caps [diode::cap_deck $header $width 1.5 0.3 $body]]
-    return [list sweep $sweep \
-        anode_cap [spice::get $caps anode_cap] cathode_cap [spice::get $caps cathode_cap]]
+    set expression [diode::corner_value $well sw_pw_dnw_cj 3.824e-4]
+    set caps [spice::run $dir diode_caps [diode::cap_deck $header $width 0.3 $expression $body]]
+    return [list sweep $sweep anode_cap [spice::get $caps anode_cap] \
+        cathode_cap [spice::get $caps cathode_cap] well_cap [spice::get $caps well_cap]]
 }

@@ -1,8 +1,9 @@
-set here [file dirname [file normalize [info script]]]
-source [file join $here diode.tcl]
+set model [file dirname [file normalize [info script]]]
+set root [file dirname $model]
+set here [file join $root bench]
+source [file join $model diode.tcl]
 source [file join $here lnet.tcl]
 
-set root [file dirname $here]
 set dir [file join $root build model [pid]]
 file mkdir $dir
 set vout 1.5
@@ -21,12 +22,20 @@ if {$stages < 1
     exit 1
 }
 set body [expr {$body_net eq "pump1" ? "cathode" : "anode"}]
-set diode::wells [expr {[string match -nocase *diode_pw2dn* $netlist] ? "kit" : "omitted"}]
+
+# Pump-side well capacitors as the cell writes them, typical value times the corner's scale.
+set wells [regexp -all -inline -nocase -line {^cwell[0-9]+a \S+ pump[0-9]+ '([0-9.e+-]+)\*sw_pw_dnw_cj} $netlist]
+if {$body eq "cathode" && [llength $wells] != 2 * $stages} {
+    puts stderr "the netlist has [expr {[llength $wells] / 2}] pump-side well capacitors for $stages stages"
+    exit 1
+}
+set well 0.0
+foreach {line value} $wells { set well [expr {$well + $value / $stages}] }
 
 # DIODE FIT
 if {[catch {
     set header [spice::header]
-    set data [diode::characterise $dir $header $width 1.95 1.0 $body]
+    set data [diode::characterise $dir $header $width 1.0 $well $body]
     lassign [dict get $data sweep] volts currents
     # Fit over the peak currents of a conduction angle near 60 degrees at the load. The line
     # through the low currents misses the exponential knee and finds no solution at all.
@@ -41,12 +50,13 @@ puts "rc_ohm = $rd"
 puts "stages = $stages"
 
 # CLASS-C SOLVER
-set node_cap [expr {[dict get $data anode_cap] + [dict get $data cathode_cap]}]
+set node_cap [expr {[dict get $data anode_cap] + [dict get $data cathode_cap] + [dict get $data well_cap]}]
+set bottom_cap [expr {[join [diode::bottom_plate $cap_w] +]}]
 set solver [file join $dir solver.vvp]
 if {[catch {
     exec iverilog -g2012 -o $solver [file join $root model multiplier.sv]
     set output [exec vvp -n $solver +von=$von +rd=$rd +leak_file=[file join $dir reverse.txt] \
-        +coupling=[expr {2.04e-15 * $cap_w * $cap_l}] +node_cap=$node_cap +bottom_cap=5e-15 \
+        +coupling=[expr {2.04e-15 * $cap_w * $cap_l}] +node_cap=$node_cap +bottom_cap=$bottom_cap \
         +stages=$stages +vout=$vout +iload=$iload +freq=915e6]
 } message]} {
     puts stderr "solver failed: $message"

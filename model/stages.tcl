@@ -1,10 +1,11 @@
 #!/usr/bin/env tclsh
 
-set here [file dirname [file normalize [info script]]]
-source [file join $here diode.tcl]
+set model [file dirname [file normalize [info script]]]
+set root [file dirname $model]
+set here [file join $root bench]
+source [file join $model diode.tcl]
 source [file join $here lnet.tcl]
 
-set root [file dirname $here]
 set dir [file join $root build stages]
 file mkdir $dir
 set counts {6 7 8 9 10 11 12 13 14 15 16}
@@ -16,6 +17,11 @@ set corners {ss_cold tt ff_hot}
 set points {efficiency sensitivity}
 set point_vout [dict create efficiency 1.5 sensitivity 1.40]
 set point_iload [dict create efficiency [expr {1.5 / 150e3}] sensitivity 3.0e-6]
+
+# Macro draw at 1.40 V by corner: the 2 uA load and the quiescent current of the iq bench's
+# netlist on a 1.40 V rail, and the same with 0.5 uA of quiescent current.
+set draw [dict create ss_cold 2.93e-6 tt 2.97e-6 ff_hot 3.13e-6]
+set draw_low [dict create ss_cold 2.5e-6 tt 2.5e-6 ff_hot 2.5e-6]
 
 # CELL AS GENERATED
 # Width, length, fingers and capacitors come from the generator's defaults, read off the checked-in schematic.
@@ -30,9 +36,9 @@ set cell_stages [dict get $options -stages]
 set width [dict get $options -width]
 set diode::length [dict get $options -length]
 set diode::fingers [dict get $options -fingers]
-set diode::wells [dict get $options -wells]
 set body [dict get $options -body]
 set coupling [expr {2.04e-15 * [dict get $options -coupling] ** 2}]
+set bottom_cap [expr {[join [diode::bottom_plate [dict get $options -coupling]] +]}]
 
 # CORNER HEADERS
 proc pdk_root {} {
@@ -71,7 +77,8 @@ set fits [dict create]
 foreach corner $corners {
     set corner_dir [file join $dir $corner]
     if {[catch {
-        set data [diode::characterise $corner_dir [header $corner] $width 1.95 1.0 $body]
+        set typical_well [diode::mean_pump_well $width $cell_stages [dict get $point_vout sensitivity]]
+        set data [diode::characterise $corner_dir [header $corner] $width 1.0 $typical_well $body]
         lassign [dict get $data sweep] volts currents
         foreach point $points {
             set iload [dict get $point_iload $point]
@@ -82,12 +89,15 @@ foreach corner $corners {
         puts stderr "diode fit at $corner failed: $message"
         exit 1
     }
-    set node_cap [expr {[dict get $data anode_cap] + [dict get $data cathode_cap]}]
+    # The corner scales the well capacitance as it scales the cell's own well capacitors.
+    set device_cap [expr {[dict get $data anode_cap] + [dict get $data cathode_cap]}]
+    set well_scale [expr {$body eq "cathode" ? [dict get $data well_cap] / $typical_well : 0.0}]
     foreach point $points {
         lassign [dict get $fits $corner $point] von rd
         foreach count $counts {
+            set well [expr {$well_scale * [diode::mean_pump_well $width $count [dict get $point_vout $point]]}]
             set output [exec vvp -n $solver +von=$von +rd=$rd +leak_file=[file join $corner_dir reverse.txt] \
-                +coupling=$coupling +node_cap=$node_cap +bottom_cap=5e-15 +stages=$count \
+                +coupling=$coupling +node_cap=[expr {$device_cap + $well}] +bottom_cap=$bottom_cap +stages=$count \
                 +vout=[dict get $point_vout $point] +iload=[dict get $point_iload $point] +freq=915e6]
             if {[regexp -line {^error: no amplitude.*$} $output]} {
                 dict set model $point $corner $count none
@@ -115,15 +125,19 @@ if {$chosen eq {}} {
 }
 puts "chosen N = $chosen"
 
-# TRANSISTOR RUNS AT TT
+# TRANSISTOR RUNS
 proc pin_at {dir header netlist state vout amplitude} {
     return [lnet::pin_run $dir $header $netlist $state $amplitude 600e-9 100 $vout]
 }
 
 # The cell is regenerated at N and N +/- 1 into build/stages and netlisted by xschem. At each point
-# the rail is held through 10 Ohm and the pin amplitude bisected until it takes the load.
+# the rail is held through 10 Ohm and the pin amplitude at tt is walked up and bisected until it
+# takes the load. The L-network is then designed from the tt pin at the design point of
+# bench/lnet.tcl and held, and the multiplier alone is driven through it at -10 dBm at every
+# corner with the rail held at 1.40 V.
 set spice_pin [dict create]
 set spice_source [dict create]
+set held [dict create]
 set header [header tt]
 set runs {}
 foreach center [list $chosen $cell_stages] {
@@ -137,7 +151,7 @@ foreach count [lsort -integer $runs] {
     file copy -force [file join $root cells multiplier.sym] $cell_dir
     set arguments [dict replace $options -stages $count -out [file join $cell_dir multiplier.sch]]
     if {[catch {
-        exec tclsh [file join $here multiplier_gen.tcl] {*}$arguments
+        exec tclsh [file join $root cells multiplier_gen.tcl] {*}$arguments
         exec xschem -n -s -q -x --rcfile [pdk_root]/sky130A/libs.tech/xschem/xschemrc \
             --tcl {set top_is_subckt 1; set undo_type memory} -o $cell_dir [file join $cell_dir multiplier.sch] >& /dev/null
         set netlist [spice::read_file [file join $cell_dir multiplier.spice]]
@@ -147,19 +161,27 @@ foreach count [lsort -integer $runs] {
             set state [eff::even_split $count $vout]
             set measure [list pin_at $cell_dir $header $netlist $state $vout]
             set found [lnet::walk_search $measure 0.45 0.05 1.3 5 $iload]
-            if {$found ne {}} {
-                lassign [lindex $found 1] current impedance power
-                set found [list $power $impedance]
-            }
             if {$found eq {}} {
                 dict set spice_pin $point $count none
                 dict set spice_source $point $count none
             } else {
-                lassign $found power impedance
+                lassign [lindex $found 1] current impedance power
                 dict set spice_pin $point $count [eff::dbm $power]
                 dict set spice_source $point $count [lnet::source_dbm [eff::dbm $power] {*}$impedance]
             }
             puts "tt transistors $point N=$count: [dict get $spice_pin $point $count]"
+        }
+        set state [eff::even_split $count $lnet::vrect]
+        set design [lnet::walk_search [list pin_at $cell_dir $header $netlist $state $lnet::vrect] 0.45 0.05 1.3 6 $lnet::iload]
+        if {$design eq {}} {
+            foreach corner $corners { dict set held $count $corner none }
+        } else {
+            set network [lnet::design {*}[lindex $design 1 1]]
+            foreach corner $corners {
+                lassign [lnet::check [file join $cell_dir $corner] [header $corner] $netlist $state $network 2e-6 100] current
+                dict set held $count $corner $current
+                puts "held network N=$count $corner: [format %.3g $current] A at -10 dBm"
+            }
         }
     } message]} {
         puts stderr "transistor run at N = $count failed: $message"
@@ -173,14 +195,18 @@ proc cell {value} {
     if {![string is double -strict $value]} { return $value }
     return [format %.2f $value]
 }
+proc microamps {value} {
+    if {![string is double -strict $value]} { return "no design point" }
+    return [format %.2f [expr {$value * 1e6}]]
+}
 set lines {}
 lappend lines "# Multiplier stage count" ""
-lappend lines "Generated by \`tclsh bench/stages.tcl\` (\`make stages\`) on [clock format [clock seconds] -format {%Y-%m-%d} -gmt 1]; do not edit by hand." ""
-lappend lines "The class-C solver gives the input power at the pins (dBm) with the diode fit of each corner (W/L $width/$diode::length, $diode::fingers fingers, body on the $body, well diodes $diode::wells). The sensitivity point is the rail at 1.40 V taking 3 uA, the 2 uA load and the quiescent current. The efficiency point is 1.5 V into 150 kOhm. The fit window is 3 to 15 times each point's load current." ""
+lappend lines "Generated by \`tclsh model/stages.tcl\` (\`make stages\`) on [clock format [clock seconds] -format {%Y-%m-%d} -gmt 1] from the schematic; do not edit by hand." ""
+lappend lines "The class-C solver gives the input power at the pins (dBm) with the diode fit of each corner (W/L $width/$diode::length, $diode::fingers fingers, body on the $body). Each pump node carries the device capacitances of an AC run, the p-well to deep n-well capacitance of its well at the node's bias, and each stage puts the bottom plate of its coupling capacitor ([format %.1f [expr {$bottom_cap * 1e15}]] fF) on the pin. The sensitivity point is the rail at 1.40 V taking 3 uA, the 2 uA load and the quiescent current. The efficiency point is 1.5 V into 150 kOhm. The fit window is 3 to 15 times each point's load current." ""
 # Counts within 0.2 dB of the best on transistors count as equal, and the largest of them is taken,
 # because each extra stage lowers the forward bias of the reversed drain junctions.
 set confirmed [lnet::least_count [dict get $spice_source sensitivity] 0.2]
-lappend lines "The count that needs the least source power at the sensitivity point at ss_cold is N = $chosen. On transistors at tt the runs cover N = [join [lsort -integer [dict keys [dict get $spice_source sensitivity]]] {, }]. Counts within 0.2 dB of the least source power there count as equal, and the largest of them, N = [expr {$confirmed eq {} ? {none} : $confirmed}], is taken, because each extra stage lowers the forward bias of the reversed drain junctions. Where solver and transistors disagree the cell follows the transistors, because the piecewise-linear fit misses the exponential knee of the diode. The cell is checked in at N = $cell_stages." ""
+lappend lines "The count that needs the least source power at the sensitivity point at ss_cold is N = $chosen. On transistors at tt the runs cover N = [join [lsort -integer [dict keys [dict get $spice_source sensitivity]]] {, }]. Counts within 0.2 dB of the least source power there count as equal, and the largest of them, N = [expr {$confirmed eq {} ? {none} : $confirmed}], is taken, because each extra stage lowers the forward bias of the reversed drain junctions. The corners then decide, through the held network below. The cell is checked in at N = $cell_stages." ""
 lappend lines "| Corner | Von, sensitivity (V) | Rd, sensitivity (Ohm) | Von, efficiency (V) | Rd, efficiency (Ohm) |" "|---|---|---|---|---|"
 foreach corner $corners {
     lassign [dict get $fits $corner sensitivity] von_s rd_s
@@ -196,7 +222,7 @@ foreach point $points heading {"Efficiency point, 1.5 V into 150 kOhm" "Sensitiv
         lappend lines $row
     }
 }
-lappend lines "" "## Source power at the sensitivity point" "" "Available power (dBm) that the pin power needs through the L-network designed for the pin impedance at that count, with the coil's Q of 30." "" "| N | ss_cold | tt | ff_hot | tt, transistors |" "|---|---|---|---|---|"
+lappend lines "" "## Source power at the sensitivity point" "" "Available power (dBm) that the pin power needs through the L-network designed for the pin impedance at that count and corner, with the coil's Q of 30." "" "| N | ss_cold | tt | ff_hot | tt, transistors |" "|---|---|---|---|---|"
 foreach count $counts {
     set row "| $count |"
     foreach corner $corners {
@@ -206,6 +232,12 @@ foreach count $counts {
     lappend lines $row
 }
 lappend lines "" "The transistor column holds the rail through 10 Ohm and bisects the pin amplitude, driven from 1 Ohm, until the rail takes the load over the last 100 cycles of 600 ns. The pin power excludes the L-network. Solver and transistors disagree where the piecewise-linear fit misses the exponential forward current below its window, and where the drain junction's reverse current outgrows the fitted forward current."
+lappend lines "" "## Held network at -10 dBm" "" "For each count the L-network is designed from the tt pin at [format %.2f $lnet::vrect] V and [format %.2f [expr {$lnet::iload * 1e6}]] uA and held. The multiplier alone is then driven through it from -10 dBm available, with the rail held at 1.40 V through 10 Ohm, and the table gives its mean current into the rail over the last 100 cycles of 2 us (uA). The macro draws 2 uA and its quiescent current, [microamps [dict get $draw ss_cold]], [microamps [dict get $draw tt]] and [microamps [dict get $draw ff_hot]] uA at ss_cold, tt and ff_hot, or 2.50 uA with 0.5 uA of quiescent current." "" "| N | ss_cold | tt | ff_hot |" "|---|---|---|---|"
+foreach count [lsort -integer [dict keys $held]] {
+    set row "| $count |"
+    foreach corner $corners { append row " [microamps [dict get $held $count $corner]] |" }
+    lappend lines $row
+}
 set handle [open [file join $root doc stages.md] w]
 puts $handle [join $lines \n]
 close $handle

@@ -1,0 +1,154 @@
+#!/usr/bin/env tclsh
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. model diode.tcl]
+
+set options [dict create -stages 12 -width 14 -length 0.35 -fingers 2 -coupling 32 -holding 32 -body cathode -rail 1.40 -out [file join $here multiplier.sch]]
+foreach {key value} $argv {
+    if {![dict exists $options $key]} {
+        puts stderr "unknown option $key"
+        exit 1
+    }
+    dict set options $key $value
+}
+set stages [dict get $options -stages]
+set width [dict get $options -width]
+set coupling [dict get $options -coupling]
+set holding [dict get $options -holding]
+set body [dict get $options -body]
+set length [dict get $options -length]
+set fingers [dict get $options -fingers]
+set rail [dict get $options -rail]
+set diode::length $length
+set diode::fingers $fingers
+if {$body ni {cathode anode}} {
+    puts stderr "-body is cathode or anode"
+    exit 1
+}
+if {![string is integer -strict $stages] || $stages < 1 || ![string is integer -strict $fingers] || $fingers < 1
+    || ![string is double -strict $width] || ![string is double -strict $length] || $width / $fingers < 0.42
+    || ![string is double -strict $coupling] || ![string is double -strict $holding] || ![string is double -strict $rail]} {
+    puts stderr "need integer stage and finger counts, fingers of at least 0.42 um, and numbers for the capacitors and the rail"
+    exit 1
+}
+
+lassign [diode::junction $width] drain_area drain_perimeter source_area source_perimeter
+lassign [diode::pwell $width] pw_area pw_perimeter
+lassign [diode::dnwell $width] dn_area dn_perimeter
+
+proc femto {farads} { return [format %.2f [expr {$farads * 1e15}]] }
+
+# SCHEMATIC TEXT
+set lines {}
+set label 0
+proc pin {x y net} {
+    global lines label
+    incr label
+    lappend lines "C {devices/lab_pin.sym} $x $y 0 0 {name=l$label lab=$net}"
+}
+proc note {x y text} {
+    global lines
+    lappend lines "T {$text} $x $y 0 0 0.2 0.2 {}"
+}
+# xschem drops the closing brace of a braced expression, so the value goes in quotes.
+proc capacitor {name x y top bottom value} {
+    global lines
+    set value [string map {\{ ' \} '} $value]
+    lappend lines "C {devices/capa.sym} $x $y 0 0 {name=$name value=$value m=1}"
+    pin $x [expr {$y - 30}] $top
+    pin $x [expr {$y + 30}] $bottom
+}
+
+proc fet {name x y anode cathode} {
+    global lines width length fingers drain_area drain_perimeter source_area source_perimeter body
+    lappend lines "C {sky130_fd_pr/nfet_01v8_lvt.sym} $x $y 0 0 {name=$name L=$length W=$width nf=$fingers ad=$drain_area as=$source_area pd=$drain_perimeter ps=$source_perimeter nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}"
+    pin [expr {$x + 20}] [expr {$y - 30}] $anode
+    pin [expr {$x - 20}] $y $anode
+    pin [expr {$x + 20}] [expr {$y + 30}] $cathode
+    pin [expr {$x + 20}] $y [set $body]
+}
+
+proc mim {name x y top bottom side} {
+    global lines
+    lappend lines "C {sky130_fd_pr/cap_mim_m3_1.sym} $x $y 0 0 {name=$name model=cap_mim_m3_1 W=$side L=$side MF=1 spiceprefix=X}"
+    pin $x [expr {$y - 30}] $top
+    pin $x [expr {$y + 30}] $bottom
+}
+
+proc hold_net {k} {
+    global stages
+    if {$k == 0} { return vss }
+    if {$k == $stages} { return vrect }
+    return hold$k
+}
+
+# Well capacitor between the p-well at well_net and the deep n-well on vrect, at the reverse bias
+# of that node's mean with the rail at its design value.
+proc well {name x y well_net bias} {
+    global width pw_area pw_perimeter
+    lassign [diode::well_cap $width $bias] area_part edge_part
+    set typical [expr {$area_part + $edge_part}]
+    capacitor $name $x $y vrect $well_net [diode::corner_value $typical sw_pw_dnw_cj 3.824e-4]
+    note [expr {$x + 30}] [expr {$y - 20}] "p-well to deep n-well at [format %.3f $bias] V reverse: [format %.4g $pw_area] um2 x 0.3824 fF/um2 x (1 + [format %.3f $bias]/0.58758)^-0.33982 + [format %.4g $pw_perimeter] um x 0.3743 fF/um x (1 + [format %.3f $bias]/0.5348)^-0.23357 = [femto $area_part] + [femto $edge_part] = [femto $typical] fF at tt, times sw_pw_dnw_cj/3.824e-4 at the corner"
+}
+
+# BOTTOM PLATES
+lassign [diode::bottom_plate $coupling] coupling_area coupling_edge
+set coupling_bottom [expr {$coupling_area + $coupling_edge}]
+lassign [diode::bottom_plate $holding] holding_area holding_edge
+
+# STAGES
+for {set k 1} {$k <= $stages} {incr k} {
+    set x [expr {($k - 1) * 900}]
+    set pump pump$k
+    set below [hold_net [expr {$k - 1}]]
+    set above [hold_net $k]
+
+    mim xcc$k $x 0 $pump rf $coupling
+    note [expr {$x + 30}] -20 "${coupling}x$coupling um coupling capacitor, bottom plate on rf"
+    capacitor cbottom$k [expr {$x + 200}] 0 rf vss [format %.4gf [femto $coupling_bottom]]
+    note [expr {$x + 230}] -20 "metal3 to substrate under xcc$k: ${coupling}x$coupling um2 x 12.37 aF/um2 + 4 x $coupling um x 40.99 aF/um = [femto $coupling_area] + [femto $coupling_edge] fF"
+
+    fet xd${k}a $x 200 $below $pump
+    note [expr {$x + 60}] 180 "W/L $width/$length, nf $fingers: sized for the -10 dBm point at the outer corners, anode on inner strips to halve the reversed junction"
+    if {$body eq "cathode"} {
+        well cwell${k}a [expr {$x + 400}] 200 $pump [diode::pump_bias $k $stages $rail]
+    }
+
+    fet xd${k}b $x 400 $pump $above
+    note [expr {$x + 60}] 380 "W/L $width/$length, nf $fingers: same as xd${k}a"
+    if {$body eq "cathode" && $above ne "vrect"} {
+        well cwell${k}b [expr {$x + 400}] 400 $above [expr {$rail - $k * $rail / $stages}]
+    }
+
+    mim xch$k $x 600 $above vss $holding
+    note [expr {$x + 30}] 580 "${holding}x$holding um holding capacitor, bottom plate on vss, so its [femto [expr {$holding_area + $holding_edge}]] fF to substrate is shorted"
+}
+
+# DEEP N-WELLS
+# Every device has its own deep n-well on vrect, so their substrate capacitance is one capacitor.
+set dnwells [expr {2 * $stages}]
+lassign [diode::dnwell_cap $width $rail] dn_area_part dn_edge_part
+set dn_total [expr {$dnwells * ($dn_area_part + $dn_edge_part)}]
+capacitor cdnwell -200 600 vrect vss [diode::corner_value $dn_total sw_dnw_sub_cj 7.743e-5]
+note -170 580 "$dnwells deep n-wells to substrate at $rail V: $dnwells x ([format %.4g $dn_area] um2 x 0.07743 fF/um2 x (1 + $rail/0.5348)^-0.49 + [format %.4g $dn_perimeter] um x 0.81664 fF/um x (1 + $rail/0.5348)^-0.20024) = [femto $dn_total] fF at tt, times sw_dnw_sub_cj/7.743e-5 at the corner"
+
+# PORTS
+set y 800
+foreach {symbol net} {ipin rf opin vrect iopin vss} {
+    incr label
+    lappend lines "C {devices/$symbol.sym} -200 $y 0 0 {name=p$label lab=$net}"
+    incr y 40
+}
+
+set handle [open [dict get $options -out] w]
+puts $handle "v {xschem version=3.4.5 file_version=1.2
+* Generated by cells/multiplier_gen.tcl -stages $stages -width $width -length $length -fingers $fingers -coupling $coupling -holding $holding -body $body -rail $rail; do not edit by hand.
+}
+G {}
+K {}
+V {}
+S {}
+E {}"
+puts $handle [join $lines \n]
+close $handle
