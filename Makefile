@@ -11,7 +11,7 @@ NETLISTS := $(patsubst %,build/cells/%.spice,$(CELLS)) build/cells/wake_ctrl.spi
 
 export TMPDIR := /tmp
 
-.PHONY: all netlists logic sim test tests signoff stages clean
+.PHONY: all netlists logic sim test tests signoff stages lnet sensitivity clean
 
 all: netlists
 
@@ -38,9 +38,16 @@ logic: build/cells/wake_ctrl.spice
 sim: netlists
 	signoff sim signoff/junco_wake.toml rf --corner tt
 
-# STAGE COUNT
+# STAGE COUNT AND MATCHING NETWORK
 stages: netlists
 	tclsh model/stages.tcl
+
+lnet: netlists
+	tclsh bench/lnet.tcl
+
+# SENSITIVITY SEARCH (not in CI)
+sensitivity: netlists
+	tclsh bench/sensitivity.tcl
 
 # TESTS AND SIGN-OFF
 tests:

@@ -150,6 +150,57 @@ proc eff::bisect {low high drift middle} {
     return [list $middle $high]
 }
 
+# The output current peaks and falls again at high power, so the search walks up from start until
+# the output rises, then bisects count times between that power and the one below. measure takes
+# a source power and returns a dict with the drift. Returns every run as a dict with its source.
+proc eff::search {measure start step stop count} {
+    if {$step <= 0 || $stop < $start} {
+        error "power walk needs a positive step and stop at or above start"
+    }
+    set runs {}
+    set low {}
+    set high {}
+    for {set power $start} {$power <= $stop + 1e-9} {set power [expr {$power + $step}]} {
+        set result [dict replace [{*}$measure $power] source $power]
+        if {![string is double -strict [dict get $result drift]]} {
+            error "drift '[dict get $result drift]' at $power dBm is not a number"
+        }
+        lappend runs $result
+        if {[dict get $result drift] > 0} {
+            set high $power
+            break
+        }
+        set low $power
+    }
+    if {$high eq {}} {
+        error "the output falls at every power from $start to $stop dBm"
+    }
+    if {$low eq {}} {
+        error "the output already rises at $start dBm, below the search"
+    }
+    for {set k 0} {$k < $count} {incr k} {
+        set middle [expr {0.5 * ($low + $high)}]
+        set result [dict replace [{*}$measure $middle] source $middle]
+        lappend runs $result
+        lassign [eff::bisect $low $high [dict get $result drift] $middle] low high
+    }
+    return $runs
+}
+
+# The run whose output drifts least, among those of the last bracket.
+proc eff::settled_run {runs} {
+    set best {}
+    foreach run $runs {
+        if {$best eq {} || abs([dict get $run drift]) < abs([dict get $best drift])} {
+            set best $run
+        }
+    }
+    if {$best eq {}} {
+        error "no runs to choose from"
+    }
+    return $best
+}
+
 # DECKS
 proc eff::stages {netlist} {
     set stages [llength [regexp -all -inline {\mXxcc[0-9]+\M} $netlist]]
@@ -228,32 +279,22 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
     set root [file dirname $here]
     set dir [file join $root build eff [pid]]
     file mkdir $dir
-    set low -14.0
-    set high 0.0
-    set runs 7
     set release 600e-9
     set stop 1000e-9
     set cycles 100
 
+    proc measure {power} {
+        global dir header netlist release stop cycles
+        set result [eff::run $dir $header $netlist $power $release $stop $cycles]
+        puts "source [format %.3f $power] dBm, vrect [format %.4f [dict get $result vmean]] V, drift [format %.4g [dict get $result drift]] V/s"
+        return $result
+    }
+
     if {[catch {
         set header [spice::header]
         set netlist [spice::netlist]
-        set best {}
-        set signs {}
-        for {set k 0} {$k < $runs} {incr k} {
-            set middle [expr {0.5 * ($low + $high)}]
-            set result [eff::run $dir $header $netlist $middle $release $stop $cycles]
-            puts "run $k: source [format %.3f $middle] dBm, vrect [format %.4f [dict get $result vmean]] V, drift [format %.4g [dict get $result drift]] V/s"
-            lappend signs [expr {[dict get $result drift] > 0}]
-            if {$best eq {} || abs([dict get $result drift]) < abs([dict get $best drift])} {
-                set best $result
-                dict set best source $middle
-            }
-            lassign [eff::bisect $low $high [dict get $result drift] $middle] low high
-        }
-        if {[llength [lsort -unique $signs]] < 2} {
-            error "the output drifts the same way from $low to $high dBm"
-        }
+        set runs [eff::search measure -14.0 2.0 4.0 5]
+        set best [eff::settled_run [lrange $runs end-4 end]]
         if {abs([dict get $best vmean] - $eff::vout) > 0.02} {
             error "the output sat at [dict get $best vmean] V, not at $eff::vout V"
         }

@@ -8,7 +8,7 @@ namespace eval lnet {
     variable source_ohm 50.0
     variable inductor_q 30.0
     variable vrect 1.40
-    variable iload 3.0e-6       ;# 2 uA load and the quiescent current at 1.40 V
+    variable iload 4.0e-6       ;# design point, above the macro's draw of about 3 uA at 1.40 V
     variable source_dbm -10.0
 }
 
@@ -211,40 +211,62 @@ proc lnet::check {dir header netlist state network stop cycles} {
     return [list [eff::mean $table 3 $t1 $t2] [eff::mean_product $table 1 2 $t1 $t2]]
 }
 
+# CORNER HEADERS
+# The kit's corners from its combined library, for hand runs outside signoff.
+proc lnet::pdk_root {} {
+    if {[info exists ::env(PDK_ROOT)]} { return $::env(PDK_ROOT) }
+    return /opt/pdk
+}
+
+proc lnet::header {corner} {
+    set kit [lnet::pdk_root]/sky130A/libs.tech/combined
+    switch $corner {
+        tt { lassign {tt nom nom typical typical 27} fet res cap rescap_r rescap_c temp }
+        ss_cold { lassign {ss high high high high 0} fet res cap rescap_r rescap_c temp }
+        ff_hot { lassign {ff low low low low 70} fet res cap rescap_r rescap_c temp }
+        default { error "unknown corner $corner" }
+    }
+    set text "* $corner\n.param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.param corner_factor=1\n"
+    append text ".param process_mc_factor=1\n.param mismatch_factor=1\n"
+    foreach file [list parameters_fet_$fet parameters_res_$res parameters_cap_$cap models_global \
+        models_fet models_bjt models_diodes models_resistors models_capacitors] {
+        append text ".include $kit/continuous/$file.spice\n"
+    }
+    append text ".include $kit/corners/$fet.spice\n.include $kit/corners/$fet/specialized_cells.spice\n"
+    append text ".include $kit/rescap/res_${rescap_r}__cap_$rescap_c.spice\n"
+    append text ".include $kit/rescap/res_${rescap_r}__cap_${rescap_c}__lin.spice\n"
+    append text ".option seed=1\n.temp $temp\n"
+    return $text
+}
+
 # MAIN
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     set root [file dirname $here]
     set dir [file join $root build lnet]
     file mkdir $dir
-    if {[llength $argv] != 2} {
-        puts stderr "usage: tclsh bench/lnet.tcl HEADER NETLIST"
+    if {[llength $argv] != 0} {
+        puts stderr "usage: tclsh bench/lnet.tcl"
         exit 1
     }
-    lassign $argv header_path netlist_path
     if {[catch {
-        set header [spice::read_file $header_path]
-        set netlist [spice::read_file $netlist_path]
+        set header [lnet::header tt]
+        set netlist [spice::read_file [file join $root build cells multiplier.spice]]
         set stages [eff::stages $netlist]
         set state [eff::even_split $stages $lnet::vrect]
-        set low 0.3
-        set high 1.0
-        for {set k 0} {$k < 7} {incr k} {
-            set middle [expr {0.5 * ($low + $high)}]
-            lassign [lnet::pin_run $dir $header $netlist $state $middle 600e-9 100] current impedance power
-            puts "amplitude [format %.4f $middle] V: rail current [format %.4g $current] A, pin [format %.4g $power] W, Z [format %.4g [lindex $impedance 0]] [format %+.4g [lindex $impedance 1]]j ohm"
-            if {$current < $lnet::iload} {
-                set low $middle
-            } else {
-                set high $middle
-                set found $impedance
-            }
+        proc pin_at {dir header netlist state amplitude} {
+            set result [lnet::pin_run $dir $header $netlist $state $amplitude 600e-9 100]
+            lassign $result current impedance power
+            puts "amplitude [format %.4f $amplitude] V: rail current [format %.4g $current] A, pin [format %.4g $power] W, Z [format %.4g [lindex $impedance 0]] [format %+.4g [lindex $impedance 1]]j ohm"
+            return $result
         }
-        if {![info exists found]} {
-            error "no amplitude up to $high V delivers $lnet::iload A at $lnet::vrect V"
+        set design [lnet::walk_search [list pin_at $dir $header $netlist $state] 0.45 0.05 1.3 6 $lnet::iload]
+        if {$design eq {}} {
+            error "no amplitude up to 1.3 V delivers $lnet::iload A at $lnet::vrect V"
         }
+        set found [lindex $design 1 1]
         lassign $found r x
         set network [lnet::design $r $x]
-        lnet::write [file join $root bench lnet.inc] $network $r $x "bench/lnet.tcl on the tt header and build/cells/multiplier.spice"
+        lnet::write [file join $root bench lnet.inc] $network $r $x "bench/lnet.tcl (make lnet) on the tt models and build/cells/multiplier.spice"
         lassign [lnet::check $dir $header $netlist $state $network 2e-6 100] current power
         puts "at $lnet::source_dbm dBm: rail current [format %.4g $current] A at $lnet::vrect V, pin [format %.2f [eff::dbm $power]] dBm"
     } message]} {

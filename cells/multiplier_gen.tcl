@@ -3,7 +3,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. model diode.tcl]
 
-set options [dict create -stages 12 -width 14 -length 0.35 -fingers 2 -coupling 32 -holding 32 -body cathode -rail 1.40 -out [file join $here multiplier.sch]]
+set options [dict create -stages 12 -width 9 -length 0.35 -fingers 2 -coupling 20 -holding 32 -body cathode -rail 1.40 -out [file join $here multiplier.sch]]
 foreach {key value} $argv {
     if {![dict exists $options $key]} {
         puts stderr "unknown option $key"
@@ -105,12 +105,12 @@ for {set k 1} {$k <= $stages} {incr k} {
     set above [hold_net $k]
 
     mim xcc$k $x 0 $pump rf $coupling
-    note [expr {$x + 30}] -20 "${coupling}x$coupling um coupling capacitor, bottom plate on rf"
+    note [expr {$x + 30}] -20 "${coupling}x$coupling um coupling capacitor, bottom plate on rf: a smaller one loses to the divider with the pump node, a larger one adds bottom plate at the pin"
     capacitor cbottom$k [expr {$x + 200}] 0 rf vss [format %.4gf [femto $coupling_bottom]]
     note [expr {$x + 230}] -20 "metal3 to substrate under xcc$k: ${coupling}x$coupling um2 x 12.37 aF/um2 + 4 x $coupling um x 40.99 aF/um = [femto $coupling_area] + [femto $coupling_edge] fF"
 
     fet xd${k}a $x 200 $below $pump
-    note [expr {$x + 60}] 180 "W/L $width/$length, nf $fingers: sized for the -10 dBm point at the outer corners, anode on inner strips to halve the reversed junction"
+    note [expr {$x + 60}] 180 "W/L $width/$length, nf $fingers: narrow for a low pin Q, which the held network needs at ss_cold and ff_hot; anode on the inner strip to halve the reversed junction"
     if {$body eq "cathode"} {
         well cwell${k}a [expr {$x + 400}] 200 $pump [diode::pump_bias $k $stages $rail]
     }
@@ -122,7 +122,7 @@ for {set k 1} {$k <= $stages} {incr k} {
     }
 
     mim xch$k $x 600 $above vss $holding
-    note [expr {$x + 30}] 580 "${holding}x$holding um holding capacitor, bottom plate on vss, so its [femto [expr {$holding_area + $holding_edge}]] fF to substrate is shorted"
+    note [expr {$x + 30}] 580 "${holding}x$holding um holding capacitor for a small stage ripple, bottom plate on vss, so its [femto [expr {$holding_area + $holding_edge}]] fF to substrate is shorted"
 }
 
 # DEEP N-WELLS

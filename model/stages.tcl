@@ -40,33 +40,6 @@ set body [dict get $options -body]
 set coupling [expr {2.04e-15 * [dict get $options -coupling] ** 2}]
 set bottom_cap [expr {[join [diode::bottom_plate [dict get $options -coupling]] +]}]
 
-# CORNER HEADERS
-proc pdk_root {} {
-    if {[info exists ::env(PDK_ROOT)]} { return $::env(PDK_ROOT) }
-    return /opt/pdk
-}
-
-proc header {corner} {
-    set kit [pdk_root]/sky130A/libs.tech/combined
-    switch $corner {
-        tt { lassign {tt nom nom typical typical 27} fet res cap rescap_r rescap_c temp }
-        ss_cold { lassign {ss high high high high 0} fet res cap rescap_r rescap_c temp }
-        ff_hot { lassign {ff low low low low 70} fet res cap rescap_r rescap_c temp }
-        default { error "unknown corner $corner" }
-    }
-    set text "* $corner\n.param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.param corner_factor=1\n"
-    append text ".param process_mc_factor=1\n.param mismatch_factor=1\n"
-    foreach file [list parameters_fet_$fet parameters_res_$res parameters_cap_$cap models_global \
-        models_fet models_bjt models_diodes models_resistors models_capacitors] {
-        append text ".include $kit/continuous/$file.spice\n"
-    }
-    append text ".include $kit/corners/$fet.spice\n.include $kit/corners/$fet/specialized_cells.spice\n"
-    append text ".include $kit/rescap/res_${rescap_r}__cap_$rescap_c.spice\n"
-    append text ".include $kit/rescap/res_${rescap_r}__cap_${rescap_c}__lin.spice\n"
-    append text ".option seed=1\n.temp $temp\n"
-    return $text
-}
-
 # SOLVER FOR EACH CORNER, POINT AND COUNT
 # The fit window follows the peak currents of a conduction angle near 60 degrees at each point's load.
 set solver [file join $dir solver.vvp]
@@ -78,7 +51,7 @@ foreach corner $corners {
     set corner_dir [file join $dir $corner]
     if {[catch {
         set typical_well [diode::mean_pump_well $width $cell_stages [dict get $point_vout sensitivity]]
-        set data [diode::characterise $corner_dir [header $corner] $width 1.0 $typical_well $body]
+        set data [diode::characterise $corner_dir [lnet::header $corner] $width 1.0 $typical_well $body]
         lassign [dict get $data sweep] volts currents
         foreach point $points {
             set iload [dict get $point_iload $point]
@@ -138,7 +111,7 @@ proc pin_at {dir header netlist state vout amplitude} {
 set spice_pin [dict create]
 set spice_source [dict create]
 set held [dict create]
-set header [header tt]
+set header [lnet::header tt]
 set runs {}
 foreach center [list $chosen $cell_stages] {
     foreach count [list [expr {$center - 1}] $center [expr {$center + 1}]] {
@@ -152,7 +125,7 @@ foreach count [lsort -integer $runs] {
     set arguments [dict replace $options -stages $count -out [file join $cell_dir multiplier.sch]]
     if {[catch {
         exec tclsh [file join $root cells multiplier_gen.tcl] {*}$arguments
-        exec xschem -n -s -q -x --rcfile [pdk_root]/sky130A/libs.tech/xschem/xschemrc \
+        exec xschem -n -s -q -x --rcfile [lnet::pdk_root]/sky130A/libs.tech/xschem/xschemrc \
             --tcl {set top_is_subckt 1; set undo_type memory} -o $cell_dir [file join $cell_dir multiplier.sch] >& /dev/null
         set netlist [spice::read_file [file join $cell_dir multiplier.spice]]
         foreach point $points {
@@ -178,7 +151,7 @@ foreach count [lsort -integer $runs] {
         } else {
             set network [lnet::design {*}[lindex $design 1 1]]
             foreach corner $corners {
-                lassign [lnet::check [file join $cell_dir $corner] [header $corner] $netlist $state $network 2e-6 100] current
+                lassign [lnet::check [file join $cell_dir $corner] [lnet::header $corner] $netlist $state $network 2e-6 100] current
                 dict set held $count $corner $current
                 puts "held network N=$count $corner: [format %.3g $current] A at -10 dBm"
             }

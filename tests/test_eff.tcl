@@ -75,6 +75,38 @@ case bisect_follows_the_drift {
     expect [list [eff::bisect -16 -4 -1e3 -10] eq {-10 -4}] "falling output raises the power"
 }
 
+# An output that rises above -6 dBm and falls again above 0 dBm: the walk must find -6 dBm on
+# the rising side, and an output that never rises must fail.
+proc peaked_drift {power} {
+    if {$power <= 0} {
+        return [dict create drift [expr {1e3 * ($power + 6.0)}]]
+    }
+    return [dict create drift [expr {6e3 - 2e3 * $power}]]
+}
+proc falling_drift {power} { return [dict create drift -1e3] }
+proc garbled_drift {power} { return [dict create drift nan?] }
+
+case search_takes_the_rising_side {
+    set runs [eff::search peaked_drift -14.0 2.0 4.0 6]
+    set best [eff::settled_run [lrange $runs end-5 end]]
+    expect_near [dict get $best source] -6.0 0.05 "source power"
+    expect {[dict get [lindex $runs 0] source] == -14.0} "the walk starts low"
+}
+
+case search_fails_without_a_rise {
+    expect_error { eff::search falling_drift -14.0 2.0 4.0 5 }
+    expect_error { eff::search peaked_drift -4.0 2.0 4.0 5 }
+    expect_error { eff::search garbled_drift -14.0 2.0 4.0 5 }
+    expect_error { eff::search peaked_drift -14.0 0 4.0 5 }
+    expect_error { eff::settled_run {} }
+}
+
+case settled_run_both_orders {
+    set runs [list [dict create drift 50.0 source -5] [dict create drift -10.0 source -6]]
+    expect {[dict get [eff::settled_run $runs] source] == -6}
+    expect {[dict get [eff::settled_run [lreverse $runs]] source] == -6} "reversed"
+}
+
 case stage_count_from_the_netlist {
     expect {[eff::stages "Xxcc1 pump1 rf x\nXxcc2 pump2 rf x\nXxcc3 pump3 rf x"] == 3}
     expect_error { eff::stages "Xxd1a vss vss pump1 pump1 nfet" }
