@@ -11,7 +11,7 @@ NETLISTS := $(patsubst %,build/cells/%.spice,$(CELLS)) build/cells/wake_ctrl.spi
 
 export TMPDIR := /tmp
 
-.PHONY: all netlists logic sim test tests signoff stages clean
+.PHONY: all netlists layout logic sim test tests signoff stages limiter-step crossings clean
 
 all: netlists
 
@@ -34,6 +34,16 @@ build/cells/wake_ctrl.spice: build/logic/wake_ctrl.v flow/verilog_to_spice.tcl
 
 logic: build/cells/wake_ctrl.spice
 
+# LAYOUT
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+build/layout/limiter.gds: layout/limiter.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/limiter.tcl > build/layout/limiter.log 2>&1 || { tail -n 20 build/layout/limiter.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+
+layout: build/layout/limiter.gds
+
 # MAIN JOB
 sim: netlists
 	signoff sim signoff/junco_wake.toml rf --corner tt
@@ -46,7 +56,7 @@ stages: netlists
 tests:
 	tclsh tests/run.tcl
 
-signoff: netlists
+signoff: netlists layout
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config 2>&1 | tee build/signoff-$$(basename $$config .toml).log; \
 	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \

@@ -22,20 +22,45 @@ rtrim2 trim2 0 1k
 rtrim3 trim3 vrect 1k
 
 * SETTLED START
-* The operating point is taken with the rail held at 1.95 V, which is released 10 ns in.
-* A run that starts at 1.40 V can't reach 1.95 V in 4 us, so it would pass with no limiter at all.
-vhold hold 0 1.95
-vrelease release 0 pwl(0 1 10n 1 11n 0)
-shold hold vrect release 0 holdswitch
-.model holdswitch sw vt=0.5 vh=0.1 ron=10 roff=1e13
+* At 0 dBm the multiplier alone is close to 2.02 V behind 41 kOhm (5.5 uA into a held 1.80 V at tt,
+* 3.0 uA at 1.90 V), so the limiter holds the rail with a few microamps in the clamp. The operating
+* point puts the limiter at that level with a feed of the same kind, which the clamp can't pull
+* down and which leaves the rail near 2 V if the clamp is missing. The feed is cut as the carrier
+* starts.
+vfeed feed 0 2.02
+rfeed feed fed 41k
+sfeed fed vrect release 0 feedswitch
+vrelease release 0 pwl(0 1 1n 1 1.1n 0)
+.model feedswitch sw vt=0.5 vh=0.1 ron=10 roff=1e13
 
-.save v(vrect)
+.save v(vrect) i(vfeed)
 .control
+op
+let feed_ua = -i(vfeed)*1e6
+let rail_op_v = v(vrect)
+print feed_ua rail_op_v
 let step = 1/(915e6*40)
-let window = 4u - 100/915e6
 tran $&step 4u 0 $&step
-meas tran rail_max_v max v(vrect) from=$&window to=4u
-meas tran rail_peak_v max v(vrect) from=20n to=4u
-meas tran rail_start_v find v(vrect) at=20n
+
+* JUDGED WINDOW
+let period = 1/915e6
+let stop = 4u
+let window = stop - 100*period
+meas tran rail_max_v max v(vrect) from=$&window to=$&stop
+meas tran rail_min_v min v(vrect) from=$&window to=$&stop
+
+* SETTLING
+* Means of the judged window and of 100 cycles ending 1 us and 2 us earlier.
+let early_start = window - 1u
+let early_stop = stop - 1u
+let earlier_start = window - 2u
+let earlier_stop = stop - 2u
+meas tran rail_window_v avg v(vrect) from=$&window to=$&stop
+meas tran rail_early_v avg v(vrect) from=$&early_start to=$&early_stop
+meas tran rail_earlier_v avg v(vrect) from=$&earlier_start to=$&earlier_stop
+let rail_trend_mv_per_us = (rail_window_v - rail_early_v)*1000
+let rail_trend_before_mv_per_us = (rail_early_v - rail_earlier_v)*1000
+print rail_trend_mv_per_us rail_trend_before_mv_per_us
+meas tran rail_peak_v max v(vrect) from=10n to=$&stop
 .endc
 .end

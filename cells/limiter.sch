@@ -43,8 +43,11 @@ T {unit} 2030 -50 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 2000 -30 0 0 {name=l16 lab=d5}
 C {devices/lab_pin.sym} 2000 30 0 0 {name=l17 lab=vss}
 C {devices/lab_pin.sym} 1980 0 0 0 {name=l18 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=C1 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
-T {32 x 32: 2.1 pF across the top leg, a lead above the divider pole that outweighs the rail coupled into vref through the OTA pair} 30 250 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=C1a model=cap_mim_m3_1 W=22.6 L=22.6 MF=1 spiceprefix=X}
+T {two 22.6 x 22.6 units (1022 um2, as one 32 x 32): 2.1 pF across the top leg, a lead above the divider pole that outweighs the rail coupled into vref through the OTA pair} 30 250 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 300 0 0 {name=C1b model=cap_mim_m3_1 W=22.6 L=22.6 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 200 270 0 0 {name=l87 lab=tap}
+C {devices/lab_pin.sym} 200 330 0 0 {name=l88 lab=vrect}
 C {devices/lab_pin.sym} 0 270 0 0 {name=l19 lab=tap}
 C {devices/lab_pin.sym} 0 330 0 0 {name=l20 lab=vrect}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 300 0 0 {name=C2 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
@@ -111,18 +114,21 @@ C {devices/lab_pin.sym} 20 1170 0 0 {name=l59 lab=vrect}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l60 lab=out}
 C {devices/lab_pin.sym} 20 1230 0 0 {name=l61 lab=vss}
 C {devices/lab_pin.sym} 20 1200 0 0 {name=l62 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1200 0 0 {name=C3 model=cap_mim_m3_1 W=38 L=38 MF=1 spiceprefix=X}
-T {38 x 38: 3 pF Miller capacitor, OTA output dominant at 10 uA} 430 1150 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1200 0 0 {name=C3a model=cap_mim_m3_1 W=26.9 L=26.9 MF=1 spiceprefix=X}
+T {two 26.9 x 26.9 units (1447 um2, as one 38 x 38): 3 pF Miller capacitor, OTA output dominant at 10 uA} 430 1150 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1200 0 0 {name=C3b model=cap_mim_m3_1 W=26.9 L=26.9 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 600 1170 0 0 {name=l89 lab=out}
+C {devices/lab_pin.sym} 600 1230 0 0 {name=l90 lab=vrect}
 C {devices/lab_pin.sym} 400 1170 0 0 {name=l63 lab=out}
 C {devices/lab_pin.sym} 400 1230 0 0 {name=l64 lab=vrect}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1200 0 0 {name=Mp5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {W/L 1/0.5 lvt: strong pull-up that works on a 0.6 V rail at ss_cold, so hold stays high while ref_ok is undecided} 1240 1130 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1200 0 0 {name=Mp5 L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {W/L 0.42/20 lvt: still beats Mn7 on a 0.6 V rail at ss_cold while ref_ok is undecided, and draws 0.4 to 0.7 uA at 1.4 V until ref_ok} 1240 1130 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1220 1170 0 0 {name=l65 lab=vrect}
 C {devices/lab_pin.sym} 1180 1200 0 0 {name=l66 lab=ref_ok}
 C {devices/lab_pin.sym} 1220 1230 0 0 {name=l67 lab=hold}
 C {devices/lab_pin.sym} 1220 1200 0 0 {name=l68 lab=vrect}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 1200 0 0 {name=Mn7 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-T {W/L 0.42/8: weak pull-down, releases only on a full ref_ok} 1640 1130 0 0 0.15 0.15 {}
+T {W/L 0.42/8: releases the hold on a full ref_ok} 1640 1130 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1620 1170 0 0 {name=l69 lab=hold}
 C {devices/lab_pin.sym} 1580 1200 0 0 {name=l70 lab=ref_ok}
 C {devices/lab_pin.sym} 1620 1230 0 0 {name=l71 lab=vss}
@@ -133,15 +139,9 @@ C {devices/lab_pin.sym} 2020 1170 0 0 {name=l73 lab=out}
 C {devices/lab_pin.sym} 1980 1200 0 0 {name=l74 lab=hold}
 C {devices/lab_pin.sym} 2020 1230 0 0 {name=l75 lab=vss}
 C {devices/lab_pin.sym} 2020 1200 0 0 {name=l76 lab=vss}
-C {devices/capa.sym} 800 300 0 0 {name=cw_tap m=1 value=3f}
-T {routing estimate} 830 250 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 800 270 0 0 {name=l77 lab=tap}
-C {devices/lab_pin.sym} 800 330 0 0 {name=l78 lab=vss}
-C {devices/capa.sym} 1200 300 0 0 {name=cw_out m=1 value=3f}
-T {routing estimate} 1230 250 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1200 270 0 0 {name=l79 lab=out}
-C {devices/lab_pin.sym} 1200 330 0 0 {name=l80 lab=vss}
-C {devices/capa.sym} 1600 300 0 0 {name=cw_bp m=1 value=2f}
-T {routing estimate} 1630 250 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1600 270 0 0 {name=l81 lab=bp}
-C {devices/lab_pin.sym} 1600 330 0 0 {name=l82 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 1200 0 0 {name=Mn9 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {W/L 2/4 on half the rail: releases the hold above 1.20 / 1.25 / 1.12 V (tt / ss_cold / ff_hot), where the reference runs, so the clamp guards the rail before ref_ok} 2440 1130 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 2420 1170 0 0 {name=l83 lab=hold}
+C {devices/lab_pin.sym} 2380 1200 0 0 {name=l84 lab=d3}
+C {devices/lab_pin.sym} 2420 1230 0 0 {name=l85 lab=vss}
+C {devices/lab_pin.sym} 2420 1200 0 0 {name=l86 lab=vss}
