@@ -11,9 +11,12 @@ NETLISTS := $(patsubst %,build/cells/%.spice,$(CELLS)) build/cells/wake_ctrl.spi
 
 export TMPDIR := /tmp
 
-.PHONY: all netlists logic sim test tests signoff stages clean
+.PHONY: all netlists layout logic sim test tests signoff stages clean
 
-all: netlists
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := build/layout/multiplier/multiplier.gds
+
+all: netlists layout
 
 netlists: $(NETLISTS)
 
@@ -22,6 +25,18 @@ build/cells/%.spice: cells/%.sch cells/%.sym
 	@mkdir -p build/cells $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/cells $<
 	@grep -q '^\.ends' $@ || { echo "xschem wrote no complete netlist for $*"; rm -f $@; exit 1; }
+
+# LAYOUT
+# Each drawn block is one Magic script, which writes its cells and GDS into build/layout/BLOCK/.
+define magic_layout
+	@mkdir -p build
+	$(MAGIC) $< > build/layout-$(1).log 2>&1 || { tail -20 build/layout-$(1).log; exit 1; }
+endef
+
+build/layout/multiplier/multiplier.gds: layout/multiplier.tcl
+	$(call magic_layout,multiplier)
+
+layout: $(LAYOUTS)
 
 # CONTROL LOGIC
 build/logic/wake_ctrl.v: rtl/wake_ctrl.sv flow/synth.tcl
