@@ -36,7 +36,13 @@ endef
 build/layout/multiplier/multiplier.gds: layout/multiplier.tcl
 	$(call magic_layout,multiplier)
 
-layout: $(LAYOUTS)
+# Magic's extraction, named as in the schematic, with the p-well junctions that Magic cannot see
+build/layout/multiplier/multiplier_wells.spice: build/layout/multiplier/multiplier.gds build/cells/multiplier.spice \
+		layout/multiplier_wells.tcl model/diode.tcl
+	signoff extract signoff/multiplier.toml multiplier -D wells=
+	tclsh layout/multiplier_wells.tcl build/extracted/multiplier.spice $@
+
+layout: $(LAYOUTS) build/layout/multiplier/multiplier_wells.spice
 
 # CONTROL LOGIC
 build/logic/wake_ctrl.v: rtl/wake_ctrl.sv flow/synth.tcl
@@ -61,13 +67,13 @@ stages: netlists
 tests:
 	tclsh tests/run.tcl
 
-signoff: netlists
+signoff: netlists layout
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config 2>&1 | tee build/signoff-$$(basename $$config .toml).log; \
 	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
 	done; exit $$status
 
-test: netlists
+test: netlists layout
 	$(MAKE) --no-print-directory tests
 	$(MAKE) --no-print-directory signoff
 	@echo "== signoff/pending"; cat signoff/pending

@@ -1,11 +1,13 @@
-* multiplier alone into a held rail on a fixed pin drive
-.param amplitude=0.8
+* multiplier alone into a held rail at -10 dBm
+.param prf_dbm=-10
 .param rail=1.4
+.include bench/lnet.inc
 
 * CARRIER
-* A stiff sine on the pin, so the row is the block's own and does not move with the L-network.
-vcarrier carrier 0 sin(0 {amplitude} 915meg)
-rsource carrier rf 10
+* Open-circuit amplitude of a 50 ohm source with prf_dbm available, through the fixed L-network.
+vcarrier carrier 0 sin(0 {2*sqrt(2*50*1e-3*pow(10, prf_dbm/10))} 915meg)
+rsource carrier source 50
+xnet source rf 0 lnet
 
 * MULTIPLIER
 xdut rf vrect 0 multiplier

@@ -4,10 +4,10 @@
 # CELL SIZES
 # These must equal the schematic in cells/multiplier.sch.
 set stages 12
-set width 14.0           ;# diode width, every finger together
+set width 9.0            ;# diode width, every finger together
 set fingers 2
 set length 0.35
-set coupling 30.0        ;# coupling capacitor side, bottom plate on rf
+set coupling 20.0        ;# coupling capacitor side, bottom plate on rf
 set holding 30.0         ;# holding capacitor side, bottom plate on vss
 
 set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout/multiplier"}]
