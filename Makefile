@@ -13,7 +13,10 @@ export TMPDIR := /tmp
 
 .PHONY: all netlists layout logic sim test tests signoff stages lnet sensitivity limiter-step crossings clean
 
-all: netlists
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := build/layout/multiplier/multiplier.gds
+
+all: netlists layout
 
 netlists: $(NETLISTS)
 
@@ -22,6 +25,24 @@ build/cells/%.spice: cells/%.sch cells/%.sym
 	@mkdir -p build/cells $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/cells $<
 	@grep -q '^\.ends' $@ || { echo "xschem wrote no complete netlist for $*"; rm -f $@; exit 1; }
+
+# LAYOUT
+# Each drawn block is one Magic script, which writes its cells and GDS into build/layout/BLOCK/.
+define magic_layout
+	@mkdir -p build
+	$(MAGIC) $< > build/layout-$(1).log 2>&1 || { tail -20 build/layout-$(1).log; exit 1; }
+endef
+
+build/layout/multiplier/multiplier.gds: layout/multiplier.tcl
+	$(call magic_layout,multiplier)
+
+# Magic's extraction, named as in the schematic, with the p-well junctions that Magic cannot see
+build/layout/multiplier/multiplier_wells.spice: build/layout/multiplier/multiplier.gds build/cells/multiplier.spice \
+		layout/multiplier_wells.tcl model/diode.tcl
+	signoff extract signoff/multiplier.toml multiplier -D wells=
+	tclsh layout/multiplier_wells.tcl build/extracted/multiplier.spice $@
+
+layout: $(LAYOUTS) build/layout/multiplier/multiplier_wells.spice
 
 # CONTROL LOGIC
 build/logic/wake_ctrl.v: rtl/wake_ctrl.sv flow/synth.tcl
@@ -69,7 +90,7 @@ signoff: netlists layout
 	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
 	done; exit $$status
 
-test: netlists
+test: netlists layout
 	$(MAKE) --no-print-directory tests
 	$(MAKE) --no-print-directory signoff
 	@echo "== signoff/pending"; cat signoff/pending
