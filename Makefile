@@ -36,8 +36,13 @@ endef
 build/layout/multiplier/multiplier.gds: layout/multiplier.tcl
 	$(call magic_layout,multiplier)
 
+# The drawn core is compared with the schematic less its capacitance estimates, which the
+# extraction replaces.
+build/cells/multiplier_core.spice: build/cells/multiplier.spice
+	grep -vi '^c' $< > $@
+
 # Magic's extraction, named as in the schematic, with the p-well junctions that Magic cannot see
-build/layout/multiplier/multiplier_wells.spice: build/layout/multiplier/multiplier.gds build/cells/multiplier.spice \
+build/layout/multiplier/multiplier_wells.spice: build/layout/multiplier/multiplier.gds build/cells/multiplier_core.spice \
 		layout/multiplier_wells.tcl model/diode.tcl
 	signoff extract signoff/multiplier.toml multiplier -D wells=
 	tclsh layout/multiplier_wells.tcl build/extracted/multiplier.spice $@

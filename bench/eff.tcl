@@ -202,8 +202,9 @@ proc eff::settled_run {runs} {
 }
 
 # DECKS
+# The pump nets keep their schematic names in the extracted netlist too.
 proc eff::stages {netlist} {
-    set stages [llength [regexp -all -inline {\mXxcc[0-9]+\M} $netlist]]
+    set stages [llength [lsort -unique [regexp -all -inline {\mpump[0-9]+\M} $netlist]]]
     if {$stages < 1} {
         error "no multiplier stages in the netlist"
     }

@@ -10,6 +10,7 @@ namespace eval lnet {
     variable vrect 1.40
     variable iload 4.0e-6       ;# design point, above the macro's draw of about 3 uA at 1.40 V
     variable source_dbm -10.0
+    variable view build/layout/multiplier/multiplier_wells.spice   ;# the extracted multiplier
 }
 
 # MATCH
@@ -250,7 +251,7 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
     }
     if {[catch {
         set header [lnet::header tt]
-        set netlist [spice::read_file [file join $root build cells multiplier.spice]]
+        set netlist [spice::read_file [file join $root $lnet::view]]
         set stages [eff::stages $netlist]
         set state [eff::even_split $stages $lnet::vrect]
         proc pin_at {dir header netlist state amplitude} {
@@ -266,7 +267,7 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
         set found [lindex $design 1 1]
         lassign $found r x
         set network [lnet::design $r $x]
-        lnet::write [file join $root bench lnet.inc] $network $r $x "bench/lnet.tcl (make lnet) on the tt models and build/cells/multiplier.spice"
+        lnet::write [file join $root bench lnet.inc] $network $r $x "bench/lnet.tcl (make lnet) on the tt models and $lnet::view"
         lassign [lnet::check $dir $header $netlist $state $network 2e-6 100] current power
         puts "at $lnet::source_dbm dBm: rail current [format %.4g $current] A at $lnet::vrect V, pin [format %.2f [eff::dbm $power]] dBm"
     } message]} {

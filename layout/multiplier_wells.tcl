@@ -2,8 +2,9 @@
 #
 # Magic sees no p-well inside a deep n-well, so its extraction has no p-well to deep n-well
 # junction at all. Each well's junction capacitance is added here from the kit's pw2dn law at the
-# well node's mean reverse bias, with the drawn well's area and perimeter, exactly as the schematic
-# estimates it.
+# well node's mean reverse bias, with the drawn well's area and perimeter, as the schematic
+# estimates it. The value is the typical one at every corner, because the extracted netlist must
+# carry plain values, so the kit's corner spread of the junction (sw_pw_dnw_cj, about 30 %) is lost.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. model diode.tcl]
@@ -78,7 +79,7 @@ dict for {net well} [lsort -stride 2 -dictionary $wells] {
     }
     set diode::length [dict get $well length]
     lassign [diode::well_cap [dict get $well width] $bias [dict get $well fingers]] area edge
-    lappend lines "Cwell_$net vrect $net [diode::corner_value [expr {$area + $edge}] sw_pw_dnw_cj 3.824e-4]"
+    lappend lines [format "Cwell_%s vrect %s %.4e" $net $net [expr {$area + $edge}]]
 }
 
 set ends [string last "\n.ends" $text]

@@ -4,19 +4,28 @@ namespace eval diode {
 }
 
 # WELL GEOMETRY
-# Drawn estimates in um for one isolated device: p-well around the fingers and the tap,
-# deep n-well with the n-well ring around it.
+# One isolated device as layout/multiplier.tcl draws it, in um. The kit's generator makes the
+# device 1.14 um plus a strip pitch of L + 0.29 um a finger across and 1.57 um longer than a
+# finger. The p-well reaches 0.37 um beyond it to the n-well ring, and the deep n-well 1.4 um.
+proc diode::outline {width fingers} {
+    set x [expr {1.14 + $fingers * ($diode::length + 0.29)}]
+    set y [expr {double($width) / $fingers + 1.57}]
+    return [list $x $y]
+}
+
 proc diode::pwell {width {fingers {}}} {
     if {$fingers eq {}} { set fingers $diode::fingers }
-    set x [expr {double($width) / $fingers + 1.4}]
-    set y [expr {2.8 + ($fingers - 1) * ($diode::length + 0.5)}]
+    lassign [diode::outline $width $fingers] x y
+    set x [expr {$x + 0.74}]
+    set y [expr {$y + 0.74}]
     return [list [expr {$x * $y}] [expr {2 * ($x + $y)}]]
 }
 
 proc diode::dnwell {width {fingers {}}} {
     if {$fingers eq {}} { set fingers $diode::fingers }
-    set x [expr {double($width) / $fingers + 1.4 + 2.2}]
-    set y [expr {2.8 + ($fingers - 1) * ($diode::length + 0.5) + 2.2}]
+    lassign [diode::outline $width $fingers] x y
+    set x [expr {$x + 2.8}]
+    set y [expr {$y + 2.8}]
     return [list [expr {$x * $y}] [expr {2 * ($x + $y)}]]
 }
 
