@@ -38,6 +38,9 @@ xrsense sense 0 0 sky130_fd_pr__res_high_po W=0.35 L=3600
 .control
 * Every node starts at zero. An operating point would find cstore of case 3 already charged to
 * about 1 V, and can leave the POR's hysteresis on its balance point.
+* Gear integration, because the trapezoidal rule rings from one step to the next on the control
+* logic once the rail is below 0.6 V, and that ringing lifts rst_n for single points.
+option method=gear
 tran 200n 400u uic
 
 * RELEASE AND EARLY RELEASE

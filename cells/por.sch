@@ -5,18 +5,27 @@ V {}
 S {}
 E {}
 T {BIAS} -40 -110 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MB0 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=ib_por}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MB0 L=16 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l2 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=ib_por}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {W/L 2/4: 20 nA diode, weak inversion} 40 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MT L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {W/L 4/16: copy of the reference CTAT device, under R2P it makes the POR its own vref on ib_por} 40 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=MT L=16 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l5 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l6 sig_type=std_logic lab=ten}
-C {devices/lab_pin.sym} 380 0 0 0 {name=l7 sig_type=std_logic lab=ib_por}
+C {devices/lab_pin.sym} 380 0 0 0 {name=l7 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {W/L 2/4: 20 nA comparator tail} 440 50 0 0 0.2 0.2 {}
+T {W/L 4/16: 20 nA comparator tail, 1:1 with MB0} 440 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2000 0 0 0 {name=R2P W=0.35 L=10780 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2000 -30 0 0 {name=l500 sig_type=std_logic lab=ib_por}
+C {devices/lab_pin.sym} 2000 30 0 0 {name=l501 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 1980 0 0 0 {name=l502 sig_type=std_logic lab=vss}
+T {L 10780: copy of the reference R2, so ib_por sits at vref} 2040 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 0 0 0 {name=XCR model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2400 -30 0 0 {name=l700 sig_type=std_logic lab=ib_por}
+C {devices/lab_pin.sym} 2400 30 0 0 {name=l701 sig_type=std_logic lab=vss}
+T {16x16 um MIM, 0.5 pF, bottom plate on vss: holds the POR vref against the pull of the comparator input while vreg falls} 2440 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MTE L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -30 0 0 {name=l9 sig_type=std_logic lab=ten}
 C {devices/lab_pin.sym} 820 30 0 0 {name=l10 sig_type=std_logic lab=vss}
@@ -36,21 +45,21 @@ C {devices/lab_pin.sym} 1580 0 0 0 {name=l19 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 1620 0 0 0 {name=l20 sig_type=std_logic lab=vss}
 T {W/L 1/0.15: en inverter} 1640 50 0 0 0.2 0.2 {}
 T {DIVIDER AND HYSTERESIS} -40 130 0 0 0.4 0.4 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 240 0 0 {name=RT1 L=6384 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 240 0 0 {name=RT1 L=7261 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 210 0 0 {name=l21 sig_type=std_logic lab=vreg}
 C {devices/lab_pin.sym} 0 270 0 0 {name=l22 sig_type=std_logic lab=t1}
 C {devices/lab_pin.sym} -20 240 0 0 {name=l23 sig_type=std_logic lab=vss}
-T {L 6384: top leg, 2 x 6.4 MOhm} 40 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 240 0 0 {name=RT2 L=6384 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {L 7261: top leg, 2 x 7.3 MOhm} 40 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 240 0 0 {name=RT2 L=7261 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 210 0 0 {name=l24 sig_type=std_logic lab=t1}
 C {devices/lab_pin.sym} 400 270 0 0 {name=l25 sig_type=std_logic lab=tap_assert}
 C {devices/lab_pin.sym} 380 240 0 0 {name=l26 sig_type=std_logic lab=vss}
-T {L 6384} 440 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 800 240 0 0 {name=RM L=2254.5 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {L 7261} 440 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 800 240 0 0 {name=RM L=500 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 210 0 0 {name=l27 sig_type=std_logic lab=tap_assert}
 C {devices/lab_pin.sym} 800 270 0 0 {name=l28 sig_type=std_logic lab=tap_release}
 C {devices/lab_pin.sym} 780 240 0 0 {name=l29 sig_type=std_logic lab=vss}
-T {L 2254.5: hysteresis leg, 2.25 MOhm for 0.10 V} 840 290 0 0 0.2 0.2 {}
+T {L 500: hysteresis leg, 0.5 MOhm, 2.4 % of vreg between release and assert} 840 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1200 240 0 0 {name=RB1 L=6986 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 210 0 0 {name=l30 sig_type=std_logic lab=tap_release}
 C {devices/lab_pin.sym} 1200 270 0 0 {name=l31 sig_type=std_logic lab=b1}
@@ -60,32 +69,32 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 1600 240 0 0 {name=RB2 L=6986 model=res_hi
 C {devices/lab_pin.sym} 1600 210 0 0 {name=l33 sig_type=std_logic lab=b1}
 C {devices/lab_pin.sym} 1600 270 0 0 {name=l34 sig_type=std_logic lab=b2}
 C {devices/lab_pin.sym} 1580 240 0 0 {name=l35 sig_type=std_logic lab=vss}
-T {L 6986} 1640 290 0 0 0.2 0.2 {}
+T {L 6752} 1640 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2000 240 0 0 {name=RB3 L=6986 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2000 210 0 0 {name=l36 sig_type=std_logic lab=b2}
 C {devices/lab_pin.sym} 2000 270 0 0 {name=l37 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1980 240 0 0 {name=l38 sig_type=std_logic lab=vss}
-T {L 6986} 2040 290 0 0 0.2 0.2 {}
+T {L 6752} 2040 290 0 0 0.2 0.2 {}
 T {XCT and XCB hold the assert tap at its resistive ratio while vreg falls, because the divider's own 1.3 pF of poly to substrate would otherwise delay it by microseconds.} -400 -200 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 480 0 0 {name=XCT model=cap_mim_m3_1 W=44 L=44 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 480 0 0 {name=XCT model=cap_mim_m3_1 W=48 L=48 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 450 0 0 {name=l39 sig_type=std_logic lab=tap_assert}
 C {devices/lab_pin.sym} 0 510 0 0 {name=l40 sig_type=std_logic lab=vreg}
-T {44x44 um MIM, 3.9 pF: 1.82 x (XCB + 0.15 pF of sense gates), the ratio of the two legs} 40 530 0 0 0.2 0.2 {}
+T {48x48 um MIM, 4.6 pF: matches the 0.596 ratio of the assert tap against XCB, the sense gates and the poly of both legs, so a falling vreg moves the tap at once} 40 530 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 480 0 0 {name=XCB model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 450 0 0 {name=l41 sig_type=std_logic lab=tap_assert}
 C {devices/lab_pin.sym} 400 510 0 0 {name=l42 sig_type=std_logic lab=vss}
 T {32x32 um MIM, 2.0 pF} 440 530 0 0 0.2 0.2 {}
-C {devices/capa.sym} 800 480 0 0 {name=cw_bottom m=1 value=31f}
+C {devices/capa.sym} 800 480 0 0 {name=cw_bottom m=1 value=36f}
 C {devices/lab_pin.sym} 800 450 0 0 {name=l43 sig_type=std_logic lab=vreg}
 C {devices/lab_pin.sym} 800 510 0 0 {name=l44 sig_type=std_logic lab=vss}
-T {bottom plate of XCT on vreg: 12.37 aF/um2 x 1936 um2 + 40.99 aF/um x 176 um} 840 530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 480 0 0 {name=MSA L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {bottom plate of XCT on vreg: 12.37 aF/um2 x 2304 um2 + 40.99 aF/um x 192 um} 840 530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 480 0 0 {name=MSA L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 450 0 0 {name=l45 sig_type=std_logic lab=tap_assert}
 C {devices/lab_pin.sym} 1220 510 0 0 {name=l46 sig_type=std_logic lab=sense}
 C {devices/lab_pin.sym} 1180 480 0 0 {name=l47 sig_type=std_logic lab=por_ok}
 C {devices/lab_pin.sym} 1220 480 0 0 {name=l48 sig_type=std_logic lab=vss}
-T {W/L 1/0.15: assert tap while released, 0.9 V drive} 1240 530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 480 0 0 {name=MSR L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {W/L 1/0.15: assert tap while released, lvt so that the sense node still follows the tap on a falling 1 V rail} 1240 530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 480 0 0 {name=MSR L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 450 0 0 {name=l49 sig_type=std_logic lab=tap_release}
 C {devices/lab_pin.sym} 1620 510 0 0 {name=l50 sig_type=std_logic lab=sense}
 C {devices/lab_pin.sym} 1580 480 0 0 {name=l51 sig_type=std_logic lab=ok_b}
@@ -99,9 +108,9 @@ T {COMPARATOR} -40 610 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 720 0 0 {name=M1 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 690 0 0 {name=l55 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 20 750 0 0 {name=l56 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} -20 720 0 0 {name=l57 sig_type=std_logic lab=vref}
+C {devices/lab_pin.sym} -20 720 0 0 {name=l57 sig_type=std_logic lab=ib_por}
 C {devices/lab_pin.sym} 20 720 0 0 {name=l58 sig_type=std_logic lab=vss}
-T {W/L 4/4: lvt for headroom, 16 um2 for 1.4 mV offset} 40 770 0 0 0.2 0.2 {}
+T {W/L 4/4: lvt for headroom, on the POR own vref so that the loads of the shared vref cannot move the threshold} 40 770 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 720 0 0 {name=M2 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 690 0 0 {name=l59 sig_type=std_logic lab=c1}
 C {devices/lab_pin.sym} 420 750 0 0 {name=l60 sig_type=std_logic lab=tail}
@@ -137,12 +146,12 @@ C {devices/lab_pin.sym} 20 990 0 0 {name=l78 sig_type=std_logic lab=c2}
 C {devices/lab_pin.sym} -20 960 0 0 {name=l79 sig_type=std_logic lab=c1}
 C {devices/lab_pin.sym} 20 960 0 0 {name=l80 sig_type=std_logic lab=vrect}
 T {W/L 1/1: second stage} 40 1010 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 960 0 0 {name=MC2N L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 960 0 0 {name=MC2N L=16 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 930 0 0 {name=l81 sig_type=std_logic lab=c2}
 C {devices/lab_pin.sym} 420 990 0 0 {name=l82 sig_type=std_logic lab=c2e}
-C {devices/lab_pin.sym} 380 960 0 0 {name=l83 sig_type=std_logic lab=ib_por}
+C {devices/lab_pin.sym} 380 960 0 0 {name=l83 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 420 960 0 0 {name=l84 sig_type=std_logic lab=vss}
-T {W/L 2/4: 20 nA second stage load} 440 1010 0 0 0.2 0.2 {}
+T {W/L 8/16: 40 nA second stage load, twice MB0, so that c2 falls within about 0.3 us} 440 1010 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 960 0 0 {name=MC2E L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 930 0 0 {name=l85 sig_type=std_logic lab=c2e}
 C {devices/lab_pin.sym} 820 990 0 0 {name=l86 sig_type=std_logic lab=vss}
@@ -222,12 +231,12 @@ C {devices/lab_pin.sym} 1220 1440 0 0 {name=l134 sig_type=std_logic lab=vss}
 T {W/L 0.5/0.15} 1240 1490 0 0 0.2 0.2 {}
 T {VREG_HI DETECTOR} -40 1570 0 0 0.4 0.4 {}
 T {The vreg_hi detector runs from ib_por in power-down as well, so vreg_hi is valid as soon as pd falls. It draws about 5 nA.} -400 -280 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1680 0 0 {name=MUN L=8 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1680 0 0 {name=MUN L=16 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 1650 0 0 {name=l135 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 20 1710 0 0 {name=l136 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} -20 1680 0 0 {name=l137 sig_type=std_logic lab=ib_por}
+C {devices/lab_pin.sym} -20 1680 0 0 {name=l137 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 20 1680 0 0 {name=l138 sig_type=std_logic lab=vss}
-T {W/L 0.5/8: 2.5 nA, 1/8 of MB0} 40 1730 0 0 0.2 0.2 {}
+T {W/L 0.5/16: 2.5 nA, 1/8 of MB0} 40 1730 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 1680 0 0 {name=MUD L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 1650 0 0 {name=l139 sig_type=std_logic lab=vrect}
 C {devices/lab_pin.sym} 420 1710 0 0 {name=l140 sig_type=std_logic lab=pbias}
@@ -270,22 +279,52 @@ C {devices/lab_pin.sym} 380 1920 0 0 {name=l163 sig_type=std_logic lab=hi_b}
 C {devices/lab_pin.sym} 420 1920 0 0 {name=l164 sig_type=std_logic lab=vss}
 T {W/L 0.42/2: source on hs} 440 1970 0 0 0.2 0.2 {}
 T {RESET OUTPUT} -40 2050 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2160 0 0 {name=MRP L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 2130 0 0 {name=l165 sig_type=std_logic lab=vreg}
-C {devices/lab_pin.sym} 20 2190 0 0 {name=l166 sig_type=std_logic lab=rst_n}
-C {devices/lab_pin.sym} -20 2160 0 0 {name=l167 sig_type=std_logic lab=rst}
-C {devices/lab_pin.sym} 20 2160 0 0 {name=l168 sig_type=std_logic lab=vreg}
-T {W/L 1/0.15: vreg-powered pull-up, off while rst is high} 40 2210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 2160 0 0 {name=MRN L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 2130 0 0 {name=l169 sig_type=std_logic lab=rst_n}
-C {devices/lab_pin.sym} 420 2190 0 0 {name=l170 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 380 2160 0 0 {name=l171 sig_type=std_logic lab=rst}
-C {devices/lab_pin.sym} 420 2160 0 0 {name=l172 sig_type=std_logic lab=vss}
-T {W/L 1/0.15: pull-down from the vrect domain} 440 2210 0 0 0.2 0.2 {}
+T {rst_n is a latch powered from vreg and set from the vrect domain. When the rail collapses first, both nfets let go and the latch keeps the reset that was asserted on the way down.} -400 2000 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2160 0 0 {name=MRP L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 2130 0 0 {name=l601 sig_type=std_logic lab=vreg}
+C {devices/lab_pin.sym} 20 2190 0 0 {name=l602 sig_type=std_logic lab=rst_n}
+C {devices/lab_pin.sym} -20 2160 0 0 {name=l603 sig_type=std_logic lab=rst_h}
+C {devices/lab_pin.sym} 20 2160 0 0 {name=l604 sig_type=std_logic lab=vreg}
+T {W/L 0.42/1: weak vreg-side pull-up, the nfets overpower it} 40 2210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 2160 0 0 {name=MRQ L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 420 2130 0 0 {name=l605 sig_type=std_logic lab=vreg}
+C {devices/lab_pin.sym} 420 2190 0 0 {name=l606 sig_type=std_logic lab=rst_h}
+C {devices/lab_pin.sym} 380 2160 0 0 {name=l607 sig_type=std_logic lab=rst_n}
+C {devices/lab_pin.sym} 420 2160 0 0 {name=l608 sig_type=std_logic lab=vreg}
+T {W/L 0.42/1: cross-coupled with MRP, lvt so that it holds the reset state on a collapsing rail} 440 2210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 2160 0 0 {name=MRN L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 820 2130 0 0 {name=l609 sig_type=std_logic lab=rst_n}
+C {devices/lab_pin.sym} 820 2190 0 0 {name=l610 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 780 2160 0 0 {name=l611 sig_type=std_logic lab=rst}
+C {devices/lab_pin.sym} 820 2160 0 0 {name=l612 sig_type=std_logic lab=vss}
+T {W/L 1/0.15: sets reset from the vrect domain, lvt so that it still acts on a 0.6 V rail} 840 2210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2160 0 0 {name=MRM L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 2130 0 0 {name=l613 sig_type=std_logic lab=rst_h}
+C {devices/lab_pin.sym} 1220 2190 0 0 {name=l614 sig_type=std_logic lab=rm_s}
+C {devices/lab_pin.sym} 1180 2160 0 0 {name=l615 sig_type=std_logic lab=rst_b}
+C {devices/lab_pin.sym} 1220 2160 0 0 {name=l616 sig_type=std_logic lab=vss}
+T {W/L 2/0.15: releases reset, regular threshold so that a dying rail cannot release} 1240 2210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 2160 0 0 {name=MRM2 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 2130 0 0 {name=l801 sig_type=std_logic lab=rm_s}
+C {devices/lab_pin.sym} 2420 2190 0 0 {name=l802 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2380 2160 0 0 {name=l803 sig_type=std_logic lab=vrect}
+C {devices/lab_pin.sym} 2420 2160 0 0 {name=l804 sig_type=std_logic lab=vss}
+T {W/L 2/0.15: in series with MRM and gated by the rail itself} 2440 2210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 2160 0 0 {name=MRIP L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 2130 0 0 {name=l617 sig_type=std_logic lab=vrect}
+C {devices/lab_pin.sym} 1620 2190 0 0 {name=l618 sig_type=std_logic lab=rst_b}
+C {devices/lab_pin.sym} 1580 2160 0 0 {name=l619 sig_type=std_logic lab=rst}
+C {devices/lab_pin.sym} 1620 2160 0 0 {name=l620 sig_type=std_logic lab=vrect}
+T {W/L 1/0.15: rst inverter} 1640 2210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 2160 0 0 {name=MRIN L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 2130 0 0 {name=l621 sig_type=std_logic lab=rst_b}
+C {devices/lab_pin.sym} 2020 2190 0 0 {name=l622 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1980 2160 0 0 {name=l623 sig_type=std_logic lab=rst}
+C {devices/lab_pin.sym} 2020 2160 0 0 {name=l624 sig_type=std_logic lab=vss}
+T {W/L 1/0.15: rst inverter} 2040 2210 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -600 0 0 0 {name=p1 lab=vrect}
 C {devices/iopin.sym} -600 40 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -600 80 0 0 {name=p3 lab=vreg}
-C {devices/ipin.sym} -600 120 0 0 {name=p4 lab=vref}
 C {devices/ipin.sym} -600 160 0 0 {name=p5 lab=ib_por}
 C {devices/ipin.sym} -600 200 0 0 {name=p6 lab=en}
 C {devices/ipin.sym} -600 240 0 0 {name=p7 lab=rst}

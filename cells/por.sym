@@ -20,9 +20,6 @@ T {vss} -55 14 0 0 0.15 0.15 {}
 B 5 -82.5 37.5 -77.5 42.5 {name=vreg dir=in}
 L 7 -80 40 -60 40 {}
 T {vreg} -55 34 0 0 0.15 0.15 {}
-B 5 -82.5 57.5 -77.5 62.5 {name=vref dir=in}
-L 7 -80 60 -60 60 {}
-T {vref} -55 54 0 0 0.15 0.15 {}
 B 5 -82.5 77.5 -77.5 82.5 {name=ib_por dir=in}
 L 7 -80 80 -60 80 {}
 T {ib_por} -55 74 0 0 0.15 0.15 {}

@@ -259,8 +259,8 @@ C {devices/lab_pin.sym} 820 1470 0 0 {name=l82 lab=dly}
 C {devices/lab_pin.sym} 820 1530 0 0 {name=l83 lab=vss}
 C {devices/lab_pin.sym} 780 1500 0 0 {name=l84 lab=start}
 C {devices/lab_pin.sym} 820 1500 0 0 {name=l85 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1500 0 0 {name=Mn11 L=20 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-T {W/L 10/20: delay gate capacitance, holds ref_ok until vref has charged} 1240 1430 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1500 0 0 {name=Mn11 L=20 W=14 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {W/L 14/20: delay gate capacitance, holds ref_ok for 45 to 63 us until vref and the POR copy of it have charged} 1240 1430 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1220 1470 0 0 {name=l86 lab=vss}
 C {devices/lab_pin.sym} 1220 1530 0 0 {name=l87 lab=vss}
 C {devices/lab_pin.sym} 1180 1500 0 0 {name=l88 lab=dly}
