@@ -201,8 +201,8 @@ T {0.35 x 10780: PTAT part of vref, ratio to R1 sets the temperature slope, vref
 C {devices/lab_pin.sym} 400 570 0 0 {name=l60 lab=vref}
 C {devices/lab_pin.sym} 400 630 0 0 {name=l61 lab=nv}
 C {devices/lab_pin.sym} 380 600 0 0 {name=l62 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 800 600 0 0 {name=R3 W=0.35 L=5000 model=res_high_po spiceprefix=X mult=1}
-T {0.35 x 5000: 1.39 of R1 for the half-unit detector, sets the ref_ok threshold} 830 550 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 800 600 0 0 {name=R3 W=0.35 L=8000 model=res_high_po spiceprefix=X mult=1}
+T {0.35 x 8000: 2.2 of R1 for the half-unit detector, trips near a third of the core current so that det stays high under mismatch} 830 550 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 800 570 0 0 {name=l63 lab=nk}
 C {devices/lab_pin.sym} 800 630 0 0 {name=l64 lab=vss}
 C {devices/lab_pin.sym} 780 600 0 0 {name=l65 lab=vss}
