@@ -18,14 +18,14 @@ Command, for each bench and corner (schematic, 2026-12-24):
 |---|---|---|---|
 | LDO phase margin, worst load (deg) | 55.9 | 67.7 | 54.7 |
 | LDO unity gain, 2 uA (kHz) | 16.4 | 9.6 | 17.3 |
-| own current at 1.40 V, code 8 (uA) | 0.586 | 0.475 | 0.525 |
-| vreg at code 8 (V) | 1.175 | 1.143 | 1.295 |
-| core current (nA) | 24.2 | 18.0 | 23.3 |
-| reference_startup (released) | 0 | 0 | 1 |
-| rail of startup case 3 (V) | 1.742 | 1.671 | 1.930 |
+| own current at 1.40 V, code 8 (uA) | 0.619 | 0.501 | 0.560 |
+| vreg at code 8 (V) | 1.175 | 1.142 | 1.295 |
+| core current (nA) | 24.3 | 18.1 | 23.4 |
+| reference_startup (released) | 1 | 1 | 1 |
+| rail of startup case 3 (V) | 1.741 | 1.672 | 1.929 |
 
-The LDO loop and the quiescent current hold in every crossed case.
+The LDO loop, the quiescent current and the start-up and reset cases hold in every crossed case.
 
-- The ramp-down cases of the startup bench fail at both ff crossings, as at ff_hot itself (note 'POR at a low rail'). reference_startup stays open, and ff_hot_low_rail should become a corner of that row once it passes.
-- With low resistors at ss and 0 C the core runs 35 % above its ss_cold current and vref rises with it, so code 8 gives 1.295 V. Code 0 is eight steps lower, near 1.20 V, so the trim only just reaches this case, and no bench runs a trim there yet.
-- In the same case the limiter holds case 3's rail at 1.930 V, 20 mV from the 1.95 V limit, because its untrimmed threshold follows the high vref. This case should become a corner of the limiter row.
+- With low resistors at ss and 0 C the core runs 35 % above its ss_cold current and vref rises with it, so code 8 gives 1.295 V. Code 0 is eight steps lower, near 1.20 V, so the trim only just reaches this case, and no bench runs a trim there yet. This case should become a corner of the mismatch and wake rows, which run the trim search.
+- In the same case the limiter holds case 3's rail at 1.929 V, 21 mV from the 1.95 V limit, because its untrimmed threshold follows the high vref. This case should become a corner of the limiter row.
+- The ramp-down margin of reference_startup is thinnest at ff_hot (note 'POR on a falling rail'), and ff_hot_low_rail passes with it. That case should become a corner of reference_startup.

@@ -5,7 +5,7 @@ The macro's own current at a 1.40 V rail sets the draw at the sensitivity point,
 ## Changes
 
 - The LDO divider is 30 MOhm of res_high_po (40 nA), against 6.45 MOhm before.
-- The POR divider is 36 MOhm (33 nA), three times the first cut, with the same ratios.
+- The POR divider is 36 MOhm (33 nA), three times the first cut.
 - The pass device is W/L 100/0.5 against a 1/0.5 mirror diode, and the pass-gate pull-down MNM is four times MND, so the driver MDRV runs at about 19 nA at a 2 uA load. It ran at 190 nA before.
 - The boost replica MBD is four times MDRV, so the 1 uA boost pull-down still empties n1 from the rail in about 2 us while the pass device sees a quarter of it through the driver.
 
@@ -21,10 +21,10 @@ From `signoff sim signoff/junco_wake.toml iq --corner CORNER` (schematic, 2026-1
 
 | Corner | iq_ua at 1.5 V | iq_1v4_ua at 1.40 V |
 |---|---|---|
-| tt | 0.457 | 0.453 |
-| ss_cold | 0.414 | 0.412 |
-| ff_hot | 0.599 | 0.586 |
+| tt | 0.487 | 0.482 |
+| ss_cold | 0.443 | 0.440 |
+| ff_hot | 0.632 | 0.619 |
 
-At tt and 1.40 V the split is reference 0.137 (its three 20 nA outputs included), limiter 0.071, LDO 0.22 (driver chain 0.10, divider 0.04, tail 0.02 and boost leakage), POR 0.048 and its divider 0.034 uA. The limiter's 0.118 uA at ff_hot is most of the excess there.
+At tt and 1.40 V the split is reference 0.137 (its three 20 nA outputs included), limiter 0.071, LDO 0.159 (driver chain 0.100, divider 0.040, tail 0.019), POR 0.078 and its divider 0.034 uA. The POR grew by 30 nA when it was made faster for the falling rail (note 'POR on a falling rail'). The limiter's 0.118 uA at ff_hot is most of the excess there.
 
-The LDO loop keeps 62.0, 65.8 and 56.0 degrees at tt, ss_cold and ff_hot (`ldo_loop`), worst at the 0.2 uA load. The wake takes 8.9, 10.2 and 10.2 us and vreg peaks at 1.192, 1.240 and 1.172 V (`wake`). The slew after the boost ends (about 11 mV/us, tail current over the Miller capacitor) sets most of the wake at ff_hot, where vreg_hi ends the boost earliest.
+The LDO loop keeps 62.0, 65.8 and 56.0 degrees at tt, ss_cold and ff_hot (`ldo_loop`), worst at the 0.2 uA load. The wake takes 5.0, 6.6 and 3.6 us and vreg peaks at 1.184, 1.215 and 1.171 V (`wake`). Before the POR change the wake took up to 17 us at ff_hot, where vreg_hi ends the boost earliest and the LDO then slews at about 11 mV/us, the tail current over the Miller capacitor.

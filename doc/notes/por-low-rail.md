@@ -17,18 +17,11 @@ The comparator's mirror load was pfet_01v8, whose diode needs about 0.75 V at 10
 
 With both, case 3 holds reset until vreg is above 1.03 V at every corner, and the whole startup row is met at ss_cold (`signoff sim signoff/junco_wake.toml startup --corner CORNER`, schematic). The rail of case 3 reaches 1.80, 1.85 and 1.73 V at tt, ss_cold and ff_hot, so the limiter no longer clamps an empty rail before the reference runs.
 
-## Ramp down after the quiescent-current changes
+## Ramp down
 
-With the new LDO and POR dividers and the stacked reference mirrors, the ramp-down cases pass at tt and ss_cold. rst_n falls 0.7 us (tt) and 2.2 us (ss_cold) before vreg passes 0.93 V on the ramp down of case 1, with the rail at 0.88 and 0.80 V (startup bench, schematic, 2026-12-24). At ff_hot it still fails: vreg passes 0.93 V with the rail at 1.06 V, por_ok falls 2.3 us later and reset follows it.
+The ramp-down cases were closed later at every corner, and the note 'POR on a falling rail' describes how. The analysis below was written for the first cut.
 
-A run of case 1 at ff_hot with its waveforms saved shows why vreg falls so early:
-
-- The Miller capacitor holds n1 to vreg, while the driver MDRV needs n1 to follow the falling rail. The 20 nA tail can move n1 by about 11 mV/us against an 82 mV/us rail, so the driver and the pass device turn off and vreg falls under the 2 uA load at about 40 mV/us.
-- vref sags from 0.571 to 0.494 V by then. The POR compares a divided vreg with vref, so its threshold in vreg falls by the same 13 %.
-
-A POR that trips on time at ff_hot needs either a pass device that stays on while the rail falls (a driver that does not hang on the Miller node) or a threshold that does not sag with vref. Neither was tried, and reference_startup stays open at ff_hot.
-
-## Earlier open point
+## Open point of the first cut
 
 
 Cases 1 and 2 still fail at tt and ff_hot on the ramp down, where the rail falls at 75 mV/us. vreg then falls at about 45 mV/us and passes 0.93 V about 1 us before reset is asserted (at tt, vreg is 0.91 V with the rail at 0.98 V). Two effects add up:

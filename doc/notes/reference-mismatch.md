@@ -18,7 +18,7 @@ These add to about 5 mV on a 0.59 V vref, 0.9 % of vreg. The mirrors of one stac
 
 ## Result
 
-`signoff sim signoff/junco_wake.toml mc --corner ss_cold --samples 30` (schematic, 2026-12-24, 4 min 28 s on two cores) gives a sigma of vreg of 9.17 mV (0.76 %). The samples span 1.1985 to 1.2320 V, so the worst error is 2.66 %, and every sample releases reset. The trim code is chosen at 27 C, and the samples at 0 C sit about 1.2 % above it on average. Every sample picks code 4, because the trim search runs on the nominal models at 27 C. The project row mismatch_sigma holds the sigma to 13.2 mV, the 1.1 % that the error budget leaves for mismatch.
+`signoff sim signoff/junco_wake.toml mc --corner ss_cold --samples 30` (schematic, 2026-12-24, 5 min 11 s on two cores) gives a sigma of vreg of 9.12 mV (0.76 %). The samples span 1.1987 to 1.2321 V, so the worst error is 2.67 %, and every sample releases reset. No sample moves by more than 0.03 mV between its last two windows. The trim code is chosen at 27 C, and the samples at 0 C sit about 1.2 % above it on average. Every sample picks code 4, because the trim search runs on the nominal models at 27 C. The project row mismatch_sigma holds the sigma to 13.2 mV, the 1.1 % that the error budget leaves for mismatch.
 
 ## What failed on the way
 
@@ -27,4 +27,6 @@ These add to about 5 mV on a 0.59 V vref, 0.9 % of vreg. The mirrors of one stac
 - The mirrors as four W/L 1/20 devices (80 um², 1.2 % of current) put 4.7 pF on pg. The core then settled with a time constant of about 30 us, ref_ok came 72 us after the ramp, and the trim search found vreg still moving by 2.3 mV in 10 us at 140 us.
 - Mn1 and Mn2 back at L = 8 um, to take capacitance off ng, made it worse: start ended with the core at 70 % of its current and the core crept up for tens of microseconds.
 
-The trim search and the mc sample now run for 300 us, and the mc bench fails a sample whose vreg moves by more than 1.2 mV between its last two 20 us windows.
+- With R3 at 5000 um the detector tripped near half the core current. In two samples det sat near 0.96 V on the 1.40 V rail, start ended only after about 90 us, and vreg still moved by 2 mV in the last 20 us of a 300 us run. R3 is 8000 um, which puts the trip near a third of the core current.
+
+The trim search runs for 300 us and the mc sample for 400 us, and the mc bench fails a sample whose vreg moves by more than 1.2 mV between its last two 20 us windows.

@@ -6,9 +6,9 @@ The reference is a beta multiplier in weak inversion. Mn1 (one unit, 4/16 lvt) a
 
 While start is high, Mn6 (0.42/16) conducts from pg into ng. This pulls the mirror gates down and charges the large ng node at once. start is the inverse of det.
 
-The ref_ok detector reads the core current from ng alone. Mn9, a half-unit copy of Mn1, feeds a local lvt mirror (Mp10, Mp4) that pulls det up against Mn4, a one-unit copy of Mn1 with R3 on its source. At low current Mn4 sinks twice the copy and det is low. Near the operating point R3 limits Mn4 to about 0.73 of the copy and det rises to the rail. The trip point sits near half the core current and follows from the ratio of R3 to R1 and the device ratios, not from vref. Because ng is the Mn1 diode node, the detector sees the real Mn1 current even while ng is still charging.
+The ref_ok detector reads the core current from ng alone. Mn9, a half-unit copy of Mn1, feeds a local lvt mirror (Mp10, Mp4) that pulls det up against Mn4, a one-unit copy of Mn1 with R3 (8 MOhm) on its source. At low current Mn4 sinks twice the copy and det is low. Near the operating point R3 limits Mn4 to about 0.73 of the copy and det rises to the rail. The trip point sits near a third of the core current and follows from the ratio of R3 to R1 and the device ratios, not from vref. Because ng is the Mn1 diode node, the detector sees the real Mn1 current even while ng is still charging.
 
-Once det is high, Mp11 (a core copy) charges the gate of Mn11 (10/20), and ref_ok follows through two inverters when that node passes the threshold of Mp12 and Mn12. The delay is about 33 us after a 1 us ramp. It gives the vref node time to charge, because vref has 0.5 to 1.2 pF of gate load in the macro and only 20 nA to charge it. The delay and the vref slew both scale as C/I, so they track over the corners. Mn10 empties the delay node whenever start is high, so every restart of the core restarts the delay.
+Once det is high, Mp11 (a core copy) charges the gate of Mn11 (10/20), and ref_ok follows through two inverters when that node passes the threshold of Mp12 and Mn12. The delay is 46 to 57 us after a 1 us ramp. It gives the vref node time to charge, because vref has 0.5 to 1.2 pF of gate load in the macro and only 20 nA to charge it. The delay and the vref slew both scale as C/I, so they track over the corners. Mn10 empties the delay node whenever start is high, so every restart of the core restarts the delay.
 
 Every inverter pull-up is pfet_01v8_lvt, so ref_ok switches rail to rail at 1.1 V and above at ss_cold. At 1.0 V at ss_cold the core runs at 13 nA with vref at 0.52 V, start stays high and ref_ok stays low, which is the intended state.
 
@@ -37,7 +37,7 @@ At all three corners rst_n no longer rises early while the rail comes up. The re
 
 ## Figures after the mismatch sizing
 
-The mirrors are now stacks of four W/L 0.42/20 devices and the core pair is at L = 16 um (note 'Reference and LDO pair sized for mismatch'). From the startup bench's case 1 (schematic, 2026-12-24), ref_ok and the release of rst_n come 32.3, 36.3 and 33.2 us after the 1 us ramp starts at tt, ss_cold and ff_hot, against about 28 us in the first cut. The core settles with a time constant near 25 us, so vref still rises by about 1.5 % after ref_ok. The 3 us of bias settling in the wake budget is not met. The reference stays on in power-down, so the wake row does not see this time.
+The mirrors are now stacks of four W/L 0.42/20 devices and the core pair is at L = 16 um (note 'Reference and LDO pair sized for mismatch'). With Mn11 at 10/20, ref_ok came 32.3, 36.3 and 33.2 us after the 1 us ramp starts at tt, ss_cold and ff_hot (startup bench, case 1, schematic, 2026-12-24), against about 28 us in the first cut. Mn11 is now 14/20, so that ref_ok also waits for the POR's own copy of vref (note 'POR on a falling rail'), and ref_ok comes at 45.8, 57.4 and 47.8 us. rst_n is released at 45.8, 85.5 and 47.8 us. The core settles with a time constant near 25 us, so vref still rises by about 1.5 % after ref_ok. The 3 us of bias settling in the wake budget is not met. The reference stays on in power-down, so the wake row does not see this time.
 
 ## Failure: det held high by the rail at ff_hot
 
