@@ -10,7 +10,7 @@ C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l2 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {W/L 4/16: copy of the reference CTAT device, under R2P it makes the POR its own vref on ib_por} 40 50 0 0 0.2 0.2 {}
+T {W/L 4/16: copy of the reference CTAT device; with R2P above it, ib_por sits at the POR's own copy of vref} 40 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=MT L=16 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l5 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l6 sig_type=std_logic lab=ten}
@@ -110,7 +110,7 @@ C {devices/lab_pin.sym} 20 690 0 0 {name=l55 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 20 750 0 0 {name=l56 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} -20 720 0 0 {name=l57 sig_type=std_logic lab=ib_por}
 C {devices/lab_pin.sym} 20 720 0 0 {name=l58 sig_type=std_logic lab=vss}
-T {W/L 4/4: lvt for headroom, on the POR own vref so that the loads of the shared vref cannot move the threshold} 40 770 0 0 0.2 0.2 {}
+T {W/L 4/4: lvt for headroom, on the POR's own vref so that the loads of the shared vref cannot move the threshold} 40 770 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 720 0 0 {name=M2 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 690 0 0 {name=l59 sig_type=std_logic lab=c1}
 C {devices/lab_pin.sym} 420 750 0 0 {name=l60 sig_type=std_logic lab=tail}
@@ -151,7 +151,7 @@ C {devices/lab_pin.sym} 420 930 0 0 {name=l81 sig_type=std_logic lab=c2}
 C {devices/lab_pin.sym} 420 990 0 0 {name=l82 sig_type=std_logic lab=c2e}
 C {devices/lab_pin.sym} 380 960 0 0 {name=l83 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 420 960 0 0 {name=l84 sig_type=std_logic lab=vss}
-T {W/L 8/16: 40 nA second stage load, twice MB0, so that c2 falls within about 0.3 us} 440 1010 0 0 0.2 0.2 {}
+T {W/L 8/16: 40 nA second stage load, twice MB0, so that c2 falls twice as fast on a falling vreg} 440 1010 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 960 0 0 {name=MC2E L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 930 0 0 {name=l85 sig_type=std_logic lab=c2e}
 C {devices/lab_pin.sym} 820 990 0 0 {name=l86 sig_type=std_logic lab=vss}
