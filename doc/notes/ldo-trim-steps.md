@@ -10,4 +10,4 @@ The first cut shorted binary segments at the bottom of the divider, where nfet s
 
 ## Result
 
-The trim search (`signoff sim signoff/junco_wake.toml wake --corner CORNER`, schematic, 2026-12-24) picks code 6 at tt (1.1986 V), code 4 at ss_cold (1.2041 V) and code 8 at ff_hot (1.1950 V), on the nominal models at 27 C. The residual is half a step, ±0.5 %, at most.
+The trim search (`signoff sim signoff/junco_wake.toml wake --corner CORNER`, schematic, 2026-12-24) picks code 6 at tt (1.1986 V), code 4 at ss_cold (1.2041 V) and code 8 at ff_hot (1.1950 V), on the nominal models at 27 C. The codes that the searches ran give steps of 12.1 to 12.2 mV at tt, 12.4 to 12.5 mV at ss_cold and 11.8 to 12.0 mV at ff_hot, so every step is within 0.99 to 1.04 % of 1.2 V, and the residual is at most ±0.52 %.
