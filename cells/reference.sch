@@ -201,8 +201,8 @@ T {0.35 x 10780: PTAT part of vref, ratio to R1 sets the temperature slope, vref
 C {devices/lab_pin.sym} 400 570 0 0 {name=l60 lab=vref}
 C {devices/lab_pin.sym} 400 630 0 0 {name=l61 lab=nv}
 C {devices/lab_pin.sym} 380 600 0 0 {name=l62 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 800 600 0 0 {name=R3 W=0.35 L=5000 model=res_high_po spiceprefix=X mult=1}
-T {0.35 x 5000: 1.39 of R1 for the half-unit detector, sets the ref_ok threshold} 830 550 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 800 600 0 0 {name=R3 W=0.35 L=8000 model=res_high_po spiceprefix=X mult=1}
+T {0.35 x 8000: 2.2 of R1 for the half-unit detector, trips near a third of the core current so that det stays high under mismatch} 830 550 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 800 570 0 0 {name=l63 lab=nk}
 C {devices/lab_pin.sym} 800 630 0 0 {name=l64 lab=vss}
 C {devices/lab_pin.sym} 780 600 0 0 {name=l65 lab=vss}
@@ -259,8 +259,8 @@ C {devices/lab_pin.sym} 820 1470 0 0 {name=l82 lab=dly}
 C {devices/lab_pin.sym} 820 1530 0 0 {name=l83 lab=vss}
 C {devices/lab_pin.sym} 780 1500 0 0 {name=l84 lab=start}
 C {devices/lab_pin.sym} 820 1500 0 0 {name=l85 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1500 0 0 {name=Mn11 L=20 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-T {W/L 10/20: delay gate capacitance, holds ref_ok until vref has charged} 1240 1430 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1500 0 0 {name=Mn11 L=20 W=14 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {W/L 14/20: delay gate capacitance, holds ref_ok for 45 to 63 us until vref and the POR copy of it have charged} 1240 1430 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1220 1470 0 0 {name=l86 lab=vss}
 C {devices/lab_pin.sym} 1220 1530 0 0 {name=l87 lab=vss}
 C {devices/lab_pin.sym} 1180 1500 0 0 {name=l88 lab=dly}
