@@ -71,7 +71,7 @@ case even_split_of_the_rail {
     expect {[string match "*.ic v(xdut.xmult.pump1)=0.175*" $lines]} "first pump node"
     expect {[string match "*.ic v(xdut.xmult.hold3)=1.05*" $lines]} "last hold node"
     expect {![string match "*hold4*" $lines]} "the last stage holds the rail itself"
-    expect {[macro::stages "Xxcc1 a b\nXxcc2 a b\nXxd1a c d"] == 2} "stage count"
+    expect {[macro::stages "Xxcc1 pump1 rf\nXxcc2 pump2 rf\nXxd2a hold1 hold1 pump2 pump2"] == 2} "stage count"
     expect_error { macro::even_split 0 1.4 }
     expect_error { macro::stages "no stages here" }
 }

@@ -109,8 +109,9 @@ proc macro::initial_conditions {state {pins {vrect vreg rst_n}} {skip {}}} {
 }
 
 # MULTIPLIER START
+# The pump nets keep their schematic names in the extracted netlist too.
 proc macro::stages {netlist} {
-    set stages [llength [regexp -all -inline -nocase {\mXxcc[0-9]+\M} $netlist]]
+    set stages [llength [lsort -unique [regexp -all -inline {\mpump[0-9]+\M} $netlist]]]
     if {$stages < 1} {
         error "no multiplier stages in the netlist"
     }
