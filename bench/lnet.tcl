@@ -131,6 +131,45 @@ proc lnet::walk_search {measure start step stop count target} {
     return $found
 }
 
+# Source power at which the held rail takes draw, linear in dB between runs at rising powers, and
+# on the end segments up to one step beyond them. Powers and currents are lists of equal length.
+proc lnet::crossing_dbm {powers currents draw} {
+    if {[llength $powers] != [llength $currents] || [llength $powers] < 2} {
+        error "crossing needs two or more powers with their currents"
+    }
+    foreach value [concat $powers $currents [list $draw]] {
+        if {![string is double -strict $value]} {
+            error "crossing needs numbers, not '$value'"
+        }
+    }
+    set order [lsort -real -indices $powers]
+    set powers [lmap k $order {lindex $powers $k}]
+    set currents [lmap k $order {lindex $currents $k}]
+    set last [expr {[llength $powers] - 1}]
+    for {set k 0} {$k < $last} {incr k} {
+        set p0 [lindex $powers $k]
+        set p1 [lindex $powers $k+1]
+        set i0 [lindex $currents $k]
+        set i1 [lindex $currents $k+1]
+        if {$p1 == $p0} {
+            error "power $p0 dBm given twice"
+        }
+        set first [expr {$k == 0}]
+        set final [expr {$k == $last - 1}]
+        if {($i0 - $draw) * ($i1 - $draw) <= 0 || ($first && $draw < $i0) || ($final && $draw > $i1)} {
+            if {$i1 <= $i0} {
+                error "the rail current does not rise from $p0 to $p1 dBm"
+            }
+            set crossing [expr {$p0 + ($draw - $i0) * ($p1 - $p0) / ($i1 - $i0)}]
+            if {$crossing < $p0 - ($p1 - $p0) || $crossing > $p1 + ($p1 - $p0)} {
+                error "the draw lies more than a step outside the runs"
+            }
+            return $crossing
+        }
+    }
+    error "the rail current does not cross the draw"
+}
+
 # Impedance into src with the network and the load r + jx.
 proc lnet::input {network r x} {
     set w [expr {2 * acos(-1) * $lnet::frequency}]
@@ -163,6 +202,22 @@ proc lnet::subckt {network} {
     lappend lines "rcoil coil rf [format %.6g [dict get $network resistance]]"
     lappend lines ".ends lnet"
     return [join $lines \n]
+}
+
+# The network back from the subcircuit text that lnet::subckt writes.
+proc lnet::read {path} {
+    set text [spice::read_file $path]
+    if {![regexp -line {^cshunt src vss (\S+)$} $text -> capacitance]
+        || ![regexp -line {^lseries src coil (\S+)$} $text -> inductance]
+        || ![regexp -line {^rcoil coil rf (\S+)$} $text -> resistance]} {
+        error "$path does not hold the lnet subcircuit"
+    }
+    foreach value [list $capacitance $inductance $resistance] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "$path has a value that is not a positive number: $value"
+        }
+    }
+    return [dict create inductance $inductance resistance $resistance capacitance $capacitance]
 }
 
 proc lnet::write {path network r x command} {
@@ -244,8 +299,26 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
     set root [file dirname $here]
     set dir [file join $root build lnet]
     file mkdir $dir
+
+    # HELD RAIL BENCH
+    # Under signoff, the multiplier alone behind bench/lnet.inc at -10 dBm available, with the
+    # rail held at 1.40 V: its mean current into the rail and the power into its pin.
+    if {$argv eq "check"} {
+        if {[catch {
+            set netlist [spice::netlist]
+            set network [lnet::read [file join $root bench lnet.inc]]
+            set state [eff::even_split [eff::stages $netlist] $lnet::vrect]
+            lassign [lnet::check $::env(SIGNOFF_DIR) [spice::header] $netlist $state $network 2e-6 100] current power
+        } message]} {
+            puts stderr "held rail bench failed: $message"
+            exit 1
+        }
+        puts "held_ua = [expr {$current * 1e6}]"
+        puts "pin_dbm = [eff::dbm $power]"
+        exit 0
+    }
     if {[llength $argv] != 0} {
-        puts stderr "usage: tclsh bench/lnet.tcl"
+        puts stderr "usage: tclsh bench/lnet.tcl \[check\]"
         exit 1
     }
     if {[catch {

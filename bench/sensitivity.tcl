@@ -53,16 +53,25 @@ proc sensitivity::check {measure power} {
     return $alive
 }
 
-# One figure from the output of signoff sim, which prints "name = value" lines.
+# One figure of the bench's line in the output of signoff sim, which reads
+# "rf CORNER prf_dbm=P: name=value, name=value".
 proc sensitivity::figure {output name} {
     set values {}
     foreach line [split $output \n] {
-        if {[regexp "^\\s*(?:\\S+\\.)?$name\\s*=\\s*(\\S+)" $line -> value]} {
-            lappend values $value
+        if {![regexp {^rf \S+ prf_dbm=\S+: (.*)$} $line -> pairs]} {
+            continue
+        }
+        foreach pair [split $pairs ,] {
+            if {[regexp {^\s*(\w+)=(\S+)\s*$} $pair -> key value] && $key eq $name} {
+                lappend values $value
+            }
         }
     }
     if {[llength $values] != 1} {
         error "expected one $name in the run, found [llength $values]"
+    }
+    if {![string is double -strict [lindex $values 0]]} {
+        error "$name is '[lindex $values 0]', not a number"
     }
     return [lindex $values 0]
 }
@@ -77,12 +86,11 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
     proc rf_alive {corner power} {
         global handle
         set command [list signoff sim signoff/junco_wake.toml rf --corner $corner --at prf_dbm=$power]
-        set status [catch {exec {*}$command 2>@1} output]
+        # signoff sim exits non-zero where a row is missed, so the run counts as failed only
+        # where its line of figures is missing.
+        catch {exec {*}$command 2>@1} output
         puts $handle "== $corner $power dBm\n$output"
         flush $handle
-        if {$status} {
-            error "signoff sim failed at $corner, $power dBm"
-        }
         set alive [sensitivity::figure $output alive]
         set balance [sensitivity::figure $output rail_balance_ua]
         puts "$corner [format %.2f $power] dBm: alive $alive, held rail balance $balance uA"

@@ -51,7 +51,8 @@ puts "stages = $stages"
 
 # CLASS-C SOLVER
 set node_cap [expr {[dict get $data anode_cap] + [dict get $data cathode_cap] + [dict get $data well_cap]}]
-set bottom_cap [expr {[join [diode::bottom_plate $cap_w] +]}]
+lassign [diode::bottom_plate $cap_w] bottom_area bottom_edge
+set bottom_cap [expr {$bottom_area + $bottom_edge}]
 set solver [file join $dir solver.vvp]
 if {[catch {
     exec iverilog -g2012 -o $solver [file join $root model multiplier.sv]

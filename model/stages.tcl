@@ -22,6 +22,7 @@ set point_iload [dict create efficiency [expr {1.5 / 150e3}] sensitivity 3.0e-6]
 # netlist on a 1.40 V rail, and the same with 0.5 uA of quiescent current.
 set draw [dict create ss_cold 2.93e-6 tt 2.97e-6 ff_hot 3.13e-6]
 set draw_low [dict create ss_cold 2.5e-6 tt 2.5e-6 ff_hot 2.5e-6]
+set held_powers {-11.0 -10.0 -9.0}
 
 # CELL AS GENERATED
 # Width, length, fingers and capacitors come from the generator's defaults, read off the checked-in schematic.
@@ -38,7 +39,8 @@ set diode::length [dict get $options -length]
 set diode::fingers [dict get $options -fingers]
 set body [dict get $options -body]
 set coupling [expr {2.04e-15 * [dict get $options -coupling] ** 2}]
-set bottom_cap [expr {[join [diode::bottom_plate [dict get $options -coupling]] +]}]
+lassign [diode::bottom_plate [dict get $options -coupling]] bottom_area bottom_edge
+set bottom_cap [expr {$bottom_area + $bottom_edge}]
 
 # SOLVER FOR EACH CORNER, POINT AND COUNT
 # The fit window follows the peak currents of a conduction angle near 60 degrees at each point's load.
@@ -146,15 +148,20 @@ foreach count [lsort -integer $runs] {
         }
         set state [eff::even_split $count $lnet::vrect]
         set design [lnet::walk_search [list pin_at $cell_dir $header $netlist $state $lnet::vrect] 0.45 0.05 1.3 6 $lnet::iload]
-        if {$design eq {}} {
+        if {$design eq {} || [catch {lnet::design {*}[lindex $design 1 1]} network]} {
             foreach corner $corners { dict set held $count $corner none }
         } else {
-            set network [lnet::design {*}[lindex $design 1 1]]
             foreach corner $corners {
-                lassign [lnet::check [file join $cell_dir $corner] [lnet::header $corner] $netlist $state $network 2e-6 100] current
-                dict set held $count $corner $current
-                puts "held network N=$count $corner: [format %.3g $current] A at -10 dBm"
+                set currents {}
+                foreach power $held_powers {
+                    set lnet::source_dbm $power
+                    lassign [lnet::check [file join $cell_dir $corner] [lnet::header $corner] $netlist $state $network 2e-6 100] current
+                    lappend currents $current
+                    puts "held network N=$count $corner: [format %.3g $current] A at $power dBm"
+                }
+                dict set held $count $corner $currents
             }
+            set lnet::source_dbm -10.0
         }
     } message]} {
         puts stderr "transistor run at N = $count failed: $message"
@@ -169,7 +176,7 @@ proc cell {value} {
     return [format %.2f $value]
 }
 proc microamps {value} {
-    if {![string is double -strict $value]} { return "no design point" }
+    if {![string is double -strict $value]} { return "no match" }
     return [format %.2f [expr {$value * 1e6}]]
 }
 set lines {}
@@ -205,11 +212,18 @@ foreach count $counts {
     lappend lines $row
 }
 lappend lines "" "The transistor column holds the rail through 10 Ohm and bisects the pin amplitude, driven from 1 Ohm, until the rail takes the load over the last 100 cycles of 600 ns. The pin power excludes the L-network. Solver and transistors disagree where the piecewise-linear fit misses the exponential forward current below its window, and where the drain junction's reverse current outgrows the fitted forward current."
-lappend lines "" "## Held network at -10 dBm" "" "For each count the L-network is designed from the tt pin at [format %.2f $lnet::vrect] V and [format %.2f [expr {$lnet::iload * 1e6}]] uA and held. The multiplier alone is then driven through it from -10 dBm available, with the rail held at 1.40 V through 10 Ohm, and the table gives its mean current into the rail over the last 100 cycles of 2 us (uA). The macro draws 2 uA and its quiescent current, [microamps [dict get $draw ss_cold]], [microamps [dict get $draw tt]] and [microamps [dict get $draw ff_hot]] uA at ss_cold, tt and ff_hot, or 2.50 uA with 0.5 uA of quiescent current." "" "| N | ss_cold | tt | ff_hot |" "|---|---|---|---|"
+proc margin {powers currents draw} {
+    if {$currents eq "none"} { return "no match" }
+    if {[catch {lnet::crossing_dbm $powers $currents $draw} crossing]} { return "beyond the runs" }
+    return [format %+.2f [expr {-10.0 - $crossing}]]
+}
+lappend lines "" "## Held network at -10 dBm" "" "For each count the L-network is designed from the tt pin at [format %.2f $lnet::vrect] V and [format %.2f [expr {$lnet::iload * 1e6}]] uA and held. The multiplier alone is then driven through it at -11, -10 and -9 dBm available, with the rail held at 1.40 V through 10 Ohm, and its mean current into the rail is taken over the last 100 cycles of 2 us. The table gives that current at -10 dBm and the margin in dB against the macro's draw, from the source power at which the current meets it. The macro draws 2 uA and its quiescent current, [microamps [dict get $draw ss_cold]], [microamps [dict get $draw tt]] and [microamps [dict get $draw ff_hot]] uA at ss_cold, tt and ff_hot, and the last columns assume 0.5 uA of quiescent current (2.50 uA)." "" "| N | Corner | Rail current at -10 dBm (uA) | Margin (dB) | Margin at 0.5 uA quiescent (dB) |" "|---|---|---|---|---|"
 foreach count [lsort -integer [dict keys $held]] {
-    set row "| $count |"
-    foreach corner $corners { append row " [microamps [dict get $held $count $corner]] |" }
-    lappend lines $row
+    foreach corner $corners {
+        set currents [dict get $held $count $corner]
+        set at_ten [expr {$currents eq "none" ? "none" : [lindex $currents [lsearch -real $held_powers -10.0]]}]
+        lappend lines "| $count | $corner | [microamps $at_ten] | [margin $held_powers $currents [dict get $draw $corner]] | [margin $held_powers $currents [dict get $draw_low $corner]] |"
+    }
 }
 set handle [open [file join $root doc stages.md] w]
 puts $handle [join $lines \n]

@@ -111,3 +111,39 @@ case least_count_of_nothing_or_garbage {
     expect_error { lnet::least_count {ten -11.0} 0.2 }
     expect_error { lnet::least_count {10 -11.0 11} 0.2 }
 }
+
+# 0.8 uA a dB through 2.32 uA at -11 dBm: 2.97 uA is reached at -10.1875 dBm.
+case crossing_between_runs {
+    expect_near [lnet::crossing_dbm {-11 -10 -9} {2.32e-6 3.12e-6 3.92e-6} 2.97e-6] -10.1875 1e-9 "crossing"
+    expect_near [lnet::crossing_dbm {-9 -11 -10} {3.92e-6 2.32e-6 3.12e-6} 2.97e-6] -10.1875 1e-9 "unsorted runs"
+    expect_near [lnet::crossing_dbm {-11 -10 -9} {2.32e-6 3.12e-6 3.92e-6} 3.52e-6] -9.5 1e-9 "upper segment"
+}
+
+case crossing_beyond_the_runs {
+    expect_near [lnet::crossing_dbm {-11 -10 -9} {1.91e-6 2.40e-6 2.84e-6} 3.13e-6] [expr {-9 + 0.29 / 0.44}] 1e-9 "above"
+    expect_near [lnet::crossing_dbm {-11 -10 -9} {2.32e-6 3.12e-6 3.92e-6} 2.0e-6] -11.4 1e-9 "below"
+    expect_error { lnet::crossing_dbm {-11 -10 -9} {2.32e-6 3.12e-6 3.92e-6} 6.0e-6 }
+}
+
+case crossing_rejects_bad_runs {
+    expect_error { lnet::crossing_dbm {-11 -10} {3.0e-6 2.0e-6} 2.5e-6 }
+    expect_error { lnet::crossing_dbm {-11} {3.0e-6} 2.5e-6 }
+    expect_error { lnet::crossing_dbm {-11 -10} {3.0e-6 x} 2.5e-6 }
+    expect_error { lnet::crossing_dbm {-11 -11} {2.0e-6 3.0e-6} 2.5e-6 }
+}
+
+case network_reads_back {
+    set network [lnet::design 37.8 -311]
+    set path [file join /tmp junco-wake-tests [pid] lnet.inc]
+    file mkdir [file dirname $path]
+    lnet::write $path $network 37.8 -311 "the lnet test"
+    set back [lnet::read $path]
+    foreach key {inductance resistance capacitance} {
+        expect_near [dict get $back $key] [dict get $network $key] [expr {1e-5 * [dict get $network $key]}] $key
+    }
+    set handle [open $path w]
+    puts $handle ".subckt lnet src rf vss\ncshunt src vss 1p\n.ends lnet"
+    close $handle
+    expect_error { lnet::read $path }
+    expect_error { lnet::read [file join /tmp junco-wake-tests [pid] missing.inc] }
+}

@@ -35,8 +35,10 @@ case search_rejects_bad_input {
 }
 
 case figure_from_the_run {
-    expect {[sensitivity::figure "trim_code = 7\nalive = 1\nrail_balance_ua = 0.12" alive] == 1}
-    expect {[sensitivity::figure "rf.alive = 0" alive] == 0} "prefixed name"
-    expect_error { sensitivity::figure "alive = 1\nalive = 0" alive }
-    expect_error { sensitivity::figure "nothing here" alive }
+    set line "rf ss_cold prf_dbm=-10.0: trim_code=7, rail_balance_ua=-0.73255, settled=1, alive=0"
+    expect {[sensitivity::figure "row function, missed\n$line\nNot a sign-off." alive] == 0}
+    expect_near [sensitivity::figure $line rail_balance_ua] -0.73255 1e-12 "balance"
+    expect_error { sensitivity::figure "$line\n$line" alive }
+    expect_error { sensitivity::figure "alive = 1" alive }
+    expect_error { sensitivity::figure "rf tt prf_dbm=-10.0: alive=yes" alive }
 }

@@ -35,3 +35,5 @@ The narrow device runs at a higher forward voltage at the efficiency point, so t
 ## Bench change made at the same time
 
 The rf run now keeps the rail held at 1.40 V for the first 1.5 us of carrier, and then releases it. The settled start has the carrier off, and the coupling capacitors need the first part of the carrier to take their charge. The judged window starts 2.4 us after the release.
+
+The pin capacitances that this sweep left out (note 'Multiplier: missing pin capacitance') later moved the cell to W = 9 um with 20 um coupling capacitors, and the network is now designed at 4 uA (doc/multiplier.md).

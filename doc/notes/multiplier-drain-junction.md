@@ -44,3 +44,5 @@ On transistors at W = 40 um, held at 1.5 V from a 1 Ohm source, N = 10, 11, 12 a
 None within the architecture as specified. Tying the body to the anode instead (`-body anode` in the cell generator) reverse-biases both junctions of the off diode and gives about four times the forward current at 0.5 to 0.6 V. At the same ten-stage sizes it reached 9.8 % at tt in the eff bench, against 4.5 % with the body on the cathode, although both of those runs used the earlier settling that the note on the efficiency bench describes. The specification ties the body to the source, so that change is not taken.
 
 The cell was later narrowed to W = 14 um for the sensitivity point, as the note on the coil loss explains. At the efficiency point the narrow device runs at a higher forward voltage and the eff bench gives 4.9 % at tt (`signoff sim signoff/junco_wake.toml eff --corner tt`, schematic). The efficiency row stays unmet.
+
+With the pin capacitances in, the cell was narrowed again to W = 9 um for the -10 dBm point at the outer corners (doc/multiplier.md). That cell holds 1.5 V into 150 kOhm at no corner, and the three efficiency attempts in doc/attempts/ record what each size gives.

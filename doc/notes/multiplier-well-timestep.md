@@ -10,10 +10,11 @@ Both well diode models (pw2dn and ps2dn) give a series resistance of 900e-12 sca
 
 ## Fix
 
-The cell generator writes the well diodes only on request (`-wells kit`), and the checked-in cell is written with `-wells omitted`. Each device keeps its drain and source junctions (ad, as, pd, ps), which carry the reverse leakage that matters. What is lost:
+The cell generator (cells/multiplier_gen.tcl) writes no well diodes. Their capacitance goes in as plain capacitors instead, computed from the kit's pw2dn and ps2dn laws at each node's reverse bias, with the arithmetic beside each capacitor in the schematic:
 
-- the p-well to deep n-well capacitance, about 30 fF on each pump node against a 2 pF coupling capacitor;
-- the deep n-well to substrate capacitance, which sits on vrect and vss beside cstore;
-- the leakage of both wells, below 1 pA at 1.5 V.
+- the p-well to deep n-well capacitance of each device, from its p-well (tied to the cathode) to its deep n-well on vrect, at the reverse bias of the p-well node's mean with the rail at 1.40 V;
+- the deep n-well to substrate capacitance of all 24 wells, as one capacitor from vrect to vss.
 
-The kit's sky130_fd_pr__diode_pw2nd_05v5 is not a substitute, because it models an n+ diffusion in p-well (200 times the saturation current of the well junction) and carries the same tiny series resistance. The well junctions must come back with the extracted layout, where Magic writes them as capacitance only.
+Each value is the typical one times the kit's own corner parameter (sw_pw_dnw_cj / 3.824e-4 or sw_dnw_sub_cj / 7.743e-5), so the capacitors follow the process corner as the kit's diodes would. The temperature coefficient of the junction capacitance (about 0.16 %/K) is left out, which moves the values by -5 % at 0 C and +6 % at 70 C. The leakage of both wells, below 1 pA at 1.5 V, is also left out. Each device keeps its drain and source junctions (ad, as, pd, ps), which carry the reverse leakage that matters.
+
+The kit's sky130_fd_pr__diode_pw2nd_05v5 is not a substitute, because it models an n+ diffusion in p-well (200 times the saturation current of the well junction) and carries the same tiny series resistance. The estimates stay until the extracted layout replaces them.
