@@ -186,7 +186,7 @@ lappend lines "The class-C solver gives the input power at the pins (dBm) with t
 # Counts within 0.2 dB of the best on transistors count as equal, and the largest of them is taken,
 # because each extra stage lowers the forward bias of the reversed drain junctions.
 set confirmed [lnet::least_count [dict get $spice_source sensitivity] 0.2]
-lappend lines "The count that needs the least source power at the sensitivity point at ss_cold is N = $chosen. On transistors at tt the runs cover N = [join [lsort -integer [dict keys [dict get $spice_source sensitivity]]] {, }]. Counts within 0.2 dB of the least source power there count as equal, and the largest of them, N = [expr {$confirmed eq {} ? {none} : $confirmed}], is taken, because each extra stage lowers the forward bias of the reversed drain junctions. The corners then decide, through the held network below. The cell is checked in at N = $cell_stages." ""
+lappend lines "The count that needs the least source power at the sensitivity point at ss_cold is N = $chosen. On transistors at tt the runs cover N = [join [lsort -integer [dict keys [dict get $spice_source sensitivity]]] {, }]. Counts within 0.2 dB of the least source power there count as equal, and the largest of them, N = [expr {$confirmed eq {} ? {none} : $confirmed}], is the pick at tt, because each extra stage lowers the forward bias of the reversed drain junctions. The held network below then decides between the counts at the outer corners, and the cell is checked in at N = $cell_stages." ""
 lappend lines "| Corner | Von, sensitivity (V) | Rd, sensitivity (Ohm) | Von, efficiency (V) | Rd, efficiency (Ohm) |" "|---|---|---|---|---|"
 foreach corner $corners {
     lassign [dict get $fits $corner sensitivity] von_s rd_s

@@ -91,3 +91,30 @@ case reverse_branch_rejects_bad_sweeps {
     expect_error { diode::write_reverse $path {-0.2 x} {1e-9 2e-9} }
     expect_error { diode::write_reverse $path {} {} }
 }
+
+# PLAIN CAPACITANCES
+# 32 x 32 um of metal3: 1024 x 12.37 aF plus 128 um x 40.99 aF, about 17.9 fF.
+case bottom_plate_known {
+    lassign [diode::bottom_plate 32] area edge
+    expect_near $area 12.667e-15 1e-18 "area part"
+    expect_near $edge 5.247e-15 1e-18 "edge part"
+    expect_error { diode::bottom_plate 0 }
+    expect_error { diode::bottom_plate x }
+}
+
+# W = 14 um, two fingers: 30.66 um2 and 24.1 um of p-well, 20.2 fF near zero bias and 14.6 fF
+# at 1.34 V, and less capacitance at more reverse bias.
+case well_capacitance_known {
+    set diode::length 0.35
+    lassign [diode::well_cap 14 0.0583 2] area edge
+    expect_near [expr {$area + $edge}] 20.16e-15 0.05e-15 "near the rail"
+    lassign [diode::well_cap 14 1.3417 2] area edge
+    expect_near [expr {$area + $edge}] 14.56e-15 0.05e-15 "near vss"
+    expect_near [diode::pump_bias 1 12 1.4] 1.34167 1e-5 "first pump node"
+    expect_near [diode::pump_bias 12 12 1.4] 0.05833 1e-5 "last pump node"
+    expect_error { diode::well_cap 14 -0.1 2 }
+}
+
+case corner_expression {
+    expect {[diode::corner_value 1.083e-14 sw_pw_dnw_cj 3.824e-4] eq "{1.0830e-14*sw_pw_dnw_cj/0.0003824}"}
+}

@@ -10,7 +10,7 @@ The multiplier alone behind the held network with the rail held at 1.40 V, at -1
 
 | Corner | Held rail current at -10 dBm (uA) | Margin, today's draw (dB) | Margin, 0.5 uA quiescent (dB) | Whole macro at -10 dBm: rail balance (uA), alive |
 |---|---|---|---|---|
-| tt | 3.12 | +0.19 | +0.78 | +0.185, 1 |
+| tt | 3.12 | +0.18 | +0.78 | +0.185, 1 |
 | ss_cold | 2.24 | -0.74 | -0.28 | -0.733, 0 |
 | ff_hot | 2.40 | -1.66 | -0.23 | -0.673, 0 |
 
