@@ -81,7 +81,7 @@ The margin is the source power below -10 dBm at which the held rail takes the dr
 
 At N = 13 with the same diode and its own network the margins are +0.10, -0.94 and -0.98 dB today and +0.67, -0.49 and +0.11 dB at 0.5 uA, and N = 11 has no design point at 4 uA. N = 13 is better with today's quiescent current and N = 12 with the lower one, which is the one the macro is being brought to, so the cell stays at N = 12.
 
-The whole macro on the carrier (`signoff sim signoff/junco_wake.toml rf --corner CORNER --at prf_dbm=-10`, 2026-12-24, schematic, today's quiescent current) agrees. At tt it is alive with a held rail balance of +0.185 uA. At ss_cold and ff_hot the balance is -0.733 and -0.673 uA and the rail falls. The lowest live source power at each corner is in doc/sensitivity.md.
+The whole macro on the carrier (`signoff sim signoff/junco_wake.toml rf --corner CORNER --at prf_dbm=-10`, 2026-12-24, schematic, today's quiescent current) agrees. At tt it is alive with a held rail balance of +0.185 uA. At ss_cold and ff_hot the balance is -0.733 and -0.673 uA and the rail falls. The lowest source power at which the whole macro is alive is -10.0 dBm at tt, -9.0 dBm at ss_cold and -8.25 dBm at ff_hot (`make sensitivity`, doc/sensitivity.md), as the held-rail margins predict.
 
 ## Efficiency
 

@@ -15,14 +15,14 @@ The peak current is that of the cell held at 1.5 V through 10 Ohm and driven at 
 | 12 | 14 | 4.67 | 2.85 |
 | 12 | 20 | 6.90 | 2.33 |
 | 12 | 24 | 8.62 | not run |
-| 12 | 28 | 10.18 | CAP_N12W28 |
+| 12 | 28 | 10.18 | 1.58 |
 | 14 | 14 | 7.84 | 2.45 |
-| 14 | 18 | 10.59 | CAP_N14W18 |
+| 14 | 18 | 10.59 | 2.20 |
 | 14 | 20 | 12.06 or more | not run |
 | 16 | 12 | 9.21 | 2.19 |
 | 16 | 14 | 11.32 | 2.02 |
 | 18 | 10 | 8.97 | not run |
-| 18 | 12 | 11.25 | CAP_N18W12 |
+| 18 | 12 | 11.25 | 2.02 |
 | 20 | 8 | 7.87 | not run |
 
 | Chosen cell, eff bench | tt | ss_cold | ff_hot |

@@ -6,7 +6,7 @@ N = 12, diode W/L 9/0.35 um with two fingers, 20 x 20 um coupling and 32 x 32 um
 
 ## Runs
 
-The multiplier alone behind the held network with the rail held at 1.40 V, at -11, -10 and -9 dBm (`make stages`, the N = 12 rows of doc/stages.md, 2026-12-24, schematic), and the whole macro at -10 dBm (`signoff sim signoff/junco_wake.toml rf --corner CORNER --at prf_dbm=-10`, 2026-12-24, schematic). The lowest live source power of the whole macro at each corner is in doc/sensitivity.md.
+The multiplier alone behind the held network with the rail held at 1.40 V, at -11, -10 and -9 dBm (`make stages`, the N = 12 rows of doc/stages.md, 2026-12-24, schematic), and the whole macro at -10 dBm (`signoff sim signoff/junco_wake.toml rf --corner CORNER --at prf_dbm=-10`, 2026-12-24, schematic). `make sensitivity` (doc/sensitivity.md, 2026-12-24) finds the whole macro alive from -10.0 dBm at tt, -9.0 dBm at ss_cold and -8.25 dBm at ff_hot.
 
 | Corner | Held rail current at -10 dBm (uA) | Margin, today's draw (dB) | Margin, 0.5 uA quiescent (dB) | Whole macro at -10 dBm: rail balance (uA), alive |
 |---|---|---|---|---|
