@@ -18,8 +18,8 @@ set points {efficiency sensitivity}
 set point_vout [dict create efficiency 1.5 sensitivity 1.40]
 set point_iload [dict create efficiency [expr {1.5 / 150e3}] sensitivity 3.0e-6]
 
-# Macro draw at 1.40 V by corner: the 2 uA load and the quiescent current of the iq bench's
-# netlist on a 1.40 V rail, and the same with 0.5 uA of quiescent current.
+# Macro draw at 1.40 V by corner: the 2 uA load and the first cut's quiescent current on a 1.40 V
+# rail (0.93, 0.97 and 1.13 uA), and the same with 0.5 uA of quiescent current.
 set draw [dict create ss_cold 2.93e-6 tt 2.97e-6 ff_hot 3.13e-6]
 set draw_low [dict create ss_cold 2.5e-6 tt 2.5e-6 ff_hot 2.5e-6]
 set held_powers {-11.0 -10.0 -9.0}
