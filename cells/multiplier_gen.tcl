@@ -3,7 +3,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. model diode.tcl]
 
-set options [dict create -stages 12 -width 9 -length 0.35 -fingers 2 -coupling 20 -holding 32 -body cathode -rail 1.40 -out [file join $here multiplier.sch]]
+set options [dict create -stages 12 -width 9 -length 0.35 -fingers 2 -coupling 20 -holding 30 -body cathode -rail 1.40 -out [file join $here multiplier.sch]]
 foreach {key value} $argv {
     if {![dict exists $options $key]} {
         puts stderr "unknown option $key"
@@ -122,7 +122,7 @@ for {set k 1} {$k <= $stages} {incr k} {
     }
 
     mim xch$k $x 600 $above vss $holding
-    note [expr {$x + 30}] 580 "${holding}x$holding um holding capacitor for a small stage ripple, bottom plate on vss, so its [femto [expr {$holding_area + $holding_edge}]] fF to substrate is shorted"
+    note [expr {$x + 30}] 580 "${holding}x$holding um holding capacitor, the largest single unit of the kit generator, for a small stage ripple, bottom plate on vss, so its [femto [expr {$holding_area + $holding_edge}]] fF to substrate is shorted"
 }
 
 # DEEP N-WELLS
