@@ -1,5 +1,6 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here lib spice.tcl]
+source [file join $here lib macro.tcl]
 
 namespace eval eff {
     variable frequency 915e6
@@ -202,15 +203,6 @@ proc eff::settled_run {runs} {
 }
 
 # DECKS
-# The pump nets keep their schematic names in the extracted netlist too.
-proc eff::stages {netlist} {
-    set stages [llength [lsort -unique [regexp -all -inline {\mpump[0-9]+\M} $netlist]]]
-    if {$stages < 1} {
-        error "no multiplier stages in the netlist"
-    }
-    return $stages
-}
-
 # 50 ohm source behind the L-network of bench/lnet.inc, or behind the lnet subcircuit given as text.
 proc eff::carrier {source_dbm {network {}}} {
     set watts [expr {1e-3 * pow(10.0, $source_dbm / 10.0)}]
@@ -225,18 +217,6 @@ proc eff::carrier {source_dbm {network {}}} {
         "xnet src rfin 0 lnet" \
         "vprobe rfin rf dc 0" \
         "xm rf vrect 0 multiplier"] \n]
-}
-
-# Stage nodes start on the even split of the output that the class-C solution gives.
-proc eff::even_split {stages vout} {
-    set lines {}
-    for {set k 1} {$k <= $stages} {incr k} {
-        lappend lines ".ic v(xm.pump$k)=[expr {($k - 0.5) * $vout / $stages}]"
-        if {$k < $stages} {
-            lappend lines ".ic v(xm.hold$k)=[expr {$k * $vout / $stages}]"
-        }
-    }
-    return [join $lines \n]
 }
 
 # Run a transient that saves vectors from two steps before t1, and return them as a table.
@@ -254,7 +234,7 @@ proc eff::transient {dir name text step stop t1 vectors} {
 # run keeps the coupling capacitors' charge in phase with the carrier, which a restart from a
 # saved state does not.
 proc eff::run {dir header netlist source_dbm release stop cycles} {
-    set stages [eff::stages $netlist]
+    set stages [macro::stages $netlist]
     set period [expr {1.0 / $eff::frequency}]
     set step [expr {$period / 40.0}]
     lassign [eff::window $stop $period $cycles] t1 t2
@@ -266,7 +246,7 @@ proc eff::run {dir header netlist source_dbm release stop cycles} {
     append text "vhold held 0 dc $eff::vout\nshold held vrect release 0 hold_switch\n"
     append text "vrelease release 0 pwl(0 1 $release 1 [expr {$release + 100e-12}] 0)\n"
     append text ".model hold_switch sw vt=0.5 vh=0 ron=10 roff=1e12\n"
-    append text ".ic v(vrect)=$eff::vout\n[eff::even_split $stages $eff::vout]\n.option reltol=1e-4 method=gear\n"
+    append text ".ic v(vrect)=$eff::vout\n[macro::even_split $stages $eff::vout xm]\n.option reltol=1e-4 method=gear\n"
     set table [eff::transient $dir free $text $step $stop $t1 "v(vrect) v(rf) i(vprobe)"]
     set vmean [eff::mean $table 1 $t1 $t2]
     set drift [eff::slope $table 1 $t1 $t2]

@@ -308,7 +308,7 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
         if {[catch {
             set netlist [spice::netlist]
             set network [lnet::read [file join $root bench lnet.inc]]
-            set state [eff::even_split [eff::stages $netlist] $lnet::vrect]
+            set state [macro::even_split [macro::stages $netlist] $lnet::vrect xm]
             lassign [lnet::check $::env(SIGNOFF_DIR) [spice::header] $netlist $state $network 2e-6 100] current power
         } message]} {
             puts stderr "held rail bench failed: $message"
@@ -325,8 +325,8 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
     if {[catch {
         set header [lnet::header tt]
         set netlist [spice::read_file [file join $root $lnet::view]]
-        set stages [eff::stages $netlist]
-        set state [eff::even_split $stages $lnet::vrect]
+        set stages [macro::stages $netlist]
+        set state [macro::even_split $stages $lnet::vrect xm]
         proc pin_at {dir header netlist state amplitude} {
             set result [lnet::pin_run $dir $header $netlist $state $amplitude 600e-9 100]
             lassign $result current impedance power

@@ -77,7 +77,7 @@ puts "pin_model_dbm = $pin_model"
 # little above the solution and falls beyond it, so the bracket stays within 10 % above it.
 set low [expr {[spice::get $model vrf_v] * 0.8}]
 set high [expr {[spice::get $model vrf_v] * 1.1}]
-set state [eff::even_split $stages $vout]
+set state [macro::even_split $stages $vout xm]
 if {[catch {
     lassign [lnet::pin_run $dir $header $netlist $state $high 600e-9 100 $vout] current impedance power
     if {$current < $iload} {

@@ -133,7 +133,7 @@ foreach count [lsort -integer $runs] {
         foreach point $points {
             set vout [dict get $point_vout $point]
             set iload [dict get $point_iload $point]
-            set state [eff::even_split $count $vout]
+            set state [macro::even_split $count $vout xm]
             set measure [list pin_at $cell_dir $header $netlist $state $vout]
             set found [lnet::walk_search $measure 0.45 0.05 1.3 5 $iload]
             if {$found eq {}} {
@@ -146,7 +146,7 @@ foreach count [lsort -integer $runs] {
             }
             puts "tt transistors $point N=$count: [dict get $spice_pin $point $count]"
         }
-        set state [eff::even_split $count $lnet::vrect]
+        set state [macro::even_split $count $lnet::vrect xm]
         set design [lnet::walk_search [list pin_at $cell_dir $header $netlist $state $lnet::vrect] 0.45 0.05 1.3 6 $lnet::iload]
         if {$design eq {} || [catch {lnet::design {*}[lindex $design 1 1]} network]} {
             foreach corner $corners { dict set held $count $corner none }

@@ -102,14 +102,14 @@ case bottom_plate_known {
     expect_error { diode::bottom_plate x }
 }
 
-# W = 14 um, two fingers: 30.66 um2 and 24.1 um of p-well, 20.2 fF near zero bias and 14.6 fF
-# at 1.34 V, and less capacitance at more reverse bias.
+# W = 14 um, two fingers: 3.16 x 9.31 um as drawn, 29.42 um2 and 24.94 um of p-well, 20.0 fF near
+# zero bias and 14.5 fF at 1.34 V, and less capacitance at more reverse bias.
 case well_capacitance_known {
     set diode::length 0.35
     lassign [diode::well_cap 14 0.0583 2] area edge
-    expect_near [expr {$area + $edge}] 20.16e-15 0.05e-15 "near the rail"
+    expect_near [expr {$area + $edge}] 20.01e-15 0.05e-15 "near the rail"
     lassign [diode::well_cap 14 1.3417 2] area edge
-    expect_near [expr {$area + $edge}] 14.56e-15 0.05e-15 "near vss"
+    expect_near [expr {$area + $edge}] 14.47e-15 0.05e-15 "near vss"
     expect_near [diode::pump_bias 1 12 1.4] 1.34167 1e-5 "first pump node"
     expect_near [diode::pump_bias 12 12 1.4] 0.05833 1e-5 "last pump node"
     expect_error { diode::well_cap 14 -0.1 2 }

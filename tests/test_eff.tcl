@@ -108,9 +108,9 @@ case settled_run_both_orders {
 }
 
 case stage_count_from_the_netlist {
-    expect {[eff::stages "Xxcc1 pump1 rf x\nXxcc2 pump2 rf x\nXxcc3 pump3 rf x"] == 3}
-    expect {[eff::stages "X0 hold1 pump2 pump2 hold1 nfet\nX1 pump2 rf mim\nX2 pump1 rf mim\nX3 pump1 pump1 hold1 hold1 nfet"] == 2} "extracted names, each pump once"
-    expect_error { eff::stages "Xxd1a vss vss hold1 hold1 nfet" }
+    expect {[macro::stages "Xxcc1 pump1 rf x\nXxcc2 pump2 rf x\nXxcc3 pump3 rf x"] == 3}
+    expect {[macro::stages "X0 hold1 pump2 pump2 hold1 nfet\nX1 pump2 rf mim\nX2 pump1 rf mim\nX3 pump1 pump1 hold1 hold1 nfet"] == 2} "extracted names, each pump once"
+    expect_error { macro::stages "Xxd1a vss vss hold1 hold1 nfet" }
 }
 
 case table_file_must_be_whole {

@@ -119,15 +119,15 @@ proc macro::stages {netlist} {
 }
 
 # The multiplier's stage nodes on the even split of the rail, as the carrier leaves them.
-proc macro::even_split {stages rail} {
+proc macro::even_split {stages rail {instance xdut.xmult}} {
     if {![string is integer -strict $stages] || $stages < 1 || ![string is double -strict $rail]} {
         error "even split needs a stage count and a rail, not '$stages' and '$rail'"
     }
     set lines {}
     for {set k 1} {$k <= $stages} {incr k} {
-        lappend lines ".ic v(xdut.xmult.pump$k)=[format %.6g [expr {($k - 0.5) * $rail / $stages}]]"
+        lappend lines ".ic v($instance.pump$k)=[format %.6g [expr {($k - 0.5) * $rail / $stages}]]"
         if {$k < $stages} {
-            lappend lines ".ic v(xdut.xmult.hold$k)=[format %.6g [expr {$k * $rail / $stages}]]"
+            lappend lines ".ic v($instance.hold$k)=[format %.6g [expr {$k * $rail / $stages}]]"
         }
     }
     return [join $lines \n]
