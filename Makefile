@@ -52,6 +52,22 @@ sim: netlists
 stages: netlists
 	tclsh bench/stages.tcl
 
+# RECORDED RUNS
+# Outside CI: the field step takes about an hour and a half a corner.
+limiter-step: netlists layout
+	@mkdir -p build
+	for corner in tt ss_cold; do \
+	  signoff sim signoff/crossings/limiter.toml limiter_step --corner $$corner | tee build/limiter_step-$$corner.log; \
+	done
+
+crossings: netlists layout
+	@mkdir -p build
+	for corner in ss_cold_1v40 ff_hot_1v40 ff_rc_high ss_rc_low; do \
+	  for bench in limiter_loop limiter_start clamp; do \
+	    signoff sim signoff/crossings/limiter.toml $$bench --corner $$corner | tee -a build/crossings-limiter.log; \
+	  done; \
+	done
+
 # TESTS AND SIGN-OFF
 tests:
 	tclsh tests/run.tcl

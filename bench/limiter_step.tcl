@@ -1,0 +1,95 @@
+# Field step at 0 dBm from an empty cstore, whole macro on transistors through the L-network
+
+set root [pwd]
+source [file join $root bench lib spice.tcl]
+source [file join $root bench lib macro.tcl]
+source [file join $root bench lib step.tcl]
+
+set dir $env(SIGNOFF_DIR)
+set prf_dbm [expr {[info exists env(SIGNOFF_PRF_DBM)] ? $env(SIGNOFF_PRF_DBM) : 0}]
+set total [expr {[info exists env(SIGNOFF_STOP_US)] ? $env(SIGNOFF_STOP_US) * 1e-6 : 120e-6}]
+
+# SEGMENTS
+# One run of 120 us would take far longer than 10 minutes, so the step is run in segments of
+# 5490 carrier cycles, each started from the node voltages and coil current where the last one
+# stopped. Every segment starts at a zero crossing of the carrier. Output is interpolated on a
+# 10 ns grid, which keeps the full state of each segment small, while the time step stays at
+# 1/40 of a period.
+set period $macro::period
+set cycles [expr {[info exists env(SIGNOFF_CYCLES)] ? $env(SIGNOFF_CYCLES) : 5490}]
+set length [expr {$cycles * $period}]
+set count [expr {int(ceil($total / $length - 1e-9))}]
+set step [expr {$period / 40.0}]
+set probes {vrect vreg rst_n xdut.ref_ok xdut.vref xdut.xlim.out xdut.xlim.hold}
+
+# The network's coil current is carried across segments, so its text is read and given an ic.
+proc network {coil_amps} {
+    set text [spice::read_file [file join [pwd] bench lnet.inc]]
+    if {![regsub -line {^(lseries\s+\S+\s+\S+\s+\S+)\s*$} $text "\\1 ic=$coil_amps" text]} {
+        error "no coil line in bench/lnet.inc"
+    }
+    return $text
+}
+
+set circuit [join [list [spice::header] [spice::netlist] [macro::includes] [macro::instance] \
+    [macro::trim_straps 8] "vpd pd_drive 0 dc 0" "rpd pd_drive pd 1k"] \n]
+set watts [expr {1e-3 * pow(10.0, $prf_dbm / 10.0)}]
+set peak [expr {sqrt(8.0 * 50.0 * $watts)}]
+set state {}
+set coil 0
+set figures [dict create]
+
+for {set segment 0} {$segment < $count} {incr segment} {
+    set offset [expr {$segment * $length}]
+    set name segment$segment
+    set deck "* field step, segment $segment\n$circuit\n[network $coil]\n"
+    append deck "vcarrier gen 0 dc 0 sin(0 $peak 915meg)\nrsource gen src 50\nxnet src rf 0 lnet\n"
+    if {$segment > 0} {
+        dict for {node value} $state {
+            if {$node ne "gen"} {
+                append deck ".ic v($node)=$value\n"
+            }
+        }
+    }
+    append deck ".options reltol=1e-4 interp\n.control\nset filetype=ascii\n"
+    append deck "tran 10n $length 0 $step uic\nwrite $name.raw\n.endc\n.end\n"
+    spice::run $dir $name $deck
+    lassign [step::read_raw [file join $dir $name.raw]] names points
+
+    # STATE FOR THE NEXT SEGMENT
+    set state [dict create]
+    set coil ""
+    foreach variable $names value [lindex $points end] {
+        if {[regexp {^v\((.*)\)$} $variable -> node]} {
+            dict set state $node $value
+        } elseif {[string match *lseries* $variable]} {
+            set coil $value
+        } elseif {![string match *#branch $variable] && ![string match i(* $variable] && $variable ne "time"} {
+            dict set state $variable $value
+        }
+    }
+    if {$coil eq ""} {
+        error "segment $segment saved no coil current"
+    }
+
+    # FIGURES
+    set figures [step::scan $figures $names $points $offset]
+    set columns [step::columns $names $probes]
+    foreach probe $probes {
+        set end($probe) [lindex $points end [dict get $columns $probe]]
+    }
+    set end_us [expr {($offset + $length) * 1e6}]
+    puts [format "segment %2d to %6.2f us: rail %.4f to %.4f V, at the end rail %.4f vreg %.4f rst_n %.3f ref_ok %.3f vref %.4f gate %.4f hold %.3f" \
+        $segment $end_us [dict get $figures rail_min] [dict get $figures rail_max] $end(vrect) $end(vreg) $end(rst_n) $end(xdut.ref_ok) \
+        $end(xdut.vref) $end(xdut.xlim.out) $end(xdut.xlim.hold)]
+}
+
+puts "rail_peak_v = [dict get $figures rail_peak]"
+# An event that never came prints -1.
+foreach {name key} {rail_peak_us rail_peak_time ref_ok_us ref_ok_time hold_release_us release_time} {
+    set time [dict get $figures $key]
+    puts "$name = [expr {$time < 0 ? -1 : $time * 1e6}]"
+}
+puts "hold_release_rail_v = [dict get $figures release_rail]"
+puts "rail_end_v = $end(vrect)"
+puts "vreg_end_v = $end(vreg)"

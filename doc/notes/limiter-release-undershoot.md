@@ -2,22 +2,28 @@
 
 ## What failed
 
-The clamp bench starts with the rail held at 1.95 V and releases it at 0 dBm with the macro powered down. At tt the rail does not settle near the limiter's onset of about 1.8 V. It falls to 1.35 V within 1.6 us and is rising by about 7 mV/us at the end of the 4 us run. The row limiter is met (1.375 V in `signoff sim signoff/junco_wake.toml clamp --corner tt`, 1.365 and 1.387 V at ss_cold and ff_hot), but the judged window sees a rail that is recovering from the limiter's own undershoot rather than the limiter's clamping level.
-
-The same deck, run by ngspice with signoff's `.spiceinit` and the clamp gate saved, gave the following with the 2.1 pF top-leg capacitor (before it was raised, the rail fell to 1.29 V).
-
-| Time after release (us) | vrect (V) | Clamp gate (V) |
-|---|---|---|
-| 0.1 | 1.54 | 0.91 |
-| 0.5 | 1.38 | 0.66 |
-| 1 | 1.36 | 0.62 |
-| 2 | 1.36 | 0.58 |
-| 4 | 1.38 | 0.56 |
+The first clamp bench held the rail at 1.95 V through 10 ohm and released it at 0 dBm with the macro powered down. The clamp sank about 11 mA with its gate high. At tt the rail fell to 1.35 V within 1.6 us and was rising by about 7 mV/us at the end of the 4 us run.
 
 ## Cause
 
-With the rail held at 1.95 V the OTA drives the clamp gate high and the clamp sinks about 4 mA. The Miller capacitor (2.9 pF from the gate to vrect) keeps the gate-to-rail voltage when the rail is released, so the gate falls with the rail and the clamp keeps sinking milliamps. Once the tap is below vref the OTA pulls the gate down, but its adaptive bias follows the clamp's replica, which shrinks with the gate. Near a gate of 0.6 V the OTA is back at its floor of about 60 nA and slews the Miller capacitor at about 20 mV/us, while the clamp still sinks the tens of microamps that the multiplier gives at 0 dBm.
+The Miller capacitor (2.9 pF from the gate to vrect) keeps the gate-to-rail voltage when the rail moves, so the gate falls with the rail and the clamp keeps sinking current. The OTA can only change the voltage on that capacitor with its own output current. Its adaptive bias follows the clamp's replica, which shrinks with the gate, and near a gate of 0.6 V the OTA is back at its floor of about 60 nA. Whenever the gate is away from its target, the rail therefore moves at about the OTA current over 3 pF, some 5 to 20 mV/us, in either direction. The same slew sets the overshoot on a slow rail (note 'Limiter start-up hold').
 
-## Fix
+Milliamps in the clamp need a field far above 0 dBm. At 0 dBm the multiplier gives 5.5 uA into 1.80 V (note 'Limiter: the clamp bench read the clamp's own collapse'), and the row limiter now starts from that level.
 
-Not made yet. The limiter's large-signal recovery needs a faster pull-down of the clamp gate when the tap is well below vref, for example an OTA floor that rises with the differential input rather than with the clamp current. The recorded run of a step from no carrier to 0 dBm covers the same path. The open point stands in `signoff/pending`.
+## Bound
+
+The row limiter_recovery (bench limiter_start, case 2) feeds the rail of the awake, loaded macro from 3.0 V behind 12 kOhm, which puts about 100 uA in the clamp, twenty times what 0 dBm gives, and at 100 us drops the feed to 2.02 V behind 41 kOhm. The row holds the lowest rail after the drop to the 1.40 V floor of the regulation range.
+
+| Corner | rail before the drop (V) | rail lowest (V) | VREG before (V) | VREG lowest (V) |
+|---|---|---|---|---|
+| tt | 1.609 | 1.514 | 1.236 | 1.132 |
+| ss_cold | 1.590 | 1.500 | 1.298 | 1.196 |
+| ff_hot | 1.621 | 1.519 | 1.177 | 1.070 |
+
+`signoff sim signoff/junco_wake.toml limiter_start --corner CORNER`, extracted limiter, schematic for the other blocks, 2026-12-24. The rail before the drop is still climbing at the OTA's slew after the early release of the hold. VREG follows the rail's 0.1 V step down by about 0.1 V at tt and ff_hot, below the 1.14 V of the specification's window for a moment. That is the LDO's response to a fast line step, which no row covers yet.
+
+With the old start (11 mA in the clamp, macro awake and loaded) the rail fell to 1.27 V, VREG to 0.72 V, and rst_n fell at tt.
+
+## Fix not made
+
+A faster pull-down of the gate when the tap is well below vref would close this. A replica four times larger (0.42/4) raises the OTA current in proportion to the clamp current, but the limiter loop's margin at 10 uA fell from 65.9 to 48.7 degrees at tt, and 1/8 and 1/16 gave 43.6 and 43.2 degrees (hand runs of the limiter_loop deck, schematic, 2026-12-24). A slew boost that acts only on a large input difference is left for the next step.

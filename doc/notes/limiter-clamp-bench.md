@@ -1,0 +1,28 @@
+# Limiter: the clamp bench read the clamp's own collapse
+
+## What failed
+
+The first clamp bench took its operating point with the rail held at 1.95 V through 10 ohm and released it at 0 dBm. The hold sat at 1.83 to 1.87 V because the clamp drew about 11 mA through the 10 ohm, and the judged window read 1.37 to 1.39 V, below the 1.40 V floor of the regulation range. The row limiter was met without the bench ever showing the level that the limiter holds.
+
+## Cause
+
+At 0 dBm the multiplier is a weak source near the limiter's level. With the rail held by an ideal source, the multiplier and its network alone give the following mean currents into the rail over the second microsecond of carrier.
+
+| Held rail (V) | tt (uA) | ss_cold (uA) |
+|---|---|---|
+| 1.70 | 7.90 | 8.39 |
+| 1.80 | 5.47 | 5.99 |
+| 1.90 | 3.02 | 3.55 |
+| 2.00 | 0.56 | 1.11 |
+
+These are from hand runs of four copies of the L-network and the schematic multiplier on the corner headers that signoff writes (reltol 1e-4, 1/40 of a period), 2026-12-24. The multiplier is close to 2.02 V (tt) and 2.05 V (ss_cold) behind 41 kOhm, so the limiter holds the rail with a few microamps in its clamp. The old start put milliamps in the clamp with its gate high. The Miller capacitor then carried the gate down with the rail after the release, and the OTA could only pull it off at its floor current, so the rail fell far below the clamp level (note 'Limiter: undershoot after a hard clamp').
+
+## Fix
+
+The operating point now puts the limiter at its own level at 0 dBm. The rail is fed from 2.02 V behind 41 kOhm, which matches the multiplier at tt, through a switch that opens 1 ns into the carrier. A feed cannot be pulled below the clamp level, and with the clamp missing it leaves the rail near 2.0 V, above the 1.95 V limit. The bench prints the rail mean over the judged window and over the same 100 cycles 1 us and 2 us earlier, as a trend in mV/us.
+
+| Corner | rail_max_v (V) | trend, last us (mV/us) | trend, us before (mV/us) | feed at the operating point (uA) |
+|---|---|---|---|---|
+| tt | 1.798 | +0.05 | +0.07 | 5.42 |
+
+`signoff sim signoff/junco_wake.toml clamp --corner tt`, schematic limiter, 2026-12-24. With a 2.0 V, 40 kOhm feed released at 1 ns the same run gave 1.7996 V and +0.31 mV/us. With that feed released only after 1.5 us, the clamp took the feed and the carrier together, and the rail was still falling by 1.9 mV/us at the end (1.8047 V at tt, 1.8769 V at ss_cold), so the feed is now cut at once.
