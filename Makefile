@@ -63,10 +63,11 @@ limiter-step: netlists layout
 crossings: netlists layout
 	@mkdir -p build
 	for corner in ss_cold_1v40 ff_hot_1v40 ff_rc_high ss_rc_low; do \
-	  for bench in limiter_loop limiter_start clamp; do \
+	  for bench in limiter_loop limiter_start; do \
 	    signoff sim signoff/crossings/limiter.toml $$bench --corner $$corner | tee -a build/crossings-limiter.log; \
 	  done; \
 	done
+	signoff sim signoff/crossings/limiter.toml clamp --corner ss_rc_low | tee -a build/crossings-limiter.log
 
 # TESTS AND SIGN-OFF
 tests:

@@ -121,8 +121,8 @@ C {devices/lab_pin.sym} 600 1170 0 0 {name=l89 lab=out}
 C {devices/lab_pin.sym} 600 1230 0 0 {name=l90 lab=vrect}
 C {devices/lab_pin.sym} 400 1170 0 0 {name=l63 lab=out}
 C {devices/lab_pin.sym} 400 1230 0 0 {name=l64 lab=vrect}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1200 0 0 {name=Mp5 L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {W/L 0.42/20 lvt: still beats Mn7 on a 0.6 V rail at ss_cold while ref_ok is undecided, and draws 0.4 to 0.7 uA at 1.4 V until ref_ok} 1240 1130 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1200 0 0 {name=Mp5 L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {W/L 0.42/4 lvt: holds the clamp gate down on a fast rail below 0.7 V at ss_cold (0.42/20 let it park at 0.67 V), and draws 2.1 to 3.6 uA at 1.4 V until ref_ok} 1240 1130 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1220 1170 0 0 {name=l65 lab=vrect}
 C {devices/lab_pin.sym} 1180 1200 0 0 {name=l66 lab=ref_ok}
 C {devices/lab_pin.sym} 1220 1230 0 0 {name=l67 lab=hold}
@@ -139,8 +139,8 @@ C {devices/lab_pin.sym} 2020 1170 0 0 {name=l73 lab=out}
 C {devices/lab_pin.sym} 1980 1200 0 0 {name=l74 lab=hold}
 C {devices/lab_pin.sym} 2020 1230 0 0 {name=l75 lab=vss}
 C {devices/lab_pin.sym} 2020 1200 0 0 {name=l76 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 1200 0 0 {name=Mn9 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-T {W/L 2/4 on half the rail: releases the hold above 1.20 / 1.25 / 1.12 V (tt / ss_cold / ff_hot), where the reference runs, so the clamp guards the rail before ref_ok} 2440 1130 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 1200 0 0 {name=Mn9 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {W/L 4/1 on half the rail: releases the hold above 1.23 / 1.28 / 1.15 V (tt / ss_cold / ff_hot), where the reference runs, so the clamp guards the rail before ref_ok} 2440 1130 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 2420 1170 0 0 {name=l83 lab=hold}
 C {devices/lab_pin.sym} 2380 1200 0 0 {name=l84 lab=d3}
 C {devices/lab_pin.sym} 2420 1230 0 0 {name=l85 lab=vss}

@@ -113,7 +113,7 @@ foreach {type name w l d g s} {
     nfet_01v8_lvt mn8 2 0.5 out hold vss
     nfet_01v8 mn3 0.42 16 bp out vss
     nfet_01v8 mn7 0.42 8 hold ref_ok vss
-    nfet_01v8 mn9 2 4 hold d3 vss
+    nfet_01v8 mn9 4 1 hold d3 vss
     nfet_01v8 mn6 40 0.5 vrect out vss
 } {
     set x [lindex [mos $type $name $w $l $d $g $s [next_to $x]] 1]
@@ -127,7 +127,7 @@ ring_tie vrect [expr {[lindex $first 0] - 1.07}] 0
 set x [lindex $first 1]
 foreach {name w l d g s} {
     mp2 5 4 tail bp vrect
-    mp5 0.42 20 hold ref_ok vrect
+    mp5 0.42 4 hold ref_ok vrect
     mpd1 4 4 vrect vrect vrect
     mp3a 4 4 n1 tap tail
     mp4a 4 4 out vref tail

@@ -26,3 +26,7 @@ The operating point now puts the limiter at its own level at 0 dBm. The rail is 
 | tt | 1.798 | +0.05 | +0.07 | 5.42 |
 
 `signoff sim signoff/junco_wake.toml clamp --corner tt`, schematic limiter, 2026-12-24. With a 2.0 V, 40 kOhm feed released at 1 ns the same run gave 1.7996 V and +0.31 mV/us. With that feed released only after 1.5 us, the clamp took the feed and the carrier together, and the rail was still falling by 1.9 mV/us at the end (1.8047 V at tt, 1.8769 V at ss_cold), so the feed is now cut at once.
+
+## A missing clamp device at 0 dBm
+
+With the clamp's drain left unconnected in the schematic and the layout alike, the row still read 1.819 V at tt (`signoff sim signoff/junco_wake.toml clamp --corner tt` on a copy with that change, extracted limiter, 2026-12-24). With the rail above the onset, the OTA drives the gate net to the rail, and the 0.42/16 replica then conducts a few microamps through the bias mirror, which is as much as the multiplier gives at 0 dBm. The limiter's own bias branch is then the clamp, so the 0 dBm row cannot tell a missing clamp device. The row's planted fault is an OTA input taken from the wrong joint of the divider instead, which leaves the rail to the multiplier. The clamp device itself is only exercised by stronger feeds, as in case 2 of the limiter_start bench.
