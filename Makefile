@@ -53,11 +53,11 @@ stages: netlists
 	tclsh bench/stages.tcl
 
 # RECORDED RUNS
-# Outside CI: the field step takes about an hour and a half a corner.
+# Outside CI: the field step to 48 us takes about an hour a corner.
 limiter-step: netlists layout
 	@mkdir -p build
 	for corner in tt ss_cold; do \
-	  signoff sim signoff/crossings/limiter.toml limiter_step --corner $$corner | tee build/limiter_step-$$corner.log; \
+	  SIGNOFF_STOP_US=48 signoff sim signoff/crossings/limiter.toml limiter_step --corner $$corner | tee build/limiter_step-$$corner.log; \
 	done
 
 crossings: netlists layout

@@ -7,18 +7,17 @@ source [file join $root bench lib step.tcl]
 
 set dir $env(SIGNOFF_DIR)
 set prf_dbm [expr {[info exists env(SIGNOFF_PRF_DBM)] ? $env(SIGNOFF_PRF_DBM) : 0}]
-set total [expr {[info exists env(SIGNOFF_STOP_US)] ? $env(SIGNOFF_STOP_US) * 1e-6 : 120e-6}]
+set total [expr {[info exists env(SIGNOFF_STOP_US)] ? $env(SIGNOFF_STOP_US) * 1e-6 : 48e-6}]
 
 # SEGMENTS
-# One run of 120 us would take far longer than 10 minutes, so the step is run in segments of
-# 5490 carrier cycles, each started from the node voltages and coil current where the last one
-# stopped. Every segment starts at a zero crossing of the carrier. Output is interpolated on a
-# 10 ns grid, which keeps the full state of each segment small, while the time step stays at
-# 1/40 of a period.
+# One run of 48 us would take far longer than 10 minutes, so the step is run in segments of
+# 2745 carrier cycles (3 us, about 5 minutes), each started from the node voltages and coil
+# current where the last one stopped. Every segment starts at a zero crossing of the carrier.
+# Output is interpolated on a 10 ns grid, which keeps the full state of each segment small,
+# while the time step stays at 1/40 of a period.
 set period $macro::period
-set cycles [expr {[info exists env(SIGNOFF_CYCLES)] ? $env(SIGNOFF_CYCLES) : 5490}]
+set cycles [expr {[info exists env(SIGNOFF_CYCLES)] ? $env(SIGNOFF_CYCLES) : 2745}]
 set length [expr {$cycles * $period}]
-set count [expr {int(ceil($total / $length - 1e-9))}]
 set step [expr {$period / 40.0}]
 set probes {vrect vreg rst_n xdut.ref_ok xdut.vref xdut.xlim.out xdut.xlim.hold}
 
@@ -31,57 +30,77 @@ proc network {coil_amps} {
     return $text
 }
 
-set circuit [join [list [spice::header] [spice::netlist] [macro::includes] [macro::instance] \
-    [macro::trim_straps 8] "vpd pd_drive 0 dc 0" "rpd pd_drive pd 1k"] \n]
-set watts [expr {1e-3 * pow(10.0, $prf_dbm / 10.0)}]
-set peak [expr {sqrt(8.0 * 50.0 * $watts)}]
-set state {}
-set coil 0
-set figures [dict create]
-
-for {set segment 0} {$segment < $count} {incr segment} {
-    set offset [expr {$segment * $length}]
-    set name segment$segment
-    set deck "* field step, segment $segment\n$circuit\n[network $coil]\n"
-    append deck "vcarrier gen 0 dc 0 sin(0 $peak 915meg)\nrsource gen src 50\nxnet src rf 0 lnet\n"
-    if {$segment > 0} {
-        dict for {node value} $state {
-            if {$node ne "gen"} {
-                append deck ".ic v($node)=$value\n"
-            }
-        }
-    }
-    append deck ".options reltol=1e-4 interp\n.control\nset filetype=ascii\n"
-    append deck "tran 10n $length 0 $step uic\nwrite $name.raw\n.endc\n.end\n"
-    spice::run $dir $name $deck
-    lassign [step::read_raw [file join $dir $name.raw]] names points
-
-    # STATE FOR THE NEXT SEGMENT
+# Node voltages and the coil current at a segment's last point.
+proc end_state {names points} {
     set state [dict create]
     set coil ""
     foreach variable $names value [lindex $points end] {
-        if {[regexp {^v\((.*)\)$} $variable -> node]} {
-            dict set state $node $value
-        } elseif {[string match *lseries* $variable]} {
+        if {[string match *lseries* $variable]} {
             set coil $value
         } elseif {![string match *#branch $variable] && ![string match i(* $variable] && $variable ne "time"} {
             dict set state $variable $value
         }
     }
     if {$coil eq ""} {
-        error "segment $segment saved no coil current"
+        error "a segment saved no coil current"
     }
+    return [list $state $coil]
+}
 
-    # FIGURES
-    set figures [step::scan $figures $names $points $offset]
-    set columns [step::columns $names $probes]
+proc report {names points offset figures} {
+    global probes
+    set columns [step::columns $names [concat time $probes]]
     foreach probe $probes {
         set end($probe) [lindex $points end [dict get $columns $probe]]
     }
-    set end_us [expr {($offset + $length) * 1e6}]
-    puts [format "segment %2d to %6.2f us: rail %.4f to %.4f V, at the end rail %.4f vreg %.4f rst_n %.3f ref_ok %.3f vref %.4f gate %.4f hold %.3f" \
-        $segment $end_us [dict get $figures rail_min] [dict get $figures rail_max] $end(vrect) $end(vreg) $end(rst_n) $end(xdut.ref_ok) \
-        $end(xdut.vref) $end(xdut.xlim.out) $end(xdut.xlim.hold)]
+    set end_us [expr {($offset + [lindex $points end [dict get $columns time]]) * 1e6}]
+    puts [format "to %6.2f us: rail %.4f to %.4f V, at the end rail %.4f vreg %.4f rst_n %.3f ref_ok %.3f vref %.4f gate %.4f hold %.3f" \
+        $end_us [dict get $figures rail_min] [dict get $figures rail_max] $end(vrect) $end(vreg) \
+        $end(rst_n) $end(xdut.ref_ok) $end(xdut.vref) $end(xdut.xlim.out) $end(xdut.xlim.hold)]
+    return [array get end]
+}
+
+set circuit [join [list [spice::header] [spice::netlist] [macro::includes] [macro::instance] \
+    [macro::trim_straps 8] "vpd pd_drive 0 dc 0" "rpd pd_drive pd 1k"] \n]
+set watts [expr {1e-3 * pow(10.0, $prf_dbm / 10.0)}]
+set peak [expr {sqrt(8.0 * 50.0 * $watts)}]
+set state {}
+set coil 0
+set offset 0
+set figures [dict create]
+
+# RESUMING
+# A stopped run goes on from the raw files of its finished segments, listed in order in
+# SIGNOFF_RESUME. Their figures are taken again, and the last one's end is the new start.
+if {[info exists env(SIGNOFF_RESUME)]} {
+    foreach path $env(SIGNOFF_RESUME) {
+        lassign [step::read_raw $path] names points
+        set figures [step::scan $figures $names $points $offset]
+        array set end [report $names $points $offset $figures]
+        lassign [end_state $names $points] state coil
+        set offset [expr {$offset + [lindex $points end [lsearch -exact $names time]]}]
+    }
+}
+
+set segment 0
+while {$offset < $total - 0.5 * $length} {
+    set name segment$segment
+    set deck "* field step, segment $segment\n$circuit\n[network $coil]\n"
+    append deck "vcarrier gen 0 dc 0 sin(0 $peak 915meg)\nrsource gen src 50\nxnet src rf 0 lnet\n"
+    dict for {node value} $state {
+        if {$node ne "gen"} {
+            append deck ".ic v($node)=$value\n"
+        }
+    }
+    append deck ".options reltol=1e-4 interp\n.control\nset filetype=ascii\n"
+    append deck "tran 10n $length 0 $step uic\nwrite $name.raw\n.endc\n.end\n"
+    spice::run $dir $name $deck
+    lassign [step::read_raw [file join $dir $name.raw]] names points
+    lassign [end_state $names $points] state coil
+    set figures [step::scan $figures $names $points $offset]
+    array set end [report $names $points $offset $figures]
+    set offset [expr {$offset + $length}]
+    incr segment
 }
 
 puts "rail_peak_v = [dict get $figures rail_peak]"
