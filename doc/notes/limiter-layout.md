@@ -12,10 +12,10 @@ The limiter is drawn by layout/limiter.tcl, which places the kit's Magic device 
 
 | Figure | Value |
 |---|---|
-| bounding box (um) | 176.6 x 279.3 |
-| limiter.area_um2 | 49317 |
-| limiter.wiring_fF (capacitance only) | 696.6 |
-| largest couplings to signal nets (fF) | vrect to vref 16.2, n1 to out 10.6, d3 to tap 10.5, ref_ok to tap 9.5 |
+| bounding box (um) | 157.6 x 279.3 |
+| limiter.area_um2 | 44011 |
+| limiter.wiring_fF (capacitance only) | 671.0 |
+| largest couplings between signal nets (fF) | vrect to vref 14.6, n1 to out 9.2, d3 to tap 8.9, ref_ok to tap 8.4 |
 
 `signoff run signoff/limiter.toml --only drc,lvs,pex`, 2026-12-24: DRC clean in the KLayout deck and in Magic's full rules, LVS matched, capacitance extracted. The rest of the area is empty above the devices, next to the divider. A divider of eight shorter strips a unit would halve the height.
 

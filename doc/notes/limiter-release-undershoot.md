@@ -16,13 +16,13 @@ The row limiter_recovery (bench limiter_start, case 2) feeds the rail of the awa
 
 | Corner | rail before the drop (V) | rail lowest (V) | VREG before (V) | VREG lowest (V) |
 |---|---|---|---|---|
-| tt | 1.609 | 1.514 | 1.236 | 1.132 |
-| ss_cold | 1.590 | 1.500 | 1.298 | 1.196 |
-| ff_hot | 1.621 | 1.519 | 1.177 | 1.070 |
+| tt | 1.607 | 1.513 | 1.236 | 1.132 |
+| ss_cold | 1.588 | 1.499 | 1.298 | 1.196 |
+| ff_hot | 1.619 | 1.517 | 1.177 | 1.070 |
 
 `signoff sim signoff/junco_wake.toml limiter_start --corner CORNER`, extracted limiter, schematic for the other blocks, 2026-12-24. The rail before the drop is still climbing at the OTA's slew after the early release of the hold. VREG follows the rail's 0.1 V step down by about 0.1 V at tt and ff_hot, below the 1.14 V of the specification's window for a moment. That is the LDO's response to a fast line step, which no row covers yet.
 
-With the old start (11 mA in the clamp, macro awake and loaded) the rail fell to 1.27 V, VREG to 0.72 V, and rst_n fell at tt.
+With the old start (11 mA in the clamp, macro awake and loaded) the rail fell to 1.27 V, VREG to 0.72 V, and rst_n fell at tt. The crossed case at ff with high passives, where the limiter's level is lowest, dips to 1.338 V and misses the row (doc/crossings.md).
 
 ## Fix not made
 

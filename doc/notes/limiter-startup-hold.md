@@ -14,10 +14,10 @@ A weaker pull-up (0.42/20, 0.4 to 0.7 uA at 1.4 V) lost the clamp gate on a fast
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| onset, limiter alone, vref 0.6 V, 1 uA of clamp current (V) | 1.804 | | |
-| phase margin, worst of 10 uA, 100 uA and 1 mA, extracted (deg) | 64.7 | 68.9 | 59.0 |
+| onset, limiter alone, vref at 0.6 V, 1 uA of clamp current (V) | 1.803 | 1.804 | 1.803 |
+| phase margin, worst of 10 uA, 100 uA and 1 mA (deg) | 64.9 | 69.1 | 59.2 |
 
-The onset in the macro is three times vref, which is 0.597, 0.621 and 0.575 V on the regulated rail, and the input pair (8/4 lvt) leaves about 8 mV of rail offset (1 sigma) on top. The margins are from `signoff sim signoff/junco_wake.toml limiter_loop --corner CORNER` with the extracted limiter, 2026-12-24.
+Both rows are from the extracted limiter, 2026-12-24: the onset from `signoff run signoff/limiter.toml` (row onset) and the margins from `signoff sim signoff/junco_wake.toml limiter_loop --corner CORNER`. In the macro the onset is three times vref, which is 0.597, 0.621 and 0.575 V on the regulated rail, and the input pair (8/4 lvt) leaves about 8 mV of rail offset (1 sigma) on top.
 
 ## Failure: clamp held on by the OTA at a 0.6 V rail
 
@@ -42,8 +42,8 @@ Charging an empty cstore from 5 uA, the rail passes the onset long after ref_ok,
 
 | Corner | rail peak (V) |
 |---|---|
-| tt | 1.872 |
-| ss_cold | 1.929 |
-| ff_hot | 1.803 |
+| tt | 1.870 |
+| ss_cold | 1.927 |
+| ff_hot | 1.801 |
 
-`signoff sim signoff/junco_wake.toml limiter_start --corner CORNER`, extracted limiter, 2026-12-24. ss_cold keeps 21 mV to the limit. A clamp gate that idles nearer its threshold, or a smaller Miller capacitor with more floor current, would shorten the delay, and both cost quiescent current or phase margin.
+`signoff sim signoff/junco_wake.toml limiter_start --corner CORNER`, extracted limiter, 2026-12-24. ss_cold keeps 23 mV to the limit, and the crossed cases at ss with nominal or low passives miss it (doc/crossings.md). A clamp gate that idles nearer its threshold, or a smaller Miller capacitor with more floor current, would shorten the delay, and both cost quiescent current or phase margin.
