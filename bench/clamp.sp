@@ -32,6 +32,9 @@ rfeed feed fed 41k
 sfeed fed vrect release 0 feedswitch
 vrelease release 0 pwl(0 1 1n 1 1.1n 0)
 .model feedswitch sw vt=0.5 vh=0.1 ron=10 roff=1e13
+* The operating point is steered to the rail's own level: unsteered, it can land on a false solution
+* with the rail below ground (seen at ff_hot).
+.nodeset v(vrect)=1.8
 
 .save v(vrect) i(vfeed)
 .control
@@ -39,14 +42,20 @@ op
 let feed_ua = -i(vfeed)*1e6
 let rail_op_v = v(vrect)
 print feed_ua rail_op_v
+set rail_op = "$&rail_op_v"
 let step = 1/(915e6*40)
 tran $&step 4u 0 $&step
 
 * JUDGED WINDOW
+* A false operating point leaves the judged figure unprinted, so the row fails.
 let period = 1/915e6
 let stop = 4u
 let window = stop - 100*period
-meas tran rail_max_v max v(vrect) from=$&window to=$&stop
+if $rail_op gt 1
+  meas tran rail_max_v max v(vrect) from=$&window to=$&stop
+else
+  echo "error: the operating point put the rail at $rail_op V"
+end
 meas tran rail_min_v min v(vrect) from=$&window to=$&stop
 
 * SETTLING
