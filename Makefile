@@ -85,6 +85,23 @@ lnet: netlists
 sensitivity: netlists
 	tclsh bench/sensitivity.tcl
 
+# RECORDED RUNS
+# Outside CI: the field step to 48 us takes about an hour a corner.
+limiter-step: netlists layout
+	@mkdir -p build
+	for corner in tt ss_cold; do \
+	  SIGNOFF_STOP_US=48 signoff sim signoff/crossings/limiter.toml limiter_step --corner $$corner | tee build/limiter_step-$$corner.log; \
+	done
+
+crossings: netlists layout
+	@mkdir -p build
+	for corner in ss_cold_1v40 ff_hot_1v40 ff_rc_high ss_rc_low; do \
+	  for bench in limiter_loop limiter_start; do \
+	    signoff sim signoff/crossings/limiter.toml $$bench --corner $$corner | tee -a build/crossings-limiter.log; \
+	  done; \
+	done
+	signoff sim signoff/crossings/limiter.toml clamp --corner ss_rc_low | tee -a build/crossings-limiter.log
+
 # TESTS AND SIGN-OFF
 tests:
 	tclsh tests/run.tcl
