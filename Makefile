@@ -14,7 +14,7 @@ export TMPDIR := /tmp
 .PHONY: all netlists layout logic sim test tests signoff stages lnet sensitivity limiter-step crossings clean
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS := build/layout/multiplier/multiplier.gds
+LAYOUTS := build/layout/multiplier/multiplier.gds build/layout/limiter.gds
 
 all: netlists layout
 
@@ -27,11 +27,15 @@ build/cells/%.spice: cells/%.sch cells/%.sym
 	@grep -q '^\.ends' $@ || { echo "xschem wrote no complete netlist for $*"; rm -f $@; exit 1; }
 
 # LAYOUT
-# Each drawn block is one Magic script, which writes its cells and GDS into build/layout/BLOCK/.
+# Each drawn block is one Magic script, which writes its cells and GDS under build/layout/.
 define magic_layout
 	@mkdir -p build
 	$(MAGIC) $< > build/layout-$(1).log 2>&1 || { tail -20 build/layout-$(1).log; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
 endef
+
+build/layout/limiter.gds: layout/limiter.tcl
+	$(call magic_layout,limiter)
 
 build/layout/multiplier/multiplier.gds: layout/multiplier.tcl
 	$(call magic_layout,multiplier)
@@ -59,16 +63,6 @@ build/cells/wake_ctrl.spice: build/logic/wake_ctrl.v flow/verilog_to_spice.tcl
 	tclsh flow/verilog_to_spice.tcl $< $(STDCELLS)/spice/sky130_fd_sc_hd.spice $@
 
 logic: build/cells/wake_ctrl.spice
-
-# LAYOUT
-MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-
-build/layout/limiter.gds: layout/limiter.tcl
-	@mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/limiter.tcl > build/layout/limiter.log 2>&1 || { tail -n 20 build/layout/limiter.log; exit 1; }
-	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
-
-layout: build/layout/limiter.gds
 
 # MAIN JOB
 sim: netlists
