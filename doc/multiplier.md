@@ -13,7 +13,7 @@ The multiplier is a 12-stage Dickson chain of diode-connected nfet_01v8_lvt devi
 | diodes xd*a, xd*b | W/L 9/0.35 um, two 4.5 um fingers, anode on the inner strip | narrow for a low pin Q, which the held network needs at ss_cold and ff_hot; the inner anode halves the reversed drain junction |
 | wells | each device in its own p-well (on its cathode) over its own deep n-well on vrect | body on the source, as specified; the deep n-well on vrect gives the pump-side well the largest reverse bias |
 | coupling xcc* | cap_mim_m3_1, 20 x 20 um (about 0.8 pF), bottom plate on rf | a smaller one loses to the divider with the pump node, a larger one puts more bottom plate on the pin |
-| holding xch* | cap_mim_m3_1, 32 x 32 um (about 2 pF), bottom plate on vss | 32 um gave 0.07 uA more at ss_cold than 20 um, 48 um only 0.02 uA more again |
+| holding xch* | cap_mim_m3_1, 30 x 30 um (about 1.8 pF), bottom plate on vss | the kit generator's largest unit; 32 um gave 0.07 uA more at ss_cold than 20 um, 48 um only 0.02 uA more again |
 
 ## Capacitances until extraction
 
@@ -22,15 +22,23 @@ Every capacitance that the layout will add is a plain capacitor in the schematic
 | Capacitor | Value at tt | Law |
 |---|---|---|
 | cbottom*, rf to vss, one a stage | 8.23 fF | metal3 to substrate, 12.37 aF/um2 and 40.99 aF/um (Magic's tech file) |
-| cwell*a, pump node to vrect | 10.8 fF (stage 1) to 14.9 fF (stage 12) | kit pw2dn law at the pump node's mean reverse bias, 21.5 um2 and 19.1 um of p-well |
-| cwell*b, hold node to vrect | 10.9 to 14.6 fF | the same at the hold node's bias |
-| cdnwell, vrect to vss | 0.47 pF | kit ps2dn law for 24 deep n-wells of 47.4 um2 and 27.9 um at 1.40 V |
+| cwell*a, pump node to vrect | 11.1 fF (stage 1) to 15.3 fF (stage 12) | kit pw2dn law at the pump node's mean reverse bias, 21.5 um2 and 19.9 um of p-well as drawn |
+| cwell*b, hold node to vrect | 11.2 to 14.9 fF | the same at the hold node's bias |
+| cdnwell, vrect to vss | 0.46 pF | kit ps2dn law for 24 deep n-wells of 46.3 um2 and 28.2 um at 1.40 V |
 
 The bottom plates of the holding capacitors land on vss and add nothing. The pump-side capacitors scale by 1.21 at ss and 0.79 at ff.
 
+## Layout
+
+The cell is drawn by layout/multiplier.tcl and signed off by signoff/multiplier.toml (DRC, LVS, extraction and the held-rail row), and the macro's rows simulate the extracted view. The note 'Multiplier layout and its extraction' gives its figures and what the extraction adds. The capacitors above stay in the schematic for the design scripts, and the drawn core is compared with the schematic less them.
+
+![multiplier layout](multiplier_layout.png)
+
+The picture is written by `$PYTHON_EXE layout/render.py build/layout/multiplier/multiplier.gds doc/multiplier_layout.png 1400`.
+
 ## Matching network
 
-The L-network (bench/lnet.inc, written by `make lnet`) has a shunt capacitor of 0.615 pF at the 50 Ohm side and a series coil of 55.6 nH with 10.65 Ohm of loss (Q of 30). It is designed at tt for the pin impedance that the cell shows while it pushes 4 uA into a rail held at 1.40 V, 37.8 - j311 Ohm, and held at every corner.
+The L-network (bench/lnet.inc, written by `make lnet`) has a shunt capacitor of 2.81 pF at the 50 Ohm side and a series coil of 45.3 nH with 8.68 Ohm of loss (Q of 30). It is designed at tt from the extracted multiplier for the pin impedance that the cell shows while it pushes 4 uA into a rail held at 1.40 V, 21.6 - j235.8 Ohm, and held at every corner. The schematic's pin was 37.8 - j311 Ohm at the same point, for which the first network (0.615 pF, 55.6 nH) was designed. The figures below the layout section come from the schematic with that first network.
 
 We design at 4 uA rather than at the macro's draw of about 3 uA because the more resistive pin gives a network of lower Q. The held network then detunes less at the outer corners, where the pin is less resistive and more capacitive at ss_cold and more resistive at ff_hot. For the W = 10 um cell, 4 uA gave 2.01 uA at ss_cold and 2.43 uA at ff_hot at -10 dBm, against 1.94 and 2.41 uA when designed at 3 uA, for 3.04 against 3.08 uA at tt. Above about 4.5 uA the pin's resistance and the coil loss pass 50 Ohm, and this network can no longer match them.
 
