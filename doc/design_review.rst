@@ -57,3 +57,113 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - Wake bench, case with creg precharged to 1.2 V and a 1 us pd pulse, ``vreg_peak_v`` held to 1.26 V.
 
 The reviewers found the power-down budget at ff_hot, the quiescent budget, the matching loss of about 1.25 dB and the resistor areas closed.
+
+Review of the first cut
+=======================
+
+The first cut, the whole circuit working at tt, was reviewed by reading its netlists, benches and CI logs and by short runs of single benches. The table keeps each failing case with the fix and the test or run that now covers it. Figures marked extracted come from the multiplier and limiter as drawn, with the other blocks as schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The multiplier's pin missed about 0.36 pF. The coupling capacitors' bottom plates were 5 fF each against about 18 fF, and the p-well to deep n-well capacitance of the pump-side wells was left out. The pin's Q went from 13 to 20 and the landed cell gave 2.82 uA at -10 dBm at tt against a draw of 2.97 uA.
+     - serious
+     - Every capacitance of the layout stands in the schematic as a plain capacitor with its arithmetic, the cell was chosen again (N = 12, W/L 9/0.35 um, 20 and 30 um capacitors) and the L-network was designed again. Once drawn, the macro simulates the extracted multiplier, with the well junctions that Magic cannot see added from the drawn wells. The extracted pin is more capacitive still (21.6 - j235.8 Ohm at 4 uA against 37.8 - j311 Ohm), so the network is designed from the extraction.
+     - Tests ``bottom_plate_known``, ``well_capacitance_known`` and ``wells_at_each_node_bias``; row ``held_rail`` of the multiplier's own configuration; rows ``sensitivity_*`` and ``function``.
+   * - The rf bench judged a window that was still settling. The rail mean at tt fell from 1.3990 V at 1.6 us to 1.3951 V at 4 us and recovered to 1.4048 V by 12 us, and the passing +0.026 mV was 0.24 uA on 500 pF, near what reltol 1e-4 resolves.
+     - serious
+     - The multiplier starts on the even split of the rail and the rail is held for 2.5 us of carrier. The held current over two windows of 100 cycles gives ``rail_balance_early_ua`` and ``rail_balance_ua``, and ``alive`` needs them within 20 nA. The 4 us budget is kept.
+     - Tests ``rail_held_*``, ``rail_imbalance_*``, ``carrier_windows_*`` and ``settled_*``; rows ``sensitivity_rail``, ``function_typical`` and ``function``.
+   * - The clamp bench measured the clamp's own collapse. Its 1.95 V hold sat at 1.83 to 1.87 V because the clamp drew about 11 mA through 10 Ohm, and the window read 1.37 to 1.39 V.
+     - serious
+     - The operating point puts the limiter at its own level at 0 dBm from a feed of 2.02 V behind 41 kOhm, which matches the multiplier and opens 1 ns into the carrier. The bench prints the rail's trend over the last two microseconds.
+     - Row ``limiter`` at every corner (1.833 V worst, ss_cold, extracted), and the planted fault ``ota_input_wrong_tap``. The fault that leaves the clamp's drain open is not caught by this row, which the note 'Limiter: the clamp bench read the clamp's own collapse' explains, and stands as a listed miss.
+   * - The clamp was held off until ``ref_ok``. A field step at 0 dBm from an empty cstore peaked at 1.83 V (tt) and 1.89 V (ss_cold) on a stand-in, with ``ref_ok`` at 51 and 58 us.
+     - minor
+     - The hold is also released by a device on the divider's midpoint once the rail passes about 1.23 V (tt), 1.28 V (ss_cold) or 1.15 V (ff_hot). Its pull-up is stronger, so the hold still wins on a 0.6 V rail while ``ref_ok`` is undecided. This changed the plan, and the review of the changed plan below covers it.
+     - Recorded field step at 0 dBm on transistors (``make limiter-step``, note 'Limiter: field step at 0 dBm'); rows ``limiter_overshoot`` and ``reference_startup`` (case 3).
+   * - The mismatch spread was read from the wrong figure. The 1.67 % was the sigma of the absolute error, while the sigma of vreg over the 30 samples was 31 mV (2.58 %).
+     - serious
+     - The mc bench prints vreg for each sample, and the row ``mismatch_sigma`` takes the sigma over the samples. The reference mirrors (four 0.42/20 um in series), the core pair and the LDO pair were sized from the kit's threshold coefficients.
+     - Rows ``mismatch_vreg`` (2.54 % worst), ``mismatch_reset`` and ``mismatch_sigma`` (8.85 mV), ss_cold, 30 samples, schematic.
+   * - The class-C model's reverse branch had the wrong sign, which put it 1.8 to 3.5 dB low against held-rail transistors and moved the stage-count pick from 12 to 10.
+     - serious
+     - The reverse current's power adds to the input power, and the solver prints both parts.
+     - Test ``solver_reverse_power_adds``; the stage-count table regenerated (doc/stages.md).
+   * - Efficiency is out of reach with the body tied to the cathode, at best 7.3 % at tt and 5.2 % at ff_hot, and that size loses the -10 dBm point.
+     - serious
+     - Three attempt records (doc/attempts/efficiency-1.md to -3.md). The eff search walks up from low power because the output current peaks and falls.
+     - Row ``efficiency``, pending. The chosen cell holds 1.5 V into 150 kOhm at no corner, so the row has no value.
+   * - The lock's ``limiter_stability`` row had no reason for a deck that never uses the corner supply.
+     - minor
+     - The lock now gives the reason, and the 'tool:' row was dropped.
+     - Row ``limiter_stability`` (67.9 deg worst, ff_hot, extracted).
+   * - With the pin complete, no cell tried reached -10 dBm at ss_cold and ff_hot. The best missed by 1.03 and 1.52 dB, and the macro's own current at 1.40 V was 0.97, 0.93 and 1.13 uA.
+     - serious
+     - The LDO and POR dividers are 30 and 36 MOhm, the LDO driver runs at 19 nA, and the macro's own current at 1.40 V is 0.48, 0.44 and 0.62 uA. The cell was chosen for the outer corners. ss_cold and ff_hot still fall short.
+     - ``make sensitivity`` (doc/sensitivity.md); attempts doc/attempts/sensitivity-1.md to -3.md; rows ``sensitivity_rail`` and ``function``, pending; figure ``iq_1v4_ua``.
+   * - The LDO and POR schematics were typed out by a writer from device tables, and the stage-count scripts sat with the benches.
+     - minor
+     - ldo.sch and por.sch are the source with the reason beside each device, the writer is removed, the multiplier's generator sits beside its schematic, and the diode fit, solver driver and table are under model/.
+     - ``make netlists``, ``make stages``.
+   * - Reset came about 1 us late on the 75 mV/us ramp down at tt and ff_hot. The LDO drops out as the rail falls, the shared vref sagged 13 %, and the static assert level was 0.92 V.
+     - serious
+     - The POR makes its own vref from ib_por, asserts near 1.0 V, runs its second stage faster, and holds rst_n in a latch powered from vreg. This changed the plan, and the review below covers it.
+     - Row ``reference_startup`` at every corner; the crossed case ff_hot at 1.40 V (doc/crossings.md).
+   * - With the 30 MOhm divider, the LDO's light-load margin fell to 28 to 34 degrees.
+     - serious
+     - 1 pF across the top leg and a 1.8 pF Miller capacitor.
+     - Row ``ldo_stability`` (56.0 deg worst, ff_hot).
+   * - The reference did not start on a slow rail at ff_hot. The detector node coupled to the rail, start-up never asserted, and the rail rose to 2.48 V.
+     - serious
+     - 50 fF from the detector node to ground.
+     - Row ``reference_startup``, case 3.
+
+Review of the changed plan
+==========================
+
+The changes to the plan's limiter hold, LDO divider and trim, POR and reference mirrors were reviewed by a reviewer who had only the specification and the changed plan, and who worked cases by hand from the kit's parameters with a few single-device runs. The changed plan it read left out two parts that were already in the design (``vreg_hi``, and ``ref_ok`` in the reset equation), so findings 2 and 6 are answered by those.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - The stacked reference mirrors need about 1.15 V of rail at ss_cold at 20 nA. On a slow field loss with the pass device fully on, the rail is only about 10 mV above vreg, so at vreg = 1.0 V the reference starves, the POR's own vref falls 50 to 80 mV and its assert level drops to 0.87 to 0.92 V, below 0.93 V.
+     - serious
+     - No change. A run of that case asserts reset earlier, not later. With the field lost at 100 us and cstore carrying the macro and its 2 uA load, rst_n falls with vreg at 1.130, 1.094 and 1.044 V at ss_cold, tt and ff_hot, 45, 37 and 25 us before vreg passes 0.93 V (schematic, 2026-12-24), because ``ref_ok`` and the POR's comparator lose their bias together.
+     - Case 4 of the startup bench, which loses the field at 100 us, under row ``reference_startup`` at every corner, with ``field_reset_vreg_v`` printed.
+   * - A short power-down lets the boost drive a charged vreg to the rail, because por_ok is low while the POR settles.
+     - serious
+     - Already in the design. ``boost`` also ends on ``vreg_hi``, which runs in power-down too, so a charged creg ends the boost at once. The plan's equation for boost was not updated with it.
+     - Wake bench, 1 us pd pulse with creg charged, row ``wake_peak`` (1.215 V worst, ss_cold). Pulses of 5 and 20 us are not run. They leave vreg between 1.0 and 1.2 V, where ``vreg_hi`` ends the boost in the same way.
+   * - 1 pF across the LDO divider's top leg cannot cancel the pole of 30 MOhm of poly, which carries 4.3 to 5 pF of its own capacitance. The tap lags vreg by 9 to 18 degrees near the loop's unity-gain frequency.
+     - serious
+     - No change. The divider is drawn as 14 kit resistors, and the kit's model puts each one's poly capacitance at its ends, so the loop bench carries that lag. The margin at 0.2 uA stays above 45 degrees.
+     - Row ``ldo_stability``: 62.0, 65.8 and 56.0 degrees at tt, ss_cold and ff_hot, and 54.7 to 67.7 degrees at the crossed corners.
+   * - Trim switches near the tap end of the top leg lose their drive (46 kOhm to 1.3 MOhm at ss_cold) and move with the rail.
+     - minor
+     - Already as suggested. The four segments sit at the vreg end of the top leg, where the switches see about 1.0 to 1.2 V at their sources.
+     - Trim steps of 0.99 to 1.04 % (note 'LDO trim steps'); rows ``mismatch_vreg`` and ``mismatch_sigma``.
+   * - The hold's release level depends on how fast the rail rises, because the midpoint sits inside a top leg whose capacitors are not in the resistor ratio. At ss_cold the release moves from 1.29 V at DC to 1.16 V on a 100 us ramp, and the onset is transiently lowered by about 0.25 V.
+     - minor
+     - No change. The rail stays above the reference's start-up voltage in every case worked, and a lower onset during a slow rise only clamps earlier.
+     - Startup bench case 3 (empty cstore from 5 uA), row ``limiter_overshoot``, the recorded field step at 0 dBm.
+   * - The plan's reset equation has no ``ref_ok``, and it does not say whether ib_por and the POR's vref stay on in power-down.
+     - minor
+     - Already in the design: ``rst = pd | !por_ok | !ref_ok`` (rtl/wake_ctrl.sv). The reference stays on in power-down, so ib_por and the POR's own vref do too.
+     - Row ``wake`` (6.6 us worst), row ``powerdown`` (0.30 uA worst).
+   * - The plan's quiescent budget still totals 1150 nA, while its changed rows add to about 520 nA.
+     - minor
+     - The measured current replaces the budget.
+     - Row ``quiescent`` (0.49 uA at tt) and figure ``iq_1v4_ua``.
+
+The reviewer found these closed: the hold's DC release and its current before ``ref_ok``, the hold against the start-up charge, the 13 us reader gap, the POR divider's speed-up capacitors on a 75 mV/us fall, the trim step, the power-down budget, the long power-down and the model bins of the long devices.

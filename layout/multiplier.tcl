@@ -1,6 +1,3 @@
-# Magic batch script: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/multiplier.tcl
-# Writes build/layout/multiplier.mag and multiplier.gds.
-
 # CELL SIZES
 # These must equal the schematic in cells/multiplier.sch.
 set stages 12

@@ -1,11 +1,3 @@
-# Extracted multiplier with its p-well junctions: tclsh layout/multiplier_wells.tcl IN.spice OUT.spice [rail]
-#
-# Magic sees no p-well inside a deep n-well, so its extraction has no p-well to deep n-well
-# junction at all. Each well's junction capacitance is added here from the kit's pw2dn law at the
-# well node's mean reverse bias, with the drawn well's area and perimeter, as the schematic
-# estimates it. The value is the typical one at every corner, because the extracted netlist must
-# carry plain values, so the kit's corner spread of the junction (sw_pw_dnw_cj, about 30 %) is lost.
-
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. model diode.tcl]
 
@@ -31,27 +23,50 @@ set text [read $handle]
 close $handle
 
 # WELLS
-# Every diode finger names its body net; the fingers of one well share it.
+# Every diode finger names its body net, which is the diode's cathode, and the fingers of one
+# well share it. Magic writes each finger as a device of its own, and the fingers of a well are
+# joined into one device with nf fingers, as the schematic has it, which halves the devices that
+# switch at the carrier and the time of an RF run. Each finger's diffusion is counted on the
+# anode (its gate) or the cathode side.
 set text [string map {"\n+" " "} $text]
 set wells [dict create]
+set kept {}
 foreach line [split $text \n] {
-    if {![regexp -nocase {^X\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__nfet_01v8_lvt\s+(.*)$} $line -> drain gate channel_end body params]} {
+    if {![regexp -nocase {^X\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__nfet_01v8_lvt\s+(.*)$} $line -> drain gate other body params]} {
+        lappend kept $line
         continue
     }
-    if {![regexp -nocase {\mw=([0-9.eE+-]+)} $params -> width] || ![regexp -nocase {\ml=([0-9.eE+-]+)} $params -> length]} {
-        fail "no w or l in '$line'"
+    foreach key {w l ad as pd ps} {
+        if {![regexp -nocase "\\m$key=(\[0-9.eE+-\]+)" $params -> value] || ![string is double -strict $value]} {
+            fail "no $key in '$line'"
+        }
+        set $key $value
+    }
+    if {$drain eq $gate && $other eq $body} {
+        set anode_area $ad; set anode_edge $pd; set cathode_area $as; set cathode_edge $ps
+    } elseif {$other eq $gate && $drain eq $body} {
+        set anode_area $as; set anode_edge $ps; set cathode_area $ad; set cathode_edge $pd
+    } else {
+        fail "'$line' is not a diode with its body on the cathode"
     }
     dict update wells $body well {
         if {![info exists well]} {
-            set well [dict create width 0.0 fingers 0 length $length]
+            set well [dict create anode $gate width 0.0 fingers 0 length $l ad 0.0 pd 0.0 as 0.0 ps 0.0]
         }
-        dict set well width [expr {[dict get $well width] + $width}]
+        if {[dict get $well anode] ne $gate || [dict get $well length] != $l} {
+            fail "the fingers on well $body differ in anode or length"
+        }
+        dict set well width [expr {[dict get $well width] + $w}]
         dict incr well fingers
+        foreach {key value} [list ad $anode_area pd $anode_edge as $cathode_area ps $cathode_edge] {
+            dict set well $key [expr {[dict get $well $key] + $value}]
+        }
     }
 }
 if {[dict size $wells] == 0} {
     fail "no nfet_01v8_lvt in $netlist"
 }
+set text [join $kept \n]
 
 set stages 0
 dict for {net well} $wells {
@@ -64,7 +79,12 @@ if {$stages == 0} {
 }
 
 # CAPACITORS
-# The last output well sits on vrect with its own deep n-well, so it has no junction voltage.
+# Magic sees no p-well inside a deep n-well, so its extraction has no p-well to deep n-well
+# junction at all. Each well's junction is added from the kit's pw2dn law at the well node's mean
+# reverse bias, with the drawn well's area and perimeter, as the schematic estimates it. The value
+# is the typical one at every corner, because signoff reads plain values only, so the kit's corner
+# spread of the junction (sw_pw_dnw_cj, about 30 %) is lost. The last output well sits on vrect
+# with its own deep n-well, so it has no junction voltage.
 set lines {}
 dict for {net well} [lsort -stride 2 -dictionary $wells] {
     if {$net eq "vrect"} {
@@ -80,6 +100,11 @@ dict for {net well} [lsort -stride 2 -dictionary $wells] {
     set diode::length [dict get $well length]
     lassign [diode::well_cap [dict get $well width] $bias [dict get $well fingers]] area edge
     lappend lines [format "Cwell_%s vrect %s %.4e" $net $net [expr {$area + $edge}]]
+}
+dict for {net well} [lsort -stride 2 -dictionary $wells] {
+    lappend lines [format "Xdiode_%s %s %s %s %s sky130_fd_pr__nfet_01v8_lvt w=%.6g l=%.6g nf=%d ad=%.6g as=%.6g pd=%.6g ps=%.6g" \
+        $net [dict get $well anode] [dict get $well anode] $net $net [dict get $well width] [dict get $well length] \
+        [dict get $well fingers] [dict get $well ad] [dict get $well as] [dict get $well pd] [dict get $well ps]]
 }
 
 set ends [string last "\n.ends" $text]

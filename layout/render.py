@@ -1,4 +1,3 @@
-"""Render a GDS top cell to a small PNG: python3 layout/render.py IN.gds OUT.png [width_px]"""
 import sys
 
 import klayout.db as db

@@ -10,13 +10,18 @@ proc wells_of {case {rail {}}} {
     close $handle
     file delete $out
     set values [dict create]
+    set diodes [dict create]
     foreach line [split $text \n] {
+        if {[regexp {^Xdiode_(\S+) (\S+) (\S+) (\S+) (\S+) sky130_fd_pr__nfet_01v8_lvt (.*)$} $line -> name drain gate source body params]} {
+            expect {$name eq $body && $source eq $body && $drain eq $gate} "diode on its own well, got '$line'"
+            dict set diodes $name $params
+        }
         if {[regexp {^Cwell_(\S+) vrect (\S+) (\S+)$} $line -> name net value]} {
             expect {$name eq $net} "capacitor named after its net"
             dict set values $net $value
         }
     }
-    return [list $text $values]
+    return [list $text $values $diodes]
 }
 
 # Hand values from the kit's pw2dn law on a 3.16 x 6.81 um p-well (9/0.35 um, two fingers):
@@ -30,6 +35,17 @@ case wells_at_each_node_bias {
     expect {![dict exists $values vrect]} "the last well sits on the rail"
     expect {[string first "Cw0 rf vss 2.2e-14" $text] >= 0} "Magic's capacitors kept"
     expect {[string last "\n.ends" $text] > [string last "Cwell_" $text]} "wells inside the subcircuit"
+}
+
+# The two fingers of each well become one device with the schematic's diffusion: the inner
+# strip (1.305 um2) on the anode and the two outer strips (2.61 um2) on the cathode.
+case fingers_join_on_each_well {
+    lassign [wells_of [case_file multiplier_two_stage.spice]] text values diodes
+    expect {[lsort [dict keys $diodes]] eq {hold1 pump1 pump2 vrect}} "one device a well, got [dict keys $diodes]"
+    expect {[dict get $diodes pump1] eq "w=9 l=0.35 nf=2 ad=1.305 as=2.61 pd=9.58 ps=19.16"} "merged pump1: [dict get $diodes pump1]"
+    expect {[dict get $diodes vrect] eq "w=9 l=0.35 nf=2 ad=1.305 as=2.61 pd=9.58 ps=19.16"} "merged vrect: [dict get $diodes vrect]"
+    expect {[regexp -all -line {^X[0-9]+ .*nfet} $text] == 0} "no finger left apart"
+    expect {[regexp -all -line {^X[0-9]+ .*cap_mim_m3_1} $text] == 4} "capacitors kept"
 }
 
 case wells_grow_towards_the_rail {
