@@ -23,10 +23,16 @@ The operating point now puts the limiter at its own level at 0 dBm. The rail is 
 
 | Corner | rail_max_v (V) | trend, last us (mV/us) | trend, us before (mV/us) | feed at the operating point (uA) |
 |---|---|---|---|---|
-| tt | 1.798 | +0.05 | +0.07 | 5.42 |
+| tt | 1.798 | +0.05 | +0.08 | 5.43 |
+| ss_cold | 1.871 | +0.53 | +0.68 | 3.72 |
+| ff_hot | 1.701 | -5.29 | -6.71 | 7.03 |
 
-`signoff sim signoff/junco_wake.toml clamp --corner tt`, schematic limiter, 2026-12-24. With a 2.0 V, 40 kOhm feed released at 1 ns the same run gave 1.7996 V and +0.31 mV/us. With that feed released only after 1.5 us, the clamp took the feed and the carrier together, and the rail was still falling by 1.9 mV/us at the end (1.8047 V at tt, 1.8769 V at ss_cold), so the feed is now cut at once.
+`signoff sim signoff/junco_wake.toml clamp --corner CORNER`, extracted limiter, schematic for the other blocks, 2026-12-24. The feed matches the multiplier at tt only. At ss_cold the multiplier gives more than the feed, and the rail is still rising, by about 2 mV more if the trend keeps decaying as it does over the last two microseconds. At ff_hot it gives less, and the rail is still falling, so the figure is an upper bound of the settled level, which lies near 1.68 V on the same reading.
+
+Unsteered, the operating point at ff_hot landed once on a false solution with the rail at -0.78 V, which the row took as met. The deck now sets a nodeset of 1.8 V on the rail, and it leaves the judged figure unprinted, so that the row fails, when the operating point puts the rail below 1 V.
+
+Two earlier versions of the start were tried at tt on the schematic limiter. With a 2.0 V, 40 kOhm feed released at 1 ns the rail read 1.7996 V with a trend of +0.31 mV/us. With that feed left on for the first 1.5 us, the clamp took the feed and the carrier together, and the rail was still falling by 1.9 mV/us at the end (1.8047 V at tt, 1.8769 V at ss_cold), so the feed is now cut at once.
 
 ## A missing clamp device at 0 dBm
 
-With the clamp's drain left unconnected in the schematic and the layout alike, the row still read 1.819 V at tt (`signoff sim signoff/junco_wake.toml clamp --corner tt` on a copy with that change, extracted limiter, 2026-12-24). With the rail above the onset, the OTA drives the gate net to the rail, and the 0.42/16 replica then conducts a few microamps through the bias mirror, which is as much as the multiplier gives at 0 dBm. The limiter's own bias branch is then the clamp, so the 0 dBm row cannot tell a missing clamp device. The row's planted fault is an OTA input taken from the wrong joint of the divider instead, which leaves the rail to the multiplier. The clamp device itself is only exercised by stronger feeds, as in case 2 of the limiter_start bench.
+With the clamp's drain left unconnected in the schematic and the layout alike, the row still read 1.819 V at tt (`signoff sim signoff/junco_wake.toml clamp --corner tt` on a copy with that change, extracted limiter, 2026-12-24). With the rail above the onset, the OTA drives the gate net to the rail, and the 0.42/16 replica then conducts a few microamps through the bias mirror, which is as much as the multiplier gives at 0 dBm. The limiter's own bias branch is then the clamp, so the 0 dBm row cannot tell a missing clamp device. The row's planted fault is an OTA input taken from the wrong joint of the divider instead, which leaves the rail to the multiplier (2.010 V at tt, on a copy with that patch, 2026-12-24). The clamp device itself is only exercised by stronger feeds, as in case 2 of the limiter_start bench.
