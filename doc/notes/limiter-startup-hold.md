@@ -8,7 +8,7 @@ While cstore is empty the reference has not started and vref is near zero, so th
 - Mn7 (0.42/8) on a full ref_ok, as before.
 - Mn9 (4/1 nfet_01v8), whose gate is the divider's midpoint, once the rail passes 1.23 V (tt), 1.28 V (ss_cold) or 1.15 V (ff_hot).
 
-The hold's pull-up Mp5 is a 0.42/4 pfet_01v8_lvt driven by ref_ok. It still wins over Mn7 on a 0.6 V rail at ss_cold while ref_ok sits at a middle level, and against Mn9 it draws 2.9, 2.1 and 3.6 uA at a 1.4 V rail (tt, ss_cold, ff_hot) until ref_ok, and nothing after. The thresholds and currents are from a DC sweep of the three hold devices with ref_ok low and the midpoint at half the rail. They track the thresholds of the nfets, as the reference's start-up voltage does. On a fast rail the divider's capacitors lift the midpoint, and in the recorded run at tt the hold let go with the rail between 0.62 and 0.80 V, once the reference core was running.
+The hold's pull-up Mp5 is a 0.42/4 pfet_01v8_lvt driven by ref_ok. It still wins over Mn7 on a 0.6 V rail at ss_cold while ref_ok sits at a middle level, and against Mn9 it draws 2.9, 2.1 and 3.6 uA at a 1.4 V rail (tt, ss_cold, ff_hot) until ref_ok, and nothing after. The thresholds and currents are from a DC sweep of the three hold devices with ref_ok low and the midpoint at half the rail. They track the thresholds of the nfets, as the reference's start-up voltage does. On a fast rail the divider's capacitors lift the midpoint, and in the recorded run at tt the hold let go with the rail between 0.62 and 0.80 V, while vref was rising through 0.09 to 0.15 V.
 
 A weaker pull-up (0.42/20, 0.4 to 0.7 uA at 1.4 V) lost the clamp gate on a fast rail: on the stand-in below at ss_cold the gate followed the rail and the clamp parked it at 0.67 to 0.69 V from 6 to 15 us, the failure the hold exists for. With 0.42/4 the gate is back below 0.04 V by 6 us at every corner.
 
