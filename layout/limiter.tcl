@@ -1,6 +1,4 @@
-# Limiter of junco-wake, drawn with the kit's device generators.
-# Run from the project root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/limiter.tcl
+# Limiter of junco-wake, drawn with the kit's device generators
 
 drc off
 snap internal
