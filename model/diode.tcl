@@ -7,26 +7,20 @@ namespace eval diode {
 # One isolated device as layout/multiplier.tcl draws it, in um. The kit's generator makes the
 # device 1.14 um plus a strip pitch of L + 0.29 um a finger across and 1.57 um longer than a
 # finger. The p-well reaches 0.37 um beyond it to the n-well ring, and the deep n-well 1.4 um.
-proc diode::outline {width fingers} {
-    set x [expr {1.14 + $fingers * ($diode::length + 0.29)}]
-    set y [expr {double($width) / $fingers + 1.57}]
-    return [list $x $y]
+proc diode::outline {width fingers margin} {
+    set x [expr {1.14 + $fingers * ($diode::length + 0.29) + 2 * $margin}]
+    set y [expr {double($width) / $fingers + 1.57 + 2 * $margin}]
+    return [list [expr {$x * $y}] [expr {2 * ($x + $y)}]]
 }
 
 proc diode::pwell {width {fingers {}}} {
     if {$fingers eq {}} { set fingers $diode::fingers }
-    lassign [diode::outline $width $fingers] x y
-    set x [expr {$x + 0.74}]
-    set y [expr {$y + 0.74}]
-    return [list [expr {$x * $y}] [expr {2 * ($x + $y)}]]
+    return [diode::outline $width $fingers 0.37]
 }
 
 proc diode::dnwell {width {fingers {}}} {
     if {$fingers eq {}} { set fingers $diode::fingers }
-    lassign [diode::outline $width $fingers] x y
-    set x [expr {$x + 2.8}]
-    set y [expr {$y + 2.8}]
-    return [list [expr {$x * $y}] [expr {2 * ($x + $y)}]]
+    return [diode::outline $width $fingers 1.4]
 }
 
 # Drain and source diffusions as the kit's symbol counts them. With an even finger count the
