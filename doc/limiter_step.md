@@ -33,5 +33,22 @@ What the run shows at tt:
 
 The review's run of the old hold, with a behavioural multiplier, peaked at 1.83 V at tt with ref_ok at 51 us. With the new hold the rail is guarded from about 1 V on, at the cost of a slow climb. At 0 dBm the rail then sits only 40 to 60 mV above VREG for about 20 us, where the LDO is near its dropout. A faster pull-down of the clamp gate (note 'Limiter: undershoot after a hard clamp') would end that climb sooner.
 
-SS_COLD_TEXT
+## ss_cold, first 21 us
+
+Command (ss_cold, 2026-12-24), stopped for lack of time once the hold had let go and the rail had passed 1.1 V:
+
+    SIGNOFF_STOP_US=24 signoff sim signoff/crossings/limiter.toml limiter_step --corner ss_cold
+
+| Time (us) | Rail lowest to highest (V) | Rail at the end (V) | VREG (V) | ref_ok (V) | vref (V) | Clamp gate (V) | Hold (V) |
+|---|---|---|---|---|---|---|---|
+| 0 to 3 | 0.002 to 0.430 | 0.430 | 0.000 | 0.160 | 0.070 | 0.416 | 0.164 |
+| 3 to 6 | 0.430 to 0.623 | 0.623 | 0.000 | 0.000 | 0.085 | 0.591 | 0.497 |
+| 6 to 9 | 0.624 to 0.776 | 0.776 | 0.000 | 0.000 | 0.094 | 0.009 | 0.514 |
+| 9 to 12 | 0.777 to 0.918 | 0.918 | 0.000 | 0.000 | 0.107 | 0.143 | 0.013 |
+| 12 to 15 | 0.919 to 1.041 | 1.041 | 0.033 | 0.000 | 0.168 | 0.262 | 0.007 |
+| 15 to 18 | 1.041 to 1.140 | 1.140 | 0.114 | 0.000 | 0.273 | 0.362 | 0.006 |
+| 18 to 21 | 1.140 to 1.225 | 1.225 | 0.201 | 0.000 | 0.396 | 0.471 | 0.006 |
+
+While the rail rises through 0.4 to 0.6 V the hold node lags it, and the clamp gate follows the rail to 0.59 V at 6 us. The hold has the gate back at 0.009 V by 9 us, so the rail does not park near 0.65 V, the failure the hold exists for, although that margin is thinner than at tt. The hold lets go between 9 and 12 us with the rail between 0.78 and 0.92 V and vref rising through 0.11 V, and the gate then follows the rail up as at tt. The run did not reach ref_ok.
+
 
