@@ -82,7 +82,7 @@ The first cut, the whole circuit working at tt, was reviewed by reading its netl
    * - The clamp bench measured the clamp's own collapse. Its 1.95 V hold sat at 1.83 to 1.87 V because the clamp drew about 11 mA through 10 Ohm, and the window read 1.37 to 1.39 V.
      - serious
      - The operating point puts the limiter at its own level at 0 dBm from a feed of 2.02 V behind 41 kOhm, which matches the multiplier and opens 1 ns into the carrier. The bench prints the rail's trend over the last two microseconds.
-     - Row ``limiter`` at every corner (1.833 V worst, ss_cold, extracted), and the planted fault ``ota_input_wrong_tap``. The fault that leaves the clamp's drain open is not caught by this row, which the note 'Limiter: the clamp bench read the clamp's own collapse' explains, and stands as a listed miss.
+     - Row ``limiter`` at every corner (1.837 V worst, ss_cold, extracted; with the drawn multiplier the rail still falls through the window, which stands on the pending list as ``clamp_bench_feed``), and the planted fault ``tap_on_wrong_joint`` (the OTA input on the wrong joint of the divider). The fault that leaves the clamp's drain open is not caught by this row, which the note 'Limiter: the clamp bench read the clamp's own collapse' explains, and stands as a listed miss.
    * - The clamp was held off until ``ref_ok``. A field step at 0 dBm from an empty cstore peaked at 1.83 V (tt) and 1.89 V (ss_cold) on a stand-in, with ``ref_ok`` at 51 and 58 us.
      - minor
      - The hold is also released by a device on the divider's midpoint once the rail passes about 1.23 V (tt), 1.28 V (ss_cold) or 1.15 V (ff_hot). Its pull-up is stronger, so the hold still wins on a 0.6 V rail while ``ref_ok`` is undecided. This changed the plan, and the review of the changed plan below covers it.

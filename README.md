@@ -24,19 +24,19 @@ rf ──► multiplier ──► vrect ──┬── limiter ◄────�
 
 ## Results
 
-Each figure below is from `signoff run` as CI runs it (`make test`, 2026-12-24, before the last commits of this table). The macro's rows simulate the multiplier and the limiter as drawn and extracted, with the reference, LDO, POR and control logic as schematics. The worst corner is given where a row runs at several. Rows that are not met stand in `signoff/pending` with the reason.
+Each figure below is from `signoff run` as CI runs it (`.ci/run` on a clean clone, 2026-12-24: 21 minutes on 8 cores, 141.2 core-minutes). The macro's rows simulate the multiplier and the limiter as drawn and extracted, with the reference, LDO, POR and control logic as schematics. The worst corner is given where a row runs at several. Rows that are not met stand in `signoff/pending` with the reason.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| sensitivity_vreg_low | at least 1.14 V | 1.166 V | ff_hot, -10 dBm | met |
+| sensitivity_vreg_low | at least 1.14 V | 1.166 V | ff_hot, -10 dBm (tt 1.185 V) | met |
 | sensitivity_vreg_high | at most 1.26 V | 1.204 V | ss_cold, -10 dBm | met |
-| sensitivity_rail | at least 0 mV | -0.030 mV | ff_hot, -10 dBm (tt +0.022, held balance +0.214 uA) | missed at ss_cold and ff_hot |
+| sensitivity_rail | at least 0 mV | -0.033 mV | ff_hot, -10 dBm, held balance -0.347 uA (tt +0.021 mV and +0.209 uA, ss_cold -0.019 mV and -0.207 uA) | missed at ss_cold and ff_hot |
 | function_typical | alive | 1, pin at -12.55 dBm | tt, -10 dBm | met |
 | function | alive | 0 | ss_cold and ff_hot, -10 dBm | missed |
 | sensitivity_stretch | alive | 0 | tt, -13 dBm | missed (stretch) |
 | efficiency | at least 10 % | no value | every corner: 1.5 V into 150 kOhm is never reached | missed, out of reach (doc/attempts/) |
 | efficiency_stretch | at least 20 % | no value | tt | missed (stretch) |
-| limiter | at most 1.95 V | 1.833 V | ss_cold, 0 dBm, rail still falling | met, the bench's feed is open |
+| limiter | at most 1.95 V | 1.837 V | ss_cold, 0 dBm, rail still falling by 10 mV/us | met, the bench's feed is open |
 | limiter_overshoot (project row) | at most 1.95 V | 1.942 V | ss_cold | met |
 | limiter_recovery (project row) | at least 1.40 V | 1.535 V | ff_hot | met |
 | mismatch_vreg | at most 5 % | 2.54 % | ss_cold, sample 30 of 30 | met |
@@ -48,7 +48,7 @@ Each figure below is from `signoff run` as CI runs it (`make test`, 2026-12-24, 
 | wake_peak (project row) | at most 1.26 V | 1.215 V | ss_cold | met |
 | ldo_stability | at least 45 deg | 56.0 deg | ff_hot | met |
 | limiter_stability | at least 45 deg | 67.9 deg | ff_hot | met |
-| reference_startup | released | 1 | every corner | met |
+| reference_startup | released | 1 | every corner, with a field loss that asserts reset at vreg 1.04 V or more | met |
 | model_agreement | at most 1.5 dB | no value | every corner | missed, the model does not read the extracted multiplier yet |
 | logic_bench, logic_reset | | not built | | open |
 | flow_violations, flow_setup, flow_hold | | not built | | open |

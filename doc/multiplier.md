@@ -91,6 +91,8 @@ At N = 13 with the same diode and its own network the margins are +0.10, -0.94 a
 
 The whole macro on the carrier (`signoff sim signoff/junco_wake.toml rf --corner CORNER --at prf_dbm=-10`, 2026-12-24, schematic, today's quiescent current) agrees. At tt it is alive with a held rail balance of +0.185 uA. At ss_cold and ff_hot the balance is -0.733 and -0.673 uA and the rail falls. The lowest source power at which the whole macro is alive is -10.0 dBm at tt, -9.0 dBm at ss_cold and -8.25 dBm at ff_hot (`make sensitivity`, doc/sensitivity.md), as the held-rail margins predict.
 
+With the cell drawn and extracted and the network designed from the extraction, the macro's own current brought to 0.49, 0.44 and 0.62 uA at tt, ss_cold and ff_hot, the held rail balance at -10 dBm is +0.209, -0.207 and -0.347 uA (`.ci/run`, 2026-12-24, extracted multiplier and limiter). tt is alive and the outer corners are not. `make sensitivity` has not been run again on the extracted view, so doc/sensitivity.md still gives the schematic's edges.
+
 ## Efficiency
 
 This cell cannot hold 1.5 V into 150 kOhm at any corner. The eff bench walks the source power up from -14 dBm and finds the output falling at every power up to +4 dBm at tt, ss_cold and ff_hot (`signoff sim signoff/junco_wake.toml eff --corner CORNER`, 2026-12-24, schematic). No cell tried does both, as doc/attempts/efficiency-1.md to -3.md show, and the -10 dBm point comes first.

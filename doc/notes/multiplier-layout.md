@@ -32,4 +32,4 @@ Magic also counts metal4 over metal3 inside each capacitor (36 fF from the pump 
 
 The extracted multiplier with the network designed for it saturates near 1.65 V at tt. Into a held rail at 0 dBm it gives 5.72 uA at 1.40 V, 3.32 uA at 1.50 V and 0.93 uA at 1.60 V, and at 1.90 V it takes 6.0 uA back from the rail. At +5 dBm it takes 13.8 uA back at 1.60 V. At ss_cold and 0 dBm it gives 1.33 uA at 1.60 V. These are 2 us runs of the multiplier alone behind the held network, from a deck that is not kept, on 2026-12-24, and their mean currents still drift by 0.1 to 0.25 uA over 100 cycles. With the body on the cathode, a reversed diode's drain junction is forward-biased by the whole reverse voltage, which grows with the carrier, so a stronger field loses more charge back down the chain. The same cell holds 1.5 V into 150 kOhm at no power (row efficiency).
 
-The limiter's own bench starts the rail from a feed of 2.02 V behind 41 kOhm, which matched the first cut's multiplier at 0 dBm. With the drawn cell the rail falls from that level through the judged window (10 to 17 mV/us), so the limiter row reads a rail that is still settling and the limiter is not needed at 0 dBm at tt. This stands on the pending list.
+The limiter's own bench starts the rail from a feed of 2.02 V behind 41 kOhm, which matched the first cut's multiplier at 0 dBm. With the drawn cell the rail falls from that level through the judged window (9 to 16 mV/us in the CI run), so the limiter row reads a rail that is still settling and the limiter is not needed at 0 dBm at tt. This stands on the pending list.
