@@ -71,7 +71,7 @@ make sim     # whole macro at -10 dBm, 915 MHz, 2 uA load, typical corner
 make test    # build, measurement tests, signoff run on every configuration, open items
 make stages  # stage-count table, doc/stages.md
 make lnet    # L-network from the extracted multiplier, bench/lnet.inc
-make sensitivity  # lowest live source power at each corner, doc/sensitivity.md (about 45 minutes)
+make sensitivity  # lowest live source power at each corner, doc/sensitivity.md (13 RF runs, over an hour)
 make layout  # multiplier and limiter layouts and the extracted multiplier
 ```
 
