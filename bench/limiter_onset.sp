@@ -16,12 +16,13 @@ rrefok ref_ok vrect 1k
 .control
 * A sweep is the slow-ramp limit, and each point starts from the last, so the divider can't land
 * on a false operating point.
-dc vrail 1.5 2.0 0.5m
+dc vrail 1.5 2.3 0.5m
 let supply_ua = -i(vrail)*1e6
 meas dc idle_ua find supply_ua at=1.6
 let clamp_ua = supply_ua - idle_ua
 meas dc onset_v when clamp_ua=1 cross=1
 meas dc strong_v when clamp_ua=100 cross=1
+meas dc sink_v when clamp_ua=1000 cross=1
 print idle_ua
 .endc
 .end

@@ -20,11 +20,11 @@ rrf rf vss 50
 icharge 0 vrect1 dc 5u
 x1 vrect1 vreg1 rst_n1 0 awake_macro
 
-* STRONG FIELD TO 0 DBM
-* Case 2 feeds the rail from 3.0 V behind 12 kOhm, which puts about 100 uA in the clamp, twenty
-* times what 0 dBm gives, and at 100 us drops the feed to the multiplier's strength at 0 dBm
-* (2.02 V behind 41 kOhm). The Miller capacitor drags the clamp gate down with the rail, so the
-* rail dips until the OTA has pulled the gate off.
+* STRONG FEED TO A WEAK ONE
+* Case 2 feeds the rail from 3.0 V behind 12 kOhm, which puts about 100 uA in the clamp, and at
+* 100 us drops the feed to 2.02 V behind 41 kOhm, a few microamps above the onset (the first cut's
+* multiplier at 0 dBm). The Miller capacitor drags the clamp gate down with the rail, so the rail
+* dips until the OTA has pulled the gate off.
 vstrong strong 0 pwl(0 0 1u 3.0)
 rstrong strong fed 12k
 sstrong fed vrect2 release 0 feedswitch

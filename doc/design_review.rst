@@ -81,8 +81,8 @@ The first cut, the whole circuit working at tt, was reviewed by reading its netl
      - Tests ``rail_held_*``, ``rail_imbalance_*``, ``carrier_windows_*`` and ``settled_*``; rows ``sensitivity_rail``, ``function_typical`` and ``function``.
    * - The clamp bench measured the clamp's own collapse. Its 1.95 V hold sat at 1.83 to 1.87 V because the clamp drew about 11 mA through 10 Ohm, and the window read 1.37 to 1.39 V.
      - serious
-     - The operating point puts the limiter at its own level at 0 dBm from a feed of 2.02 V behind 41 kOhm, which matches the multiplier and opens 1 ns into the carrier. The bench prints the rail's trend over the last two microseconds.
-     - Row ``limiter`` at every corner (1.837 V worst, ss_cold, extracted; with the drawn multiplier the rail still falls through the window, which stands on the pending list as ``clamp_bench_feed``), and the planted fault ``tap_on_wrong_joint`` (the OTA input on the wrong joint of the divider). The fault that leaves the clamp's drain open is not caught by this row, which the note 'Limiter: the clamp bench read the clamp's own collapse' explains, and stands as a listed miss.
+     - The clamp bench finds the rail's own level at 0 dBm from the held current at 1.40 and 1.65 V, starts the judged run there and shows that the rail has settled (held current within 20 nA over two windows, level within 5 mV). With the drawn multiplier the rail settles below the limiter's onset, so the clamp is idle at 0 dBm and the row is met by the multiplier alone. The clamp is guarded by a new row of the limiter's own configuration, ``clamp_sink`` (1 mA below 1.95 V).
+     - Row ``limiter`` at every corner (1.629, 1.645 and 1.362 V at tt, ss_cold and ff_hot, settled, extracted); row ``clamp_sink`` of the limiter's configuration (1.823 V worst, ff_hot, extracted) with the planted fault ``clamp_drain_open``, and its row ``onset`` with ``tap_on_wrong_joint``; tests ``balance_level_*``, ``balance_pair_*`` and ``level_offset_sign``. Neither fault can fail the macro's row ``limiter`` at 0 dBm, where both stand as listed misses (note 'Limiter: the clamp bench read the clamp's own collapse').
    * - The clamp was held off until ``ref_ok``. A field step at 0 dBm from an empty cstore peaked at 1.83 V (tt) and 1.89 V (ss_cold) on a stand-in, with ``ref_ok`` at 51 and 58 us.
      - minor
      - The hold is also released by a device on the divider's midpoint once the rail passes about 1.23 V (tt), 1.28 V (ss_cold) or 1.15 V (ff_hot). Its pull-up is stronger, so the hold still wins on a 0.6 V rail while ``ref_ok`` is undecided. This changed the plan, and the review of the changed plan below covers it.
@@ -167,3 +167,21 @@ The changes to the plan's limiter hold, LDO divider and trim, POR and reference 
      - Row ``quiescent`` (0.49 uA at tt) and figure ``iq_1v4_ua``.
 
 The reviewer found these closed: the hold's DC release and its current before ``ref_ok``, the hold against the start-up charge, the 13 us reader gap, the POR divider's speed-up capacitors on a 75 mV/us fall, the trim step, the power-down budget, the long power-down and the model bins of the long devices.
+
+Findings on the drawn blocks
+============================
+
+Cases found while the macro's rows were moved to the extracted multiplier and limiter.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The rail sags in a strong field. At 0 dBm, powered down and unloaded, it settles at 1.362 V at ff_hot, below the 1.40 V floor of the regulation range, because the pin absorbs only about -2.2 dBm and the reversed diodes' drain junctions take most of it at 70 C.
+     - serious
+     - None yet (note 'Multiplier: the rail sags in a strong field'). The item stands on the pending list as ``strong_field_rail``.
+     - Figure ``clamp.rail_v`` of the clamp bench at every corner (1.629, 1.645 and 1.362 V at tt, ss_cold and ff_hot, extracted).

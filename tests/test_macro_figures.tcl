@@ -165,3 +165,40 @@ case drift_bad_input {
     expect_error {figures::drift 1.2 volt 1.2e-3 vreg}
     expect_error {figures::drift 1.2 1.2 nan vreg}
 }
+
+# SETTLED LEVEL
+# A rail source of 2.0 V behind 20 kOhm gives +5 uA at 1.90 V and -5 uA at 2.10 V.
+case balance_level_known {
+    expect_near [figures::balance_level 1.90 5e-6 2.10 -5e-6] 2.0 1e-9
+    expect_near [figures::balance_level 1.60 0.93e-6 1.70 -1.37e-6] 1.640435 1e-5
+}
+case balance_level_extrapolated {
+    expect_near [figures::balance_level 1.60 3e-6 1.70 1e-6] 1.75 1e-9
+    expect_near [figures::balance_level 1.60 -1e-6 1.70 -3e-6] 1.55 1e-9
+}
+case balance_level_refused {
+    expect_error { figures::balance_level 1.70 -1e-6 1.60 1e-6 }
+    expect_error { figures::balance_level 1.60 -1e-6 1.70 1e-6 }
+    expect_error { figures::balance_level 1.60 1e-6 1.70 1e-6 }
+    expect_error { figures::balance_level 1.60 10e-6 1.70 9e-6 }
+    expect_error { figures::balance_level 1.60 "" 1.70 1e-6 }
+    expect_error { figures::balance_level 1.60 1e-6 nan -1e-6 }
+}
+case level_offset_sign {
+    expect_near [figures::level_offset_mv 0.1e-6 -20e-6] 5.0 1e-9
+    expect_near [figures::level_offset_mv -0.1e-6 -20e-6] -5.0 1e-9
+    expect_error { figures::level_offset_mv 0.1e-6 20e-6 }
+    expect_error { figures::level_offset_mv x -20e-6 }
+}
+case balance_pair_crossing {
+    set points {{1.30 4e-6} {1.50 1e-6} {1.70 -2e-6}}
+    expect {[figures::balance_pair $points] eq {1.50 1e-6 1.70 -2e-6}} "pair across zero"
+    expect {[figures::balance_pair [lreverse $points]] eq {1.50 1e-6 1.70 -2e-6}} "pair across zero, given in reverse"
+    expect {[figures::balance_pair {{1.30 -1e-6} {1.50 -3e-6} {1.70 -6e-6}}] eq {1.30 -1e-6 1.50 -3e-6}} "all below zero"
+    expect {[figures::balance_pair {{1.70 1e-6} {1.50 3e-6} {1.30 6e-6}}] eq {1.50 3e-6 1.70 1e-6}} "all above zero"
+}
+case balance_pair_refused {
+    expect_error { figures::balance_pair {{1.30 1e-6}} }
+    expect_error { figures::balance_pair {{1.30 1e-6} {1.50}} }
+    expect_error { figures::balance_pair {{1.30 1e-6} {1.50 x}} }
+}

@@ -4,6 +4,7 @@ namespace eval figures {
     variable vreg_low 1.14
     variable vreg_high 1.26
     variable settle_a 20e-9
+    variable level_mv 5.0
 }
 
 proc figures::number {value what} {
@@ -112,4 +113,65 @@ proc figures::settled {early_a late_a} {
     figures::number $early_a "early held current"
     figures::number $late_a "late held current"
     return [expr {abs($late_a - $early_a) < $settle_a ? 1 : 0}]
+}
+
+# SETTLED LEVEL
+# Rail level where the held current crosses zero, on the line through two held levels. The current
+# must fall as the rail rises, and the level may lie at most one interval outside the two.
+proc figures::balance_level {low_v low_a high_v high_a} {
+    foreach {value what} [list $low_v "lower level" $low_a "lower held current" \
+            $high_v "upper level" $high_a "upper held current"] {
+        figures::number $value $what
+    }
+    if {!($high_v > $low_v)} {
+        error "held levels $low_v and $high_v are not in rising order"
+    }
+    if {!($high_a < $low_a)} {
+        error "the held current does not fall from $low_v V to $high_v V"
+    }
+    set span [expr {$high_v - $low_v}]
+    set level [expr {$low_v + $low_a * $span / ($low_a - $high_a)}]
+    if {$level < $low_v - $span || $level > $high_v + $span} {
+        error "the balance level $level V lies far outside $low_v to $high_v V"
+    }
+    return $level
+}
+
+# The two neighbouring held levels, as {low_v low_a high_v high_a}, between which the held current
+# changes sign, or the two next to zero where it does not. Points are {volts amps} in any order.
+proc figures::balance_pair {points} {
+    if {[llength $points] < 2} {
+        error "a balance needs at least two held levels"
+    }
+    foreach point $points {
+        if {[llength $point] != 2} {
+            error "held level '$point' is not a pair of volts and amps"
+        }
+        figures::number [lindex $point 0] "held level"
+        figures::number [lindex $point 1] "held current"
+    }
+    set points [lsort -real -index 0 $points]
+    set pair {}
+    for {set k 0} {$k < [llength $points] - 1} {incr k} {
+        lassign [lindex $points $k] low_v low_a
+        lassign [lindex $points [expr {$k + 1}]] high_v high_a
+        if {$low_a >= 0 && $high_a <= 0} {
+            return [list $low_v $low_a $high_v $high_a]
+        }
+    }
+    if {[lindex $points 0 1] < 0} {
+        return [concat [lindex $points 0] [lindex $points 1]]
+    }
+    return [concat [lindex $points end-1] [lindex $points end]]
+}
+
+# Distance in mV from a held level to the settled one, from the held current there and the
+# current's slope against the rail (A/V, negative).
+proc figures::level_offset_mv {held_a slope} {
+    figures::number $held_a "held current"
+    figures::number $slope "current slope"
+    if {!($slope < 0)} {
+        error "current slope $slope A/V is not negative"
+    }
+    return [expr {-1000.0 * $held_a / $slope}]
 }

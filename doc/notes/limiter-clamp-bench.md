@@ -36,3 +36,26 @@ Two earlier versions of the start were tried at tt on the schematic limiter. Wit
 ## A missing clamp device at 0 dBm
 
 With the clamp's drain left unconnected in the schematic and the layout alike, the row still read 1.819 V at tt (`signoff sim signoff/junco_wake.toml clamp --corner tt` on a copy with that change, extracted limiter, 2026-12-24). With the rail above the onset, the OTA drives the gate net to the rail, and the 0.42/16 replica then conducts a few microamps through the bias mirror, which is as much as the multiplier gives at 0 dBm. The limiter's own bias branch is then the clamp, so the 0 dBm row cannot tell a missing clamp device. The row's planted fault is an OTA input taken from the wrong joint of the divider instead, which leaves the rail to the multiplier (2.010 V at tt, on a copy with that patch, 2026-12-24). The clamp device itself is only exercised by stronger feeds, as in case 2 of the limiter_start bench.
+
+## With the drawn multiplier
+
+The feed of 2.02 V behind 41 kOhm was fitted to the first cut's multiplier. The drawn multiplier, behind the L-network designed from its extraction, is much weaker at 0 dBm, so the rail fell by 9.4, 10.3 and 16.3 mV/us through the judged window at tt, ss_cold and ff_hot, and the row read a rail that had not settled (1.837 V worst, ss_cold).
+
+The bench no longer uses a feed. It is now a command bench (bench/clamp.tcl) that finds the rail's own level at 0 dBm, powered down and unloaded:
+
+- The rail is held at 1.40 V with the carrier on, from the even split of the pump nodes, for 1 us, and then at 1.65 V for 0.8 us. The held current at each level (positive where the multiplier gives more than the macro takes) puts a line through zero, which aims the judged run. Both levels lie below the limiter's onset, where a held rail leaves the limiter's loop at rest.
+- The judged run starts from the even split of that level, holds the rail there for 1 us and then releases it for 0.6 us. The held current over its last two windows of 100 cycles must agree within 20 nA, and with the slope of the first run it must put the settled level within 5 mV of the start. A start that misses is moved once, and the figure is withheld if the second one misses too.
+
+| Corner | Held at 1.40 V (uA) | Held at 1.65 V (uA) | Judged level (V) | Held there (uA) | Offset (mV) | Trend (mV/us) | rail_max_v (V) |
+|---|---|---|---|---|---|---|---|
+| tt | +5.49 | -0.52 | 1.6285 | +0.032 | +1.3 | +0.07 | 1.629 |
+| ss_cold | +5.89 | -0.12 | 1.6448 | +0.062 | +2.6 | +0.12 | 1.645 |
+| ff_hot | -0.91 | -6.81 | 1.3616 | +0.017 | +0.7 | +0.02 | 1.362 |
+
+`signoff sim signoff/junco_wake.toml clamp -j 3`, extracted multiplier and limiter, schematic for the other blocks, 2026-12-24; each corner took about 6 minutes on one core. The pin absorbs about -2.2 dBm of the 0 dBm available at every corner.
+
+The row is met by the multiplier alone. The rail settles more than 150 mV below the limiter's onset (1.80 V), so the clamp is idle at 0 dBm, and no fault of the limiter can fail this row. Both limiter faults planned for it (the clamp's drain left open, the OTA input on the wrong joint of the divider) stay in the macro's configuration as listed misses, and the limiter's own configuration catches them: the clamp's drain left open fails a new row, clamp_sink (the rail at 1 mA of clamp current must stay at or below 1.95 V; 1.818, 1.819 and 1.823 V at ss_cold, tt and ff_hot, extracted), and the wrong joint fails the onset row. The clamp is exercised by fed currents in the limiter_loop and limiter_start benches.
+
+At ff_hot the rail settles at 1.36 V, below the 1.40 V floor of the regulation range. That failure belongs to the multiplier and has its own note ('Multiplier: the rail sags in a strong field').
+
+Two versions of the search were tried at tt before this one. With held levels of 1.60 and 1.70 V, the level at ff_hot lay far below both of them (held current -5.5 uA at 1.60 V). With three levels of 1.30, 1.50 and 1.70 V, each step held for 0.6 us, the later levels had not settled (the held current at 1.50 V moved by 0.22 uA in the last 100 cycles), and the first judged start at tt missed its level by 9.0 mV, so the search needed a second judged run and took 10.4 minutes.
