@@ -11,7 +11,7 @@ NETLISTS := $(patsubst %,build/cells/%.spice,$(CELLS)) build/cells/wake_ctrl.spi
 
 export TMPDIR := /tmp
 
-.PHONY: all netlists layout logic sim test tests signoff stages lnet sensitivity limiter-step crossings clean
+.PHONY: all netlists layout logic flow sim test tests signoff stages lnet sensitivity limiter-step crossings clean
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := build/layout/multiplier/multiplier.gds build/layout/limiter.gds
@@ -63,6 +63,10 @@ build/cells/wake_ctrl.spice: build/logic/wake_ctrl.v flow/verilog_to_spice.tcl
 	tclsh flow/verilog_to_spice.tcl $< $(STDCELLS)/spice/sky130_fd_sc_hd.spice $@
 
 logic: build/cells/wake_ctrl.spice
+
+# The stock OpenROAD flow, from the RTL to a routed and checked GDS in build/flow
+flow:
+	tclsh flow/orfs.tcl build/flow
 
 # MAIN JOB
 sim: netlists
