@@ -35,15 +35,44 @@ foreach target {finish drc} {
     }
 }
 
-# REPORTS
 set reports [file join $work reports sky130hd wake_ctrl base]
 set logs [file join $work logs sky130hd wake_ctrl base]
+set results [file join $work results sky130hd wake_ctrl base]
+
+# LVS
+# The stock flow's own LVS fails as installed, so Magic extracts the final GDS and Netgen compares
+# it with the final netlist, written as SPICE on the flow's supply nets VDD and VSS.
+set lvs [file join $work lvs]
+file mkdir $lvs
+set cells [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+set env(LVS_GDS) [file join $results 6_final.gds]
+set env(LVS_DIR) $lvs
+if {[catch {
+    exec timeout 300 magic -dnull -noconsole -rcfile [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc] \
+        [file join $root flow extract.tcl] >& [file join $lvs extract.log]
+    exec tclsh [file join $root flow verilog_to_spice.tcl] [file join $results 6_final.v] $cells \
+        [file join $lvs final.spice] VDD VSS
+    set handle [open [file join $lvs reference.spice] w]
+    puts $handle "* final netlist of the flow on the kit's cells\n.include $cells\n.include [file join $lvs final.spice]"
+    close $handle
+    if {![file exists [file join $lvs wake_ctrl.ext.spice]]} {
+        error "Magic wrote no extraction, see [file join $lvs extract.log]"
+    }
+    exec timeout 300 netgen -batch lvs "[file join $lvs wake_ctrl.ext.spice] wake_ctrl" "[file join $lvs reference.spice] wake_ctrl" \
+        [file join $env(PDK_ROOT) sky130A libs.tech netgen sky130A_setup.tcl] [file join $lvs lvs.out] >& [file join $lvs netgen.log]
+} message]} {
+    puts stderr "LVS did not run: $message"
+    exit 1
+}
+
+# REPORTS
 if {[catch {
     set finish [orfs::read_file [file join $reports 6_finish.rpt]]
     orfs::check_corners [orfs::read_file [file join $logs 6_report.log]] $corners
     set slacks [orfs::slacks $finish]
     set counts [orfs::violations [orfs::read_file [file join $logs 5_2_route.log]] $finish \
         [orfs::read_file [file join $reports 6_drc_count.rpt]] [orfs::read_file [file join $reports 6_drc.lyrdb]]]
+    dict set counts lvs [expr {![orfs::lvs_match [orfs::read_file [file join $lvs lvs.out]]]}]
 } message]} {
     puts stderr "flow reports: $message"
     exit 1

@@ -145,3 +145,19 @@ proc orfs::violations {route_log finish_report drc_count drc_database} {
     dict set counts drc $drc
     return $counts
 }
+
+# Netgen's verdict: 1 where the circuits match uniquely with no property error, 0 otherwise.
+proc orfs::lvs_match {report} {
+    set verdicts [regexp -all -line -inline {^Final result:\s*(.*)$} $report]
+    if {[llength $verdicts] != 2} {
+        error "LVS report holds [expr {[llength $verdicts] / 2}] final results, not one"
+    }
+    set verdict [string trim [lindex $verdicts 1]]
+    if {$verdict eq ""} {
+        error "LVS report gives no verdict"
+    }
+    if {[regexp {Property errors were found} $report]} {
+        return 0
+    }
+    return [expr {$verdict eq "Circuits match uniquely."}]
+}

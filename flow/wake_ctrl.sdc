@@ -1,7 +1,8 @@
 current_design wake_ctrl
 
 # wake_ctrl has no clock. A virtual clock with input and output delays times every path from a
-# pin to a pin. The minimum delays are zero, so the hold check sees the cells' own shortest path.
+# pin to a pin. Its period is far shorter than the microseconds in which the analog blocks move, and
+# the minimum delays are zero, so the hold check sees the cells' own shortest path.
 set period 20.0
 create_clock -name virtual -period $period
 set_input_delay -max [expr {0.2 * $period}] -clock virtual [all_inputs]

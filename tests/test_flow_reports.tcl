@@ -81,3 +81,21 @@ case flow_violations_reject_garbled {
     expect_error {orfs::violations $::route $::finish 1 ""}
     expect_error {orfs::violations $::route $::finish 1 [string map {<category> <group>} $::drc]}
 }
+
+# LVS
+case flow_lvs_verdict {
+    set report [orfs::read_file [case_file flow_lvs.out]]
+    expect {[orfs::lvs_match $report] == 1} "unique match"
+    expect {[orfs::lvs_match [string map {"Circuits match uniquely." "Netlists do not match."} $report]] == 0}
+    expect {[orfs::lvs_match [string map {"Circuits match uniquely." "Top level cell failed pin matching."} $report]] == 0}
+    expect {[orfs::lvs_match "$report\nProperty errors were found.\n"] == 0}
+    expect {[orfs::lvs_match [string map {"Final result: " "Final result:\n"} $report]] == 1} "verdict on the next line"
+}
+
+case flow_lvs_rejects_garbled {
+    set report [orfs::read_file [case_file flow_lvs.out]]
+    expect_error {orfs::lvs_match ""}
+    expect_error {orfs::lvs_match [string map {"Final result" "Result"} $report]}
+    expect_error {orfs::lvs_match "$report\n$report"}
+    expect_error {orfs::lvs_match "Final result:\n"}
+}
