@@ -1,0 +1,43 @@
+# Control logic
+
+wake_ctrl (rtl/wake_ctrl.sv) is combinational and runs from the rail, so it keeps working while vreg is down. Yosys maps it to sky130_fd_sc_hd cells at the slow 1.40 V Liberty (flow/synth.tcl), and flow/verilog_to_spice.tcl writes that netlist as SPICE for the transistor runs.
+
+| Port | Direction | Function |
+|---|---|---|
+| pd | in | power-down pin, active high |
+| por_ok | in | POR decision, with hysteresis |
+| ref_ok | in | reference core current established |
+| vreg_hi | in | vreg above about 1.0 V |
+| ldo_en | out | !pd |
+| por_en | out | !pd |
+| boost | out | !pd & !por_ok & !vreg_hi, pulls the LDO pass gate on to charge creg |
+| rst | out | pd \| !por_ok \| !ref_ok, holds rst_n low |
+
+## Logic bench
+
+The logic bench (`signoff sim signoff/junco_wake.toml logic --corner tt`, bench/logic.tcl) runs bench/logic_tb.sv in Icarus twice, once on the RTL and once on the Yosys netlist of the transistor runs with the kit's functional cell models (1 ns a cell). The model junco_wake_model closes the loop. Its parameter file comes from blocks::characterise, which simulates the blocks at the corner, so no figure is typed in.
+
+The bench checks the following:
+
+- every combination of the four inputs on a lone wake_ctrl against the intended table above;
+- power-up in the field with pd low, a 1 us power-down pulse with creg charged, a long power-down until vreg_hi falls, and loss and return of the field;
+- at every 50 ns sample of the sequences, the outputs against the table once the inputs have held for 20 ns, and rst_n low while rst is asserted;
+- reset release within the specification's 20 us after pd falls, and vreg settled in the window of 1.14 to 1.26 V with no boost after the short pulse.
+
+A failed check adds to logic.failures. The reset test drives pd high on the lone instance with every mix of 0, 1 and unknown on por_ok, ref_ok and vreg_hi (27 cases). Every output must be known and in its power-down state. In the sequences, which start in power-down with the model's outputs not yet settled, an unknown ldo_en, por_en, boost, rst or rst_n at any sample counts too. Both counts sum over the two views. A run that fails to compile, stops early or reports a fatal error makes the bench exit non-zero.
+
+## OpenROAD flow
+
+flow/orfs.tcl (`make flow`, or the bench flow) takes the RTL through the stock flow of $FLOW_HOME on platform sky130hd, then runs KLayout's DRC, Magic's extraction and a Netgen LVS against the final netlist. The flow's own `make lvs` fails as installed, which is why the LVS goes through Magic and Netgen.
+
+wake_ctrl has no clock. A virtual clock of 20 ns with input and output delays of 4 ns times every pin-to-pin path, with 5 % derate on both sides. Minimum delays are zero, so the hold check sees the cells' own shortest path. Timing uses two corners in one session. The slow one is ss at -40 C and 1.40 V, the rail's lowest. The fast one is ff at -40 C and 1.95 V, the limiter's highest. The stock synthesis maps on the platform's typical Liberty and adds port buffers, so the routed netlist differs from the one in the transistor runs.
+
+The bench reads the finish report and the logs. The worst setup and hold slack must come from a path between two constrained ports, so an empty path set, an unconstrained path or an infinite slack is an error rather than a figure. flow.violations sums the router's last count, the antenna check, the slew, capacitance and fanout violations at the finish, the KLayout DRC count and an LVS mismatch.
+
+| Figure | Value | Limit |
+|---|---|---|
+| violations (route, antenna, slew, capacitance, fanout, DRC, LVS) | 0 | 0 |
+| worst setup slack, slow corner | 9.13 ns | at least 0 |
+| worst hold slack, fast corner | 0.33 ns | at least 0 |
+
+These come from `signoff sim signoff/junco_wake.toml flow --corner tt` on 2026-12-24, on the routed layout with OpenRCX parasitics. The run takes about 70 s of CPU.
