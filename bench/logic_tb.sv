@@ -119,6 +119,7 @@ module logic_tb;
 
   realtime mark;
   int rises, falls;
+  real ramp;
 
   initial begin
     {t_pd, t_por_ok, t_ref_ok, t_vreg_hi} = 4'bxxxx;
@@ -196,6 +197,30 @@ module logic_tb;
     check(boost_rises == rises + 1, $sformatf("long power-down: boost rose %0d times", boost_rises - rises));
     settle(50e3, "long power-down");
     check(vreg_peak <= VREG_HIGH, $sformatf("long power-down: vreg peaked at %.4f V", vreg_peak));
+
+    // FALLING VREG
+    // vreg is forced down a ramp of 10 mV/us with the carrier on and pd low, as under a load that
+    // the rail cannot carry. Reset must be asserted by the bottom of the ramp, and boost must
+    // bring vreg back once the ramp is released.
+    falls = rst_n_falls;
+    rises = boost_rises;
+    ramp = model.vreg;
+    force model.vreg = ramp;
+    while (ramp > 0.6) begin
+      #(100);
+      ramp -= 0.001;
+    end
+    #(STEADY);
+    check(rst_n === 1'b0 && rst_n_falls == falls + 1, "falling vreg: rst_n not asserted once");
+    check(boost === 1'b1, "falling vreg: boost off with vreg at 0.6 V");
+    release model.vreg;
+    mark = $realtime;
+    vreg_peak = 0;
+    `WAIT_FOR(rst_n === 1'b1, WAKE, "falling vreg: rst_n not released in time")
+    $display("falling_vreg_release_us = %.3f", ($realtime - mark) / 1e3);
+    check(boost_rises == rises + 1, $sformatf("falling vreg: boost rose %0d times", boost_rises - rises));
+    settle(50e3, "falling vreg");
+    check(vreg_peak <= VREG_HIGH, $sformatf("falling vreg: vreg peaked at %.4f V", vreg_peak));
 
     // FIELD LOSS
     falls = rst_n_falls;

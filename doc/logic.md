@@ -20,11 +20,11 @@ The logic bench (`signoff sim signoff/junco_wake.toml logic --corner tt`, bench/
 The bench checks the following:
 
 - every combination of the four inputs on a lone wake_ctrl against the intended table above;
-- power-up in the field with pd low, a 1 us power-down pulse with creg charged, a long power-down until vreg_hi falls, and loss and return of the field;
+- power-up in the field with pd low, a 1 us power-down pulse with creg charged, a long power-down until vreg_hi falls, a falling vreg, and loss and return of the field;
 - at every 50 ns sample of the sequences, the outputs against the table once the inputs have held for 20 ns, and rst_n low while rst is asserted;
 - reset release within the specification's 20 us after pd falls, and vreg settled in the window of 1.14 to 1.26 V with no boost after the short pulse.
 
-A failed check adds to logic.failures. The reset test drives pd high on the lone instance with every mix of 0, 1 and unknown on por_ok, ref_ok and vreg_hi (27 cases). Every output must be known and in its power-down state. In the sequences, which start in power-down with the model's outputs not yet settled, an unknown ldo_en, por_en, boost, rst or rst_n at any sample counts too. Both counts sum over the two views. A run that fails to compile, stops early or reports a fatal error makes the bench exit non-zero.
+For the falling vreg, the bench forces the model's vreg down a ramp of 10 mV/us to 0.6 V with the carrier on, as under a load that the rail cannot carry. Reset must be asserted once by the bottom, and boost must bring vreg back after the force is released. A failed check adds to logic.failures. The reset test drives pd high on the lone instance with every mix of 0, 1 and unknown on por_ok, ref_ok and vreg_hi (27 cases). Every output must be known and in its power-down state. In the sequences, which start in power-down with the model's outputs not yet settled, an unknown ldo_en, por_en, boost, rst or rst_n at any sample counts too. Both counts sum over the two views. A run that fails to compile, stops early or reports a fatal error makes the bench exit non-zero.
 
 ## OpenROAD flow
 
