@@ -1,64 +1,117 @@
-// Class-C conduction solver of the Dickson multiplier, per-corner diode fit.
-module multiplier_solver;
+// Class-C conduction model of the Dickson multiplier, with its parameter file.
 
-  real von, rd;                  // forward fit (V, ohm)
-  real reverse_volts[0:999], reverse_amps[0:999]; // reverse branch table, ascending
-  integer reverse_points;
-  string leak_file;
-  real coupling, node_cap, bottom_cap; // per stage (F)
-  real vout, iload, freq;
-  integer stages;
+// PARAMETER FILE
+// One "key value" pair a line, SI units. A line that is not exactly a key and a number is fatal,
+// and so is a key that is asked for and missing.
+module model_params;
+
+  string names[0:1999];
+  real values[0:1999];
+  integer size = 0;
+
+  function automatic bit is_number(input string word);
+    real value;
+    string tail;
+    is_number = $sscanf(word, "%f%s", value, tail) == 1;
+  endfunction
+
+  task automatic load(input string path);
+    integer handle, count, line_number;
+    string line, key, word, rest;
+    real value;
+    handle = $fopen(path, "r");
+    if (handle == 0) $fatal(1, "cannot read the parameter file %s", path);
+    line_number = 0;
+    while ($fgets(line, handle)) begin
+      line_number = line_number + 1;
+      count = $sscanf(line, "%s %s %s", key, word, rest);
+      if (count <= 0) continue;
+      if (count != 2 || !is_number(word))
+        $fatal(1, "%s line %0d is not a key and a number: %s", path, line_number, line);
+      if (size > 1999) $fatal(1, "%s holds more than 2000 keys", path);
+      void'($sscanf(word, "%f", value));
+      names[size] = key;
+      values[size] = value;
+      size = size + 1;
+    end
+    $fclose(handle);
+  endtask
+
+  function automatic real get(input string key);
+    integer k;
+    for (k = 0; k < size; k = k + 1)
+      if (names[k] == key) return values[k];
+    $fatal(1, "the parameter file has no key %s", key);
+    return 0.0;
+  endfunction
+
+  function automatic real positive(input string key);
+    positive = get(key);
+    if (positive <= 0.0) $fatal(1, "parameter %s is %g, not positive", key, positive);
+  endfunction
+
+endmodule
+
+
+// CONDUCTION EQUATIONS
+// Each of the 2N diodes sits at the bias -Vout/2N and is driven with the node amplitude Vd. The
+// forward branch is the piecewise-linear fit (Von, Rd) of the corner's swept diode, the reverse
+// branch its swept reverse current.
+module class_c;
 
   localparam real PI = 3.14159265358979;
-  localparam integer STEPS = 720;
+
+  model_params keys();
+
+  real von, rd;                                   // forward fit (V, ohm)
+  real coupling, node_cap, bottom_cap, frequency; // per stage (F), carrier (Hz)
+  integer stages;
+  integer steps = 720;                            // points of a cycle in the reverse integrals
+  real reverse_volts[0:1999], reverse_amps[0:1999];
+  integer reverse_points = 0;
+
+  task automatic load(input string path);
+    integer k;
+    keys.load(path);
+    von = keys.get("von_v");
+    rd = keys.positive("rd_ohm");
+    coupling = keys.positive("coupling_f");
+    node_cap = keys.positive("node_cap_f");
+    bottom_cap = keys.get("bottom_cap_f");
+    frequency = keys.positive("frequency_hz");
+    stages = $rtoi(keys.positive("stages"));
+    reverse_points = $rtoi(keys.get("reverse_count"));
+    if (reverse_points < 2 || reverse_points > 2000)
+      $fatal(1, "the reverse table has %0d points", reverse_points);
+    for (k = 0; k < reverse_points; k = k + 1) begin
+      reverse_volts[k] = keys.get($sformatf("reverse_v_%0d", k));
+      reverse_amps[k] = keys.get($sformatf("reverse_a_%0d", k));
+      if (k > 0 && reverse_volts[k] <= reverse_volts[k - 1])
+        $fatal(1, "the reverse table is not ascending at %g V", reverse_volts[k]);
+    end
+  endtask
 
   // REVERSE BRANCH
-  // The reversed diode's drain junction is forward biased, so its current comes from the swept table.
-  // Beyond the table it grows on the last segment's slope.
+  // The reversed diode's drain junction is forward biased, so its current comes from the swept
+  // table. Beyond the table it grows on the last segment's slope.
   function automatic real reverse_current(input real vdiode);
     real vr;
-    integer k;
+    integer low, high, middle;
     vr = -vdiode;
     reverse_current = 0.0;
-    if (vr > 0.0 && reverse_points > 1) begin
-      k = 1;
-      while (k < reverse_points - 1 && reverse_volts[k] < vr) k = k + 1;
-      reverse_current = reverse_amps[k - 1] + (reverse_amps[k] - reverse_amps[k - 1])
-                        * (vr - reverse_volts[k - 1]) / (reverse_volts[k] - reverse_volts[k - 1]);
+    if (vr > 0.0) begin
+      low = 0;
+      high = reverse_points - 1;
+      while (high - low > 1) begin
+        middle = (low + high) / 2;
+        if (reverse_volts[middle] < vr) low = middle;
+        else high = middle;
+      end
+      reverse_current = reverse_amps[low] + (reverse_amps[high] - reverse_amps[low])
+                        * (vr - reverse_volts[low]) / (reverse_volts[high] - reverse_volts[low]);
       if (reverse_current < 0.0) reverse_current = 0.0;
     end
   endfunction
-
-  task automatic read_reverse(input string path);
-    integer handle, count;
-    real volts, amps;
-    reverse_points = 0;
-    handle = $fopen(path, "r");
-    if (handle == 0) begin
-      $display("error: cannot read %s", path);
-      $finish;
-    end
-    while (!$feof(handle)) begin
-      count = $fscanf(handle, "%f %f\n", volts, amps);
-      if (count == 2) begin
-        if (reverse_points > 0 && volts <= reverse_volts[reverse_points - 1]) begin
-          $display("error: %s is not ascending at %g V", path, volts);
-          $finish;
-        end
-        reverse_volts[reverse_points] = volts;
-        reverse_amps[reverse_points] = amps;
-        reverse_points = reverse_points + 1;
-      end else if (count != -1) begin
-        $display("error: %s has a line that is not two numbers", path);
-        $finish;
-      end
-    end
-    $fclose(handle);
-    if (reverse_points < 2) begin
-      $display("error: %s holds fewer than two points", path);
-      $finish;
-    end
-  endtask
 
   // Mean reverse current, or with weighted set the mean power that the carrier puts into it. The
   // reverse current runs from cathode to anode while the drive is low, so that power is positive
@@ -67,22 +120,23 @@ module multiplier_solver;
     real sum, theta, vdiode;
     integer k;
     sum = 0.0;
-    for (k = 0; k < STEPS; k = k + 1) begin
-      theta = 2.0 * PI * (k + 0.5) / STEPS;
+    for (k = 0; k < steps; k = k + 1) begin
+      theta = 2.0 * PI * (k + 0.5) / steps;
       vdiode = bias + amplitude * $cos(theta);
       if (weighted) sum = sum - amplitude * $cos(theta) * reverse_current(vdiode);
       else sum = sum + reverse_current(vdiode);
     end
-    leak_average = sum / STEPS;
+    leak_average = sum / steps;
   endfunction
 
-  // CONDUCTION
-  // Forward current and power of one diode, with x = (Von - Vbias)/Vd. The paper's Eq. (9) is
-  // printed without its factor Vd, which the integral of Eq. (8) gives.
+  // FORWARD BRANCH
+  // With x = (Von - Vbias)/Vd. The paper's Eq. (9) is printed without its factor Vd, which the
+  // integral of Eq. (8) gives.
   function automatic real forward_current(input real amplitude, input real bias);
     real x;
     x = (von - bias) / amplitude;
     if (x >= 1.0) forward_current = 0.0;
+    else if (x <= -1.0) forward_current = (bias - von) / rd;
     else forward_current = amplitude / (PI * rd) * ($sqrt(1.0 - x * x) - x * $acos(x));
   endfunction
 
@@ -90,95 +144,66 @@ module multiplier_solver;
     real x;
     x = (von - bias) / amplitude;
     if (x >= 1.0) forward_power = 0.0;
+    else if (x <= -1.0) forward_power = amplitude * amplitude / (2.0 * rd);
     else forward_power = amplitude * amplitude / (2.0 * PI * rd) * ($acos(x) - x * $sqrt(1.0 - x * x));
   endfunction
 
+  // CHAIN
   function automatic real net_current(input real amplitude, input real bias);
     net_current = forward_current(amplitude, bias) - leak_average(amplitude, bias, 0);
   endfunction
 
-  // SOLUTION
-  real bias, low, high, amplitude, divider, vrf, power, forward, reverse, phi, cin, rin, reverse_peak, peak, net;
-  integer k, iteration;
+  function automatic real pin_power(input real amplitude, input real bias);
+    pin_power = 2.0 * stages * (forward_power(amplitude, bias) + leak_average(amplitude, bias, 1));
+  endfunction
 
-  initial begin
-    von = 0.3; rd = 1e3;
-    reverse_points = 0;
-    coupling = 450e-15; node_cap = 15e-15; bottom_cap = 5e-15;
-    vout = 1.5; iload = 10e-6; freq = 915e6; stages = 5;
-    void'($value$plusargs("von=%f", von));
-    void'($value$plusargs("rd=%f", rd));
-    if ($value$plusargs("leak_file=%s", leak_file)) read_reverse(leak_file);
-    void'($value$plusargs("coupling=%f", coupling));
-    void'($value$plusargs("node_cap=%f", node_cap));
-    void'($value$plusargs("bottom_cap=%f", bottom_cap));
-    void'($value$plusargs("vout=%f", vout));
-    void'($value$plusargs("iload=%f", iload));
-    void'($value$plusargs("freq=%f", freq));
-    void'($value$plusargs("stages=%d", stages));
+  // The coupling capacitor and the node capacitance divide the pin amplitude.
+  function automatic real divider();
+    divider = coupling / (coupling + node_cap);
+  endfunction
 
-    if (stages < 1 || rd <= 0.0 || iload <= 0.0 || coupling <= 0.0) begin
-      $display("error: bad inputs stages=%0d rd=%g iload=%g coupling=%g", stages, rd, iload, coupling);
-      $finish;
-    end
+  function automatic real input_capacitance();
+    input_capacitance = stages * (coupling * node_cap / (coupling + node_cap) + bottom_cap);
+  endfunction
 
-    // Every diode is biased by -Vout/2N and driven with the node amplitude Vd.
+  // Smallest node amplitude that delivers iload at vout, or -1 if none does. The reverse current
+  // grows faster than the forward current at large amplitudes, so the net current is not
+  // monotonic: the walk stops once it has fallen to half its peak below the load, or has stayed
+  // negative for 0.5 V above turn-on. peak holds the highest net current met on the walk.
+  real peak, peak_amplitude;
+
+  function automatic real amplitude_for(input real vout, input real iload);
+    real bias, low, high, net, middle;
+    integer iteration;
     bias = -vout / (2.0 * stages);
-
-    // Walk up to the first amplitude that delivers the load, then bisect. The leakage grows faster
-    // than the forward current at large amplitudes, so the net current is not monotonic.
-    // The walk stops once the net current has fallen to half its peak below the load, or has
-    // stayed negative for 0.5 V above turn-on.
     low = von - bias;
+    if (low < 0.005) low = 0.005;
     high = low;
-    peak = 0.0;
+    peak = -1.0;
+    peak_amplitude = high;
     net = net_current(high, bias);
     while (net < iload && high < von - bias + 4.0 && !(peak > 0.0 && net < 0.5 * peak)
            && !(peak <= 0.0 && high > von - bias + 0.5)) begin
-      if (net > peak) peak = net;
+      if (net > peak) begin
+        peak = net;
+        peak_amplitude = high;
+      end
       low = high;
       high = high + 0.005;
       net = net_current(high, bias);
     end
-    if (net < iload) begin
-      $display("error: no amplitude up to %g V delivers %g A", high, iload);
-      $finish;
+    if (net > peak) begin
+      peak = net;
+      peak_amplitude = high;
     end
+    if (net < iload) return -1.0;
     for (iteration = 0; iteration < 40; iteration = iteration + 1) begin
-      amplitude = 0.5 * (low + high);
-      if (net_current(amplitude, bias) < iload) low = amplitude;
-      else high = amplitude;
+      middle = 0.5 * (low + high);
+      if (net_current(middle, bias) < iload) low = middle;
+      else high = middle;
     end
-    amplitude = 0.5 * (low + high);
-
-    // The coupling capacitor and the node parasitics divide the pin amplitude.
-    divider = coupling / (coupling + node_cap);
-    vrf = amplitude / divider;
-    forward = forward_power(amplitude, bias);
-    reverse = leak_average(amplitude, bias, 1);
-    power = 2.0 * stages * (forward + reverse);
-    phi = 2.0 * $acos((von - bias) / amplitude) * 180.0 / PI;
-    cin = stages * (coupling * node_cap / (coupling + node_cap) + bottom_cap);
-    rin = vrf * vrf / (2.0 * power);
-    reverse_peak = amplitude - bias;
-
-    $display("vd_v = %.6e", amplitude);
-    $display("vrf_v = %.6e", vrf);
-    $display("pin_w = %.6e", power);
-    $display("forward_w = %.6e", forward);
-    $display("reverse_w = %.6e", reverse);
-    $display("pin_dbm = %.6f", 10.0 * $log10(power / 1e-3));
-    $display("eff_pct = %.6f", 100.0 * vout * iload / power);
-    $display("phi_deg = %.4f", phi);
-    $display("leak_a = %.6e", leak_average(amplitude, bias, 0));
-    $display("reverse_peak_v = %.6f", reverse_peak);
-    $display("cin_f = %.6e", cin);
-    $display("rin_ohm = %.6e", rin);
-    for (k = 1; k <= stages; k = k + 1) begin
-      $display("node_a%0d_v = %.6f", k, (k - 0.5) * vout / stages);
-      $display("node_b%0d_v = %.6f", k, k * vout / stages);
-    end
-    $finish;
-  end
+    return 0.5 * (low + high);
+  endfunction
 
 endmodule
+

@@ -3,8 +3,7 @@
 set model [file dirname [file normalize [info script]]]
 set root [file dirname $model]
 set here [file join $root bench]
-source [file join $model diode.tcl]
-source [file join $here lnet.tcl]
+source [file join $model blocks.tcl]
 
 set dir [file join $root build stages]
 file mkdir $dir
@@ -45,7 +44,7 @@ set bottom_cap [expr {$bottom_area + $bottom_edge}]
 # SOLVER FOR EACH CORNER, POINT AND COUNT
 # The fit window follows the peak currents of a conduction angle near 60 degrees at each point's load.
 set solver [file join $dir solver.vvp]
-exec iverilog -g2012 -o $solver [file join $root model multiplier.sv]
+exec iverilog -g2012 -o $solver [file join $root model multiplier.sv] [file join $root model solver.sv]
 set model [dict create]
 set source [dict create]
 set fits [dict create]
@@ -71,9 +70,12 @@ foreach corner $corners {
         lassign [dict get $fits $corner $point] von rd
         foreach count $counts {
             set well [expr {$well_scale * [diode::mean_pump_well $width $count [dict get $point_vout $point]]}]
-            set output [exec vvp -n $solver +von=$von +rd=$rd +leak_file=[file join $corner_dir reverse.txt] \
-                +coupling=$coupling +node_cap=[expr {$device_cap + $well}] +bottom_cap=$bottom_cap +stages=$count \
-                +vout=[dict get $point_vout $point] +iload=[dict get $point_iload $point] +freq=915e6]
+            set keys [dict create stages $count von_v $von rd_ohm $rd coupling_f $coupling \
+                node_cap_f [expr {$device_cap + $well}] bottom_cap_f $bottom_cap frequency_hz 915e6]
+            set keys [dict merge $keys [blocks::reverse_keys [file join $corner_dir reverse.txt]]]
+            set params [blocks::write_params [file join $corner_dir $point$count.txt] $keys]
+            set output [exec vvp -n $solver +params=$params \
+                +vout=[dict get $point_vout $point] +iload=[dict get $point_iload $point]]
             if {[regexp -line {^error: no amplitude.*$} $output]} {
                 dict set model $point $corner $count none
                 dict set source $point $corner $count none

@@ -1,0 +1,558 @@
+set blocks_here [file dirname [file normalize [info script]]]
+source [file join $blocks_here diode.tcl]
+source [file join [file dirname $blocks_here] bench lnet.tcl]
+unset blocks_here
+
+namespace eval blocks {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable code 8                ;# trim code when the caller has none
+    variable half_logic 0.5        ;# logic outputs are read at half the rail
+    variable feed_low 10e-6        ;# clamp feeds, the field's few microamps to 0 dBm
+    variable feed_high 100e-6
+    variable bottom 0.2            ;# lowest rail of the reference's ramp (V)
+}
+
+# NUMBERS IN NETLISTS
+# A SPICE value with its scale letter, or a quoted or braced product of such values and kit
+# parameters as the schematic writes its corner-scaled estimates. Returns an expression.
+proc blocks::value {text} {
+    set text [string trim $text "'{} "]
+    set scales {t e12 g e9 meg e6 k e3 m e-3 u e-6 n e-9 p e-12 f e-15 a e-18}
+    set terms {}
+    foreach term [split $text "*/"] {
+        if {[regexp -nocase {^([0-9.]+(?:e[+-]?[0-9]+)?)(t|g|meg|k|m|u|n|p|f|a)?$} $term -> number scale]} {
+            if {![string is double -strict $number]} {
+                error "value '$text' holds a number that is not one: $number"
+            }
+            if {$scale ne {}} {
+                append number [dict get $scales [string tolower $scale]]
+            }
+            lappend terms $number
+        } elseif {[regexp {^[A-Za-z_][A-Za-z0-9_]*$} $term]} {
+            lappend terms $term
+        } else {
+            error "value '$text' cannot be read"
+        }
+    }
+    set operators [regexp -all -inline {[*/]} $text]
+    set expression [lindex $terms 0]
+    foreach operator $operators term [lrange $terms 1 end] {
+        append expression $operator $term
+    }
+    return $expression
+}
+
+# MULTIPLIER CELL
+# Reads the stage count, the diode, the coupling capacitor and the plain capacitors of one stage
+# from the multiplier's subcircuit, as the schematic or the extraction writes it. The pump nets
+# keep their names in both. Node groups are kept as lists of expressions, for the corner to value.
+proc blocks::multiplier_cell {netlist} {
+    if {![regexp {(?iw)^\.subckt\s+multiplier\s+rf\s+vrect\s+vss\s*$(.*?)^\.ends} $netlist -> body]} {
+        error "the netlist has no multiplier subcircuit"
+    }
+    set body [regsub -all {\n\+} $body " "]
+    set stages [macro::stages $body]
+    set cell [dict create stages $stages node {} coupling_extra {} bottom {}]
+
+    # DIODE INTO THE FIRST PUMP NODE
+    set diode {}
+    foreach line [split $body \n] {
+        if {[regexp -nocase {^x\S*\s+(\S+)\s+(\S+)\s+pump1\s+(\S+)\s+sky130_fd_pr__nfet_01v8_lvt\s+(.*)$} $line -> drain gate bulk rest]
+            && [string equal -nocase $drain $gate]} {
+            set diode [list $drain $bulk $rest]
+            break
+        }
+    }
+    if {$diode eq {}} {
+        error "no diode into pump1 in the multiplier"
+    }
+    lassign $diode anode bulk rest
+    foreach {key pattern} {width {\mw=([0-9.]+)} length {\ml=([0-9.]+)} fingers {\mnf=([0-9]+)}} {
+        if {![regexp -nocase $pattern $rest -> number]} {
+            error "the diode into pump1 has no [string index $key 0]= value"
+        }
+        dict set cell $key $number
+    }
+    if {[string equal -nocase $bulk pump1]} {
+        dict set cell body cathode
+    } elseif {[string equal -nocase $bulk $anode]} {
+        dict set cell body anode
+    } else {
+        error "the diode into pump1 has its body on $bulk, neither of its ends"
+    }
+
+    # COUPLING CAPACITOR
+    set found 0
+    foreach line [split $body \n] {
+        if {[regexp -nocase {^x\S*\s+(pump1\s+rf|rf\s+pump1)\s+(sky130_fd_pr__cap_mim_m3_1)\s+(.*)$} $line -> nodes device rest]
+            && [regexp -nocase {\mw=([0-9.]+)} $rest -> cap_w] && [regexp -nocase {\ml=([0-9.]+)} $rest -> cap_l]} {
+            dict set cell coupling_device "$device W=$cap_w L=$cap_l"
+            set found 1
+            break
+        }
+    }
+    if {!$found} {
+        error "no coupling capacitor from pump1 to rf in the multiplier"
+    }
+
+    # PLAIN CAPACITORS
+    # Pump-node capacitors to the pin add to the coupling capacitor, the others load the node.
+    # Pin capacitors that reach no pump node are the bottom plates and the wiring of the pin. The
+    # pump nodes swing together, so a capacitor between two of them carries no carrier current.
+    foreach line [split $body \n] {
+        if {![regexp -nocase {^c\S*\s+(\S+)\s+(\S+)\s+(\S+)} $line -> first second text]} {
+            continue
+        }
+        set first [string tolower $first]
+        set second [string tolower $second]
+        set expression [blocks::value $text]
+        set pumps [lsearch -all -inline -regexp [list $first $second] {^pump[0-9]+$}]
+        if {[llength $pumps] == 1} {
+            if {"rf" in [list $first $second]} {
+                dict lappend cell coupling_extra $expression
+            } else {
+                dict lappend cell node $expression
+            }
+        } elseif {[llength $pumps] == 0 && "rf" in [list $first $second]} {
+            dict lappend cell bottom $expression
+        }
+    }
+    return $cell
+}
+
+# The mean pump-node capacitance of a chain at typical, from the schematic's own law. A netlist
+# that carries its wells (the extraction, or the schematic's estimates) needs none added.
+proc blocks::added_well {cell rail} {
+    if {[llength [dict get $cell node]] >= [dict get $cell stages]} {
+        return 0.0
+    }
+    return [diode::mean_pump_well [dict get $cell width] [dict get $cell stages] $rail [dict get $cell fingers]]
+}
+
+# Capacitances of one stage at the corner: the coupling device and the sums of each group,
+# each divided by the stage count. Returns coupling, node and bottom in F.
+proc blocks::stage_caps {dir header cell} {
+    set stages [dict get $cell stages]
+    set text "* junco-wake multiplier stage capacitances\n$header\n"
+    append text "xcc node_c 0 [dict get $cell coupling_device]\nvc node_c 0 dc 0 ac 1\n"
+    foreach group {coupling_extra node bottom} {
+        set terms [dict get $cell $group]
+        if {[llength $terms] == 0} { set terms 0 }
+        append text "c_$group node_$group 0 {([join $terms +])/$stages}\nv_$group node_$group 0 dc 0 ac 1\n"
+    }
+    append text ".control\nac lin 1 915e6 915e6\n"
+    foreach source {vc v_coupling_extra v_node v_bottom} {
+        append text "let ${source}_f = -imag(i($source))/(2*pi*915e6)\nprint ${source}_f\n"
+    }
+    append text ".endc\n.end\n"
+    set values [spice::run $dir stage_caps $text]
+    return [list \
+        [expr {[spice::get $values vc_f] + [spice::get $values v_coupling_extra_f]}] \
+        [spice::get $values v_node_f] \
+        [spice::get $values v_bottom_f]]
+}
+
+# Diode fit, reverse table and stage capacitances of the multiplier in the netlist, at the corner
+# of header, as key and value pairs. The fit spans the peak currents of a conduction angle near
+# 60 degrees at iload; the line through the low currents misses the exponential knee.
+proc blocks::multiplier {dir header netlist rail iload} {
+    set cell [blocks::multiplier_cell $netlist]
+    set diode::length [dict get $cell length]
+    set diode::fingers [dict get $cell fingers]
+    set well [blocks::added_well $cell $rail]
+    set data [diode::characterise $dir $header [dict get $cell width] 1.0 $well [dict get $cell body]]
+    lassign [dict get $data sweep] volts currents
+    lassign [diode::fit $volts $currents [expr {3 * $iload}] [expr {15 * $iload}]] von rd
+    lassign [blocks::stage_caps $dir $header $cell] coupling node bottom
+    set node [expr {$node + [dict get $data anode_cap] + [dict get $data cathode_cap] + [dict get $data well_cap]}]
+
+    set keys [dict create stages [dict get $cell stages] von_v $von rd_ohm $rd \
+        coupling_f $coupling node_cap_f $node bottom_cap_f $bottom frequency_hz $lnet::frequency]
+    set reverse [file join $dir reverse.txt]
+    diode::write_reverse $reverse $volts $currents
+    return [dict merge $keys [blocks::reverse_keys $reverse]]
+}
+
+# The reverse table that diode::write_reverse writes, as numbered keys.
+proc blocks::reverse_keys {path} {
+    set keys [dict create]
+    set count 0
+    foreach line [split [string trim [spice::read_file $path]] \n] {
+        if {[llength $line] != 2 || ![string is double -strict [lindex $line 0]]
+            || ![string is double -strict [lindex $line 1]]} {
+            error "$path has a line that is not a voltage and a current: $line"
+        }
+        lassign $line volts amps
+        dict set keys reverse_v_$count $volts
+        dict set keys reverse_a_$count $amps
+        incr count
+    }
+    dict set keys reverse_count $count
+    return $keys
+}
+
+# PARAMETER FILE
+proc blocks::write_params {path keys} {
+    set handle [open $path w]
+    dict for {key value} $keys {
+        if {![string is double -strict $value]} {
+            close $handle
+            error "parameter $key is '$value', not a number"
+        }
+        puts $handle "$key $value"
+    }
+    close $handle
+    return $path
+}
+
+# Key and value pairs back from a parameter file; a line that is not a key and a number fails.
+proc blocks::read_params {path} {
+    set keys [dict create]
+    foreach line [split [spice::read_file $path] \n] {
+        if {[string trim $line] eq {}} {
+            continue
+        }
+        if {[llength $line] != 2 || ![regexp {^[a-z_][a-z0-9_]*$} [lindex $line 0]]
+            || ![string is double -strict [lindex $line 1]]} {
+            error "$path has a line that is not a key and a number: $line"
+        }
+        dict set keys {*}$line
+    }
+    return $keys
+}
+
+# BLOCK DECKS
+# The analog blocks wired as in the top level, with the storage, wire loads and the 2 uA load,
+# and the logic pins driven by the bench. The top level's own devices other than the blocks are
+# copied onto the nets that the deck has, with vss as ground, so that its capacitors
+# are the ones the model sees.
+proc blocks::storage {top nets} {
+    if {![regexp {(?iw)^\.subckt\s+junco_wake\s+[^\n]*$(.*?)^\.ends} $top -> body]} {
+        error "the top level has no junco_wake subcircuit"
+    }
+    set lines {}
+    foreach line [split [regsub -all {\n\+} $body " "] \n] {
+        set line [string trim $line]
+        if {$line eq {} || [string match {\**} $line]} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        set name [string tolower [lindex $words 0]]
+        if {[string match c* $name] || [string match r* $name]} {
+            set nodes [lrange $words 1 2]
+        } elseif {[string match x* $name]} {
+            set model [lsearch -regexp $words {^(sky130_|multiplier$|limiter$|reference$|ldo$|por$|wake_ctrl$)}]
+            if {$model < 2} {
+                error "the top level's line '$line' names no device"
+            }
+            if {![string match sky130_* [lindex $words $model]]} {
+                continue
+            }
+            set nodes [lrange $words 1 [expr {$model - 1}]]
+        } else {
+            error "the top level's line '$line' is not a capacitor, resistor or instance"
+        }
+        set outside 0
+        foreach node $nodes {
+            if {$node ne "vss" && $node ni $nets} { set outside 1 }
+        }
+        if {$outside} {
+            continue
+        }
+        set words [lreplace $words 0 0 "[lindex $words 0]_top"]
+        lappend lines [join [lmap word $words {expr {$word eq "vss" ? "0" : $word}}] " "]
+    }
+    if {[llength $lines] == 0} {
+        error "the top level holds no storage on [join $nets {, }]"
+    }
+    return [join $lines \n]
+}
+
+proc blocks::circuit {header netlist rail code} {
+    variable root
+    set top [spice::read_file [file join $root top junco_wake.spice]]
+    set nets {vrect vreg vref ib_ldo ib_por ib_lim ref_ok}
+    set lines [list $header $netlist [blocks::storage $top $nets] ".include [file join $root bench load.inc]"]
+    lappend lines "xref vrect 0 vref ib_ldo ib_por ib_lim ref_ok reference"
+    lappend lines "xlim vrect 0 vref ib_lim ref_ok limiter"
+    lappend lines "xldo vrect 0 vref ib_ldo ldo_en boost trim0 trim1 trim2 trim3 vreg ldo"
+    lappend lines "xpor vrect 0 vreg ib_por por_en rst por_ok rst_n vreg_hi por"
+    lappend lines "xload vreg 0 load2u" [macro::trim_straps $code]
+    lappend lines "bhalf half 0 v = $blocks::half_logic*v(vrect)"
+    return [join $lines \n]
+}
+
+# Logic pins that the deck does not name are held in power-down, and a pin named with the source
+# "external" is left to the deck.
+proc blocks::logic {rail drives} {
+    set defaults [dict create ldo_en 0 por_en 0 boost 0 rst $rail]
+    set lines {}
+    dict for {pin level} $defaults {
+        if {[dict exists $drives $pin]} {
+            if {[dict get $drives $pin] ne "external"} {
+                lappend lines "v$pin $pin 0 [dict get $drives $pin]"
+            }
+        } else {
+            lappend lines "v$pin $pin 0 dc $level"
+        }
+    }
+    dict for {pin source} $drives {
+        if {![dict exists $defaults $pin]} {
+            error "no logic pin $pin"
+        }
+    }
+    return [join $lines \n]
+}
+
+# BIAS
+# The rail comes up in 1 us and stays in power-down, falls slowly to the bottom and comes up slowly
+# again. The second rise gives the rail at which the core starts (start falls), and ref_ok's
+# delay is counted from the first rise through that rail. ref_ok may hold all the way down, so
+# the highest rail with ref_ok low on the way down is read from a vector, and where ref_ok held
+# throughout, the bottom of the ramp stands for it.
+proc blocks::bias {dir header netlist rail code} {
+    set text "* junco-wake reference start and power-down draw\n[blocks::circuit $header $netlist $rail $code]\n"
+    append text "vrail supply 0 pwl(0 0 1u $rail 120u $rail 320u $blocks::bottom 340u $blocks::bottom 540u $rail)\nrrail supply vrect 10\n"
+    append text "[blocks::logic $rail {}]\n"
+    append text ".save v(vrect) v(ref_ok) v(half) v(xref.start) i(vrail)\n.option method=gear\n"
+    append text ".control\ntran 100n 540u uic\n"
+    append text "meas tran start_v find v(vrect) when v(xref.start)=v(half) fall=last\n"
+    append text "meas tran ref_ok_s when v(ref_ok)=v(half) rise=1\n"
+    append text "meas tran rail_on_s when v(vrect)=\$&start_v rise=1\n"
+    append text "let low = (v(ref_ok) lt v(half)) * (time gt 120u) * (time lt 320u)\n"
+    append text "let drop_v = vecmax(v(vrect) * low)\n"
+    append text "meas tran ipd_a avg i(vrail) from=100u to=120u\n"
+    append text "print start_v ref_ok_s rail_on_s drop_v ipd_a\n.endc\n.end\n"
+    set values [spice::run $dir bias $text]
+    set delay [expr {[spice::get $values ref_ok_s] - [spice::get $values rail_on_s]}]
+    if {$delay <= 0} {
+        error "ref_ok rose before the rail reached [spice::get $values start_v] V"
+    }
+    set drop [expr {max([spice::get $values drop_v], $blocks::bottom)}]
+    return [dict create ref_delay_s $delay ref_start_v [spice::get $values start_v] \
+        ref_drop_v $drop iq_pd_a [expr {-[spice::get $values ipd_a]}]]
+}
+
+# POR
+# vreg is driven up and down at 13 mV/us on a held rail with the POR enabled, after the reference
+# has settled. The crossings of por_ok and vreg_hi are the thresholds at that slope. A last rise at
+# 0.26 V/us, near the boost's slope, gives the delay of each output after its threshold, and a
+# 1 us power-down with vreg held at its regulated level gives the time that the POR needs to
+# decide once enabled, which grows as vreg nears the threshold.
+proc blocks::por {dir header netlist rail code level} {
+    set text "* junco-wake POR thresholds\n[blocks::circuit $header $netlist $rail $code]\n"
+    append text "vrail supply 0 pwl(0 0 1u $rail)\nrrail supply vrect 10\n"
+    append text "vdrive drive 0 pwl(0 0 100u 0 200u 1.3 300u 0 320u 0 325u 1.3 330u 1.3 331u $level)\nrdrive drive vreg 10\n"
+    set enable "pwl(0 0 1u $rail 340u $rail 340.01u 0 341u 0 341.01u $rail)"
+    append text "[blocks::logic $rail [dict create por_en $enable rst "dc 0"]]\n"
+    append text ".save v(vreg) v(por_ok) v(vreg_hi) v(half)\n.option method=gear\n"
+    append text ".control\ntran 20n 400u uic\n"
+    foreach {name node edge from} {release por_ok rise 100u assert por_ok fall 200u \
+            hi_rise vreg_hi rise 100u hi_fall vreg_hi fall 200u} {
+        append text "meas tran ${name}_v find v(vreg) when v($node)=v(half) $edge=1 from=$from\n"
+    }
+    foreach {name node threshold} {release por_ok release_v hi_rise vreg_hi hi_rise_v} {
+        append text "meas tran ${name}_cross_s when v(vreg)=\$&$threshold rise=1 from=320u\n"
+        append text "meas tran ${name}_out_s when v($node)=v(half) rise=1 from=320u\n"
+        append text "let ${name}_delay_s = ${name}_out_s - ${name}_cross_s\n"
+    }
+    append text "meas tran enable_s when v(por_ok)=v(half) rise=1 from=341u\n"
+    append text "let enable_delay_s = enable_s - 341.01u\n"
+    append text "print release_v assert_v hi_rise_v hi_fall_v release_delay_s hi_rise_delay_s enable_delay_s\n.endc\n.end\n"
+    set values [spice::run $dir por $text]
+    set keys [dict create por_release_v [spice::get $values release_v] por_assert_v [spice::get $values assert_v] \
+        vreg_hi_rise_v [spice::get $values hi_rise_v] vreg_hi_fall_v [spice::get $values hi_fall_v] \
+        por_delay_s [spice::get $values release_delay_s] vreg_hi_delay_s [spice::get $values hi_rise_delay_s] \
+        por_enable_s [spice::get $values enable_delay_s]]
+    if {[dict get $keys por_release_v] <= [dict get $keys por_assert_v]} {
+        error "the POR releases at [dict get $keys por_release_v] V, not above its assert level [dict get $keys por_assert_v] V"
+    }
+    foreach key {por_delay_s vreg_hi_delay_s por_enable_s} {
+        if {[dict get $keys $key] < 0} {
+            error "$key is negative: the output rose before vreg reached its threshold"
+        }
+    }
+    return $keys
+}
+
+# LDO
+# From a settled power-down on a held rail, the LDO and the POR are enabled at 200 us, once vref
+# has settled, with boost on until the POR's vreg_hi rises, as the logic would. The boost current
+# is the charge that it took, and the approach after it is read as a time constant at half way
+# to the settled vreg, where the POR decides. vreg creeps up for tens of microseconds after that,
+# so it counts as settled within 20 mV over the last 20 us.
+#
+# A power-down of 1 us follows at 260 us with boost held off. The amplifier's output starts at the
+# rail after it, so the LDO sources nothing until it has slewed back, and the time from the enable
+# to the lowest vreg is that restart. Last, the rail falls at 5 mV/us from 330 us, about as fast
+# as the macro's draw empties cstore without a field. The rail at which por_ok falls is read, and
+# the LDO's dropout there, or at a 1.0 V rail if vreg still regulates there.
+proc blocks::ldo {dir header netlist rail code creg load} {
+    set text "* junco-wake LDO boost, restart and dropout\n[blocks::circuit $header $netlist $rail $code]\n"
+    set droop_end [expr {330e-6 + ($rail - 0.6) / 5e3}]
+    append text "vrail supply 0 pwl(0 0 1u $rail 330u $rail $droop_end 0.6)\nrrail supply vrect 10\n"
+    set start 200.01e-6
+    set restart 261.01e-6
+    set enable "pwl(0 0 200u 0 $start $rail 260u $rail 260.01u 0 261u 0 $restart $rail)"
+    append text "[blocks::logic $rail [dict create ldo_en $enable por_en $enable boost external]]\n"
+    append text "vallow allow 0 pwl(0 1 260u 1 260.01u 0)\n"
+    append text "bboost boost_drive 0 v = v(allow)*v(ldo_en)*(0.5-0.5*tanh((v(vreg_hi)-v(half))/20m))\n"
+    append text "rboost boost_drive boost 1\n"
+    append text ".save v(vreg) v(boost) v(half) v(vrect) v(por_ok) i(vrail)\n.option method=gear\n"
+    append text ".control\ntran 20n $droop_end uic\n"
+    append text "meas tran boost_end_s when v(boost)=v(half) fall=1 from=$start\n"
+    append text "meas tran boost_vreg_v find v(vreg) at=\$&boost_end_s\n"
+    append text "meas tran target_v avg v(vreg) from=250u to=260u\n"
+    append text "meas tran early_v avg v(vreg) from=240u to=250u\n"
+    append text "let half_way = boost_vreg_v + 0.5*(target_v - boost_vreg_v)\n"
+    append text "meas tran half_s when v(vreg)=\$&half_way rise=1 from=\$&boost_end_s\n"
+    append text "meas tran irail_a avg i(vrail) from=250u to=260u\n"
+    append text "meas tran restart_vreg_v min v(vreg) from=$restart to=330u\n"
+    append text "let restart_level = restart_vreg_v + 1e-3\n"
+    append text "meas tran restart_s when v(vreg)=\$&restart_level rise=1 from=$restart\n"
+    append text "meas tran recovered_v avg v(vreg) from=320u to=330u\n"
+    append text "meas tran drop_rail_v find v(vrect) when v(por_ok)=v(half) fall=1 from=330u\n"
+    append text "meas tran drop_vreg_v find v(vreg) when v(por_ok)=v(half) fall=1 from=330u\n"
+    append text "print boost_end_s boost_vreg_v target_v early_v half_s irail_a restart_vreg_v restart_s recovered_v\n"
+    append text "meas tran dropout_vreg_v find v(vreg) when v(vrect)=1.0 fall=1 from=330u\n"
+    append text "print drop_rail_v drop_vreg_v dropout_vreg_v\n.endc\n.end\n"
+    set values [spice::run $dir ldo $text]
+    set target [spice::get $values target_v]
+    if {abs($target - [spice::get $values early_v]) > 0.02} {
+        error "vreg has not settled: [spice::get $values early_v] V then $target V"
+    }
+    set boost_time [expr {[spice::get $values boost_end_s] - $start}]
+    set boost_vreg [spice::get $values boost_vreg_v]
+    if {$boost_time <= 0 || $boost_vreg >= $target} {
+        error "boost ended after $boost_time s at $boost_vreg V, not below the settled $target V"
+    }
+    if {[spice::get $values recovered_v] < [spice::get $values restart_vreg_v] + 0.5 * ($target - [spice::get $values restart_vreg_v])} {
+        error "the LDO did not recover after the power-down: vreg [spice::get $values recovered_v] V at 330 us"
+    }
+    if {[spice::get $values drop_vreg_v] < $target - 0.02} {
+        set dropout [expr {[spice::get $values drop_rail_v] - [spice::get $values drop_vreg_v]}]
+    } else {
+        set dropout [expr {1.0 - [spice::get $values dropout_vreg_v]}]
+    }
+    if {$dropout < 0} {
+        error "vreg is above the rail by [expr {-$dropout}] V"
+    }
+    set approach [expr {[spice::get $values half_s] - [spice::get $values boost_end_s]}]
+    set load_current [expr {$load * tanh($blocks::load_per_v * $target)}]
+    return [dict create boost_a [expr {$creg * $boost_vreg / $boost_time + $load}] \
+        vreg_target_v $target ldo_tau_s [expr {$approach / log(2.0)}] \
+        ldo_restart_s [expr {[spice::get $values restart_s] - $restart}] \
+        iq_awake_a [expr {-[spice::get $values irail_a] - $load_current}] \
+        por_rail_v [spice::get $values drop_rail_v] ldo_dropout_v $dropout]
+}
+
+# LIMITER
+# The rail is fed from a current source in power-down, first with the low feed and then with the
+# high one, and the clamp is the line through the two settled rails. The rail still creeps by a
+# few millivolts every 10 us, so it counts as settled within 10 mV over the last 20 us.
+proc blocks::clamp {dir header netlist rail code idle} {
+    set low $blocks::feed_low
+    set high $blocks::feed_high
+    set text "* junco-wake limiter clamp\n[blocks::circuit $header $netlist $rail $code]\n"
+    append text "ifeed 0 vrect pwl(0 0 1u $low 200u $low 201u $high)\n"
+    append text "[blocks::logic $rail {}]\n"
+    append text ".save v(vrect)\n.option method=gear\n"
+    append text ".control\ntran 100n 260u uic\n"
+    append text "meas tran low_v avg v(vrect) from=190u to=200u\nmeas tran low_early_v avg v(vrect) from=180u to=190u\n"
+    append text "meas tran high_v avg v(vrect) from=250u to=260u\nmeas tran high_early_v avg v(vrect) from=240u to=250u\n"
+    append text "print low_v low_early_v high_v high_early_v\n.endc\n.end\n"
+    set values [spice::run $dir clamp $text]
+    foreach level {low high} {
+        set settled [spice::get $values ${level}_v]
+        if {abs($settled - [spice::get $values ${level}_early_v]) > 0.01} {
+            error "the rail on the $level feed has not settled: [spice::get $values ${level}_early_v] V then $settled V"
+        }
+    }
+    set slope [expr {($high - $low) / ([spice::get $values high_v] - [spice::get $values low_v])}]
+    if {$slope <= 0} {
+        error "the clamp rail does not rise with the feed"
+    }
+    return [dict create clamp_s $slope clamp_v [expr {[spice::get $values low_v] - ($low - $idle) / $slope}]]
+}
+
+# STORAGE
+# Small-signal capacitance of the rail and vreg storage as the top level draws it, at the rail
+# and at 1.2 V.
+proc blocks::storage_caps {dir header rail} {
+    variable root
+    set top [spice::read_file [file join $root top junco_wake.spice]]
+    set text "* junco-wake storage capacitance\n$header\n[blocks::storage $top {vrect vreg}]\n"
+    append text "vrect vrect 0 dc $rail ac 1\nvvreg vreg 0 dc 1.2 ac 1\n"
+    append text ".control\nac lin 1 1e6 1e6\n"
+    append text "let cstore_f = -imag(i(vrect))/(2*pi*1e6)\nlet creg_f = -imag(i(vvreg))/(2*pi*1e6)\n"
+    append text "print cstore_f creg_f\n.endc\n.end\n"
+    set values [spice::run $dir storage $text]
+    return [dict create cstore_f [spice::get $values cstore_f] creg_f [spice::get $values creg_f]]
+}
+
+# The tag load as bench/load.inc writes it: a current times tanh of the voltage over a scale.
+proc blocks::load {} {
+    variable root
+    set text [spice::read_file [file join $root bench load.inc]]
+    if {![regexp -line {^bload out vss i = \{([0-9.]+)u\}\*tanh\(([0-9.]+)\*max\(v\(out,vss\),0\)\)$} $text -> micro slope]} {
+        error "bench/load.inc does not hold the 2 uA load in its known form"
+    }
+    return [dict create load_a [expr {$micro * 1e-6}] load_per_v $slope]
+}
+
+# ALL BLOCKS AT THE CORNER
+# Simulates every block at the corner of $SIGNOFF_HEADER, writes the parameter file of the model
+# into dir and returns its path.
+proc blocks::characterise {dir {code {}}} {
+    variable root
+    if {$code eq {}} { set code $blocks::code }
+    file mkdir $dir
+    set header [spice::header]
+    set netlist [spice::netlist]
+    set rail $::env(SIGNOFF_VDD)
+    if {![string is double -strict $rail] || $rail <= 0} {
+        error "SIGNOFF_VDD '$rail' is not a rail"
+    }
+
+    set keys [blocks::load]
+    variable load_per_v [dict get $keys load_per_v]
+    set keys [dict merge $keys [blocks::storage_caps $dir $header $rail]]
+    set keys [dict merge $keys [blocks::multiplier [file join $dir multiplier] $header $netlist $lnet::vrect $lnet::iload]]
+    set network [lnet::read [file join $root bench lnet.inc]]
+    dict set keys source_ohm $lnet::source_ohm
+    dict set keys cshunt_f [dict get $network capacitance]
+    dict set keys lseries_h [dict get $network inductance]
+    dict set keys rcoil_ohm [dict get $network resistance]
+
+    set keys [dict merge $keys [blocks::bias $dir $header $netlist $rail $code]]
+    set keys [dict merge $keys [blocks::ldo $dir $header $netlist $rail $code \
+        [dict get $keys creg_f] [dict get $keys load_a]]]
+    set keys [dict merge $keys [blocks::por $dir $header $netlist $rail $code [dict get $keys vreg_target_v]]]
+    set keys [dict merge $keys [blocks::clamp $dir $header $netlist $rail $code [dict get $keys iq_pd_a]]]
+    dict set keys rail_v $rail
+    dict set keys trim_code $code
+    return [blocks::write_params [file join $dir params.txt] $keys]
+}
+
+# AGREEMENT FIGURES
+# Distance of a model figure from the transistors' own, as a percentage of the latter or in mV.
+proc blocks::error_pct {model transistors} {
+    foreach value [list $model $transistors] {
+        if {![string is double -strict $value]} {
+            error "figure '$value' is not a number"
+        }
+    }
+    if {$transistors <= 0} {
+        error "transistor figure $transistors is not positive"
+    }
+    return [expr {100.0 * abs($model - $transistors) / $transistors}]
+}
+
+proc blocks::error_mv {model transistors} {
+    foreach value [list $model $transistors] {
+        if {![string is double -strict $value]} {
+            error "figure '$value' is not a number"
+        }
+    }
+    return [expr {1000.0 * abs($model - $transistors)}]
+}

@@ -1,0 +1,254 @@
+// Real-number model of the junco-wake rail, supply and reset timing around its class-C multiplier.
+`timescale 1ns/1ps
+
+module junco_wake_model (
+    input  logic field,      // carrier present, at the source power of +prf_dbm
+    input  logic pd,         // power-down pin
+    input  logic ldo_en,     // from wake_ctrl
+    input  logic por_en,     // from wake_ctrl
+    input  logic boost,      // from wake_ctrl
+    input  logic rst,        // from wake_ctrl
+    output logic ref_ok,     // reference core current established
+    output logic por_ok,     // POR decision, with hysteresis
+    output logic vreg_hi,    // vreg above the vreg_hi threshold
+    output logic rst_n       // low whenever rst is high or vreg has collapsed
+);
+
+    real vrect;  // rail (V)
+    real vreg;   // regulated supply (V)
+
+    localparam integer STEP_NS = 2;
+    localparam real STEP = STEP_NS * 1e-9;
+    localparam real PI = 3.14159265358979;
+    localparam integer RAIL_POINTS = 121;
+    localparam real RAIL_SPACING = 0.02;   // V, rail table from 0 to 2.4 V
+
+    model_params keys();
+    class_c multiplier();
+
+    string path;
+    real prf_dbm, rail_v;
+    bit rail_forced;
+
+    // block parameters, named as in the parameter file
+    real cstore, creg, load_a, load_per_v;
+    real ref_delay, ref_start, ref_drop, iq_pd, iq_awake;
+    real por_release, por_assert, por_delay, por_enable, por_rail, hi_rise, hi_fall, hi_delay;
+    real boost_a, vreg_target, ldo_tau, ldo_restart, ldo_dropout, clamp_v, clamp_s;
+    real source_ohm, cshunt, lseries, rcoil;
+
+    real rail_current[0:RAIL_POINTS - 1];  // multiplier output at each rail, carrier on
+
+    // PIN DRIVE THROUGH THE L-NETWORK
+    // Pin amplitude from the source through the held network into a pin of admittance g + jb.
+    function automatic real pin_amplitude(input real source_peak, input real g, input real b);
+        real w, d, zr, zi, br, bi, m, yr, yi, nr, ni, qr, qi, vsrc;
+        w = 2.0 * PI * multiplier.frequency;
+        d = g * g + b * b;
+        zr = g / d;
+        zi = -b / d;
+        br = rcoil + zr;
+        bi = w * lseries + zi;
+        m = br * br + bi * bi;
+        yr = br / m;
+        yi = -bi / m + w * cshunt;
+        nr = 1.0 + source_ohm * yr;
+        ni = source_ohm * yi;
+        vsrc = source_peak / $sqrt(nr * nr + ni * ni);
+        qr = g * br - b * bi;
+        qi = g * bi + b * br;
+        pin_amplitude = vsrc / $sqrt(qr * qr + qi * qi);
+    endfunction
+
+    // The node amplitude at which the network's pin voltage equals the one that the diodes'
+    // conductance draws; the pin conductance is twice the diode power over the pin amplitude squared.
+    function automatic real drive_mismatch(input real amplitude, input real bias, input real source_peak);
+        real vpin, g;
+        vpin = amplitude / multiplier.divider();
+        g = 2.0 * multiplier.pin_power(amplitude, bias) / (vpin * vpin);
+        drive_mismatch = pin_amplitude(source_peak, g, 2.0 * PI * multiplier.frequency
+                                       * multiplier.input_capacitance()) - vpin;
+    endfunction
+
+    function automatic real field_current(input real rail, input real source_peak);
+        real bias, low, high, middle;
+        integer iteration;
+        bias = -rail / (2.0 * multiplier.stages);
+        low = 1e-4;
+        high = low;
+        while (drive_mismatch(high, bias, source_peak) > 0.0 && high < 5.0) begin
+            low = high;
+            high = high + 0.02;
+        end
+        for (iteration = 0; iteration < 30; iteration = iteration + 1) begin
+            middle = 0.5 * (low + high);
+            if (drive_mismatch(middle, bias, source_peak) > 0.0) low = middle;
+            else high = middle;
+        end
+        field_current = multiplier.net_current(0.5 * (low + high), bias);
+    endfunction
+
+    function automatic real table_current(input real rail);
+        real position;
+        integer k;
+        position = rail / RAIL_SPACING;
+        if (position <= 0.0) return rail_current[0];
+        k = $rtoi(position);
+        if (k >= RAIL_POINTS - 1) return rail_current[RAIL_POINTS - 1];
+        return rail_current[k] + (rail_current[k + 1] - rail_current[k]) * (position - k);
+    endfunction
+
+    // SET-UP
+    integer k;
+    real source_peak;
+
+    initial begin
+        if (!$value$plusargs("params=%s", path)) $fatal(1, "no +params file given");
+        prf_dbm = -10.0;
+        void'($value$plusargs("prf_dbm=%f", prf_dbm));
+        rail_forced = $value$plusargs("rail_v=%f", rail_v);
+
+        keys.load(path);
+        multiplier.load(path);
+        cstore = keys.positive("cstore_f");
+        creg = keys.positive("creg_f");
+        load_a = keys.get("load_a");
+        load_per_v = keys.positive("load_per_v");
+        ref_delay = keys.positive("ref_delay_s");
+        ref_start = keys.positive("ref_start_v");
+        ref_drop = keys.positive("ref_drop_v");
+        iq_pd = keys.get("iq_pd_a");
+        iq_awake = keys.get("iq_awake_a");
+        por_release = keys.positive("por_release_v");
+        por_assert = keys.positive("por_assert_v");
+        por_delay = keys.get("por_delay_s");
+        por_enable = keys.get("por_enable_s");
+        por_rail = keys.positive("por_rail_v");
+        hi_rise = keys.positive("vreg_hi_rise_v");
+        hi_fall = keys.positive("vreg_hi_fall_v");
+        hi_delay = keys.get("vreg_hi_delay_s");
+        boost_a = keys.positive("boost_a");
+        vreg_target = keys.positive("vreg_target_v");
+        ldo_tau = keys.positive("ldo_tau_s");
+        ldo_restart = keys.get("ldo_restart_s");
+        ldo_dropout = keys.get("ldo_dropout_v");
+        clamp_v = keys.positive("clamp_v");
+        clamp_s = keys.positive("clamp_s");
+        source_ohm = keys.positive("source_ohm");
+        cshunt = keys.positive("cshunt_f");
+        lseries = keys.positive("lseries_h");
+        rcoil = keys.get("rcoil_ohm");
+        if (por_release <= por_assert) $fatal(1, "POR release %g V is not above assert %g V", por_release, por_assert);
+        if (hi_rise <= hi_fall) $fatal(1, "vreg_hi rise %g V is not above fall %g V", hi_rise, hi_fall);
+
+        // The rail table is built once for the carrier's power; a forced rail needs none.
+        if (!rail_forced) begin
+            multiplier.steps = 180;
+            source_peak = $sqrt(8.0 * source_ohm * 1e-3 * $pow(10.0, prf_dbm / 10.0));
+            for (k = 0; k < RAIL_POINTS; k = k + 1)
+                rail_current[k] = field_current(k * RAIL_SPACING, source_peak);
+        end
+    end
+
+    // STATE
+    real reference_time, por_time, por_on_time, hi_time, ldo_on_time;
+    real carrier, draw, clamp, supply, load, goal, step;
+    bit por_state, hi_state, restarted;
+
+    initial begin
+        vrect = 0.0;
+        vreg = 0.0;
+        reference_time = 0.0;
+        por_time = 0.0;
+        por_on_time = 0.0;
+        hi_time = 0.0;
+        ldo_on_time = 0.0;
+        restarted = 0;
+        por_state = 0;
+        hi_state = 0;
+        ref_ok = 0;
+        por_ok = 0;
+        vreg_hi = 0;
+        rst_n = 0;
+    end
+
+    always #(STEP_NS) begin
+        // RAIL
+        load = load_a * $tanh(load_per_v * (vreg > 0.0 ? vreg : 0.0));
+        if (rail_forced && field === 1'b1) begin
+            vrect = rail_v;
+        end else begin
+            carrier = (field === 1'b1) ? table_current(vrect) : 0.0;
+            // Bias currents follow the reference, which runs from its start rail.
+            draw = (ldo_en === 1'b1 ? iq_awake : iq_pd) * (vrect < ref_start ? vrect / ref_start : 1.0);
+            clamp = vrect > clamp_v ? clamp_s * (vrect - clamp_v) : 0.0;
+            vrect = vrect + (carrier - draw - clamp - supply) * STEP / cstore;
+            if (vrect < 0.0) vrect = 0.0;
+        end
+
+        // LDO
+        // It can only source, so above its goal vreg falls with the load alone. After an enable
+        // without boost its amplifier output starts at the rail and sources nothing until it has
+        // slewed back; a boost sets the amplifier's operating point, so no restart follows it.
+        if (ldo_en !== 1'b1) begin
+            ldo_on_time = 0.0;
+            restarted = 0;
+        end else begin
+            ldo_on_time = ldo_on_time + STEP;
+            if (boost === 1'b1 || ldo_on_time >= ldo_restart) restarted = 1;
+        end
+        if (ldo_en !== 1'b1 || (boost !== 1'b1 && !restarted)) begin
+            step = -load * STEP / creg;
+            supply = 0.0;
+        end else if (boost === 1'b1) begin
+            step = (boost_a - load) * STEP / creg;
+            supply = boost_a;
+        end else begin
+            goal = vreg_target < vrect - ldo_dropout ? vreg_target : vrect - ldo_dropout;
+            step = (goal - vreg) * STEP / ldo_tau;
+            if (step < -load * STEP / creg) step = -load * STEP / creg;
+            supply = load + (step > 0.0 ? creg * step / STEP : 0.0);
+        end
+        vreg = vreg + step;
+        if (vreg > vrect) vreg = vrect;
+        if (vreg < 0.0) vreg = 0.0;
+
+        // REFERENCE
+        if (vrect >= ref_start) reference_time = reference_time + STEP;
+        else if (vrect < ref_drop) reference_time = 0.0;
+        ref_ok = reference_time >= ref_delay;
+
+        // POR AND VREG_HI
+        // Each comparator has hysteresis, and its output follows once it has held for its delay.
+        // The POR needs its own start time after an enable, and drops its decision on a rail too
+        // low for its comparator whatever vreg is.
+        if (por_en !== 1'b1) begin
+            por_state = 0;
+            por_time = 0.0;
+            por_on_time = 0.0;
+            por_ok = 0;
+        end else begin
+            por_on_time = por_on_time + STEP;
+            if (vreg >= por_release && vrect >= por_rail) por_state = 1;
+            else if (vreg < por_assert || vrect < por_rail) por_state = 0;
+            por_time = (por_state != por_ok) ? por_time + STEP : 0.0;
+            if (por_time >= por_delay && (!por_state || por_on_time >= por_enable)) begin
+                por_ok = por_state;
+                por_time = 0.0;
+            end
+        end
+
+        if (vreg >= hi_rise) hi_state = 1;
+        else if (vreg < hi_fall) hi_state = 0;
+        hi_time = (hi_state != vreg_hi) ? hi_time + STEP : 0.0;
+        if (hi_time >= hi_delay) begin
+            vreg_hi = hi_state;
+            hi_time = 0.0;
+        end
+
+        // RESET PIN
+        // rst_n is driven from vreg, so it reads low once vreg is below half its regulated level.
+        rst_n = rst === 1'b0 && vreg >= 0.5 * vreg_target;
+    end
+
+endmodule
