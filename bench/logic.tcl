@@ -14,7 +14,7 @@ if {[llength $argv] == 1} {
 }
 file mkdir $dir
 set cells [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd verilog]
-set bench [list [file join $root bench logic_tb.sv] [file join $root model junco_wake.sv]]
+set bench [list [file join $root bench logic_tb.sv] [file join $root model multiplier.sv] [file join $root model junco_wake.sv]]
 
 # The gate view is the Yosys netlist that the transistor runs use. The kit's functional models
 # give each cell a delay of 1 ns.

@@ -104,9 +104,11 @@ module logic_tb;
       check(condition, what); \
     end
 
-  // Runs for a while and judges vreg as settled in the window, with rst_n released.
+  // Runs for a while and judges vreg as settled in the window, with rst_n released throughout.
   task automatic settle(input realtime span, input string state);
     real start;
+    int falls;
+    falls = rst_n_falls;
     #(span - 10e3);
     start = model.vreg;
     #10e3;
@@ -114,7 +116,8 @@ module logic_tb;
           $sformatf("%s: vreg %.4f V outside the window", state, model.vreg));
     check(model.vreg - start < SETTLED && start - model.vreg < SETTLED,
           $sformatf("%s: vreg moved %.4f V over 10 us", state, model.vreg - start));
-    check(rst_n === 1'b1, $sformatf("%s: rst_n not released", state));
+    check(rst_n === 1'b1, $sformatf("%s: rst_n low at the end", state));
+    check(rst_n_falls == falls, $sformatf("%s: rst_n asserted %0d times after its release", state, rst_n_falls - falls));
   endtask
 
   realtime mark;
@@ -152,19 +155,25 @@ module logic_tb;
             $sformatf("inputs %b give %b", 4'(code), {t_ldo_en, t_por_en, t_boost, t_rst}));
     end
 
-    // POWER-UP
-    // The macro starts in power-down with no carrier, so the model's outputs may still be unknown.
+    // POWER-UP IN POWER-DOWN
+    // The carrier comes on while pd is asserted and the model's outputs may still be unknown. pd
+    // falls once the reference runs.
     #(1e3);
     monitoring = 1;
     #(1e3);
-    pd = 1'b0;
-    #(1e3);
     field = 1'b1;
     mark = $realtime;
-    `WAIT_FOR(rst_n === 1'b1, RAIL_UP, "power-up: rst_n never released")
-    check(boost_rises >= 1, "power-up: boost never charged creg");
-    check(por_ok === 1'b1 && ref_ok === 1'b1, "power-up: rst_n released before the POR and the reference");
-    $display("power_up_us = %.3f", ($realtime - mark) / 1e3);
+    `WAIT_FOR(ref_ok === 1'b1, RAIL_UP, "power-up: the reference never started")
+    $display("reference_start_us = %.3f", ($realtime - mark) / 1e3);
+    check(rst_n === 1'b0 && boost === 1'b0, "power-up: reset released or boost on in power-down");
+    #(10e3);
+    pd = 1'b0;
+    mark = $realtime;
+    `WAIT_FOR(rst_n === 1'b1, WAKE, "power-up: rst_n not released in time")
+    $display("wake_us = %.3f", ($realtime - mark) / 1e3);
+    check(boost_rises == 1, $sformatf("power-up: boost rose %0d times", boost_rises));
+    if (rst_n === 1'b1)
+      check(por_ok === 1'b1 && ref_ok === 1'b1, "power-up: rst_n released before the POR and the reference");
     settle(100e3, "power-up");
 
     // SHORT POWER-DOWN
@@ -181,7 +190,7 @@ module logic_tb;
     `WAIT_FOR(rst_n === 1'b1, WAKE, "short power-down: rst_n not released in time")
     $display("short_pd_release_us = %.3f", ($realtime - mark) / 1e3);
     settle(50e3, "short power-down");
-    check(boost_rises == rises, "short power-down: boost drove a charged creg");
+    check(boost_rises == rises, "short power-down: boost came on after the pulse");
     check(vreg_peak <= VREG_HIGH, $sformatf("short power-down: vreg peaked at %.4f V", vreg_peak));
 
     // LONG POWER-DOWN
@@ -201,7 +210,8 @@ module logic_tb;
     // FALLING VREG
     // vreg is forced down a ramp of 10 mV/us with the carrier on and pd low, as under a load that
     // the rail cannot carry. Reset must be asserted by the bottom of the ramp, and boost must
-    // bring vreg back once the ramp is released.
+    // bring vreg back once the ramp is released. The LDO drains cstore while it works against the
+    // ramp, so the release waits for the carrier to recharge the rail.
     falls = rst_n_falls;
     rises = boost_rises;
     ramp = model.vreg;
@@ -216,24 +226,27 @@ module logic_tb;
     release model.vreg;
     mark = $realtime;
     vreg_peak = 0;
-    `WAIT_FOR(rst_n === 1'b1, WAKE, "falling vreg: rst_n not released in time")
+    `WAIT_FOR(rst_n === 1'b1, RAIL_UP, "falling vreg: rst_n never released")
     $display("falling_vreg_release_us = %.3f", ($realtime - mark) / 1e3);
     check(boost_rises == rises + 1, $sformatf("falling vreg: boost rose %0d times", boost_rises - rises));
-    settle(50e3, "falling vreg");
+    settle(300e3, "falling vreg");
     check(vreg_peak <= VREG_HIGH, $sformatf("falling vreg: vreg peaked at %.4f V", vreg_peak));
 
-    // FIELD LOSS
-    falls = rst_n_falls;
+    // FIELD LOSS AND POWER-UP WITH PD LOW
+    // The carrier returns to an empty rail with pd low, so boost is asserted from the start.
     field = 1'b0;
     mark = $realtime;
     `WAIT_FOR(rst_n === 1'b0, COLLAPSE, "field loss: rst_n never asserted")
     $display("field_loss_reset_us = %.3f", ($realtime - mark) / 1e3);
     `WAIT_FOR(ref_ok === 1'b0 && vreg_hi === 1'b0, COLLAPSE, "field loss: the macro never went down")
+    #(100e3);
     field = 1'b1;
     mark = $realtime;
-    `WAIT_FOR(rst_n === 1'b1, RAIL_UP, "field return: rst_n never released")
-    $display("field_return_us = %.3f", ($realtime - mark) / 1e3);
-    settle(100e3, "field return");
+    `WAIT_FOR(rst_n === 1'b1, RAIL_UP, "power-up with pd low: rst_n never released")
+    $display("power_up_us = %.3f", ($realtime - mark) / 1e3);
+    if (rst_n === 1'b1)
+      check(por_ok === 1'b1 && ref_ok === 1'b1, "power-up with pd low: rst_n released before the POR and the reference");
+    settle(100e3, "power-up with pd low");
 
     monitoring = 0;
     $display("checks = %0d", checks);

@@ -17,14 +17,19 @@ wake_ctrl (rtl/wake_ctrl.sv) is combinational and runs from the rail, so it keep
 
 The logic bench (`signoff sim signoff/junco_wake.toml logic --corner tt`, bench/logic.tcl) runs bench/logic_tb.sv in Icarus twice, once on the RTL and once on the Yosys netlist of the transistor runs with the kit's functional cell models (1 ns a cell). The model junco_wake_model closes the loop. Its parameter file comes from blocks::characterise, which simulates the blocks at the corner, so no figure is typed in.
 
-The bench checks the following:
+Every combination of the four inputs is first applied to a lone wake_ctrl and compared with the table above. The sequences around the model then run in this order:
 
-- every combination of the four inputs on a lone wake_ctrl against the intended table above;
-- power-up in the field with pd low, a 1 us power-down pulse with creg charged, a long power-down until vreg_hi falls, a falling vreg, and loss and return of the field;
-- at every 50 ns sample of the sequences, the outputs against the table once the inputs have held for 20 ns, and rst_n low while rst is asserted;
-- reset release within the specification's 20 us after pd falls, and vreg settled in the window of 1.14 to 1.26 V with no boost after the short pulse.
+1. The carrier comes on in power-down, and pd falls once ref_ok is high (a wake in the field).
+2. A 1 us power-down pulse with creg charged.
+3. A long power-down, until vreg_hi falls.
+4. A falling vreg with the carrier on and pd low.
+5. Loss of the carrier, then its return to an empty rail with pd low, so that boost is asserted from the start.
 
-For the falling vreg, the bench forces the model's vreg down a ramp of 10 mV/us to 0.6 V with the carrier on, as under a load that the rail cannot carry. Reset must be asserted once by the bottom, and boost must bring vreg back after the force is released. A failed check adds to logic.failures. The reset test drives pd high on the lone instance with every mix of 0, 1 and unknown on por_ok, ref_ok and vreg_hi (27 cases). Every output must be known and in its power-down state. In the sequences, which start in power-down with the model's outputs not yet settled, an unknown ldo_en, por_en, boost, rst or rst_n at any sample counts too. Both counts sum over the two views. A run that fails to compile, stops early or reports a fatal error makes the bench exit non-zero.
+At every 50 ns sample, the outputs are compared with the table above once the inputs have held for 20 ns, and rst_n must be low while rst is asserted. After each wake, rst_n must be released within the specification's 20 us of pd falling (2 ms where the carrier must first charge cstore), boost must have come on exactly once (never after the short pulse), and vreg must settle in the window of 1.14 to 1.26 V with rst_n staying high. A failed check adds to logic.failures.
+
+For the falling vreg, the bench forces the model's vreg down a ramp of 10 mV/us to 0.6 V, as under a load that the rail cannot carry. Reset must be asserted once by the bottom and boost must be on. After the force is released, boost must bring vreg back.
+
+The reset test drives pd high on the lone instance with every mix of 0, 1 and unknown on por_ok, ref_ok and vreg_hi (27 cases). Every output must be known and in its power-down state. In the sequences, which start in power-down with the model's outputs not yet settled, an unknown ldo_en, por_en, boost, rst or rst_n at any sample counts too. Both counts sum over the two views. A run that fails to compile, stops early or reports a fatal error makes the bench exit non-zero.
 
 ## OpenROAD flow
 
