@@ -17,7 +17,7 @@ The model, with the LDO restart that blocks::characterise measures (17.1 us, vre
 
 ## Cause
 
-In power-down the amplifier's bias is cut and the pass gate is pulled to the rail. When pd falls, vreg is still near 1.17 V, so por_ok returns within the POR's own decision time and vreg_hi stays high, and boost never runs. The amplifier's output must then slew back from the rail on its 20 nA tail, and the load discharges creg at about 40 mV/us meanwhile. vreg falls through the POR's assert level (0.97 V at tt) and later through vreg_hi's falling level (0.64 V), where boost recovers it.
+In power-down the amplifier's bias is cut and the pass gate is pulled to the rail. When pd falls, vreg is still near 1.17 V, so por_ok returns within the POR's own decision time and vreg_hi stays high, and boost never runs. The amplifier's output must then slew back from the rail on its 20 nA tail, and the load discharges creg at about 40 mV/us meanwhile. vreg falls through the POR's assert level (0.97 V at tt), so reset is asserted again, and reaches its lowest about when the amplifier has slewed back.
 
 Removing vreg_hi from boost is no fix. Boost then runs into a charged creg at about 0.3 V/us until por_ok returns, which is the overshoot that vreg_hi was added to stop.
 
