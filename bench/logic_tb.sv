@@ -164,13 +164,13 @@ module logic_tb;
     field = 1'b1;
     mark = $realtime;
     `WAIT_FOR(ref_ok === 1'b1, RAIL_UP, "power-up: the reference never started")
-    $display("reference_start_us = %.3f", ($realtime - mark) / 1e3);
+    if (ref_ok === 1'b1) $display("reference_start_us = %.3f", ($realtime - mark) / 1e3);
     check(rst_n === 1'b0 && boost === 1'b0, "power-up: reset released or boost on in power-down");
     #(10e3);
     pd = 1'b0;
     mark = $realtime;
     `WAIT_FOR(rst_n === 1'b1, WAKE, "power-up: rst_n not released in time")
-    $display("wake_us = %.3f", ($realtime - mark) / 1e3);
+    if (rst_n === 1'b1) $display("wake_us = %.3f", ($realtime - mark) / 1e3);
     check(boost_rises == 1, $sformatf("power-up: boost rose %0d times", boost_rises));
     if (rst_n === 1'b1)
       check(por_ok === 1'b1 && ref_ok === 1'b1, "power-up: rst_n released before the POR and the reference");
@@ -188,7 +188,7 @@ module logic_tb;
     mark = $realtime;
     vreg_peak = 0;
     `WAIT_FOR(rst_n === 1'b1, WAKE, "short power-down: rst_n not released in time")
-    $display("short_pd_release_us = %.3f", ($realtime - mark) / 1e3);
+    if (rst_n === 1'b1) $display("short_pd_release_us = %.3f", ($realtime - mark) / 1e3);
     settle(50e3, "short power-down");
     check(boost_rises == rises, "short power-down: boost came on after the pulse");
     check(vreg_peak <= VREG_HIGH, $sformatf("short power-down: vreg peaked at %.4f V", vreg_peak));
@@ -202,7 +202,7 @@ module logic_tb;
     mark = $realtime;
     vreg_peak = 0;
     `WAIT_FOR(rst_n === 1'b1, WAKE, "long power-down: rst_n not released in time")
-    $display("long_pd_release_us = %.3f", ($realtime - mark) / 1e3);
+    if (rst_n === 1'b1) $display("long_pd_release_us = %.3f", ($realtime - mark) / 1e3);
     check(boost_rises == rises + 1, $sformatf("long power-down: boost rose %0d times", boost_rises - rises));
     settle(50e3, "long power-down");
     check(vreg_peak <= VREG_HIGH, $sformatf("long power-down: vreg peaked at %.4f V", vreg_peak));
@@ -227,7 +227,7 @@ module logic_tb;
     mark = $realtime;
     vreg_peak = 0;
     `WAIT_FOR(rst_n === 1'b1, RAIL_UP, "falling vreg: rst_n never released")
-    $display("falling_vreg_release_us = %.3f", ($realtime - mark) / 1e3);
+    if (rst_n === 1'b1) $display("falling_vreg_release_us = %.3f", ($realtime - mark) / 1e3);
     check(boost_rises == rises + 1, $sformatf("falling vreg: boost rose %0d times", boost_rises - rises));
     settle(300e3, "falling vreg");
     check(vreg_peak <= VREG_HIGH, $sformatf("falling vreg: vreg peaked at %.4f V", vreg_peak));
@@ -237,13 +237,13 @@ module logic_tb;
     field = 1'b0;
     mark = $realtime;
     `WAIT_FOR(rst_n === 1'b0, COLLAPSE, "field loss: rst_n never asserted")
-    $display("field_loss_reset_us = %.3f", ($realtime - mark) / 1e3);
+    if (rst_n === 1'b0) $display("field_loss_reset_us = %.3f", ($realtime - mark) / 1e3);
     `WAIT_FOR(ref_ok === 1'b0 && vreg_hi === 1'b0, COLLAPSE, "field loss: the macro never went down")
     #(100e3);
     field = 1'b1;
     mark = $realtime;
     `WAIT_FOR(rst_n === 1'b1, RAIL_UP, "power-up with pd low: rst_n never released")
-    $display("power_up_us = %.3f", ($realtime - mark) / 1e3);
+    if (rst_n === 1'b1) $display("power_up_us = %.3f", ($realtime - mark) / 1e3);
     if (rst_n === 1'b1)
       check(por_ok === 1'b1 && ref_ok === 1'b1, "power-up with pd low: rst_n released before the POR and the reference");
     settle(100e3, "power-up with pd low");
