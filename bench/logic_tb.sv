@@ -233,7 +233,7 @@ module logic_tb;
     check(vreg_peak <= VREG_HIGH, $sformatf("falling vreg: vreg peaked at %.4f V", vreg_peak));
 
     // FIELD LOSS AND POWER-UP WITH PD LOW
-    // The carrier returns to an empty rail with pd low, so boost is asserted from the start.
+    // The carrier returns to a discharged rail with pd low, so boost is asserted from the start.
     field = 1'b0;
     mark = $realtime;
     `WAIT_FOR(rst_n === 1'b0, COLLAPSE, "field loss: rst_n never asserted")

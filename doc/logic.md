@@ -23,13 +23,36 @@ Every combination of the four inputs is first applied to a lone wake_ctrl and co
 2. A 1 us power-down pulse with creg charged.
 3. A long power-down, until vreg_hi falls.
 4. A falling vreg with the carrier on and pd low.
-5. Loss of the carrier, then its return to an empty rail with pd low, so that boost is asserted from the start.
+5. Loss of the carrier, then its return to a discharged rail with pd low, so that boost is asserted from the start.
 
 At every 50 ns sample, the outputs are compared with the table above once the inputs have held for 20 ns, and rst_n must be low while rst is asserted. After each wake, rst_n must be released within the specification's 20 us of pd falling (2 ms where the carrier must first charge cstore), boost must have come on exactly once (never after the short pulse), and vreg must settle in the window of 1.14 to 1.26 V with rst_n staying high. A failed check adds to logic.failures.
 
 For the falling vreg, the bench forces the model's vreg down a ramp of 10 mV/us to 0.6 V, as under a load that the rail cannot carry. Reset must be asserted once by the bottom and boost must be on. After the force is released, boost must bring vreg back.
 
 The reset test drives pd high on the lone instance with every mix of 0, 1 and unknown on por_ok, ref_ok and vreg_hi (27 cases). Every output must be known and in its power-down state. In the sequences, which start in power-down with the model's outputs not yet settled, an unknown ldo_en, por_en, boost, rst or rst_n at any sample counts too. Both counts sum over the two views. A run that fails to compile, stops early or reports a fatal error makes the bench exit non-zero.
+
+### Results
+
+`signoff sim signoff/junco_wake.toml logic --corner tt` on 2026-12-24 gave these figures from the model, with its parameters characterised at tt. The RTL and the gate netlist gave the same counts and times.
+
+| Figure | RTL | Gate netlist |
+|---|---|---|
+| checks | 122,507 | 122,507 |
+| failed checks | 5 | 5 |
+| unknown outputs | 0 | 0 |
+| reference start after the carrier comes on | 212.2 us | 212.2 us |
+| reset release after pd falls, wake in the field | 5.13 us | 5.13 us |
+| first reset release after the 1 us power-down | 1.44 us | 1.44 us |
+| reset release after the long power-down | 4.36 us | 4.36 us |
+| reset release after the falling vreg | 161.3 us | 161.3 us |
+| reset after the carrier is lost | 49.0 us | 49.0 us |
+
+The reset test and the truth table pass on both views. Two cases fail:
+
+- After the 1 us power-down, rst_n is released and then asserted again, boost comes on, and vreg leaves its window, because the LDO restarts from the rail (note 'Reset after a short power-down'). The same order of events was seen on transistors.
+- With pd low, the carrier never brings the macro up. In the model, boost draws its full current from the rail even when vreg has reached the rail, and that current is larger than the 4.5 uA that the multiplier gives into an empty rail at -10 dBm. A scratch copy of the model that returns the current above the rail to the supply brought the macro up in 539 us and passed the sequence.
+
+The planted fault boost_past_vreg_hi raises the count to 728 on each view, with two rows of the truth table among them.
 
 ## OpenROAD flow
 
