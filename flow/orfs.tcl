@@ -19,7 +19,8 @@ foreach variable {FLOW_HOME PDK_ROOT} {
 }
 
 # FLOW
-# Every run starts from an empty folder, so nothing from an earlier run is read.
+# Every run starts from an empty folder, so nothing from an earlier run is read. TMPDIR is kept
+# short because Yosys's abc hangs under a long one.
 file delete -force $work
 file mkdir $work
 set env(TMPDIR) /tmp
