@@ -1,4 +1,4 @@
-# Magic batch script: extract the flow's final GDS for LVS (LVS_GDS in, LVS_DIR out)
+# LVS_GDS and LVS_DIR are set by flow/orfs.tcl.
 gds read $::env(LVS_GDS)
 load wake_ctrl
 select top cell
