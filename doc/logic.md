@@ -1,0 +1,71 @@
+# Control logic
+
+wake_ctrl (rtl/wake_ctrl.sv) is combinational and runs from the rail, so it keeps working while vreg is down. Yosys maps it to sky130_fd_sc_hd cells at the slow 1.40 V Liberty (flow/synth.tcl), and flow/verilog_to_spice.tcl writes that netlist as SPICE for the transistor runs.
+
+| Port | Direction | Function |
+|---|---|---|
+| pd | in | power-down pin, active high |
+| por_ok | in | POR decision, with hysteresis |
+| ref_ok | in | reference core current established |
+| vreg_hi | in | vreg above about 1.0 V |
+| ldo_en | out | !pd |
+| por_en | out | !pd |
+| boost | out | !pd & !por_ok & !vreg_hi, pulls the LDO pass gate on to charge creg |
+| rst | out | pd \| !por_ok \| !ref_ok, holds rst_n low |
+
+## Logic bench
+
+The logic bench (`signoff sim signoff/junco_wake.toml logic --corner tt`, bench/logic.tcl) runs bench/logic_tb.sv in Icarus twice, once on the RTL and once on the Yosys netlist of the transistor runs with the kit's functional cell models (1 ns a cell). The model junco_wake_model closes the loop. Its parameter file comes from blocks::characterise, which simulates the blocks at the corner, so no figure is typed in.
+
+Every combination of the four inputs is first applied to a lone wake_ctrl and compared with the table above. The sequences around the model then run in this order:
+
+1. The carrier comes on in power-down, and pd falls once ref_ok is high (a wake in the field).
+2. A 1 us power-down pulse with creg charged.
+3. A long power-down, until vreg_hi falls.
+4. A falling vreg with the carrier on and pd low.
+5. Loss of the carrier, then its return to a discharged rail with pd low, so that boost is asserted from the start.
+
+At every 50 ns sample, the outputs are compared with the table above once the inputs have held for 20 ns, and rst_n must be low while rst is asserted. After each wake, rst_n must be released within the specification's 20 us of pd falling (2 ms where the carrier must first charge cstore), boost must have come on exactly once (never after the short pulse), and vreg must settle in the window of 1.14 to 1.26 V with rst_n staying high. A failed check adds to logic.failures.
+
+For the falling vreg, the bench forces the model's vreg down a ramp of 10 mV/us to 0.6 V, as under a load that the rail cannot carry. Reset must be asserted once by the bottom and boost must be on. After the force is released, boost must bring vreg back.
+
+The reset test drives pd high on the lone instance with every mix of 0, 1 and unknown on por_ok, ref_ok and vreg_hi (27 cases). Every output must be known and in its power-down state. In the sequences, which start in power-down with the model's outputs not yet settled, an unknown ldo_en, por_en, boost, rst or rst_n at any sample counts too. Both counts sum over the two views. A run that fails to compile, stops early or reports a fatal error makes the bench exit non-zero.
+
+### Results
+
+`signoff sim signoff/junco_wake.toml logic --corner tt` on 2026-12-24 gave these figures from the model, with its parameters characterised at tt. The RTL and the gate netlist gave the same counts and times.
+
+| Figure | RTL | Gate netlist |
+|---|---|---|
+| checks | 122,507 | 122,507 |
+| failed checks | 5 | 5 |
+| unknown outputs | 0 | 0 |
+| reference start after the carrier comes on | 212.2 us | 212.2 us |
+| reset release after pd falls, wake in the field | 5.13 us | 5.13 us |
+| first reset release after the 1 us power-down | 1.44 us | 1.44 us |
+| reset release after the long power-down | 4.36 us | 4.36 us |
+| reset release after the falling vreg | 161.3 us | 161.3 us |
+| reset after the carrier is lost | 49.0 us | 49.0 us |
+
+The reset test and the truth table pass on both views. Two cases fail:
+
+- After the 1 us power-down, rst_n is released and then asserted again, boost comes on, and vreg leaves its window, because the LDO restarts from the rail (note 'Reset after a short power-down'). The same order of events was seen on transistors.
+- With pd low, the carrier never brings the macro up. In the model, boost draws its full current from the rail even when vreg has reached the rail, and that current is larger than the 4.5 uA that the multiplier gives into an empty rail at -10 dBm. A scratch copy of the model that returns the current above the rail to the supply brought the macro up in 539 us and passed the sequence.
+
+The planted fault boost_past_vreg_hi raises the count to 728 on each view, with two rows of the truth table among them.
+
+## OpenROAD flow
+
+flow/orfs.tcl (`make flow`, or the bench flow) takes the RTL through the stock flow of $FLOW_HOME on platform sky130hd, then runs KLayout's DRC, Magic's extraction and a Netgen LVS against the final netlist. The flow's own `make lvs` fails as installed, which is why the LVS goes through Magic and Netgen.
+
+wake_ctrl has no clock. A virtual clock of 20 ns with input and output delays of 4 ns times every pin-to-pin path, with 5 % derate on both sides. Minimum delays are zero, so the hold check sees the cells' own shortest path. Timing uses two corners in one session. The slow one is ss at -40 C and 1.40 V, the rail's lowest. The fast one is ff at -40 C and 1.95 V, the limiter's highest. The stock synthesis maps on the platform's typical Liberty and adds port buffers, so the routed netlist differs from the one in the transistor runs.
+
+The bench reads the finish report and the logs. The worst setup and hold slack must come from a path between two constrained ports, so an empty path set, an unconstrained path or an infinite slack is an error rather than a figure. flow.violations sums the router's last count, the antenna check, the slew, capacitance and fanout violations at the finish, the KLayout DRC count and an LVS mismatch.
+
+| Figure | Value | Limit |
+|---|---|---|
+| violations (route, antenna, slew, capacitance, fanout, DRC, LVS) | 0 | 0 |
+| worst setup slack, slow corner | 9.13 ns | at least 0 |
+| worst hold slack, fast corner | 0.33 ns | at least 0 |
+
+These come from `signoff sim signoff/junco_wake.toml flow --corner tt` on 2026-12-24, on the routed layout with OpenRCX parasitics. The run takes about 70 s of CPU.
