@@ -4,6 +4,7 @@ set root [pwd]
 source [file join $root bench lib spice.tcl]
 source [file join $root bench lib macro.tcl]
 source [file join $root bench trim.tcl]
+source [file join $root model blocks.tcl]
 
 set dir $env(SIGNOFF_DIR)
 set rail $env(SIGNOFF_VDD)
@@ -12,19 +13,21 @@ set edge 10e-9
 set pd_fall 2e-6
 set pulse_width 1e-6
 set stop 60e-6
+set loss 2e-6
+set loss_stop 130e-6
 
 # TRIM CODE
 set code [trim::search [file join $dir trim]]
 puts "trim_code = $code"
 
 set circuit [join [list [spice::header] [spice::netlist] [macro::includes] [macro::instance] \
-    [macro::trim_straps $code] "rrail supply vrect 10" "rpd pd_drive pd 1k" "vrf rf 0 dc 0"] \n]
+    [macro::trim_straps $code] "rpd pd_drive pd 1k" "vrf rf 0 dc 0"] \n]
 
 # SETTLED STATES
-set deck "* wake bench, settling in power-down\n$circuit\nvrail supply 0 pwl(0 0 1u $rail)\nvpd pd_drive 0 dc $rail\n"
+set deck "* wake bench, settling in power-down\n$circuit\nvrail supply 0 pwl(0 0 1u $rail)\nrrail supply vrect 10\nvpd pd_drive 0 dc $rail\n"
 set asleep [macro::settle $dir asleep $deck $settle_time]
 
-set deck "* wake bench, settling awake\n$circuit\nvrail supply 0 pwl(0 0 1u $rail)\nvpd pd_drive 0 dc 0\n"
+set deck "* wake bench, settling awake\n$circuit\nvrail supply 0 pwl(0 0 1u $rail)\nrrail supply vrect 10\nvpd pd_drive 0 dc 0\n"
 set awake [macro::settle $dir awake $deck $settle_time]
 if {abs([dict get $awake vreg] - 1.2) > 0.06} {
     error "awake state did not regulate: vreg [dict get $awake vreg] V"
@@ -34,16 +37,17 @@ if {abs([dict get $awake vreg] - 1.2) > 0.06} {
 proc wake_run {name state pd_source fall} {
     global circuit dir rail stop
     set release_level [expr {0.5 * 1.2}]
-    set deck "* wake bench, $name\n$circuit\nvrail supply 0 dc $rail\n$pd_source\n"
+    set deck "* wake bench, $name\n$circuit\nvrail supply 0 dc $rail\nrrail supply vrect 10\n$pd_source\n"
     append deck [macro::initial_conditions $state] \n
     append deck ".save v(vreg) v(rst_n) v(pd)\n"
     append deck ".control\ntran 10n $stop 0 10n uic\n"
     append deck "let release_s = -1\n"
     append deck "meas tran release_s when v(rst_n)=$release_level rise=last\n"
+    append deck "meas tran release_vreg_v find v(vreg) when v(rst_n)=$release_level rise=last\n"
     append deck "meas tran vreg_peak_v max v(vreg) from=$fall to=$stop\n"
     append deck "meas tran vreg_end_v avg v(vreg) from=[expr {$stop - 5e-6}] to=$stop\n"
     append deck "meas tran rst_n_end_v min v(rst_n) from=[expr {$stop - 5e-6}] to=$stop\n"
-    append deck "print release_s vreg_peak_v vreg_end_v rst_n_end_v\n.endc\n.end\n"
+    append deck "print release_s release_vreg_v vreg_peak_v vreg_end_v rst_n_end_v\n.endc\n.end\n"
     set values [spice::run $dir $name $deck]
     set release [spice::get $values release_s]
     if {$release < $fall} {
@@ -52,13 +56,14 @@ proc wake_run {name state pd_source fall} {
     if {[spice::get $values rst_n_end_v] < $release_level} {
         error "$name: rst_n low again at the end of the run"
     }
-    return [list [expr {($release - $fall) * 1e6}] [spice::get $values vreg_peak_v] [spice::get $values vreg_end_v]]
+    return [list [expr {($release - $fall) * 1e6}] [spice::get $values vreg_peak_v] [spice::get $values vreg_end_v] \
+        [spice::get $values release_vreg_v]]
 }
 
 # WAKE FROM POWER-DOWN
 set fall_end [expr {$pd_fall + $edge}]
 set source "vpd pd_drive 0 pwl(0 $rail $pd_fall $rail $fall_end 0)"
-lassign [wake_run wake $asleep $source $fall_end] wake_us peak_wake end_wake
+lassign [wake_run wake $asleep $source $fall_end] wake_us peak_wake end_wake release_vreg
 
 # SHORT POWER-DOWN PULSE
 # vreg starts at 1.2 V and is still near 1.16 V when pd falls, while por_ok is low, so boost
@@ -69,6 +74,37 @@ set pulse_end [expr {$pulse_fall + $edge}]
 set source "vpd pd_drive 0 pwl(0 0 $pd_fall 0 $rise_end $rail $pulse_fall $rail $pulse_end 0)"
 lassign [wake_run pulse $awake $source $pulse_end] pulse_us peak_pulse end_pulse
 
+# LOSS OF FIELD
+# The supply is cut from a settled awake state, so that cstore alone carries the macro and its
+# load. rst_n is read falling through 0.3 V as in the startup bench.
+set deck "* wake bench, loss of field\n$circuit\nvrail supply 0 dc $rail\nrrail supply fed 10\n"
+append deck "sloss fed vrect cut 0 loss_switch\nvcut cut 0 pwl(0 1 $loss 1 [expr {$loss + $edge}] 0)\n"
+append deck ".model loss_switch sw vt=0.5 vh=0 ron=1 roff=1e12\nvpd pd_drive 0 dc 0\n"
+append deck [macro::initial_conditions $awake] \n
+append deck ".save v(vreg) v(rst_n) v(vrect)\n.control\ntran 20n $loss_stop 0 20n uic\n"
+append deck "meas tran assert_vreg_v find v(vreg) when v(rst_n)=0.3 fall=1 from=$loss\n"
+append deck "meas tran assert_rail_v find v(vrect) when v(rst_n)=0.3 fall=1 from=$loss\n"
+append deck "print assert_vreg_v assert_rail_v\n.endc\n.end\n"
+set values [spice::run $dir loss $deck]
+set assert_vreg [spice::get $values assert_vreg_v]
+
+# MODEL
+# The model of every block at this corner and trim code, with wake_ctrl, through the same cases
+# on a rail held at the bench's level.
+if {[catch {
+    set params [blocks::characterise [file join $dir model] $code]
+    set image [file join $dir model wake.vvp]
+    exec iverilog -g2012 -o $image [file join $root model multiplier.sv] [file join $root model junco_wake.sv] \
+        [file join $root model wake_tb.sv] [file join $root rtl wake_ctrl.sv]
+    set model [spice::figures [exec vvp -n $image +params=$params +rail_v=$rail]]
+    foreach key {wake_us release_vreg_v pulse_release_us assert_vreg_v} {
+        spice::get $model $key
+    }
+} message]} {
+    puts stderr "model failed: $message"
+    exit 1
+}
+
 # FIGURES
 puts "wake_us = $wake_us"
 puts "vreg_peak_wake_v = $peak_wake"
@@ -77,3 +113,11 @@ puts "pulse_release_us = $pulse_us"
 puts "vreg_peak_pulse_v = $peak_pulse"
 puts "vreg_end_pulse_v = $end_pulse"
 puts "vreg_peak_v = [expr {max($peak_wake, $peak_pulse)}]"
+puts "release_vreg_v = $release_vreg"
+puts "assert_vreg_v = $assert_vreg"
+puts "assert_rail_v = [spice::get $values assert_rail_v]"
+dict for {key value} $model { puts "model_$key = $value" }
+puts "wake_error_pct = [blocks::error_pct [dict get $model wake_us] $wake_us]"
+puts "pulse_error_pct = [blocks::error_pct [dict get $model pulse_release_us] $pulse_us]"
+puts "release_error_mv = [blocks::error_mv [dict get $model release_vreg_v] $release_vreg]"
+puts "assert_error_mv = [blocks::error_mv [dict get $model assert_vreg_v] $assert_vreg]"

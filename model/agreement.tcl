@@ -1,98 +1,182 @@
-set model [file dirname [file normalize [info script]]]
-set root [file dirname $model]
-set here [file join $root bench]
-source [file join $model diode.tcl]
-source [file join $here lnet.tcl]
+set model_here [file dirname [file normalize [info script]]]
+source [file join $model_here blocks.tcl]
 
-set dir [file join $root build model [pid]]
-file mkdir $dir
-set vout 1.5
-set iload [expr {$vout / 150e3}]
-
-# CELL AS NETLISTED
-set netlist [spice::netlist]
-set stages [llength [regexp -all -inline {\mXxcc[0-9]+\M} $netlist]]
-if {$stages < 1
-    || ![regexp -nocase -line {^Xxd1a \S+ \S+ \S+ (\S+) sky130_fd_pr__nfet_01v8_lvt (.*)$} $netlist -> body_net device]
-    || ![regexp -nocase {\mL=([0-9.]+)} $device -> diode::length]
-    || ![regexp -nocase {\mW=([0-9.]+)} $device -> width]
-    || ![regexp -nocase {\mnf=([0-9]+)} $device -> diode::fingers]
-    || ![regexp -nocase -line {^Xxcc1 \S+ \S+ sky130_fd_pr__cap_mim_m3_1 W=([0-9.]+) L=([0-9.]+)} $netlist -> cap_w cap_l]} {
-    puts stderr "no multiplier stages in $::env(SIGNOFF_NETLIST)"
-    exit 1
+namespace eval agreement {
+    variable vout 1.5
+    variable rload 150e3
+    variable start 0.50     ;# pin amplitude walk (V)
+    variable step 0.05
+    variable stop 1.30
+    variable bisections 6
 }
-set body [expr {$body_net eq "pump1" ? "cathode" : "anode"}]
 
-# Pump-side well capacitors as the cell writes them, typical value times the corner's scale.
-set wells [regexp -all -inline -nocase -line {^cwell[0-9]+a \S+ pump[0-9]+ '([0-9.e+-]+)\*sw_pw_dnw_cj} $netlist]
-if {$body eq "cathode" && [llength $wells] != 2 * $stages} {
-    puts stderr "the netlist has [expr {[llength $wells] / 2}] pump-side well capacitors for $stages stages"
-    exit 1
-}
-set well 0.0
-foreach {line value} $wells { set well [expr {$well + $value / $stages}] }
-
-# DIODE FIT
-if {[catch {
-    set header [spice::header]
-    set data [diode::characterise $dir $header $width 1.0 $well $body]
-    lassign [dict get $data sweep] volts currents
-    # Fit over the peak currents of a conduction angle near 60 degrees at the load. The line
-    # through the low currents misses the exponential knee and finds no solution at all.
-    lassign [diode::fit $volts $currents [expr {3 * $iload}] [expr {15 * $iload}]] von rd
-    diode::write_reverse [file join $dir reverse.txt] $volts $currents
-} message]} {
-    puts stderr "diode fit failed: $message"
-    exit 1
-}
-puts "von_v = $von"
-puts "rc_ohm = $rd"
-puts "stages = $stages"
-
-# CLASS-C SOLVER
-set node_cap [expr {[dict get $data anode_cap] + [dict get $data cathode_cap] + [dict get $data well_cap]}]
-lassign [diode::bottom_plate $cap_w] bottom_area bottom_edge
-set bottom_cap [expr {$bottom_area + $bottom_edge}]
-set solver [file join $dir solver.vvp]
-if {[catch {
-    exec iverilog -g2012 -o $solver [file join $root model multiplier.sv]
-    set output [exec vvp -n $solver +von=$von +rd=$rd +leak_file=[file join $dir reverse.txt] \
-        +coupling=[expr {2.04e-15 * $cap_w * $cap_l}] +node_cap=$node_cap +bottom_cap=$bottom_cap \
-        +stages=$stages +vout=$vout +iload=$iload +freq=915e6]
-} message]} {
-    puts stderr "solver failed: $message"
-    exit 1
-}
-if {[regexp -line {^error: .*$} $output line]} {
-    puts stderr "solver: $line"
-    exit 1
-}
-set model [spice::figures $output]
-set pin_model [spice::get $model pin_dbm]
-puts "pin_model_dbm = $pin_model"
-
-# TRANSISTOR SEARCH
-# The rail is held at 1.5 V through 10 ohm and the pin amplitude is bisected until the rail takes
-# the load current. This skips the slow charge of the output capacitor. The net current peaks a
-# little above the solution and falls beyond it, so the bracket stays within 10 % above it.
-set low [expr {[spice::get $model vrf_v] * 0.8}]
-set high [expr {[spice::get $model vrf_v] * 1.1}]
-set state [macro::even_split $stages $vout xm]
-if {[catch {
-    lassign [lnet::pin_run $dir $header $netlist $state $high 600e-9 100 $vout] current impedance power
-    if {$current < $iload} {
-        error "even $high V at the pins gives only $current A"
+# PIN AMPLITUDE SEARCH
+# Walks the pin amplitude up from start and bisects the first step that reaches target. The rail
+# current peaks and then falls as the reversed drain junctions conduct, so the walk ends once it
+# has fallen below half its peak or below zero after a peak. measure takes the amplitude and
+# returns a list led by the current. Returns a dict: best (highest current), best_amplitude,
+# best_result, and found and found_result for the smallest amplitude that reaches target, which
+# are empty if none does.
+proc agreement::search {measure start step stop count target} {
+    foreach value [list $start $step $stop $target] {
+        if {![string is double -strict $value]} {
+            error "search needs numbers, not '$value'"
+        }
     }
-    set found $power
-    for {set k 0} {$k < 7} {incr k} {
+    if {$step <= 0 || $stop < $start} {
+        error "search needs a positive step and stop at or above start"
+    }
+    set result [dict create best {} best_amplitude {} best_result {} found {} found_result {}]
+    set low {}
+    for {set k 0} {$start + $k * $step <= $stop + 1e-9} {incr k} {
+        set amplitude [expr {$start + $k * $step}]
+        set measured [{*}$measure $amplitude]
+        set current [lindex $measured 0]
+        if {![string is double -strict $current]} {
+            error "measure gave '$current' at $amplitude V"
+        }
+        set best [dict get $result best]
+        if {$best eq {} || $current > $best} {
+            dict set result best $current
+            dict set result best_amplitude $amplitude
+            dict set result best_result $measured
+            set best $current
+        }
+        if {$current >= $target} {
+            dict set result found $amplitude
+            dict set result found_result $measured
+            break
+        }
+        if {$best > 0 && ($current < 0.5 * $best || $current < 0)} {
+            break
+        }
+        set low $amplitude
+    }
+    if {[dict get $result found] eq {} || $low eq {}} {
+        return $result
+    }
+    set high [dict get $result found]
+    for {set k 0} {$k < $count} {incr k} {
         set middle [expr {0.5 * ($low + $high)}]
-        lassign [lnet::pin_run $dir $header $netlist $state $middle 600e-9 100 $vout] current impedance power
-        if {$current < $iload} { set low $middle } else { set high $middle; set found $power }
+        set measured [{*}$measure $middle]
+        if {![string is double -strict [lindex $measured 0]]} {
+            error "measure gave '[lindex $measured 0]' at $middle V"
+        }
+        if {[lindex $measured 0] < $target} {
+            set low $middle
+        } else {
+            set high $middle
+            dict set result found $middle
+            dict set result found_result $measured
+        }
     }
-} message]} {
-    puts stderr "transistor search failed: $message"
-    exit 1
+    return $result
 }
-set pin_spice [eff::dbm $found]
-puts "pin_spice_dbm = $pin_spice"
-puts "error_db = [expr {abs($pin_model - $pin_spice)}]"
+
+# Input powers of the two sides in dBm, and their difference.
+proc agreement::error_db {model_dbm spice_dbm} {
+    foreach value [list $model_dbm $spice_dbm] {
+        if {![string is double -strict $value]} {
+            error "input power '$value' is not a number"
+        }
+    }
+    return [expr {abs($model_dbm - $spice_dbm)}]
+}
+
+# MODEL
+# The class-C solver on the multiplier's own parameters. Returns its figures; pin_dbm is missing
+# where no amplitude delivers the load.
+proc agreement::solve {dir keys vout iload} {
+    set root $::blocks::root
+    set params [blocks::write_params [file join $dir multiplier.txt] $keys]
+    set solver [file join $dir solver.vvp]
+    exec iverilog -g2012 -o $solver [file join $root model multiplier.sv] [file join $root model solver.sv]
+    set output [exec vvp -n $solver +params=$params +vout=$vout +iload=$iload]
+    return [spice::figures $output]
+}
+
+# Rail current of the model's multiplier through the held network at a source power, into a held rail.
+proc agreement::held {dir keys rail source_dbm} {
+    set root $::blocks::root
+    set params [blocks::write_params [file join $dir held.txt] $keys]
+    set image [file join $dir held.vvp]
+    exec iverilog -g2012 -o $image [file join $root model multiplier.sv] [file join $root model held_tb.sv]
+    set output [exec vvp -n $image +params=$params +held_v=$rail +prf_dbm=$source_dbm]
+    return [spice::get [spice::figures $output] held_a]
+}
+
+# MAIN
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    set dir $env(SIGNOFF_DIR)
+    set vout $agreement::vout
+    set iload [expr {$vout / $agreement::rload}]
+
+    if {[catch {
+        set header [spice::header]
+        set netlist [spice::netlist]
+        set keys [blocks::multiplier [file join $dir multiplier] $header $netlist $vout $iload]
+        set model [agreement::solve $dir $keys $vout $iload]
+    } message]} {
+        puts stderr "model failed: $message"
+        exit 1
+    }
+    puts "von_v = [dict get $keys von_v]"
+    puts "rd_ohm = [dict get $keys rd_ohm]"
+    puts "stages = [dict get $keys stages]"
+    puts "model_peak_ua = [expr {[spice::get $model peak_a] * 1e6}]"
+    puts "model_peak_vrf_v = [spice::get $model peak_vrf_v]"
+
+    # TRANSISTORS
+    # The pin is driven straight from a 1 ohm sine, as the model's pin amplitude is, with the rail
+    # held at 1.5 V through 10 ohm from the even split of the rail.
+    set stages [dict get $keys stages]
+    set state [macro::even_split $stages $vout xm]
+    proc pin_at {dir header netlist state vout amplitude} {
+        return [lnet::pin_run $dir $header $netlist $state $amplitude 600e-9 100 $vout]
+    }
+    if {[catch {
+        set found [agreement::search [list pin_at $dir $header $netlist $state $vout] \
+            $agreement::start $agreement::step $agreement::stop $agreement::bisections $iload]
+    } message]} {
+        puts stderr "transistor search failed: $message"
+        exit 1
+    }
+    puts "spice_peak_ua = [expr {[dict get $found best] * 1e6}]"
+    puts "spice_peak_vrf_v = [dict get $found best_amplitude]"
+    puts "spice_peak_dbm = [eff::dbm [lindex [dict get $found best_result] 2]]"
+
+    # HELD RAIL AT THE SENSITIVITY POINT
+    # The multiplier alone at -10 dBm available through the held network, with the rail held at
+    # 1.40 V: the drive that the timing model takes from the field, on both sides.
+    if {[catch {
+        set held_keys [dict merge [blocks::multiplier [file join $dir held] $header $netlist $lnet::vrect $lnet::iload] \
+            [blocks::network_keys]]
+        set held_model [agreement::held $dir $held_keys $lnet::vrect $lnet::source_dbm]
+        set network [lnet::read [file join $::blocks::root bench lnet.inc]]
+        lassign [lnet::check $dir $header $netlist [macro::even_split $stages $lnet::vrect xm] $network 2e-6 100] \
+            held_spice held_power
+    } message]} {
+        puts stderr "held rail comparison failed: $message"
+        exit 1
+    }
+    puts "held_model_ua = [expr {$held_model * 1e6}]"
+    puts "held_spice_ua = [expr {$held_spice * 1e6}]"
+    puts "held_error_pct = [blocks::error_pct $held_model $held_spice]"
+
+    # AGREEMENT
+    # Both sides must reach the point; where either does not, no error is printed.
+    if {[dict exists $model pin_dbm]} {
+        puts "pin_model_dbm = [dict get $model pin_dbm]"
+        puts "vrf_model_v = [dict get $model vrf_v]"
+    }
+    if {[dict get $found found] ne {}} {
+        puts "pin_spice_dbm = [eff::dbm [lindex [dict get $found found_result] 2]]"
+        puts "vrf_spice_v = [dict get $found found]"
+    }
+    if {[dict exists $model pin_dbm] && [dict get $found found] ne {}} {
+        puts "error_db = [agreement::error_db [dict get $model pin_dbm] [eff::dbm [lindex [dict get $found found_result] 2]]]"
+    } else {
+        set missing [expr {[dict exists $model pin_dbm] ? "the transistors" : ([dict get $found found] ne {} ? "the model" : "either side")}]
+        puts "1.5 V into 150 kOhm is not reached by $missing, so the two sides have no common point"
+    }
+}

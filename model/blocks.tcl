@@ -191,6 +191,14 @@ proc blocks::reverse_keys {path} {
     return $keys
 }
 
+# The held L-network of bench/lnet.inc and its 50 ohm source.
+proc blocks::network_keys {} {
+    variable root
+    set network [lnet::read [file join $root bench lnet.inc]]
+    return [dict create source_ohm $lnet::source_ohm cshunt_f [dict get $network capacitance] \
+        lseries_h [dict get $network inductance] rcoil_ohm [dict get $network resistance]]
+}
+
 # PARAMETER FILE
 proc blocks::write_params {path keys} {
     set handle [open $path w]
@@ -334,42 +342,74 @@ proc blocks::bias {dir header netlist rail code} {
 }
 
 # POR
+# The POR compares a tap of a resistive divider on vreg, which also has capacitors across its
+# upper and lower parts that do not match its resistors. The tap leads vreg on a fast change by
+# the gain of the capacitors over that of the resistors, and the lead then decays. An AC run of
+# the tap gives the resistive ratio at 1 Hz and checks that the tap leads at 100 MHz. The lead
+# decays with more than one time constant, so the model's single one comes from the time scale
+# of a wake: the time constant from the lead's half-life after a 5 us rise, and the gain from the
+# lead at the end of that rise. The thresholds are read on the tap over its resistive ratio,
+# which the model follows with the same lead.
+#
 # vreg is driven up and down at 13 mV/us on a held rail with the POR enabled, after the reference
-# has settled. The crossings of por_ok and vreg_hi are the thresholds at that slope. A last rise at
-# 0.26 V/us, near the boost's slope, gives the delay of each output after its threshold, and a
-# 1 us power-down with vreg held at its regulated level gives the time that the POR needs to
-# decide once enabled, which grows as vreg nears the threshold.
+# has settled. The crossings of por_ok and vreg_hi give the thresholds, on the tap for por_ok and
+# on vreg for vreg_hi, whose stack sits on vreg itself. A last rise at 0.26 V/us, near the boost's
+# slope, gives the POR's delay after its threshold and the lead's half-life, and a 1 us power-down
+# with vreg held at its regulated level gives the time that the POR needs to decide once enabled.
 proc blocks::por {dir header netlist rail code level} {
     set text "* junco-wake POR thresholds\n[blocks::circuit $header $netlist $rail $code]\n"
     append text "vrail supply 0 pwl(0 0 1u $rail)\nrrail supply vrect 10\n"
-    append text "vdrive drive 0 pwl(0 0 100u 0 200u 1.3 300u 0 320u 0 325u 1.3 330u 1.3 331u $level)\nrdrive drive vreg 10\n"
-    set enable "pwl(0 0 1u $rail 340u $rail 340.01u 0 341u 0 341.01u $rail)"
+    append text "vdrive drive 0 dc 0 ac 1 pwl(0 0 100u 0 200u 1.3 300u 0 320u 0 325u 1.3 360u 1.3 361u $level)\n"
+    append text "rdrive drive vreg 10\n"
+    set enable "pwl(0 0 1u $rail 370u $rail 370.01u 0 371u 0 371.01u $rail)"
     append text "[blocks::logic $rail [dict create por_en $enable rst "dc 0"]]\n"
-    append text ".save v(vreg) v(por_ok) v(vreg_hi) v(half)\n.option method=gear\n"
-    append text ".control\ntran 20n 400u uic\n"
-    foreach {name node edge from} {release por_ok rise 100u assert por_ok fall 200u \
-            hi_rise vreg_hi rise 100u hi_fall vreg_hi fall 200u} {
+    append text ".save v(vreg) v(por_ok) v(vreg_hi) v(half) v(xpor.tap_assert)\n.option method=gear\n"
+    append text ".control\nac dec 20 0.5 200meg\n"
+    append text "meas ac tap_low find vm(xpor.tap_assert) at=1\nmeas ac tap_high find vm(xpor.tap_assert) at=100meg\n"
+    append text "set ratio = \"\$&tap_low\"\n"
+    append text "tran 20n 420u uic\n"
+    append text "let level = v(xpor.tap_assert)/\$ratio\n"
+    append text "let lead = level - v(vreg)\n"
+    append text "meas tran lead_v find lead at=325u\n"
+    append text "let lead_half = lead_v/2\n"
+    append text "meas tran lead_half_s when lead=\$&lead_half fall=1 from=325u\n"
+    foreach {name node edge from} {release por_ok rise 100u assert por_ok fall 200u} {
+        append text "meas tran ${name}_v find level when v($node)=v(half) $edge=1 from=$from\n"
+    }
+    foreach {name node edge from} {hi_rise vreg_hi rise 100u hi_fall vreg_hi fall 200u} {
         append text "meas tran ${name}_v find v(vreg) when v($node)=v(half) $edge=1 from=$from\n"
     }
-    foreach {name node threshold} {release por_ok release_v hi_rise vreg_hi hi_rise_v} {
-        append text "meas tran ${name}_cross_s when v(vreg)=\$&$threshold rise=1 from=320u\n"
+    foreach {name node signal threshold} {release por_ok level release_v} {
+        append text "meas tran ${name}_cross_s when $signal=\$&$threshold rise=1 from=320u\n"
         append text "meas tran ${name}_out_s when v($node)=v(half) rise=1 from=320u\n"
         append text "let ${name}_delay_s = ${name}_out_s - ${name}_cross_s\n"
     }
-    append text "meas tran enable_s when v(por_ok)=v(half) rise=1 from=341u\n"
-    append text "let enable_delay_s = enable_s - 341.01u\n"
-    append text "print release_v assert_v hi_rise_v hi_fall_v release_delay_s hi_rise_delay_s enable_delay_s\n.endc\n.end\n"
+    append text "meas tran enable_s when v(por_ok)=v(half) rise=1 from=371u\n"
+    append text "let enable_delay_s = enable_s - 371.01u\n"
+    append text "print tap_low tap_high lead_v lead_half_s\n"
+    append text "print release_v assert_v hi_rise_v hi_fall_v release_delay_s enable_delay_s\n.endc\n.end\n"
     set values [spice::run $dir por $text]
-    set keys [dict create por_release_v [spice::get $values release_v] por_assert_v [spice::get $values assert_v] \
+    set low [spice::get $values tap_low]
+    set high [spice::get $values tap_high]
+    if {$low <= 0 || $high <= $low} {
+        error "the POR tap is not a lead network: $low at 1 Hz, $high at 100 MHz"
+    }
+    if {[spice::get $values lead_v] <= 0} {
+        error "the POR tap does not lead vreg on a fast rise"
+    }
+    set tau [expr {([spice::get $values lead_half_s] - 325e-6) / log(2.0)}]
+    set slope [expr {1.3 / 5e-6}]
+    set gain [expr {1.0 + [spice::get $values lead_v] / ($slope * $tau * (1.0 - exp(-5e-6 / $tau)))}]
+    set keys [dict create por_tap_gain $gain por_tap_tau_s $tau \
+        por_release_v [spice::get $values release_v] por_assert_v [spice::get $values assert_v] \
         vreg_hi_rise_v [spice::get $values hi_rise_v] vreg_hi_fall_v [spice::get $values hi_fall_v] \
-        por_delay_s [spice::get $values release_delay_s] vreg_hi_delay_s [spice::get $values hi_rise_delay_s] \
-        por_enable_s [spice::get $values enable_delay_s]]
+        por_delay_s [spice::get $values release_delay_s] por_enable_s [spice::get $values enable_delay_s]]
     if {[dict get $keys por_release_v] <= [dict get $keys por_assert_v]} {
         error "the POR releases at [dict get $keys por_release_v] V, not above its assert level [dict get $keys por_assert_v] V"
     }
-    foreach key {por_delay_s vreg_hi_delay_s por_enable_s} {
+    foreach key {por_delay_s por_enable_s} {
         if {[dict get $keys $key] < 0} {
-            error "$key is negative: the output rose before vreg reached its threshold"
+            error "$key is negative: the output rose before its threshold was reached"
         }
     }
     return $keys
@@ -378,43 +418,49 @@ proc blocks::por {dir header netlist rail code level} {
 # LDO
 # From a settled power-down on a held rail, the LDO and the POR are enabled at 200 us, once vref
 # has settled, with boost on until the POR's vreg_hi rises, as the logic would. The boost current
-# is the charge that it took, and the approach after it is read as a time constant at half way
-# to the settled vreg, where the POR decides. vreg creeps up for tens of microseconds after that,
-# so it counts as settled within 20 mV over the last 20 us.
+# is the charge that it took, and the slope at its end gives vreg_hi's delay at that slope. After
+# boost, vreg first rises quickly as the amplifier's output follows vreg through the Miller
+# capacitor, and the amplifier then slews the rest. The approach is read as two exponentials
+# (blocks::approach_fit) from vreg 0.5, 10 and 20 us after boost. vreg creeps up for tens of
+# microseconds after that, so it counts as settled within 20 mV over the 20 us before 320 us.
 #
-# A power-down of 1 us follows at 260 us with boost held off. The amplifier's output starts at the
-# rail after it, so the LDO sources nothing until it has slewed back, and the time from the enable
-# to the lowest vreg is that restart. Last, the rail falls at 5 mV/us from 330 us, about as fast
-# as the macro's draw empties cstore without a field. The rail at which por_ok falls is read, and
-# the LDO's dropout there, or at a 1.0 V rail if vreg still regulates there.
+# A power-down of 1 us follows at 320 us with boost held off until 370 us. The amplifier's output
+# starts at the rail after it, so the LDO sources nothing until it has slewed back, and the time
+# from the enable to the lowest vreg is that restart. Boost then brings vreg back, and the rail
+# falls at 5 mV/us from 420 us, about as fast as the macro's draw empties cstore without a field.
+# The rail at which por_ok falls is read, and the LDO's dropout there, or at a 1.0 V rail if vreg
+# still regulates there.
 proc blocks::ldo {dir header netlist rail code creg load} {
     set text "* junco-wake LDO boost, restart and dropout\n[blocks::circuit $header $netlist $rail $code]\n"
-    set droop_end [expr {330e-6 + ($rail - 0.6) / 5e3}]
-    append text "vrail supply 0 pwl(0 0 1u $rail 330u $rail $droop_end 0.6)\nrrail supply vrect 10\n"
+    set droop_end [expr {420e-6 + ($rail - 0.6) / 5e3}]
+    append text "vrail supply 0 pwl(0 0 1u $rail 420u $rail $droop_end 0.6)\nrrail supply vrect 10\n"
     set start 200.01e-6
-    set restart 261.01e-6
-    set enable "pwl(0 0 200u 0 $start $rail 260u $rail 260.01u 0 261u 0 $restart $rail)"
+    set restart 321.01e-6
+    set enable "pwl(0 0 200u 0 $start $rail 320u $rail 320.01u 0 321u 0 $restart $rail)"
     append text "[blocks::logic $rail [dict create ldo_en $enable por_en $enable boost external]]\n"
-    append text "vallow allow 0 pwl(0 1 260u 1 260.01u 0)\n"
+    append text "vallow allow 0 pwl(0 1 320u 1 320.01u 0 370u 0 370.01u 1)\n"
     append text "bboost boost_drive 0 v = v(allow)*v(ldo_en)*(0.5-0.5*tanh((v(vreg_hi)-v(half))/20m))\n"
     append text "rboost boost_drive boost 1\n"
     append text ".save v(vreg) v(boost) v(half) v(vrect) v(por_ok) i(vrail)\n.option method=gear\n"
     append text ".control\ntran 20n $droop_end uic\n"
     append text "meas tran boost_end_s when v(boost)=v(half) fall=1 from=$start\n"
     append text "meas tran boost_vreg_v find v(vreg) at=\$&boost_end_s\n"
-    append text "meas tran target_v avg v(vreg) from=250u to=260u\n"
-    append text "meas tran early_v avg v(vreg) from=240u to=250u\n"
-    append text "let half_way = boost_vreg_v + 0.5*(target_v - boost_vreg_v)\n"
-    append text "meas tran half_s when v(vreg)=\$&half_way rise=1 from=\$&boost_end_s\n"
-    append text "meas tran irail_a avg i(vrail) from=250u to=260u\n"
-    append text "meas tran restart_vreg_v min v(vreg) from=$restart to=330u\n"
+    append text "meas tran target_v avg v(vreg) from=300u to=320u\n"
+    append text "meas tran early_v avg v(vreg) from=280u to=300u\n"
+    foreach {name offset} {before -0.2e-6 at05 0.5e-6 at10 10e-6 at20 20e-6} {
+        append text "let ${name}_s = boost_end_s + $offset\n"
+        append text "meas tran ${name}_v find v(vreg) at=\$&${name}_s\n"
+    }
+    append text "meas tran irail_a avg i(vrail) from=300u to=320u\n"
+    append text "meas tran restart_vreg_v min v(vreg) from=$restart to=370u\n"
     append text "let restart_level = restart_vreg_v + 1e-3\n"
     append text "meas tran restart_s when v(vreg)=\$&restart_level rise=1 from=$restart\n"
-    append text "meas tran recovered_v avg v(vreg) from=320u to=330u\n"
-    append text "meas tran drop_rail_v find v(vrect) when v(por_ok)=v(half) fall=1 from=330u\n"
-    append text "meas tran drop_vreg_v find v(vreg) when v(por_ok)=v(half) fall=1 from=330u\n"
-    append text "print boost_end_s boost_vreg_v target_v early_v half_s irail_a restart_vreg_v restart_s recovered_v\n"
-    append text "meas tran dropout_vreg_v find v(vreg) when v(vrect)=1.0 fall=1 from=330u\n"
+    append text "meas tran ok_before_v find v(por_ok) at=415u\n"
+    append text "meas tran drop_rail_v find v(vrect) when v(por_ok)=v(half) fall=1 from=420u\n"
+    append text "meas tran drop_vreg_v find v(vreg) when v(por_ok)=v(half) fall=1 from=420u\n"
+    append text "print boost_end_s boost_vreg_v target_v early_v before_v at05_v at10_v at20_v\n"
+    append text "print irail_a restart_vreg_v restart_s ok_before_v\n"
+    append text "meas tran dropout_vreg_v find v(vreg) when v(vrect)=1.0 fall=1 from=420u\n"
     append text "print drop_rail_v drop_vreg_v dropout_vreg_v\n.endc\n.end\n"
     set values [spice::run $dir ldo $text]
     set target [spice::get $values target_v]
@@ -423,11 +469,14 @@ proc blocks::ldo {dir header netlist rail code creg load} {
     }
     set boost_time [expr {[spice::get $values boost_end_s] - $start}]
     set boost_vreg [spice::get $values boost_vreg_v]
-    if {$boost_time <= 0 || $boost_vreg >= $target} {
-        error "boost ended after $boost_time s at $boost_vreg V, not below the settled $target V"
+    if {$boost_time <= 0} {
+        error "boost ended before the LDO was enabled"
     }
-    if {[spice::get $values recovered_v] < [spice::get $values restart_vreg_v] + 0.5 * ($target - [spice::get $values restart_vreg_v])} {
-        error "the LDO did not recover after the power-down: vreg [spice::get $values recovered_v] V at 330 us"
+    if {[spice::get $values restart_s] > 360e-6} {
+        error "the LDO had not restarted 39 us after the power-down"
+    }
+    if {[spice::get $values ok_before_v] < 0.5 * $rail} {
+        error "por_ok was low again before the rail fell"
     }
     if {[spice::get $values drop_vreg_v] < $target - 0.02} {
         set dropout [expr {[spice::get $values drop_rail_v] - [spice::get $values drop_vreg_v]}]
@@ -437,13 +486,52 @@ proc blocks::ldo {dir header netlist rail code creg load} {
     if {$dropout < 0} {
         error "vreg is above the rail by [expr {-$dropout}] V"
     }
-    set approach [expr {[spice::get $values half_s] - [spice::get $values boost_end_s]}]
+    set end_slope [expr {($boost_vreg - [spice::get $values before_v]) / 0.2e-6}]
+    if {$end_slope <= 0} {
+        error "vreg was not rising at the end of boost"
+    }
+    set gaps [lmap key {at05_v at10_v at20_v} {expr {$target - [spice::get $values $key]}}]
+    lassign [blocks::approach_fit [expr {$target - $boost_vreg}] {*}$gaps] fraction fast slow
     set load_current [expr {$load * tanh($blocks::load_per_v * $target)}]
     return [dict create boost_a [expr {$creg * $boost_vreg / $boost_time + $load}] \
-        vreg_target_v $target ldo_tau_s [expr {$approach / log(2.0)}] \
+        boost_vreg_v $boost_vreg boost_slope_v_s $end_slope vreg_target_v $target \
+        ldo_fast_fraction $fraction ldo_fast_tau_s $fast ldo_slow_tau_s $slow \
         ldo_restart_s [expr {[spice::get $values restart_s] - $restart}] \
         iq_awake_a [expr {-[spice::get $values irail_a] - $load_current}] \
         por_rail_v [spice::get $values drop_rail_v] ldo_dropout_v $dropout]
+}
+
+# Two exponentials through the gaps to the settled vreg: delta at the end of boost and g05, g10,
+# g20 at 0.5, 10 and 20 us after it. The slow one comes from the last two, the fast one takes the
+# rest of delta and is fitted at 0.5 us. Where vreg has settled within 2 mV by 20 us, a single
+# exponential through 0.5 us stands for both. Returns the fast part's fraction of delta and the
+# two time constants in s.
+proc blocks::approach_fit {delta g05 g10 g20} {
+    foreach value [list $delta $g05 $g10 $g20] {
+        if {![string is double -strict $value]} {
+            error "approach fit needs numbers, not '$value'"
+        }
+    }
+    # A gap that is closed by the first reading, or that does not close from below, leaves
+    # nothing to fit; its time constant is then the reading's 0.5 us.
+    if {$delta < 5e-3 || $g05 <= 0 || $g05 >= $delta} {
+        return [list 1.0 0.5e-6 0.5e-6]
+    }
+    if {$g20 < 2e-3 || $g10 <= $g20} {
+        set tau [expr {0.5e-6 / log($delta / $g05)}]
+        return [list 1.0 $tau $tau]
+    }
+    set slow [expr {10e-6 / log($g10 / $g20)}]
+    set slow_part [expr {$g10 * exp(10e-6 / $slow)}]
+    set fast_part [expr {$delta - $slow_part}]
+    if {$fast_part <= 0} {
+        return [list 0.0 $slow $slow]
+    }
+    set left [expr {max($g05 - $slow_part * exp(-0.5e-6 / $slow), 1e-3 * $fast_part)}]
+    if {$left >= $fast_part} {
+        return [list 0.0 $slow $slow]
+    }
+    return [list [expr {$fast_part / $delta}] [expr {0.5e-6 / log($fast_part / $left)}] $slow]
 }
 
 # LIMITER
@@ -454,12 +542,12 @@ proc blocks::clamp {dir header netlist rail code idle} {
     set low $blocks::feed_low
     set high $blocks::feed_high
     set text "* junco-wake limiter clamp\n[blocks::circuit $header $netlist $rail $code]\n"
-    append text "ifeed 0 vrect pwl(0 0 1u $low 200u $low 201u $high)\n"
+    append text "ifeed 0 vrect pwl(0 0 1u $low 300u $low 301u $high)\n"
     append text "[blocks::logic $rail {}]\n"
     append text ".save v(vrect)\n.option method=gear\n"
-    append text ".control\ntran 100n 260u uic\n"
-    append text "meas tran low_v avg v(vrect) from=190u to=200u\nmeas tran low_early_v avg v(vrect) from=180u to=190u\n"
-    append text "meas tran high_v avg v(vrect) from=250u to=260u\nmeas tran high_early_v avg v(vrect) from=240u to=250u\n"
+    append text ".control\ntran 100n 360u uic\n"
+    append text "meas tran low_v avg v(vrect) from=290u to=300u\nmeas tran low_early_v avg v(vrect) from=280u to=290u\n"
+    append text "meas tran high_v avg v(vrect) from=350u to=360u\nmeas tran high_early_v avg v(vrect) from=340u to=350u\n"
     append text "print low_v low_early_v high_v high_early_v\n.endc\n.end\n"
     set values [spice::run $dir clamp $text]
     foreach level {low high} {
@@ -518,16 +606,16 @@ proc blocks::characterise {dir {code {}}} {
     variable load_per_v [dict get $keys load_per_v]
     set keys [dict merge $keys [blocks::storage_caps $dir $header $rail]]
     set keys [dict merge $keys [blocks::multiplier [file join $dir multiplier] $header $netlist $lnet::vrect $lnet::iload]]
-    set network [lnet::read [file join $root bench lnet.inc]]
-    dict set keys source_ohm $lnet::source_ohm
-    dict set keys cshunt_f [dict get $network capacitance]
-    dict set keys lseries_h [dict get $network inductance]
-    dict set keys rcoil_ohm [dict get $network resistance]
+    set keys [dict merge $keys [blocks::network_keys]]
 
     set keys [dict merge $keys [blocks::bias $dir $header $netlist $rail $code]]
     set keys [dict merge $keys [blocks::ldo $dir $header $netlist $rail $code \
         [dict get $keys creg_f] [dict get $keys load_a]]]
     set keys [dict merge $keys [blocks::por $dir $header $netlist $rail $code [dict get $keys vreg_target_v]]]
+
+    # vreg_hi's delay at the boost's own slope, which ends boost where the LDO run saw it end.
+    set late [expr {[dict get $keys boost_vreg_v] - [dict get $keys vreg_hi_rise_v]}]
+    dict set keys vreg_hi_delay_s [expr {max($late, 0.0) / [dict get $keys boost_slope_v_s]}]
     set keys [dict merge $keys [blocks::clamp $dir $header $netlist $rail $code [dict get $keys iq_pd_a]]]
     dict set keys rail_v $rail
     dict set keys trim_code $code

@@ -19,12 +19,11 @@ module junco_wake_model (
 
     localparam integer STEP_NS = 2;
     localparam real STEP = STEP_NS * 1e-9;
-    localparam real PI = 3.14159265358979;
     localparam integer RAIL_POINTS = 121;
     localparam real RAIL_SPACING = 0.02;   // V, rail table from 0 to 2.4 V
 
     model_params keys();
-    class_c multiplier();
+    field_drive drive();
 
     string path;
     real prf_dbm, rail_v;
@@ -33,60 +32,11 @@ module junco_wake_model (
     // block parameters, named as in the parameter file
     real cstore, creg, load_a, load_per_v;
     real ref_delay, ref_start, ref_drop, iq_pd, iq_awake;
-    real por_release, por_assert, por_delay, por_enable, por_rail, hi_rise, hi_fall, hi_delay;
-    real boost_a, vreg_target, ldo_tau, ldo_restart, ldo_dropout, clamp_v, clamp_s;
-    real source_ohm, cshunt, lseries, rcoil;
+    real por_release, por_assert, por_delay, por_enable, por_rail, tap_gain, tap_tau;
+    real hi_rise, hi_fall, hi_delay;
+    real boost_a, vreg_target, fast_fraction, fast_tau, slow_tau, ldo_restart, ldo_dropout, clamp_v, clamp_s;
 
     real rail_current[0:RAIL_POINTS - 1];  // multiplier output at each rail, carrier on
-
-    // PIN DRIVE THROUGH THE L-NETWORK
-    // Pin amplitude from the source through the held network into a pin of admittance g + jb.
-    function automatic real pin_amplitude(input real source_peak, input real g, input real b);
-        real w, d, zr, zi, br, bi, m, yr, yi, nr, ni, qr, qi, vsrc;
-        w = 2.0 * PI * multiplier.frequency;
-        d = g * g + b * b;
-        zr = g / d;
-        zi = -b / d;
-        br = rcoil + zr;
-        bi = w * lseries + zi;
-        m = br * br + bi * bi;
-        yr = br / m;
-        yi = -bi / m + w * cshunt;
-        nr = 1.0 + source_ohm * yr;
-        ni = source_ohm * yi;
-        vsrc = source_peak / $sqrt(nr * nr + ni * ni);
-        qr = g * br - b * bi;
-        qi = g * bi + b * br;
-        pin_amplitude = vsrc / $sqrt(qr * qr + qi * qi);
-    endfunction
-
-    // The node amplitude at which the network's pin voltage equals the one that the diodes'
-    // conductance draws; the pin conductance is twice the diode power over the pin amplitude squared.
-    function automatic real drive_mismatch(input real amplitude, input real bias, input real source_peak);
-        real vpin, g;
-        vpin = amplitude / multiplier.divider();
-        g = 2.0 * multiplier.pin_power(amplitude, bias) / (vpin * vpin);
-        drive_mismatch = pin_amplitude(source_peak, g, 2.0 * PI * multiplier.frequency
-                                       * multiplier.input_capacitance()) - vpin;
-    endfunction
-
-    function automatic real field_current(input real rail, input real source_peak);
-        real bias, low, high, middle;
-        integer iteration;
-        bias = -rail / (2.0 * multiplier.stages);
-        low = 1e-4;
-        high = low;
-        while (drive_mismatch(high, bias, source_peak) > 0.0 && high < 5.0) begin
-            low = high;
-            high = high + 0.02;
-        end
-        for (iteration = 0; iteration < 30; iteration = iteration + 1) begin
-            middle = 0.5 * (low + high);
-            if (drive_mismatch(middle, bias, source_peak) > 0.0) low = middle;
-            else high = middle;
-        end
-        field_current = multiplier.net_current(0.5 * (low + high), bias);
-    endfunction
 
     function automatic real table_current(input real rail);
         real position;
@@ -109,7 +59,7 @@ module junco_wake_model (
         rail_forced = $value$plusargs("rail_v=%f", rail_v);
 
         keys.load(path);
-        multiplier.load(path);
+        drive.load(path);
         cstore = keys.positive("cstore_f");
         creg = keys.positive("creg_f");
         load_a = keys.get("load_a");
@@ -124,36 +74,37 @@ module junco_wake_model (
         por_delay = keys.get("por_delay_s");
         por_enable = keys.get("por_enable_s");
         por_rail = keys.positive("por_rail_v");
+        tap_gain = keys.positive("por_tap_gain");
+        tap_tau = keys.positive("por_tap_tau_s");
         hi_rise = keys.positive("vreg_hi_rise_v");
         hi_fall = keys.positive("vreg_hi_fall_v");
         hi_delay = keys.get("vreg_hi_delay_s");
         boost_a = keys.positive("boost_a");
         vreg_target = keys.positive("vreg_target_v");
-        ldo_tau = keys.positive("ldo_tau_s");
+        fast_fraction = keys.get("ldo_fast_fraction");
+        fast_tau = keys.positive("ldo_fast_tau_s");
+        slow_tau = keys.positive("ldo_slow_tau_s");
+        if (fast_fraction < 0.0 || fast_fraction > 1.0) $fatal(1, "ldo_fast_fraction %g is not a fraction", fast_fraction);
         ldo_restart = keys.get("ldo_restart_s");
         ldo_dropout = keys.get("ldo_dropout_v");
         clamp_v = keys.positive("clamp_v");
         clamp_s = keys.positive("clamp_s");
-        source_ohm = keys.positive("source_ohm");
-        cshunt = keys.positive("cshunt_f");
-        lseries = keys.positive("lseries_h");
-        rcoil = keys.get("rcoil_ohm");
         if (por_release <= por_assert) $fatal(1, "POR release %g V is not above assert %g V", por_release, por_assert);
         if (hi_rise <= hi_fall) $fatal(1, "vreg_hi rise %g V is not above fall %g V", hi_rise, hi_fall);
 
         // The rail table is built once for the carrier's power; a forced rail needs none.
         if (!rail_forced) begin
-            multiplier.steps = 180;
-            source_peak = $sqrt(8.0 * source_ohm * 1e-3 * $pow(10.0, prf_dbm / 10.0));
+            drive.multiplier.steps = 180;
+            source_peak = drive.source_peak(prf_dbm);
             for (k = 0; k < RAIL_POINTS; k = k + 1)
-                rail_current[k] = field_current(k * RAIL_SPACING, source_peak);
+                rail_current[k] = drive.field_current(k * RAIL_SPACING, source_peak);
         end
     end
 
     // STATE
     real reference_time, por_time, por_on_time, hi_time, ldo_on_time;
-    real carrier, draw, clamp, supply, load, goal, step;
-    bit por_state, hi_state, restarted;
+    real carrier, draw, clamp, supply, load, goal, step, tap, fast_gap;
+    bit por_state, hi_state, restarted, regulating;
 
     initial begin
         vrect = 0.0;
@@ -162,8 +113,11 @@ module junco_wake_model (
         por_time = 0.0;
         por_on_time = 0.0;
         hi_time = 0.0;
+        tap = 0.0;
         ldo_on_time = 0.0;
         restarted = 0;
+        regulating = 0;
+        fast_gap = 0.0;
         por_state = 0;
         hi_state = 0;
         ref_ok = 0;
@@ -187,9 +141,11 @@ module junco_wake_model (
         end
 
         // LDO
-        // It can only source, so above its goal vreg falls with the load alone. After an enable
-        // without boost its amplifier output starts at the rail and sources nothing until it has
-        // slewed back; a boost sets the amplifier's operating point, so no restart follows it.
+        // It sources nothing before the reference core runs, since its bias and its boost mirror
+        // come from the core. It can only source, so at or above its goal vreg falls with the load.
+        // After an enable without boost its amplifier output starts at the rail and sources nothing
+        // until it has slewed back; a boost sets the amplifier's operating point, so no restart
+        // follows it.
         if (ldo_en !== 1'b1) begin
             ldo_on_time = 0.0;
             restarted = 0;
@@ -197,21 +153,37 @@ module junco_wake_model (
             ldo_on_time = ldo_on_time + STEP;
             if (boost === 1'b1 || ldo_on_time >= ldo_restart) restarted = 1;
         end
-        if (ldo_en !== 1'b1 || (boost !== 1'b1 && !restarted)) begin
+        if (ldo_en !== 1'b1 || reference_time <= 0.0 || (boost !== 1'b1 && !restarted)) begin
             step = -load * STEP / creg;
             supply = 0.0;
+            regulating = 0;
         end else if (boost === 1'b1) begin
             step = (boost_a - load) * STEP / creg;
             supply = boost_a;
+            regulating = 0;
         end else begin
+            // The gap to the goal closes in a fast and a slow part; the fast one is set up as
+            // regulation starts, and whatever the goal does later falls to the slow one.
             goal = vreg_target < vrect - ldo_dropout ? vreg_target : vrect - ldo_dropout;
-            step = (goal - vreg) * STEP / ldo_tau;
-            if (step < -load * STEP / creg) step = -load * STEP / creg;
-            supply = load + (step > 0.0 ? creg * step / STEP : 0.0);
+            if (!regulating) fast_gap = goal > vreg ? fast_fraction * (goal - vreg) : 0.0;
+            regulating = 1;
+            if (goal > vreg) begin
+                step = (fast_gap / fast_tau + (goal - vreg - fast_gap) / slow_tau) * STEP;
+                supply = load + creg * step / STEP;
+            end else begin
+                step = -load * STEP / creg;
+                supply = 0.0;
+            end
+            fast_gap = fast_gap - fast_gap * STEP / fast_tau;
         end
+        if (vreg + step > vrect) step = vrect - vreg;
+        if (vreg + step < 0.0) step = -vreg;
         vreg = vreg + step;
-        if (vreg > vrect) vreg = vrect;
-        if (vreg < 0.0) vreg = 0.0;
+
+        // POR TAP
+        // The divider's capacitors pass a fast change of vreg with more gain than its resistors,
+        // so the tap, counted in vreg, leads vreg and settles back to it.
+        tap = tap + tap_gain * step + (vreg - tap) * STEP / tap_tau;
 
         // REFERENCE
         if (vrect >= ref_start) reference_time = reference_time + STEP;
@@ -229,8 +201,8 @@ module junco_wake_model (
             por_ok = 0;
         end else begin
             por_on_time = por_on_time + STEP;
-            if (vreg >= por_release && vrect >= por_rail) por_state = 1;
-            else if (vreg < por_assert || vrect < por_rail) por_state = 0;
+            if (tap >= por_release && vrect >= por_rail) por_state = 1;
+            else if (tap < por_assert || vrect < por_rail) por_state = 0;
             por_time = (por_state != por_ok) ? por_time + STEP : 0.0;
             if (por_time >= por_delay && (!por_state || por_on_time >= por_enable)) begin
                 por_ok = por_state;

@@ -207,3 +207,78 @@ module class_c;
 
 endmodule
 
+
+
+// FIELD DRIVE
+// The chain behind the held L-network, driven from a source of given available power.
+module field_drive;
+
+  localparam real PI = 3.14159265358979;
+
+  class_c multiplier();
+
+  real source_ohm, cshunt, lseries, rcoil;
+
+  task automatic load(input string path);
+    multiplier.load(path);
+    source_ohm = multiplier.keys.positive("source_ohm");
+    cshunt = multiplier.keys.positive("cshunt_f");
+    lseries = multiplier.keys.positive("lseries_h");
+    rcoil = multiplier.keys.get("rcoil_ohm");
+  endtask
+
+  // Peak open-circuit voltage of the source for an available power in dBm.
+  function automatic real source_peak(input real dbm);
+    source_peak = $sqrt(8.0 * source_ohm * 1e-3 * $pow(10.0, dbm / 10.0));
+  endfunction
+
+  // Pin amplitude from the source through the network into a pin of admittance g + jb.
+  function automatic real pin_amplitude(input real peak, input real g, input real b);
+    real w, d, zr, zi, br, bi, m, yr, yi, nr, ni, qr, qi, vsrc;
+    w = 2.0 * PI * multiplier.frequency;
+    d = g * g + b * b;
+    zr = g / d;
+    zi = -b / d;
+    br = rcoil + zr;
+    bi = w * lseries + zi;
+    m = br * br + bi * bi;
+    yr = br / m;
+    yi = -bi / m + w * cshunt;
+    nr = 1.0 + source_ohm * yr;
+    ni = source_ohm * yi;
+    vsrc = peak / $sqrt(nr * nr + ni * ni);
+    qr = g * br - b * bi;
+    qi = g * bi + b * br;
+    pin_amplitude = vsrc / $sqrt(qr * qr + qi * qi);
+  endfunction
+
+  // How far the network's pin voltage lies above the one that the diodes' conductance draws at
+  // the node amplitude; the pin conductance is twice the diode power over the pin amplitude squared.
+  function automatic real drive_mismatch(input real amplitude, input real bias, input real peak);
+    real vpin, g;
+    vpin = amplitude / multiplier.divider();
+    g = 2.0 * multiplier.pin_power(amplitude, bias) / (vpin * vpin);
+    drive_mismatch = pin_amplitude(peak, g, 2.0 * PI * multiplier.frequency
+                                   * multiplier.input_capacitance()) - vpin;
+  endfunction
+
+  // Rail current at a rail voltage, from the node amplitude at which the two pin voltages agree.
+  function automatic real field_current(input real rail, input real peak);
+    real bias, low, high, middle;
+    integer iteration;
+    bias = -rail / (2.0 * multiplier.stages);
+    low = 1e-4;
+    high = low;
+    while (drive_mismatch(high, bias, peak) > 0.0 && high < 5.0) begin
+      low = high;
+      high = high + 0.02;
+    end
+    for (iteration = 0; iteration < 30; iteration = iteration + 1) begin
+      middle = 0.5 * (low + high);
+      if (drive_mismatch(middle, bias, peak) > 0.0) low = middle;
+      else high = middle;
+    end
+    field_current = multiplier.net_current(0.5 * (low + high), bias);
+  endfunction
+
+endmodule

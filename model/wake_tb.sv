@@ -19,6 +19,7 @@ module wake_tb;
     localparam real STOP_NS = 600e3;
 
     real released_ns, released_vreg, pulse_released_ns, asserted_vreg, boost_vreg;
+    integer pulse_releases;
     bit ok_at_wake;
 
     initial begin
@@ -28,6 +29,7 @@ module wake_tb;
         pulse_released_ns = -1.0;
         asserted_vreg = -1.0;
         boost_vreg = -1.0;
+        pulse_releases = 0;
         #(WAKE_NS) pd = 0;
         ok_at_wake = ref_ok;
         #(PULSE_NS - WAKE_NS) pd = 1;
@@ -42,18 +44,23 @@ module wake_tb;
         $display("release_vreg_v = %.6f", released_vreg);
         $display("boost_vreg_v = %.6f", boost_vreg);
         $display("pulse_release_us = %.6f", (pulse_released_ns - PULSE_NS - PULSE_WIDTH_NS) * 1e-3);
+        $display("pulse_releases = %0d", pulse_releases);
         $display("assert_vreg_v = %.6f", asserted_vreg);
         $finish;
     end
 
     // CROSSINGS
+    // The last release in each window counts, as in the wake bench, since rst_n may be released
+    // and asserted again while vreg recovers after the pulse.
     always @(posedge rst_n) begin
-        if ($realtime > WAKE_NS && $realtime < PULSE_NS && released_ns < 0.0) begin
+        if ($realtime > WAKE_NS && $realtime < PULSE_NS) begin
             released_ns = $realtime;
             released_vreg = dut.vreg;
         end
-        if ($realtime > PULSE_NS + PULSE_WIDTH_NS && $realtime < LOSS_NS && pulse_released_ns < 0.0)
+        if ($realtime > PULSE_NS + PULSE_WIDTH_NS && $realtime < LOSS_NS) begin
             pulse_released_ns = $realtime;
+            pulse_releases = pulse_releases + 1;
+        end
     end
 
     always @(negedge boost)

@@ -1,0 +1,45 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root bench lib spice.tcl]
+
+set timing_dir [file join /tmp junco-wake-tests [pid] timing]
+file mkdir $timing_dir
+set timing_image [file join $timing_dir wake.vvp]
+exec iverilog -g2012 -o $timing_image [file join $root model multiplier.sv] [file join $root model junco_wake.sv] \
+    [file join $root model wake_tb.sv] [file join $root rtl wake_ctrl.sv]
+
+# KNOWN WAKE
+# No load, boost of 10 uA into 10 pF (1 V/us), vreg_hi at 0.8 V after 0.2 us, so boost ends at
+# 1.0 us with vreg at 1.0 V. vreg then approaches 1.2 V with 1 us and passes the 1.1 V release
+# after ln 2 us; the POR follows 0.1 us later, and the wake takes 1.793 us. After the pulse
+# vreg stays at 1.2 V without load, so the POR's 0.5 us start decides. Without the field the
+# rail falls at 10 mV/us, vreg follows it, and the POR drops at its 1.0 V rail, not at its
+# 0.9 V assert level.
+case timing_model_known_wake {
+    set figures [spice::figures [exec vvp -n $::timing_image +params=[case_file model_timing.txt] +rail_v=1.5]]
+    expect_near [spice::get $figures boost_vreg_v] 1.0 0.005 "vreg when boost ends"
+    expect_near [spice::get $figures wake_us] 1.793 0.02 "wake"
+    expect_near [spice::get $figures release_vreg_v] 1.1 0.01 "vreg at release"
+    expect_near [spice::get $figures pulse_release_us] 0.5 0.01 "release after the pulse"
+    expect {[spice::get $figures pulse_releases] == 1} "one release after the pulse"
+    expect_near [spice::get $figures assert_vreg_v] 1.0 0.005 "vreg at the rail's reset"
+}
+
+case timing_model_rejects_garbled_parameters {
+    set text [spice::read_file [case_file model_timing.txt]]
+    set missing [file join $::timing_dir missing_key.txt]
+    set handle [open $missing w]
+    puts $handle [regsub -line {^boost_a .*$} $text {}]
+    close $handle
+    expect_error {exec vvp -n $::timing_image +params=$missing +rail_v=1.5}
+    set garbled [file join $::timing_dir garbled.txt]
+    set handle [open $garbled w]
+    puts $handle [regsub -line {^ldo_slow_tau_s .*$} $text {ldo_slow_tau_s 1u}]
+    close $handle
+    expect_error {exec vvp -n $::timing_image +params=$garbled +rail_v=1.5}
+    set swapped [file join $::timing_dir swapped.txt]
+    set handle [open $swapped w]
+    puts $handle [string map {"por_release_v 1.1" "por_release_v 0.8"} $text]
+    close $handle
+    expect_error {exec vvp -n $::timing_image +params=$swapped +rail_v=1.5}
+    expect_error {exec vvp -n $::timing_image +rail_v=1.5}
+}

@@ -1,0 +1,93 @@
+# Real-number model
+
+The model of junco-wake is SystemVerilog with real-valued nets, run in Icarus Verilog. It has two parts that share one set of equations:
+
+- `class_c` (model/multiplier.sv) holds the class-C conduction equations of the Dickson multiplier from the paper on power extraction circuits, section 2. Every diode sits at the bias -Vout/2N and is driven with the node amplitude Vd. The forward branch is the piecewise-linear fit (Von, Rd) of the corner's swept diode, and the reverse branch is the swept reverse current of the same device, whose power is added to the input power because the carrier does work on it. `field_drive` puts the chain behind the held L-network of bench/lnet.inc and solves for the node amplitude at which the network's pin voltage equals the one that the diodes' conductance draws.
+- `junco_wake_model` (model/junco_wake.sv) integrates the rail and vreg in steps of 2 ns and holds the reference, LDO, POR and limiter as the equations below. wake_ctrl (rtl/wake_ctrl.sv) is not inside it. A bench places the two side by side.
+
+Every parameter comes from a key and value file that `blocks::characterise DIR ?CODE?` (model/blocks.tcl) writes from block simulations at the corner of `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, with the trim code of the caller (8 if none). A missing file, a missing key or a line that is not a key and a number stops the model with `$fatal`.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| field | in | carrier present at the available power of `+prf_dbm` (default -10 dBm) |
+| pd | in | power-down pin |
+| ldo_en, por_en, boost, rst | in | from wake_ctrl |
+| ref_ok | out | reference core current established, to wake_ctrl |
+| por_ok | out | POR decision with hysteresis, to wake_ctrl |
+| vreg_hi | out | vreg above the vreg_hi level, to wake_ctrl |
+| rst_n | out | macro pin, low while rst is high or vreg is below half its regulated level |
+| vrect, vreg | real variables | rail and regulated supply in V, read hierarchically |
+
+| Plusarg | Meaning |
+|---|---|
+| `+params=PATH` | parameter file, required |
+| `+prf_dbm=P` | available source power of the field in dBm |
+| `+rail_v=V` | while field is high, the rail is held at V in place of the carrier, as the forced-rail benches do |
+
+## Equations
+
+- Rail: cstore dvrect/dt = I_field(vrect) - I_q - I_clamp - I_ldo. I_field is tabulated once at time 0 from the class-C solution through the network every 20 mV of rail. I_q is the power-down or awake draw, scaled with the rail below the reference's start. I_clamp = G (vrect - Vclamp) above Vclamp.
+- Reference: ref_ok rises once the rail has stayed above the core's start level for the delay, and falls below the rail at which it was seen to drop.
+- LDO: while boost is high, creg dvreg/dt = I_boost - I_load. Otherwise vreg approaches min(Vtarget, vrect - Vdropout) with a time constant, and falls with the load alone above it, since the pass device only sources. After an enable without boost the LDO sources nothing for its restart time. It sources nothing before the reference core runs.
+- POR: the tap of the divider, counted in vreg, follows d(tap)/dt = g dvreg/dt + (vreg - tap)/tau, because the capacitors across the divider pass a fast change with more gain than its resistors. por_ok sets at the release level and clears at the assert level or on a rail below the comparator's own limit, each after its delay, and not before the POR's start time after por_en.
+- vreg_hi compares vreg itself with hysteresis and a delay.
+
+| Key | Block run | Meaning |
+|---|---|---|
+| von_v, rd_ohm, reverse_* | diode sweep | forward fit over 3 to 15 times 4 uA, and the reverse table |
+| coupling_f, node_cap_f, bottom_cap_f | AC of one stage | coupling device plus the netlist's pump-to-pin capacitors, node load, pin load per stage |
+| source_ohm, cshunt_f, lseries_h, rcoil_ohm | bench/lnet.inc | held network |
+| cstore_f, creg_f | AC of the top level's storage | at the rail and at 1.2 V |
+| ref_delay_s, ref_start_v, ref_drop_v, iq_pd_a | bias | rail ramps in power-down |
+| boost_a, vreg_target_v, ldo_tau_s, ldo_restart_s, ldo_dropout_v, iq_awake_a, por_rail_v | ldo | enable with boost until vreg_hi, 1 us power-down, falling rail |
+| por_tap_gain, por_tap_tau_s, por_release_v, por_assert_v, por_delay_s, por_enable_s, vreg_hi_* | por | vreg triangle at 13 mV/us, fast rise, 1 us power-down |
+| clamp_v, clamp_s | clamp | rail fed with 10 and 100 uA in power-down |
+
+The block runs take about 80 s at one corner. The approach of the LDO is read at half way from the end of boost to the settled vreg, because the POR decides there.
+
+## Agreement with the extracted multiplier
+
+Both sides of the row model_agreement are driven the same way: a sine at the multiplier's pin from a 1 Ohm source, with the rail held at 1.5 V through 10 Ohm. The class-C equations take the pin amplitude as their input, so this drive leaves nothing outside them. Through the L-network, the comparison would also carry the network's detuning with the pin impedance, which the equations do not describe. The transistor side walks the pin amplitude up from 0.5 V in steps of 50 mV until the rail takes 10 uA, which it bisects, or until the current has fallen below half its peak. The solver walks the node amplitude in the same way.
+
+Neither side reaches 1.5 V into 150 kOhm at any corner. The reversed diodes' drain junctions conduct before the forward current reaches 10 uA, and the current into the held rail peaks and then falls. The bench then prints no error_db and the row fails. It prints the peak of each side instead:
+
+| Corner | Model peak (uA) | at pin amplitude (V) | Extracted peak (uA) | at pin amplitude (V) | Pin power there (dBm) |
+|---|---|---|---|---|---|
+| tt | 4.06 | 0.78 | 4.83 | 0.80 | -5.45 |
+| ss_cold | 4.44 | 0.82 | 4.57 | 0.85 | -4.37 |
+| ff_hot | FF_MODEL | FF_MODEL_V | FF_SPICE | FF_SPICE_V | FF_DBM |
+
+The bench also compares the drive that the timing model uses: the multiplier alone behind the held network at -10 dBm available, with the rail held at 1.40 V, on the model and on the extracted transistors (lnet::check).
+
+| Corner | Model (uA) | Extracted (uA) | Difference |
+|---|---|---|---|
+| tt | HELD_TT | | |
+| ss_cold | HELD_SS | | |
+| ff_hot | HELD_FF | | |
+
+Figures from `signoff sim signoff/junco_wake.toml model --corner CORNER` on 2026-12-24, model against the extracted multiplier.
+
+## Wake-up and reset timing
+
+The wake bench (bench/wake.tcl) runs the model with wake_ctrl beside its transistor runs at each corner, on the same rail and trim code. Each case starts as the transistor case does: 150 us in power-down, a wake, a 1 us power-down 100 us later with creg charged, and the supply cut 100 us after that, so that cstore alone carries the macro and its load. The POR's release level is read as vreg when rst_n is released during the wake, and its assert level as vreg when rst_n falls through 0.3 V after the supply is cut, as the startup bench reads it (field_reset_vreg_v).
+
+| Corner | Wake, model (us) | Wake, schematic (us) | Release, model (V) | Release, schematic (V) | Assert, model (V) | Assert, schematic (V) |
+|---|---|---|---|---|---|---|
+| tt | 4.918 | 4.991 | 1.102 | 1.103 | 1.088 | 1.087 |
+| ss_cold | 6.404 | 6.556 | 1.185 | 1.182 | 1.094 | 1.099 |
+| ff_hot | FF_WAKE | | | | | |
+
+Figures from `signoff sim signoff/junco_wake.toml wake --corner CORNER` on 2026-12-24, model against the schematic of the reference, LDO, POR and wake_ctrl.
+
+The rows model_wake, model_release and model_assert hold the model to these figures. The wake may differ by 20 % of the transistors' time, which leaves the 20 us limit far from either. The two levels may differ by 30 mV, a third of the POR's hysteresis.
+
+After the 1 us power-down the model releases rst_n twice, as the transistors do (note 'LDO restart after a short power-down'), and the last release comes 16.1 us (tt) and 15.3 us (ss_cold) after pd falls, against 21.8 and 24.9 us on transistors. The model's LDO restart is a dead time followed by the approach of a wake, while the amplifier in fact slews out of the rail for a time that depends on how far vreg has fallen. That figure is printed (pulse_release_us, model_pulse_release_us) but has no row.
+
+## Limits of the model
+
+- The forward fit is linear above Von, so the model misses the exponential knee below its window.
+- The POR tap has one time constant, fitted to the lead's half-life after a 5 us rise. The divider settles with a fast and a slow part.
+- The LDO is first order after boost and reads its time constant at one point.
+- The clamp is a line through two feeds.
