@@ -313,32 +313,40 @@ proc blocks::logic {rail drives} {
 }
 
 # BIAS
-# The rail comes up in 1 us and stays in power-down, falls slowly to the bottom and comes up slowly
-# again. The second rise gives the rail at which the core starts (start falls), and ref_ok's
-# delay is counted from the first rise through that rail. ref_ok may hold all the way down, so
-# the highest rail with ref_ok low on the way down is read from a vector, and where ref_ok held
-# throughout, the bottom of the ramp stands for it.
+# The rail comes up in 1 us and stays in power-down, falls slowly to the bottom and comes up again
+# over 200 us, then holds for 60 us. The core trips its detector (start falls) some time after its
+# rail is there, as the first rise shows, so the trip on the slow rise is dated back by that time
+# to give the rail at which the core starts, or the full rail if that falls in the hold. ref_ok's delay is counted from the first rise through that rail.
+# ref_ok may hold all the way down, so the highest rail with ref_ok low on the way down is read
+# from a vector, and where ref_ok held throughout, the bottom of the ramp stands for it.
 proc blocks::bias {dir header netlist rail code} {
+    set bottom $blocks::bottom
     set text "* junco-wake reference start and power-down draw\n[blocks::circuit $header $netlist $rail $code]\n"
-    append text "vrail supply 0 pwl(0 0 1u $rail 120u $rail 320u $blocks::bottom 340u $blocks::bottom 540u $rail)\nrrail supply vrect 10\n"
+    append text "vrail supply 0 pwl(0 0 1u $rail 120u $rail 320u $bottom 340u $bottom 540u $rail 600u $rail)\nrrail supply vrect 10\n"
     append text "[blocks::logic $rail {}]\n"
     append text ".save v(vrect) v(ref_ok) v(half) v(xref.start) i(vrail)\n.option method=gear\n"
-    append text ".control\ntran 100n 540u uic\n"
-    append text "meas tran start_v find v(vrect) when v(xref.start)=v(half) fall=last\n"
+    append text ".control\ntran 100n 600u uic\n"
+    append text "meas tran first_s when v(xref.start)=v(half) fall=1\n"
+    append text "meas tran second_s when v(xref.start)=v(half) fall=last\n"
     append text "meas tran ref_ok_s when v(ref_ok)=v(half) rise=1\n"
-    append text "meas tran rail_on_s when v(vrect)=\$&start_v rise=1\n"
     append text "let low = (v(ref_ok) lt v(half)) * (time gt 120u) * (time lt 320u)\n"
     append text "let drop_v = vecmax(v(vrect) * low)\n"
     append text "meas tran ipd_a avg i(vrail) from=100u to=120u\n"
-    append text "print start_v ref_ok_s rail_on_s drop_v ipd_a\n.endc\n.end\n"
+    append text "print first_s second_s ref_ok_s drop_v ipd_a\n.endc\n.end\n"
     set values [spice::run $dir bias $text]
-    set delay [expr {[spice::get $values ref_ok_s] - [spice::get $values rail_on_s]}]
-    if {$delay <= 0} {
-        error "ref_ok rose before the rail reached [spice::get $values start_v] V"
+    set first [spice::get $values first_s]
+    set second [spice::get $values second_s]
+    if {$first >= 120e-6 || $second <= 340e-6} {
+        error "the core did not trip on each rise: start fell at $first s and last at $second s"
     }
-    set drop [expr {max([spice::get $values drop_v], $blocks::bottom)}]
-    return [dict create ref_delay_s $delay ref_start_v [spice::get $values start_v] \
-        ref_drop_v $drop iq_pd_a [expr {-[spice::get $values ipd_a]}]]
+    set trip [expr {max($first - 1e-6, 0.0)}]
+    set start [expr {$bottom + ($rail - $bottom) * min(max($second - $trip - 340e-6, 0.0) / 200e-6, 1.0)}]
+    set delay [expr {[spice::get $values ref_ok_s] - 1e-6 * $start / $rail}]
+    if {$delay <= 0} {
+        error "ref_ok rose before the rail reached $start V"
+    }
+    return [dict create ref_delay_s $delay ref_start_v [expr {max($start, $bottom)}] \
+        ref_drop_v [expr {max([spice::get $values drop_v], $bottom)}] iq_pd_a [expr {-[spice::get $values ipd_a]}]]
 }
 
 # POR

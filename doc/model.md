@@ -57,15 +57,17 @@ Neither side reaches 1.5 V into 150 kOhm at any corner. The reversed diodes' dra
 |---|---|---|---|---|---|
 | tt | 4.06 | 0.78 | 4.83 | 0.80 | -5.45 |
 | ss_cold | 4.44 | 0.82 | 4.57 | 0.85 | -4.37 |
-| ff_hot | FF_MODEL | FF_MODEL_V | FF_SPICE | FF_SPICE_V | FF_DBM |
+| ff_hot | 0.62 | 0.71 | 2.28 | 0.70 | -8.85 |
 
 The bench also compares the drive that the timing model uses: the multiplier alone behind the held network at -10 dBm available, with the rail held at 1.40 V, on the model and on the extracted transistors (lnet::check).
 
 | Corner | Model (uA) | Extracted (uA) | Difference |
 |---|---|---|---|
-| tt | HELD_TT | | |
-| ss_cold | HELD_SS | | |
-| ff_hot | HELD_FF | | |
+| tt | 2.62 | 2.57 | 2.0 % |
+| ss_cold | 2.23 | 2.13 | 4.7 % |
+| ff_hot | 1.92 | 2.17 | 11.2 % |
+
+The row model_held allows 20 %. At ff_hot the diode fit at 10 uA puts the model's peak at 1.5 V far below the transistors', while the fit at 4 uA that the timing model uses stays within 12 % at 1.40 V.
 
 Figures from `signoff sim signoff/junco_wake.toml model --corner CORNER` on 2026-12-24, model against the extracted multiplier.
 
@@ -75,19 +77,23 @@ The wake bench (bench/wake.tcl) runs the model with wake_ctrl beside its transis
 
 | Corner | Wake, model (us) | Wake, schematic (us) | Release, model (V) | Release, schematic (V) | Assert, model (V) | Assert, schematic (V) |
 |---|---|---|---|---|---|---|
-| tt | 4.918 | 4.991 | 1.102 | 1.103 | 1.088 | 1.087 |
-| ss_cold | 6.404 | 6.556 | 1.185 | 1.182 | 1.094 | 1.099 |
-| ff_hot | FF_WAKE | | | | | |
+| tt | 4.90 | 4.99 | 1.101 | 1.103 | 1.082 | 1.087 |
+| ss_cold | 6.40 | 6.56 | 1.187 | 1.182 | 1.092 | 1.099 |
+| ff_hot | 4.02 | 3.61 | 0.988 | 1.008 | 1.040 | 1.044 |
 
 Figures from `signoff sim signoff/junco_wake.toml wake --corner CORNER` on 2026-12-24, model against the schematic of the reference, LDO, POR and wake_ctrl.
 
 The rows model_wake, model_release and model_assert hold the model to these figures. The wake may differ by 20 % of the transistors' time, which leaves the 20 us limit far from either. The two levels may differ by 30 mV, a third of the POR's hysteresis.
 
-After the 1 us power-down the model releases rst_n twice, as the transistors do (note 'LDO restart after a short power-down'), and the last release comes 16.1 us (tt) and 15.3 us (ss_cold) after pd falls, against 21.8 and 24.9 us on transistors. The model's LDO restart is a dead time followed by the approach of a wake, while the amplifier in fact slews out of the rail for a time that depends on how far vreg has fallen. That figure is printed (pulse_release_us, model_pulse_release_us) but has no row.
+After the 1 us power-down the model releases rst_n twice, as the transistors do (note 'LDO restart after a short power-down'), and the last release comes 15.2, 15.7 and 35.6 us after pd falls at tt, ss_cold and ff_hot, against 21.8, 24.9 and 46.5 us on transistors. The model's LDO restart is a dead time followed by the approach of a wake, while the amplifier in fact slews out of the rail for a time that depends on how far vreg has fallen. That figure is printed (pulse_release_us, model_pulse_release_us) but has no row.
+
+## Planted fault
+
+The fault boost_quarter draws the LDO's boost pull-down MBS at a quarter of its width. The wake then takes 24.5 us at tt and 22.1 us at ff_hot on transistors, and the row wake fails. The model reads the weaker boost from its LDO run and gives 27.8 and 21.9 us (`signoff sim signoff/junco_wake.toml wake` on a patched copy, 2026-12-24).
 
 ## Limits of the model
 
-- The forward fit is linear above Von, so the model misses the exponential knee below its window.
+- The forward fit is linear above Von, so the model misses the exponential knee below its window. At ff_hot the fit for 10 uA puts the model's peak at 1.5 V at 0.62 uA against the transistors' 2.28 uA, which is far below the fit's window.
 - The POR tap has one time constant, fitted to the lead's half-life after a 5 us rise. The divider settles with a fast and a slow part.
 - The LDO is first order after boost and reads its time constant at one point.
 - The clamp is a line through two feeds.

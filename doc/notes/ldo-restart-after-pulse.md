@@ -14,4 +14,4 @@ Not made, since it is in the LDO and wake_ctrl. Boost for a fixed short time aft
 
 ## Model
 
-The model carries the restart as a dead time of the LDO after an enable without boost, and it shows the same double release. Its last release comes 16.1 us (tt), 15.3 us (ss_cold) and 24.6 us (ff_hot) after pd falls, because the real restart depends on how far vreg has fallen. No row holds that figure.
+The model carries the restart as a dead time of the LDO after an enable without boost, and it shows the same double release. Its last release comes 15.2 us (tt), 15.7 us (ss_cold) and 35.6 us (ff_hot) after pd falls, because the real restart depends on how far vreg has fallen. No row holds that figure.
