@@ -30,9 +30,9 @@ Every parameter comes from a key and value file that `blocks::characterise DIR ?
 
 - Rail: cstore dvrect/dt = I_field(vrect) - I_q - I_clamp - I_ldo. I_field is tabulated once at time 0 from the class-C solution through the network every 20 mV of rail. I_q is the power-down or awake draw, scaled with the rail below the reference's start. I_clamp = G (vrect - Vclamp) above Vclamp.
 - Reference: ref_ok rises once the rail has stayed above the core's start level for the delay, and falls below the rail at which it was seen to drop.
-- LDO: while boost is high, creg dvreg/dt = I_boost - I_load. Otherwise vreg approaches min(Vtarget, vrect - Vdropout) with a time constant, and falls with the load alone above it, since the pass device only sources. After an enable without boost the LDO sources nothing for its restart time. It sources nothing before the reference core runs.
+- LDO: while boost is high, creg dvreg/dt = I_boost - I_load. Otherwise vreg approaches min(Vtarget, vrect - Vdropout), and falls with the load alone above it, since the pass device only sources. The approach has a fast part, while the amplifier's output follows vreg through the Miller capacitor at the end of boost, and a slow part, while the amplifier slews the rest. After an enable without boost the LDO sources nothing for its restart time. It sources nothing before the reference core runs.
 - POR: the tap of the divider, counted in vreg, follows d(tap)/dt = g dvreg/dt + (vreg - tap)/tau, because the capacitors across the divider pass a fast change with more gain than its resistors. por_ok sets at the release level and clears at the assert level or on a rail below the comparator's own limit, each after its delay, and not before the POR's start time after por_en.
-- vreg_hi compares vreg itself with hysteresis and a delay.
+- vreg_hi compares vreg itself with hysteresis and a delay. The delay is the one at the end of boost, where it decides how far boost charges vreg.
 
 | Key | Block run | Meaning |
 |---|---|---|
@@ -41,15 +41,18 @@ Every parameter comes from a key and value file that `blocks::characterise DIR ?
 | source_ohm, cshunt_f, lseries_h, rcoil_ohm | bench/lnet.inc | held network |
 | cstore_f, creg_f | AC of the top level's storage | at the rail and at 1.2 V |
 | ref_delay_s, ref_start_v, ref_drop_v, iq_pd_a | bias | rail ramps in power-down |
-| boost_a, vreg_target_v, ldo_tau_s, ldo_restart_s, ldo_dropout_v, iq_awake_a, por_rail_v | ldo | enable with boost until vreg_hi, 1 us power-down, falling rail |
-| por_tap_gain, por_tap_tau_s, por_release_v, por_assert_v, por_delay_s, por_enable_s, vreg_hi_* | por | vreg triangle at 13 mV/us, fast rise, 1 us power-down |
+| boost_a, boost_vreg_v, boost_slope_v_s, vreg_target_v, ldo_fast_fraction, ldo_fast_tau_s, ldo_slow_tau_s, ldo_restart_s, ldo_dropout_v, iq_awake_a, por_rail_v | ldo | enable with boost until vreg_hi, 1 us power-down, falling rail |
+| por_tap_gain, por_tap_tau_s, por_release_v, por_assert_v, por_delay_s, por_enable_s, vreg_hi_rise_v, vreg_hi_fall_v | por | AC of the tap, vreg triangle at 13 mV/us, fast rise, 1 us power-down |
+| vreg_hi_delay_s | ldo and por | vreg at the end of boost less the vreg_hi level, over the slope there |
 | clamp_v, clamp_s | clamp | rail fed with 10 and 100 uA in power-down |
 
-The block runs take about 80 s at one corner. The approach of the LDO is read at half way from the end of boost to the settled vreg, because the POR decides there.
+The block runs take about 85 s at one corner. The LDO's approach is read from vreg 0.5, 10 and 20 us after boost, the slow part from the last two and the fast part from the rest.
 
 ## Agreement with the extracted multiplier
 
 Both sides of the row model_agreement are driven the same way: a sine at the multiplier's pin from a 1 Ohm source, with the rail held at 1.5 V through 10 Ohm. The class-C equations take the pin amplitude as their input, so this drive leaves nothing outside them. Through the L-network, the comparison would also carry the network's detuning with the pin impedance, which the equations do not describe. The transistor side walks the pin amplitude up from 0.5 V in steps of 50 mV until the rail takes 10 uA, which it bisects, or until the current has fallen below half its peak. The solver walks the node amplitude in the same way.
+
+Each transistor run holds the rail for 600 ns from the even split of the rail and averages the last 100 cycles. At tt and 0.80 V a run of 1.2 us gives 4.825 uA against 4.833 uA, so 600 ns is settled there.
 
 Neither side reaches 1.5 V into 150 kOhm at any corner. The reversed diodes' drain junctions conduct before the forward current reaches 10 uA, and the current into the held rail peaks and then falls. The bench then prints no error_db and the row fails. It prints the peak of each side instead:
 
@@ -95,5 +98,5 @@ The fault boost_quarter draws the LDO's boost pull-down MBS at a quarter of its 
 
 - The forward fit is linear above Von, so the model misses the exponential knee below its window. At ff_hot the fit for 10 uA puts the model's peak at 1.5 V at 0.62 uA against the transistors' 2.28 uA, which is far below the fit's window.
 - The POR tap has one time constant, fitted to the lead's half-life after a 5 us rise. The divider settles with a fast and a slow part.
-- The LDO is first order after boost and reads its time constant at one point.
+- The LDO's approach after boost is two exponentials through three points, and its restart after a power-down is a dead time.
 - The clamp is a line through two feeds.
