@@ -313,34 +313,36 @@ proc blocks::logic {rail drives} {
 }
 
 # BIAS
-# The rail comes up in 1 us and stays in power-down, falls slowly to the bottom and comes up again
-# over 200 us, then holds for 60 us. The core trips its detector (start falls) some time after its
+# The rail comes up in 1 us and stays in power-down for 200 us, long enough for the limiter to
+# settle before the draw is read. It then falls slowly to the bottom and comes up again over
+# 200 us, and holds for 60 us. The core trips its detector (start falls) some time after its
 # rail is there, as the first rise shows, so the trip on the slow rise is dated back by that time
-# to give the rail at which the core starts, or the full rail if that falls in the hold. ref_ok's delay is counted from the first rise through that rail.
-# ref_ok may hold all the way down, so the highest rail with ref_ok low on the way down is read
-# from a vector, and where ref_ok held throughout, the bottom of the ramp stands for it.
+# to give the rail at which the core starts, or the full rail if that falls in the hold. ref_ok's
+# delay is counted from the first rise through that rail. ref_ok may hold all the way down, so
+# the highest rail with ref_ok low on the way down is read from a vector, and where ref_ok held
+# throughout, the bottom of the ramp stands for it.
 proc blocks::bias {dir header netlist rail code} {
     set bottom $blocks::bottom
     set text "* junco-wake reference start and power-down draw\n[blocks::circuit $header $netlist $rail $code]\n"
-    append text "vrail supply 0 pwl(0 0 1u $rail 120u $rail 320u $bottom 340u $bottom 540u $rail 600u $rail)\nrrail supply vrect 10\n"
+    append text "vrail supply 0 pwl(0 0 1u $rail 200u $rail 400u $bottom 420u $bottom 620u $rail 680u $rail)\nrrail supply vrect 10\n"
     append text "[blocks::logic $rail {}]\n"
     append text ".save v(vrect) v(ref_ok) v(half) v(xref.start) i(vrail)\n.option method=gear\n"
-    append text ".control\ntran 100n 600u uic\n"
+    append text ".control\ntran 100n 680u uic\n"
     append text "meas tran first_s when v(xref.start)=v(half) fall=1\n"
     append text "meas tran second_s when v(xref.start)=v(half) fall=last\n"
     append text "meas tran ref_ok_s when v(ref_ok)=v(half) rise=1\n"
-    append text "let low = (v(ref_ok) lt v(half)) * (time gt 120u) * (time lt 320u)\n"
+    append text "let low = (v(ref_ok) lt v(half)) * (time gt 200u) * (time lt 400u)\n"
     append text "let drop_v = vecmax(v(vrect) * low)\n"
-    append text "meas tran ipd_a avg i(vrail) from=100u to=120u\n"
+    append text "meas tran ipd_a avg i(vrail) from=180u to=200u\n"
     append text "print first_s second_s ref_ok_s drop_v ipd_a\n.endc\n.end\n"
     set values [spice::run $dir bias $text]
     set first [spice::get $values first_s]
     set second [spice::get $values second_s]
-    if {$first >= 120e-6 || $second <= 340e-6} {
+    if {$first >= 200e-6 || $second <= 420e-6} {
         error "the core did not trip on each rise: start fell at $first s and last at $second s"
     }
     set trip [expr {max($first - 1e-6, 0.0)}]
-    set start [expr {$bottom + ($rail - $bottom) * min(max($second - $trip - 340e-6, 0.0) / 200e-6, 1.0)}]
+    set start [expr {$bottom + ($rail - $bottom) * min(max($second - $trip - 420e-6, 0.0) / 200e-6, 1.0)}]
     set delay [expr {[spice::get $values ref_ok_s] - 1e-6 * $start / $rail}]
     if {$delay <= 0} {
         error "ref_ok rose before the rail reached $start V"
