@@ -204,7 +204,8 @@ module logic_tb;
     `WAIT_FOR(rst_n === 1'b1, WAKE, "long power-down: rst_n not released in time")
     if (rst_n === 1'b1) $display("long_pd_release_us = %.3f", ($realtime - mark) / 1e3);
     check(boost_rises == rises + 1, $sformatf("long power-down: boost rose %0d times", boost_rises - rises));
-    settle(50e3, "long power-down");
+    // After a boost the last part of vreg's approach has a time constant near 45 us.
+    settle(300e3, "long power-down");
     check(vreg_peak <= VREG_HIGH, $sformatf("long power-down: vreg peaked at %.4f V", vreg_peak));
 
     // FALLING VREG

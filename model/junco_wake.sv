@@ -103,7 +103,7 @@ module junco_wake_model (
 
     // STATE
     real reference_time, por_time, por_on_time, hi_time, ldo_on_time;
-    real carrier, draw, clamp, supply, load, goal, step, tap, fast_gap;
+    real carrier, draw, clamp, supply, load, goal, step, tap, fast_gap, vreg_last;
     bit por_state, hi_state, restarted, regulating;
 
     initial begin
@@ -114,6 +114,7 @@ module junco_wake_model (
         por_on_time = 0.0;
         hi_time = 0.0;
         tap = 0.0;
+        vreg_last = 0.0;
         ldo_on_time = 0.0;
         restarted = 0;
         regulating = 0;
@@ -180,10 +181,19 @@ module junco_wake_model (
         if (vreg + step < 0.0) step = -vreg;
         vreg = vreg + step;
 
+        // A boost into a vreg that has reached the rail takes only what the load and creg take,
+        // because the pass device then has no drop left to carry more.
+        if (boost === 1'b1 && supply > 0.0) begin
+            supply = load + creg * step / STEP;
+            if (supply < 0.0) supply = 0.0;
+        end
+
         // POR TAP
         // The divider's capacitors pass a fast change of vreg with more gain than its resistors,
         // so the tap, counted in vreg, leads vreg and settles back to it.
-        tap = tap + tap_gain * step + (vreg - tap) * STEP / tap_tau;
+        // The change is read from vreg itself, so that a bench may drive vreg.
+        tap = tap + tap_gain * (vreg - vreg_last) + (vreg - tap) * STEP / tap_tau;
+        vreg_last = vreg;
 
         // REFERENCE
         if (vrect >= ref_start) reference_time = reference_time + STEP;
