@@ -21,32 +21,6 @@ set length [expr {$cycles * $period}]
 set step [expr {$period / 40.0}]
 set probes {vrect vreg rst_n xdut.ref_ok xdut.vref xdut.xlim.out xdut.xlim.hold}
 
-# The network's coil current is carried across segments, so its text is read and given an ic.
-proc network {coil_amps} {
-    set text [spice::read_file [file join [pwd] bench lnet.inc]]
-    if {![regsub -line {^(lseries\s+\S+\s+\S+\s+\S+)\s*$} $text "\\1 ic=$coil_amps" text]} {
-        error "no coil line in bench/lnet.inc"
-    }
-    return $text
-}
-
-# Node voltages and the coil current at a segment's last point.
-proc end_state {names points} {
-    set state [dict create]
-    set coil ""
-    foreach variable $names value [lindex $points end] {
-        if {[string match *lseries* $variable]} {
-            set coil $value
-        } elseif {![string match *#branch $variable] && ![string match i(* $variable] && $variable ne "time"} {
-            dict set state $variable $value
-        }
-    }
-    if {$coil eq ""} {
-        error "a segment saved no coil current"
-    }
-    return [list $state $coil]
-}
-
 proc report {names points offset figures} {
     global probes
     set columns [step::columns $names [concat time $probes]]
@@ -77,7 +51,7 @@ if {[info exists env(SIGNOFF_RESUME)]} {
         lassign [step::read_raw $path] names points
         set figures [step::scan $figures $names $points $offset]
         array set end [report $names $points $offset $figures]
-        lassign [end_state $names $points] state coil
+        lassign [step::end_state $names $points] state coil
         set offset [expr {$offset + [lindex $points end [lsearch -exact $names time]]}]
     }
 }
@@ -85,7 +59,7 @@ if {[info exists env(SIGNOFF_RESUME)]} {
 set segment 0
 while {$offset < $total - 0.5 * $length} {
     set name segment$segment
-    set deck "* field step, segment $segment\n$circuit\n[network $coil]\n"
+    set deck "* field step, segment $segment\n$circuit\n[step::network $coil]\n"
     append deck "vcarrier gen 0 dc 0 sin(0 $peak 915meg)\nrsource gen src 50\nxnet src rf 0 lnet\n"
     dict for {node value} $state {
         if {$node ne "gen"} {
@@ -96,7 +70,7 @@ while {$offset < $total - 0.5 * $length} {
     append deck "tran 10n $length 0 $step uic\nwrite $name.raw\n.endc\n.end\n"
     spice::run $dir $name $deck
     lassign [step::read_raw [file join $dir $name.raw]] names points
-    lassign [end_state $names $points] state coil
+    lassign [step::end_state $names $points] state coil
     set figures [step::scan $figures $names $points $offset]
     array set end [report $names $points $offset $figures]
     set offset [expr {$offset + $length}]

@@ -8,6 +8,7 @@ source [file join $root bench trim.tcl]
 
 set dir $env(SIGNOFF_DIR)
 set prf_dbm [expr {[info exists env(SIGNOFF_PRF_DBM)] ? $env(SIGNOFF_PRF_DBM) : -10}]
+set frequency [expr {[info exists env(SIGNOFF_FRF_MHZ)] ? $env(SIGNOFF_FRF_MHZ) * 1e6 : 915e6}]
 set rail_start 1.40
 set carrier_time 4e-6
 set release 2.5e-6
@@ -21,7 +22,7 @@ puts "trim_code = $code"
 # The rail is held at 1.40 V with the carrier off while the regulator, reference and reset settle.
 set circuit [join [list [spice::header] [spice::netlist] [macro::includes] [macro::instance] \
     [macro::trim_straps $code] "vpd pd_drive 0 dc 0" "rpd pd_drive pd 1k"] \n]
-set settle_deck "* rf bench, settling with the rail held\n$circuit\n[macro::carrier $prf_dbm 1]\n"
+set settle_deck "* rf bench, settling with the rail held\n$circuit\n[macro::carrier $prf_dbm 1 $frequency]\n"
 append settle_deck "vforce force 0 pwl(0 0 1u $rail_start)\nrforce force vrect 10\n"
 set state [macro::settle $dir settle $settle_deck 150e-6]
 foreach node {vreg vrect rst_n} {
@@ -35,11 +36,11 @@ puts "settled_vreg_v = [dict get $state vreg]"
 # The rail stays held at 1.40 V through 10 Ohm for the first 2.5 us of carrier, then it is left
 # to the multiplier and the load. The multiplier starts from the even split of the held rail,
 # which the carrier-off state does not give, and its settling is read from the held current.
-set period $macro::period
+set period [expr {1.0 / $frequency}]
 set step [expr {$period / 40.0}]
 set stop $carrier_time
 set windows [figures::carrier_windows $period $cycles $release $stop]
-set deck "* rf bench, carrier at $prf_dbm dBm\n$circuit\n[macro::carrier $prf_dbm]\n"
+set deck "* rf bench, carrier at $prf_dbm dBm and [expr {$frequency / 1e6}] MHz\n$circuit\n[macro::carrier $prf_dbm 0 $frequency]\n"
 append deck [macro::initial_conditions $state {vrect vreg rst_n} xdut.xmult.*] \n
 append deck [macro::even_split [macro::stages [spice::netlist]] $rail_start] \n
 append deck "vhold held 0 dc $rail_start\nshold held vrect release 0 hold_switch\n"

@@ -27,13 +27,13 @@ proc macro::includes {} {
 }
 
 # 50 Ohm source of the available power, through the fixed L-network, with a probe of the pin power.
-proc macro::carrier {prf_dbm {delay 0}} {
+proc macro::carrier {prf_dbm {delay 0} {frequency 915e6}} {
     set watts [expr {1e-3 * pow(10.0, $prf_dbm / 10.0)}]
     set peak [expr {sqrt(8.0 * 50.0 * $watts)}]
     set root [pwd]
     return [join [list \
         ".include $root/bench/lnet.inc" \
-        "vcarrier gen 0 dc 0 sin(0 $peak 915meg $delay)" \
+        "vcarrier gen 0 dc 0 sin(0 $peak $frequency $delay)" \
         "rsource gen src 50" \
         "xnet src rfin 0 lnet" \
         "vprobe rfin rf dc 0" \

@@ -89,3 +89,30 @@ proc step::scan {figures names points offset} {
     dict set figures rail_max $rail_max
     return $figures
 }
+
+# SEGMENT HAND-OVER
+# The network's coil current is carried across segments, so its text is read and given an ic.
+proc step::network {coil_amps} {
+    set text [spice::read_file [file join [pwd] bench lnet.inc]]
+    if {![regsub -line {^(lseries\s+\S+\s+\S+\s+\S+)\s*$} $text "\\1 ic=$coil_amps" text]} {
+        error "no coil line in bench/lnet.inc"
+    }
+    return $text
+}
+
+# Node voltages and the coil current at a segment's last point.
+proc step::end_state {names points} {
+    set state [dict create]
+    set coil ""
+    foreach variable $names value [lindex $points end] {
+        if {[string match *lseries* $variable]} {
+            set coil $value
+        } elseif {![string match *#branch $variable] && ![string match i(* $variable] && $variable ne "time"} {
+            dict set state $variable $value
+        }
+    }
+    if {$coil eq ""} {
+        error "a segment saved no coil current"
+    }
+    return [list $state $coil]
+}
