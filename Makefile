@@ -11,7 +11,8 @@ NETLISTS := $(patsubst %,build/cells/%.spice,$(CELLS)) build/cells/wake_ctrl.spi
 
 export TMPDIR := /tmp
 
-.PHONY: all netlists layout logic sim test tests signoff stages lnet sensitivity limiter-step crossings clean
+.PHONY: all netlists layout logic sim test tests signoff stages lnet sensitivity limiter-step crossings \
+	band-edges carrier-gap field-wake field-step plots clean
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := build/layout/multiplier/multiplier.gds build/layout/limiter.gds
@@ -86,6 +87,28 @@ limiter-step: netlists layout
 	for corner in tt ss_cold; do \
 	  SIGNOFF_STOP_US=48 signoff sim signoff/crossings/limiter.toml limiter_step --corner $$corner | tee build/limiter_step-$$corner.log; \
 	done
+
+# Field runs on the extracted multiplier and limiter, one ngspice at a time, kept under build/runs/.
+RUN_CORNERS ?= tt
+FIELD := signoff/runs/field.toml
+
+band-edges: netlists layout
+	@mkdir -p build/runs
+	for corner in $(RUN_CORNERS); do \
+	  signoff sim signoff/junco_wake.toml rf -j 1 --corner $$corner --at prf_dbm=-10 --at frf_mhz=866,953 \
+	    --out build/runs/band_edges-$$corner | tee build/runs/band_edges-$$corner.log; \
+	done
+
+carrier-gap field-wake field-step: netlists layout
+	@mkdir -p build/runs
+	for corner in $(RUN_CORNERS); do \
+	  signoff sim $(FIELD) $(subst -,_,$@) -j 1 --corner $$corner \
+	    --out build/runs/$@-$$corner | tee build/runs/$@-$$corner.log; \
+	done
+
+# Datasheet plots from the records in doc/ and the runs above
+plots:
+	python3 doc/plots/datasheet.py
 
 crossings: netlists layout
 	@mkdir -p build
