@@ -45,7 +45,7 @@ switch $scenario {
         set held 1
     }
     step {
-        set total [expr {[info exists env(SIGNOFF_STOP_US)] ? $env(SIGNOFF_STOP_US) * 1e-6 : 9e-6}]
+        set total [expr {[info exists env(SIGNOFF_STOP_US)] ? $env(SIGNOFF_STOP_US) * 1e-6 : 12e-6}]
         set plan {}
         for {set k 0} {$k * 3e-6 < $total - 1e-9} {incr k} {
             lappend plan step$k 3e-6 $prf_dbm
