@@ -12,7 +12,7 @@ NETLISTS := $(patsubst %,build/cells/%.spice,$(CELLS)) build/cells/wake_ctrl.spi
 export TMPDIR := /tmp
 
 .PHONY: all netlists layout logic sim test tests signoff stages lnet sensitivity limiter-step crossings \
-	band-edges carrier-gap field-wake field-step plots clean
+	band-edges carrier-gap field-wake field-step wake-waveform plots clean
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := build/layout/multiplier/multiplier.gds build/layout/limiter.gds
@@ -106,9 +106,15 @@ carrier-gap field-wake field-step: netlists layout
 	    --out build/runs/$@-$$corner | tee build/runs/$@-$$corner.log; \
 	done
 
-# Datasheet plots from the records in doc/ and the runs above
+wake-waveform: netlists layout
+	@mkdir -p build/runs
+	signoff sim signoff/junco_wake.toml wake -j 1 --corner tt --out build/runs/wake-tt | tee build/runs/wake-tt.log
+
+# Datasheet plots from the records in doc/ and the runs above, with Debian's python3-matplotlib
+PLOT_PYTHON ?= /usr/bin/python3
+
 plots:
-	python3 doc/plots/datasheet.py
+	$(PLOT_PYTHON) doc/plots/datasheet.py
 
 crossings: netlists layout
 	@mkdir -p build

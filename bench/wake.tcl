@@ -36,8 +36,8 @@ proc wake_run {name state pd_source fall} {
     set release_level [expr {0.5 * 1.2}]
     set deck "* wake bench, $name\n$circuit\nvrail supply 0 dc $rail\n$pd_source\n"
     append deck [macro::initial_conditions $state] \n
-    append deck ".save v(vreg) v(rst_n) v(pd)\n"
-    append deck ".control\ntran 10n $stop 0 10n uic\n"
+    append deck ".save v(vreg) v(rst_n) v(pd) v(xdut.boost)\n"
+    append deck ".control\nset filetype=ascii\ntran 10n $stop 0 10n uic\nwrite $name.raw\n"
     append deck "let release_s = -1\n"
     append deck "meas tran release_s when v(rst_n)=$release_level rise=last\n"
     append deck "meas tran vreg_peak_v max v(vreg) from=$fall to=$stop\n"

@@ -8,8 +8,8 @@ import records  # noqa: E402
 # Prints what one parser makes of a case file, a line a value, or exits 1 on a record error.
 kind, path = sys.argv[1:3]
 try:
-    if kind == "trace":
-        columns = records.read_trace(path)
+    if kind in ("trace", "raw"):
+        columns = records.read_trace(path) if kind == "trace" else records.read_raw(path)
         for name, values in columns.items():
             print(name, *values)
     else:

@@ -40,3 +40,12 @@ case "plot records: a garbled or missing record fails" {
     expect_error {parse stages sensitivity_record.md}
     expect_error {parse sensitivity no_such.md}
 }
+
+case "plot records: raw columns without v(), times in microseconds" {
+    set raw [parse raw step_segment.txt]
+    expect {[dict get $raw time] eq {0.0 1.0 2.0 3.0 4.0 5.0}} "got [dict get $raw time]"
+    expect {[dict get $raw vrect] eq {0.5 0.9 1.3 1.7 1.6 1.65}} "got [dict get $raw vrect]"
+    expect {[lindex [dict get $raw xdut.xlim.hold] 3] == 0.01}
+    expect_error {parse raw step_truncated.txt}
+    expect_error {parse raw step_garbled.txt}
+}

@@ -10,7 +10,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from records import RecordError, generated_on, netlists, read_trace, sensitivity_runs, stage_curves  # noqa: E402
+from records import RecordError, generated_on, netlists, read_raw, read_trace, sensitivity_runs, stage_curves  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 DOC = os.path.join(ROOT, "doc")
@@ -89,7 +89,7 @@ def find_trace(pattern):
 
 def plot_field(out, pattern, marks, note):
     path = find_trace(pattern)
-    trace = read_trace(path)
+    trace = read_raw(path) if path.endswith(".raw") else read_trace(path)
     figure, axes = plt.subplots(figsize=(7, 4.2))
     for name, label, style in marks:
         axes.plot(trace["time"], trace[name], style, label=label, linewidth=1)
@@ -107,6 +107,11 @@ def main():
     failed = False
     wanted = [
         ("sensitivity.png", plot_sensitivity, ()),
+        ("wake.png", plot_field, (
+            "build/runs/wake-tt/spec/wake/tt*/wake.raw",
+            [("vreg", "vreg", "-"), ("rst_n", "rst_n", "-"), ("xdut.boost", "boost", "--"), ("pd", "pd", ":")],
+            "Wake bench at tt, rail forced to 1.5 V through 10 Ohm, from a settled power-down, pd falls at 2 us: "
+            "configured netlists (no carrier, so the multiplier does not act). make wake-waveform")),
         ("stages.png", plot_stages, ()),
         ("wake_field.png", plot_field, (
             "build/runs/field-wake-tt/spec/field_wake/*/trace.csv",

@@ -97,3 +97,29 @@ def read_trace(path):
             columns[name].append(float(value))
     columns["time"] = [1e6 * time for time in columns["time"]]
     return columns
+
+
+def read_raw(path):
+    """Columns of an ASCII raw file by variable name, v() taken off, times in microseconds."""
+    with open(path) as stream:
+        text = stream.read()
+    match = re.search(r"No\. Variables:\s*(\d+)", text)
+    start, values_at = text.find("Variables:\n"), text.find("Values:")
+    if not match or start < 0 or values_at < 0:
+        raise RecordError(f"{path} is not an ASCII raw file")
+    count = int(match[1])
+    names = []
+    for line in text[start:values_at].splitlines()[1:count + 1]:
+        fields = line.split()
+        if len(fields) < 3:
+            raise RecordError(f"garbled variable line '{line}' in {path}")
+        names.append(re.sub(r"^v\((.*)\)$", r"\1", fields[1].lower()))
+    numbers = text[values_at + 7:].split()
+    if len(names) != count or not numbers or len(numbers) % (count + 1):
+        raise RecordError(f"garbled values in {path}")
+    columns = {name: [] for name in names}
+    for at in range(0, len(numbers), count + 1):
+        for name, value in zip(names, numbers[at + 1:at + count + 1]):
+            columns[name].append(float(value))
+    columns["time"] = [1e6 * time for time in columns["time"]]
+    return columns
