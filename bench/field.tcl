@@ -20,7 +20,9 @@ set release 2.5e-6
 set pd_fall 3e-6
 set edge 10e-9
 set gap 13e-6
-set cycles 100
+# Window means are taken over 183 cycles, exactly 200 ns and 20 steps of the output grid, so the
+# carrier ripple drops out of them and no point between grid steps is interpolated.
+set window_cycles 183
 set period $macro::period
 set step [expr {$period / 40.0}]
 set quiet_step 2e-9
@@ -73,36 +75,45 @@ proc handed_on {state skip} {
     return [join $lines \n]
 }
 
-# TRIM CODE
-set code [trim::search [file join $dir trim]]
-puts "trim_code = $code"
-
-# SETTLED START
+# TRIM CODE AND SETTLED START
 # As in the rf bench, the rail is held at 1.40 V with the carrier off while the regulator,
-# reference and reset settle. The wake starts in power-down.
-set circuit [join [list [spice::header] [spice::netlist] [macro::includes] [macro::instance] \
-    [macro::trim_straps $code] "rpd pd_drive pd 1k" "rsource gen src 50" "xnet src rf 0 lnet"] \n]
-set deck "* field bench, settling with the rail held\n$circuit\n[step::network 0]\n"
-append deck "vcarrier gen 0 dc 0\nvpd pd_drive 0 dc [lindex $pd_points 1]\n"
-append deck "vforce force 0 pwl(0 0 1u $rail_start)\nrforce force vrect 10\n"
-set state [macro::settle $dir settle $deck 150e-6]
-foreach node {vreg vrect rst_n} {
-    if {![dict exists $state $node]} {
-        error "settled state has no $node"
+# reference and reset settle. The wake starts in power-down. Both are skipped where every
+# segment is taken from the raw files of an earlier run.
+proc prepare {} {
+    global dir circuit state pd_points rail_start
+    set code [trim::search [file join $dir trim]]
+    puts "trim_code = $code"
+    set circuit [join [list [spice::header] [spice::netlist] [macro::includes] [macro::instance] \
+        [macro::trim_straps $code] "rpd pd_drive pd 1k" "rsource gen src 50" "xnet src rf 0 lnet"] \n]
+    set deck "* field bench, settling with the rail held\n$circuit\n[step::network 0]\n"
+    append deck "vcarrier gen 0 dc 0\nvpd pd_drive 0 dc [lindex $pd_points 1]\n"
+    append deck "vforce force 0 pwl(0 0 1u $rail_start)\nrforce force vrect 10\n"
+    set state [macro::settle $dir settle $deck 150e-6]
+    foreach node {vreg vrect rst_n} {
+        if {![dict exists $state $node]} {
+            error "settled state has no $node"
+        }
     }
+    puts "settled_vreg_v = [dict get $state vreg]"
+    puts "settled_rst_n_v = [dict get $state rst_n]"
+    dict set state int_rail 0
 }
-puts "settled_vreg_v = [dict get $state vreg]"
-puts "settled_rst_n_v = [dict get $state rst_n]"
-dict set state int_rail 0
+
+# RESUMING
+# SIGNOFF_RESUME lists the raw files of finished segments in order. Their figures are taken
+# again, and the run goes on from the last one's end.
+set resumed [expr {[info exists env(SIGNOFF_RESUME)] ? $env(SIGNOFF_RESUME) : {}}]
+if {[llength $resumed] > [llength $plan] / 3} {
+    error "SIGNOFF_RESUME lists more raw files than the plan has segments"
+}
+set state {}
 set coil 0
+set stages [macro::stages [spice::netlist]]
 
 # SEGMENTS
-# The rail's running integral is kept at the simulator's own step, in V us, for window means
-# that a 10 ns output grid could not give. The held current has one of its own, in uA us.
-set offset 0
-set trace {}
-set first 1
-foreach {name length carrier} $plan {
+# One segment from the state where the last one stopped; returns its raw file.
+proc run_segment {name length carrier first} {
+    global scenario circuit coil state step quiet_step grid pd_points offset held release rail_start dir stages
     set deck "* field bench, $scenario, segment $name\n$circuit\n[step::network $coil]\n"
     if {$carrier eq "off"} {
         append deck "vcarrier gen 0 dc 0\n"
@@ -113,10 +124,12 @@ foreach {name length carrier} $plan {
         set tmax $step
     }
     append deck "vpd pd_drive 0 [field::pwl $pd_points $offset]\n"
+    # The rail's running integral is kept at the simulator's own step, in V us, for window means
+    # that the 10 ns output grid could not give. The held current has one of its own, in uA us.
     append deck "bint_rail 0 int_rail i=v(vrect)\ncint_rail int_rail 0 1u\n"
     if {$first && $held} {
         append deck [handed_on $state xdut.xmult.*] \n
-        append deck [macro::even_split [macro::stages [spice::netlist]] $rail_start] \n
+        append deck [macro::even_split $stages $rail_start] \n
         append deck "vhold held 0 dc $rail_start\nshold held vrect release 0 hold_switch\n"
         append deck "vrelease release 0 pwl(0 1 $release 1 [expr {$release + 100e-12}] 0)\n"
         append deck ".model hold_switch sw vt=0.5 vh=0 ron=10 roff=1e12\n"
@@ -127,7 +140,23 @@ foreach {name length carrier} $plan {
     append deck ".options reltol=1e-4 interp\n.control\nset filetype=ascii\n"
     append deck "tran $grid $length 0 $tmax uic\nwrite $name.raw\n.endc\n.end\n"
     spice::run $dir $name $deck
-    lassign [step::read_raw [file join $dir $name.raw]] names points
+    return [file join $dir $name.raw]
+}
+
+set offset 0
+set trace {}
+set first 1
+set index 0
+foreach {name length carrier} $plan {
+    if {$index < [llength $resumed]} {
+        set raw [lindex $resumed $index]
+    } else {
+        if {$state eq {}} {
+            prepare
+        }
+        set raw [run_segment $name $length $carrier $first]
+    }
+    lassign [step::read_raw $raw] names points
     set end_time [lindex $points end [lsearch -exact $names time]]
     if {abs($end_time - $length) > 1e-12} {
         error "segment $name ends at $end_time s, not at $length s"
@@ -147,6 +176,7 @@ foreach {name length carrier} $plan {
         $vreg_low $vreg_high $rst_n_low]
     set offset $stop
     set first 0
+    incr index
 }
 
 # TRACE FOR PLOTS
@@ -165,7 +195,7 @@ close $handle
 # FIGURES
 set stop $offset
 if {$held} {
-    set windows [figures::carrier_windows $period $cycles $release 4e-6]
+    set windows [figures::carrier_windows $period $window_cycles $release 4e-6]
     set held_early_a [expr {1e-12 * [field::mean $hold_trace int_hold [dict get $windows held_start] [dict get $windows held_middle]]}]
     set held_late_a [expr {1e-12 * [field::mean $hold_trace int_hold [dict get $windows held_middle] $release]}]
     puts "rail_balance_early_ua = [figures::microamps $held_early_a]"
@@ -173,11 +203,11 @@ if {$held} {
     puts "settled = [figures::settled $held_early_a $held_late_a]"
 }
 
-# Judged window of the last 100 cycles of a carrier segment.
+# Judged window of the last 366 cycles of a carrier segment, in two halves.
 proc judged {trace stop} {
-    global period cycles
-    set start [expr {$stop - $cycles * $period}]
-    set middle [expr {$stop - $cycles / 2 * $period}]
+    global period window_cycles
+    set start [expr {$stop - 2 * $window_cycles * $period}]
+    set middle [expr {$stop - $window_cycles * $period}]
     set early [expr {1e-6 * [field::mean $trace int_rail $start $middle]}]
     set late [expr {1e-6 * [field::mean $trace int_rail $middle $stop]}]
     set rise [figures::rail_rise_mv $early $late]
