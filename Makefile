@@ -92,11 +92,13 @@ limiter-step: netlists layout
 RUN_CORNERS ?= tt
 FIELD := signoff/runs/field.toml
 
+EDGE_DBM ?= -10
+
 band-edges: netlists layout
 	@mkdir -p build/runs
 	for corner in $(RUN_CORNERS); do \
-	  signoff sim signoff/junco_wake.toml rf -j 1 --corner $$corner --at prf_dbm=-10 --at frf_mhz=866,953 \
-	    --out build/runs/band_edges-$$corner | tee build/runs/band_edges-$$corner.log; \
+	  signoff sim signoff/junco_wake.toml rf -j 1 --corner $$corner --at prf_dbm=$(EDGE_DBM) --at frf_mhz=866,953 \
+	    --out build/runs/band_edges-$$corner$(EDGE_DBM) | tee build/runs/band_edges-$$corner$(EDGE_DBM).log; \
 	done
 
 carrier-gap field-wake field-step: netlists layout
