@@ -256,6 +256,7 @@ switch $scenario {
         puts "rail_dip_us = [expr {($rail_low_time - $fall) * 1e6}]"
         # A reset that was never released prints -1.
         puts "wake_us = [expr {$release_time < 0 ? -1 : ($release_time - $fall) * 1e6}]"
+        puts "vreg_lowest_v = $vreg_low"
         puts "vreg_peak_v = $vreg_high"
         puts "vreg_end_v = [field::at $trace vreg $stop]"
         puts "rst_n_end_v = [field::at $trace rst_n $stop]"

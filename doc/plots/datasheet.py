@@ -77,7 +77,7 @@ def plot_stages(out):
 
 def run_date(path):
     stamp = datetime.datetime.fromtimestamp(os.path.getmtime(path), datetime.timezone.utc)
-    return stamp.strftime("%Y-%m-%d %H:%M")
+    return stamp.strftime("%Y-%m-%d")
 
 
 def find_trace(pattern):
@@ -98,7 +98,7 @@ def plot_field(out, pattern, marks, note):
     axes.grid(True, linewidth=0.3)
     axes.legend(loc="center right", fontsize=8)
     figure.subplots_adjust(bottom=0.22)
-    caption(figure, f"{note}, {run_date(path)} UTC.")
+    caption(figure, f"{note}, {run_date(path)}.")
     figure.savefig(out, dpi=100)
     plt.close(figure)
 
@@ -121,7 +121,7 @@ def main():
             "pd falls at 3 us. make field-wake")),
         ("carrier_gap.png", plot_field, (
             "build/runs/carrier-gap-tt/spec/carrier_gap/*/trace.csv",
-            [("vrect", "vrect", "-"), ("vreg", "vreg", "-"), ("rst_n", "rst_n", "-")],
+            [("vrect", "vrect", "-"), ("vreg", "vreg", "-"), ("rst_n", "rst_n", "--")],
             "Carrier gap of 13 us at -10 dBm from 4 us to 17 us, tt: extracted multiplier and limiter. "
             "make carrier-gap")),
     ]
