@@ -101,11 +101,15 @@ band-edges: netlists layout
 	    --out build/runs/band_edges-$$corner$(EDGE_DBM) | tee build/runs/band_edges-$$corner$(EDGE_DBM).log; \
 	done
 
+# FIELD_AT adds settings, for example FIELD_AT=--at=rail_v=1.5 FIELD_NAME=-1v5 for a wake from a higher rail.
+FIELD_AT ?=
+FIELD_NAME ?=
+
 carrier-gap field-wake field-step: netlists layout
 	@mkdir -p build/runs
 	for corner in $(RUN_CORNERS); do \
-	  signoff sim $(FIELD) $(subst -,_,$@) -j 1 --corner $$corner \
-	    --out build/runs/$@-$$corner | tee build/runs/$@-$$corner.log; \
+	  signoff sim $(FIELD) $(subst -,_,$@) -j 1 --corner $$corner $(FIELD_AT) \
+	    --out build/runs/$@-$$corner$(FIELD_NAME) | tee build/runs/$@-$$corner$(FIELD_NAME).log; \
 	done
 
 wake-waveform: netlists layout

@@ -15,7 +15,7 @@ if {$scenario ni {gap wake step}} {
 set dir $env(SIGNOFF_DIR)
 set default_dbm [expr {$scenario eq "step" ? 0 : -10}]
 set prf_dbm [expr {[info exists env(SIGNOFF_PRF_DBM)] ? $env(SIGNOFF_PRF_DBM) : $default_dbm}]
-set rail_start 1.40
+set rail_start [expr {[info exists env(SIGNOFF_RAIL_V)] ? $env(SIGNOFF_RAIL_V) : 1.40}]
 set release 2.5e-6
 set pd_fall 3e-6
 set edge 10e-9
@@ -43,7 +43,7 @@ switch $scenario {
     }
     wake {
         set plan [list carrier 4e-6 $prf_dbm wake1 3e-6 $prf_dbm wake2 3e-6 $prf_dbm]
-        set pd_points [list 0 $rail_start $pd_fall $rail_start [expr {$pd_fall + $edge}] 0]
+        set pd_points [list 0 1.40 $pd_fall 1.40 [expr {$pd_fall + $edge}] 0]
         set held 1
     }
     step {
@@ -76,9 +76,9 @@ proc handed_on {state skip} {
 }
 
 # TRIM CODE AND SETTLED START
-# As in the rf bench, the rail is held at 1.40 V with the carrier off while the regulator,
-# reference and reset settle. The wake starts in power-down. Both are skipped where every
-# segment is taken from the raw files of an earlier run.
+# As in the rf bench, the rail is held (at 1.40 V unless rail_v says otherwise) with the
+# carrier off while the regulator, reference and reset settle. The wake starts in power-down.
+# Both are skipped where every segment is taken from the raw files of an earlier run.
 proc prepare {} {
     global dir circuit state pd_points rail_start
     set code [trim::search [file join $dir trim]]
