@@ -111,7 +111,7 @@ def main():
             "build/runs/wake-tt/spec/wake/tt*/wake.raw",
             [("vreg", "vreg", "-"), ("rst_n", "rst_n", "-"), ("xdut.boost", "boost", "--"), ("pd", "pd", ":")],
             "Wake bench at tt, rail forced to 1.5 V through 10 Ohm, from a settled power-down, pd falls at 2 us: "
-            "configured netlists (no carrier, so the multiplier does not act). make wake-waveform")),
+            "schematic reference, LDO, POR and wake_ctrl, extracted limiter, no carrier. make wake-waveform")),
         ("stages.png", plot_stages, ()),
         ("wake_field.png", plot_field, (
             "build/runs/field-wake-tt/spec/field_wake/*/trace.csv",
