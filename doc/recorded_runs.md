@@ -1,0 +1,101 @@
+# Recorded runs
+
+These runs put the whole macro on transistors outside CI: the extracted multiplier and limiter, the schematic reference, LDO and POR, and the synthesised wake_ctrl, with the 2 uA load, cstore and creg, and the carrier from a 50 Ohm source through the L-network held at its 915 MHz design (bench/lnet.inc). Each picks its own trim code as the rf bench does. Every ngspice run stays under 10 minutes, with carrier segments of at most 4 us at a step of 1/40 of a period and reltol 1e-4. The model of junco-wake was not available for any of them, so none is on the model.
+
+The band edges use the rf bench itself. The other runs use bench/field.tcl (configuration signoff/runs/field.toml), which runs a record in segments. Carrier segments last whole microseconds, so each ends on a whole carrier cycle and on a point of the 10 ns output grid. The next segment starts from every node voltage of the macro and the network and from the coil current. Window means come from running integrals that the deck keeps at the simulator's own step, over 183 cycles (exactly 200 ns) so the carrier ripple drops out of them. A segmented run can be taken up again from its raw files with SIGNOFF_RESUME.
+
+We start the gap and the wake as the rf bench does. The rail is held at 1.40 V with the carrier off for 150 us, then held through 10 Ohm for the first 2.5 us of carrier while the multiplier starts from the even split of the rail, and then released. The held current over 183 cycles moved by less than 20 nA between the two windows before the release in both runs, so both start settled.
+
+| Make target | Command for one corner | Runs |
+|---|---|---|
+| `make band-edges` | `signoff sim signoff/junco_wake.toml rf -j 1 --corner C --at prf_dbm=-10 --at frf_mhz=866,953` | two rf runs |
+| `make carrier-gap` | `signoff sim signoff/runs/field.toml carrier_gap -j 1 --corner C` | 4 us carrier, 13 us gap, 4 us carrier |
+| `make field-wake` | `signoff sim signoff/runs/field.toml field_wake -j 1 --corner C` | 4 + 3 + 3 us of carrier |
+| `make field-step` | `signoff sim signoff/runs/field.toml field_step -j 1 --corner C` | four segments of 3 us |
+| `make wake-waveform` | `signoff sim signoff/junco_wake.toml wake -j 1 --corner tt` | the wake bench, for its waveform |
+
+RUN_CORNERS (default tt) lists the corners, EDGE_DBM sets the edges' power, and FIELD_AT with FIELD_NAME passes a setting such as `--at=rail_v=1.5` to a field run. Each run's folder is build/runs/TARGET-CORNER.
+
+## Band edges
+
+At -10 dBm the macro is not alive at either band edge at any corner run (extracted, 2026-12-24). The rf bench judges the last 100 cycles, as at 915 MHz.
+
+| Corner | Carrier | Pin power (dBm) | Held rail balance (uA) | Rail trend (mV) | vreg (V) | Alive |
+|---|---|---|---|---|---|---|
+| tt | 866 MHz | -14.06 | -0.436 | -0.045 | 1.184 | no |
+| tt | 953 MHz | -14.49 | -0.605 | -0.056 | 1.184 | no |
+| ss_cold | 866 MHz | -14.36 | -0.516 | -0.054 | 1.204 | no |
+| ss_cold | 953 MHz | -17.45 | -1.421 | -0.135 | 1.203 | no |
+
+For comparison the same bench at 915 MHz gives +0.209 uA at tt, -0.207 uA at ss_cold and -0.347 uA at ff_hot (doc/sensitivity.md). The held network's loaded Q is near 11, so 5 % off its centre costs 1.5 to 1.9 dB of pin power at tt. At ss_cold the pin's larger capacitance moves its resonance down, so at 866 MHz the pin gets only 0.3 dB less than at tt while at 953 MHz it gets 3.0 dB less. Note 'Multiplier: band edges at -10 dBm' has the cause.
+
+## Carrier gap of 13 us at -10 dBm
+
+Run at tt on 2026-12-24 (`make carrier-gap`). The carrier stops at 4 us and returns at 17 us. Output of the gap segment is on the same grid, with a step of at most 2 ns. The figures were taken again from the run's raw files with SIGNOFF_RESUME once the windows were put on the output grid.
+
+| Figure | Value |
+|---|---|
+| Held rail balance before the release, two windows | +0.209, +0.210 uA |
+| Rail trend before the gap, last 200 ns less the 200 ns before | +0.078 mV, alive |
+| Rail when the carrier stops | 1.4004 V |
+| Rail lowest, at 17.01 us | 1.3413 V (59 mV drop) |
+| vreg lowest and highest from 4 us to the end | 1.1425 V and 1.1848 V |
+| rst_n lowest from 4 us to the end | 1.1425 V, released throughout |
+| Rail at the end (21 us) | 1.3446 V |
+| Rail trend at the end, 200 ns windows | +0.082 mV, alive |
+| vreg over the last 400 ns | 1.1485 to 1.1496 V |
+
+vreg holds and reset stays released. The macro takes its 2.5 uA from cstore through the gap, so the rail falls at 4.5 mV/us, and vreg follows it from about 4.5 us on because the LDO is close to dropout at 1.40 V. vreg's lowest, 1.1425 V, is only 2.5 mV inside the window. When the carrier returns the rail rises again at about 0.4 mV/us, the rate of the held balance at 1.40 V, so the 59 mV would take some 150 us to come back.
+
+![Carrier gap at tt](carrier_gap.png)
+
+## Wake in the field at -10 dBm
+
+Run at tt on 2026-12-24 (`make field-wake`). The macro settles in power-down, pd falls from 1.40 V at 3.0 us with a 10 ns edge, and the run ends at 10 us.
+
+| Figure | Value |
+|---|---|
+| Held rail balance in power-down, two windows | +2.481, +2.482 uA |
+| Rail when pd falls | 1.4021 V |
+| Rail lowest, 6.33 us after pd falls | 1.3192 V (83 mV dip) |
+| Reset released (rst_n through 0.6 V) after pd falls | 5.56 us |
+| vreg lowest after pd falls | -0.096 V, in the first microsecond |
+| vreg at the end | 1.0996 V |
+| Rail trend at the end, 200 ns windows | +0.055 mV |
+
+The wake itself works: boost is on from 3.0 to 7.3 us, vreg rises from 4 us, and rst_n is released at 8.57 us. Charging creg to 1.1 V takes 55 pC, which comes mostly from cstore, so the rail dips by 83 mV. At 1.32 V the LDO is in dropout, and vreg stays at 1.10 V, below the 1.14 V window. The run is therefore not alive at its end. Note 'LDO: wake on the carrier at the sensitivity point' gives the cause. The small negative vreg after pd falls is also in the forced-rail wake bench below.
+
+![Wake on the carrier at tt](wake_field.png)
+
+## Step from no carrier to 0 dBm
+
+A step from an empty cstore to the limiter's level takes some 70 us of carrier (doc/limiter_step.md, about an hour a corner), far beyond 10 minutes a run. The step recorded here therefore starts from a precharged state. The macro settles awake with the rail held at 1.40 V and the carrier off, and at t = 0 the carrier is switched on at 0 dBm with the rail left to cstore, the multiplier starting from its carrier-off state.
+
+Run at tt on 2026-12-24 (`make field-step`):
+
+| Time (us) | Rail lowest to highest (V) | Rail at the end (V) | vreg (V) |
+|---|---|---|---|
+| 0 to 3 | 1.3785 to 1.3967 | 1.3962 | 1.172 to 1.184 |
+| 3 to 6 | 1.3962 to 1.4130 | 1.4125 | 1.175 to 1.192 |
+| 6 to 9 | 1.4125 to 1.4274 | 1.4268 | 1.193 to 1.207 |
+| 9 to 12 | 1.4268 to 1.4403 | 1.4397 | 1.207 to 1.218 |
+
+The rail first dips by 22 mV while the multiplier's stage capacitors charge, then climbs at 4 to 5 mV/us, and is still climbing at the end (rail_peak_v = 1.4403 V at 11.98 us, +0.82 mV over the last 200 ns). The clamp gate stays below 25 mV. At 0 dBm the multiplier gives only about 2.5 uA more than the macro takes at these rails, in line with the efficiency row's shortfall, so the rail needs about 80 us more to reach the limiter's onset near 1.80 V. Reset stays released and vreg stays in its window through the step.
+
+## Wake bench waveform
+
+The wake bench (`make wake-waveform`, tt, 2026-12-24) forces the rail to 1.5 V through 10 Ohm and has no carrier. It gave wake_us = 4.99 us and vreg_peak_v = 1.184 V. vreg reaches 1.1 V before reset is released and then creeps to 1.18 V over the next 50 us.
+
+![Wake bench at tt](wake.png)
+
+## Plots
+
+`make plots` writes the PNGs in doc/ with doc/plots/datasheet.py, which needs Debian's python3-matplotlib and is not part of CI. It reads doc/sensitivity.md, doc/stages.md and the runs' folders under build/runs/. Each plot's caption names its run and netlists.
+
+| Plot | Source | Netlists |
+|---|---|---|
+| sensitivity.png, held rail balance against source power | `make sensitivity` | extracted multiplier and limiter |
+| stages.png, pin power against stage count | `make stages` (doc/stages.md) | model, and schematic transistors at tt |
+| wake.png | `make wake-waveform` | schematic, extracted limiter, no carrier |
+| wake_field.png | `make field-wake` | extracted multiplier and limiter |
+| carrier_gap.png | `make carrier-gap` | extracted multiplier and limiter |
