@@ -26,8 +26,10 @@ At -10 dBm the macro is not alive at either band edge at any corner run (extract
 | tt | 953 MHz | -14.49 | -0.605 | -0.056 | 1.184 | no |
 | ss_cold | 866 MHz | -14.36 | -0.516 | -0.054 | 1.204 | no |
 | ss_cold | 953 MHz | -17.45 | -1.421 | -0.135 | 1.203 | no |
+| ff_hot | 866 MHz | -13.60 | -0.852 | -0.090 | 1.166 | no |
+| ff_hot | 953 MHz | -12.70 | -0.601 | -0.056 | 1.166 | no |
 
-For comparison the same bench at 915 MHz gives +0.209 uA at tt, -0.207 uA at ss_cold and -0.347 uA at ff_hot (doc/sensitivity.md). The held network's loaded Q is near 11, so 5 % off its centre costs 1.5 to 1.9 dB of pin power at tt. At ss_cold the pin's larger capacitance moves its resonance down, so at 866 MHz the pin gets only 0.3 dB less than at tt while at 953 MHz it gets 3.0 dB less. Note 'Multiplier: band edges at -10 dBm' has the cause.
+For comparison the same bench at 915 MHz gives +0.209 uA at tt, -0.207 uA at ss_cold and -0.347 uA at ff_hot (doc/sensitivity.md). The held network's loaded Q is near 11, so 5 % off its centre costs 1.5 to 1.9 dB of pin power at tt. At ss_cold the pin's larger capacitance moves its resonance down, so at 866 MHz the pin gets only 0.3 dB less than at tt while at 953 MHz it gets 3.0 dB less. At ff_hot the resonance moves up, and 953 MHz gives the pin more power than at tt, but the reversed junctions there take more of the current (note 'Multiplier: -10 dBm at the outer corners'). Note 'Multiplier: band edges at -10 dBm' has the cause.
 
 ## Carrier gap of 13 us at -10 dBm
 
@@ -49,6 +51,13 @@ vreg holds and reset stays released. The macro takes its 2.5 uA from cstore thro
 
 ![Carrier gap at tt](carrier_gap.png)
 
+At the outer corners -10 dBm does not keep the macro alive (doc/sensitivity.md), so the gap there was run at a source power where it is alive, with `make carrier-gap RUN_CORNERS=C FIELD_AT=--at=prf_dbm=P`.
+
+| Corner and power | Balance before (uA) | Rail drop (mV) | vreg lowest (V) | rst_n lowest (V) | Rail at the end (V) | Trend at the end (mV) | Alive at the end |
+|---|---|---|---|---|---|---|---|
+| tt, -10 dBm | +0.210 | 59.0 | 1.1425 | 1.1425 | 1.3446 | +0.082 | yes |
+| ss_cold, -9.5 dBm | +0.268 | 57.5 | 1.1593 | 1.1593 | 1.3469 | +0.107 | yes |
+
 ## Wake in the field at -10 dBm
 
 Run at tt on 2026-12-24 (`make field-wake`). The macro settles in power-down, pd falls from 1.40 V at 3.0 us with a 10 ns edge, and the run ends at 10 us.
@@ -63,7 +72,21 @@ Run at tt on 2026-12-24 (`make field-wake`). The macro settles in power-down, pd
 | vreg at the end | 1.0996 V |
 | Rail trend at the end, 200 ns windows | +0.055 mV |
 
-The wake itself works: boost is on from 3.0 to 7.3 us, vreg rises from 4 us, and rst_n is released at 8.57 us. Charging creg to 1.1 V takes 55 pC, which comes mostly from cstore, so the rail dips by 83 mV. At 1.32 V the LDO is in dropout, and vreg stays at 1.10 V, below the 1.14 V window. The run is therefore not alive at its end. Note 'LDO: wake on the carrier at the sensitivity point' gives the cause. The small negative vreg after pd falls is also in the forced-rail wake bench below.
+The wake itself works: boost is on from 3.0 to 7.3 us, vreg rises from 4 us, and rst_n is released at 8.57 us. Charging creg to 1.1 V takes 55 pC, which comes mostly from cstore, so the rail dips by 83 mV. vreg is at 1.10 V when the run ends, below the 1.14 V window, so the run is not alive at its end.
+
+In the field a tag in power-down draws so little that the rail climbs at about 4.6 mV/us at -10 dBm, so a later wake starts from a higher rail. The same run from a rail held at 1.50 V (`make field-wake FIELD_AT=--at=rail_v=1.5 FIELD_NAME=-1v5`, tt, 2026-12-24) gave these figures.
+
+| Figure | From 1.40 V | From 1.50 V |
+|---|---|---|
+| Held rail balance in power-down | +2.482 uA | +2.246 uA |
+| Rail when pd falls | 1.4021 V | 1.5019 V |
+| Rail lowest | 1.3192 V (83 mV dip) | 1.4163 V (86 mV dip) |
+| Reset released after pd falls | 5.56 us | 5.27 us |
+| vreg lowest after pd falls | -0.096 V | -0.096 V |
+| vreg at the end (10 us) | 1.0996 V | 1.0993 V |
+| Rail trend at the end | +0.055 mV | -0.004 mV |
+
+vreg ends at 1.10 V from either rail, so the low vreg at the end is mostly the LDO's slow approach after boost, which the forced-rail wake bench below shows too. From 1.40 V the dipped rail also keeps the LDO in dropout. Note 'LDO: wake on the carrier at the sensitivity point' gives both causes.
 
 ![Wake on the carrier at tt](wake_field.png)
 
@@ -84,7 +107,7 @@ The rail first dips by 22 mV while the multiplier's stage capacitors charge, the
 
 ## Wake bench waveform
 
-The wake bench (`make wake-waveform`, tt, 2026-12-24) forces the rail to 1.5 V through 10 Ohm and has no carrier. It gave wake_us = 4.99 us and vreg_peak_v = 1.184 V. vreg reaches 1.1 V before reset is released and then creeps to 1.18 V over the next 50 us.
+The wake bench (`make wake-waveform`, tt, 2026-12-24) forces the rail to 1.5 V through 10 Ohm and has no carrier. It gave wake_us = 4.99 us and vreg_peak_v = 1.184 V. Reset is released at 7.0 us with vreg at 1.103 V, and vreg reaches 1.14 V at 16.3 us and 1.17 V at 46.7 us. vreg is pulled to about -0.1 V in the first microsecond after pd falls, before the pass device turns on.
 
 ![Wake bench at tt](wake.png)
 
