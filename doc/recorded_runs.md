@@ -57,6 +57,9 @@ At the outer corners -10 dBm does not keep the macro alive (doc/sensitivity.md),
 |---|---|---|---|---|---|---|---|
 | tt, -10 dBm | +0.210 | 59.0 | 1.1425 | 1.1425 | 1.3446 | +0.082 | yes |
 | ss_cold, -9.5 dBm | +0.268 | 57.5 | 1.1593 | 1.1593 | 1.3469 | +0.107 | yes |
+| ff_hot, -9 dBm | +0.095 | 62.1 | 1.1255 | 1.1255 | 1.3412 | +0.086 | no, vreg 1.133 V |
+
+Reset stays released and the rail recovers at every corner. At ff_hot vreg leaves the window during the gap and has not come back 4 us after the carrier returns (note 'LDO: vreg leaves the window in a carrier gap at ff_hot').
 
 ## Wake in the field at -10 dBm
 
