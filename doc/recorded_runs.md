@@ -108,6 +108,17 @@ Run at tt on 2026-12-24 (`make field-step`):
 
 The rail first dips by 22 mV while the multiplier's stage capacitors charge, then climbs at 4 to 5 mV/us, and is still climbing at the end (rail_peak_v = 1.4403 V at 11.98 us, +0.82 mV over the last 200 ns). The clamp gate stays below 25 mV. At 0 dBm the multiplier gives only about 2.5 uA more than the macro takes at these rails, in line with the efficiency row's shortfall, so the rail needs about 80 us more to reach the limiter's onset near 1.80 V. Reset stays released and vreg stays in its window through the step.
 
+At ss_cold, where the limiter row is worst, the same step was run from precharged rails nearer the limiter (`make field-step RUN_CORNERS=ss_cold FIELD_AT=--at=rail_v=V FIELD_NAME=...`, 2026-12-24).
+
+| Start | Segments run | Rail | Clamp gate | vreg |
+|---|---|---|---|---|
+| 1.75 V | first 3 us, then stopped | 1.7446 V falling to 1.6900 V | 0.58 V at the start, 0.52 V at 3 us | 1.224 V falling to 1.181 V |
+| 1.65 V | 12 us | 1.6448 V falling to 1.5929 V, -0.36 mV over the last 200 ns | 0.29 V at the start, 0.21 V at 9 us | 1.219 V falling to 1.175 V |
+
+Both starts lie above the level that the limiter and the loaded macro hold at 0 dBm at ss_cold, so the rail only falls and its peak is the start. The 1.75 V run was stopped after its first segment for that reason. The clamp conducts in its subthreshold region and its gate comes down slowly, as in pending item limiter_gate_slew. vreg follows the falling rail by almost as much as the rail falls, although the LDO has 0.4 V of headroom, which is the slow line response of pending item ldo_line_step.
+
+Awake and loaded, then, a step to 0 dBm carries the rail 40 mV above its 1.40 V start in 12 us at tt, and at ss_cold the rail is still falling at 1.593 V after 12 us. The limiter's level is not reached from below within a run of this length. The highest rail at 0 dBm is the powered-down, unloaded case of the limiter row (1.837 V at ss_cold), which these runs do not cover.
+
 ## Wake bench waveform
 
 The wake bench (`make wake-waveform`, tt, 2026-12-24) forces the rail to 1.5 V through 10 Ohm and has no carrier. It gave wake_us = 4.99 us and vreg_peak_v = 1.184 V. Reset is released at 7.0 us with vreg at 1.103 V, and vreg reaches 1.14 V at 16.3 us and 1.17 V at 46.7 us. vreg is pulled to about -0.1 V in the first microsecond after pd falls, before the pass device turns on.
