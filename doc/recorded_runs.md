@@ -89,7 +89,9 @@ In the field a tag in power-down draws so little that the rail climbs at about 4
 | vreg at the end (10 us) | 1.0996 V | 1.0993 V |
 | Rail trend at the end | +0.055 mV | -0.004 mV |
 
-vreg ends at 1.10 V from either rail, so the low vreg at the end is mostly the LDO's slow approach after boost, which the forced-rail wake bench below shows too. From 1.40 V the dipped rail also keeps the LDO in dropout. Note 'LDO: wake on the carrier at the sensitivity point' gives both causes.
+At ff_hot the wake was run at -9 dBm, where the macro is alive (`make field-wake RUN_CORNERS=ff_hot FIELD_AT=--at=prf_dbm=-9 FIELD_NAME=-9dbm`, 2026-12-24). From a 1.40 V rail (held balance +2.417 uA in power-down) reset is released 4.17 us after pd falls, the rail dips by 75 mV to 1.327 V, vreg is pulled to -0.079 V at first, and vreg is at 1.000 V when the run ends, rising with the rail at +0.074 mV over the last 200 ns.
+
+vreg ends at 1.10 V from either rail at tt, so the low vreg at the end is mostly the LDO's slow approach after boost, which the forced-rail wake bench below shows too. From 1.40 V the dipped rail also keeps the LDO in dropout. Note 'LDO: wake on the carrier at the sensitivity point' gives both causes.
 
 ![Wake on the carrier at tt](wake_field.png)
 

@@ -2,7 +2,7 @@
 
 ## What failed
 
-A wake in the field at -10 dBm, tt, with pd falling 0.5 us after the rail is released at 1.40 V, releases reset 5.56 us after pd falls, but vreg is still at 1.10 V, below the 1.14 V window, when the run ends 1.4 us later (`make field-wake`, extracted multiplier and limiter, 2026-12-24). The rail dips by 83 mV to 1.319 V while boost charges creg. The same wake from a rail held at 1.50 V dips the rail by 86 mV to 1.416 V and also ends with vreg at 1.10 V.
+A wake in the field at -10 dBm, tt, with pd falling 0.5 us after the rail is released at 1.40 V, releases reset 5.56 us after pd falls, but vreg is still at 1.10 V, below the 1.14 V window, when the run ends 1.4 us later (`make field-wake`, extracted multiplier and limiter, 2026-12-24). The rail dips by 83 mV to 1.319 V while boost charges creg. The same wake from a rail held at 1.50 V dips the rail by 86 mV to 1.416 V and also ends with vreg at 1.10 V. At ff_hot and -9 dBm reset is released after 4.17 us and vreg is at 1.00 V when the run ends.
 
 Two things keep vreg low.
 
@@ -13,7 +13,7 @@ In the first microsecond after pd falls, vreg is pulled to -96 mV in both field 
 
 ## Cause
 
-Charging creg (about 50 pF) to 1.1 V takes 55 pC, and cstore (about 540 pF) gives most of it during the few microseconds of boost, which the multiplier's 2.5 uA cannot make up. At a 1.40 V rail that charge sharing takes the rail below the LDO's headroom. The slow final approach is the amplifier slewing its last 0.1 V after boost, as described in note 'LDO wake boost'.
+Charging creg (about 50 pF) to 1.1 V takes 55 pC, and cstore (about 540 pF) gives most of it during the few microseconds of boost, which the multiplier's 2.5 uA cannot make up. At a 1.40 V rail that charge sharing takes the rail below the LDO's headroom. The slow final approach is the amplifier slewing its last 0.1 V or more after boost, as described in note 'LDO wake boost'. At ff_hot vreg_hi ends the boost earliest, so the amplifier has the most left to slew there.
 
 ## Fix
 
