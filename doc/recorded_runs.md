@@ -4,7 +4,7 @@ These runs put the whole macro on transistors outside CI: the extracted multipli
 
 The band edges use the rf bench itself. The other runs use bench/field.tcl (configuration signoff/runs/field.toml), which runs a record in segments. Carrier segments last whole microseconds, so each ends on a whole carrier cycle and on a point of the 10 ns output grid. The next segment starts from every node voltage of the macro and the network and from the coil current. Window means come from running integrals that the deck keeps at the simulator's own step, over 183 cycles (exactly 200 ns) so the carrier ripple drops out of them. A segmented run can be taken up again from its raw files with SIGNOFF_RESUME.
 
-We start the gap and the wake as the rf bench does. The rail is held at 1.40 V with the carrier off for 150 us, then held through 10 Ohm for the first 2.5 us of carrier while the multiplier starts from the even split of the rail, and then released. The held current over 183 cycles moved by less than 20 nA between the two windows before the release in both runs, so both start settled.
+We start the gap and the wake as the rf bench does. The rail is held at 1.40 V with the carrier off for 150 us, then held through 10 Ohm for the first 2.5 us of carrier while the multiplier starts from the even split of the rail, and then released. The held current over 183 cycles moved by less than 20 nA between the two windows before the release in every one of these runs, so each starts settled.
 
 | Make target | Command for one corner | Runs |
 |---|---|---|
@@ -28,6 +28,15 @@ At -10 dBm the macro is not alive at either band edge at any corner run (extract
 | ss_cold | 953 MHz | -17.45 | -1.421 | -0.135 | 1.203 | no |
 | ff_hot | 866 MHz | -13.60 | -0.852 | -0.090 | 1.166 | no |
 | ff_hot | 953 MHz | -12.70 | -0.601 | -0.056 | 1.166 | no |
+
+At -9 dBm (`make band-edges EDGE_DBM=-9`, tt, 2026-12-24) both edges are alive.
+
+| Corner | Carrier | Pin power (dBm) | Held rail balance (uA) | Rail trend (mV) | vreg (V) | Alive |
+|---|---|---|---|---|---|---|
+| tt | 866 MHz | -11.79 | +0.616 | +0.064 | 1.185 | yes |
+| tt | 953 MHz | -12.45 | +0.260 | +0.026 | 1.185 | yes |
+
+Between -10 and -9 dBm the held balance crosses zero near -9.6 dBm at 866 MHz and near -9.3 dBm at 953 MHz, by linear interpolation of the two runs at each frequency (not a search).
 
 For comparison the same bench at 915 MHz gives +0.209 uA at tt, -0.207 uA at ss_cold and -0.347 uA at ff_hot (doc/sensitivity.md). The held network's loaded Q is near 11, so 5 % off its centre costs 1.5 to 1.9 dB of pin power at tt. At ss_cold the pin's larger capacitance moves its resonance down, so at 866 MHz the pin gets only 0.3 dB less than at tt while at 953 MHz it gets 3.0 dB less. At ff_hot the resonance moves up, and 953 MHz gives the pin more power than at tt, but the reversed junctions there take more of the current (note 'Multiplier: -10 dBm at the outer corners'). Note 'Multiplier: band edges at -10 dBm' has the cause.
 

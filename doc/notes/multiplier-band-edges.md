@@ -16,4 +16,4 @@ The pin is a small resistance behind a large capacitive reactance (21.6 - j235.8
 
 ## Fix
 
-None in the macro. The specification holds the network fixed at its 915 MHz design, and the rows are at 915 MHz. A lower pin Q needs a narrower diode, which the outer corners cannot afford (note 'Multiplier: -10 dBm at the outer corners'). A tag sold for one regional band can have its network designed at that band's centre instead. The source power that the edges need is in doc/recorded_runs.md.
+None in the macro. The specification holds the network fixed at its 915 MHz design, and the rows are at 915 MHz. A lower pin Q needs a narrower diode, which the outer corners cannot afford (note 'Multiplier: -10 dBm at the outer corners'). A tag sold for one regional band can have its network designed at that band's centre instead. At tt both edges are alive at -9 dBm, and the interpolated edges of the held balance are near -9.6 dBm at 866 MHz and -9.3 dBm at 953 MHz. The outer corners are in doc/recorded_runs.md; at ss_cold 953 MHz loses a further 3 dB, because the pin's resonance moves down.
