@@ -11,7 +11,8 @@ NETLISTS := $(patsubst %,build/cells/%.spice,$(CELLS)) build/cells/wake_ctrl.spi
 
 export TMPDIR := /tmp
 
-.PHONY: all netlists layout logic flow sim test tests signoff stages lnet sensitivity limiter-step crossings clean
+.PHONY: all netlists layout logic flow sim test tests signoff stages lnet sensitivity limiter-step crossings \
+	band-edges carrier-gap field-wake field-step wake-waveform plots clean
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := build/layout/multiplier/multiplier.gds build/layout/limiter.gds
@@ -90,6 +91,40 @@ limiter-step: netlists layout
 	for corner in tt ss_cold; do \
 	  SIGNOFF_STOP_US=48 signoff sim signoff/crossings/limiter.toml limiter_step --corner $$corner | tee build/limiter_step-$$corner.log; \
 	done
+
+# Field runs on the extracted multiplier and limiter, one ngspice at a time, kept under build/runs/.
+RUN_CORNERS ?= tt
+FIELD := signoff/runs/field.toml
+
+EDGE_DBM ?= -10
+
+band-edges: netlists layout
+	@mkdir -p build/runs
+	for corner in $(RUN_CORNERS); do \
+	  signoff sim signoff/junco_wake.toml rf -j 1 --corner $$corner --at prf_dbm=$(EDGE_DBM) --at frf_mhz=866,953 \
+	    --out build/runs/band_edges-$$corner$(EDGE_DBM) | tee build/runs/band_edges-$$corner$(EDGE_DBM).log; \
+	done
+
+# FIELD_AT adds settings, for example FIELD_AT=--at=rail_v=1.5 FIELD_NAME=-1v5 for a wake from a higher rail.
+FIELD_AT ?=
+FIELD_NAME ?=
+
+carrier-gap field-wake field-step: netlists layout
+	@mkdir -p build/runs
+	for corner in $(RUN_CORNERS); do \
+	  signoff sim $(FIELD) $(subst -,_,$@) -j 1 --corner $$corner $(FIELD_AT) \
+	    --out build/runs/$@-$$corner$(FIELD_NAME) | tee build/runs/$@-$$corner$(FIELD_NAME).log; \
+	done
+
+wake-waveform: netlists layout
+	@mkdir -p build/runs
+	signoff sim signoff/junco_wake.toml wake -j 1 --corner tt --out build/runs/wake-tt | tee build/runs/wake-tt.log
+
+# Datasheet plots from the records in doc/ and the runs above, with Debian's python3-matplotlib
+PLOT_PYTHON ?= /usr/bin/python3
+
+plots:
+	$(PLOT_PYTHON) doc/plots/datasheet.py
 
 crossings: netlists layout
 	@mkdir -p build
