@@ -106,7 +106,7 @@ vreg ends at 1.10 V from either rail at tt, so the low vreg at the end is mostly
 
 ## Step from no carrier to 0 dBm
 
-A step from an empty cstore to the limiter's level takes some 70 us of carrier (doc/limiter_step.md, about an hour a corner), far beyond 10 minutes a run. The step recorded here therefore starts from a precharged state. The macro settles awake with the rail held at 1.40 V and the carrier off, and at t = 0 the carrier is switched on at 0 dBm with the rail left to cstore, the multiplier starting from its carrier-off state.
+A step from an empty cstore takes some 70 us of carrier before the rail settles (doc/limiter_step.md, about an hour a corner), far beyond 10 minutes a run. The step recorded here therefore starts from a precharged state. The macro settles awake with the rail held at 1.40 V and the carrier off, and at t = 0 the carrier is switched on at 0 dBm with the rail left to cstore, the multiplier starting from its carrier-off state.
 
 Run at tt on 2026-12-24 (`make field-step`):
 
@@ -117,7 +117,7 @@ Run at tt on 2026-12-24 (`make field-step`):
 | 6 to 9 | 1.4125 to 1.4274 | 1.4268 | 1.193 to 1.207 |
 | 9 to 12 | 1.4268 to 1.4403 | 1.4397 | 1.207 to 1.218 |
 
-The rail first dips by 22 mV while the multiplier's stage capacitors charge, then climbs at 4 to 5 mV/us, and is still climbing at the end (rail_peak_v = 1.4403 V at 11.98 us, +0.82 mV over the last 200 ns). The clamp gate stays below 25 mV. At 0 dBm the multiplier gives only about 2.5 uA more than the macro takes at these rails, in line with the efficiency row's shortfall, so the rail needs about 80 us more to reach the limiter's onset near 1.80 V. Reset stays released and vreg stays in its window through the step.
+The rail first dips by 22 mV while the multiplier's stage capacitors charge, then climbs at 4 to 5 mV/us, and is still climbing at the end (rail_peak_v = 1.4403 V at 11.98 us, +0.82 mV over the last 200 ns). The clamp gate stays below 25 mV. At 0 dBm the multiplier gives only about 2.5 uA more than the macro takes at these rails, in line with the efficiency row's shortfall. The rail cannot reach the limiter's onset near 1.80 V at all: powered down and unloaded it settles at 1.629 V at tt (clamp bench), and awake and loaded lower still. Reset stays released and vreg stays in its window through the step.
 
 At ss_cold, where the limiter row is worst, the same step was run from precharged rails nearer the limiter (`make field-step RUN_CORNERS=ss_cold FIELD_AT=--at=rail_v=V FIELD_NAME=...`, 2026-12-24).
 
@@ -126,9 +126,9 @@ At ss_cold, where the limiter row is worst, the same step was run from precharge
 | 1.75 V | first 3 us, then stopped | 1.7446 V falling to 1.6900 V | 0.58 V at the start, 0.52 V at 3 us | 1.224 V falling to 1.181 V |
 | 1.65 V | 12 us | 1.6448 V falling to 1.5929 V, -0.36 mV over the last 200 ns | 0.29 V at the start, 0.21 V at 9 us | 1.219 V falling to 1.175 V |
 
-Both starts lie above the level that the limiter and the loaded macro hold at 0 dBm at ss_cold, so the rail only falls and its peak is the start. The 1.75 V run was stopped after its first segment for that reason. The clamp conducts in its subthreshold region and its gate comes down slowly, as in pending item limiter_gate_slew. vreg follows the falling rail by almost as much as the rail falls, although the LDO has 0.4 V of headroom, which is the slow line response of pending item ldo_line_step.
+Both starts lie above the level that the multiplier holds for the loaded macro at 0 dBm at ss_cold, so the rail only falls and its peak is the start. The 1.75 V run was stopped after its first segment for that reason. The clamp conducts in its subthreshold region and its gate comes down slowly, as in pending item limiter_gate_slew. vreg follows the falling rail by almost as much as the rail falls, although the LDO has 0.4 V of headroom, which is the slow line response of pending item ldo_line_step.
 
-Awake and loaded, then, a step to 0 dBm carries the rail 40 mV above its 1.40 V start in 12 us at tt, and at ss_cold the rail is still falling at 1.593 V after 12 us. The limiter's level is not reached from below within a run of this length. The highest rail at 0 dBm is the powered-down, unloaded case of the limiter row (1.837 V at ss_cold), which these runs do not cover.
+Awake and loaded, then, a step to 0 dBm carries the rail 40 mV above its 1.40 V start in 12 us at tt, and at ss_cold the rail is still falling at 1.593 V after 12 us. The limiter's level is not reached from below within a run of this length. The highest rail at 0 dBm is the powered-down, unloaded case of the limiter row, where the rail settles at 1.645 V at ss_cold with the clamp idle (clamp bench, extracted, 2026-12-24).
 
 ## Wake bench waveform
 
