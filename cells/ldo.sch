@@ -48,12 +48,6 @@ C {devices/lab_pin.sym} 1220 270 0 0 {name=l26 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 1180 240 0 0 {name=l27 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 1220 240 0 0 {name=l28 sig_type=std_logic lab=vrect}
 T {W/L 6/6: matched to M3} 1240 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 240 0 0 {name=MEN1 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 210 0 0 {name=l29 sig_type=std_logic lab=vrect}
-C {devices/lab_pin.sym} 1620 270 0 0 {name=l30 sig_type=std_logic lab=n1}
-C {devices/lab_pin.sym} 1580 240 0 0 {name=l31 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 1620 240 0 0 {name=l32 sig_type=std_logic lab=vrect}
-T {W/L 1/1: holds the driver off when en is low, long so its leakage at ff_hot stays well under the tail} 1640 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 240 0 0 {name=XCC model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2000 210 0 0 {name=l33 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 2000 270 0 0 {name=l34 sig_type=std_logic lab=vreg}
@@ -77,10 +71,16 @@ T {routing estimate} 1240 530 0 0 0.2 0.2 {}
 T {DRIVER AND PASS DEVICE} -40 610 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 720 0 0 {name=MDRV L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 690 0 0 {name=l43 sig_type=std_logic lab=vrect}
-C {devices/lab_pin.sym} 20 750 0 0 {name=l44 sig_type=std_logic lab=nd}
+C {devices/lab_pin.sym} 20 750 0 0 {name=l44 sig_type=std_logic lab=ndrv}
 C {devices/lab_pin.sym} -20 720 0 0 {name=l45 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 20 720 0 0 {name=l46 sig_type=std_logic lab=vrect}
 T {W/L 4/1: non-inverting driver} 40 770 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 720 0 0 {name=MDS L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 690 0 0 {name=l160 sig_type=std_logic lab=ndrv}
+C {devices/lab_pin.sym} 2420 750 0 0 {name=l161 sig_type=std_logic lab=nd}
+C {devices/lab_pin.sym} 2380 720 0 0 {name=l162 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 2420 720 0 0 {name=l163 sig_type=std_logic lab=vss}
+T {W/L 1/1: driver cut when en is low, long for low leakage with n1 held} 2440 770 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 720 0 0 {name=MND L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 690 0 0 {name=l47 sig_type=std_logic lab=nd}
 C {devices/lab_pin.sym} 420 750 0 0 {name=l48 sig_type=std_logic lab=vss}
@@ -156,6 +156,37 @@ C {devices/lab_pin.sym} 20 1230 0 0 {name=l92 sig_type=std_logic lab=bse}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l93 sig_type=std_logic lab=boost}
 C {devices/lab_pin.sym} 20 1200 0 0 {name=l94 sig_type=std_logic lab=vss}
 T {W/L 1/0.15: boost switch} 40 1250 0 0 0.2 0.2 {}
+T {POWER-DOWN HOLD} -40 1090 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1200 0 0 {name=MHSW L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 1170 0 0 {name=l170 sig_type=std_logic lab=bx}
+C {devices/lab_pin.sym} 420 1230 0 0 {name=l171 sig_type=std_logic lab=n1}
+C {devices/lab_pin.sym} 380 1200 0 0 {name=l172 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} 420 1200 0 0 {name=l173 sig_type=std_logic lab=vss}
+T {W/L 1/1: ties n1 to the MBD diode in power-down} 440 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1200 0 0 {name=MHS L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 1170 0 0 {name=l174 sig_type=std_logic lab=hse}
+C {devices/lab_pin.sym} 820 1230 0 0 {name=l175 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 780 1200 0 0 {name=l176 sig_type=std_logic lab=ib_ldo}
+C {devices/lab_pin.sym} 820 1200 0 0 {name=l177 sig_type=std_logic lab=vss}
+T {W/L 2/4: 20 nA hold, 1:1 with MB0, so the driver restarts at a quarter of it and the pass device near 2 uA} 840 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=MHSE L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1170 0 0 {name=l178 sig_type=std_logic lab=bx}
+C {devices/lab_pin.sym} 1220 1230 0 0 {name=l179 sig_type=std_logic lab=hse}
+C {devices/lab_pin.sym} 1180 1200 0 0 {name=l180 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} 1220 1200 0 0 {name=l181 sig_type=std_logic lab=vss}
+T {W/L 1/0.15: hold switch} 1240 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 1200 0 0 {name=MIEP L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 1170 0 0 {name=l182 sig_type=std_logic lab=vrect}
+C {devices/lab_pin.sym} 1620 1230 0 0 {name=l183 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} 1580 1200 0 0 {name=l184 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 1620 1200 0 0 {name=l185 sig_type=std_logic lab=vrect}
+T {W/L 1/0.15: en inverter} 1640 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1200 0 0 {name=MIEN L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 1170 0 0 {name=l186 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} 2020 1230 0 0 {name=l187 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1980 1200 0 0 {name=l188 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 2020 1200 0 0 {name=l189 sig_type=std_logic lab=vss}
+T {W/L 1/0.15: en inverter} 2040 1250 0 0 0.2 0.2 {}
 T {DIVIDER AND TRIM} -40 1330 0 0 0.4 0.4 {}
 T {The trim segments sit at the top of the divider, because vreg is linear in the top leg, so every code step is the same 1 % of vreg. Their nodes are within 0.2 V of vreg, so pfet switches with the gate on the trim pin have over 1 V of drive.} -400 -280 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 1440 0 0 {name=RS3 L=2400 model=res_high_po_0p35 spiceprefix=X mult=1}
