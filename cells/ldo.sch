@@ -23,6 +23,18 @@ C {devices/lab_pin.sym} 820 30 0 0 {name=l10 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l11 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l12 sig_type=std_logic lab=vss}
 T {W/L 1/0.15: bias cut when en is low} 840 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MTB L=4 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -30 0 0 {name=l190 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 1220 30 0 0 {name=l191 sig_type=std_logic lab=tbs}
+C {devices/lab_pin.sym} 1180 0 0 0 {name=l192 sig_type=std_logic lab=ib_ldo}
+C {devices/lab_pin.sym} 1220 0 0 0 {name=l193 sig_type=std_logic lab=vss}
+T {W/L 10/4: 100 nA more tail while rst is high, 5x MB0} 1240 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MTBE L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -30 0 0 {name=l194 sig_type=std_logic lab=tbs}
+C {devices/lab_pin.sym} 1620 30 0 0 {name=l195 sig_type=std_logic lab=ten}
+C {devices/lab_pin.sym} 1580 0 0 0 {name=l196 sig_type=std_logic lab=rst}
+C {devices/lab_pin.sym} 1620 0 0 0 {name=l197 sig_type=std_logic lab=vss}
+T {W/L 1/0.15: tail boost switch} 1640 50 0 0 0.2 0.2 {}
 T {ERROR AMPLIFIER} -40 130 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 240 0 0 {name=M1 L=6 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 210 0 0 {name=l13 sig_type=std_logic lab=d1}
@@ -289,6 +301,7 @@ C {devices/ipin.sym} -600 80 0 0 {name=p3 lab=vref}
 C {devices/ipin.sym} -600 120 0 0 {name=p4 lab=ib_ldo}
 C {devices/ipin.sym} -600 160 0 0 {name=p5 lab=en}
 C {devices/ipin.sym} -600 200 0 0 {name=p6 lab=boost}
+C {devices/ipin.sym} -600 440 0 0 {name=p12 lab=rst}
 C {devices/ipin.sym} -600 240 0 0 {name=p7 lab=trim0}
 C {devices/ipin.sym} -600 280 0 0 {name=p8 lab=trim1}
 C {devices/ipin.sym} -600 320 0 0 {name=p9 lab=trim2}

@@ -275,7 +275,7 @@ proc blocks::circuit {header netlist rail code} {
     set lines [list $header $netlist [blocks::storage $top $nets] ".include [file join $root bench load.inc]"]
     lappend lines "xref vrect 0 vref ib_ldo ib_por ib_lim ref_ok reference"
     lappend lines "xlim vrect 0 vref ib_lim ref_ok limiter"
-    lappend lines "xldo vrect 0 vref ib_ldo ldo_en boost trim0 trim1 trim2 trim3 vreg ldo"
+    lappend lines "xldo vrect 0 vref ib_ldo ldo_en boost rst trim0 trim1 trim2 trim3 vreg ldo"
     lappend lines "xpor vrect 0 vreg ib_por por_en rst por_ok rst_n vreg_hi por"
     lappend lines "xload vreg 0 load2u" [macro::trim_straps $code]
     lappend lines "bhalf half 0 v = $blocks::half_logic*v(vrect)"

@@ -9,7 +9,7 @@ xref vrect vss vref ib_ldo ib_por ib_lim ref_ok reference
 xlim vrect vss vref ib_lim ref_ok limiter
 
 * REGULATION AND RESET
-xldo vrect vss vref ib_ldo ldo_en boost trim0 trim1 trim2 trim3 vreg ldo
+xldo vrect vss vref ib_ldo ldo_en boost rst trim0 trim1 trim2 trim3 vreg ldo
 xpor vrect vss vreg ib_por por_en rst por_ok rst_n vreg_hi por
 xctl pd por_ok ref_ok vreg_hi ldo_en por_en boost rst vrect vss wake_ctrl
 
