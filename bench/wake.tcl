@@ -3,6 +3,8 @@
 set root [pwd]
 source [file join $root bench lib spice.tcl]
 source [file join $root bench lib macro.tcl]
+source [file join $root bench lib figures.tcl]
+source [file join $root bench lib step.tcl]
 source [file join $root bench trim.tcl]
 
 set dir $env(SIGNOFF_DIR)
@@ -30,47 +32,57 @@ if {abs([dict get $awake vreg] - 1.2) > 0.06} {
     error "awake state did not regulate: vreg [dict get $awake vreg] V"
 }
 
-# One transient from a settled state, timed from the last falling edge of pd.
+# One transient from a settled state, timed from the last falling edge of pd. Returns the last
+# release after that edge, the number of times reset is asserted again after its first release,
+# and the peak and final vreg.
 proc wake_run {name state pd_source fall} {
     global circuit dir rail stop
     set release_level [expr {0.5 * 1.2}]
     set deck "* wake bench, $name\n$circuit\nvrail supply 0 dc $rail\n$pd_source\n"
     append deck [macro::initial_conditions $state] \n
     append deck ".save v(vreg) v(rst_n) v(pd)\n"
-    append deck ".control\ntran 10n $stop 0 10n uic\n"
-    append deck "let release_s = -1\n"
-    append deck "meas tran release_s when v(rst_n)=$release_level rise=last\n"
+    append deck ".control\nset filetype=ascii\ntran 10n $stop 0 10n uic\nwrite $name.raw v(rst_n)\n"
     append deck "meas tran vreg_peak_v max v(vreg) from=$fall to=$stop\n"
     append deck "meas tran vreg_end_v avg v(vreg) from=[expr {$stop - 5e-6}] to=$stop\n"
     append deck "meas tran rst_n_end_v min v(rst_n) from=[expr {$stop - 5e-6}] to=$stop\n"
-    append deck "print release_s vreg_peak_v vreg_end_v rst_n_end_v\n.endc\n.end\n"
+    append deck "print vreg_peak_v vreg_end_v rst_n_end_v\n.endc\n.end\n"
     set values [spice::run $dir $name $deck]
-    set release [spice::get $values release_s]
-    if {$release < $fall} {
+
+    lassign [step::read_raw [file join $dir $name.raw]] names points
+    set columns [step::columns $names {time rst_n}]
+    set times [lmap point $points {lindex $point [dict get $columns time]}]
+    set levels [lmap point $points {lindex $point [dict get $columns rst_n]}]
+    set edges [figures::reset_edges $times $levels $release_level $fall]
+    if {[dict get $edges first] < 0} {
         error "$name: rst_n was never released after pd fell"
     }
     if {[spice::get $values rst_n_end_v] < $release_level} {
         error "$name: rst_n low again at the end of the run"
     }
-    return [list [expr {($release - $fall) * 1e6}] [spice::get $values vreg_peak_v] [spice::get $values vreg_end_v]]
+    return [list [expr {([dict get $edges last] - $fall) * 1e6}] [dict get $edges asserts] \
+        [spice::get $values vreg_peak_v] [spice::get $values vreg_end_v]]
 }
 
 # WAKE FROM POWER-DOWN
 set fall_end [expr {$pd_fall + $edge}]
 set source "vpd pd_drive 0 pwl(0 $rail $pd_fall $rail $fall_end 0)"
-lassign [wake_run wake $asleep $source $fall_end] wake_us peak_wake end_wake
+lassign [wake_run wake $asleep $source $fall_end] long_us asserts_wake peak_wake end_wake
 
 # SHORT POWER-DOWN PULSE
-# vreg starts at 1.2 V and is still near 1.16 V when pd falls, while por_ok is low, so boost
-# must stay off through vreg_hi.
+# vreg starts at 1.2 V and is still near 1.15 V when pd falls, so boost stays off through vreg_hi
+# and the LDO restarts from its held amplifier output.
 set rise_end [expr {$pd_fall + $edge}]
 set pulse_fall [expr {$rise_end + $pulse_width}]
 set pulse_end [expr {$pulse_fall + $edge}]
 set source "vpd pd_drive 0 pwl(0 0 $pd_fall 0 $rise_end $rail $pulse_fall $rail $pulse_end 0)"
-lassign [wake_run pulse $awake $source $pulse_end] pulse_us peak_pulse end_pulse
+lassign [wake_run pulse $awake $source $pulse_end] pulse_us asserts_pulse peak_pulse end_pulse
 
 # FIGURES
-puts "wake_us = $wake_us"
+# wake_us is the later release of the two cases, and reasserts counts every assertion of reset
+# after a first release.
+puts "wake_long_us = $long_us"
+puts "wake_us = [expr {max($long_us, $pulse_us)}]"
+puts "reasserts = [expr {$asserts_wake + $asserts_pulse}]"
 puts "vreg_peak_wake_v = $peak_wake"
 puts "vreg_end_wake_v = $end_wake"
 puts "pulse_release_us = $pulse_us"

@@ -175,3 +175,46 @@ proc figures::level_offset_mv {held_a slope} {
     }
     return [expr {-1000.0 * $held_a / $slope}]
 }
+
+# RESET EDGES
+# Crossings of rst_n through level after the time from, interpolated between points: the first
+# and the last release, and how often reset is asserted again after the first release. Both
+# times are -1 where reset is never released.
+proc figures::reset_edges {times values level from} {
+    figures::number $level "reset level"
+    figures::number $from "start time"
+    if {[llength $times] != [llength $values] || [llength $times] < 2} {
+        error "reset edges need two or more points with one value each"
+    }
+    set first -1
+    set last -1
+    set asserts 0
+    set previous_time {}
+    foreach time $times value $values {
+        figures::number $time "time"
+        figures::number $value "rst_n"
+        if {$previous_time ne {}} {
+            if {$time <= $previous_time} {
+                error "time $time does not follow $previous_time"
+            }
+            if {$time > $from} {
+                set rising [expr {$previous_value < $level && $value >= $level}]
+                set falling [expr {$previous_value >= $level && $value < $level}]
+                if {$rising || $falling} {
+                    set at [expr {$previous_time + ($level - $previous_value) * ($time - $previous_time) / ($value - $previous_value)}]
+                    if {$rising && $at >= $from} {
+                        if {$first < 0} {
+                            set first $at
+                        }
+                        set last $at
+                    } elseif {$falling && $first >= 0} {
+                        incr asserts
+                    }
+                }
+            }
+        }
+        set previous_time $time
+        set previous_value $value
+    }
+    return [dict create first $first last $last asserts $asserts]
+}
