@@ -175,12 +175,12 @@ C {devices/lab_pin.sym} 420 1230 0 0 {name=l171 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 380 1200 0 0 {name=l172 sig_type=std_logic lab=en_b}
 C {devices/lab_pin.sym} 420 1200 0 0 {name=l173 sig_type=std_logic lab=vss}
 T {W/L 1/1: ties n1 to the MBD diode in power-down} 440 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1200 0 0 {name=MHS L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1200 0 0 {name=MHS L=4 W=0.5 nf=1 ad=0.145 as=0.145 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 1170 0 0 {name=l174 sig_type=std_logic lab=hse}
 C {devices/lab_pin.sym} 820 1230 0 0 {name=l175 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 780 1200 0 0 {name=l176 sig_type=std_logic lab=ib_ldo}
 C {devices/lab_pin.sym} 820 1200 0 0 {name=l177 sig_type=std_logic lab=vss}
-T {W/L 2/4: 20 nA hold, 1:1 with MB0, so the driver restarts at a quarter of it and the pass device near 2 uA} 840 1250 0 0 0.2 0.2 {}
+T {W/L 0.5/4: 5 nA hold, a quarter of MB0, so the pass device restarts near 0.5 uA, between the lightest and the full load} 840 1250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=MHSE L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1170 0 0 {name=l178 sig_type=std_logic lab=bx}
 C {devices/lab_pin.sym} 1220 1230 0 0 {name=l179 sig_type=std_logic lab=hse}

@@ -377,14 +377,15 @@ proc blocks::por {dir header netlist rail code level} {
 
 # LDO
 # From a settled power-down on a held rail, the LDO and the POR are enabled at 200 us, once vref
-# has settled, with boost on until the POR's vreg_hi rises, as the logic would. The boost current
+# has settled, with boost on until the POR's vreg_hi rises and rst high until por_ok rises, as
+# the logic would. The boost current
 # is the charge that it took, and the approach after it is read as a time constant at half way
 # to the settled vreg, where the POR decides. vreg creeps up for tens of microseconds after that,
 # so it counts as settled within 20 mV over the last 20 us.
 #
-# A power-down of 1 us follows at 260 us with boost held off. The amplifier's output starts at the
-# rail after it, so the LDO sources nothing until it has slewed back, and the time from the enable
-# to the lowest vreg is that restart. Last, the rail falls at 5 mV/us from 330 us, about as fast
+# A power-down of 1 us follows at 260 us with boost held off. The amplifier restarts from the
+# operating point held through the power-down, but the pass gate must still come down from the
+# rail, and the time from the enable to the lowest vreg is that restart. Last, the rail falls at 5 mV/us from 330 us, about as fast
 # as the macro's draw empties cstore without a field. The rail at which por_ok falls is read, and
 # the LDO's dropout there, or at a 1.0 V rail if vreg still regulates there.
 proc blocks::ldo {dir header netlist rail code creg load} {
@@ -394,10 +395,12 @@ proc blocks::ldo {dir header netlist rail code creg load} {
     set start 200.01e-6
     set restart 261.01e-6
     set enable "pwl(0 0 200u 0 $start $rail 260u $rail 260.01u 0 261u 0 $restart $rail)"
-    append text "[blocks::logic $rail [dict create ldo_en $enable por_en $enable boost external]]\n"
+    append text "[blocks::logic $rail [dict create ldo_en $enable por_en $enable boost external rst external]]\n"
     append text "vallow allow 0 pwl(0 1 260u 1 260.01u 0)\n"
     append text "bboost boost_drive 0 v = v(allow)*v(ldo_en)*(0.5-0.5*tanh((v(vreg_hi)-v(half))/20m))\n"
     append text "rboost boost_drive boost 1\n"
+    append text "brst rst_drive 0 v = $rail-v(ldo_en)*(0.5+0.5*tanh((v(por_ok)-v(half))/20m))\n"
+    append text "rrst rst_drive rst 1\n"
     append text ".save v(vreg) v(boost) v(half) v(vrect) v(por_ok) i(vrail)\n.option method=gear\n"
     append text ".control\ntran 20n $droop_end uic\n"
     append text "meas tran boost_end_s when v(boost)=v(half) fall=1 from=$start\n"

@@ -188,8 +188,8 @@ module junco_wake_model (
 
         // LDO
         // It can only source, so above its goal vreg falls with the load alone. After an enable
-        // without boost its amplifier output starts at the rail and sources nothing until it has
-        // slewed back; a boost sets the amplifier's operating point, so no restart follows it.
+        // without boost it sources nothing until its pass gate has come down from the rail; a
+        // boost sets the amplifier's operating point, so no restart follows it.
         if (ldo_en !== 1'b1) begin
             ldo_on_time = 0.0;
             restarted = 0;
