@@ -142,7 +142,7 @@ C {devices/lab_pin.sym} 820 930 0 0 {name=l75 sig_type=std_logic lab=bx}
 C {devices/lab_pin.sym} 820 990 0 0 {name=l76 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 780 960 0 0 {name=l77 sig_type=std_logic lab=boost_b}
 C {devices/lab_pin.sym} 820 960 0 0 {name=l78 sig_type=std_logic lab=vrect}
-T {W/L 1/1: high side, n1 starts at vrect} 840 1010 0 0 0.2 0.2 {}
+T {W/L 1/1: high side, for n1 near the rail} 840 1010 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 960 0 0 {name=MIBP L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 930 0 0 {name=l79 sig_type=std_logic lab=vrect}
 C {devices/lab_pin.sym} 1220 990 0 0 {name=l80 sig_type=std_logic lab=boost_b}
@@ -161,6 +161,8 @@ C {devices/lab_pin.sym} 2020 990 0 0 {name=l88 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1980 960 0 0 {name=l89 sig_type=std_logic lab=ib_ldo}
 C {devices/lab_pin.sym} 2020 960 0 0 {name=l90 sig_type=std_logic lab=vss}
 T {W/L 50/2: 1 uA boost pull-down, 50x MB0, pulls n1 from the rail in about 2 us} 2040 1010 0 0 0.2 0.2 {}
+T {In power-down n1 is held on the MBD diode at 5 nA and the driver is cut by MDS, so after a short power-down the amplifier restarts near its operating point instead of slewing down from the rail.} -400 -320 0 0 0.3 0.3 {}
+T {While rst is high MTB adds 100 nA to the tail, so vreg climbs at about 60 mV/us from any level where vreg_hi keeps the boost off.} -400 -360 0 0 0.3 0.3 {}
 T {The boost switch is placed in the drain of MBS so that its large gate does not kick the shared bias line when boost rises.} -400 -240 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=MBSE L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1170 0 0 {name=l91 sig_type=std_logic lab=bx}

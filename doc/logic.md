@@ -33,26 +33,26 @@ The reset test drives pd high on the lone instance with every mix of 0, 1 and un
 
 ### Results
 
-`signoff sim signoff/junco_wake.toml logic --corner tt` on 2026-12-24 gave these figures from the model, with its parameters characterised at tt. The RTL and the gate netlist gave the same counts and times.
+`signoff sim signoff/junco_wake.toml logic --corner tt` on 2026-12-24 gave these figures from the model, with its parameters characterised at tt on the LDO that holds its amplifier through a power-down (note 'Reset after a short power-down'). The RTL and the gate netlist gave the same counts and times.
 
 | Figure | RTL | Gate netlist |
 |---|---|---|
-| checks | 122,507 | 122,507 |
-| failed checks | 5 | 5 |
+| checks | 196,325 | 196,325 |
+| failed checks | 6 | 6 |
 | unknown outputs | 0 | 0 |
-| reference start after the carrier comes on | 212.2 us | 212.2 us |
-| reset release after pd falls, wake in the field | 5.13 us | 5.13 us |
+| reference start after the carrier comes on | 212.4 us | 212.4 us |
+| reset release after pd falls, wake in the field | 4.12 us | 4.12 us |
 | first reset release after the 1 us power-down | 1.44 us | 1.44 us |
-| reset release after the long power-down | 4.36 us | 4.36 us |
-| reset release after the falling vreg | 161.3 us | 161.3 us |
-| reset after the carrier is lost | 49.0 us | 49.0 us |
+| reset release after the long power-down | 3.49 us | 3.49 us |
 
-The reset test and the truth table pass on both views. Two cases fail:
+The reset test, the truth table and the short power-down pass on both views. Two cases fail, three checks each:
 
-- After the 1 us power-down, rst_n is released and then asserted again, boost comes on, and vreg leaves its window, because the LDO restarts from the rail (note 'Reset after a short power-down'). The same order of events was seen on transistors.
-- With pd low, the carrier never brings the macro up. In the model, boost draws its full current from the rail even when vreg has reached the rail, and that current is larger than the 4.5 uA that the multiplier gives into an empty rail at -10 dBm. A scratch copy of the model that returns the current above the rail to the supply brought the macro up in 539 us and passed the sequence.
+- After the falling vreg, rst_n is never released and vreg ends at 0 V. In the model, boost draws its full current from the rail even when vreg has reached the rail, and the LDO's settling current is taken from the rail too. The characterised LDO is now faster (boost_a 18.3 against 15.2 uA, ldo_tau_s 1.63 against 2.23 us), and the rail no longer recovers at the field's current. With only those two parameters set back to their earlier values, the same compiled bench released after 162.4 us. The transistor circuit has not been run in this case.
+- With pd low, the carrier never brings the macro up, for the same reason. A scratch copy of the model that returns the current above the rail to the supply brought the macro up in 539 us and passed the sequence.
 
-The planted fault boost_past_vreg_hi raises the count to 728 on each view, with two rows of the truth table among them.
+Before the LDO change, the short power-down failed instead of the falling vreg. rst_n was released and then asserted again, boost came on and vreg left its window, because the LDO restarted from the rail. The same order of events was seen on transistors.
+
+With the LDO before that change, the planted fault boost_past_vreg_hi raised the count to 728 on each view, with two rows of the truth table among them. It has not been run since.
 
 ## OpenROAD flow
 

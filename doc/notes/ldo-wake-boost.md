@@ -26,3 +26,7 @@ Scratch runs of the ldo, por and wake_ctrl netlists on a 1.5 V rail through 10 O
 | ff_hot | 0.85 V | 1.204 V | 13.2 us |
 
 The ff_hot wake is the slowest because vreg_hi ends the boost earliest there (por-vreg-hi).
+
+## Later change
+
+n1 is no longer pulled to the rail in power-down. It is held on MBD at 5 nA, so a boost now starts from near the driver's operating point (note 'Reset after a short power-down').

@@ -1,10 +1,10 @@
 # Reset after a short power-down
 
-After a short power-down the LDO's amplifier restarts from the rail, and vreg sags before it regulates again. rst_n is released early in that sag and then asserted a second time.
+After a short power-down the LDO's amplifier restarted from the rail, and vreg sagged before it regulated again. rst_n was released early in that sag and then asserted a second time.
 
 ## What failed
 
-The logic bench fails its short power-down sequence. The same case on transistors was run as a scratch copy of the wake bench's pulse case (tt, 1.5 V rail through 10 Ohm, trim code 8, extracted multiplier and limiter, schematic reference, LDO and POR, on 2026-12-24). pd is high from 2.01 us to 3.01 us with creg charged, and the following was seen.
+The logic bench failed its short power-down sequence. The same case on transistors was run as a scratch copy of the wake bench's pulse case (tt, 1.5 V rail through 10 Ohm, extracted multiplier and limiter, schematic reference, LDO and POR, on 2026-12-24). pd is high from 2.01 us to 3.01 us with creg charged, and the following was seen.
 
 | Event | Time after pd falls |
 |---|---|
@@ -13,16 +13,54 @@ The logic bench fails its short power-down sequence. The same case on transistor
 | vreg at its lowest, 0.478 V | 17.0 us |
 | rst_n released for good | 22.5 us |
 
-The model, with the LDO restart that blocks::characterise measures (17.1 us, vreg down to 0.481 V with boost held off), shows the same order of events.
+The wake bench did not see it. It read the last release of rst_n, and the row wake read only the long power-down.
 
 ## Cause
 
-In power-down the amplifier's bias is cut and the pass gate is pulled to the rail. When pd falls, vreg is still near 1.17 V, so por_ok returns within the POR's own decision time and vreg_hi stays high, and boost never runs. The amplifier's output must then slew back from the rail on its 20 nA tail, and the load discharges creg at about 40 mV/us meanwhile. vreg falls through the POR's assert level (0.97 V at tt), so reset is asserted again, and reaches its lowest about when the amplifier has slewed back.
+In power-down the amplifier's bias was cut and its output n1 was pulled to the rail. When pd fell, vreg was still near 1.15 V, so por_ok returned within the POR's own decision time, vreg_hi stayed high and boost never ran. n1 then had to slew back from the rail on the 20 nA tail, and the load discharged creg at about 40 mV/us meanwhile. vreg fell through the POR's assert level and reached its lowest about when the amplifier had slewed back.
 
-Removing vreg_hi from boost is no fix. Boost then runs into a charged creg at about 0.3 V/us until por_ok returns, which is the overshoot that vreg_hi was added to stop.
+Removing vreg_hi from boost is no fix. Boost then runs into a charged creg until por_ok returns, which is the overshoot that vreg_hi was added to stop.
 
 ## Fix
 
-Not made yet. The restart has to be removed in the LDO, for example by holding the amplifier's output near its operating point through a power-down instead of at the rail. Holding por_ok low until the LDO has restarted would avoid the second reset, but vreg would still sag and the release would come after about 22 us, beyond the specification's 20 us.
+We keep the amplifier near its operating point through a power-down, and speed it up while reset is asserted.
 
-The logic bench's short power-down sequence covers the case. It fails on a second assertion of rst_n, on boost coming on after the pulse, and on vreg leaving its window.
+- n1 is no longer pulled to the rail. In power-down an nfet (MHSW) ties it to the boost replica MBD, which a 5 nA sink (MHS, MHSE) biases. n1 then sits where the driver would give the pass device about 0.5 uA, and it follows the rail. A 1 us power-down hardly moves it, because the Miller capacitor holds it.
+- An nfet in the driver's drain (MDS) cuts the driver in power-down, so the held n1 draws nothing through the pass mirror. The pass gate is still pulled to the rail.
+- The LDO gets rst from wake_ctrl. While rst is high and en is high, MTB adds 100 nA to the 20 nA tail.
+
+The hold alone fixed the 1 us case, but it made a middle range of power-downs worse. After 2 to 18 us vreg ends between the POR's release level and vreg_hi's falling level (0.64 V at tt). There the LDO now holds vreg instead of letting it collapse until boost runs, and the amplifier climbed at 11 mV/us. A 10 us power-down took 25 us to release at tt. The raised tail brings that climb to about 55 mV/us, and it ends when reset is released.
+
+## Results
+
+Wake bench, `signoff sim signoff/junco_wake.toml wake --corner CORNER` on 2026-12-24, extracted multiplier and limiter, schematic for the other blocks. The bench now reports the later release of its two cases as wake_us, and counts assertions of rst_n after a first release as reasserts.
+
+| Corner | Long power-down | 1 us power-down | reasserts | vreg peak |
+|---|---|---|---|---|
+| tt | 4.08 us | 1.65 us | 0 | 1.195 V |
+| ss_cold | 5.02 us | 1.94 us | 0 | 1.211 V |
+| ff_hot | 3.21 us | 1.33 us | 0 | 1.178 V |
+
+The same bench on the LDO before the fix gives 21.84 us and 1 reassert at tt, so both rows wake and wake_reset_once catch the failure.
+
+Scratch copies of the pulse case with other widths (same setup, 2 uA load) all released once.
+
+| Width | tt: vreg at pd fall, release | ss_cold | ff_hot |
+|---|---|---|---|
+| 1 us | 1.149 V, 1.65 us | 1.172 V, 1.94 us | 1.129 V, 1.33 us |
+| 3 us | 1.071 V, 2.03 us | 1.095 V, 2.41 us | 1.050 V, 1.62 us |
+| 6 us | 0.954 V, 4.18 us | 0.981 V, 4.96 us | 0.931 V, 3.25 us |
+| 10 us | 0.797 V, 6.73 us | 0.826 V, 7.93 us | 0.770 V, 5.44 us |
+| 14 us | 0.632 V, 9.03 us | 0.666 V, 10.67 us | 0.602 V, 7.27 us |
+| 16 us | 0.543 V, 6.21 us | 0.579 V, 12.09 us | 0.511 V, 8.22 us |
+| 20 us | 0.318 V, 3.55 us | 0.359 V, 4.97 us | 0.288 V, 3.23 us |
+
+vreg peaked at 1.209 V at most. Before the fix the same widths took 20.1 us (3 us, with a second assertion), 17.6 us (6 us) and 14.2 us (10 us) at tt.
+
+Other rows on the same netlists: powerdown 0.227, 0.194 and 0.304 uA at tt, ss_cold and ff_hot (0.296 uA at ff_hot before), quiescent 0.486 uA at tt, ldo_stability 61.8, 65.6 and 55.4 degrees, and reference_startup met at all three.
+
+## Open points
+
+- With rst held high, the ldo_loop bench's margin at the 0.2 uA load is 6 degrees at tt (57 degrees at 2 uA). The raised tail is on only while reset is asserted, and no ringing was seen in the runs above, but a light load during that time is not judged by any row.
+- A load step from 2 uA to 0.2 uA on the awake LDO overshoots to 1.286 V at ss_cold (scratch run of the wake bench's awake state, no power-down). The amplifier must raise n1 by about 80 mV, and n1 follows vreg through the Miller capacitor while it does. The same step inside a 1 us power-down gave 1.267 V at ss_cold. No row covers a load step.
+- The hold follows the rail only as fast as MBD can move n1. A rail rise of 0.2 V within the 1 us power-down gave a peak of 1.287 V at tt. The rail in the field moves by a few mV/us.
