@@ -35,6 +35,24 @@ C {devices/lab_pin.sym} 1620 30 0 0 {name=l195 sig_type=std_logic lab=ten}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l196 sig_type=std_logic lab=rst}
 C {devices/lab_pin.sym} 1620 0 0 0 {name=l197 sig_type=std_logic lab=vss}
 T {W/L 1/0.15: tail boost switch} 1640 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=MBLE L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 -30 0 0 {name=l200 sig_type=std_logic lab=vreg}
+C {devices/lab_pin.sym} 2020 30 0 0 {name=l201 sig_type=std_logic lab=blr}
+C {devices/lab_pin.sym} 1980 0 0 0 {name=l202 sig_type=std_logic lab=rst}
+C {devices/lab_pin.sym} 2020 0 0 0 {name=l203 sig_type=std_logic lab=vss}
+T {W/L 1/0.15: bleed switch} 2040 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 0 0 0 {name=MBLN L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 -30 0 0 {name=l204 sig_type=std_logic lab=blr}
+C {devices/lab_pin.sym} 2420 30 0 0 {name=l205 sig_type=std_logic lab=bls}
+C {devices/lab_pin.sym} 2380 0 0 0 {name=l206 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 2420 0 0 0 {name=l207 sig_type=std_logic lab=vss}
+T {W/L 1/0.15: bleed off in power-down} 2440 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 0 0 0 {name=MBL L=2 W=50 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2820 -30 0 0 {name=l208 sig_type=std_logic lab=bls}
+C {devices/lab_pin.sym} 2820 30 0 0 {name=l209 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2780 0 0 0 {name=l210 sig_type=std_logic lab=ib_ldo}
+C {devices/lab_pin.sym} 2820 0 0 0 {name=l211 sig_type=std_logic lab=vss}
+T {W/L 50/2: 1 uA bleed on vreg while rst is high, 50x MB0} 2840 50 0 0 0.2 0.2 {}
 T {ERROR AMPLIFIER} -40 130 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 240 0 0 {name=M1 L=6 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 210 0 0 {name=l13 sig_type=std_logic lab=d1}
@@ -162,7 +180,7 @@ C {devices/lab_pin.sym} 1980 960 0 0 {name=l89 sig_type=std_logic lab=ib_ldo}
 C {devices/lab_pin.sym} 2020 960 0 0 {name=l90 sig_type=std_logic lab=vss}
 T {W/L 50/2: 1 uA boost pull-down, 50x MB0, pulls n1 from the rail in about 2 us} 2040 1010 0 0 0.2 0.2 {}
 T {In power-down n1 is held on the MBD diode at 5 nA and the driver is cut by MDS, so after a short power-down the amplifier restarts near its operating point instead of slewing down from the rail.} -400 -320 0 0 0.3 0.3 {}
-T {While rst is high MTB adds 100 nA to the tail, so vreg climbs at about 60 mV/us from any level where vreg_hi keeps the boost off.} -400 -360 0 0 0.3 0.3 {}
+T {While rst is high MTB adds 100 nA to the tail, so vreg climbs at about 60 mV/us from any level where vreg_hi keeps the boost off. MBL then loads vreg with 1 uA, which keeps gm(pass)/creg above the raised unity-gain frequency at a light load.} -400 -360 0 0 0.3 0.3 {}
 T {The boost switch is placed in the drain of MBS so that its large gate does not kick the shared bias line when boost rises.} -400 -240 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=MBSE L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1170 0 0 {name=l91 sig_type=std_logic lab=bx}
