@@ -33,21 +33,21 @@ The reset test drives pd high on the lone instance with every mix of 0, 1 and un
 
 ### Results
 
-`signoff sim signoff/junco_wake.toml logic --corner tt` on 2026-12-24 gave these figures from the model, with its parameters characterised at tt on the LDO that holds its amplifier through a power-down (note 'Reset after a short power-down'). The RTL and the gate netlist gave the same counts and times.
+`signoff sim signoff/junco_wake.toml logic --corner tt` on 2026-12-24 gave these figures from the model, with its parameters characterised at tt on the LDO that holds its amplifier through a power-down (note 'Reset after a short power-down'). The RTL and the gate netlist gave the same failures and times.
 
 | Figure | RTL | Gate netlist |
 |---|---|---|
-| checks | 196,325 | 196,325 |
+| checks | 196,276 | 196,274 |
 | failed checks | 6 | 6 |
 | unknown outputs | 0 | 0 |
 | reference start after the carrier comes on | 212.4 us | 212.4 us |
-| reset release after pd falls, wake in the field | 4.12 us | 4.12 us |
+| reset release after pd falls, wake in the field | 3.43 us | 3.43 us |
 | first reset release after the 1 us power-down | 1.44 us | 1.44 us |
-| reset release after the long power-down | 3.49 us | 3.49 us |
+| reset release after the long power-down | 2.94 us | 2.94 us |
 
 The reset test, the truth table and the short power-down pass on both views. Two cases fail, three checks each:
 
-- After the falling vreg, rst_n is never released and vreg ends at 0 V. In the model, boost draws its full current from the rail even when vreg has reached the rail, and the LDO's settling current is taken from the rail too. The characterised LDO is now faster (boost_a 18.3 against 15.2 uA, ldo_tau_s 1.63 against 2.23 us), and the rail no longer recovers at the field's current. With only those two parameters set back to their earlier values, the same compiled bench released after 162.4 us. The transistor circuit has not been run in this case.
+- After the falling vreg, rst_n is never released and vreg ends at 0 V. In the model, boost draws its full current from the rail even when vreg has reached the rail, and the LDO's settling current is taken from the rail too. The characterised LDO is now faster (boost_a 23.0 against 15.2 uA, ldo_tau_s 1.03 against 2.23 us), and the rail no longer recovers at the field's current. With only those two parameters set back to their earlier values, the same compiled bench released after 162.1 us. The transistor circuit has not been run in this case.
 - With pd low, the carrier never brings the macro up, for the same reason. A scratch copy of the model that returns the current above the rail to the supply brought the macro up in 539 us and passed the sequence.
 
 Before the LDO change, the short power-down failed instead of the falling vreg. rst_n was released and then asserted again, boost came on and vreg left its window, because the LDO restarted from the rail. The same order of events was seen on transistors.

@@ -27,9 +27,9 @@ We keep the amplifier near its operating point through a power-down, and speed i
 
 - n1 is no longer pulled to the rail. In power-down an nfet (MHSW) ties it to the boost replica MBD, which a 5 nA sink (MHS, MHSE) biases. n1 then sits where the driver would give the pass device about 0.5 uA, and it follows the rail. A 1 us power-down hardly moves it, because the Miller capacitor holds it.
 - An nfet in the driver's drain (MDS) cuts the driver in power-down, so the held n1 draws nothing through the pass mirror. The pass gate is still pulled to the rail.
-- The LDO gets rst from wake_ctrl. While rst is high and en is high, MTB adds 100 nA to the 20 nA tail.
+- The LDO gets rst from wake_ctrl. While rst is high and en is high, MTB adds 100 nA to the 20 nA tail, and MBL draws 1 uA from vreg.
 
-The hold alone fixed the 1 us case, but it made a middle range of power-downs worse. After 2 to 18 us vreg ends between the POR's release level and vreg_hi's falling level (0.64 V at tt). There the LDO now holds vreg instead of letting it collapse until boost runs, and the amplifier climbed at 11 mV/us. A 10 us power-down took 25 us to release at tt. The raised tail brings that climb to about 55 mV/us, and it ends when reset is released.
+The hold alone fixed the 1 us case, but it made a middle range of power-downs worse. After 2 to 18 us vreg ends between the POR's release level and vreg_hi's falling level (0.64 V at tt). There the LDO now holds vreg instead of letting it collapse until boost runs, and the amplifier climbed at 11 mV/us. A 10 us power-down took 25 us to release at tt. The raised tail brings that climb to about 55 mV/us, and it ends when reset is released. The raised tail alone moved the unity-gain frequency above gm(pass)/creg at light load, and with rst held high the ldo_loop bench gave 6 degrees at tt and a loop gain of +0.4 dB at 180 degrees at ff_hot, at the 0.2 uA load. The 1 uA bleed raises the pass current for that time, and the margin with rst held high is then 44.7, 47.9 and 41.9 degrees at the 0.2 uA load (66.4, 71.3 and 61.9 at 2 uA) at tt, ss_cold and ff_hot.
 
 ## Results
 
@@ -37,9 +37,9 @@ Wake bench, `signoff sim signoff/junco_wake.toml wake --corner CORNER` on 2026-1
 
 | Corner | Long power-down | 1 us power-down | reasserts | vreg peak |
 |---|---|---|---|---|
-| tt | 4.08 us | 1.65 us | 0 | 1.195 V |
-| ss_cold | 5.02 us | 1.94 us | 0 | 1.211 V |
-| ff_hot | 3.21 us | 1.33 us | 0 | 1.178 V |
+| tt | 3.26 us | 1.65 us | 0 | 1.195 V |
+| ss_cold | 4.12 us | 1.95 us | 0 | 1.215 V |
+| ff_hot | 2.50 us | 1.35 us | 0 | 1.178 V |
 
 The same bench on the LDO before the fix gives 21.84 us and 1 reassert at tt, so both rows wake and wake_reset_once catch the failure.
 
@@ -47,20 +47,20 @@ Scratch copies of the pulse case with other widths (same setup, 2 uA load) all r
 
 | Width | tt: vreg at pd fall, release | ss_cold | ff_hot |
 |---|---|---|---|
-| 1 us | 1.149 V, 1.65 us | 1.172 V, 1.94 us | 1.129 V, 1.33 us |
-| 3 us | 1.071 V, 2.03 us | 1.095 V, 2.41 us | 1.050 V, 1.62 us |
-| 6 us | 0.954 V, 4.18 us | 0.981 V, 4.96 us | 0.931 V, 3.25 us |
-| 10 us | 0.797 V, 6.73 us | 0.826 V, 7.93 us | 0.770 V, 5.44 us |
-| 14 us | 0.632 V, 9.03 us | 0.666 V, 10.67 us | 0.602 V, 7.27 us |
-| 16 us | 0.543 V, 6.21 us | 0.579 V, 12.09 us | 0.511 V, 8.22 us |
-| 20 us | 0.318 V, 3.55 us | 0.359 V, 4.97 us | 0.288 V, 3.23 us |
+| 1 us | 1.147 V, 1.65 us | 1.171 V, 1.95 us | 1.126 V, 1.35 us |
+| 3 us | 1.070 V, 1.95 us | 1.094 V, 2.30 us | 1.047 V, 1.59 us |
+| 6 us | 0.953 V, 3.35 us | 0.980 V, 4.07 us | 0.929 V, 2.58 us |
+| 10 us | 0.796 V, 5.67 us | 0.825 V, 6.77 us | 0.768 V, 4.53 us |
+| 14 us | 0.631 V, 7.87 us | 0.665 V, 9.41 us | 0.600 V, 6.26 us |
+| 16 us | 0.542 V, 9.04 us | 0.578 V, 10.81 us | 0.509 V, 7.18 us |
+| 20 us | 0.317 V, 2.60 us | 0.358 V, 4.64 us | 0.285 V, 2.18 us |
 
-vreg peaked at 1.209 V at most. Before the fix the same widths took 20.1 us (3 us, with a second assertion), 17.6 us (6 us) and 14.2 us (10 us) at tt.
+vreg peaked at 1.212 V at most. Before the fix the same widths took 20.1 us (3 us, with a second assertion), 17.6 us (6 us) and 14.2 us (10 us) at tt.
 
 Other rows on the same netlists: powerdown 0.227, 0.194 and 0.304 uA at tt, ss_cold and ff_hot (0.296 uA at ff_hot before), quiescent 0.486 uA at tt, ldo_stability 61.8, 65.6 and 55.4 degrees, and reference_startup met at all three.
 
 ## Open points
 
-- With rst held high, the ldo_loop bench's margin at the 0.2 uA load is 6 degrees at tt (57 degrees at 2 uA). The raised tail is on only while reset is asserted, and no ringing was seen in the runs above, but a light load during that time is not judged by any row.
-- A load step from 2 uA to 0.2 uA on the awake LDO overshoots to 1.286 V at ss_cold (scratch run of the wake bench's awake state, no power-down). The amplifier must raise n1 by about 80 mV, and n1 follows vreg through the Miller capacitor while it does. The same step inside a 1 us power-down gave 1.267 V at ss_cold. No row covers a load step.
-- The hold follows the rail only as fast as MBD can move n1. A rail rise of 0.2 V within the 1 us power-down gave a peak of 1.287 V at tt. The rail in the field moves by a few mV/us.
+- A load step from 2 uA to 0.2 uA on the awake LDO overshoots to 1.286 V at ss_cold (scratch run of the wake bench's awake state, no power-down). The amplifier must raise n1 by about 80 mV, and n1 follows vreg through the Miller capacitor while it does. The same step inside a 1 us power-down gave 1.267 V at ss_cold, before the bleed was added. No row covers a load step.
+- The hold follows the rail only as fast as MBD can move n1. A rail rise of 0.2 V within the 1 us power-down gave a peak of 1.287 V at tt, before the bleed was added. The rail in the field moves by a few mV/us.
+- In the startup bench at ss_cold, vreg of case 3 (rail charged from a current feed) reads 1.360 V at 395 us with the bleed, against 1.243 V without it. The row reads only the release and is met, and the cause has not been found yet.
