@@ -23,6 +23,36 @@ C {devices/lab_pin.sym} 820 30 0 0 {name=l10 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l11 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l12 sig_type=std_logic lab=vss}
 T {W/L 1/0.15: bias cut when en is low} 840 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MTB L=4 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -30 0 0 {name=l190 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 1220 30 0 0 {name=l191 sig_type=std_logic lab=tbs}
+C {devices/lab_pin.sym} 1180 0 0 0 {name=l192 sig_type=std_logic lab=ib_ldo}
+C {devices/lab_pin.sym} 1220 0 0 0 {name=l193 sig_type=std_logic lab=vss}
+T {W/L 10/4: 100 nA more tail while rst is high, 5x MB0} 1240 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MTBE L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -30 0 0 {name=l194 sig_type=std_logic lab=tbs}
+C {devices/lab_pin.sym} 1620 30 0 0 {name=l195 sig_type=std_logic lab=ten}
+C {devices/lab_pin.sym} 1580 0 0 0 {name=l196 sig_type=std_logic lab=rst}
+C {devices/lab_pin.sym} 1620 0 0 0 {name=l197 sig_type=std_logic lab=vss}
+T {W/L 1/0.15: tail boost switch} 1640 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=MBLE L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 -30 0 0 {name=l200 sig_type=std_logic lab=vreg}
+C {devices/lab_pin.sym} 2020 30 0 0 {name=l201 sig_type=std_logic lab=blr}
+C {devices/lab_pin.sym} 1980 0 0 0 {name=l202 sig_type=std_logic lab=rst}
+C {devices/lab_pin.sym} 2020 0 0 0 {name=l203 sig_type=std_logic lab=vss}
+T {W/L 1/0.15: bleed switch} 2040 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 0 0 0 {name=MBLN L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 -30 0 0 {name=l204 sig_type=std_logic lab=blr}
+C {devices/lab_pin.sym} 2420 30 0 0 {name=l205 sig_type=std_logic lab=bls}
+C {devices/lab_pin.sym} 2380 0 0 0 {name=l206 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 2420 0 0 0 {name=l207 sig_type=std_logic lab=vss}
+T {W/L 1/0.15: bleed off in power-down} 2440 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 0 0 0 {name=MBL L=2 W=50 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2820 -30 0 0 {name=l208 sig_type=std_logic lab=bls}
+C {devices/lab_pin.sym} 2820 30 0 0 {name=l209 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2780 0 0 0 {name=l210 sig_type=std_logic lab=ib_ldo}
+C {devices/lab_pin.sym} 2820 0 0 0 {name=l211 sig_type=std_logic lab=vss}
+T {W/L 50/2: 1 uA bleed on vreg while rst is high, 50x MB0} 2840 50 0 0 0.2 0.2 {}
 T {ERROR AMPLIFIER} -40 130 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 240 0 0 {name=M1 L=6 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 210 0 0 {name=l13 sig_type=std_logic lab=d1}
@@ -48,12 +78,6 @@ C {devices/lab_pin.sym} 1220 270 0 0 {name=l26 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 1180 240 0 0 {name=l27 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 1220 240 0 0 {name=l28 sig_type=std_logic lab=vrect}
 T {W/L 6/6: matched to M3} 1240 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 240 0 0 {name=MEN1 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 210 0 0 {name=l29 sig_type=std_logic lab=vrect}
-C {devices/lab_pin.sym} 1620 270 0 0 {name=l30 sig_type=std_logic lab=n1}
-C {devices/lab_pin.sym} 1580 240 0 0 {name=l31 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 1620 240 0 0 {name=l32 sig_type=std_logic lab=vrect}
-T {W/L 1/1: holds the driver off when en is low, long so its leakage at ff_hot stays well under the tail} 1640 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 240 0 0 {name=XCC model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2000 210 0 0 {name=l33 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 2000 270 0 0 {name=l34 sig_type=std_logic lab=vreg}
@@ -77,10 +101,16 @@ T {routing estimate} 1240 530 0 0 0.2 0.2 {}
 T {DRIVER AND PASS DEVICE} -40 610 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 720 0 0 {name=MDRV L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 690 0 0 {name=l43 sig_type=std_logic lab=vrect}
-C {devices/lab_pin.sym} 20 750 0 0 {name=l44 sig_type=std_logic lab=nd}
+C {devices/lab_pin.sym} 20 750 0 0 {name=l44 sig_type=std_logic lab=ndrv}
 C {devices/lab_pin.sym} -20 720 0 0 {name=l45 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 20 720 0 0 {name=l46 sig_type=std_logic lab=vrect}
 T {W/L 4/1: non-inverting driver} 40 770 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 720 0 0 {name=MDS L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 690 0 0 {name=l160 sig_type=std_logic lab=ndrv}
+C {devices/lab_pin.sym} 2420 750 0 0 {name=l161 sig_type=std_logic lab=nd}
+C {devices/lab_pin.sym} 2380 720 0 0 {name=l162 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 2420 720 0 0 {name=l163 sig_type=std_logic lab=vss}
+T {W/L 1/1: driver cut when en is low, long for low leakage with n1 held} 2440 770 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 720 0 0 {name=MND L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 690 0 0 {name=l47 sig_type=std_logic lab=nd}
 C {devices/lab_pin.sym} 420 750 0 0 {name=l48 sig_type=std_logic lab=vss}
@@ -130,7 +160,7 @@ C {devices/lab_pin.sym} 820 930 0 0 {name=l75 sig_type=std_logic lab=bx}
 C {devices/lab_pin.sym} 820 990 0 0 {name=l76 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 780 960 0 0 {name=l77 sig_type=std_logic lab=boost_b}
 C {devices/lab_pin.sym} 820 960 0 0 {name=l78 sig_type=std_logic lab=vrect}
-T {W/L 1/1: high side, n1 starts at vrect} 840 1010 0 0 0.2 0.2 {}
+T {W/L 1/1: high side, for n1 near the rail} 840 1010 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 960 0 0 {name=MIBP L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 930 0 0 {name=l79 sig_type=std_logic lab=vrect}
 C {devices/lab_pin.sym} 1220 990 0 0 {name=l80 sig_type=std_logic lab=boost_b}
@@ -149,6 +179,8 @@ C {devices/lab_pin.sym} 2020 990 0 0 {name=l88 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1980 960 0 0 {name=l89 sig_type=std_logic lab=ib_ldo}
 C {devices/lab_pin.sym} 2020 960 0 0 {name=l90 sig_type=std_logic lab=vss}
 T {W/L 50/2: 1 uA boost pull-down, 50x MB0, pulls n1 from the rail in about 2 us} 2040 1010 0 0 0.2 0.2 {}
+T {In power-down n1 is held on the MBD diode at 5 nA and the driver is cut by MDS, so after a short power-down the amplifier restarts near its operating point instead of slewing down from the rail.} -400 -320 0 0 0.3 0.3 {}
+T {While rst is high MTB adds 100 nA to the tail, so vreg climbs at about 60 mV/us from any level where vreg_hi keeps the boost off. MBL then loads vreg with 1 uA, which keeps gm(pass)/creg above the raised unity-gain frequency at a light load.} -400 -360 0 0 0.3 0.3 {}
 T {The boost switch is placed in the drain of MBS so that its large gate does not kick the shared bias line when boost rises.} -400 -240 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=MBSE L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1170 0 0 {name=l91 sig_type=std_logic lab=bx}
@@ -156,6 +188,37 @@ C {devices/lab_pin.sym} 20 1230 0 0 {name=l92 sig_type=std_logic lab=bse}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l93 sig_type=std_logic lab=boost}
 C {devices/lab_pin.sym} 20 1200 0 0 {name=l94 sig_type=std_logic lab=vss}
 T {W/L 1/0.15: boost switch} 40 1250 0 0 0.2 0.2 {}
+T {POWER-DOWN HOLD} -40 1090 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1200 0 0 {name=MHSW L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 1170 0 0 {name=l170 sig_type=std_logic lab=bx}
+C {devices/lab_pin.sym} 420 1230 0 0 {name=l171 sig_type=std_logic lab=n1}
+C {devices/lab_pin.sym} 380 1200 0 0 {name=l172 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} 420 1200 0 0 {name=l173 sig_type=std_logic lab=vss}
+T {W/L 1/1: ties n1 to the MBD diode in power-down} 440 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1200 0 0 {name=MHS L=4 W=0.5 nf=1 ad=0.145 as=0.145 pd=2.08 ps=2.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 1170 0 0 {name=l174 sig_type=std_logic lab=hse}
+C {devices/lab_pin.sym} 820 1230 0 0 {name=l175 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 780 1200 0 0 {name=l176 sig_type=std_logic lab=ib_ldo}
+C {devices/lab_pin.sym} 820 1200 0 0 {name=l177 sig_type=std_logic lab=vss}
+T {W/L 0.5/4: 5 nA hold, a quarter of MB0, so the pass device restarts near 0.5 uA, between the lightest and the full load} 840 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=MHSE L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1170 0 0 {name=l178 sig_type=std_logic lab=bx}
+C {devices/lab_pin.sym} 1220 1230 0 0 {name=l179 sig_type=std_logic lab=hse}
+C {devices/lab_pin.sym} 1180 1200 0 0 {name=l180 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} 1220 1200 0 0 {name=l181 sig_type=std_logic lab=vss}
+T {W/L 1/0.15: hold switch} 1240 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 1200 0 0 {name=MIEP L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 1170 0 0 {name=l182 sig_type=std_logic lab=vrect}
+C {devices/lab_pin.sym} 1620 1230 0 0 {name=l183 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} 1580 1200 0 0 {name=l184 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 1620 1200 0 0 {name=l185 sig_type=std_logic lab=vrect}
+T {W/L 1/0.15: en inverter} 1640 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1200 0 0 {name=MIEN L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 1170 0 0 {name=l186 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} 2020 1230 0 0 {name=l187 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1980 1200 0 0 {name=l188 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 2020 1200 0 0 {name=l189 sig_type=std_logic lab=vss}
+T {W/L 1/0.15: en inverter} 2040 1250 0 0 0.2 0.2 {}
 T {DIVIDER AND TRIM} -40 1330 0 0 0.4 0.4 {}
 T {The trim segments sit at the top of the divider, because vreg is linear in the top leg, so every code step is the same 1 % of vreg. Their nodes are within 0.2 V of vreg, so pfet switches with the gate on the trim pin have over 1 V of drive.} -400 -280 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 1440 0 0 {name=RS3 L=2400 model=res_high_po_0p35 spiceprefix=X mult=1}
@@ -258,6 +321,7 @@ C {devices/ipin.sym} -600 80 0 0 {name=p3 lab=vref}
 C {devices/ipin.sym} -600 120 0 0 {name=p4 lab=ib_ldo}
 C {devices/ipin.sym} -600 160 0 0 {name=p5 lab=en}
 C {devices/ipin.sym} -600 200 0 0 {name=p6 lab=boost}
+C {devices/ipin.sym} -600 440 0 0 {name=p12 lab=rst}
 C {devices/ipin.sym} -600 240 0 0 {name=p7 lab=trim0}
 C {devices/ipin.sym} -600 280 0 0 {name=p8 lab=trim1}
 C {devices/ipin.sym} -600 320 0 0 {name=p9 lab=trim2}

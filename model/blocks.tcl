@@ -283,7 +283,7 @@ proc blocks::circuit {header netlist rail code} {
     set lines [list $header $netlist [blocks::storage $top $nets] ".include [file join $root bench load.inc]"]
     lappend lines "xref vrect 0 vref ib_ldo ib_por ib_lim ref_ok reference"
     lappend lines "xlim vrect 0 vref ib_lim ref_ok limiter"
-    lappend lines "xldo vrect 0 vref ib_ldo ldo_en boost trim0 trim1 trim2 trim3 vreg ldo"
+    lappend lines "xldo vrect 0 vref ib_ldo ldo_en boost rst trim0 trim1 trim2 trim3 vreg ldo"
     lappend lines "xpor vrect 0 vreg ib_por por_en rst por_ok rst_n vreg_hi por"
     lappend lines "xload vreg 0 load2u" [macro::trim_straps $code]
     lappend lines "bhalf half 0 v = $blocks::half_logic*v(vrect)"
@@ -427,19 +427,20 @@ proc blocks::por {dir header netlist rail code level} {
 
 # LDO
 # From a settled power-down on a held rail, the LDO and the POR are enabled at 200 us, once vref
-# has settled, with boost on until the POR's vreg_hi rises, as the logic would. The boost current
-# is the charge that it took, and the slope at its end gives vreg_hi's delay at that slope. After
-# boost, vreg first rises quickly as the amplifier's output follows vreg through the Miller
-# capacitor, and the amplifier then slews the rest. The approach is read as two exponentials
-# (blocks::approach_fit) from vreg 0.5, 10 and 20 us after boost. vreg creeps up for tens of
-# microseconds after that, so it counts as settled within 20 mV over the 20 us before 320 us.
+# has settled, with boost on until the POR's vreg_hi rises and rst high until por_ok rises, as the
+# logic would. The boost current is the charge that it took, and the slope at its end gives
+# vreg_hi's delay at that slope. After boost, vreg first rises quickly as the amplifier's output
+# follows vreg through the Miller capacitor, and the amplifier then slews the rest. The approach is
+# read as two exponentials (blocks::approach_fit) from vreg 0.5, 10 and 20 us after boost. vreg
+# creeps up for tens of microseconds after that, so it counts as settled within 20 mV over the
+# 20 us before 320 us.
 #
-# A power-down of 1 us follows at 320 us with boost held off until 370 us. The amplifier's output
-# starts at the rail after it, so the LDO sources nothing until it has slewed back, and the time
-# from the enable to the lowest vreg is that restart. Boost then brings vreg back, and the rail
-# falls at 5 mV/us from 420 us, about as fast as the macro's draw empties cstore without a field.
-# The rail at which por_ok falls is read, and the LDO's dropout there, or at a 1.0 V rail if vreg
-# still regulates there.
+# A power-down of 1 us follows at 320 us with boost held off until 370 us. The amplifier restarts
+# from the operating point held through the power-down, but the pass gate must still come down
+# from the rail, and the time from the enable to the lowest vreg is that restart. Boost then brings
+# vreg back, and the rail falls at 5 mV/us from 420 us, about as fast as the macro's draw empties
+# cstore without a field. The rail at which por_ok falls is read, and the LDO's dropout there, or
+# at a 1.0 V rail if vreg still regulates there.
 proc blocks::ldo {dir header netlist rail code creg load} {
     set text "* junco-wake LDO boost, restart and dropout\n[blocks::circuit $header $netlist $rail $code]\n"
     set droop_end [expr {420e-6 + ($rail - 0.6) / 5e3}]
@@ -447,10 +448,12 @@ proc blocks::ldo {dir header netlist rail code creg load} {
     set start 200.01e-6
     set restart 321.01e-6
     set enable "pwl(0 0 200u 0 $start $rail 320u $rail 320.01u 0 321u 0 $restart $rail)"
-    append text "[blocks::logic $rail [dict create ldo_en $enable por_en $enable boost external]]\n"
+    append text "[blocks::logic $rail [dict create ldo_en $enable por_en $enable boost external rst external]]\n"
     append text "vallow allow 0 pwl(0 1 320u 1 320.01u 0 370u 0 370.01u 1)\n"
     append text "bboost boost_drive 0 v = v(allow)*v(ldo_en)*(0.5-0.5*tanh((v(vreg_hi)-v(half))/20m))\n"
     append text "rboost boost_drive boost 1\n"
+    append text "brst rst_drive 0 v = $rail-v(ldo_en)*(0.5+0.5*tanh((v(por_ok)-v(half))/20m))\n"
+    append text "rrst rst_drive rst 1\n"
     append text ".save v(vreg) v(boost) v(half) v(vrect) v(por_ok) i(vrail)\n.option method=gear\n"
     append text ".control\ntran 20n $droop_end uic\n"
     append text "meas tran boost_end_s when v(boost)=v(half) fall=1 from=$start\n"

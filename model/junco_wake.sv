@@ -144,9 +144,8 @@ module junco_wake_model (
         // LDO
         // It sources nothing before the reference core runs, since its bias and its boost mirror
         // come from the core. It can only source, so at or above its goal vreg falls with the load.
-        // After an enable without boost its amplifier output starts at the rail and sources nothing
-        // until it has slewed back; a boost sets the amplifier's operating point, so no restart
-        // follows it.
+        // After an enable without boost it sources nothing until its pass gate has come down from
+        // the rail; a boost sets the amplifier's operating point, so no restart follows it.
         if (ldo_en !== 1'b1) begin
             ldo_on_time = 0.0;
             restarted = 0;
