@@ -189,7 +189,8 @@ module logic_tb;
     vreg_peak = 0;
     `WAIT_FOR(rst_n === 1'b1, WAKE, "short power-down: rst_n not released in time")
     if (rst_n === 1'b1) $display("short_pd_release_us = %.3f", ($realtime - mark) / 1e3);
-    settle(50e3, "short power-down");
+    // The held amplifier brings vreg back on the slow part of its approach, near 45 us.
+    settle(300e3, "short power-down");
     check(boost_rises == rises, "short power-down: boost came on after the pulse");
     check(vreg_peak <= VREG_HIGH, $sformatf("short power-down: vreg peaked at %.4f V", vreg_peak));
 

@@ -185,3 +185,27 @@ Cases found while the macro's rows were moved to the extracted multiplier and li
      - serious
      - None yet (note 'Multiplier: the rail sags in a strong field'). The item stands on the pending list as ``strong_field_rail``.
      - Figure ``clamp.rail_v`` of the clamp bench at every corner (1.629, 1.645 and 1.362 V at tt, ss_cold and ff_hot, extracted).
+   * - rst_n is released twice after a short power-down. After 1 us of power-down with creg charged, rst_n was released at 1.57 us, asserted again at 6.3 us and released for good at 22.5 us (tt), beyond the specification's 20 us, because the LDO's amplifier restarted from the rail with boost held off by vreg_hi. The wake bench read only the last release of the long case.
+     - serious
+     - In power-down the first-stage output is held on the boost replica at 5 nA and the driver is cut. While rst is high the amplifier's tail rises from 20 to 120 nA and 1 uA is drawn from vreg, for phase margin at light load. rst now goes to the LDO, which changed the plan.
+     - Rows ``wake`` (the later of the long and the 1 us case) and ``wake_reset_once`` at every corner; the logic bench's short power-down sequence; note 'Reset after a short power-down'.
+   * - The model could not follow a bench that drives vreg, and its boost drew its full current from a rail that vreg had reached. The falling-vreg and power-up sequences of the logic bench failed on the model alone.
+     - minor
+     - The POR tap follows vreg's own change, and a boost into a vreg at the rail takes only what the load and creg take.
+     - Logic bench, falling-vreg and power-up sequences.
+   * - Neither the model nor the extracted cell reaches 1.5 V into 150 kOhm on the drive they share, a sine at the pin with the rail held at 1.5 V. The extracted cell peaks at 4.83 uA (tt), 4.57 uA (ss_cold) and 2.28 uA (ff_hot).
+     - serious
+     - None. The reversed drain junctions conduct first (doc/model.md). The model is compared with transistors by the project rows ``model_held``, ``model_wake``, ``model_release`` and ``model_assert``.
+     - Row ``model_agreement`` (no value); those four rows at every corner.
+   * - At -10 dBm the band edges, 866 and 953 MHz, are not alive at any corner through the network held at 915 MHz, whose loaded Q is about 11.
+     - serious
+     - None. A network designed at a regional band's centre would serve that band.
+     - ``make band-edges`` (doc/recorded_runs.md); note 'Multiplier: band edges at -10 dBm'.
+   * - A 13 us carrier gap at ff_hot (-9 dBm) takes vreg to 1.1255 V, below the window, because the LDO has no headroom at a 1.34 V rail. This reopens the 13 us reader gap that the review of the changed plan found closed, at ff_hot.
+     - serious
+     - None yet.
+     - ``make carrier-gap`` at ff_hot; note 'LDO: vreg leaves the window in a carrier gap at ff_hot'.
+   * - A wake in the field at the sensitivity point charges creg from cstore and dips the rail by 83 mV into the LDO's dropout, and reset is released with vreg at 1.10 V.
+     - serious
+     - None yet.
+     - ``make field-wake``; note 'LDO: wake on the carrier at the sensitivity point'.
