@@ -171,7 +171,7 @@ The reviewer found these closed: the hold's DC release and its current before ``
 Findings on the drawn blocks
 ============================
 
-Cases found while the macro's rows were moved to the extracted multiplier and limiter.
+Cases found once the macro's rows ran on the extracted multiplier and limiter, by the model, the logic bench and the recorded runs.
 
 .. list-table::
    :header-rows: 1
