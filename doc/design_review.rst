@@ -209,3 +209,59 @@ Cases found once the macro's rows ran on the extracted multiplier and limiter, b
      - serious
      - None yet.
      - ``make field-wake``; note 'LDO: wake on the carrier at the sensitivity point'.
+
+Review of the held LDO
+======================
+
+The LDO's change (first-stage output held on the boost replica at 5 nA in power-down with the driver cut, a tail raised from 20 to 120 nA and a 1 uA bleed on vreg while rst is high, and rst into the LDO) was reviewed by analysis of the specification and the changed plan alone, with a Miller capacitor of about 2.5 pF assumed. Nothing was simulated in that review. The last column names the run that has since been made, or says that none has.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Suggested fix
+     - Covered by
+   * - A power-down of a few microseconds lets vreg sag to about 1.0 V, and boost then starts into a charged creg and may carry vreg past 1.26 V before the POR decides.
+     - serious
+     - Boost only after the POR's first decision, or gate it with a fast vreg-low detect.
+     - Scratch copies of the wake bench's pulse case with power-downs of 3 to 20 us at every corner, not kept: each released once, vreg at most 1.212 V (note 'Reset after a short power-down'). 1 ms and longer not run.
+   * - The 5 nA hold fixes the first-stage output, not the charge on the Miller capacitor, so after a power-down longer than about 30 us the capacitor holds about 1 V of wrong charge.
+     - serious
+     - Hold the capacitor's vreg-side plate near 1.2 V during power-down and boost.
+     - Row ``wake`` (long power-down from a settled state) at every corner, 4.1 us worst. Power-downs between 20 us and the settled state not run.
+   * - Boost's pull-down and the fully biased driver may fight at the pass gate.
+     - serious
+     - Cut the driver during boost, or state a ratio of at least three.
+     - Rows ``wake`` and ``wake_peak`` at every corner. The gate, pass and driver currents during boost are not printed.
+   * - At the release, boost, the raised tail and the bleed switch off together, so vreg may droop into a second reset or overshoot by about 90 mV.
+     - serious
+     - Keep the fast tail for 10 to 20 us after release and ramp the bleed down.
+     - Row ``wake_reset_once`` (0 at every corner) and row ``wake_peak`` (1.215 V worst). The 30 mismatch samples are not run through a wake.
+   * - The fast mode follows rst, so a dip that leaves rst low recovers at the slow rate, and a start-up ramp may overshoot when the LDO leaves dropout.
+     - minor
+     - An adaptive tail from the first stage's own imbalance.
+     - Startup bench at ss_cold reads vreg 1.360 V in case 3 (pending ``ldo_startup_vreg``); the carrier gap at ff_hot (pending ``gap_vreg_ff_hot``).
+   * - Phase margin falls while rst is high and may ring at the switch-over.
+     - minor
+     - A bleed from the reference that tracks the tail, switched after the tail.
+     - Scratch runs of ldo_loop with rst tied high: 44.7, 47.9 and 41.9 degrees at tt, ss_cold and ff_hot at 0.2 uA, not kept. The switch-over transient is not run.
+   * - The reset state draws 1.1 to 2.1 uA more from vrect, which deepens the rail's dip on a wake in the field.
+     - minor
+     - A smaller bleed, no fight, and the term in the field budget.
+     - ``make field-wake`` (before this change, 83 mV dip at tt, pending ``wake_release_below_window``). Not run again on the held LDO.
+   * - The 5 nA hold may lose to leakage and mismatch at ff_hot.
+     - minor
+     - Longer cut switches, or a 20 nA hold.
+     - Not run.
+   * - Gated by rst without ldo_en, the raised tail would add about 0.1 uA to the power-down current.
+     - minor
+     - Gate with ldo_en as well.
+     - Already gated with en in the LDO. Row ``powerdown`` (0.304 uA worst, ff_hot).
+   * - The raised tail's mirror must come back from its cut state within the boost.
+     - minor
+     - Cut on the drain side.
+     - Not run.
+
+The reviewer found these closed: the quiescent row (rst low when it is taken), the trim search and the settled RF and mismatch benches, the POR's hysteresis with the bleed, the boost's charge time, the mismatch run at 1.40 V, the logic decode and start-up from an empty rail.
