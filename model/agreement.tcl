@@ -87,22 +87,22 @@ proc agreement::error_db {model_dbm spice_dbm} {
 # The class-C solver on the multiplier's own parameters. Returns its figures; pin_dbm is missing
 # where no amplitude delivers the load.
 proc agreement::solve {dir keys vout iload} {
-    set root $::blocks::root
-    set params [blocks::write_params [file join $dir multiplier.txt] $keys]
-    set solver [file join $dir solver.vvp]
-    exec iverilog -g2012 -o $solver [file join $root model multiplier.sv] [file join $root model solver.sv]
-    set output [exec vvp -n $solver +params=$params +vout=$vout +iload=$iload]
-    return [spice::figures $output]
+    return [spice::figures [agreement::run_model $dir multiplier solver $keys +vout=$vout +iload=$iload]]
 }
 
 # Rail current of the model's multiplier through the held network at a source power, into a held rail.
 proc agreement::held {dir keys rail source_dbm} {
-    set root $::blocks::root
-    set params [blocks::write_params [file join $dir held.txt] $keys]
-    set image [file join $dir held.vvp]
-    exec iverilog -g2012 -o $image [file join $root model multiplier.sv] [file join $root model held_tb.sv]
-    set output [exec vvp -n $image +params=$params +held_v=$rail +prf_dbm=$source_dbm]
+    set output [agreement::run_model $dir held held_tb $keys +held_v=$rail +prf_dbm=$source_dbm]
     return [spice::get [spice::figures $output] held_a]
+}
+
+# Compile the multiplier's model with a top of model/, write its parameters and run it.
+proc agreement::run_model {dir name top keys args} {
+    set root $::blocks::root
+    set params [blocks::write_params [file join $dir $name.txt] $keys]
+    set image [file join $dir $name.vvp]
+    exec iverilog -g2012 -o $image [file join $root model multiplier.sv] [file join $root model $top.sv]
+    return [exec vvp -n $image +params=$params {*}$args]
 }
 
 # MAIN
