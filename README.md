@@ -24,45 +24,50 @@ rf ──► multiplier ──► vrect ──┬── limiter ◄────�
 
 ## Results
 
-Each figure below is from `signoff run` as CI runs it (`.ci/run` on a clean clone, 2026-12-24: 21 minutes on 8 cores, 141.2 core-minutes). The macro's rows simulate the multiplier and the limiter as drawn and extracted, with the reference, LDO, POR and control logic as schematics. The worst corner is given where a row runs at several. Rows that are not met stand in `signoff/pending` with the reason.
+Each figure below is from `signoff run` as CI runs it (`.ci/run` on a clean clone of c58e41f, 2026-12-24: 29 minutes on 8 cores, 164.4 core-minutes, over the budget of 150). The macro's rows simulate the multiplier and the limiter as drawn and extracted, with the reference, LDO, POR and control logic as schematics. The worst corner is given where a row runs at several. Rows that are not met stand in `signoff/pending` with the reason.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| sensitivity_vreg_low | at least 1.14 V | 1.166 V | ff_hot, -10 dBm (tt 1.185 V) | met |
-| sensitivity_vreg_high | at most 1.26 V | 1.204 V | ss_cold, -10 dBm | met |
-| sensitivity_rail | at least 0 mV | -0.033 mV | ff_hot, -10 dBm, held balance -0.347 uA (tt +0.021 mV and +0.209 uA, ss_cold -0.019 mV and -0.207 uA) | missed at ss_cold and ff_hot |
-| function_typical | alive | 1, pin at -12.55 dBm | tt, -10 dBm | met |
+| sensitivity_vreg_low | at least 1.14 V | 1.166 V | ff_hot, -10 dBm | met |
+| sensitivity_vreg_high | at most 1.26 V | 1.206 V | ss_cold, -10 dBm | met |
+| sensitivity_rail | at least 0 mV | -0.035 mV | ff_hot, -10 dBm (tt +0.022 mV, ss_cold -0.019 mV) | missed at ss_cold and ff_hot |
+| function_typical | alive | 1 | tt, -10 dBm | met |
 | function | alive | 0 | ss_cold and ff_hot, -10 dBm | missed |
 | sensitivity_stretch | alive | 0 | tt, -13 dBm | missed (stretch) |
 | efficiency | at least 10 % | no value | every corner: 1.5 V into 150 kOhm is never reached | missed, out of reach (doc/attempts/) |
 | efficiency_stretch | at least 20 % | no value | tt | missed (stretch) |
-| limiter | at most 1.95 V | 1.837 V | ss_cold, 0 dBm, rail still falling by 10 mV/us | met, the bench's feed is open |
-| limiter_overshoot (project row) | at most 1.95 V | 1.942 V | ss_cold | met |
+| limiter | at most 1.95 V | 1.641 V | ss_cold, 0 dBm, settled (tt 1.625 V, ff_hot 1.362 V), the clamp idle | met |
+| limiter_overshoot (project row) | at most 1.95 V | 1.941 V | ss_cold | met |
 | limiter_recovery (project row) | at least 1.40 V | 1.535 V | ff_hot | met |
-| mismatch_vreg | at most 5 % | 2.54 % | ss_cold, sample 30 of 30 | met |
-| mismatch_sigma (project row) | at most 13.2 mV | 8.85 mV | ss_cold, 30 samples | met |
+| mismatch_vreg | at most 5 % | 2.33 % | ss_cold, sample 22 of 30 | met |
+| mismatch_sigma (project row) | at most 13.2 mV | 8.24 mV | ss_cold, 30 samples | met |
 | mismatch_reset | released | 30 of 30 | ss_cold | met |
 | quiescent | at most 2.5 uA | 0.486 uA | tt | met |
-| powerdown | at most 0.5 uA | 0.296 uA | ff_hot | met |
-| wake | at most 20 us | 6.56 us | ss_cold | met |
+| powerdown | at most 0.5 uA | 0.304 uA | ff_hot | met |
+| wake | at most 20 us | 4.12 us | ss_cold, later of a long and a 1 us power-down | met |
 | wake_peak (project row) | at most 1.26 V | 1.215 V | ss_cold | met |
-| ldo_stability | at least 45 deg | 56.0 deg | ff_hot | met |
+| wake_reset_once (project row) | 0 | 0 | every corner | met |
+| ldo_stability | at least 45 deg | 55.4 deg | ff_hot | met |
 | limiter_stability | at least 45 deg | 67.9 deg | ff_hot | met |
-| reference_startup | released | 1 | every corner, with a field loss that asserts reset at vreg 1.04 V or more | met |
-| model_agreement | at most 1.5 dB | no value | every corner | missed, the model does not read the extracted multiplier yet |
-| logic_bench, logic_reset | | not built | | open |
-| flow_violations, flow_setup, flow_hold | | not built | | open |
+| reference_startup | released | 1 | every corner | met |
+| model_agreement | at most 1.5 dB | no value | every corner: neither side reaches 1.5 V into 150 kOhm (doc/model.md) | missed |
+| model_held (project row) | at most 20 % | 11.2 % | ff_hot | met |
+| model_wake (project row) | at most 20 % | 263 % | ff_hot (tt 5.5 %, ss_cold 5.2 %) | missed at ff_hot |
+| model_release (project row) | at most 30 mV | 52.5 mV | tt (ff_hot 50.8 mV, ss_cold 5.4 mV) | missed at tt and ff_hot |
+| model_assert (project row) | at most 30 mV | 6.0 mV | ss_cold | met |
+| logic_bench, logic_reset | 0, 0 | 0, 0 | tt, RTL and gate netlist | met |
+| flow_violations, flow_setup, flow_hold | 0, at least 0 ns, at least 0 ns | 0, 9.13 ns, 0.33 ns | slow and fast corners, 5 % derate | met |
 
 The drawn blocks have configurations of their own, each DRC clean, LVS matched and extracted under signoff:
 
 | Block | Area | Row | Figure | Status |
 |---|---|---|---|---|
 | multiplier (signoff/multiplier.toml) | 28390 um2 | held_rail, at least 2.5 uA into a held 1.40 V at -10 dBm | 2.596 uA tt, 2.130 uA ss_cold, 2.195 uA ff_hot | missed at ss_cold and ff_hot |
-| limiter (signoff/limiter.toml) | 44011 um2 | onset of the limiter alone | 1.803 V | met, SIGNOFF PASS |
+| limiter (signoff/limiter.toml) | 44011 um2 | onset; clamp_sink, 1 mA of clamp current at or below 1.95 V | 1.803 V; 1.823 V | met, SIGNOFF PASS |
 
-Two planted faults are caught: an OTA input on the wrong joint of the limiter's divider fails the limiter row, and the limiter's well tie on vss fails its LVS. A third, the clamp's drain left open, is not caught by the limiter row and stands as a listed miss.
+Planted faults: the limiter's configuration catches the clamp's drain left open (clamp_sink), the OTA input on the wrong joint of its divider (onset) and its well tie on vss (LVS), and the logic bench catches boost no longer ended by vreg_hi. Three cases stand as listed misses in the macro's configuration: the two limiter faults at the limiter row, where the clamp is idle at 0 dBm, and the LDO's boost at a quarter of its width at the wake row.
 
-The design notes in `doc/notes/` give the cause and fix of each failure met on the way. `doc/multiplier.md` describes the cell and its choice, `doc/stages.md` the stage-count table, `doc/sensitivity.md` the lowest live power at each corner (schematic, before the layout), `doc/crossings.md` the crossed corners and `doc/limiter_step.md` the field step at 0 dBm.
+The design notes in `doc/notes/` give the cause and fix of each failure met on the way. `doc/multiplier.md` describes the cell and its choice, `doc/stages.md` the stage-count table, `doc/sensitivity.md` the lowest live power at each corner on the extracted view (-9.75, -10.25 and -9.25 dBm at ss_cold, tt and ff_hot), `doc/model.md` the model, `doc/logic.md` the logic bench and flow, `doc/recorded_runs.md` the band edges, carrier gap, field wake and 0 dBm step, `doc/crossings.md` the crossed corners and `doc/limiter_step.md` the field step at 0 dBm before the layout. The datasheet is not written yet.
 
 ## Use
 
@@ -73,9 +78,12 @@ make stages  # stage-count table, doc/stages.md
 make lnet    # L-network from the extracted multiplier, bench/lnet.inc
 make sensitivity  # lowest live source power at each corner, doc/sensitivity.md (13 RF runs, over an hour)
 make layout  # multiplier and limiter layouts and the extracted multiplier
+make flow    # wake_ctrl through the stock OpenROAD flow
+make band-edges carrier-gap field-wake field-step  # recorded runs, doc/recorded_runs.md
+make plots   # PNGs in doc/ (needs python3-matplotlib, not part of CI)
 ```
 
-`make test` is what CI runs (`.ci/run` installs the packages first). The project needs these tools on the PATH: ngspice, xschem, Magic, Netgen, KLayout, Yosys, Icarus Verilog, Tcl, and `signoff`, the sign-off command of this machine, which runs the benches at every corner and judges each figure against the limits in `signoff/junco_wake.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, which CI prints.
+`make test` is what CI runs (`.ci/run` installs the packages first). The project needs these tools on the PATH: ngspice, xschem, Magic, Netgen, KLayout, Yosys, Icarus Verilog, OpenROAD with the stock flow at $FLOW_HOME, Python 3, Tcl, and `signoff`, the sign-off command of this machine, which runs the benches at every corner and judges each figure against the limits in `signoff/junco_wake.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, which CI prints.
 
 ## Layout of the repository
 
@@ -86,8 +94,8 @@ make layout  # multiplier and limiter layouts and the extracted multiplier
 | layout/ | Magic scripts of the multiplier and the limiter, the extracted multiplier's well junctions, the layout picture |
 | faults/ | planted faults, each a patch that a [[fault]] entry applies to a copy |
 | rtl/ | wake_ctrl in SystemVerilog |
-| flow/ | Yosys mapping of wake_ctrl and its SPICE writer |
-| model/ | SystemVerilog real-number model of the multiplier, diode fit and stage-count scripts |
+| flow/ | Yosys mapping of wake_ctrl, its SPICE writer and the OpenROAD flow script |
+| model/ | SystemVerilog real-number model of junco-wake, block characterisation, diode fit and stage-count scripts |
 | bench/ | ngspice decks, Tcl command benches and the L-network |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | tests/ | tests of our own measurement code |
