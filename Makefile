@@ -12,7 +12,7 @@ NETLISTS := $(patsubst %,build/cells/%.spice,$(CELLS)) build/cells/wake_ctrl.spi
 export TMPDIR := /tmp
 
 .PHONY: all netlists layout logic flow sim test tests signoff stages lnet sensitivity limiter-step crossings \
-	band-edges carrier-gap field-wake field-step wake-waveform plots clean
+	band-edges carrier-gap field-wake field-step wake-waveform plots datasheet clean
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := build/layout/multiplier/multiplier.gds build/layout/limiter.gds
@@ -125,6 +125,13 @@ PLOT_PYTHON ?= /usr/bin/python3
 
 plots:
 	$(PLOT_PYTHON) doc/plots/datasheet.py
+
+# Datasheet from the tables of a signoff run, by default the last `make test` here
+DATASHEET_BUILD ?= build
+DATASHEET_RUN ?= signoff run of every configuration in $(DATASHEET_BUILD) on $$(date -u +%Y-%m-%d)
+
+datasheet:
+	tclsh doc/datasheet.tcl $(DATASHEET_BUILD) "$(DATASHEET_RUN)"
 
 crossings: netlists layout
 	@mkdir -p build

@@ -10,6 +10,8 @@ rf ──► multiplier ──► vrect ──┬── limiter ◄────�
                                      └──► ldo_en, por_en, boost, rst
 ```
 
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the operating conditions, every row with its lowest, typical and highest figure and its source, the sensitivity at each corner, the efficiency's ceiling, the areas and the main curves.
+
 ## Pins
 
 | Pin | Direction | Function |
@@ -67,7 +69,7 @@ The drawn blocks have configurations of their own, each DRC clean, LVS matched a
 
 Planted faults: the limiter's configuration catches the clamp's drain left open (clamp_sink), the OTA input on the wrong joint of its divider (onset) and its well tie on vss (LVS), and the logic bench catches boost no longer ended by vreg_hi. Three cases stand as listed misses in the macro's configuration: the two limiter faults at the limiter row, where the clamp is idle at 0 dBm, and the LDO's boost at a quarter of its width at the wake row.
 
-The design notes in `doc/notes/` give the cause and fix of each failure met on the way. `doc/multiplier.md` describes the cell and its choice, `doc/stages.md` the stage-count table, `doc/sensitivity.md` the lowest live power at each corner on the extracted view (-9.75, -10.25 and -9.25 dBm at ss_cold, tt and ff_hot), `doc/model.md` the model, `doc/logic.md` the logic bench and flow, `doc/recorded_runs.md` the band edges, carrier gap, field wake and 0 dBm step, `doc/crossings.md` the crossed corners and `doc/limiter_step.md` the field step at 0 dBm before the layout. The datasheet is not written yet.
+The design notes in `doc/notes/` give the cause and fix of each failure met on the way. `doc/multiplier.md` describes the cell and its choice, `doc/stages.md` the stage-count table, `doc/sensitivity.md` the lowest live power at each corner on the extracted view (-9.75, -10.25 and -9.25 dBm at ss_cold, tt and ff_hot), `doc/model.md` the model, `doc/logic.md` the logic bench and flow, `doc/recorded_runs.md` the band edges, carrier gap, field wake and 0 dBm step, `doc/crossings.md` the crossed corners and `doc/limiter_step.md` the field step at 0 dBm before the layout.
 
 ## Use
 
@@ -81,6 +83,7 @@ make layout  # multiplier and limiter layouts and the extracted multiplier
 make flow    # wake_ctrl through the stock OpenROAD flow
 make band-edges carrier-gap field-wake field-step  # recorded runs, doc/recorded_runs.md
 make plots   # PNGs in doc/ (needs python3-matplotlib, not part of CI)
+make datasheet  # doc/datasheet.md from doc/datasheet.in and the tables of the last make test
 ```
 
 `make test` is what CI runs (`.ci/run` installs the packages first). The project needs these tools on the PATH: ngspice, xschem, Magic, Netgen, KLayout, Yosys, Icarus Verilog, OpenROAD with the stock flow at $FLOW_HOME, Python 3, Tcl, and `signoff`, the sign-off command of this machine, which runs the benches at every corner and judges each figure against the limits in `signoff/junco_wake.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, which CI prints.
