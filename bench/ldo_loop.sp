@@ -56,8 +56,19 @@ foreach load 0.2u 2u
   let gain_f180 = 1
   meas ac ugf_hz when loop_db=0 fall=1
   meas ac phase_ugf find loop_phase at=ugf_hz
-  meas ac f180_hz when loop_phase=-180 fall=1
-  meas ac gain_f180 find loop_db at=f180_hz
+
+  * A loop whose phase stays above -180 degrees beyond the unity-gain frequency has no gain
+  * margin to find, so the margin at the sweep's end stands in for it as a lower bound.
+  let beyond = loop_phase + 1000 * (real(frequency) lt ugf_hz)
+  if ugf_hz > 0 and vecmin(beyond) > -180
+    let last = length(loop_db) - 1
+    let gain_f180 = loop_db[last]
+    let f180_hz = real(frequency[last])
+    echo ldo_loop phase above -180 degrees to the sweep end at load $load
+  else
+    meas ac f180_hz when loop_phase=-180 fall=1
+    meas ac gain_f180 find loop_db at=f180_hz
+  end
   if ugf_hz < 0 or f180_hz < 0 or phase_ugf > 0 or gain_f180 > 0
     echo ldo_loop crossing not found at load $load
     let failed = failed + 1

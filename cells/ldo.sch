@@ -82,14 +82,14 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 240 0 0 {name=XCC model=cap_mim_m3_1 W=30
 C {devices/lab_pin.sym} 2000 210 0 0 {name=l33 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 2000 270 0 0 {name=l34 sig_type=std_logic lab=vreg}
 T {30x30 um MIM, 1.8 pF: unity gain near 11 kHz, under gm(pass)/creg at 0.2 uA, and a slew of 11 mV/us after the boost} 2040 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 480 0 0 {name=XCF model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 480 0 0 {name=XCF model=cap_mim_m3_1 W=19 L=19 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 450 0 0 {name=l35 sig_type=std_logic lab=fb}
 C {devices/lab_pin.sym} 0 510 0 0 {name=l36 sig_type=std_logic lab=vreg}
-T {22x22 um MIM, 1 pF across the top leg: cancels the pole of the 30 MOhm divider on the M1 gate} 40 530 0 0 0.2 0.2 {}
-C {devices/capa.sym} 400 480 0 0 {name=cw_bottom m=1 value=26f}
+T {19x19 um MIM, 0.74 pF across the top leg, a little above the divider's own capacitance to vss (M1 gate, wire) times Rbottom/Rtop, so fb follows vreg nearly as the resistors do. The earlier 1 pF held fb high for tens of us after a boost and vreg sagged below its window after the release.} 40 530 0 0 0.2 0.2 {}
+C {devices/capa.sym} 400 480 0 0 {name=cw_bottom m=1 value=24f}
 C {devices/lab_pin.sym} 400 450 0 0 {name=l37 sig_type=std_logic lab=vreg}
 C {devices/lab_pin.sym} 400 510 0 0 {name=l38 sig_type=std_logic lab=vss}
-T {bottom plates of XCC and XCF on vreg: 12.37 aF/um2 x (900 + 484) um2 + 40.99 aF/um x (120 + 88) um} 440 530 0 0 0.2 0.2 {}
+T {bottom plates of XCC and XCF on vreg: 12.37 aF/um2 x (900 + 361) um2 + 40.99 aF/um x (120 + 76) um} 440 530 0 0 0.2 0.2 {}
 C {devices/capa.sym} 800 480 0 0 {name=cw_n1 m=1 value=3f}
 C {devices/lab_pin.sym} 800 450 0 0 {name=l39 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 800 510 0 0 {name=l40 sig_type=std_logic lab=vss}

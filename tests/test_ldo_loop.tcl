@@ -77,6 +77,20 @@ case ldo_loop_heavy_load_worst {
     expect_near [spice::get $values gm_db] $gm_heavy 0.3 gm_db
 }
 
+# The margin at the sweep's end (100 MHz) stands in where the phase never reaches -180 degrees.
+case ldo_loop_two_poles_bound_at_the_sweep_end {
+    set values [loop_run ldo_loop_two_poles.sp]
+    lassign [loop_margins {10 20e3 1e12}] pm_light
+    lassign [loop_margins {10 200e3 1e12}] pm_heavy
+    set gm_light [expr {-20.0 * log10([loop_magnitude 100e6 {10 20e3}])}]
+    set gm_heavy [expr {-20.0 * log10([loop_magnitude 100e6 {10 200e3}])}]
+    expect {$gm_heavy < $gm_light - 10}
+    expect_near [spice::get $values pm_light_deg] $pm_light 0.5 pm_light_deg
+    expect_near [spice::get $values pm_heavy_deg] $pm_heavy 0.5 pm_heavy_deg
+    expect_near [spice::get $values pm_deg] [expr {min($pm_light, $pm_heavy)}] 0.5 pm_deg
+    expect_near [spice::get $values gm_db] $gm_heavy 0.3 gm_db
+}
+
 case ldo_loop_no_crossing_fails {
     expect_error {spice::get [loop_run ldo_loop_no_crossing.sp] pm_deg}
 }
