@@ -427,13 +427,20 @@ proc blocks::por {dir header netlist rail code level} {
 
 # LDO
 # From a settled power-down on a held rail, the LDO and the POR are enabled at 200 us, once vref
-# has settled, with boost on until the POR's vreg_hi rises and rst high until por_ok rises, as the
-# logic would. The boost current is the charge that it took, and the slope at its end gives
-# vreg_hi's delay at that slope. After boost, vreg first rises quickly as the amplifier's output
-# follows vreg through the Miller capacitor, and the amplifier then slews the rest. The approach is
-# read as two exponentials (blocks::approach_fit) from vreg 0.5, 10 and 20 us after boost. vreg
-# creeps up for tens of microseconds after that, so it counts as settled within 20 mV over the
-# 20 us before 320 us.
+# has settled, with boost on until the POR's vreg_hi rises, as the logic would. The boost current
+# is the charge that it took, and the slope at its end gives vreg_hi's delay at that slope.
+#
+# rst is held high until 230 us whatever the POR says, and follows por_ok after that. While rst is
+# high the amplifier runs on its raised tail and vreg carries the bleed. After boost, vreg first
+# jumps as the amplifier's output follows vreg through the Miller capacitor, rises to a peak about
+# a microsecond later, and then rings down and back over some 20 us. The model takes the rise to
+# the first peak as the held approach (blocks::approach_fit from vreg 0.1, 0.3 and 0.6 us after
+# boost), because the POR decides within it. The extra draw of the reset state is the rail
+# current over the last 5 us of the hold, less the awake draw and the load.
+#
+# Once rst falls the tail drops back and the approach to the settled vreg is read in the same way
+# from vreg 0.5, 10 and 20 us later. vreg creeps up for tens of microseconds after that, so it
+# counts as settled within 20 mV over the 20 us before 320 us.
 #
 # A power-down of 1 us follows at 320 us with boost held off until 370 us. The amplifier restarts
 # from the operating point held through the power-down, but the pass gate must still come down
@@ -452,7 +459,8 @@ proc blocks::ldo {dir header netlist rail code creg load} {
     append text "vallow allow 0 pwl(0 1 320u 1 320.01u 0 370u 0 370.01u 1)\n"
     append text "bboost boost_drive 0 v = v(allow)*v(ldo_en)*(0.5-0.5*tanh((v(vreg_hi)-v(half))/20m))\n"
     append text "rboost boost_drive boost 1\n"
-    append text "brst rst_drive 0 v = $rail-v(ldo_en)*(0.5+0.5*tanh((v(por_ok)-v(half))/20m))\n"
+    append text "vhold free 0 pwl(0 0 230u 0 230.01u 1)\n"
+    append text "brst rst_drive 0 v = $rail-v(ldo_en)*v(free)*(0.5+0.5*tanh((v(por_ok)-v(half))/20m))\n"
     append text "rrst rst_drive rst 1\n"
     append text ".save v(vreg) v(boost) v(half) v(vrect) v(por_ok) i(vrail)\n.option method=gear\n"
     append text ".control\ntran 20n $droop_end uic\n"
@@ -460,9 +468,16 @@ proc blocks::ldo {dir header netlist rail code creg load} {
     append text "meas tran boost_vreg_v find v(vreg) at=\$&boost_end_s\n"
     append text "meas tran target_v avg v(vreg) from=300u to=320u\n"
     append text "meas tran early_v avg v(vreg) from=280u to=300u\n"
-    foreach {name offset} {before -0.2e-6 at05 0.5e-6 at10 10e-6 at20 20e-6} {
+    foreach {name offset} {before -0.2e-6 held01 0.1e-6 held03 0.3e-6 held06 0.6e-6 peak 3e-6} {
         append text "let ${name}_s = boost_end_s + $offset\n"
         append text "meas tran ${name}_v find v(vreg) at=\$&${name}_s\n"
+    }
+    append text "meas tran held_v max v(vreg) from=\$&boost_end_s to=\$&peak_s\n"
+    append text "meas tran hold_rail_a avg i(vrail) from=225u to=230u\n"
+    append text "meas tran hold_vreg_v avg v(vreg) from=225u to=230u\n"
+    append text "meas tran free_v find v(vreg) at=230.01u\n"
+    foreach {name time} {at05 230.51u at10 240.01u at20 250.01u} {
+        append text "meas tran ${name}_v find v(vreg) at=$time\n"
     }
     append text "meas tran irail_a avg i(vrail) from=300u to=320u\n"
     append text "meas tran restart_vreg_v min v(vreg) from=$restart to=370u\n"
@@ -471,7 +486,8 @@ proc blocks::ldo {dir header netlist rail code creg load} {
     append text "meas tran ok_before_v find v(por_ok) at=415u\n"
     append text "meas tran drop_rail_v find v(vrect) when v(por_ok)=v(half) fall=1 from=420u\n"
     append text "meas tran drop_vreg_v find v(vreg) when v(por_ok)=v(half) fall=1 from=420u\n"
-    append text "print boost_end_s boost_vreg_v target_v early_v before_v at05_v at10_v at20_v\n"
+    append text "print boost_end_s boost_vreg_v target_v early_v before_v held01_v held03_v held06_v held_v\n"
+    append text "print hold_rail_a hold_vreg_v free_v at05_v at10_v at20_v\n"
     append text "print irail_a restart_vreg_v restart_s ok_before_v\n"
     append text "meas tran dropout_vreg_v find v(vreg) when v(vrect)=1.0 fall=1 from=420u\n"
     append text "print drop_rail_v drop_vreg_v dropout_vreg_v\n.endc\n.end\n"
@@ -484,6 +500,9 @@ proc blocks::ldo {dir header netlist rail code creg load} {
     set boost_vreg [spice::get $values boost_vreg_v]
     if {$boost_time <= 0} {
         error "boost ended before the LDO was enabled"
+    }
+    if {[spice::get $values boost_end_s] > 220e-6} {
+        error "boost ran past 220 us, too close to the end of the reset hold"
     }
     if {[spice::get $values restart_s] > 360e-6} {
         error "the LDO had not restarted 39 us after the power-down"
@@ -503,48 +522,64 @@ proc blocks::ldo {dir header netlist rail code creg load} {
     if {$end_slope <= 0} {
         error "vreg was not rising at the end of boost"
     }
-    set gaps [lmap key {at05_v at10_v at20_v} {expr {$target - [spice::get $values $key]}}]
-    lassign [blocks::approach_fit [expr {$target - $boost_vreg}] {*}$gaps] fraction fast slow
+
+    # HELD APPROACH AND RESET DRAW
+    set held [spice::get $values held_v]
+    set gaps [lmap key {held01_v held03_v held06_v} {expr {$held - [spice::get $values $key]}}]
+    lassign [blocks::approach_fit [expr {$held - $boost_vreg}] {*}$gaps 0.1e-6 0.3e-6 0.6e-6] \
+        held_fraction held_fast held_slow
     set load_current [expr {$load * tanh($blocks::load_per_v * $target)}]
+    set awake [expr {-[spice::get $values irail_a] - $load_current}]
+    set hold_load [expr {$load * tanh($blocks::load_per_v * [spice::get $values hold_vreg_v])}]
+    set reset_draw [expr {-[spice::get $values hold_rail_a] - $hold_load - $awake}]
+
+    # APPROACH AFTER RESET
+    set gaps [lmap key {at05_v at10_v at20_v} {expr {$target - [spice::get $values $key]}}]
+    lassign [blocks::approach_fit [expr {$target - [spice::get $values free_v]}] {*}$gaps] fraction fast slow
     return [dict create boost_a [expr {$creg * $boost_vreg / $boost_time + $load}] \
         boost_vreg_v $boost_vreg boost_slope_v_s $end_slope vreg_target_v $target \
+        ldo_held_v $held ldo_held_fraction $held_fraction ldo_held_fast_tau_s $held_fast \
+        ldo_held_tau_s $held_slow iq_reset_a $reset_draw \
         ldo_fast_fraction $fraction ldo_fast_tau_s $fast ldo_slow_tau_s $slow \
         ldo_restart_s [expr {[spice::get $values restart_s] - $restart}] \
-        iq_awake_a [expr {-[spice::get $values irail_a] - $load_current}] \
+        iq_awake_a $awake \
         por_rail_v [spice::get $values drop_rail_v] ldo_dropout_v $dropout]
 }
 
-# Two exponentials through the gaps to the settled vreg: delta at the end of boost and g05, g10,
-# g20 at 0.5, 10 and 20 us after it. The slow one comes from the last two, the fast one takes the
-# rest of delta and is fitted at 0.5 us. Where vreg has settled within 2 mV by 20 us, a single
-# exponential through 0.5 us stands for both. Returns the fast part's fraction of delta and the
-# two time constants in s.
-proc blocks::approach_fit {delta g05 g10 g20} {
-    foreach value [list $delta $g05 $g10 $g20] {
+# Two exponentials through the gaps to a level: delta at the start and first, second, third at
+# three later times (0.5, 10 and 20 us unless given). The slow one comes from the last two, the
+# fast one takes the rest of delta and is fitted at the first time. Where the gap has closed
+# within 2 mV by the third time, a single exponential through the first stands for both. Returns
+# the fast part's fraction of delta and the two time constants in s.
+proc blocks::approach_fit {delta first second third {first_time 0.5e-6} {second_time 10e-6} {third_time 20e-6}} {
+    foreach value [list $delta $first $second $third $first_time $second_time $third_time] {
         if {![string is double -strict $value]} {
             error "approach fit needs numbers, not '$value'"
         }
     }
-    # A gap that is closed by the first reading, or that does not close from below, leaves
-    # nothing to fit; its time constant is then the reading's 0.5 us.
-    if {$delta < 5e-3 || $g05 <= 0 || $g05 >= $delta} {
-        return [list 1.0 0.5e-6 0.5e-6]
+    if {$first_time <= 0 || $second_time <= $first_time || $third_time <= $second_time} {
+        error "approach fit needs rising reading times, not $first_time, $second_time, $third_time"
     }
-    if {$g20 < 2e-3 || $g10 <= $g20} {
-        set tau [expr {0.5e-6 / log($delta / $g05)}]
+    # A gap that is closed by the first reading, or that does not close from below, leaves
+    # nothing to fit; its time constant is then the first reading's time.
+    if {$delta < 5e-3 || $first <= 0 || $first >= $delta} {
+        return [list 1.0 $first_time $first_time]
+    }
+    if {$third < 2e-3 || $second <= $third} {
+        set tau [expr {$first_time / log($delta / $first)}]
         return [list 1.0 $tau $tau]
     }
-    set slow [expr {10e-6 / log($g10 / $g20)}]
-    set slow_part [expr {$g10 * exp(10e-6 / $slow)}]
+    set slow [expr {($third_time - $second_time) / log($second / $third)}]
+    set slow_part [expr {$second * exp($second_time / $slow)}]
     set fast_part [expr {$delta - $slow_part}]
     if {$fast_part <= 0} {
         return [list 0.0 $slow $slow]
     }
-    set left [expr {max($g05 - $slow_part * exp(-0.5e-6 / $slow), 1e-3 * $fast_part)}]
+    set left [expr {max($first - $slow_part * exp(-$first_time / $slow), 1e-3 * $fast_part)}]
     if {$left >= $fast_part} {
         return [list 0.0 $slow $slow]
     }
-    return [list [expr {$fast_part / $delta}] [expr {0.5e-6 / log($fast_part / $left)}] $slow]
+    return [list [expr {$fast_part / $delta}] [expr {$first_time / log($fast_part / $left)}] $slow]
 }
 
 # LIMITER

@@ -31,10 +31,11 @@ module junco_wake_model (
 
     // block parameters, named as in the parameter file
     real cstore, creg, load_a, load_per_v;
-    real ref_delay, ref_start, ref_drop, iq_pd, iq_awake;
+    real ref_delay, ref_start, ref_drop, iq_pd, iq_awake, iq_reset;
     real por_release, por_assert, por_delay, por_enable, por_rail, tap_gain, tap_tau;
     real hi_rise, hi_fall, hi_delay;
     real boost_a, vreg_target, fast_fraction, fast_tau, slow_tau, ldo_restart, ldo_dropout, clamp_v, clamp_s;
+    real held_level, held_fraction, held_fast_tau, held_tau;
 
     real rail_current[0:RAIL_POINTS - 1];  // multiplier output at each rail, carrier on
 
@@ -69,6 +70,7 @@ module junco_wake_model (
         ref_drop = keys.positive("ref_drop_v");
         iq_pd = keys.get("iq_pd_a");
         iq_awake = keys.get("iq_awake_a");
+        iq_reset = keys.get("iq_reset_a");
         por_release = keys.positive("por_release_v");
         por_assert = keys.positive("por_assert_v");
         por_delay = keys.get("por_delay_s");
@@ -84,7 +86,12 @@ module junco_wake_model (
         fast_fraction = keys.get("ldo_fast_fraction");
         fast_tau = keys.positive("ldo_fast_tau_s");
         slow_tau = keys.positive("ldo_slow_tau_s");
+        held_level = keys.positive("ldo_held_v");
+        held_fraction = keys.get("ldo_held_fraction");
+        held_fast_tau = keys.positive("ldo_held_fast_tau_s");
+        held_tau = keys.positive("ldo_held_tau_s");
         if (fast_fraction < 0.0 || fast_fraction > 1.0) $fatal(1, "ldo_fast_fraction %g is not a fraction", fast_fraction);
+        if (held_fraction < 0.0 || held_fraction > 1.0) $fatal(1, "ldo_held_fraction %g is not a fraction", held_fraction);
         ldo_restart = keys.get("ldo_restart_s");
         ldo_dropout = keys.get("ldo_dropout_v");
         clamp_v = keys.positive("clamp_v");
@@ -103,8 +110,9 @@ module junco_wake_model (
 
     // STATE
     real reference_time, por_time, por_on_time, hi_time, ldo_on_time;
-    real carrier, draw, clamp, supply, load, goal, step, tap, fast_gap, vreg_last;
-    bit por_state, hi_state, restarted, regulating;
+    real carrier, draw, clamp, supply, load, goal, level, step, tap, fast_gap, vreg_last;
+    real fraction, quick_tau, settle_tau, quick_step;
+    bit por_state, hi_state, restarted, regulating, held, was_held;
 
     initial begin
         vrect = 0.0;
@@ -118,6 +126,8 @@ module junco_wake_model (
         ldo_on_time = 0.0;
         restarted = 0;
         regulating = 0;
+        held = 0;
+        was_held = 0;
         fast_gap = 0.0;
         por_state = 0;
         hi_state = 0;
@@ -134,8 +144,11 @@ module junco_wake_model (
             vrect = rail_v;
         end else begin
             carrier = (field === 1'b1) ? table_current(vrect) : 0.0;
-            // Bias currents follow the reference, which runs from its start rail.
-            draw = (ldo_en === 1'b1 ? iq_awake : iq_pd) * (vrect < ref_start ? vrect / ref_start : 1.0);
+            // Bias currents follow the reference, which runs from its start rail. The reset state
+            // adds the LDO's raised tail and its bleed on vreg.
+            if (ldo_en !== 1'b1) draw = iq_pd;
+            else draw = iq_awake + (rst === 1'b1 ? iq_reset : 0.0);
+            draw = draw * (vrect < ref_start ? vrect / ref_start : 1.0);
             clamp = vrect > clamp_v ? clamp_s * (vrect - clamp_v) : 0.0;
             vrect = vrect + (carrier - draw - clamp - supply) * STEP / cstore;
             if (vrect < 0.0) vrect = 0.0;
@@ -162,19 +175,28 @@ module junco_wake_model (
             supply = boost_a;
             regulating = 0;
         end else begin
-            // The gap to the goal closes in a fast and a slow part; the fast one is set up as
-            // regulation starts, and whatever the goal does later falls to the slow one.
-            goal = vreg_target < vrect - ldo_dropout ? vreg_target : vrect - ldo_dropout;
-            if (!regulating) fast_gap = goal > vreg ? fast_fraction * (goal - vreg) : 0.0;
+            // While rst is high the raised tail carries vreg to the first peak of its loop, the held
+            // level. Once rst falls it approaches the settled level on the normal tail. Each gap
+            // closes in a fast and a slow part; the fast one is set up as regulation starts or rst
+            // changes, and whatever the goal does later falls to the slow one.
+            held = rst === 1'b1;
+            level = held ? held_level : vreg_target;
+            goal = level < vrect - ldo_dropout ? level : vrect - ldo_dropout;
+            fraction = held ? held_fraction : fast_fraction;
+            quick_tau = held ? held_fast_tau : fast_tau;
+            settle_tau = held ? held_tau : slow_tau;
+            if (!regulating || held != was_held) fast_gap = goal > vreg ? fraction * (goal - vreg) : 0.0;
             regulating = 1;
+            was_held = held;
+            quick_step = fast_gap * (1.0 - $exp(-STEP / quick_tau));
             if (goal > vreg) begin
-                step = (fast_gap / fast_tau + (goal - vreg - fast_gap) / slow_tau) * STEP;
+                step = quick_step + (goal - vreg - fast_gap) * (1.0 - $exp(-STEP / settle_tau));
                 supply = load + creg * step / STEP;
             end else begin
                 step = -load * STEP / creg;
                 supply = 0.0;
             end
-            fast_gap = fast_gap - fast_gap * STEP / fast_tau;
+            fast_gap = fast_gap - quick_step;
         end
         if (vreg + step > vrect) step = vrect - vreg;
         if (vreg + step < 0.0) step = -vreg;
