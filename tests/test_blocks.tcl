@@ -134,6 +134,28 @@ case approach_fit_passes_over_a_closed_gap {
     expect {[blocks::approach_fit 0.2 0.25 0.1 0.05] eq {1.0 0.5e-6 0.5e-6}} "opening first"
 }
 
+# The held approach after boost, read at 0.1, 0.3 and 0.6 us: 0.05 V closing with 60 ns and
+# 0.08 V with 0.35 us.
+proc held_gap {t} {
+    return [expr {0.05 * exp(-$t / 60e-9) + 0.08 * exp(-$t / 0.35e-6)}]
+}
+
+case approach_fit_at_given_times {
+    lassign [blocks::approach_fit [held_gap 0] [held_gap 0.1e-6] [held_gap 0.3e-6] [held_gap 0.6e-6] \
+        0.1e-6 0.3e-6 0.6e-6] fraction fast slow
+    expect_near $slow 0.35e-6 0.01e-6 "slow time constant"
+    expect_near $fraction [expr {0.05 / 0.13}] 0.02 "fast fraction"
+    expect_near $fast 60e-9 10e-9 "fast time constant"
+    expect {[blocks::approach_fit -0.1 -0.05 -0.01 -0.001 0.1e-6 0.3e-6 0.6e-6] eq {1.0 0.1e-6 0.1e-6}} "closed gap"
+}
+
+case approach_fit_rejects_garbled_times {
+    expect_error {blocks::approach_fit 0.13 0.08 0.03 0.01 0.3e-6 0.1e-6 0.6e-6}
+    expect_error {blocks::approach_fit 0.13 0.08 0.03 0.01 0.1e-6 0.3e-6 0.3e-6}
+    expect_error {blocks::approach_fit 0.13 0.08 0.03 0.01 0 0.3e-6 0.6e-6}
+    expect_error {blocks::approach_fit 0.13 0.08 0.03 0.01 0.1u 0.3e-6 0.6e-6}
+}
+
 case approach_fit_rejects_garbled_gaps {
     expect_error {blocks::approach_fit 0.2 {} 0.01 0.001}
     expect_error {blocks::approach_fit 0.2 0.1 0.0l 0.001}

@@ -24,6 +24,21 @@ case timing_model_known_wake {
     expect_near [spice::get $figures assert_vreg_v] 1.0 0.005 "vreg at the rail's reset"
 }
 
+# HELD LEVEL
+# The same wake with the held level at 1.15 V: vreg approaches it with 1 us while rst is high and
+# passes 1.1 V after ln 3 us, so the wake takes 2.199 us and vreg is 1.105 V at the release.
+# Swapped held and settled levels would give the 1.793 us above.
+case timing_model_held_level {
+    set text [spice::read_file [case_file model_timing.txt]]
+    set held [file join $::timing_dir held.txt]
+    set handle [open $held w]
+    puts $handle [regsub -line {^ldo_held_v .*$} $text {ldo_held_v 1.15}]
+    close $handle
+    set figures [spice::figures [exec vvp -n $::timing_image +params=$held +rail_v=1.5]]
+    expect_near [spice::get $figures wake_us] 2.199 0.02 "wake"
+    expect_near [spice::get $figures release_vreg_v] 1.105 0.005 "vreg at release"
+}
+
 case timing_model_rejects_garbled_parameters {
     set text [spice::read_file [case_file model_timing.txt]]
     set missing [file join $::timing_dir missing_key.txt]
@@ -36,6 +51,16 @@ case timing_model_rejects_garbled_parameters {
     puts $handle [regsub -line {^ldo_slow_tau_s .*$} $text {ldo_slow_tau_s 1u}]
     close $handle
     expect_error {exec vvp -n $::timing_image +params=$garbled +rail_v=1.5}
+    set no_held [file join $::timing_dir no_held.txt]
+    set handle [open $no_held w]
+    puts $handle [regsub -line {^ldo_held_tau_s .*$} $text {}]
+    close $handle
+    expect_error {exec vvp -n $::timing_image +params=$no_held +rail_v=1.5}
+    set unfraction [file join $::timing_dir unfraction.txt]
+    set handle [open $unfraction w]
+    puts $handle [regsub -line {^ldo_held_fraction .*$} $text {ldo_held_fraction 1.5}]
+    close $handle
+    expect_error {exec vvp -n $::timing_image +params=$unfraction +rail_v=1.5}
     set swapped [file join $::timing_dir swapped.txt]
     set handle [open $swapped w]
     puts $handle [string map {"por_release_v 1.1" "por_release_v 0.8"} $text]

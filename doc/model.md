@@ -28,9 +28,9 @@ Every parameter comes from a key and value file that `blocks::characterise DIR ?
 
 ## Equations
 
-- Rail: cstore dvrect/dt = I_field(vrect) - I_q - I_clamp - I_ldo. I_field is tabulated once at time 0 from the class-C solution through the network every 20 mV of rail. I_q is the power-down or awake draw, scaled with the rail below the reference's start. I_clamp = G (vrect - Vclamp) above Vclamp.
+- Rail: cstore dvrect/dt = I_field(vrect) - I_q - I_clamp - I_ldo. I_field is tabulated once at time 0 from the class-C solution through the network every 20 mV of rail. I_q is the power-down or awake draw, plus the reset draw while the LDO is enabled with rst high, scaled with the rail below the reference's start. I_clamp = G (vrect - Vclamp) above Vclamp.
 - Reference: ref_ok rises once the rail has stayed above the core's start level for the delay, and falls below the rail at which it was seen to drop.
-- LDO: while boost is high, creg dvreg/dt = I_boost - I_load. Otherwise vreg approaches min(Vtarget, vrect - Vdropout), and falls with the load alone above it, since the pass device only sources. The approach has a fast part, while the amplifier's output follows vreg through the Miller capacitor at the end of boost, and a slow part, while the amplifier slews the rest. After an enable without boost the LDO sources nothing for its restart time. It sources nothing before the reference core runs.
+- LDO: while boost is high, creg dvreg/dt = I_boost - I_load. Otherwise vreg approaches min(V, vrect - Vdropout), and falls with the load alone above it, since the pass device only sources. While rst is high, V is the held level, the first peak that the amplifier reaches on its raised tail, with the bleed on vreg, after a boost. Once rst falls, V is the settled level on the normal tail. Each approach has a fast part, while the amplifier's output follows vreg through the Miller capacitor, and a slow part, while the amplifier slews the rest. Both parts are set up again from the present gap when rst changes. After an enable without boost the LDO sources nothing for its restart time, which is short because its first stage is held at its operating point through power-down. It sources nothing before the reference core runs.
 - POR: the tap of the divider, counted in vreg, follows d(tap)/dt = g dvreg/dt + (vreg - tap)/tau, because the capacitors across the divider pass a fast change with more gain than its resistors. por_ok sets at the release level and clears at the assert level or on a rail below the comparator's own limit, each after its delay, and not before the POR's start time after por_en.
 - vreg_hi compares vreg itself with hysteresis and a delay. The delay is the one at the end of boost, where it decides how far boost charges vreg.
 
@@ -41,12 +41,16 @@ Every parameter comes from a key and value file that `blocks::characterise DIR ?
 | source_ohm, cshunt_f, lseries_h, rcoil_ohm | bench/lnet.inc | held network |
 | cstore_f, creg_f | AC of the top level's storage | at the rail and at 1.2 V |
 | ref_delay_s, ref_start_v, ref_drop_v, iq_pd_a | bias | rail ramps in power-down |
-| boost_a, boost_vreg_v, boost_slope_v_s, vreg_target_v, ldo_fast_fraction, ldo_fast_tau_s, ldo_slow_tau_s, ldo_restart_s, ldo_dropout_v, iq_awake_a, por_rail_v | ldo | enable with boost until vreg_hi, 1 us power-down, falling rail |
+| boost_a, boost_vreg_v, boost_slope_v_s, vreg_target_v, ldo_restart_s, ldo_dropout_v, iq_awake_a, por_rail_v | ldo | enable with boost until vreg_hi, 1 us power-down, falling rail |
+| ldo_held_v, ldo_held_fraction, ldo_held_fast_tau_s, ldo_held_tau_s, iq_reset_a | ldo | rst held high for 30 us after the enable |
+| ldo_fast_fraction, ldo_fast_tau_s, ldo_slow_tau_s | ldo | approach after rst falls |
 | por_tap_gain, por_tap_tau_s, por_release_v, por_assert_v, por_delay_s, por_enable_s, vreg_hi_rise_v, vreg_hi_fall_v | por | AC of the tap, vreg triangle at 13 mV/us, fast rise, 1 us power-down |
 | vreg_hi_delay_s | ldo and por | vreg at the end of boost less the vreg_hi level, over the slope there |
 | clamp_v, clamp_s | clamp | rail fed with 10 and 100 uA in power-down |
 
-The block runs take about 85 s at one corner. The LDO's approach is read from vreg 0.5, 10 and 20 us after boost, the slow part from the last two and the fast part from the rest.
+The block runs take about 85 s at one corner. In the LDO run rst is held high for 30 us after the enable, so that the held approach is seen whatever the POR decides. Its level is the highest vreg within 3 us of the end of boost, and the approach to it is read from vreg 0.1, 0.3 and 0.6 us after boost. The approach after rst falls is read from vreg 0.5, 10 and 20 us after the fall. In each, the slow part comes from the last two readings and the fast part from the rest. The reset draw is the rail current over the last 5 us of the hold, less the awake draw and the load.
+
+After boost with rst high, vreg peaks about 1.3 us later (1.125 V at tt, 1.029 V at ff_hot, 1.199 V at ss_cold in the LDO run) and then rings down by about 100 mV and back over some 20 us. The POR releases within a microsecond of the end of boost at every corner, so the model stops at the peak and leaves out the ring.
 
 ## Agreement with the extracted multiplier
 
@@ -78,17 +82,17 @@ Figures from `signoff sim signoff/junco_wake.toml model --corner CORNER` on 2026
 
 The wake bench (bench/wake.tcl) runs the model with wake_ctrl beside its transistor runs at each corner, on the same rail and trim code. Each case starts as the transistor case does: 150 us in power-down, a wake, a 1 us power-down 100 us later with creg charged, and the supply cut 100 us after that, so that cstore alone carries the macro and its load. The POR's release level is read as vreg when rst_n is released during the wake, and its assert level as vreg when rst_n falls through 0.3 V after the supply is cut, as the startup bench reads it (field_reset_vreg_v).
 
-| Corner | Wake, model (us) | Wake, schematic (us) | Release, model (V) | Release, schematic (V) | Assert, model (V) | Assert, schematic (V) |
+| Corner | Wake, model (us) | Wake, transistors (us) | Release, model (V) | Release, transistors (V) | Assert, model (V) | Assert, transistors (V) |
 |---|---|---|---|---|---|---|
-| tt | 4.90 | 4.99 | 1.101 | 1.103 | 1.082 | 1.087 |
-| ss_cold | 6.40 | 6.56 | 1.187 | 1.182 | 1.092 | 1.099 |
-| ff_hot | 4.02 | 3.61 | 0.988 | 1.008 | 1.040 | 1.044 |
+| tt | 3.44 | 3.26 | 1.121 | 1.130 | 1.082 | 1.087 |
+| ss_cold | 4.34 | 4.12 | 1.197 | 1.202 | 1.092 | 1.098 |
+| ff_hot | 2.69 | 2.50 | 1.025 | 1.039 | 1.039 | 1.044 |
 
-Figures from `signoff sim signoff/junco_wake.toml wake --corner CORNER` on 2026-12-24, model against the schematic of the reference, LDO, POR and wake_ctrl.
+Figures from `signoff sim signoff/junco_wake.toml wake --corner CORNER` on 2026-12-24, model against the schematic of the reference, LDO, POR and wake_ctrl with the extracted multiplier and limiter. The wake differs by 5.5, 5.2 and 7.5 %, the release level by 8.4, 5.4 and 13.6 mV and the assert level by 5.1, 6.0 and 4.1 mV at tt, ss_cold and ff_hot.
 
 The rows model_wake, model_release and model_assert hold the model to these figures. The wake may differ by 20 % of the transistors' time, which leaves the 20 us limit far from either. The two levels may differ by 30 mV, a third of the POR's hysteresis.
 
-After the 1 us power-down the model releases rst_n twice, as the transistors do (note 'LDO restart after a short power-down'), and the last release comes 15.2, 15.7 and 35.6 us after pd falls at tt, ss_cold and ff_hot, against 21.8, 24.9 and 46.5 us on transistors. The model's LDO restart is a dead time followed by the approach of a wake, while the amplifier in fact slews out of the rail for a time that depends on how far vreg has fallen. That figure is printed (pulse_release_us, model_pulse_release_us) but has no row.
+After the 1 us power-down both release rst_n once, 1.65, 1.95 and 1.35 us after pd falls on transistors at tt, ss_cold and ff_hot, and 1.46, 1.73 and 1.20 us in the model. The model's release there is set by the POR's start time after por_en, while the transistors' LDO also has to bring its pass gate down from the rail. That figure is printed (pulse_release_us, model_pulse_release_us) but has no row.
 
 ## Planted fault
 
@@ -98,5 +102,7 @@ The fault boost_quarter draws the LDO's boost pull-down MBS at a quarter of its 
 
 - The forward fit is linear above Von, so the model misses the exponential knee below its window. At ff_hot the fit for 10 uA puts the model's peak at 1.5 V at 0.62 uA against the transistors' 2.28 uA, which is far below the fit's window.
 - The POR tap has one time constant, fitted to the lead's half-life after a 5 us rise. The divider settles with a fast and a slow part.
-- The LDO's approach after boost is two exponentials through three points, and its restart after a power-down is a dead time.
+- Each of the LDO's approaches is two exponentials through three points, and its restart after a power-down is a dead time.
+- With rst high the approach after boost ends at its first peak. The ring that follows over some 20 us is left out, and so is the dip of about 40 mV (tt) in the first 10 us after rst falls. The bleed is not a current of its own on vreg but sits inside the boost current, the held approach and the reset draw.
+- At the wake's crossing the transistors' tap leads vreg by 87 mV (tt) and 90 mV (ff_hot), against about 60 mV in the model, so the model's POR decides somewhat later. The tap's capacitive gain at 100 MHz is 1.13 against the fitted 1.06.
 - The clamp is a line through two feeds.
