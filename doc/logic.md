@@ -33,22 +33,24 @@ The reset test drives pd high on the lone instance with every mix of 0, 1 and un
 
 ### Results
 
-`signoff sim signoff/junco_wake.toml logic --corner tt` on 2026-12-24 gave these figures from the model, with its parameters characterised at tt on the LDO that holds its amplifier through a power-down (note 'Reset after a short power-down'). The RTL and the gate netlist gave the same failures and times.
+`signoff sim signoff/junco_wake.toml logic --corner tt` on 2026-12-24 gave these figures from the model, with its parameters characterised at tt on the LDO that holds its amplifier through a power-down and raises its tail and bleeds vreg while rst is high. The RTL and the gate netlist gave the same failures and times.
 
 | Figure | RTL | Gate netlist |
 |---|---|---|
-| checks | 196,276 | 196,274 |
+| checks | 212,506 | 212,506 |
 | failed checks | 6 | 6 |
 | unknown outputs | 0 | 0 |
-| reference start after the carrier comes on | 212.4 us | 212.4 us |
-| reset release after pd falls, wake in the field | 3.43 us | 3.43 us |
-| first reset release after the 1 us power-down | 1.44 us | 1.44 us |
-| reset release after the long power-down | 2.94 us | 2.94 us |
+| reference start after the carrier comes on | 209.8 us | 209.8 us |
+| reset release after pd falls, wake in the field | 3.44 us | 3.44 us |
+| first reset release after the 1 us power-down | 1.45 us | 1.45 us |
+| reset release after the long power-down | 3.09 us | 3.09 us |
 
-The reset test, the truth table and the short power-down pass on both views. Two cases fail, three checks each:
+The reset test, the truth table, the wake and both power-downs pass on both views. Two cases fail, three checks each:
 
-- After the falling vreg, rst_n is never released and vreg ends at 0 V. In the model, boost draws its full current from the rail even when vreg has reached the rail, and the LDO's settling current is taken from the rail too. The characterised LDO is now faster (boost_a 23.0 against 15.2 uA, ldo_tau_s 1.03 against 2.23 us), and the rail no longer recovers at the field's current. With only those two parameters set back to their earlier values, the same compiled bench released after 162.1 us. The transistor circuit has not been run in this case.
-- With pd low, the carrier never brings the macro up, for the same reason. A scratch copy of the model that returns the current above the rail to the supply brought the macro up in 539 us and passed the sequence.
+- After the falling vreg, rst_n is never released and vreg stays at 0.98 V.
+- With pd low, the carrier never brings the macro up far enough for the POR to release.
+
+Both come from the LDO's reset state, which draws 1.28 uA more from the rail than the awake state, more than the field at -10 dBm can spare near a 1.0 V rail (note 'LDO reset draw against the field at -10 dBm'). The same stall was seen on transistors with the rail fed by the model's field current. With the reset draw set to zero in a copy of the parameter file, the same bench passes with no failures, releasing 231.6 us after the falling vreg and 278.1 us after the carrier returns with pd low.
 
 Before the LDO change, the short power-down failed instead of the falling vreg. rst_n was released and then asserted again, boost came on and vreg left its window, because the LDO restarted from the rail. The same order of events was seen on transistors.
 
