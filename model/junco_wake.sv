@@ -36,6 +36,7 @@ module junco_wake_model (
     real hi_rise, hi_fall, hi_delay;
     real boost_a, vreg_target, fast_fraction, fast_tau, slow_tau, ldo_restart, ldo_dropout, clamp_v, clamp_s;
     real held_level, held_fraction, held_fast_tau, held_tau;
+    real fast_share, slow_share, held_fast_share, held_share;  // part of each gap closed in one step
 
     real rail_current[0:RAIL_POINTS - 1];  // multiplier output at each rail, carrier on
 
@@ -92,6 +93,10 @@ module junco_wake_model (
         held_tau = keys.positive("ldo_held_tau_s");
         if (fast_fraction < 0.0 || fast_fraction > 1.0) $fatal(1, "ldo_fast_fraction %g is not a fraction", fast_fraction);
         if (held_fraction < 0.0 || held_fraction > 1.0) $fatal(1, "ldo_held_fraction %g is not a fraction", held_fraction);
+        fast_share = 1.0 - $exp(-STEP / fast_tau);
+        slow_share = 1.0 - $exp(-STEP / slow_tau);
+        held_fast_share = 1.0 - $exp(-STEP / held_fast_tau);
+        held_share = 1.0 - $exp(-STEP / held_tau);
         ldo_restart = keys.get("ldo_restart_s");
         ldo_dropout = keys.get("ldo_dropout_v");
         clamp_v = keys.positive("clamp_v");
@@ -111,7 +116,7 @@ module junco_wake_model (
     // STATE
     real reference_time, por_time, por_on_time, hi_time, ldo_on_time;
     real carrier, draw, clamp, supply, load, goal, level, step, tap, fast_gap, vreg_last;
-    real fraction, quick_tau, settle_tau, quick_step;
+    real fraction, quick_share, settle_share, quick_step;
     bit por_state, hi_state, restarted, regulating, held, was_held;
 
     initial begin
@@ -183,14 +188,14 @@ module junco_wake_model (
             level = held ? held_level : vreg_target;
             goal = level < vrect - ldo_dropout ? level : vrect - ldo_dropout;
             fraction = held ? held_fraction : fast_fraction;
-            quick_tau = held ? held_fast_tau : fast_tau;
-            settle_tau = held ? held_tau : slow_tau;
+            quick_share = held ? held_fast_share : fast_share;
+            settle_share = held ? held_share : slow_share;
             if (!regulating || held != was_held) fast_gap = goal > vreg ? fraction * (goal - vreg) : 0.0;
             regulating = 1;
             was_held = held;
-            quick_step = fast_gap * (1.0 - $exp(-STEP / quick_tau));
+            quick_step = fast_gap * quick_share;
             if (goal > vreg) begin
-                step = quick_step + (goal - vreg - fast_gap) * (1.0 - $exp(-STEP / settle_tau));
+                step = quick_step + (goal - vreg - fast_gap) * settle_share;
                 supply = load + creg * step / STEP;
             end else begin
                 step = -load * STEP / creg;
