@@ -96,7 +96,7 @@ After the 1 us power-down both release rst_n once, 1.65, 1.95 and 1.35 us after 
 
 ## Planted fault
 
-The fault boost_quarter draws the LDO's boost pull-down MBS at a quarter of its width. The wake then takes 24.5 us at tt and 22.1 us at ff_hot on transistors, and the row wake fails. The model reads the weaker boost from its LDO run and gives 27.8 and 21.9 us (`signoff sim signoff/junco_wake.toml wake` on a patched copy, 2026-12-24).
+The fault boost_quarter draws the LDO's boost pull-down MBS at a quarter of its width. On transistors the wake then takes 11.32, 14.39 and 8.51 us at tt, ss_cold and ff_hot, inside the 20 us limit, so the row wake still passes and the fault stands as a listed miss. The model reads the weaker boost from its LDO run and gives 11.46, 14.13 and 9.54 us (`signoff sim signoff/junco_wake.toml wake --corner CORNER` on a patched copy, 2026-12-24).
 
 ## Limits of the model
 
