@@ -476,6 +476,7 @@ proc blocks::ldo {dir header netlist rail code creg load} {
     append text "meas tran hold_rail_a avg i(vrail) from=225u to=230u\n"
     append text "meas tran hold_vreg_v avg v(vreg) from=225u to=230u\n"
     append text "meas tran free_v find v(vreg) at=230.01u\n"
+    append text "meas tran ok_free_v find v(por_ok) at=229u\n"
     foreach {name time} {at05 230.51u at10 240.01u at20 250.01u} {
         append text "meas tran ${name}_v find v(vreg) at=$time\n"
     }
@@ -487,7 +488,7 @@ proc blocks::ldo {dir header netlist rail code creg load} {
     append text "meas tran drop_rail_v find v(vrect) when v(por_ok)=v(half) fall=1 from=420u\n"
     append text "meas tran drop_vreg_v find v(vreg) when v(por_ok)=v(half) fall=1 from=420u\n"
     append text "print boost_end_s boost_vreg_v target_v early_v before_v held01_v held03_v held06_v held_v\n"
-    append text "print hold_rail_a hold_vreg_v free_v at05_v at10_v at20_v\n"
+    append text "print hold_rail_a hold_vreg_v free_v ok_free_v at05_v at10_v at20_v\n"
     append text "print irail_a restart_vreg_v restart_s ok_before_v\n"
     append text "meas tran dropout_vreg_v find v(vreg) when v(vrect)=1.0 fall=1 from=420u\n"
     append text "print drop_rail_v drop_vreg_v dropout_vreg_v\n.endc\n.end\n"
@@ -503,6 +504,9 @@ proc blocks::ldo {dir header netlist rail code creg load} {
     }
     if {[spice::get $values boost_end_s] > 220e-6} {
         error "boost ran past 220 us, too close to the end of the reset hold"
+    }
+    if {[spice::get $values ok_free_v] < 0.5 * $rail} {
+        error "por_ok was low at the end of the reset hold, so rst did not fall there"
     }
     if {[spice::get $values restart_s] > 360e-6} {
         error "the LDO had not restarted 39 us after the power-down"
