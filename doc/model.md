@@ -30,7 +30,7 @@ Every parameter comes from a key and value file that `blocks::characterise DIR ?
 
 - Rail: cstore dvrect/dt = I_field(vrect) - I_q - I_clamp - I_ldo. I_field is tabulated once at time 0 from the class-C solution through the network every 20 mV of rail. I_q is the power-down or awake draw, plus the reset draw while the LDO is enabled with rst high, scaled with the rail below the reference's start. I_clamp = G (vrect - Vclamp) above Vclamp.
 - Reference: ref_ok rises once the rail has stayed above the core's start level for the delay, and falls below the rail at which it was seen to drop.
-- LDO: while boost is high, creg dvreg/dt = I_boost - I_load. Otherwise vreg approaches min(V, vrect - Vdropout), and falls with the load alone above it, since the pass device only sources. While rst is high, V is the held level, the first peak that the amplifier reaches on its raised tail, with the bleed on vreg, after a boost. Once rst falls, V is the settled level on the normal tail. Each approach has a fast part, while the amplifier's output follows vreg through the Miller capacitor, and a slow part, while the amplifier slews the rest. Both parts are set up again from the present gap when rst changes. After an enable without boost the LDO sources nothing for its restart time, which is short because its first stage is held at its operating point through power-down. It sources nothing before the reference core runs.
+- LDO: while boost is high, creg dvreg/dt = I_boost - I_load. Otherwise vreg approaches min(V, vrect - Vdropout), and falls with the load alone above it, since the pass device only sources. While rst is high, V is the held level, which is the first peak that vreg reaches after a boost while the amplifier runs on its raised tail and vreg carries the bleed. Once rst falls, V is the settled level on the normal tail. Each approach has a fast part, while the amplifier's output follows vreg through the Miller capacitor, and a slow part, while the amplifier slews the rest. Both parts are set up again from the present gap when rst changes. After an enable without boost the LDO sources nothing for its restart time, which is short because its first stage is held at its operating point through power-down. It sources nothing before the reference core runs.
 - POR: the tap of the divider, counted in vreg, follows d(tap)/dt = g dvreg/dt + (vreg - tap)/tau, because the capacitors across the divider pass a fast change with more gain than its resistors. por_ok sets at the release level and clears at the assert level or on a rail below the comparator's own limit, each after its delay, and not before the POR's start time after por_en.
 - vreg_hi compares vreg itself with hysteresis and a delay. The delay is the one at the end of boost, where it decides how far boost charges vreg.
 
@@ -50,7 +50,7 @@ Every parameter comes from a key and value file that `blocks::characterise DIR ?
 
 The block runs take about 85 s at one corner. In the LDO run rst is held high for 30 us after the enable, so that the held approach is seen whatever the POR decides. Its level is the highest vreg within 3 us of the end of boost, and the approach to it is read from vreg 0.1, 0.3 and 0.6 us after boost. The approach after rst falls is read from vreg 0.5, 10 and 20 us after the fall. In each, the slow part comes from the last two readings and the fast part from the rest. The reset draw is the rail current over the last 5 us of the hold, less the awake draw and the load.
 
-After boost with rst high, vreg peaks about 1.3 us later (1.125 V at tt, 1.029 V at ff_hot, 1.199 V at ss_cold in the LDO run) and then rings down by about 100 mV and back over some 20 us. The POR releases within a microsecond of the end of boost at every corner, so the model stops at the peak and leaves out the ring.
+After boost with rst high, vreg peaks about 1.3 us later (1.125 V at tt, 1.199 V at ss_cold, 1.030 V at ff_hot) and then rings down to 1.017, 1.077 and 0.963 V, 4.5 to 7 us after boost, before it rises again over some 20 us. These figures are from probed copies of the LDO run of the wake bench at each corner (2026-12-24, schematic LDO and POR). The POR releases within a microsecond of the end of boost at every corner, so the model stops at the peak and leaves out the ring.
 
 ## Agreement with the extracted multiplier
 
