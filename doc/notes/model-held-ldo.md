@@ -8,7 +8,7 @@ After the LDO was changed to hold its first stage through power-down and to rais
 
 Probed in copies of the wake bench's deck and of the model's LDO run (tt and ff_hot, 2026-12-24, schematic LDO and POR):
 
-- Boost ends on vreg_hi at 1.03 V (tt) and 0.91 V (ff_hot). While rst is still high, the raised tail then carries vreg up by about 100 mV within a microsecond, to a first peak of 1.125 V at tt and 1.029 V at ff_hot about 1.3 us after boost.
+- In the wake, boost ends on vreg_hi at 1.03 V (tt) and 0.91 V (ff_hot). While rst is still high, the raised tail then carries vreg up by about 100 mV within a microsecond. In the LDO run with rst held high, vreg reaches a first peak of 1.125 V at tt and 1.030 V at ff_hot about 1.3 us after boost.
 - The POR's tap crosses its release level within 0.1 us of the end of boost and releases one delay later, 0.85 to 0.95 us after boost, on that fast rise.
 - The model went from the end of boost straight to the approach on the normal tail, with its slow part of 20 to 55 us. At ff_hot the tap, led by the model's vreg of 0.87 V, stayed below the release level until that slow approach had reached about 1.0 V.
 - With rst following por_ok, the LDO run's readings 10 and 20 us after boost fell into the dip after rst falls, so the old fit of the approach was taken from a vreg that was falling.
