@@ -16,3 +16,5 @@ Probed in copies of the wake bench's deck and of the model's LDO run (tt and ff_
 ## Fix
 
 The LDO run now holds rst high for 30 us after the enable. The held level is the first peak after boost, and the approach to it is fitted from vreg 0.1, 0.3 and 0.6 us after boost (blocks::approach_fit, which now takes its reading times). The approach on the normal tail is fitted from vreg 0.5, 10 and 20 us after rst falls, and the reset state's extra rail draw is read over the last 5 us of the hold. In the model, the LDO approaches the held level while rst is high and the settled level after it, and sets up the two parts of the approach again when rst changes.
+
+With the fix, `signoff sim signoff/junco_wake.toml wake --corner CORNER` (2026-12-24) gives a wake 5.5, 5.2 and 7.5 % from the transistors' and a release level 8.4, 5.4 and 13.6 mV from theirs at tt, ss_cold and ff_hot, with the assert level within 6.0 mV. The LDO run takes the same number of transient iterations as before (62,131 against 62,154 at ff_hot).
