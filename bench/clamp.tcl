@@ -15,8 +15,10 @@ set window [expr {$cycles * $period}]
 # Held levels below the limiter's onset, where the clamp is off and a held rail leaves the
 # limiter's loop at rest. Above the onset a held rail would drive the clamp gate to the rail.
 set levels {1.40 1.65}
-set first_time 1.0e-6
-set next_time 0.8e-6
+set balance_cycles 300
+set held_cycles 500
+set free_cycles 500
+set trend_time 0.4e-6
 set attempts 2
 
 set stages [macro::stages [spice::netlist]]
@@ -25,19 +27,26 @@ set circuit [join [list [spice::header] [spice::netlist] [macro::includes] \
     [macro::trim_straps 8] "rpd pd vrect 1k"] \n]
 
 # SETTLED START
-# Powered down with the carrier off, the reference and the limiter settle on the held rail.
-set settle_deck "* clamp bench, settling with the rail held\n$circuit\n[macro::carrier $prf_dbm 1]\n"
-append settle_deck "vforce force 0 pwl(0 0 1u [lindex $levels 0])\nrforce force vrect 10\n"
-set state [macro::settle $dir settle $settle_deck 150e-6]
+# Powered down with the carrier off, the reference and the limiter settle on the rail held at the
+# run's own level. They would still be charging from a rail that steps from another level, which
+# reads as a held current that drifts for tens of microseconds.
+proc settled_state {name level} {
+    global dir circuit prf_dbm
+    set deck "* clamp bench, settling at $level V\n$circuit\n[macro::carrier $prf_dbm 1]\n"
+    append deck "vforce force 0 pwl(0 0 1u $level)\nrforce force vrect 10\n"
+    return [macro::settle $dir $name $deck 150e-6]
+}
 
-# One carrier run with the rail held, returning the held current's means named in windows.
-proc held_run {name rail_text rail_start stop windows extra_measures} {
-    global dir circuit prf_dbm state stages step
+# One carrier run from the settled state and the even split at level, returning the held current's
+# means named in windows and the extra measures.
+proc held_run {name level rail_text stop windows extra_measures saved} {
+    global dir circuit prf_dbm stages step
+    set state [settled_state settle_$name $level]
     set deck "* clamp bench, $name\n$circuit\n[macro::carrier $prf_dbm]\n"
     append deck [macro::initial_conditions $state {vrect vreg rst_n} xdut.xmult.*] \n
-    append deck [macro::even_split $stages $rail_start] \n
+    append deck [macro::even_split $stages $level] \n
     append deck $rail_text \n
-    append deck ".options reltol=1e-4\n.save v(vrect) i(vhold) v(pin_w)\n.control\n"
+    append deck ".options reltol=1e-4\n.save $saved\n.control\n"
     append deck "tran $step $stop 0 $step uic\n"
     set names {}
     foreach {measure from to} $windows {
@@ -61,41 +70,32 @@ proc held_run {name rail_text rail_start stop windows extra_measures} {
 }
 
 # BALANCE AT TWO LEVELS
-# The rail is held at each level in turn. The held current is positive where the multiplier gives
-# more than the macro takes. The levels only aim the judged run, which shows on its own whether
-# the rail has settled.
+# The rail is held at each level in its own run. The held current is positive where the multiplier
+# gives more than the macro takes. The levels only aim the judged run, which shows on its own
+# whether the rail has settled.
 set points {}
-set windows {}
-set rail_text "vhold held 0 pwl(0 [lindex $levels 0]"
-set time 0.0
-foreach level $levels {
-    if {$time > 0} {
-        append rail_text " [expr {$time + 10e-9}] $level"
-    }
-    set time [expr {$time + ($time > 0 ? $next_time : $first_time)}]
-    append rail_text " $time $level"
-    set name [string map {. _} $level]
-    lappend windows early_$name [expr {$time - 2 * $window}] [expr {$time - $window}] \
-        late_$name [expr {$time - $window}] $time
-}
-append rail_text ")\nrhold held vrect 10"
-set held [held_run balance $rail_text [lindex $levels 0] $time $windows {}]
+set stop [expr {$balance_cycles * $period}]
+set windows [list early [expr {$stop - 2 * $window}] [expr {$stop - $window}] late [expr {$stop - $window}] $stop]
 foreach level $levels {
     set name [string map {. _} $level]
-    puts "balance_${name}_ua = [figures::microamps [dict get $held late_$name]]"
-    puts "balance_${name}_early_ua = [figures::microamps [dict get $held early_$name]]"
-    lappend points [list $level [dict get $held late_$name]]
+    set held [held_run balance_$name $level "vhold held 0 dc $level\nrhold held vrect 10" $stop $windows {} i(vhold)]
+    puts "balance_${name}_ua = [figures::microamps [dict get $held late]]"
+    puts "balance_${name}_early_ua = [figures::microamps [dict get $held early]]"
+    lappend points [list $level [dict get $held late]]
 }
 
 # JUDGED RUN
 # From the even split of the balance level, held with the carrier on, then released. The held
 # current there shows how far the level is from the settled one. A level that misses is moved
 # once, on the line through its own held current and the nearer held level across zero.
-set release 1.0e-6
-set stop 1.6e-6
+set release [expr {$held_cycles * $period}]
+set stop [expr {($held_cycles + $free_cycles) * $period}]
 set judged_start [expr {$stop - $window}]
-set early_stop [expr {$stop - 0.4e-6}]
+set early_stop [expr {$stop - $trend_time}]
 set early_start [expr {$early_stop - $window}]
+if {$early_start < $release} {
+    error "the early rail window starts before the release"
+}
 set windows [list \
     start_early [expr {$release - 2 * $window}] [expr {$release - $window}] \
     start_late [expr {$release - $window}] $release]
@@ -113,7 +113,7 @@ for {set attempt 1} {$attempt <= $attempts} {incr attempt} {
     set rail_text "vhold held 0 dc $rail_start\nshold held vrect release 0 hold_switch\n"
     append rail_text "vrelease release 0 pwl(0 1 $release 1 [expr {$release + 100e-12}] 0)\n"
     append rail_text ".model hold_switch sw vt=0.5 vh=0 ron=10 roff=1e12"
-    set judged [held_run judged$attempt $rail_text $rail_start $stop $windows $extra]
+    set judged [held_run judged$attempt $rail_start $rail_text $stop $windows $extra "v(vrect) i(vhold) v(pin_w)"]
     dict with judged {}
     set offset_mv [figures::level_offset_mv $start_late $slope]
     set settled [expr {[figures::settled $start_early $start_late] && abs($offset_mv) < $figures::level_mv}]
