@@ -14,9 +14,11 @@ set window [expr {$cycles * $period}]
 
 # Held levels below the limiter's onset, where the clamp is off and a held rail leaves the
 # limiter's loop at rest. Above the onset a held rail would drive the clamp gate to the rail.
-set levels {1.40 1.65}
+# The lower level sits just below the rail at ff_hot (1.36 V), so the line to zero is not
+# extrapolated there.
+set levels {1.35 1.65}
 set balance_cycles 300
-set held_cycles 500
+set held_cycles 600
 set free_cycles 500
 set trend_time 0.4e-6
 set attempts 2
@@ -85,9 +87,9 @@ foreach level $levels {
 }
 
 # JUDGED RUN
-# From the even split of the balance level, held with the carrier on, then released. The held
-# current there shows how far the level is from the settled one. A level that misses is moved
-# once, on the line through its own held current and the nearer held level across zero.
+# The aimed level is held with the carrier on and then released. The held current there shows
+# how far the level is from the settled one. A level that misses is moved once, on the line
+# through its own held current and the nearer held level across zero.
 set release [expr {$held_cycles * $period}]
 set stop [expr {($held_cycles + $free_cycles) * $period}]
 set judged_start [expr {$stop - $window}]

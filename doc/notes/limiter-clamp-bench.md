@@ -59,3 +59,34 @@ The row is met by the multiplier alone. The rail settles more than 150 mV below 
 At ff_hot the rail settles at 1.36 V, below the 1.40 V floor of the regulation range. That failure belongs to the multiplier and has its own note ('Multiplier: the rail sags in a strong field').
 
 Two versions of the search were tried at tt before this one. With held levels of 1.60 and 1.70 V, the level at ff_hot lay far below both of them (held current -5.5 uA at 1.60 V). With three levels of 1.30, 1.50 and 1.70 V, each step held for 0.6 us, the later levels had not settled (the held current at 1.50 V moved by 0.22 uA in the last 100 cycles), and the first judged start at tt missed its level by 9.0 mV, so the search needed a second judged run and took 10.4 minutes.
+
+## Settling at each level
+
+The bench above took 7.5 to 9 minutes a corner and ran once more at every corner for each of the two listed faults, about 75 core-minutes of the CI's 164. Shortening its holds showed a flaw in its start as well.
+
+Every carrier run started the macro's own nodes from one settling run with the rail held at 1.40 V. When the rail then steps to 1.62 V, the reference and the limiter keep charging from it for tens of microseconds, and that charge reads as a held current that drifts. Two runs at tt held at 1.625 V from the same even split of the pump nodes show the size of it. With the macro settled at 1.40 V the held current was +0.047 uA after 1 us and still rising (the old judged run), and with the macro settled at 1.625 V it was +0.157 uA after 0.7 us and falling by less than 1 nA per 50 cycles. The difference of 0.11 uA is about 4.5 mV of rail on a slope of 24 uA/V, and the released rail of the old run was still rising by 0.14 mV/us.
+
+The bench now settles the macro, powered down with the carrier off, at the rail of each carrier run (150 us, about 5 s each), and each run starts from that state and the even split of its own level:
+
+- Each of the two levels, now 1.35 and 1.65 V, is held in its own run for 300 cycles. The held current over the last 100 cycles aims the judged run.
+- The judged run holds its level for 600 cycles and then releases the rail for 500 cycles. The limits are those of the old bench: the held current over the last two windows of 100 cycles before the release must agree within 20 nA and put the settled level within 5 mV of the start, and the rail mean over the last 100 cycles is compared with the one 0.4 us earlier as a trend.
+
+Restarting the pump nodes from the end of a carrier run was not tried, because such a restart loses the carrier's phase (note 'Multiplier: settled start of the efficiency bench').
+
+| Corner | Held at 1.35 V (uA) | Held at 1.65 V (uA) | Judged level (V) | Held there, early and late (uA) | Offset (mV) | Trend (mV/us) | rail_max_v (V) |
+|---|---|---|---|---|---|---|---|
+| tt | +6.692 | -0.450 | 1.6311 | +0.0082, +0.0040 | +0.17 | -0.01 | 1.6315 |
+| ss_cold | +7.079 | +0.016 | 1.6507 | -0.0401, -0.0455 | -1.93 | -0.10 | 1.6510 |
+| ff_hot | +0.280 | -7.136 | 1.3613 | -0.0066, -0.0096 | -0.39 | -0.04 | 1.3616 |
+
+`signoff sim signoff/junco_wake.toml clamp --corner CORNER -j 1`, extracted multiplier and limiter, schematic for the other blocks, 2026-12-24, each corner settled at the first attempt. The pin absorbs -2.15, -2.14 and -2.23 dBm. The level at tt and ss_cold lies 6.5 and 10 mV above the old bench's 1.625 and 1.641 V, which carried the drift above, and ff_hot (old 1.362 V) moves by less than 1 mV.
+
+| Corner | Old bench, CI (s) | Old bench, this machine (s) | New bench (s) | Time points, old and new |
+|---|---|---|---|---|
+| tt | 485 | 445 | 289 | 130840, 71470 |
+| ss_cold | 548 | SSOLD | 317 | SSPTS, 73157 |
+| ff_hot | 484 | FFOLD | 246 | FFPTS, 68618 |
+
+The wall times were taken on a machine shared with other runs and the time a point took varied by up to a third between runs, so the number of time points, which the step of 1/40 of a period fixes, is the steadier measure. The new bench computes about 45 % fewer of them.
+
+A first version kept the levels at 1.40 and 1.65 V and held the judged level for 500 cycles. It gave the same levels within 3.5 mV, but the held current moved by 12 to 15 nA between its last two windows at every corner and the start at ff_hot missed its level by 3.7 mV, which left little of the 20 nA and 5 mV limits. At ff_hot the settled level lies below 1.40 V, so the line through 1.40 and 1.65 V reached it only by extrapolating.
