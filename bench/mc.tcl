@@ -23,8 +23,8 @@ append deck "vpd pd_drive 0 pwl(0 $rail 20u $rail 20.01u 0)\nrpd pd_drive pd 1k\
 append deck "vrf rf 0 dc 0\n"
 append deck ".save v(vreg) v(rst_n)\n"
 
-# Only the settled end is judged, so the step limit is the trim search's. The 50 ns limit first
-# used here gave the same vreg within 1 uV in every 20 us window and took three times as long.
+# Only the settled end is judged, so the step limit is the trim search's. A 50 ns limit gives
+# the same vreg in the judged windows within 1 uV and takes three times as long.
 append deck ".control\ntran 200n 400u\n"
 append deck "meas tran vreg_v avg v(vreg) from=380u to=400u\n"
 append deck "meas tran vreg_early_v avg v(vreg) from=360u to=380u\n"
