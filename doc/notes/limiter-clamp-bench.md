@@ -62,9 +62,9 @@ Two versions of the search were tried at tt before this one. With held levels of
 
 ## Settling at each level
 
-The bench above took 7.5 to 9 minutes a corner and ran once more at every corner for each of the two listed faults, about 75 core-minutes of the CI's 164. Shortening its holds showed a flaw in its start as well.
+The bench above took 8 to 9 minutes a corner in CI and ran once more at every corner for each of the two listed faults, about 75 core-minutes of the CI's 164. Shortening its holds showed a flaw in its start as well.
 
-Every carrier run started the macro's own nodes from one settling run with the rail held at 1.40 V. When the rail then steps to 1.62 V, the reference and the limiter keep charging from it for tens of microseconds, and that charge reads as a held current that drifts. Two runs at tt held at 1.625 V from the same even split of the pump nodes show the size of it. With the macro settled at 1.40 V the held current was +0.047 uA after 1 us and still rising (the old judged run), and with the macro settled at 1.625 V it was +0.157 uA after 0.7 us and falling by less than 1 nA per 50 cycles. The difference of 0.11 uA is about 4.5 mV of rail on a slope of 24 uA/V, and the released rail of the old run was still rising by 0.14 mV/us.
+Every carrier run started the macro's own nodes from one settling run with the rail held at 1.40 V. When the rail then steps to 1.62 V, the reference and the limiter keep charging from it for tens of microseconds, and that charge reads as a held current that drifts. Two runs at tt held near 1.625 V from the same even split of the pump nodes show the size of it (the second a hand run of the bench's decks with the settling level changed, not kept, 2026-12-24). With the macro settled at 1.40 V the held current was +0.047 uA after 1 us and still rising (the old judged run), and with the macro settled at 1.625 V it was +0.157 uA after 0.7 us and falling by less than 1 nA per 50 cycles. The difference of 0.11 uA is about 4.5 mV of rail on a slope of 24 uA/V. In the old judged runs the held current rose between the last two windows before the release at tt and ss_cold (+0.040 to +0.047 uA and +0.068 to +0.080 uA), where the pump nodes alone make it fall, and the released rail still rose by 0.14 and 0.20 mV/us.
 
 The bench now settles the macro, powered down with the carrier off, at the rail of each carrier run (150 us, about 5 s each), and each run starts from that state and the even split of its own level:
 
@@ -79,14 +79,14 @@ Restarting the pump nodes from the end of a carrier run was not tried, because s
 | ss_cold | +7.079 | +0.016 | 1.6507 | -0.0401, -0.0455 | -1.93 | -0.10 | 1.6510 |
 | ff_hot | +0.280 | -7.136 | 1.3613 | -0.0066, -0.0096 | -0.39 | -0.04 | 1.3616 |
 
-`signoff sim signoff/junco_wake.toml clamp --corner CORNER -j 1`, extracted multiplier and limiter, schematic for the other blocks, 2026-12-24, each corner settled at the first attempt. The pin absorbs -2.15, -2.14 and -2.23 dBm. The level at tt and ss_cold lies 6.5 and 10 mV above the old bench's 1.625 and 1.641 V, which carried the drift above, and ff_hot (old 1.362 V) moves by less than 1 mV.
+`signoff sim signoff/junco_wake.toml clamp --corner CORNER -j 1`, extracted multiplier and limiter, schematic for the other blocks, 2026-12-24, each corner settled at the first attempt. The pin absorbs -2.15, -2.14 and -2.23 dBm. The level at tt and ss_cold lies 6.6 and 10 mV above the old bench's 1.625 and 1.641 V, which carried the drift above, and ff_hot (old 1.362 V) moves by less than 1 mV.
 
-| Corner | Old bench, CI (s) | Old bench, this machine (s) | New bench (s) | Time points, old and new |
-|---|---|---|---|---|
-| tt | 485 | 445 | 289 | 130840, 71470 |
-| ss_cold | 548 | SSOLD | 317 | SSPTS, 73157 |
-| ff_hot | 484 | FFOLD | 246 | FFPTS, 68618 |
+| Corner | rail_max_v, old and new (V) | Old bench, CI (s) | Old bench (s) | New bench (s) | Time points, old and new |
+|---|---|---|---|---|---|
+| tt | 1.6249, 1.6315 | 485 | 445 | 242 | 130840, 71470 |
+| ss_cold | 1.6410, 1.6510 | 548 | 564 | 260 | 133951, 73157 |
+| ff_hot | 1.3623, 1.3616 | 484 | 365 | 212 | 125618, 68618 |
 
-The wall times were taken on a machine shared with other runs and the time a point took varied by up to a third between runs, so the number of time points, which the step of 1/40 of a period fixes, is the steadier measure. The new bench computes about 45 % fewer of them.
+The old bench was run with the same command on a copy of the project from before this change. The wall times were taken on a machine shared with other runs, where the time a point took varied by up to a third between runs, and the two ff_hot runs were made side by side. The number of time points, which the step of 1/40 of a period fixes, is the steadier measure, and the new bench computes 45 % fewer of them at every corner, against two more settling runs of about 5 s.
 
 A first version kept the levels at 1.40 and 1.65 V and held the judged level for 500 cycles. It gave the same levels within 3.5 mV, but the held current moved by 12 to 15 nA between its last two windows at every corner and the start at ff_hot missed its level by 3.7 mV, which left little of the 20 nA and 5 mV limits. At ff_hot the settled level lies below 1.40 V, so the line through 1.40 and 1.65 V reached it only by extrapolating.
