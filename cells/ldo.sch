@@ -23,12 +23,12 @@ C {devices/lab_pin.sym} 820 30 0 0 {name=l10 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l11 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l12 sig_type=std_logic lab=vss}
 T {W/L 1/0.15: bias cut when en is low} 840 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MTB L=4 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MTB L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l190 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l191 sig_type=std_logic lab=tbs}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l192 sig_type=std_logic lab=ib_ldo}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l193 sig_type=std_logic lab=vss}
-T {W/L 10/4: 100 nA more tail while rst is high, 5x MB0} 1240 50 0 0 0.2 0.2 {}
+T {W/L 4/4: 40 nA more tail while rst is high, 2x MB0} 1240 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MTBE L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -30 0 0 {name=l194 sig_type=std_logic lab=tbs}
 C {devices/lab_pin.sym} 1620 30 0 0 {name=l195 sig_type=std_logic lab=ten}
@@ -47,12 +47,12 @@ C {devices/lab_pin.sym} 2420 30 0 0 {name=l205 sig_type=std_logic lab=bls}
 C {devices/lab_pin.sym} 2380 0 0 0 {name=l206 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 2420 0 0 0 {name=l207 sig_type=std_logic lab=vss}
 T {W/L 1/0.15: bleed off in power-down} 2440 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 0 0 0 {name=MBL L=2 W=50 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 0 0 0 {name=MBL L=2 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2820 -30 0 0 {name=l208 sig_type=std_logic lab=bls}
 C {devices/lab_pin.sym} 2820 30 0 0 {name=l209 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2780 0 0 0 {name=l210 sig_type=std_logic lab=ib_ldo}
 C {devices/lab_pin.sym} 2820 0 0 0 {name=l211 sig_type=std_logic lab=vss}
-T {W/L 50/2: 1 uA bleed on vreg while rst is high, 50x MB0} 2840 50 0 0 0.2 0.2 {}
+T {W/L 10/2: 0.2 uA bleed on vreg while rst is high, 10x MB0} 2840 50 0 0 0.2 0.2 {}
 T {ERROR AMPLIFIER} -40 130 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 240 0 0 {name=M1 L=6 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 210 0 0 {name=l13 sig_type=std_logic lab=d1}
@@ -180,7 +180,7 @@ C {devices/lab_pin.sym} 1980 960 0 0 {name=l89 sig_type=std_logic lab=ib_ldo}
 C {devices/lab_pin.sym} 2020 960 0 0 {name=l90 sig_type=std_logic lab=vss}
 T {W/L 50/2: 1 uA boost pull-down, 50x MB0, pulls n1 from the rail in about 2 us} 2040 1010 0 0 0.2 0.2 {}
 T {In power-down n1 is held on the MBD diode at 5 nA and the driver is cut by MDS, so after a short power-down the amplifier restarts near its operating point instead of slewing down from the rail.} -400 -320 0 0 0.3 0.3 {}
-T {While rst is high MTB adds 100 nA to the tail, so vreg climbs at about 60 mV/us from any level where vreg_hi keeps the boost off. MBL then loads vreg with 1 uA, which keeps gm(pass)/creg above the raised unity-gain frequency at a light load.} -400 -360 0 0 0.3 0.3 {}
+T {While rst is high MTB adds 40 nA to the tail, so vreg climbs about three times faster than on the 20 nA tail from any level where vreg_hi keeps the boost off. MBL then loads vreg with 0.2 uA, which keeps the phase margin near 40 degrees or more at a 0.2 uA load. Both are small because the field at -10 dBm spares only about 0.8 uA over the awake draw near the POR's release rail, and a power-up with pd low must fit in it.} -400 -360 0 0 0.3 0.3 {}
 T {The boost switch is placed in the drain of MBS so that its large gate does not kick the shared bias line when boost rises.} -400 -240 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=MBSE L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1170 0 0 {name=l91 sig_type=std_logic lab=bx}

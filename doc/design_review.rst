@@ -184,7 +184,7 @@ Cases found once the macro's rows ran on the extracted multiplier and limiter, b
    * - The rail sags in a strong field. At 0 dBm, powered down and unloaded, it settles at 1.362 V at ff_hot, below the 1.40 V floor of the regulation range, because the pin absorbs only about -2.2 dBm and the reversed diodes' drain junctions take most of it at 70 C.
      - serious
      - None yet (note 'Multiplier: the rail sags in a strong field'). The item stands on the pending list as ``strong_field_rail``.
-     - Figure ``clamp.rail_v`` of the clamp bench at every corner (1.629, 1.645 and 1.362 V at tt, ss_cold and ff_hot, extracted).
+     - Figure ``clamp.rail_v`` of the clamp bench at every corner (1.631, 1.651 and 1.362 V at tt, ss_cold and ff_hot, extracted, with each run settled at its own level).
    * - rst_n is released twice after a short power-down. After 1 us of power-down with creg charged, rst_n was released at 1.57 us, asserted again at 6.3 us and released for good at 22.5 us (tt), beyond the specification's 20 us, because the LDO's amplifier restarted from the rail with boost held off by vreg_hi. The wake bench read only the last release of the long case.
      - serious
      - In power-down the first-stage output is held on the boost replica at 5 nA and the driver is cut. While rst is high the amplifier's tail rises from 20 to 120 nA and 1 uA is drawn from vreg, for phase margin at light load. rst now goes to the LDO, which changed the plan.
@@ -209,6 +209,18 @@ Cases found once the macro's rows ran on the extracted multiplier and limiter, b
      - serious
      - None yet.
      - ``make field-wake``; note 'LDO: wake on the carrier at the sensitivity point'.
+   * - The clamp bench started every carrier run from the macro settled at 1.40 V. The reference and the limiter then drew charge from the higher held rail for tens of microseconds, so the judged level read 6.6 mV low at tt and 10 mV low at ss_cold with the rail still rising.
+     - minor
+     - Each run settles the macro at its own level, with held levels of 1.35 and 1.65 V.
+     - Row ``limiter`` at every corner (1.631, 1.651 and 1.362 V, each settled at the first attempt); note 'Limiter: the clamp bench read the clamp's own collapse', section "Settling at each level".
+   * - The model carried vreg from the end of boost on the normal tail's slow approach, so its POR never crossed at ff_hot in time (9.10 us against 2.50 us on transistors).
+     - serious
+     - While rst is high vreg approaches the held level that the LDO run with rst held gives, and after rst falls the settled level.
+     - Rows ``model_wake`` and ``model_release`` at every corner; note 'Model: wake and release against the held LDO'.
+   * - After the wake's release vreg sagged from 1.143 V to 1.096 V and stayed below 1.14 V for 29 us at tt, because the 1 pF across the divider's top leg over-compensated it and held fb high after boost.
+     - serious
+     - XCF is 19 x 19 um (0.74 pF), near the compensated value.
+     - Wake bench at every corner (single runs in note 'LDO: vreg sags after the wake's release'); no row reads vreg after the release, which stands on the pending list as ``wake_release_below_window``.
 
 Review of the held LDO
 ======================
