@@ -250,7 +250,7 @@ The LDO's change (first-stage output held on the boost replica at 5 nA in power-
    * - At the release, boost, the raised tail and the bleed switch off together, so vreg may droop into a second reset or overshoot by about 90 mV.
      - serious
      - Keep the fast tail for 10 to 20 us after release and ramp the bleed down.
-     - Row ``wake_reset_once`` (0 at every corner) and row ``wake_peak`` (1.215 V worst). The 30 mismatch samples are not run through a wake. The droop is seen after the release (``make wake-waveform``, tt): vreg falls from 1.143 V at 7 us to 1.096 V at 17 us and is below 1.14 V for 29 us after the release, pending ``wake_release_below_window``. A scratch run that kept the raised tail and the bleed on for about 13 us after the release, through a follower and a 5 nA sink on a 130 fF capacitor, made it deeper (1.019 V at tt, 1.082 V at ss_cold), so the droop comes from the amplifier's recovery after boost rather than from the switch-over. Not fixed.
+     - Row ``wake_reset_once`` (0 at every corner) and row ``wake_peak`` (1.215 V worst). The 30 mismatch samples are not run through a wake. The droop is seen after the release (``make wake-waveform``, tt): vreg falls from 1.143 V at 7 us to 1.096 V at 17 us and is below 1.14 V for 29 us after the release, pending ``wake_release_below_window``. A scratch run that kept the raised tail and the bleed on for about 13 us after the release, through a follower and a 5 nA sink on a 130 fF capacitor, made it deeper (1.019 V at tt, 1.082 V at ss_cold), so the droop came from the divider rather than from the switch-over. With XCF at 0.74 pF vreg stays within 1.14 V after the release at tt and ss_cold (note 'LDO: vreg sags after the wake's release'); at ff_hot the POR releases at 1.05 V, pending ``wake_release_below_window``.
    * - The fast mode follows rst, so a dip that leaves rst low recovers at the slow rate, and a start-up ramp may overshoot when the LDO leaves dropout.
      - minor
      - An adaptive tail from the first stage's own imbalance.
@@ -259,10 +259,10 @@ The LDO's change (first-stage output held on the boost replica at 5 nA in power-
      - minor
      - A bleed from the reference that tracks the tail, switched after the tail.
      - Scratch runs of ldo_loop with rst tied high: 44.7, 47.9 and 41.9 degrees at tt, ss_cold and ff_hot at 0.2 uA, not kept. The switch-over transient is not run.
-   * - The reset state draws 1.1 to 2.1 uA more from vrect, which deepens the rail's dip on a wake in the field.
-     - minor
-     - A smaller bleed, no fight, and the term in the field budget.
-     - ``make field-wake`` at tt on the held LDO: 94 mV dip (83 mV before the change), pending ``wake_release_below_window``.
+   * - The reset state draws 1.1 to 2.1 uA more from vrect, which deepens the rail's dip on a wake in the field. At -10 dBm with pd low from an empty rail, or after vreg collapses in the field, the extra 1.2 uA (tt) holds the rail near 1.0 V and reset is never released.
+     - serious
+     - The raised tail is 40 nA and the bleed 0.2 uA, which draw 0.29 uA more than the awake state at tt. Phase margin while rst is high at a 0.2 uA load falls to 44.5, 48.2 and 39.8 degrees.
+     - Logic bench at tt (0 failed checks on both views, 12 with the earlier draw); note 'LDO reset draw against the field at -10 dBm'. ``make field-wake`` at tt on the held LDO: 94 mV dip with the earlier draw. The transistor run of the power-up stall was not kept and has not been run with the smaller draw.
    * - The 5 nA hold may lose to leakage and mismatch at ff_hot.
      - minor
      - Longer cut switches, or a 20 nA hold.

@@ -50,7 +50,7 @@ Every parameter comes from a key and value file that `blocks::characterise DIR ?
 
 The block runs take about 85 s at one corner. In the LDO run rst is held high for 30 us after the enable, so that the held approach is seen whatever the POR decides. Its level is the highest vreg within 3 us of the end of boost, and the approach to it is read from vreg 0.1, 0.3 and 0.6 us after boost. The approach after rst falls is read from vreg 0.5, 10 and 20 us after the fall. In each, the slow part comes from the last two readings and the fast part from the rest. The reset draw is the rail current over the last 5 us of the hold, less the awake draw and the load.
 
-After boost with rst high, vreg peaks about 1.3 us later (1.125 V at tt, 1.199 V at ss_cold, 1.030 V at ff_hot) and then rings down to 1.017, 1.077 and 0.963 V, 4.5 to 7 us after boost, before it rises again over some 20 us. These figures are from probed copies of the LDO run of the wake bench at each corner (2026-12-24, schematic LDO and POR). The POR releases within a microsecond of the end of boost at every corner, so the model stops at the peak and leaves out the ring.
+After boost with rst high, vreg peaks about 1.3 us later (1.125 V at tt, 1.199 V at ss_cold, 1.030 V at ff_hot) and then rings down to 1.017, 1.077 and 0.963 V, 4.5 to 7 us after boost, before it rises again over some 20 us. These figures are from probed copies of the LDO run of the wake bench at each corner (2026-12-24, schematic LDO and POR), made before the LDO's feed-forward capacitor went from 1 pF to 0.74 pF and its reset state from 100 nA and 1 uA to 40 nA and 0.2 uA, and not made again since. The POR releases within a microsecond of the end of boost at every corner, so the model stops at the peak and leaves out the ring.
 
 ## Agreement with the extracted multiplier
 
@@ -103,6 +103,6 @@ The fault boost_quarter draws the LDO's boost pull-down MBS at a quarter of its 
 - The forward fit is linear above Von, so the model misses the exponential knee below its window. At ff_hot the fit for 10 uA puts the model's peak at 1.5 V at 0.62 uA against the transistors' 2.28 uA, which is far below the fit's window.
 - The POR tap has one time constant, fitted to the lead's half-life after a 5 us rise. The divider settles with a fast and a slow part.
 - Each of the LDO's approaches is two exponentials through three points, and its restart after a power-down is a dead time.
-- With rst high the approach after boost ends at its first peak. The ring that follows over some 20 us is left out, and so is the dip of about 40 mV (tt) in the first 10 us after rst falls. The bleed is not a current of its own on vreg but sits inside the boost current, the held approach and the reset draw.
+- With rst high the approach after boost ends at its first peak. The ring that follows is left out. The bleed is not a current of its own on vreg but sits inside the boost current, the held approach and the reset draw.
 - At the wake's crossing the transistors' tap leads vreg by 87 mV (tt) and 90 mV (ff_hot), against about 60 mV in the model, so the model's POR decides somewhat later. The tap's capacitive gain at 100 MHz is 1.13 against the fitted 1.06.
 - The clamp is a line through two feeds.

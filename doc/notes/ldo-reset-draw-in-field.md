@@ -12,4 +12,15 @@ The same stall was seen on transistors in a scratch copy of the wake deck at tt,
 
 ## Fix
 
-Not made, since it is in the LDO. The bleed and the raised tail must fit in the field's margin over the awake draw at the POR's release rail, which is about 0.8 uA at tt. A smaller bleed, a bleed that stops once vreg_hi is high, or a bleed gated by boost would each do. The model keeps the reset draw, because the transistors show it.
+The bleed and the raised tail must fit in the field's margin over the awake draw at the POR's release rail, which is about 0.8 uA at tt. Both were made smaller: MTB gives 40 nA more tail (W/L 4/4, was 10/4) and MBL a 0.2 uA bleed (W/L 10/2, was 50/2). The LDO run then reads iq_reset_a 0.29 uA at tt (1.16 uA before), and the logic bench passes at tt with no failure on both views (`signoff sim signoff/junco_wake.toml logic --corner tt`, 2026-12-24). The power-up with pd low releases 349.6 us after the carrier comes on, and the falling vreg 278.8 us after the force is released. The transistor check of the stall above has not been run again with the smaller draw.
+
+The price is phase margin while rst is high at a 0.2 uA load. The ldo_loop bench with rst tied high in a scratch copy gave these, at each corner (2026-12-24, schematic):
+
+| Tail added, bleed | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 100 nA, 1 uA (before) | 50.0 deg | 53.2 deg | 47.4 deg |
+| 60 nA, 0.5 uA | 48.3 deg | 51.4 deg | 45.1 deg |
+| 40 nA, 0.2 uA (now) | 44.5 deg | 48.2 deg | 39.8 deg |
+| none | 9.6 deg | 15.7 deg | 1.4 deg |
+
+With 60 nA and 0.5 uA the model's reset draw was 0.61 uA at tt, and the power-up with pd low still stalled. The smaller tail also slows the climb it was added for: after a 10 us power-down the release at tt comes 10.2 us after pd falls (5.7 us with 100 nA, 26.2 us with no added tail), from a scratch copy of the wake bench with a 10 us pulse. The rows wake, wake_peak and wake_reset_once and the model's rows stay met at every corner (wake 4.31 us worst at ss_cold, wake_peak 1.247 V).
