@@ -103,13 +103,29 @@ if {[catch {
     set image [file join $dir model wake.vvp]
     exec iverilog -g2012 -o $image [file join $root model multiplier.sv] [file join $root model junco_wake.sv] \
         [file join $root model wake_tb.sv] [file join $root rtl wake_ctrl.sv]
-    set model [spice::figures [exec vvp -n $image +params=$params +rail_v=$rail]]
-    foreach key {wake_us release_vreg_v pulse_release_us assert_vreg_v} {
-        spice::get $model $key
-    }
 } message]} {
     puts stderr "model failed: $message"
     exit 1
+}
+
+# A model that never releases reset is a result, not a failed run: the transistors' figures
+# still print and the model's rows have no value.
+set model {}
+if {[catch {exec vvp -n $image +params=$params +rail_v=$rail} output]} {
+    if {![regexp {rst_n was never released after the (wake|pulse)} $output reason]} {
+        puts stderr "model failed: $output"
+        exit 1
+    }
+    puts "model_released = 0"
+    puts stderr "model: $reason"
+} else {
+    set model [spice::figures $output]
+    foreach key {wake_us release_vreg_v pulse_release_us assert_vreg_v} {
+        if {[catch {spice::get $model $key} message]} {
+            puts stderr "model failed: $message"
+            exit 1
+        }
+    }
 }
 
 # FIGURES
@@ -127,8 +143,10 @@ puts "vreg_peak_v = [expr {max($peak_wake, $peak_pulse)}]"
 puts "release_vreg_v = $release_vreg"
 puts "assert_vreg_v = $assert_vreg"
 puts "assert_rail_v = [spice::get $values assert_rail_v]"
-dict for {key value} $model { puts "model_$key = $value" }
-puts "wake_error_pct = [blocks::error_pct [dict get $model wake_us] $long_us]"
-puts "pulse_error_pct = [blocks::error_pct [dict get $model pulse_release_us] $pulse_us]"
-puts "release_error_mv = [blocks::error_mv [dict get $model release_vreg_v] $release_vreg]"
-puts "assert_error_mv = [blocks::error_mv [dict get $model assert_vreg_v] $assert_vreg]"
+if {$model ne {}} {
+    dict for {key value} $model { puts "model_$key = $value" }
+    puts "wake_error_pct = [blocks::error_pct [dict get $model wake_us] $long_us]"
+    puts "pulse_error_pct = [blocks::error_pct [dict get $model pulse_release_us] $pulse_us]"
+    puts "release_error_mv = [blocks::error_mv [dict get $model release_vreg_v] $release_vreg]"
+    puts "assert_error_mv = [blocks::error_mv [dict get $model assert_vreg_v] $assert_vreg]"
+}

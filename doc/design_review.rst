@@ -254,7 +254,7 @@ The LDO's change (first-stage output held on the boost replica at 5 nA in power-
    * - The fast mode follows rst, so a dip that leaves rst low recovers at the slow rate, and a start-up ramp may overshoot when the LDO leaves dropout.
      - minor
      - An adaptive tail from the first stage's own imbalance.
-     - Startup bench at ss_cold reads vreg 1.360 V in case 3 (pending ``ldo_startup_vreg``); the carrier gap at ff_hot (pending ``gap_vreg_ff_hot``).
+     - Startup bench at ss_cold reads vreg 1.362 V in case 3 with the earlier 1 uA bleed and 100 nA tail, and 1.231 V with 0.2 uA and 40 nA (``signoff sim signoff/junco_wake.toml startup --corner ss_cold``, 2026-12-24); the carrier gap at ff_hot (pending ``gap_vreg_ff_hot``).
    * - Phase margin falls while rst is high and may ring at the switch-over.
      - minor
      - A bleed from the reference that tracks the tail, switched after the tail.

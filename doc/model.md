@@ -96,7 +96,7 @@ After the 1 us power-down both release rst_n once, 1.65, 1.95 and 1.35 us after 
 
 ## Planted fault
 
-The fault boost_quarter draws the LDO's boost pull-down MBS at a quarter of its width. On transistors the wake then takes 11.32, 14.39 and 8.51 us at tt, ss_cold and ff_hot, inside the 20 us limit, so the row wake still passes and the fault stands as a listed miss. The model reads the weaker boost from its LDO run and gives 11.46, 14.13 and 9.54 us (`signoff sim signoff/junco_wake.toml wake --corner CORNER` on a patched copy, 2026-12-24).
+The fault boost_quarter draws the LDO's boost pull-down MBS at a quarter of its width. On transistors the wake then takes 14.4, 18.3 and 11.3 us at tt, ss_cold and ff_hot, inside the 20 us limit, so the row wake still passes and the fault stands as a listed miss. The model reads the weaker boost from its LDO run and gives 17.1 and 18.2 us at tt and ss_cold, and at ff_hot it never releases reset, so the model's rows have no value there (`signoff sim signoff/junco_wake.toml wake --corner CORNER` on a patched copy, 2026-12-24, on the LDO with 40 nA of raised tail and a 0.2 uA bleed).
 
 ## Limits of the model
 

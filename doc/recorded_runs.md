@@ -133,7 +133,7 @@ Awake and loaded, then, a step to 0 dBm carries the rail 40 mV above its 1.40 V 
 
 ## Wake bench waveform
 
-The wake bench (`make wake-waveform`, tt, 2026-12-24 at 15:55 UTC, on the LDO that holds its amplifier through a power-down) forces the rail to 1.5 V through 10 Ohm and has no carrier. It gave wake_us = 3.26 us and vreg_peak_v = 1.195 V. Reset is released at 5.27 us with vreg at 1.130 V. vreg then rises to about 1.15 V, sags to 1.096 V at 17.1 us and stays below 1.14 V until 34.5 us, then approaches its trimmed level slowly (1.182 V at 60 us). This is pending item wake_release_below_window. vreg is pulled to about -0.01 V just after pd falls, before the pass device turns on.
+The wake bench (`make wake-waveform`, tt, 2026-12-24 at 17:20 UTC, on the LDO as it now stands: amplifier held through a power-down, 40 nA more tail and a 0.2 uA bleed while rst is high, 0.74 pF across the divider's top leg) forces the rail to 1.5 V through 10 Ohm and has no carrier. It gave wake_us = 3.37 us and vreg_peak_v = 1.195 V. Reset is released at 5.39 us with vreg at 1.115 V, vreg enters the window at 6.48 us and reaches 1.17 V at 11.8 us and 1.194 V at 60 us. vreg is pulled to about -0.02 V just after pd falls, before the pass device turns on. With the earlier 1 pF across the top leg vreg sagged to 1.096 V after the release and stayed below 1.14 V for 29 us (note 'LDO: vreg sags after the wake's release').
 
 ![Wake bench at tt](wake.png)
 
