@@ -262,7 +262,7 @@ The LDO's change (first-stage output held on the boost replica at 5 nA in power-
    * - The reset state draws 1.1 to 2.1 uA more from vrect, which deepens the rail's dip on a wake in the field. At -10 dBm with pd low from an empty rail, or after vreg collapses in the field, the extra 1.2 uA (tt) holds the rail near 1.0 V and reset is never released.
      - serious
      - The raised tail is 40 nA and the bleed 0.2 uA, which draw 0.29 uA more than the awake state at tt. Phase margin while rst is high at a 0.2 uA load falls to 44.5, 48.2 and 39.8 degrees.
-     - Logic bench at tt (0 failed checks on both views, 12 with the earlier draw); note 'LDO reset draw against the field at -10 dBm'. ``make field-wake`` at tt on the held LDO: 94 mV dip with the earlier draw. The transistor run of the power-up stall was not kept and has not been run with the smaller draw.
+     - Logic bench at tt (0 failed checks on both views, 12 with the earlier draw); note 'LDO reset draw against the field at -10 dBm'. ``make field-wake`` at tt: 94 mV dip with the earlier draw, 88 mV with the smaller one. The transistor run of the power-up stall was not kept and has not been run with the smaller draw.
    * - The 5 nA hold may lose to leakage and mismatch at ff_hot.
      - minor
      - Longer cut switches, or a 20 nA hold.

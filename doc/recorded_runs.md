@@ -42,29 +42,29 @@ For comparison the same bench at 915 MHz gives +0.209 uA at tt, -0.207 uA at ss_
 
 ## Carrier gap of 13 us at -10 dBm
 
-Run at tt on 2026-12-24 (`make carrier-gap`), again at 16:10 UTC on the LDO that holds its amplifier through a power-down and bleeds 1 uA while reset is asserted. The carrier stops at 4 us and returns at 17 us. Output of the gap segment is on the same grid, with a step of at most 2 ns. The figures were taken again from the run's raw files with SIGNOFF_RESUME once the windows were put on the output grid.
+Run at tt on 2026-12-24 (`make carrier-gap`), again at 17:27 UTC on the LDO as it now stands (amplifier held through a power-down, 40 nA more tail and a 0.2 uA bleed while reset is asserted, 0.74 pF across the divider's top leg). The carrier stops at 4 us and returns at 17 us. Output of the gap segment is on the same grid, with a step of at most 2 ns.
 
 | Figure | Value |
 |---|---|
-| Held rail balance before the release, two windows | +0.210, +0.211 uA |
+| Held rail balance before the release, two windows | +0.209, +0.210 uA |
 | Rail trend before the gap, last 200 ns less the 200 ns before | +0.078 mV, alive |
 | Rail when the carrier stops | 1.4004 V |
-| Rail lowest, at 17.01 us | 1.3413 V (59 mV drop) |
-| vreg lowest and highest from 4 us to the end | 1.1426 V and 1.1850 V |
-| rst_n lowest from 4 us to the end | 1.1426 V, released throughout |
-| Rail at the end (21 us) | 1.3446 V |
-| Rail trend at the end, 200 ns windows | +0.082 mV, alive |
-| vreg over the last 400 ns | 1.1486 to 1.1497 V |
+| Rail lowest, at 17.01 us | 1.3414 V (59 mV drop) |
+| vreg lowest and highest from 4 us to the end | 1.1412 V and 1.1848 V |
+| rst_n lowest from 4 us to the end | 1.1412 V, released throughout |
+| Rail at the end (21 us) | 1.3447 V |
+| Rail trend at the end, 200 ns windows | +0.084 mV, alive |
+| vreg over the last 400 ns | 1.1468 to 1.1479 V |
 
-vreg holds and reset stays released. The macro takes its 2.5 uA from cstore through the gap, so the rail falls at 4.5 mV/us, and vreg follows it from about 4.5 us on because the LDO is close to dropout at 1.40 V. vreg's lowest, 1.1426 V, is only 2.6 mV inside the window. When the carrier returns the rail rises again at about 0.4 mV/us, the rate of the held balance at 1.40 V, so the 59 mV would take some 150 us to come back.
+vreg holds and reset stays released. The macro takes its 2.5 uA from cstore through the gap, so the rail falls at 4.5 mV/us, and vreg follows it from about 4.5 us on because the LDO is close to dropout at 1.40 V. vreg's lowest, 1.1412 V, is only 1.2 mV inside the window (1.1425 V with the earlier LDO). When the carrier returns the rail rises again at about 0.4 mV/us, the rate of the held balance at 1.40 V, so the 59 mV would take some 150 us to come back.
 
 ![Carrier gap at tt](carrier_gap.png)
 
-At the outer corners -10 dBm does not keep the macro alive (doc/sensitivity.md), so the gap there was run at a source power where it is alive, with `make carrier-gap RUN_CORNERS=C FIELD_AT=--at=prf_dbm=P`. The ss_cold and ff_hot runs were made on the LDO before that change and have not been run again. The LDO's change acts only in power-down and while reset is asserted, and tt moved by 0.1 mV.
+At the outer corners -10 dBm does not keep the macro alive (doc/sensitivity.md), so the gap there was run at a source power where it is alive, with `make carrier-gap RUN_CORNERS=C FIELD_AT=--at=prf_dbm=P`. The ss_cold and ff_hot runs were made on the LDO before that change and have not been run again. At tt the LDO's changes moved vreg's lowest by 1.3 mV.
 
 | Corner and power | Balance before (uA) | Rail drop (mV) | vreg lowest (V) | rst_n lowest (V) | Rail at the end (V) | Trend at the end (mV) | Alive at the end |
 |---|---|---|---|---|---|---|---|
-| tt, -10 dBm | +0.211 | 59.0 | 1.1426 | 1.1426 | 1.3446 | +0.082 | yes |
+| tt, -10 dBm | +0.210 | 58.9 | 1.1412 | 1.1412 | 1.3447 | +0.084 | yes |
 | ss_cold, -9.5 dBm | +0.268 | 57.5 | 1.1593 | 1.1593 | 1.3469 | +0.107 | yes |
 | ff_hot, -9 dBm | +0.095 | 62.1 | 1.1255 | 1.1255 | 1.3412 | +0.086 | no, vreg 1.133 V |
 
@@ -72,20 +72,19 @@ Reset stays released and the rail recovers at every corner. At ff_hot vreg leave
 
 ## Wake in the field at -10 dBm
 
-Run at tt on 2026-12-24 at 16:14 UTC (`make field-wake`), on the LDO that holds its amplifier through a power-down and raises its tail and bleeds 1 uA while reset is asserted. The macro settles in power-down, pd falls from 1.40 V at 3.0 us with a 10 ns edge, and the run ends at 10 us.
+Run at tt on 2026-12-24 at 17:30 UTC (`make field-wake`), on the LDO as it now stands (amplifier held through a power-down, 40 nA more tail and a 0.2 uA bleed while reset is asserted, 0.74 pF across the divider's top leg). The macro settles in power-down, pd falls from 1.40 V at 3.0 us with a 10 ns edge, and the run ends at 10 us.
 
 | Figure | Value |
 |---|---|
 | Held rail balance in power-down, two windows | +2.476, +2.477 uA |
 | Rail when pd falls | 1.4021 V |
-| Rail lowest, 4.13 us after pd falls | 1.3084 V (94 mV dip) |
-| Reset released after pd falls | 3.74 us |
-| vreg lowest after pd falls | -0.014 V |
-| vreg highest after pd falls | 1.1187 V |
-| vreg at the end | 1.1001 V |
-| Rail trend at the end, 200 ns windows | +0.328 mV |
+| Rail lowest, 5.33 us after pd falls | 1.3144 V (88 mV dip) |
+| Reset released after pd falls | 3.89 us |
+| vreg lowest after pd falls | -0.022 V |
+| vreg at the end, and its highest | 1.1314 V |
+| Rail trend at the end, 200 ns windows | +0.066 mV |
 
-The wake itself works, and reset is released 3.74 us after pd falls. Charging creg takes its charge mostly from cstore, so the rail dips by 94 mV. vreg peaks at 1.119 V and is at 1.100 V when the run ends, below the 1.14 V window, so the run is not alive at its end. Before the LDO's change the same run released reset 5.56 us after pd falls, with an 83 mV dip and vreg at 1.0996 V at the end.
+The wake itself works, and reset is released 3.89 us after pd falls. Charging creg takes its charge mostly from cstore, so the rail dips by 88 mV. vreg is still rising at 1.131 V when the run ends, below the 1.14 V window, so the run is not alive at its end. With the LDO's earlier reset state (100 nA more tail and a 1 uA bleed) and 1 pF across the top leg the same run released reset after 3.74 us with a 94 mV dip and vreg at 1.100 V at the end, and before the LDO held its amplifier through a power-down after 5.56 us with an 83 mV dip and vreg at 1.0996 V.
 
 In the field a tag in power-down draws so little that the rail climbs at about 4.6 mV/us at -10 dBm, so a later wake starts from a higher rail. The same run from a rail held at 1.50 V (`make field-wake FIELD_AT=--at=rail_v=1.5 FIELD_NAME=-1v5`, tt, 2026-12-24) gave these figures, both on the LDO before its change.
 
@@ -101,7 +100,7 @@ In the field a tag in power-down draws so little that the rail climbs at about 4
 
 At ff_hot the wake was run at -9 dBm, where the macro is alive (`make field-wake RUN_CORNERS=ff_hot FIELD_AT=--at=prf_dbm=-9 FIELD_NAME=-9dbm`, 2026-12-24, on the LDO before its change). From a 1.40 V rail (held balance +2.417 uA in power-down) reset is released 4.17 us after pd falls, the rail dips by 75 mV to 1.327 V, vreg is pulled to -0.079 V at first, and vreg is at 1.000 V when the run ends, rising with the rail at +0.074 mV over the last 200 ns.
 
-vreg ends at 1.10 V from either rail at tt, and again on the changed LDO, so the low vreg at the end is mostly the LDO's slow approach after boost, which the forced-rail wake bench below shows too. From 1.40 V the dipped rail also keeps the LDO in dropout. Note 'LDO: wake on the carrier at the sensitivity point' gives both causes.
+vreg ends at 1.10 V from either rail at tt on the earlier LDOs and at 1.131 V on the present one, so the low vreg at the end is mostly the LDO's slow approach after boost, which the forced-rail wake bench below shows too. From 1.40 V the dipped rail also keeps the LDO in dropout. Note 'LDO: wake on the carrier at the sensitivity point' gives both causes.
 
 ![Wake on the carrier at tt](wake_field.png)
 
