@@ -205,7 +205,7 @@ Cases found once the macro's rows ran on the extracted multiplier and limiter, b
      - serious
      - None yet.
      - ``make carrier-gap`` at ff_hot; note 'LDO: vreg leaves the window in a carrier gap at ff_hot'.
-   * - A wake in the field at the sensitivity point charges creg from cstore and dips the rail by 83 mV into the LDO's dropout, and reset is released with vreg at 1.10 V.
+   * - A wake in the field at the sensitivity point charges creg from cstore and dips the rail by 83 mV into the LDO's dropout, and reset is released with vreg at 1.10 V. On the LDO as it now stands the dip is 88 mV and vreg is 1.131 V, still rising, 7 us after pd falls.
      - serious
      - None yet.
      - ``make field-wake``; note 'LDO: wake on the carrier at the sensitivity point'.
