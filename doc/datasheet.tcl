@@ -3,6 +3,8 @@
 #   tclsh doc/datasheet.tcl BUILD "RUN"
 # BUILD holds signoff/NAME/spec/table.md and values.csv; RUN names the run that made them.
 
+source [file join [file dirname [file normalize [info script]]] .. bench lib spice.tcl]
+
 namespace eval datasheet {
     variable configs {junco_wake multiplier limiter}
 
@@ -31,12 +33,7 @@ namespace eval datasheet {
 # CONFIGURATION ROWS
 # Name and words of every [[spec]] of a configuration and of the files it includes, in order.
 proc datasheet::spec_rows {path} {
-    if {![file readable $path]} {
-        error "no configuration $path"
-    }
-    set stream [open $path]
-    set text [read $stream]
-    close $stream
+    set text [spice::read_file $path]
     set rows {}
     set root [file dirname [file dirname $path]]
     if {[regexp -line {^include\s*=\s*"([^"]+)"} $text -> included]} {
@@ -190,23 +187,13 @@ proc datasheet::lines {config rows table values} {
     return $lines
 }
 
-proc datasheet::slurp {path} {
-    if {![file readable $path]} {
-        error "missing $path"
-    }
-    set stream [open $path]
-    set text [read $stream]
-    close $stream
-    return $text
-}
-
 proc datasheet::results {root build} {
     variable configs
     set lines [list "| Row | Condition | Limit | Min | Typ | Max | Unit | Source | Status |" "|---|---|---|---|---|---|---|---|---|"]
     foreach config $configs {
         set spec [file join $build signoff $config spec]
-        set table [read_table [slurp [file join $spec table.md]]]
-        set values [read_values [slurp [file join $spec values.csv]]]
+        set table [read_table [spice::read_file [file join $spec table.md]]]
+        set values [read_values [spice::read_file [file join $spec values.csv]]]
         set rows [spec_rows [file join $root signoff $config.toml]]
         lappend lines {*}[lines $config $rows $table $values]
     }
@@ -221,7 +208,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     }
     lassign $argv build run
     set root [file dirname [file dirname [file normalize [info script]]]]
-    set template [datasheet::slurp [file join $root doc datasheet.in]]
+    set template [spice::read_file [file join $root doc datasheet.in]]
     set text [string map [list @RESULTS@ [datasheet::results $root $build] @RUN@ $run] $template]
     set stream [open [file join $root doc datasheet.md] w]
     puts -nonewline $stream $text

@@ -2,7 +2,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root doc datasheet.tcl]
 
 proc datasheet_case {name} {
-    datasheet::slurp [case_file $name]
+    spice::read_file [case_file $name]
 }
 
 # READING

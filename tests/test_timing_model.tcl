@@ -39,32 +39,26 @@ case timing_model_held_level {
     expect_near [spice::get $figures release_vreg_v] 1.105 0.005 "vreg at release"
 }
 
+# A copy of the parameter file with one change, which the model must refuse.
+proc timing_variant {name text} {
+    set path [file join $::timing_dir $name.txt]
+    set handle [open $path w]
+    puts $handle $text
+    close $handle
+    return $path
+}
+
 case timing_model_rejects_garbled_parameters {
     set text [spice::read_file [case_file model_timing.txt]]
-    set missing [file join $::timing_dir missing_key.txt]
-    set handle [open $missing w]
-    puts $handle [regsub -line {^boost_a .*$} $text {}]
-    close $handle
-    expect_error {exec vvp -n $::timing_image +params=$missing +rail_v=1.5}
-    set garbled [file join $::timing_dir garbled.txt]
-    set handle [open $garbled w]
-    puts $handle [regsub -line {^ldo_slow_tau_s .*$} $text {ldo_slow_tau_s 1u}]
-    close $handle
-    expect_error {exec vvp -n $::timing_image +params=$garbled +rail_v=1.5}
-    set no_held [file join $::timing_dir no_held.txt]
-    set handle [open $no_held w]
-    puts $handle [regsub -line {^ldo_held_tau_s .*$} $text {}]
-    close $handle
-    expect_error {exec vvp -n $::timing_image +params=$no_held +rail_v=1.5}
-    set unfraction [file join $::timing_dir unfraction.txt]
-    set handle [open $unfraction w]
-    puts $handle [regsub -line {^ldo_held_fraction .*$} $text {ldo_held_fraction 1.5}]
-    close $handle
-    expect_error {exec vvp -n $::timing_image +params=$unfraction +rail_v=1.5}
-    set swapped [file join $::timing_dir swapped.txt]
-    set handle [open $swapped w]
-    puts $handle [string map {"por_release_v 1.1" "por_release_v 0.8"} $text]
-    close $handle
-    expect_error {exec vvp -n $::timing_image +params=$swapped +rail_v=1.5}
+    set variants [list \
+        missing_key [regsub -line {^boost_a .*$} $text {}] \
+        garbled [regsub -line {^ldo_slow_tau_s .*$} $text {ldo_slow_tau_s 1u}] \
+        no_held [regsub -line {^ldo_held_tau_s .*$} $text {}] \
+        unfraction [regsub -line {^ldo_held_fraction .*$} $text {ldo_held_fraction 1.5}] \
+        swapped [string map {"por_release_v 1.1" "por_release_v 0.8"} $text]]
+    foreach {name variant} $variants {
+        set path [timing_variant $name $variant]
+        expect_error {exec vvp -n $::timing_image +params=$path +rail_v=1.5}
+    }
     expect_error {exec vvp -n $::timing_image +rail_v=1.5}
 }
