@@ -47,7 +47,7 @@ The trim code is chosen at each process corner at 27 C and held across temperatu
 
 ## Results
 
-The table holds every row of the sign-off configurations with its lowest, typical and highest figure over the corners (the mismatch rows over their 30 samples at ss_cold, whose typical figure is the mean). It was generated from the clean-clone CI of c58e41f on 2026-12-24 (.ci/run, that is signoff run of every configuration). A row measured at one corner only gives the same figure in every column, or none as typical where that corner is not tt.
+The table holds every row of the sign-off configurations with its lowest, typical and highest figure over the corners (the mismatch rows over their 30 samples at ss_cold, whose typical figure is the mean). It was generated from the clean-clone CI of commit b5dfcc7 on 2026-12-24 (.ci/run, 26 minutes on 8 cores, 136.1 core-minutes), which runs signoff run on every configuration. A row measured at one corner only gives the same figure in every column, or none as typical where that corner is not tt.
 
 The source says what was simulated. On the macro the multiplier and the limiter are their extracted layouts, with the p-well junctions that Magic cannot see added from the kit's law, and the reference, LDO, POR and control logic are schematics with estimated junction and wire capacitances. The model rows compare the real-number model with transistor runs at the same corner. Rows marked missed stand in `signoff/pending` with their reason and best figure.
 
@@ -55,19 +55,19 @@ The source says what was simulated. On the macro the multiplier and the limiter 
 |---|---|---|---|---|---|---|---|---|
 | sensitivity_vreg_low | VREG lowest, -10 dBm, 2 uA load | at least 1.14 | 1.166 | 1.185 | 1.206 | V | schematic, multiplier and limiter extracted | met |
 | sensitivity_vreg_high | VREG highest, -10 dBm, 2 uA load | at most 1.26 | 1.166 | 1.185 | 1.206 | V | schematic, multiplier and limiter extracted | met |
-| sensitivity_rail | rail mean, last 50 cycles less the 50 before, -10 dBm | at least 0 | -0.035 | 0.022 | 0.022 | mV | schematic, multiplier and limiter extracted | missed |
+| sensitivity_rail | rail mean, last 50 cycles less the 50 before, -10 dBm | at least 0 | -0.034 | 0.022 | 0.022 | mV | schematic, multiplier and limiter extracted | missed |
 | function_typical | whole macro alive at -10 dBm (VREG in window, rail held, reset released), typical | at least 1 | 1 | 1 | 1 |  | schematic, multiplier and limiter extracted | met |
 | function | whole macro alive at -10 dBm (VREG in window, rail held, reset released) | at least 1 | 0 | 1 | 1 |  | schematic, multiplier and limiter extracted | missed |
 | sensitivity_stretch | whole macro alive at -13 dBm, typical | at least 1 | 0 | 0 | 0 |  | schematic, multiplier and limiter extracted | missed (stretch) |
 | efficiency | multiplier efficiency at 1.5 V into 150 kohm | at least 10 | - | - | - | % | extracted, multiplier alone | no value |
 | efficiency_stretch | multiplier efficiency at 1.5 V into 150 kohm, typical | at least 20 | - | - | - | % | extracted, multiplier alone | no value |
-| limiter | rail highest at 0 dBm, macro powered down and unloaded | at most 1.95 | 1.362 | 1.625 | 1.641 | V | schematic, multiplier and limiter extracted | met |
-| mismatch_vreg | VREG error after trim, 1.40 V rail, 2 uA load, 30 samples | at most 5 | 0.1602 | 1.162 | 2.328 | % | schematic, multiplier and limiter extracted | met |
+| limiter | rail highest at 0 dBm, macro powered down and unloaded | at most 1.95 | 1.361 | 1.631 | 1.651 | V | schematic, multiplier and limiter extracted | met |
+| mismatch_vreg | VREG error after trim, 1.40 V rail, 2 uA load, 30 samples | at most 5 | 0.1596 | 1.163 | 2.328 | % | schematic, multiplier and limiter extracted | met |
 | mismatch_reset | reset released, 1.40 V rail, 2 uA load, 30 samples | at least 1 | 1 | 1 | 1 |  | schematic, multiplier and limiter extracted | met |
-| quiescent | quiescent current from a 1.5 V rail, limiter and reference included | at most 2.5 | 0.4859 | 0.4859 | 0.4859 | uA | schematic, multiplier and limiter extracted | met |
+| quiescent | quiescent current from a 1.5 V rail, limiter and reference included | at most 2.5 | 0.4858 | 0.4858 | 0.4858 | uA | schematic, multiplier and limiter extracted | met |
 | powerdown | power-down current from a 1.65 V rail, limiter and reference included | at most 0.5 | 0.1935 | 0.2274 | 0.304 | uA | schematic, multiplier and limiter extracted | met |
-| wake | reset release after power-down is lifted, 1.5 V rail | at most 20 | 2.504 | 3.261 | 4.121 | us | schematic, multiplier and limiter extracted | met |
-| ldo_stability | LDO loop phase margin, worst over 0.2 uA and 2 uA loads | at least 45 | 55.41 | 61.76 | 65.61 | deg | schematic, multiplier and limiter extracted | met |
+| wake | reset release after power-down is lifted, 1.5 V rail | at most 20 | 2.537 | 3.375 | 4.324 | us | schematic, multiplier and limiter extracted | met |
+| ldo_stability | LDO loop phase margin, worst over 0.2 uA and 2 uA loads | at least 45 | 53.45 | 59.49 | 63.01 | deg | schematic, multiplier and limiter extracted | met |
 | limiter_stability | limiter loop phase margin, worst over 10 uA to 1 mA of clamp current | at least 45 | 67.85 | 71.03 | 72.98 | deg | schematic, multiplier and limiter extracted | met |
 | reference_startup | reference starts and reset releases after rail ramps of 1 us and 100 us | at least 1 | 1 | 1 | 1 |  | schematic, multiplier and limiter extracted | met |
 | model_agreement | model input power against extracted transistors, 1.5 V into 150 kohm | at most 1.5 | - | - | - | dB | model against the extracted multiplier | no value |
@@ -76,14 +76,14 @@ The source says what was simulated. On the macro the multiplier and the limiter 
 | flow_violations | routing and DRC violations of the control logic | at most 0 | 0 | 0 | 0 |  | routed gate netlist | met |
 | flow_setup | worst setup slack, slow and fast corners, 5% derate | at least 0 | 9.13 | 9.13 | 9.13 | ns | routed gate netlist | met |
 | flow_hold | worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.33 | 0.33 | 0.33 | ns | routed gate netlist | met |
-| wake_peak | highest vreg on wake and after a 1 us power-down pulse with creg charged, 1.5 V rail | at most 1.26 | 1.178 | 1.195 | 1.215 | V | schematic, multiplier and limiter extracted | met |
+| wake_peak | highest vreg on wake and after a 1 us power-down pulse with creg charged, 1.5 V rail | at most 1.26 | 1.178 | 1.195 | 1.247 | V | schematic, multiplier and limiter extracted | met |
 | wake_reset_once | assertions of rst_n after its first release, on wake and after a 1 us power-down pulse with creg charged, 1.5 V rail | at most 0 | 0 | 0 | 0 |  | schematic, multiplier and limiter extracted | met |
-| mismatch_sigma | sigma of VREG after trim over the mismatch samples, 1.40 V rail, 2 uA load | at most 13.2 | 8.238 | - | 8.238 | mV | schematic, multiplier and limiter extracted | met |
-| limiter_overshoot | rail highest while an empty cstore is charged from 5 uA, macro awake and loaded | at most 1.95 | 1.807 | 1.868 | 1.941 | V | schematic, multiplier and limiter extracted | met |
-| limiter_recovery | rail lowest after a feed of 100 uA into the clamp drops to a weak one (2.02 V behind 41 kOhm), macro awake and loaded | at least 1.4 | 1.536 | 1.548 | 1.548 | V | schematic, multiplier and limiter extracted | met |
-| model_wake | model wake time against the transistors', difference over the transistors' time, 1.5 V rail | at most 20 | 5.212 | 5.478 | 263.2 | % | model against the schematic | missed |
-| model_release | vreg at the POR's release during the wake, model against transistors, 1.5 V rail | at most 30 | 5.4 | 52.55 | 52.55 | mV | model against the schematic | missed |
-| model_assert | vreg at the POR's assert after the supply is cut, model against transistors, 1.5 V rail | at most 30 | 3.9 | 5.132 | 6.014 | mV | model against the schematic | met |
+| mismatch_sigma | sigma of VREG after trim over the mismatch samples, 1.40 V rail, 2 uA load | at most 13.2 | 8.237 | - | 8.237 | mV | schematic, multiplier and limiter extracted | met |
+| limiter_overshoot | rail highest while an empty cstore is charged from 5 uA, macro awake and loaded | at most 1.95 | 1.805 | 1.869 | 1.924 | V | schematic, multiplier and limiter extracted | met |
+| limiter_recovery | rail lowest after a feed of 100 uA into the clamp drops to a weak one (2.02 V behind 41 kOhm), macro awake and loaded | at least 1.4 | 1.535 | 1.547 | 1.547 | V | schematic, multiplier and limiter extracted | met |
+| model_wake | model wake time against the transistors', difference over the transistors' time, 1.5 V rail | at most 20 | 5.253 | 5.253 | 9.021 | % | model against the schematic | met |
+| model_release | vreg at the POR's release during the wake, model against transistors, 1.5 V rail | at most 30 | 2.422 | 3.457 | 7.118 | mV | model against the schematic | met |
+| model_assert | vreg at the POR's assert after the supply is cut, model against transistors, 1.5 V rail | at most 30 | 4.14 | 5.365 | 6.595 | mV | model against the schematic | met |
 | model_held | model rail current at -10 dBm into a held 1.40 V against the extracted multiplier, difference over the transistors' current | at most 20 | 2.025 | 2.025 | 11.24 | % | model against the extracted multiplier | met |
 | held_rail | current into a rail held at 1.40 V, -10 dBm through the held L-network | at least 2.5 | 2.132 | 2.573 | 2.573 | uA | extracted, multiplier alone | missed |
 | onset | rail at 1 uA of clamp current, limiter alone on a slow ramp with vref at 0.6 V | at least 1.65, at most 1.95 | 1.803 | 1.803 | 1.804 | V | extracted, limiter alone | met |

@@ -33,26 +33,26 @@ The reset test drives pd high on the lone instance with every mix of 0, 1 and un
 
 ### Results
 
-`signoff sim signoff/junco_wake.toml logic --corner tt` on 2026-12-24 gave these figures from the model, with its parameters characterised at tt on the LDO as it now stands: its amplifier held through a power-down, 40 nA more tail and a 0.2 uA bleed on vreg while rst is high, and the 0.74 pF feed-forward capacitor (note 'LDO: vreg sags after the wake's release'). The RTL and the gate netlist gave the same figures.
+The logic bench in the clean-clone CI of commit b5dfcc7 (2026-12-24) gave these figures from the model, with its parameters characterised at tt on the LDO as it now stands: its amplifier held through a power-down, 40 nA more tail and a 0.2 uA bleed on vreg while rst is high, and the 0.74 pF feed-forward capacitor (note 'LDO: vreg sags after the wake's release'). The RTL and the gate netlist gave the same times.
 
 | Figure | RTL | Gate netlist |
 |---|---|---|
-| checks | 72,893 | 72,895 |
+| checks | 72,883 | 72,882 |
 | failed checks | 0 | 0 |
 | unknown outputs | 0 | 0 |
 | reference start after the carrier comes on | 209.8 us | 209.8 us |
-| reset release after pd falls, wake in the field | 3.55 us | 3.55 us |
+| reset release after pd falls, wake in the field | 3.56 us | 3.56 us |
 | first reset release after the 1 us power-down | 1.45 us | 1.45 us |
 | reset release after the long power-down | 3.21 us | 3.21 us |
-| reset release after the falling vreg | 278.8 us | 278.8 us |
+| reset release after the falling vreg | 278.5 us | 278.5 us |
 | reset after the field is lost | 55.2 us | 55.2 us |
-| reset release on a power-up with pd low | 349.6 us | 349.6 us |
+| reset release on a power-up with pd low | 349.7 us | 349.7 us |
 
 With the LDO's earlier reset state (100 nA more tail and a 1 uA bleed), which drew about 1.2 uA more than the awake state, the falling vreg and the power-up with pd low failed three checks each on both views. The rail stalled near 1.0 V with vreg at 0.98 V, because the field at -10 dBm spares only about 0.8 uA over the awake draw near the POR's release rail (note 'LDO reset draw against the field at -10 dBm'). The smaller tail and bleed draw 0.29 uA (iq_reset_a at tt), and both sequences pass.
 
 Before the LDO held its amplifier through a power-down, the short power-down failed instead. rst_n was released and then asserted again, boost came on and vreg left its window, because the LDO restarted from the rail. The same order of events was seen on transistors.
 
-With the LDO before that change, the planted fault boost_past_vreg_hi raised the count to 728 on each view, with two rows of the truth table among them. CI runs it on every landing (fault boost_past_vreg_hi of the macro's configuration).
+With the LDO before that change, the planted fault boost_past_vreg_hi raised the count to 728 on each view, with two rows of the truth table among them. CI runs it on every landing (fault boost_past_vreg_hi of the macro's configuration), where the logic bench catches it.
 
 ## OpenROAD flow
 

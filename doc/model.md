@@ -84,15 +84,15 @@ The wake bench (bench/wake.tcl) runs the model with wake_ctrl beside its transis
 
 | Corner | Wake, model (us) | Wake, transistors (us) | Release, model (V) | Release, transistors (V) | Assert, model (V) | Assert, transistors (V) |
 |---|---|---|---|---|---|---|
-| tt | 3.44 | 3.26 | 1.121 | 1.130 | 1.082 | 1.087 |
-| ss_cold | 4.34 | 4.12 | 1.197 | 1.202 | 1.092 | 1.098 |
-| ff_hot | 2.69 | 2.50 | 1.025 | 1.039 | 1.039 | 1.044 |
+| tt | 3.55 | 3.37 | 1.118 | 1.114 | 1.081 | 1.086 |
+| ss_cold | 4.58 | 4.32 | 1.195 | 1.188 | 1.090 | 1.096 |
+| ff_hot | 2.77 | 2.54 | 1.030 | 1.027 | 1.039 | 1.043 |
 
-Figures from `signoff sim signoff/junco_wake.toml wake --corner CORNER` on 2026-12-24, model against the schematic of the reference, LDO, POR and wake_ctrl with the extracted multiplier and limiter. The wake differs by 5.5, 5.2 and 7.5 %, the release level by 8.4, 5.4 and 13.6 mV and the assert level by 5.1, 6.0 and 4.1 mV at tt, ss_cold and ff_hot.
+Figures from the wake bench in the clean-clone CI of commit b5dfcc7 (2026-12-24), model against the schematic of the reference, LDO, POR and wake_ctrl with the extracted multiplier and limiter. The wake differs by 5.3, 5.9 and 9.0 %, the release level by 3.5, 7.1 and 2.4 mV and the assert level by 5.4, 6.6 and 4.1 mV at tt, ss_cold and ff_hot.
 
 The rows model_wake, model_release and model_assert hold the model to these figures. The wake may differ by 20 % of the transistors' time, which leaves the 20 us limit far from either. The two levels may differ by 30 mV, a third of the POR's hysteresis.
 
-After the 1 us power-down both release rst_n once, 1.65, 1.95 and 1.35 us after pd falls on transistors at tt, ss_cold and ff_hot, and 1.46, 1.73 and 1.20 us in the model. The model's release there is set by the POR's start time after por_en, while the transistors' LDO also has to bring its pass gate down from the rail. That figure is printed (pulse_release_us, model_pulse_release_us) but has no row.
+After the 1 us power-down both release rst_n once, 1.66, 1.97 and 1.34 us after pd falls on transistors at tt, ss_cold and ff_hot, and 1.46, 1.73 and 1.20 us in the model (same run). The model's release there is set by the POR's start time after por_en, while the transistors' LDO also has to bring its pass gate down from the rail. That figure is printed (pulse_release_us, model_pulse_release_us) but has no row.
 
 ## Planted fault
 
