@@ -201,7 +201,7 @@ Cases found once the macro's rows ran on the extracted multiplier and limiter, b
      - serious
      - None. A network designed at a regional band's centre would serve that band.
      - ``make band-edges`` (doc/recorded_runs.md); note 'Multiplier: band edges at -10 dBm'.
-   * - A 13 us carrier gap at ff_hot (-9 dBm) takes vreg to 1.1255 V, below the window, because the LDO has no headroom at a 1.34 V rail. This reopens the 13 us reader gap that the review of the changed plan found closed, at ff_hot.
+   * - A 13 us carrier gap at ff_hot (-9 dBm) takes vreg to 1.1255 V (1.124 V on the LDO as it now stands), below the window, because the LDO has no headroom at a 1.34 V rail. This reopens the 13 us reader gap that the review of the changed plan found closed, at ff_hot.
      - serious
      - None yet.
      - ``make carrier-gap`` at ff_hot; note 'LDO: vreg leaves the window in a carrier gap at ff_hot'.
@@ -242,7 +242,7 @@ The LDO's change (first-stage output held on the boost replica at 5 nA in power-
    * - The 5 nA hold fixes the first-stage output, not the charge on the Miller capacitor, so after a power-down longer than about 30 us the capacitor holds about 1 V of wrong charge.
      - serious
      - Hold the capacitor's vreg-side plate near 1.2 V during power-down and boost.
-     - Row ``wake`` (long power-down from a settled state) at every corner, 4.1 us worst. Power-downs between 20 us and the settled state not run.
+     - Row ``wake`` (long power-down from a settled state) at every corner, 4.1 us worst. Scratch copies of the wake bench with power-downs of 20 us and 100 us on the LDO as it now stands (tt and ff_hot, 2026-12-24): released once, 2.78 and 2.33 us, and 3.52 and 2.60 us after pd falls, vreg at most 1.198 V. 1 ms and longer not run.
    * - Boost's pull-down and the fully biased driver may fight at the pass gate.
      - serious
      - Cut the driver during boost, or state a ratio of at least three.

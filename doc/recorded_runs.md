@@ -60,13 +60,13 @@ vreg holds and reset stays released. The macro takes its 2.5 uA from cstore thro
 
 ![Carrier gap at tt](carrier_gap.png)
 
-At the outer corners -10 dBm does not keep the macro alive (doc/sensitivity.md), so the gap there was run at a source power where it is alive, with `make carrier-gap RUN_CORNERS=C FIELD_AT=--at=prf_dbm=P`. The ss_cold and ff_hot runs were made on the LDO before that change and have not been run again. At tt the LDO's changes moved vreg's lowest by 1.3 mV.
+At the outer corners -10 dBm does not keep the macro alive (doc/sensitivity.md), so the gap there was run at a source power where it is alive, with `make carrier-gap RUN_CORNERS=C FIELD_AT=--at=prf_dbm=P`. The ff_hot run was made again at 18:50 UTC on the LDO as it now stands (1.1255 V lowest before). The ss_cold run was made on the LDO before its changes and has not been run again. At tt the LDO's changes moved vreg's lowest by 1.3 mV.
 
 | Corner and power | Balance before (uA) | Rail drop (mV) | vreg lowest (V) | rst_n lowest (V) | Rail at the end (V) | Trend at the end (mV) | Alive at the end |
 |---|---|---|---|---|---|---|---|
 | tt, -10 dBm | +0.210 | 58.9 | 1.1412 | 1.1412 | 1.3447 | +0.084 | yes |
 | ss_cold, -9.5 dBm | +0.268 | 57.5 | 1.1593 | 1.1593 | 1.3469 | +0.107 | yes |
-| ff_hot, -9 dBm | +0.095 | 62.1 | 1.1255 | 1.1255 | 1.3412 | +0.086 | no, vreg 1.133 V |
+| ff_hot, -9 dBm | +0.085 | 62.1 | 1.1240 | 1.1240 | 1.3412 | +0.084 | no, vreg 1.131 V |
 
 Reset stays released and the rail recovers at every corner. At ff_hot vreg leaves the window during the gap and has not come back 4 us after the carrier returns (note 'LDO: vreg leaves the window in a carrier gap at ff_hot').
 
