@@ -10,8 +10,8 @@ While ldo_en is low, MEN1 pulls the amplifier's output (n1) to the rail and MEN2
 
 ## Fix
 
-Not made, since it is in the LDO and wake_ctrl. Boost for a fixed short time after every enable, or boost while por_ok is low whatever vreg_hi says with the clamp on vreg_hi kept for the first wake, would set n1 at once. Keeping n1 off the rail in power-down would cost the power-down current that MEN1 saves.
+Made later in the LDO and described in note 'Reset after a short power-down': n1 is no longer pulled to the rail in power-down but held on the boost replica at 5 nA with the driver cut, and while rst is high the tail is raised (now by 40 nA) and vreg carries a small bleed (now 0.2 uA). The row wake_reset_once counts a second release at every corner and is met.
 
 ## Model
 
-The model carries the restart as a dead time of the LDO after an enable without boost, and it shows the same double release. Its last release comes 15.2 us (tt), 15.7 us (ss_cold) and 35.6 us (ff_hot) after pd falls, because the real restart depends on how far vreg has fallen. No row holds that figure.
+Before that fix the model carried the restart as a dead time of the LDO after an enable without boost, and it showed the same double release. Its last release came 15.2 us (tt), 15.7 us (ss_cold) and 35.6 us (ff_hot) after pd fell, because the real restart depends on how far vreg has fallen.
