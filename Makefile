@@ -12,7 +12,7 @@ NETLISTS := $(patsubst %,build/cells/%.spice,$(CELLS)) build/cells/wake_ctrl.spi
 export TMPDIR := /tmp
 
 .PHONY: all netlists layout logic flow sim test tests signoff stages lnet sensitivity limiter-step crossings \
-	band-edges carrier-gap field-wake field-step wake-waveform plots datasheet clean
+	band-edges carrier-gap field-wake field-step wake-waveform power-sweep plots datasheet clean
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := build/layout/multiplier/multiplier.gds build/layout/limiter.gds
@@ -115,6 +115,14 @@ carrier-gap field-wake field-step: netlists layout
 	  signoff sim $(FIELD) $(subst -,_,$@) -j 1 --corner $$corner $(FIELD_AT) \
 	    --out build/runs/$@-$$corner$(FIELD_NAME) | tee build/runs/$@-$$corner$(FIELD_NAME).log; \
 	done
+
+# Field range: the strong bench from -12 to +10 dBm at every corner, SWEEP_JOBS runs at a time
+SWEEP_CORNERS ?= tt ss_cold ff_hot
+SWEEP_DBM ?= -12 -10 -8 -6 -4 -2 0 2 4 6 8 10
+SWEEP_JOBS ?= 2
+
+power-sweep: netlists layout
+	tclsh bench/power_sweep.tcl "$(SWEEP_CORNERS)" "$(SWEEP_DBM)" $(SWEEP_JOBS) build/runs/power_sweep doc/power_sweep.md
 
 wake-waveform: netlists layout
 	@mkdir -p build/runs

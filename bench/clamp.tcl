@@ -1,9 +1,16 @@
-# Rail at 0 dBm, macro powered down and unloaded: the level that the multiplier and the limiter settle to
+# Rail at 0 dBm, macro powered down and unloaded: the level that the multiplier and the limiter settle to.
+# With the argument awake, the macro runs with pd low, its trim code and the 2 uA load instead.
 
 set root [pwd]
 source [file join $root bench lib spice.tcl]
 source [file join $root bench lib macro.tcl]
 source [file join $root bench lib figures.tcl]
+source [file join $root bench trim.tcl]
+
+set mode [expr {[llength $argv] ? [lindex $argv 0] : "powered_down"}]
+if {$mode ni {powered_down awake}} {
+    error "clamp bench mode '$mode' is neither powered_down nor awake"
+}
 
 set dir $env(SIGNOFF_DIR)
 set prf_dbm [expr {[info exists env(SIGNOFF_PRF_DBM)] ? $env(SIGNOFF_PRF_DBM) : 0}]
@@ -23,10 +30,17 @@ set free_cycles 500
 set trend_time 0.4e-6
 set attempts 2
 
+# MACRO
 set stages [macro::stages [spice::netlist]]
-set circuit [join [list [spice::header] [spice::netlist] [macro::includes] \
-    "xdut rf 0 vrect vreg rst_n pd trim0 trim1 trim2 trim3 junco_wake" \
-    [macro::trim_straps 8] "rpd pd vrect 1k"] \n]
+if {$mode eq "awake"} {
+    set code [trim::search [file join $dir trim]]
+    puts "trim_code = $code"
+    set straps [list [macro::instance] [macro::trim_straps $code] "rpd pd 0 1k"]
+} else {
+    set straps [list "xdut rf 0 vrect vreg rst_n pd trim0 trim1 trim2 trim3 junco_wake" \
+        [macro::trim_straps 8] "rpd pd vrect 1k"]
+}
+set circuit [join [list [spice::header] [spice::netlist] [macro::includes] {*}$straps] \n]
 
 # SETTLED START
 # Powered down with the carrier off, the reference and the limiter settle on the rail held at the
@@ -106,7 +120,10 @@ set extra [list \
     rail_min_v "min v(vrect) from=$judged_start to=$stop" \
     rail_late_v "avg v(vrect) from=$judged_start to=$stop" \
     rail_early_v "avg v(vrect) from=$early_start to=$early_stop" \
-    pin_w "avg v(pin_w) from=$judged_start to=$stop"]
+    pin_w "avg v(pin_w) from=$judged_start to=$stop" \
+    vreg_min_v "min v(vreg) from=$judged_start to=$stop" \
+    vreg_max_v "max v(vreg) from=$judged_start to=$stop" \
+    rst_n_min_v "min v(rst_n) from=$judged_start to=$stop"]
 for {set attempt 1} {$attempt <= $attempts} {incr attempt} {
     set pair [figures::balance_pair $points]
     set rail_start [figures::balance_level {*}$pair]
@@ -115,7 +132,7 @@ for {set attempt 1} {$attempt <= $attempts} {incr attempt} {
     set rail_text "vhold held 0 dc $rail_start\nshold held vrect release 0 hold_switch\n"
     append rail_text "vrelease release 0 pwl(0 1 $release 1 [expr {$release + 100e-12}] 0)\n"
     append rail_text ".model hold_switch sw vt=0.5 vh=0 ron=10 roff=1e12"
-    set judged [held_run judged$attempt $rail_start $rail_text $stop $windows $extra "v(vrect) i(vhold) v(pin_w)"]
+    set judged [held_run judged$attempt $rail_start $rail_text $stop $windows $extra "v(vrect) i(vhold) v(pin_w) v(vreg) v(rst_n)"]
     dict with judged {}
     set offset_mv [figures::level_offset_mv $start_late $slope]
     set settled [expr {[figures::settled $start_early $start_late] && abs($offset_mv) < $figures::level_mv}]
@@ -136,7 +153,13 @@ puts "rail_v = $rail_late_v"
 puts "rail_min_v = $rail_min_v"
 puts "pin_dbm = [figures::dbm $pin_w]"
 puts "settled = $settled"
-if {$settled} {
+if {$mode eq "awake"} {
+    puts "vreg_min_v = $vreg_min_v"
+    puts "vreg_max_v = $vreg_max_v"
+    puts "rst_n_min_v = $rst_n_min_v"
+    puts "rail_max_v = $rail_max_v"
+    puts "alive = [expr {$settled ? [figures::field_alive $vreg_min_v $vreg_max_v $rail_min_v $rail_max_v $rst_n_min_v] : 0}]"
+} elseif {$settled} {
     puts "rail_max_v = $rail_max_v"
 } else {
     puts "error: the judged rail is not settled (held current [figures::microamps $start_late] uA, $offset_mv mV from its level)"

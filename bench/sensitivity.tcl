@@ -54,11 +54,11 @@ proc sensitivity::check {measure power} {
 }
 
 # One figure of the bench's line in the output of signoff sim, which reads
-# "rf CORNER prf_dbm=P: name=value, name=value".
-proc sensitivity::figure {output name} {
+# "BENCH CORNER prf_dbm=P: name=value, name=value".
+proc sensitivity::figure {output name {bench rf}} {
     set values {}
     foreach line [split $output \n] {
-        if {![regexp {^rf \S+ prf_dbm=\S+: (.*)$} $line -> pairs]} {
+        if {![regexp "^[string map {. \\.} $bench] \\S+ prf_dbm=\\S+: (.*)\$" $line -> pairs]} {
             continue
         }
         foreach pair [split $pairs ,] {

@@ -99,6 +99,25 @@ case alive_garbled {
     expect_error { figures::alive 1.15 "" 0.01 1.15 }
 }
 
+# ALIVE IN A STRONG FIELD
+case field_alive_all_inside {
+    expect {[figures::field_alive 1.15 1.25 1.45 1.90 1.15] == 1}
+}
+case field_alive_each_miss {
+    expect {[figures::field_alive 1.13 1.25 1.45 1.90 1.15] == 0} "vreg low"
+    expect {[figures::field_alive 1.15 1.27 1.45 1.90 1.15] == 0} "vreg high"
+    expect {[figures::field_alive 1.15 1.25 1.36 1.38 1.15] == 0} "rail sagging below the range"
+    expect {[figures::field_alive 1.15 1.25 1.45 1.97 1.15] == 0} "rail past the limiter's ceiling"
+    expect {[figures::field_alive 1.15 1.25 1.45 1.90 0.3] == 0} "reset held"
+}
+case field_alive_swapped_extremes {
+    expect_error { figures::field_alive 1.15 1.25 1.90 1.45 1.15 }
+    expect_error { figures::field_alive 1.25 1.15 1.45 1.90 1.15 }
+}
+case field_alive_garbled {
+    expect_error { figures::field_alive 1.15 1.25 "" 1.90 1.15 }
+}
+
 # RESET AND ERRORS
 case released_levels {
     expect {[figures::released 1.19 1.2] == 1}

@@ -5,6 +5,8 @@ namespace eval figures {
     variable vreg_high 1.26
     variable settle_a 20e-9
     variable level_mv 5.0
+    variable rail_low 1.40
+    variable rail_high 1.95
 }
 
 proc figures::number {value what} {
@@ -42,6 +44,26 @@ proc figures::alive {vreg_min_v vreg_max_v rail_rise_mv rst_n_min_v} {
     set held [expr {$rail_rise_mv >= 0}]
     set released [figures::released $rst_n_min_v $vreg_min_v]
     return [expr {$window && $held && $released ? 1 : 0}]
+}
+
+# Alive in a strong field: vreg in its window, the settled rail inside the regulation range and
+# below the limiter's ceiling, and reset released, all over the judged window.
+proc figures::field_alive {vreg_min_v vreg_max_v rail_min_v rail_max_v rst_n_min_v} {
+    variable vreg_low
+    variable vreg_high
+    variable rail_low
+    variable rail_high
+    foreach {value what} [list $vreg_min_v "lowest vreg" $vreg_max_v "highest vreg" \
+            $rail_min_v "lowest rail" $rail_max_v "highest rail"] {
+        figures::number $value $what
+    }
+    if {$vreg_max_v < $vreg_min_v || $rail_max_v < $rail_min_v} {
+        error "a highest figure lies below its lowest (vreg $vreg_min_v to $vreg_max_v V, rail $rail_min_v to $rail_max_v V)"
+    }
+    set window [expr {$vreg_min_v >= $vreg_low && $vreg_max_v <= $vreg_high}]
+    set rail [expr {$rail_min_v >= $rail_low && $rail_max_v <= $rail_high}]
+    set released [figures::released $rst_n_min_v $vreg_min_v]
+    return [expr {$window && $rail && $released ? 1 : 0}]
 }
 
 proc figures::dbm {watts} {

@@ -1,0 +1,37 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root bench power_sweep.tcl]
+
+proc run_text {name} {
+    set handle [open [case_file $name]]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+case sweep_reads_the_strong_line {
+    set result [sweep::read_run [run_text strong_run.txt]]
+    expect {[dict get $result alive] == 1}
+    expect_near [dict get $result rail_v] 1.7213 1e-9 "rail"
+    expect_near [dict get $result vreg_min_v] 1.1931 1e-9 "lowest vreg"
+    expect_near [dict get $result vreg_max_v] 1.2044 1e-9 "highest vreg"
+    expect_near [dict get $result pin_dbm] 2.85 1e-9 "pin power"
+}
+case sweep_row_keeps_lowest_and_highest_apart {
+    set row [sweep::row ff_hot 4 [sweep::read_run [run_text strong_run.txt]]]
+    expect {$row eq "| ff_hot | 4 | 1 | 1.721 | 1.1931 | 1.2044 | 2.85 |"} "got $row"
+}
+case sweep_failed_run_keeps_its_error {
+    set result [sweep::read_run [run_text strong_failed.txt]]
+    expect {[string match "*far outside*" [dict get $result error]]} "got $result"
+    expect {[string match "*bench failed: error: the balance level*" [sweep::row ss_cold -12 $result]]}
+}
+case sweep_missing_figure_fails {
+    expect_error { sweep::read_run "strong tt prf_dbm=0: alive=1, settled=1, rail_v=1.5" }
+}
+case sweep_garbled_alive_fails {
+    set text [string map {alive=1 alive=yes} [run_text strong_run.txt]]
+    expect_error { sweep::read_run $text }
+}
+case sweep_empty_output_is_no_result {
+    expect {[dict exists [sweep::read_run ""] error]}
+}
