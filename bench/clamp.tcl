@@ -24,6 +24,9 @@ set window [expr {$cycles * $period}]
 # The lower level sits just below the rail at ff_hot (1.36 V), so the line to zero is not
 # extrapolated there.
 set levels {1.35 1.65}
+set level_floor 0.8
+set level_ceiling 1.95
+set extra_levels 2
 set balance_cycles 300
 set held_cycles 600
 set free_cycles 500
@@ -88,16 +91,26 @@ proc held_run {name level rail_text stop windows extra_measures saved} {
 # BALANCE AT TWO LEVELS
 # The rail is held at each level in its own run. The held current is positive where the multiplier
 # gives more than the macro takes. The levels only aim the judged run, which shows on its own
-# whether the rail has settled.
+# whether the rail has settled. Far from 0 dBm, where the two levels do not reach the settled one,
+# up to two more levels are held a span further on.
 set points {}
 set stop [expr {$balance_cycles * $period}]
 set windows [list early [expr {$stop - 2 * $window}] [expr {$stop - $window}] late [expr {$stop - $window}] $stop]
-foreach level $levels {
+set span [expr {[lindex $levels 1] - [lindex $levels 0]}]
+while {[llength $levels]} {
+    set levels [lassign $levels level]
     set name [string map {. _} $level]
     set held [held_run balance_$name $level "vhold held 0 dc $level\nrhold held vrect 10" $stop $windows {} i(vhold)]
     puts "balance_${name}_ua = [figures::microamps [dict get $held late]]"
     puts "balance_${name}_early_ua = [figures::microamps [dict get $held early]]"
     lappend points [list $level [dict get $held late]]
+    if {[llength $levels] == 0 && $extra_levels > 0} {
+        set next [figures::next_level $points $span $level_floor $level_ceiling]
+        if {$next ne {}} {
+            lappend levels [format %.4g $next]
+            incr extra_levels -1
+        }
+    }
 }
 
 # JUDGED RUN

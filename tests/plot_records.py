@@ -21,6 +21,9 @@ try:
         elif kind == "stages":
             for name, points in records.stage_curves(text).items():
                 print(name.replace(" ", "_"), *[f"{count} {power}" for count, power in points])
+        elif kind == "field":
+            for corner, points in records.field_range(text).items():
+                print(corner, *[f"{power} {alive} {rail} {vreg}" for power, alive, rail, vreg in points])
         elif kind == "record":
             print(records.netlists(text), records.generated_on(text).replace(" ", "_"))
         else:

@@ -99,6 +99,35 @@ case alive_garbled {
     expect_error { figures::alive 1.15 "" 0.01 1.15 }
 }
 
+# FURTHER HELD LEVELS
+case next_level_none_where_zero_is_bracketed {
+    expect {[figures::next_level {{1.35 4.4e-6} {1.65 -2.7e-6}} 0.3 0.8 1.95] eq {}}
+}
+case next_level_none_within_a_span {
+    # Both negative, the line crosses zero at 1.20 V, within one span below 1.35 V.
+    expect {[figures::next_level {{1.35 -1e-6} {1.65 -3e-6}} 0.3 0.8 1.95] eq {}}
+}
+case next_level_below_a_starved_rail {
+    # Both negative, zero at 0.90 V: one span below, in either order.
+    expect_near [figures::next_level {{1.35 -3e-6} {1.65 -5e-6}} 0.3 0.8 1.95] 1.05 1e-9
+    expect_near [figures::next_level {{1.65 -5e-6} {1.35 -3e-6}} 0.3 0.8 1.95] 1.05 1e-9
+}
+case next_level_above_a_strong_field {
+    # Both positive, zero at 2.55 V: one span above, kept at the ceiling.
+    expect_near [figures::next_level {{1.35 12e-6} {1.65 9e-6}} 0.3 0.8 1.95] 1.95 1e-9
+    expect_near [figures::next_level {{1.35 12e-6} {1.65 9e-6}} 0.3 0.8 2.5] 1.95 1e-9
+    expect_near [figures::next_level {{1.35 12e-6} {1.65 9e-6}} 0.2 0.8 2.5] 1.85 1e-9
+}
+case next_level_kept_at_the_floor {
+    expect_near [figures::next_level {{0.95 -3e-6} {1.25 -5e-6}} 0.3 0.8 1.95] 0.8 1e-9
+    expect {[figures::next_level {{0.8 -2e-6} {1.1 -3e-6} {1.4 -4e-6}} 0.3 0.8 1.95] eq {}}
+}
+case next_level_garbled {
+    expect_error { figures::next_level {{1.35 x} {1.65 -2e-6}} 0.3 0.8 1.95 }
+    expect_error { figures::next_level {{1.35 -2e-6} {1.65 -1e-6}} 0.3 0.8 1.95 }
+    expect_error { figures::next_level {{1.35 -3e-6} {1.65 -5e-6}} 0 0.8 1.95 }
+}
+
 # ALIVE IN A STRONG FIELD
 case field_alive_all_inside {
     expect {[figures::field_alive 1.15 1.25 1.45 1.90 1.15] == 1}

@@ -49,3 +49,13 @@ case "plot records: raw columns without v(), times in microseconds" {
     expect_error {parse raw step_truncated.txt}
     expect_error {parse raw step_garbled.txt}
 }
+
+case "plot records: field range by power, failed runs kept without figures" {
+    set runs [parse field field_range_record.md]
+    expect {[dict get $runs tt] eq {-12.0 0 0.968 0.0287 0.0 1 1.537 1.1886}} "got [dict get $runs tt]"
+    expect {[dict get $runs ff_hot] eq {-2.0 1 1.412 1.161 6.0 None None None}} "got [dict get $runs ff_hot]"
+}
+
+case "plot records: a garbled field range fails" {
+    expect_error { parse field field_range_garbled.md }
+}

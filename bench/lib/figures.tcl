@@ -187,6 +187,37 @@ proc figures::balance_pair {points} {
     return [concat [lindex $points end-1] [lindex $points end]]
 }
 
+# A further held level where the held current keeps its sign across the levels so far and the
+# line through the nearest two puts the settled level more than one span beyond them: one span
+# further on the side of zero, kept within floor and ceiling. Empty where no level is needed or
+# none is left. Points are {volts amps} in any order.
+proc figures::next_level {points span floor ceiling} {
+    foreach {value what} [list $span "level span" $floor "lowest level" $ceiling "highest level"] {
+        figures::number $value $what
+    }
+    if {!($span > 0) || !($ceiling > $floor)} {
+        error "next level needs a positive span and a ceiling above the floor"
+    }
+    lassign [figures::balance_pair $points] low_v low_a high_v high_a
+    if {$low_a >= 0 && $high_a <= 0} {
+        return {}
+    }
+    if {!($high_a < $low_a)} {
+        error "the held current does not fall from $low_v V to $high_v V"
+    }
+    set level [expr {$low_v + $low_a * ($high_v - $low_v) / ($low_a - $high_a)}]
+    if {$level >= $low_v - $span && $level <= $high_v + $span} {
+        return {}
+    }
+    set next [expr {$low_a < 0 ? max($floor, $low_v - $span) : min($ceiling, $high_v + $span)}]
+    foreach point $points {
+        if {abs([lindex $point 0] - $next) < 1e-9} {
+            return {}
+        }
+    }
+    return $next
+}
+
 # Distance in mV from a held level to the settled one, from the held current there and the
 # current's slope against the rail (A/V, negative).
 proc figures::level_offset_mv {held_a slope} {

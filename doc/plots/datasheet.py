@@ -10,7 +10,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from records import RecordError, generated_on, netlists, read_raw, read_trace, sensitivity_runs, stage_curves  # noqa: E402
+from records import RecordError, field_range, generated_on, netlists, read_raw, read_trace, sensitivity_runs, stage_curves  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 DOC = os.path.join(ROOT, "doc")
@@ -48,6 +48,38 @@ def plot_sensitivity(out):
     source = {"extracted": "Extracted", "schematic": "Schematic"}[netlists(text)]
     caption(figure, f"{source} multiplier and limiter, whole macro through the held L-network at 915 MHz, "
             f"2 uA load. make sensitivity, {generated_on(text)} UTC.")
+    figure.savefig(out, dpi=100)
+    plt.close(figure)
+
+
+def plot_field_range(out):
+    text = read(os.path.join(DOC, "power_sweep.md"))
+    runs = field_range(text)
+    figure, (rail_axes, vreg_axes) = plt.subplots(2, 1, figsize=(6, 6), sharex=True)
+    for corner in CORNERS:
+        points = [point for point in runs.get(corner, []) if point[1] is not None]
+        if not points:
+            continue
+        powers, alive, rails, vregs = zip(*points)
+        rail_axes.plot(powers, rails, "-", color=COLOURS[corner], label=corner)
+        vreg_axes.plot(powers, vregs, "-", color=COLOURS[corner], label=corner)
+        for power, live, rail, vreg in points:
+            fill = "full" if live else "none"
+            rail_axes.plot(power, rail, "o", color=COLOURS[corner], fillstyle=fill)
+            vreg_axes.plot(power, vreg, "o", color=COLOURS[corner], fillstyle=fill)
+    for level in (1.40, 1.95):
+        rail_axes.axhline(level, color="black", linewidth=0.8, linestyle=":")
+    for level in (1.14, 1.26):
+        vreg_axes.axhline(level, color="black", linewidth=0.8, linestyle=":")
+    rail_axes.set_ylabel("settled rail (V)")
+    vreg_axes.set_ylabel("lowest vreg (V)")
+    vreg_axes.set_xlabel("available source power (dBm)")
+    for axes in (rail_axes, vreg_axes):
+        axes.grid(True, linewidth=0.3)
+    rail_axes.legend(title="filled: alive")
+    figure.subplots_adjust(bottom=0.16)
+    caption(figure, f"Extracted multiplier and limiter, whole macro awake with the 2 uA load through the held "
+            f"L-network at 915 MHz, settled rail. make power-sweep, {generated_on(text)} UTC.")
     figure.savefig(out, dpi=100)
     plt.close(figure)
 
@@ -113,6 +145,7 @@ def main():
             "Wake bench at tt, rail forced to 1.5 V through 10 Ohm, from a settled power-down, pd falls at 2 us: "
             "schematic reference, LDO, POR and wake_ctrl, extracted limiter, no carrier. make wake-waveform")),
         ("stages.png", plot_stages, ()),
+        ("field_range.png", plot_field_range, ()),
         ("wake_field.png", plot_field, (
             "build/runs/field-wake-tt/spec/field_wake/*/trace.csv",
             [("vrect", "vrect", "-"), ("vreg", "vreg", "-"), ("rst_n", "rst_n", "-"),

@@ -64,6 +64,26 @@ def sensitivity_runs(text):
     return runs
 
 
+def field_range(text):
+    """Per corner, the sweep's runs as (source power in dBm, alive, rail in V, lowest vreg in V), by
+    power, with alive, rail and vreg None where the bench failed."""
+    rows = table_rows(text, "| Corner | Source power")
+    runs = {}
+    for cells in rows[1:]:
+        if len(cells) != 7:
+            raise RecordError(f"garbled row {cells}")
+        corner, power = cells[0], float(cells[1])
+        if cells[2].startswith("bench failed"):
+            runs.setdefault(corner, []).append((power, None, None, None))
+            continue
+        if cells[2] not in ("0", "1"):
+            raise RecordError(f"alive '{cells[2]}' at {corner} {power} dBm is not 0 or 1")
+        runs.setdefault(corner, []).append((power, int(cells[2]), float(cells[3]), float(cells[4])))
+    if not runs:
+        raise RecordError("no corner in the field range table")
+    return {corner: sorted(points) for corner, points in runs.items()}
+
+
 def stage_curves(text):
     """Per column of the sensitivity-point table, the (N, pin power in dBm) pairs that have a value."""
     rows = table_rows(text, "## Sensitivity point")
