@@ -31,7 +31,7 @@ set balance_cycles 300
 set held_cycles 600
 set free_cycles 500
 set trend_time 0.4e-6
-set attempts 2
+set attempts 6
 
 # MACRO
 set stages [macro::stages [spice::netlist]]
@@ -115,8 +115,8 @@ while {[llength $levels]} {
 
 # JUDGED RUN
 # The aimed level is held with the carrier on and then released. The held current there shows
-# how far the level is from the settled one. A level that misses is moved once, on the line
-# through its own held current and the nearer held level across zero.
+# how far the level is from the settled one. A level that misses is moved, on the line through
+# the two held levels nearest zero on either side, which every miss narrows.
 set release [expr {$held_cycles * $period}]
 set stop [expr {($held_cycles + $free_cycles) * $period}]
 set judged_start [expr {$stop - $window}]
@@ -139,7 +139,7 @@ set extra [list \
     rst_n_min_v "min v(rst_n) from=$judged_start to=$stop"]
 for {set attempt 1} {$attempt <= $attempts} {incr attempt} {
     set pair [figures::balance_pair $points]
-    set rail_start [figures::balance_level {*}$pair]
+    set rail_start [figures::aimed_level {*}$pair]
     lassign $pair low_v low_a high_v high_a
     set slope [expr {($high_a - $low_a) / ($high_v - $low_v)}]
     set rail_text "vhold held 0 dc $rail_start\nshold held vrect release 0 hold_switch\n"
@@ -148,7 +148,7 @@ for {set attempt 1} {$attempt <= $attempts} {incr attempt} {
     set judged [held_run judged$attempt $rail_start $rail_text $stop $windows $extra "v(vrect) i(vhold) v(pin_w) v(vreg) v(rst_n)"]
     dict with judged {}
     set offset_mv [figures::level_offset_mv $start_late $slope]
-    set settled [expr {[figures::settled $start_early $start_late] && abs($offset_mv) < $figures::level_mv}]
+    set settled [figures::level_settled $start_early $start_late $offset_mv]
     puts "rail_start_v = $rail_start"
     puts "rail_balance_ua = [figures::microamps $start_late]"
     puts "rail_balance_early_ua = [figures::microamps $start_early]"

@@ -250,3 +250,37 @@ case balance_pair_refused {
     expect_error { figures::balance_pair {{1.30 1e-6} {1.50}} }
     expect_error { figures::balance_pair {{1.30 1e-6} {1.50 x}} }
 }
+
+# SETTLED LEVEL
+case level_settled_near_zero {
+    expect {[figures::level_settled 12e-9 10e-9 0.4] == 1}
+    expect {[figures::level_settled -31e-9 -26e-9 -1.3] == 1}
+}
+case level_settled_each_miss {
+    expect {[figures::level_settled 10e-9 40e-9 0.4] == 0} "held current still moving"
+    expect {[figures::level_settled 12e-9 10e-9 6.0] == 0} "level too far above"
+    expect {[figures::level_settled 12e-9 10e-9 -6.0] == 0} "level too far below"
+    # At the limiter's knee: 0.59 uA held, which the steep slope across the knee reads as 0.17 mV.
+    expect {[figures::level_settled 0.591e-6 0.594e-6 0.171] == 0} "held current at the knee"
+    expect {[figures::level_settled -0.591e-6 -0.594e-6 -0.171] == 0} "held current at the knee, negative"
+    expect {[figures::level_settled 0.19e-6 0.188e-6 2.6] == 1} "near the knee, on its local slope"
+    expect {[figures::level_settled 0.25e-6 0.25e-6 0.3] == 0} "just over the held limit"
+}
+case level_settled_garbled {
+    expect_error { figures::level_settled 12e-9 10e-9 "" }
+    expect_error { figures::level_settled x 10e-9 0.4 }
+}
+
+# AIMED LEVEL
+case aimed_level_on_the_line_inside_a_bracket {
+    expect_near [figures::aimed_level 1.35 4.4262e-6 1.65 -2.6952e-6] 1.53646 1e-4
+}
+case aimed_level_middle_at_the_knee {
+    # 0.585 uA at 1.65 V and -392 uA at 1.763 V: the line lands 0.2 mV above 1.65 V.
+    expect_near [figures::aimed_level 1.65 0.585e-6 1.763 -392e-6] 1.7065 1e-9
+    expect_near [figures::aimed_level 1.65 392e-6 1.763 -0.585e-6] 1.7065 1e-9
+}
+case aimed_level_outside_a_bracket_on_the_line {
+    # Both held currents negative: the line is extrapolated below the pair, as before.
+    expect_near [figures::aimed_level 1.35 -2.0418e-6 1.65 -9.4791e-6] 1.26764 1e-4
+}

@@ -5,6 +5,7 @@ namespace eval figures {
     variable vreg_high 1.26
     variable settle_a 20e-9
     variable level_mv 5.0
+    variable held_limit_a 0.2e-6
     variable rail_low 1.40
     variable rail_high 1.95
 }
@@ -159,6 +160,20 @@ proc figures::balance_level {low_v low_a high_v high_a} {
     return $level
 }
 
+# Level to aim at from the two held levels nearest zero. Inside a bracket, a line that lands within
+# a tenth of the bracket from either end gives way to the bracket's middle, because at the knee
+# where the limiter takes over the line keeps landing next to the held level on the gentle side.
+proc figures::aimed_level {low_v low_a high_v high_a} {
+    set level [figures::balance_level $low_v $low_a $high_v $high_a]
+    if {$low_a >= 0 && $high_a <= 0} {
+        set margin [expr {0.1 * ($high_v - $low_v)}]
+        if {$level < $low_v + $margin || $level > $high_v - $margin} {
+            return [expr {0.5 * ($low_v + $high_v)}]
+        }
+    }
+    return $level
+}
+
 # The two neighbouring held levels, as {low_v low_a high_v high_a}, between which the held current
 # changes sign, or the two next to zero where it does not. Points are {volts amps} in any order.
 proc figures::balance_pair {points} {
@@ -185,6 +200,18 @@ proc figures::balance_pair {points} {
         return [concat [lindex $points 0] [lindex $points 1]]
     }
     return [concat [lindex $points end-1] [lindex $points end]]
+}
+
+# A released level counts as settled while its held current is steady, lies within level_mv of
+# zero on the slope of the held levels, and is below held_limit_a itself. The last guards the knee
+# where the limiter takes over: there the slope between two held levels is steep and a level far
+# from the settled one still reads close.
+proc figures::level_settled {early_a late_a offset_mv} {
+    variable level_mv
+    variable held_limit_a
+    figures::number $offset_mv "level offset"
+    set steady [figures::settled $early_a $late_a]
+    return [expr {$steady && abs($offset_mv) < $level_mv && abs($late_a) < $held_limit_a ? 1 : 0}]
 }
 
 # A further held level where the held current keeps its sign across the levels so far and the
