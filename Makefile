@@ -42,9 +42,10 @@ build/layout/multiplier/multiplier.gds: layout/multiplier.tcl
 	$(call magic_layout,multiplier)
 
 # The drawn core is compared with the schematic less its capacitance estimates, which the
-# extraction replaces.
+# extraction replaces, and less the diodes' npns (Xnpn*), which Magic does not extract as devices.
+# layout/multiplier_wells.tcl puts the same npns beside the extraction.
 build/cells/multiplier_core.spice: build/cells/multiplier.spice
-	grep -vi '^c' $< > $@
+	grep -Evi '^(c|xnpn)' $< > $@
 
 # Magic's extraction, named as in the schematic, with the p-well junctions that Magic cannot see
 build/layout/multiplier/multiplier_wells.spice: build/layout/multiplier/multiplier.gds build/cells/multiplier_core.spice \

@@ -3,7 +3,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. model diode.tcl]
 
-set options [dict create -stages 12 -width 9 -length 0.35 -fingers 2 -coupling 20 -holding 30 -body cathode -rail 1.40 -out [file join $here multiplier.sch]]
+set options [dict create -stages 12 -width 9 -length 0.35 -fingers 2 -coupling 20 -holding 30 -body cathode -npn 1 -rail 1.40 -out [file join $here multiplier.sch]]
 foreach {key value} $argv {
     if {![dict exists $options $key]} {
         puts stderr "unknown option $key"
@@ -19,12 +19,18 @@ set body [dict get $options -body]
 set length [dict get $options -length]
 set fingers [dict get $options -fingers]
 set rail [dict get $options -rail]
+set npn [dict get $options -npn]
 set diode::length $length
 set diode::fingers $fingers
 if {$body ni {cathode anode}} {
     puts stderr "-body is cathode or anode"
     exit 1
 }
+if {$npn ni {0 1}} {
+    puts stderr "-npn is 1 or 0"
+    exit 1
+}
+set diode::with_npn $npn
 if {![string is integer -strict $stages] || $stages < 1 || ![string is integer -strict $fingers] || $fingers < 1
     || ![string is double -strict $width] || ![string is double -strict $length] || $width / $fingers < 0.42
     || ![string is double -strict $coupling] || ![string is double -strict $holding] || ![string is double -strict $rail]} {
@@ -60,12 +66,29 @@ proc capacitor {name x y top bottom value} {
 }
 
 proc fet {name x y anode cathode} {
-    global lines width length fingers drain_area drain_perimeter source_area source_perimeter body
+    global lines width length fingers drain_area drain_perimeter source_area source_perimeter body npn
     lappend lines "C {sky130_fd_pr/nfet_01v8_lvt.sym} $x $y 0 0 {name=$name L=$length W=$width nf=$fingers ad=$drain_area as=$source_area pd=$drain_perimeter ps=$source_perimeter nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}"
     pin [expr {$x + 20}] [expr {$y - 30}] $anode
     pin [expr {$x - 20}] $y $anode
     pin [expr {$x + 20}] [expr {$y + 30}] $cathode
     pin [expr {$x + 20}] $y [set $body]
+    if {$npn} {
+        vertical_npn $name [expr {$x + 200}] $y [set $body] [expr {$body eq "cathode" ? $anode : $cathode}]
+    }
+}
+
+# The npn of a diode, named npn* so that the LVS schematic leaves it out with the capacitors,
+# because no drawn device stands for it.
+proc vertical_npn {diode x y base emitter} {
+    global lines width fingers body
+    set scale [diode::npn_scale $width $body $fingers]
+    set name [string map {xd npn} $diode]
+    lappend lines "C {sky130_fd_pr/npn_05v5.sym} $x $y 0 0 {name=$name model=npn_05v5_W1p00L1p00 m=[format %.4g $scale] spiceprefix=X}"
+    pin [expr {$x + 20}] [expr {$y - 30}] vrect
+    pin [expr {$x - 20}] $y $base
+    pin [expr {$x + 20}] [expr {$y + 30}] $emitter
+    pin [expr {$x + 20}] $y vss
+    note [expr {$x + 40}] [expr {$y + 20}] "vertical npn of $diode, emitter [format %.4g $scale] um2 of [expr {$body eq "cathode" ? "anode" : "cathode"}] diffusion over the model's 1 um2: an estimate of the drawn structure, not an extraction"
 }
 
 proc mim {name x y top bottom side} {
@@ -83,13 +106,24 @@ proc hold_net {k} {
 }
 
 # Well capacitor between the p-well at well_net and the deep n-well on vrect, at the reverse bias
-# of that node's mean with the rail at its design value.
+# of that node's mean with the rail at its design value. The npn's cjc carries the same junction,
+# so only what the drawn well has beyond it is added.
 proc well {name x y well_net bias} {
-    global width pw_area pw_perimeter
+    global width fingers pw_area pw_perimeter npn
     lassign [diode::well_cap $width $bias] area_part edge_part
     set typical [expr {$area_part + $edge_part}]
-    capacitor $name $x $y vrect $well_net [diode::corner_value $typical sw_pw_dnw_cj 3.824e-4]
-    note [expr {$x + 30}] [expr {$y - 20}] "p-well to deep n-well at [format %.3f $bias] V reverse: [format %.4g $pw_area] um2 x 0.3824 fF/um2 x (1 + [format %.3f $bias]/0.58758)^-0.33982 + [format %.4g $pw_perimeter] um x 0.3743 fF/um x (1 + [format %.3f $bias]/0.5348)^-0.23357 = [femto $area_part] + [femto $edge_part] = [femto $typical] fF at tt, times sw_pw_dnw_cj/3.824e-4 at the corner"
+    set beyond [diode::well_beyond_npn $width $bias]
+    set law "[format %.4g $pw_area] um2 x 0.3824 fF/um2 x (1 + [format %.3f $bias]/0.58758)^-0.33982 + [format %.4g $pw_perimeter] um x 0.3743 fF/um x (1 + [format %.3f $bias]/0.5348)^-0.23357 = [femto $area_part] + [femto $edge_part] = [femto $typical] fF at tt"
+    if {$npn} {
+        set scale [diode::npn_scale $width cathode $fingers]
+        append law ", against the npn's cjc of [format %.4g $scale] x 17.33 fF x (1 + [format %.3f $bias]/0.58758)^-0.33982 = [femto [diode::npn_cjc $scale $bias]] fF"
+    }
+    if {$beyond <= 0} {
+        note [expr {$x + 30}] [expr {$y - 20}] "no p-well to deep n-well capacitor at [format %.3f $bias] V reverse, because the npn carries it: $law"
+        return
+    }
+    capacitor $name $x $y vrect $well_net [diode::corner_value $beyond sw_pw_dnw_cj 3.824e-4]
+    note [expr {$x + 30}] [expr {$y - 20}] "p-well to deep n-well at [format %.3f $bias] V reverse: $law, so [femto $beyond] fF, times sw_pw_dnw_cj/3.824e-4 at the corner"
 }
 
 # BOTTOM PLATES
@@ -126,12 +160,23 @@ for {set k 1} {$k <= $stages} {incr k} {
 }
 
 # DEEP N-WELLS
-# Every device has its own deep n-well on vrect, so their substrate capacitance is one capacitor.
+# Every device has its own deep n-well on vrect, so their substrate capacitance is one capacitor,
+# less what the npn models carry as cjs.
 set dnwells [expr {2 * $stages}]
 lassign [diode::dnwell_cap $width $rail] dn_area_part dn_edge_part
 set dn_total [expr {$dnwells * ($dn_area_part + $dn_edge_part)}]
-capacitor cdnwell -200 600 vrect vss [diode::corner_value $dn_total sw_dnw_sub_cj 7.743e-5]
-note -170 580 "$dnwells deep n-wells to substrate at $rail V: $dnwells x ([format %.4g $dn_area] um2 x 0.07743 fF/um2 x (1 + $rail/0.5348)^-0.49 + [format %.4g $dn_perimeter] um x 0.81664 fF/um x (1 + $rail/0.5348)^-0.20024) = [femto $dn_total] fF at tt, times sw_dnw_sub_cj/7.743e-5 at the corner"
+set dn_beyond [diode::dnwell_beyond_npn $width $rail $dnwells]
+set dn_law "$dnwells deep n-wells to substrate at $rail V: $dnwells x ([format %.4g $dn_area] um2 x 0.07743 fF/um2 x (1 + $rail/0.5348)^-0.49 + [format %.4g $dn_perimeter] um x 0.81664 fF/um x (1 + $rail/0.5348)^-0.20024) = [femto $dn_total] fF at tt"
+if {$npn} {
+    set scale [diode::npn_scale $width cathode $fingers]
+    append dn_law ", against the npns' cjs of $dnwells x [format %.4g $scale] x 30.35 fF x (1 + $rail/0.5348)^-0.49 = [femto [expr {$dnwells * [diode::npn_cjs $scale $rail]}]] fF"
+}
+if {$dn_beyond > 0} {
+    capacitor cdnwell -200 600 vrect vss [diode::corner_value $dn_beyond sw_dnw_sub_cj 7.743e-5]
+    note -170 580 "$dn_law, so [femto $dn_beyond] fF, times sw_dnw_sub_cj/7.743e-5 at the corner"
+} else {
+    note -170 580 "no deep n-well capacitor, because the npns carry it: $dn_law"
+}
 
 # PORTS
 set y 800
@@ -143,7 +188,7 @@ foreach {symbol net} {ipin rf opin vrect iopin vss} {
 
 set handle [open [dict get $options -out] w]
 puts $handle "v {xschem version=3.4.5 file_version=1.2
-* Generated by cells/multiplier_gen.tcl -stages $stages -width $width -length $length -fingers $fingers -coupling $coupling -holding $holding -body $body -rail $rail; do not edit by hand.
+* Generated by cells/multiplier_gen.tcl -stages $stages -width $width -length $length -fingers $fingers -coupling $coupling -holding $holding -body $body -npn $npn -rail $rail; do not edit by hand.
 }
 G {}
 K {}

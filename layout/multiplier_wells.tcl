@@ -80,11 +80,12 @@ if {$stages == 0} {
 
 # CAPACITORS
 # Magic sees no p-well inside a deep n-well, so its extraction has no p-well to deep n-well
-# junction at all. Each well's junction is added from the kit's pw2dn law at the well node's mean
-# reverse bias, with the drawn well's area and perimeter, as the schematic estimates it. The value
-# is the typical one at every corner, because signoff reads plain values only, so the kit's corner
-# spread of the junction (sw_pw_dnw_cj, about 30 %) is lost. The last output well sits on vrect
-# with its own deep n-well, so it has no junction voltage.
+# junction at all. Each well's junction comes from the kit's pw2dn law at the well node's mean
+# reverse bias, with the drawn well's area and perimeter, as the schematic estimates it, and only
+# what it has beyond its npn's own cjc is added. The value is the typical one at every corner,
+# because signoff reads plain values only, so the kit's corner spread of the junction
+# (sw_pw_dnw_cj, about 30 %) is lost. The last output well sits on vrect with its own deep n-well,
+# so it has no junction voltage.
 set lines {}
 dict for {net well} [lsort -stride 2 -dictionary $wells] {
     if {$net eq "vrect"} {
@@ -99,12 +100,22 @@ dict for {net well} [lsort -stride 2 -dictionary $wells] {
     }
     set diode::length [dict get $well length]
     lassign [diode::well_cap [dict get $well width] $bias [dict get $well fingers]] area edge
-    lappend lines [format "Cwell_%s vrect %s %.4e" $net $net [expr {$area + $edge}]]
+    set beyond [expr {$area + $edge - [diode::npn_cjc [dict get $well ad] $bias]}]
+    if {$beyond > 0} {
+        lappend lines [format "Cwell_%s vrect %s %.4e" $net $net $beyond]
+    }
 }
 dict for {net well} [lsort -stride 2 -dictionary $wells] {
     lappend lines [format "Xdiode_%s %s %s %s %s sky130_fd_pr__nfet_01v8_lvt w=%.6g l=%.6g nf=%d ad=%.6g as=%.6g pd=%.6g ps=%.6g" \
         $net [dict get $well anode] [dict get $well anode] $net $net [dict get $well width] [dict get $well length] \
         [dict get $well fingers] [dict get $well ad] [dict get $well as] [dict get $well pd] [dict get $well ps]]
+}
+
+# NPNS
+# Magic extracts no device for the anode n+, p-well and deep n-well, so each well gets the kit's
+# npn on its nets, scaled to the drawn anode diffusion. It is an estimate, not an extraction.
+dict for {net well} [lsort -stride 2 -dictionary $wells] {
+    lappend lines [diode::npn_line Xnpn_$net vrect $net [dict get $well anode] vss [dict get $well ad]]
 }
 
 set ends [string last "\n.ends" $text]

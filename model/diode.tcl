@@ -1,6 +1,9 @@
 namespace eval diode {
     variable length 0.35
     variable fingers 2
+    variable npn sky130_fd_pr__npn_05v5_W1p00L1p00
+    variable collector 0.70   ;# deep n-well above the cathode in the sweep, mid-chain on a 1.40 V rail
+    variable with_npn 1
 }
 
 # WELL GEOMETRY
@@ -35,6 +38,32 @@ proc diode::junction {width {fingers {}}} {
         [format %.4g [expr {2 * $drains * ($finger + 0.29)}]] \
         [format %.4g [expr {$sources * $finger * 0.29}]] \
         [format %.4g [expr {2 * $sources * ($finger + 0.29)}]]]
+}
+
+# VERTICAL NPN
+# The reversed diode's forward-biased diffusion (the anode with the body on the cathode), the p-well
+# and the deep n-well form an npn. The kit's 1 x 1 um npn stands in for it, scaled with m to that
+# diffusion's area. It is an estimate of the drawn structure, not an extraction.
+proc diode::npn_scale {width {body cathode} {fingers {}}} {
+    lassign [diode::junction $width $fingers] drain_area drain_perimeter source_area
+    return [expr {$body eq "cathode" ? $drain_area : $source_area}]
+}
+
+# Kit npn with collector on the deep n-well, base on the body and emitter on the other diffusion.
+proc diode::npn_line {name well body emitter substrate scale} {
+    return [format "%s %s %s %s %s %s m=%.4g mult=%.4g" $name $well $body $emitter $substrate $diode::npn $scale $scale]
+}
+
+# The npn model carries its own p-well to deep n-well (cjc, on the kit's pw2dn area law) and deep
+# n-well to substrate (cjs) junctions, each 1.4 to 2 times the drawn one at this scale. Those are
+# the typical values in F at a reverse bias, and the estimates beside the npn keep only what the
+# drawn well has beyond them.
+proc diode::npn_cjc {scale bias} {
+    return [expr {$scale * 17.3302e-15 * pow(1 + $bias / 0.58758, -0.33982)}]
+}
+
+proc diode::npn_cjs {scale bias} {
+    return [expr {$scale * 30.3477e-15 * pow(1 + $bias / 0.5348, -0.49)}]
 }
 
 # PLAIN CAPACITANCES
@@ -80,33 +109,63 @@ proc diode::pump_bias {k stages rail} {
     return [expr {$rail - ($k - 0.5) * $rail / $stages}]
 }
 
-# Mean pump-side well capacitance of a chain at typical, in F.
+# P-well to deep n-well that a well needs beside its npn, at typical in F: the drawn junction less
+# the npn's own cjc, and none where the npn's is larger.
+proc diode::well_beyond_npn {width bias {fingers {}}} {
+    lassign [diode::well_cap $width $bias $fingers] area edge
+    if {!$diode::with_npn} {
+        return [expr {$area + $edge}]
+    }
+    set npn [diode::npn_cjc [diode::npn_scale $width cathode $fingers] $bias]
+    return [expr {max(0.0, $area + $edge - $npn)}]
+}
+
+# The same for deep n-well to substrate, for all wells together.
+proc diode::dnwell_beyond_npn {width bias wells {fingers {}}} {
+    lassign [diode::dnwell_cap $width $bias $fingers] area edge
+    set drawn [expr {$wells * ($area + $edge)}]
+    if {!$diode::with_npn} {
+        return $drawn
+    }
+    set npn [expr {$wells * [diode::npn_cjs [diode::npn_scale $width cathode $fingers] $bias]}]
+    return [expr {max(0.0, $drawn - $npn)}]
+}
+
+# Mean pump-side well capacitance of a chain at typical beyond the npn's, in F.
 proc diode::mean_pump_well {width stages rail {fingers {}}} {
     set sum 0.0
     for {set k 1} {$k <= $stages} {incr k} {
-        lassign [diode::well_cap $width [diode::pump_bias $k $stages $rail] $fingers] area edge
-        set sum [expr {$sum + $area + $edge}]
+        set sum [expr {$sum + [diode::well_beyond_npn $width [diode::pump_bias $k $stages $rail] $fingers]}]
     }
     return [expr {$sum / $stages}]
 }
 
-# One diode-connected device as the cell places it (anode cathode).
+# One diode-connected device as the cell places it (anode cathode well), with its npn to the
+# deep n-well (well) unless with_npn is off.
 proc diode::subckt {width {body cathode} {fingers {}}} {
     if {$fingers eq {}} { set fingers $diode::fingers }
     lassign [diode::junction $width $fingers] ad pd as ps
-    set text ".subckt junco_diode anode cathode\n"
+    set text ".subckt junco_diode anode cathode well\n"
     append text "xm anode anode cathode $body sky130_fd_pr__nfet_01v8_lvt L=$diode::length W=$width nf=$fingers\n"
     append text "+ ad=$ad as=$as pd=$pd ps=$ps nrd=0 nrs=0 sa=0 sb=0 sd=0\n"
+    if {$diode::with_npn} {
+        set emitter [expr {$body eq "cathode" ? "anode" : "cathode"}]
+        append text "[diode::npn_line xq well $body $emitter 0 [diode::npn_scale $width $body $fingers]]\n"
+    }
     append text ".ends junco_diode\n"
     return $text
 }
 
 # CHARACTERISATION DECK
+# The deep n-well sits at collector above the cathode, and its current is not part of the sweep's,
+# which is the anode's. The npn's collector current leaves through the anode, so the reverse
+# branch carries it.
 proc diode::deck {header width reverse {body cathode}} {
     set text "* junco-wake multiplier diode characterisation\n$header\n"
     append text [diode::subckt $width $body]
-    append text "xd anode 0 junco_diode\n"
+    append text "xd anode 0 well junco_diode\n"
     append text "va anode 0 dc 0\n"
+    append text "vwell well 0 dc $diode::collector\n"
     append text ".control\n"
     append text "set wr_singlescale\nset wr_vecnames\noption numdgt=8\n"
     append text "dc va -$reverse 0.9 0.005\n"
@@ -116,15 +175,16 @@ proc diode::deck {header width reverse {body cathode}} {
     return $text
 }
 
-# Capacitances at the diode's two ends, each with the other end grounded, at a bias of -bias, and
-# the pump-side well capacitance as the corner evaluates it.
+# Capacitances at the diode's two ends, each with the other end and the deep n-well grounded, at a
+# bias of -bias, and the pump-side well capacitance as the corner evaluates it.
 proc diode::cap_deck {header width bias well {body cathode}} {
     set text "* junco-wake multiplier diode capacitance\n$header\n"
     append text [diode::subckt $width $body]
-    append text "xa node_a 0 junco_diode\n"
+    append text "xa node_a 0 well junco_diode\n"
     append text "va node_a 0 dc -$bias ac 1\n"
-    append text "xk 0 node_k junco_diode\n"
+    append text "xk 0 node_k well junco_diode\n"
     append text "vk node_k 0 dc $bias ac 1\n"
+    append text "vwell well 0 dc $diode::collector\n"
     append text "cwell node_w 0 $well\n"
     append text "vw node_w 0 dc 0 ac 1\n"
     append text ".control\nac lin 1 915e6 915e6\n"

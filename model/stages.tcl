@@ -51,8 +51,7 @@ set fits [dict create]
 foreach corner $corners {
     set corner_dir [file join $dir $corner]
     if {[catch {
-        set typical_well [diode::mean_pump_well $width $cell_stages [dict get $point_vout sensitivity]]
-        set data [diode::characterise $corner_dir [lnet::header $corner] $width 1.0 $typical_well $body]
+        set data [diode::characterise $corner_dir [lnet::header $corner] $width 1.0 1e-15 $body]
         lassign [dict get $data sweep] volts currents
         foreach point $points {
             set iload [dict get $point_iload $point]
@@ -63,9 +62,10 @@ foreach corner $corners {
         puts stderr "diode fit at $corner failed: $message"
         exit 1
     }
-    # The corner scales the well capacitance as it scales the cell's own well capacitors.
+    # The corner scales the well capacitance as it scales the cell's own well capacitors, which a
+    # 1 fF capacitor of the same law reads off.
     set device_cap [expr {[dict get $data anode_cap] + [dict get $data cathode_cap]}]
-    set well_scale [expr {$body eq "cathode" ? [dict get $data well_cap] / $typical_well : 0.0}]
+    set well_scale [expr {$body eq "cathode" ? [dict get $data well_cap] / 1e-15 : 0.0}]
     foreach point $points {
         lassign [dict get $fits $corner $point] von rd
         foreach count $counts {

@@ -118,3 +118,42 @@ case well_capacitance_known {
 case corner_expression {
     expect {[diode::corner_value 1.083e-14 sw_pw_dnw_cj 3.824e-4] eq "{1.0830e-14*sw_pw_dnw_cj/0.0003824}"}
 }
+
+# VERTICAL NPN
+# W = 9 um, two fingers: the anode is the inner 4.5 x 0.29 um strip, 1.305 um2 over the model's
+# 1 um2 emitter. With the body on the anode the emitter is the two outer strips, 2.61 um2.
+case npn_scale_from_the_diffusion {
+    set diode::length 0.35
+    expect_near [diode::npn_scale 9 cathode 2] 1.305 1e-9 "anode strip"
+    expect_near [diode::npn_scale 9 anode 2] 2.61 1e-9 "cathode strips"
+    expect_near [diode::npn_scale 14 cathode 2] 2.03 1e-9 "wider anode strip"
+}
+
+# 1.305 x 17.33 fF x (1 + 1.05/0.58758)^-0.33982 = 15.97 fF against 11.60 fF drawn, so nothing
+# beyond it; without the npn the drawn well stands.
+case well_beyond_the_npn {
+    set diode::length 0.35
+    expect_near [diode::npn_cjc 1.305 1.05] 15.97e-15 0.02e-15 "npn cjc"
+    expect_near [diode::npn_cjs 1.305 1.40] 21.09e-15 0.02e-15 "npn cjs"
+    expect {[diode::well_beyond_npn 9 1.05 2] == 0.0} "narrow well covered"
+    set diode::length 2.0
+    expect_near [diode::well_beyond_npn 9 1.05 2] 3.62e-15 0.02e-15 "long device's wider well"
+    set diode::length 0.35
+    set diode::with_npn 0
+    expect_near [diode::well_beyond_npn 9 1.05 2] 11.60e-15 0.02e-15 "drawn well without the npn"
+    set diode::with_npn 1
+}
+
+# The npn sits on the deep n-well pin with its base on the body and emitter on the other end.
+case subckt_carries_the_npn {
+    set diode::length 0.35
+    set diode::fingers 2
+    set text [diode::subckt 9 cathode]
+    expect {[regexp -line {^\.subckt junco_diode anode cathode well$} $text]} "deep n-well pin"
+    expect {[regexp -line {^xq well cathode anode 0 sky130_fd_pr__npn_05v5_W1p00L1p00 m=1.305 mult=1.305$} $text]} "npn line: $text"
+    expect {[regexp -line {^xq well anode cathode 0 .* m=2.61 } [diode::subckt 9 anode]]} "body on the anode"
+    set diode::with_npn 0
+    expect {[string first npn [diode::subckt 9 cathode]] < 0} "no npn when off"
+    set diode::with_npn 1
+    expect {[regexp -line {^vwell well 0 dc 0.7} [diode::deck "* header" 9 1.0]]} "sweep biases the deep n-well"
+}

@@ -11,6 +11,7 @@ proc wells_of {case {rail {}}} {
     file delete $out
     set values [dict create]
     set diodes [dict create]
+    set npns [dict create]
     foreach line [split $text \n] {
         if {[regexp {^Xdiode_(\S+) (\S+) (\S+) (\S+) (\S+) sky130_fd_pr__nfet_01v8_lvt (.*)$} $line -> name drain gate source body params]} {
             expect {$name eq $body && $source eq $body && $drain eq $gate} "diode on its own well, got '$line'"
@@ -20,21 +21,56 @@ proc wells_of {case {rail {}}} {
             expect {$name eq $net} "capacitor named after its net"
             dict set values $net $value
         }
+        if {[regexp {^Xnpn_(\S+) (\S+) (\S+) (\S+) (\S+) sky130_fd_pr__npn_05v5_W1p00L1p00 (.*)$} $line -> name collector base emitter substrate params]} {
+            expect {$name eq $base} "npn named after its base, got '$line'"
+            dict set npns $name [list $collector $emitter $substrate $params]
+        }
     }
-    return [list $text $values $diodes]
+    return [list $text $values $diodes $npns]
+}
+
+# The two-stage case with its diodes at another length, which widens the p-wells and leaves the
+# anode diffusion as it is.
+proc long_case {length} {
+    set path [file join [pwd] build tests long_[pid].spice]
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts -nonewline $handle [string map [list l=0.35 l=$length] [spice::read_file [case_file multiplier_two_stage.spice]]]
+    close $handle
+    return $path
 }
 
 # Hand values from the kit's pw2dn law on a 3.16 x 6.81 um p-well (9/0.35 um, two fingers):
-# 21.52 um2 x 0.3824 fF/um2 x (1 + V/0.58758)^-0.33982 + 19.94 um x 0.3743 fF/um x (1 + V/0.5348)^-0.23357.
-case wells_at_each_node_bias {
+# 21.52 um2 x 0.3824 fF/um2 x (1 + V/0.58758)^-0.33982 + 19.94 um x 0.3743 fF/um x (1 + V/0.5348)^-0.23357,
+# 11.60 fF at 1.05 V. The npn on 1.305 um2 of anode carries 1.305 x 17.33 fF x (1 + V/0.58758)^-0.33982,
+# 15.97 fF at 1.05 V, so no capacitor is added.
+case npn_carries_the_narrow_wells {
     lassign [wells_of [case_file multiplier_two_stage.spice]] text values
-    expect {[dict size $values] == 3} "three wells off the rail, got [dict keys $values]"
-    expect_near [dict get $values pump1] 1.1600e-14 0.01e-14 "pump1 at 1.05 V"
-    expect_near [dict get $values hold1] 1.2442e-14 0.01e-14 "hold1 at 0.70 V"
-    expect_near [dict get $values pump2] 1.3656e-14 0.01e-14 "pump2 at 0.35 V"
-    expect {![dict exists $values vrect]} "the last well sits on the rail"
+    expect {[dict size $values] == 0} "no well capacitor beside the npns, got [dict keys $values]"
     expect {[string first "Cw0 rf vss 2.2e-14" $text] >= 0} "Magic's capacitors kept"
+}
+
+# At L = 2 um the p-well is 6.46 x 6.81 um (43.99 um2, 26.54 um): 11.88 + 7.71 = 19.58 fF at
+# 1.05 V against the npn's 15.97 fF, so 3.62 fF is added.
+case wells_beyond_the_npn {
+    lassign [wells_of [long_case 2]] text values
+    expect {[dict size $values] == 3} "three wells off the rail, got [dict keys $values]"
+    expect_near [dict get $values pump1] 3.62e-15 0.05e-15 "pump1 at 1.05 V"
+    expect {[dict get $values pump1] < [dict get $values hold1] && [dict get $values hold1] < [dict get $values pump2]} \
+        "less bias towards the rail"
+    expect {![dict exists $values vrect]} "the last well sits on the rail"
     expect {[string last "\n.ends" $text] > [string last "Cwell_" $text]} "wells inside the subcircuit"
+}
+
+# Each well's npn: collector on vrect, base on the well, emitter on the anode, substrate on vss,
+# scaled to the 1.305 um2 anode strip.
+case npn_on_every_well {
+    lassign [wells_of [case_file multiplier_two_stage.spice]] text values diodes npns
+    expect {[lsort [dict keys $npns]] eq {hold1 pump1 pump2 vrect}} "one npn a well, got [dict keys $npns]"
+    expect {[dict get $npns pump1] eq {vrect vss vss {m=1.305 mult=1.305}}} "pump1: [dict get $npns pump1]"
+    expect {[dict get $npns hold1] eq {vrect pump1 vss {m=1.305 mult=1.305}}} "hold1: [dict get $npns hold1]"
+    expect {[dict get $npns vrect] eq {vrect pump2 vss {m=1.305 mult=1.305}}} "vrect: [dict get $npns vrect]"
+    expect {[string last "\n.ends" $text] > [string last "Xnpn_" $text]} "npns inside the subcircuit"
 }
 
 # The two fingers of each well become one device with the schematic's diffusion: the inner
@@ -48,14 +84,9 @@ case fingers_join_on_each_well {
     expect {[regexp -all -line {^X[0-9]+ .*cap_mim_m3_1} $text] == 4} "capacitors kept"
 }
 
-case wells_grow_towards_the_rail {
-    lassign [wells_of [case_file multiplier_two_stage.spice]] text values
-    expect {[dict get $values pump1] < [dict get $values hold1] && [dict get $values hold1] < [dict get $values pump2]}
-}
-
 case wells_follow_the_rail {
-    lassign [wells_of [case_file multiplier_two_stage.spice] 2.8] text values
-    expect {[dict get $values pump1] < 1.1600e-14 - 0.1e-14} "more reverse bias on a 2.8 V rail"
+    lassign [wells_of [long_case 2] 2.8] text values
+    expect {[dict get $values pump1] < 3.62e-15 - 0.1e-15} "more reverse bias on a 2.8 V rail"
 }
 
 case wells_refuse_what_they_cannot_read {
