@@ -47,11 +47,19 @@ build/layout/multiplier/multiplier.gds: layout/multiplier.tcl
 build/cells/multiplier_core.spice: build/cells/multiplier.spice
 	grep -Evi '^(c|xnpn)' $< > $@
 
-# Magic's extraction, named as in the schematic, with the p-well junctions that Magic cannot see
+# The macro's configuration runs no LVS and simulates the extraction with its npns, which must
+# match a schematic that has them.
+build/cells/multiplier_npn.spice: build/cells/multiplier.spice
+	grep -vi '^c' $< > $@
+
+# Magic's extraction, named as in the schematic, with the p-well junctions that Magic cannot see,
+# and with the diodes' npns for the macro's runs. The multiplier's own configuration compares its
+# view with LVS, so that one has no npns.
 build/layout/multiplier/multiplier_wells.spice: build/layout/multiplier/multiplier.gds build/cells/multiplier_core.spice \
-		layout/multiplier_wells.tcl model/diode.tcl
+		build/cells/multiplier_npn.spice layout/multiplier_wells.tcl model/diode.tcl
 	signoff extract signoff/multiplier.toml multiplier -D wells=
 	tclsh layout/multiplier_wells.tcl build/extracted/multiplier.spice $@
+	tclsh layout/multiplier_wells.tcl -no-npn build/extracted/multiplier.spice build/layout/multiplier/multiplier_drawn.spice
 
 layout: $(LAYOUTS) build/layout/multiplier/multiplier_wells.spice
 
