@@ -4,6 +4,7 @@ namespace eval diode {
     variable npn sky130_fd_pr__npn_05v5_W1p00L1p00
     variable collector 0.70   ;# deep n-well above the cathode in the sweep, mid-chain on a 1.40 V rail
     variable with_npn 1
+    variable stages 12        ;# the cell's count, for the npn's cost in the chain
 }
 
 # WELL GEOMETRY
@@ -170,7 +171,8 @@ proc diode::deck {header width reverse {body cathode}} {
     append text "set wr_singlescale\nset wr_vecnames\noption numdgt=8\n"
     append text "dc va -$reverse 0.9 0.005\n"
     append text "let id = -i(va)\n"
-    append text "wrdata sweep.txt id\n"
+    append text "let ic = -i(vwell)\n"
+    append text "wrdata sweep.txt id ic\n"
     append text ".endc\n.end\n"
     return $text
 }
@@ -206,6 +208,7 @@ proc diode::read_sweep {path} {
     }
     set volts {}
     set currents {}
+    set collectors {}
     foreach line [lrange $lines 1 end] {
         if {[llength $line] != [llength $header]} {
             error "sweep $path has a garbled line: $line"
@@ -217,11 +220,34 @@ proc diode::read_sweep {path} {
         }
         lappend volts [lindex $line 0]
         lappend currents [lindex $line 1]
+        if {[llength $header] > 2} {
+            lappend collectors [lindex $line 2]
+        }
     }
     if {[llength $volts] < 10} {
         error "sweep $path has too few points"
     }
+    if {[llength $header] > 2} {
+        return [list $volts $currents $collectors]
+    }
     return [list $volts $currents]
+}
+
+# CHAIN CURRENT
+# The npn's collector current leaves through the anode, so the sweep's anode current holds it as a
+# step back down the chain. It is drawn from the rail instead, and the charge that it puts on node
+# j has to be pumped up through every diode above. With 2N equal diodes the rail then loses
+# (2N + 1)/2 collector currents a diode on top of the net diode current, which is (2N - 1)/2 more
+# than the step back. Returns the anode currents with that added.
+proc diode::chain_currents {currents collectors stages} {
+    if {[llength $currents] != [llength $collectors]} {
+        error "chain current needs as many collector currents as anode currents"
+    }
+    if {![string is integer -strict $stages] || $stages < 1} {
+        error "chain current needs a stage count, not '$stages'"
+    }
+    set weight [expr {(2 * $stages - 1) / 2.0}]
+    return [lmap i $currents c $collectors {expr {$i - $weight * max($c, 0.0)}}]
 }
 
 # REVERSE TABLE
@@ -310,11 +336,16 @@ proc diode::leakage {volts currents v0} {
 
 # CORNER CHARACTERISATION
 # Runs both decks on a corner header and returns the sweep and the node capacitances. well is the
-# typical pump-side well capacitance in F, which the corner scales.
+# typical pump-side well capacitance in F, which the corner scales. The sweep holds the voltages,
+# the chain currents at diode::stages, the collector currents and the anode currents.
 proc diode::characterise {dir header width reverse well {body cathode}} {
     file mkdir $dir
     spice::run $dir diode_sweep [diode::deck $header $width $reverse $body]
-    set sweep [diode::read_sweep [file join $dir sweep.txt]]
+    lassign [diode::read_sweep [file join $dir sweep.txt]] volts currents collectors
+    if {$collectors eq {}} {
+        set collectors [lrepeat [llength $currents] 0.0]
+    }
+    set sweep [list $volts [diode::chain_currents $currents $collectors $diode::stages] $collectors $currents]
     set expression [diode::corner_value $well sw_pw_dnw_cj 3.824e-4]
     set caps [spice::run $dir diode_caps [diode::cap_deck $header $width 0.3 $expression $body]]
     return [list sweep $sweep anode_cap [spice::get $caps anode_cap] \

@@ -52,12 +52,15 @@ foreach corner $corners {
     set corner_dir [file join $dir $corner]
     if {[catch {
         set data [diode::characterise $corner_dir [lnet::header $corner] $width 1.0 1e-15 $body]
-        lassign [dict get $data sweep] volts currents
+        lassign [dict get $data sweep] volts currents collectors anode_currents
         foreach point $points {
             set iload [dict get $point_iload $point]
             dict set fits $corner $point [diode::fit $volts $currents [expr {3 * $iload}] [expr {15 * $iload}]]
         }
-        diode::write_reverse [file join $corner_dir reverse.txt] $volts $currents
+        foreach count $counts {
+            diode::write_reverse [file join $corner_dir reverse$count.txt] $volts \
+                [diode::chain_currents $anode_currents $collectors $count]
+        }
     } message]} {
         puts stderr "diode fit at $corner failed: $message"
         exit 1
@@ -72,7 +75,7 @@ foreach corner $corners {
             set well [expr {$well_scale * [diode::mean_pump_well $width $count [dict get $point_vout $point]]}]
             set keys [dict create stages $count von_v $von rd_ohm $rd coupling_f $coupling \
                 node_cap_f [expr {$device_cap + $well}] bottom_cap_f $bottom_cap frequency_hz 915e6]
-            set keys [dict merge $keys [blocks::reverse_keys [file join $corner_dir reverse.txt]]]
+            set keys [dict merge $keys [blocks::reverse_keys [file join $corner_dir reverse$count.txt]]]
             set params [blocks::write_params [file join $corner_dir $point$count.txt] $keys]
             set output [exec vvp -n $solver +params=$params \
                 +vout=[dict get $point_vout $point] +iload=[dict get $point_iload $point]]

@@ -157,3 +157,31 @@ case subckt_carries_the_npn {
     set diode::with_npn 1
     expect {[regexp -line {^vwell well 0 dc 0.7} [diode::deck "* header" 9 1.0]]} "sweep biases the deep n-well"
 }
+
+# N = 12: (2N - 1)/2 = 11.5 collector currents more than the anode current; a collector current
+# that runs the other way adds nothing.
+case chain_current_weights_the_collector {
+    set chain [diode::chain_currents {-1e-6 -2e-6 3e-6} {0.1e-6 0.2e-6 -1e-9} 12]
+    expect_near [lindex $chain 0] -2.15e-6 1e-12 "first point"
+    expect_near [lindex $chain 1] -4.3e-6 1e-12 "second point"
+    expect_near [lindex $chain 2] 3e-6 1e-12 "forward point"
+    expect_near [lindex [diode::chain_currents {-1e-6} {0.1e-6} 4] 0] -1.35e-6 1e-12 "four stages"
+    expect_error { diode::chain_currents {-1e-6 0} {0.1e-6} 12 }
+    expect_error { diode::chain_currents {-1e-6} {0.1e-6} 0 }
+}
+
+case sweep_with_collector_column {
+    set path [file join [pwd] build tests sweep3.txt]
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts $handle "v-sweep id ic"
+    for {set k 0} {$k < 12} {incr k} { puts $handle "[expr {-0.1 * $k}] [expr {-1e-9 * $k}] [expr {1e-10 * $k}]" }
+    close $handle
+    lassign [diode::read_sweep $path] volts currents collectors
+    expect {[llength $collectors] == 12} "collector column read"
+    expect_near [lindex $collectors 3] 3e-10 1e-16 "collector value"
+    set handle [open $path a]
+    puts $handle "-1.2 -1e-8"
+    close $handle
+    expect_error { diode::read_sweep $path }
+}

@@ -4,7 +4,7 @@ proc wells_of {case {rail {}}} {
     global wells_script
     set out [file join [pwd] build tests wells_[pid].spice]
     file mkdir [file dirname $out]
-    exec tclsh $wells_script $case $out {*}$rail
+    exec tclsh $wells_script {*}$case $out {*}$rail
     set handle [open $out]
     set text [read $handle]
     close $handle
@@ -87,6 +87,17 @@ case fingers_join_on_each_well {
 case wells_follow_the_rail {
     lassign [wells_of [long_case 2] 2.8] text values
     expect {[dict get $values pump1] < 3.62e-15 - 0.1e-15} "more reverse bias on a 2.8 V rail"
+}
+
+# Without the npns each well keeps its whole drawn junction: 11.60 fF at pump1 (1.05 V),
+# 12.44 fF at hold1 (0.70 V) and 13.66 fF at pump2 (0.35 V).
+case no_npn_view_keeps_the_drawn_wells {
+    lassign [wells_of "-no-npn [case_file multiplier_two_stage.spice]"] text values diodes npns
+    expect {[dict size $npns] == 0} "no npn, got [dict keys $npns]"
+    expect {[dict size $values] == 3} "three wells off the rail, got [dict keys $values]"
+    expect_near [dict get $values pump1] 1.1600e-14 0.01e-14 "pump1 at 1.05 V"
+    expect_near [dict get $values hold1] 1.2442e-14 0.01e-14 "hold1 at 0.70 V"
+    expect_near [dict get $values pump2] 1.3656e-14 0.01e-14 "pump2 at 0.35 V"
 }
 
 case wells_refuse_what_they_cannot_read {
