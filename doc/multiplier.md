@@ -12,6 +12,7 @@ The multiplier is a 12-stage Dickson chain of diode-connected nfet_01v8_lvt devi
 |---|---|---|
 | diodes xd*a, xd*b | W/L 9/0.35 um, two 4.5 um fingers, anode on the inner strip | narrow for a low pin Q, which the held network needs at ss_cold and ff_hot; the inner anode halves the reversed drain junction |
 | wells | each device in its own p-well (on its cathode) over its own deep n-well on vrect | body on the source, as specified; the deep n-well on vrect gives the pump-side well the largest reverse bias |
+| npns xnpn*a, xnpn*b | the kit's sky130_fd_pr__npn_05v5_W1p00L1p00, m = 1.305 | the anode n+, p-well and deep n-well of each diode, scaled to the 1.305 um2 anode strip over the model's 1 um2 emitter; an estimate, not an extraction |
 | coupling xcc* | cap_mim_m3_1, 20 x 20 um (about 0.8 pF), bottom plate on rf | a smaller one loses to the divider with the pump node, a larger one puts more bottom plate on the pin |
 | holding xch* | cap_mim_m3_1, 30 x 30 um (about 1.8 pF), bottom plate on vss | the kit generator's largest unit; 32 um gave 0.07 uA more at ss_cold than 20 um, 48 um only 0.02 uA more again |
 
@@ -28,9 +29,11 @@ Every capacitance that the layout will add is a plain capacitor in the schematic
 
 The bottom plates of the holding capacitors land on vss and add nothing. The pump-side capacitors scale by 1.21 at ss and 0.79 at ff.
 
+The npn models carry their own p-well to deep n-well (cjc) and deep n-well to substrate (cjs) junctions, and at this scale both are larger than the drawn ones (15.1 to 21.9 fF against the well capacitors above, and 0.51 pF against 0.46 pF). The generator therefore writes only what a drawn well has beyond its npn's junction, which for this cell leaves out every cwell and cdnwell, and says so beside each diode. The npn's emitter junction (cje, 7.2 fF at zero bias) doubles the anode junction that BSIM carries, so each pump node carries about 20 fF more than the layout will have (note 'Multiplier: the diodes' vertical npn').
+
 ## Layout
 
-The cell is drawn by layout/multiplier.tcl and signed off by signoff/multiplier.toml (DRC, LVS, extraction and the held-rail row), and the macro's rows simulate the extracted view. The note 'Multiplier layout and its extraction' gives its figures and what the extraction adds. The capacitors above stay in the schematic for the design scripts, and the drawn core is compared with the schematic less them.
+The cell is drawn by layout/multiplier.tcl and signed off by signoff/multiplier.toml (DRC, LVS, extraction and the held-rail row), and the macro's rows simulate the extracted view. Magic extracts no device for the diodes' npns, so layout/multiplier_wells.tcl puts the kit's npn beside every drawn diode on its well, anode and vrect, scaled to the drawn anode diffusion. The macro's configuration simulates that view and matches it against the schematic with its npns (build/cells/multiplier_npn.spice). The multiplier's own configuration compares its view with LVS, which finds no npn in the layout, so it simulates the view without them (`multiplier_wells.tcl -no-npn`, with each well's whole junction), and its held-rail row reads the cell without the npn. The note 'Multiplier layout and its extraction' gives its figures and what the extraction adds. The capacitors above stay in the schematic for the design scripts, and the drawn core is compared with the schematic less them.
 
 ![multiplier layout](multiplier_layout.png)
 
@@ -92,6 +95,18 @@ At N = 13 with the same diode and its own network the margins are +0.10, -0.94 a
 The whole macro on the carrier (`signoff sim signoff/junco_wake.toml rf --corner CORNER --at prf_dbm=-10`, 2026-12-24, schematic, today's quiescent current) agrees. At tt it is alive with a held rail balance of +0.185 uA. At ss_cold and ff_hot the balance is -0.733 and -0.673 uA and the rail falls. The lowest source power at which the whole macro is alive is -10.0 dBm at tt, -9.0 dBm at ss_cold and -8.25 dBm at ff_hot (`make sensitivity`, doc/sensitivity.md), as the held-rail margins predict.
 
 With the cell drawn and extracted and the network designed from the extraction, the macro's own current brought to 0.49, 0.44 and 0.62 uA at tt, ss_cold and ff_hot, the held rail balance at -10 dBm is +0.209, -0.207 and -0.347 uA (`.ci/run`, 2026-12-24, extracted multiplier and limiter). tt is alive and the outer corners are not. `make sensitivity` has not been run again on the extracted view, so doc/sensitivity.md still gives the schematic's edges.
+
+## Vertical npn
+
+With the kit's npn on every diode and every deep n-well on vrect, the cell no longer powers the macro. The figures and their runs are in the note 'Multiplier: the diodes' vertical npn' and summed up here (extracted, 2026-12-24, the L-network designed without the npn).
+
+| Corner | Held rail at -10 dBm, without / with npn (uA) | 0 dBm rail, without / with npn (V) |
+|---|---|---|
+| tt | 2.573 / 0.007 | 1.6315 / no value, 24.0 uA short at 1.35 V |
+| ss_cold | 2.132 / -0.010 | 1.651 / no value, 2.1 uA short at 1.35 V |
+| ff_hot | 2.167 / 0.093 | 1.3615 / no value, 83.1 uA short at 1.35 V |
+
+The held rail comes from `signoff sim signoff/multiplier.toml held` without the npn and `signoff sim signoff/junco_wake.toml held` with it, the 0 dBm rail from `signoff sim signoff/junco_wake.toml clamp` (rail_max_v), at each corner with `-j 1`. With the npn the clamp bench finds the rail short of current at both of its held levels, so it prints no level. The collector current alone, without the model's extra capacitance, still leaves only 0.45, 1.10 and -1.94 uA in the held rail.
 
 ## Efficiency
 
