@@ -3,7 +3,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. model diode.tcl]
 
-set options [dict create -stages 12 -width 9 -length 0.35 -fingers 2 -coupling 20 -holding 30 -body cathode -npn 1 -rail 1.40 -out [file join $here multiplier.sch]]
+set options [dict create -stages 12 -width 9 -length 0.35 -fingers 2 -coupling 20 -holding 30 -body cathode -npn 1 -tie hold -rail 1.40 -out [file join $here multiplier.sch]]
 foreach {key value} $argv {
     if {![dict exists $options $key]} {
         puts stderr "unknown option $key"
@@ -20,6 +20,7 @@ set length [dict get $options -length]
 set fingers [dict get $options -fingers]
 set rail [dict get $options -rail]
 set npn [dict get $options -npn]
+set tie [dict get $options -tie]
 set diode::length $length
 set diode::fingers $fingers
 if {$body ni {cathode anode}} {
@@ -30,7 +31,12 @@ if {$npn ni {0 1}} {
     puts stderr "-npn is 1 or 0"
     exit 1
 }
+if {$tie ni {hold rail} || ($tie eq "hold" && $body ne "cathode")} {
+    puts stderr "-tie is hold or rail, and hold needs the body on the cathode"
+    exit 1
+}
 set diode::with_npn $npn
+set diode::tie $tie
 if {![string is integer -strict $stages] || $stages < 1 || ![string is integer -strict $fingers] || $fingers < 1
     || ![string is double -strict $width] || ![string is double -strict $length] || $width / $fingers < 0.42
     || ![string is double -strict $coupling] || ![string is double -strict $holding] || ![string is double -strict $rail]} {
@@ -80,11 +86,11 @@ proc fet {name x y anode cathode} {
 # The npn of a diode, named npn* so that the LVS schematic leaves it out with the capacitors,
 # because no drawn device stands for it.
 proc vertical_npn {diode x y base emitter} {
-    global lines width fingers body
+    global lines width fingers body stages
     set scale [diode::npn_scale $width $body $fingers]
     set name [string map {xd npn} $diode]
     lappend lines "C {sky130_fd_pr/npn_05v5.sym} $x $y 0 0 {name=$name model=npn_05v5_W1p00L1p00 m=[format %.4g $scale] spiceprefix=X}"
-    pin [expr {$x + 20}] [expr {$y - 30}] vrect
+    pin [expr {$x + 20}] [expr {$y - 30}] [diode::tie_net $base $stages]
     pin [expr {$x - 20}] $y $base
     pin [expr {$x + 20}] [expr {$y + 30}] $emitter
     pin [expr {$x + 20}] $y vss
@@ -105,11 +111,16 @@ proc hold_net {k} {
     return hold$k
 }
 
-# Well capacitor between the p-well at well_net and the deep n-well on vrect, at the reverse bias
-# of that node's mean with the rail at its design value. The npn's cjc carries the same junction,
-# so only what the drawn well has beyond it is added.
+# Well capacitor between the p-well at well_net and its deep n-well, at the reverse bias of that
+# node's mean with the rail at its design value. The npn's cjc carries the same junction, so only
+# what the drawn well has beyond it is added.
 proc well {name x y well_net bias} {
-    global width fingers pw_area pw_perimeter npn
+    global width fingers pw_area pw_perimeter npn stages
+    set tie_net [diode::tie_net $well_net $stages]
+    if {$tie_net eq $well_net} {
+        note [expr {$x + 30}] [expr {$y - 20}] "no p-well to deep n-well capacitor: the deep n-well is tied to the p-well's own node"
+        return
+    }
     lassign [diode::well_cap $width $bias] area_part edge_part
     set typical [expr {$area_part + $edge_part}]
     set beyond [diode::well_beyond_npn $width $bias]
@@ -122,7 +133,7 @@ proc well {name x y well_net bias} {
         note [expr {$x + 30}] [expr {$y - 20}] "no p-well to deep n-well capacitor at [format %.3f $bias] V reverse, because the npn carries it: $law"
         return
     }
-    capacitor $name $x $y vrect $well_net [diode::corner_value $beyond sw_pw_dnw_cj 3.824e-4]
+    capacitor $name $x $y $tie_net $well_net [diode::corner_value $beyond sw_pw_dnw_cj 3.824e-4]
     note [expr {$x + 30}] [expr {$y - 20}] "p-well to deep n-well at [format %.3f $bias] V reverse: $law, so [femto $beyond] fF, times sw_pw_dnw_cj/3.824e-4 at the corner"
 }
 
@@ -160,26 +171,35 @@ for {set k 1} {$k <= $stages} {incr k} {
 }
 
 # DEEP N-WELLS
-# Every device has its own deep n-well on vrect, so their substrate capacitance is one capacitor,
-# less what the npn models carry as cjs.
-set dnwells [expr {2 * $stages}]
-lassign [diode::dnwell_cap $width $rail] dn_area_part dn_edge_part
-set dn_total [expr {$dnwells * ($dn_area_part + $dn_edge_part)}]
-set dn_beyond [diode::dnwell_beyond_npn $width $rail $dnwells]
-set dn_law "$dnwells deep n-wells to substrate at $rail V: $dnwells x ([format %.4g $dn_area] um2 x 0.07743 fF/um2 x (1 + $rail/0.5348)^-0.49 + [format %.4g $dn_perimeter] um x 0.81664 fF/um x (1 + $rail/0.5348)^-0.20024) = [femto $dn_total] fF at tt"
-if {$npn} {
-    set scale [diode::npn_scale $width cathode $fingers]
-    append dn_law ", against the npns' cjs of $dnwells x [format %.4g $scale] x 30.35 fF x (1 + $rail/0.5348)^-0.49 = [femto [expr {$dnwells * [diode::npn_cjs $scale $rail]}]] fF"
+# Each net that ties deep n-wells gets their substrate capacitance as one capacitor, less what the
+# npn models carry as cjs: both wells of a stage on its hold node, or every well on vrect.
+set ties [dict create]
+for {set k 1} {$k <= $stages} {incr k} {
+    foreach well_net [list pump$k [hold_net $k]] {
+        dict incr ties [diode::tie_net $well_net $stages]
+    }
 }
-if {$dn_beyond > 0} {
-    capacitor cdnwell -200 600 vrect vss [diode::corner_value $dn_beyond sw_dnw_sub_cj 7.743e-5]
-    note -170 580 "$dn_law, so [femto $dn_beyond] fF, times sw_dnw_sub_cj/7.743e-5 at the corner"
-} else {
-    note -170 580 "no deep n-well capacitor, because the npns carry it: $dn_law"
+set y 1000
+dict for {net dnwells} $ties {
+    set bias [expr {$net eq "vrect" ? $rail : [string range $net 4 end] * $rail / $stages}]
+    lassign [diode::dnwell_cap $width $bias] dn_area_part dn_edge_part
+    set dn_total [expr {$dnwells * ($dn_area_part + $dn_edge_part)}]
+    set dn_beyond [diode::dnwell_beyond_npn $width $bias $dnwells]
+    set dn_law "$dnwells deep n-wells to substrate at [format %.3f $bias] V: $dnwells x ([format %.4g $dn_area] um2 x 0.07743 fF/um2 x (1 + [format %.3f $bias]/0.5348)^-0.49 + [format %.4g $dn_perimeter] um x 0.81664 fF/um x (1 + [format %.3f $bias]/0.5348)^-0.20024) = [femto $dn_total] fF at tt"
+    if {$npn} {
+        set scale [diode::npn_scale $width cathode $fingers]
+        append dn_law ", against the npns' cjs of $dnwells x [format %.4g $scale] x 30.35 fF x (1 + [format %.3f $bias]/0.5348)^-0.49 = [femto [expr {$dnwells * [diode::npn_cjs $scale $bias]}]] fF"
+    }
+    if {$dn_beyond > 0} {
+        capacitor cdnwell_$net -200 $y $net vss [diode::corner_value $dn_beyond sw_dnw_sub_cj 7.743e-5]
+        note -170 [expr {$y - 20}] "$dn_law, so [femto $dn_beyond] fF, times sw_dnw_sub_cj/7.743e-5 at the corner"
+    } else {
+        note -170 [expr {$y - 20}] "no deep n-well capacitor on $net, because the npns carry it: $dn_law"
+    }
+    incr y 100
 }
 
 # PORTS
-set y 800
 foreach {symbol net} {ipin rf opin vrect iopin vss} {
     incr label
     lappend lines "C {devices/$symbol.sym} -200 $y 0 0 {name=p$label lab=$net}"
@@ -188,7 +208,7 @@ foreach {symbol net} {ipin rf opin vrect iopin vss} {
 
 set handle [open [dict get $options -out] w]
 puts $handle "v {xschem version=3.4.5 file_version=1.2
-* Generated by cells/multiplier_gen.tcl -stages $stages -width $width -length $length -fingers $fingers -coupling $coupling -holding $holding -body $body -npn $npn -rail $rail; do not edit by hand.
+* Generated by cells/multiplier_gen.tcl -stages $stages -width $width -length $length -fingers $fingers -coupling $coupling -holding $holding -body $body -npn $npn -tie $tie -rail $rail; do not edit by hand.
 }
 G {}
 K {}

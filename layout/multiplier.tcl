@@ -176,9 +176,14 @@ set stage_h [expr {$couple_top + 1.0}]
 rect m3 0 0 $stage_w 2.0
 rect m3 0 [expr {$couple_top - 1.0}] $stage_w $stage_h
 rect m2 0 $bus_y0 $stage_w $bus_y1
-foreach x [list [expr {$in_x + $device_w / 2.0}] [expr {$out_x + $device_w / 2.0}]] {
-    rect m2 [expr {$x - 0.25}] [expr {$device_y + $device_h + $tub_margin}] [expr {$x + 0.25}] $bus_y0
-}
+
+# deep n-well ties of both diodes to the stage's hold node, on an m2 strap over the rings and an
+# m3 drop onto the output link
+set strap_y [expr {$device_y + $device_h + $tub_margin + 0.03}]
+set strap_x [expr {$stage_w - 1.0}]
+rect m2 [expr {$in_x + $device_w / 2.0 - 0.25}] [expr {$strap_y - 0.25}] [expr {$strap_x + 0.4}] [expr {$strap_y + 0.25}]
+via via2 $strap_x $strap_y
+rect m3 [expr {$strap_x - 0.4}] [expr {$device_y + $link_y}] [expr {$strap_x + 0.4}] $strap_y
 
 # input link to the first diode's anode
 set y [expr {$device_y + $link_y}]

@@ -89,11 +89,14 @@ if {$stages == 0} {
 # reverse bias, with the drawn well's area and perimeter, as the schematic estimates it, and only
 # what it has beyond its npn's own cjc is added. The value is the typical one at every corner,
 # because signoff reads plain values only, so the kit's corner spread of the junction
-# (sw_pw_dnw_cj, about 30 %) is lost. The last output well sits on vrect with its own deep n-well,
-# so it has no junction voltage.
+# (sw_pw_dnw_cj, about 30 %) is lost. A well whose deep n-well is tied to its own node has no
+# junction voltage.
 set lines {}
 dict for {net well} [lsort -stride 2 -dictionary $wells] {
-    if {$net eq "vrect"} {
+    if {[catch {diode::tie_net $net $stages} tie]} {
+        fail $tie
+    }
+    if {$tie eq $net} {
         continue
     }
     if {[regexp {^pump([0-9]+)$} $net -> k]} {
@@ -107,7 +110,7 @@ dict for {net well} [lsort -stride 2 -dictionary $wells] {
     lassign [diode::well_cap [dict get $well width] $bias [dict get $well fingers]] area edge
     set beyond [expr {$area + $edge - ($diode::with_npn ? [diode::npn_cjc [dict get $well ad] $bias] : 0.0)}]
     if {$beyond > 0} {
-        lappend lines [format "Cwell_%s vrect %s %.4e" $net $net $beyond]
+        lappend lines [format "Cwell_%s %s %s %.4e" $net $tie $net $beyond]
     }
 }
 dict for {net well} [lsort -stride 2 -dictionary $wells] {
@@ -118,10 +121,11 @@ dict for {net well} [lsort -stride 2 -dictionary $wells] {
 
 # NPNS
 # Magic extracts no device for the anode n+, p-well and deep n-well, so each well gets the kit's
-# npn on its nets, scaled to the drawn anode diffusion. It is an estimate, not an extraction.
+# npn on its nets, scaled to the drawn anode diffusion, with its collector where the deep n-well
+# is tied. It is an estimate, not an extraction.
 if {$diode::with_npn} {
     dict for {net well} [lsort -stride 2 -dictionary $wells] {
-        lappend lines [diode::npn_line Xnpn_$net vrect $net [dict get $well anode] vss [dict get $well ad]]
+        lappend lines [diode::npn_line Xnpn_$net [diode::tie_net $net $stages] $net [dict get $well anode] vss [dict get $well ad]]
     }
 }
 

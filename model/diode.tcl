@@ -2,7 +2,7 @@ namespace eval diode {
     variable length 0.35
     variable fingers 2
     variable npn sky130_fd_pr__npn_05v5_W1p00L1p00
-    variable collector 0.70   ;# deep n-well above the cathode in the sweep, mid-chain on a 1.40 V rail
+    variable tie hold         ;# deep n-wells on the stage's hold node, or on the rail
     variable with_npn 1
     variable stages 12        ;# the cell's count, for the npn's cost in the chain
 }
@@ -105,8 +105,12 @@ proc diode::corner_value {typical parameter nominal} {
 }
 
 # Reverse bias of the pump-side well of stage k, whose p-well sits at the pump node's mean and whose
-# deep n-well is on the rail.
-proc diode::pump_bias {k stages rail} {
+# deep n-well is on the rail or on the stage's hold node, half a step above.
+proc diode::pump_bias {k stages rail {tie {}}} {
+    if {$tie eq {}} { set tie $diode::tie }
+    if {$tie eq "hold"} {
+        return [expr {0.5 * $rail / $stages}]
+    }
     return [expr {$rail - ($k - 0.5) * $rail / $stages}]
 }
 
@@ -158,7 +162,7 @@ proc diode::subckt {width {body cathode} {fingers {}}} {
 }
 
 # CHARACTERISATION DECK
-# The deep n-well sits at collector above the cathode, and its current is not part of the sweep's,
+# The deep n-well sits at its collector bias above the cathode, and its current is not part of the sweep's,
 # which is the anode's. The npn's collector current leaves through the anode, so the reverse
 # branch carries it.
 proc diode::deck {header width reverse {body cathode}} {
@@ -166,7 +170,7 @@ proc diode::deck {header width reverse {body cathode}} {
     append text [diode::subckt $width $body]
     append text "xd anode 0 well junco_diode\n"
     append text "va anode 0 dc 0\n"
-    append text "vwell well 0 dc $diode::collector\n"
+    append text "vwell well 0 dc [diode::collector_bias]\n"
     append text ".control\n"
     append text "set wr_singlescale\nset wr_vecnames\noption numdgt=8\n"
     append text "dc va -$reverse 0.9 0.005\n"
@@ -186,7 +190,7 @@ proc diode::cap_deck {header width bias well {body cathode}} {
     append text "va node_a 0 dc -$bias ac 1\n"
     append text "xk 0 node_k well junco_diode\n"
     append text "vk node_k 0 dc $bias ac 1\n"
-    append text "vwell well 0 dc $diode::collector\n"
+    append text "vwell well 0 dc [diode::collector_bias]\n"
     append text "cwell node_w 0 $well\n"
     append text "vw node_w 0 dc 0 ac 1\n"
     append text ".control\nac lin 1 915e6 915e6\n"
@@ -235,19 +239,50 @@ proc diode::read_sweep {path} {
 
 # CHAIN CURRENT
 # The npn's collector current leaves through the anode, so the sweep's anode current holds it as a
-# step back down the chain. It is drawn from the rail instead, and the charge that it puts on node
-# j has to be pumped up through every diode above. With 2N equal diodes the rail then loses
-# (2N + 1)/2 collector currents a diode on top of the net diode current, which is (2N - 1)/2 more
-# than the step back. Returns the anode currents with that added.
-proc diode::chain_currents {currents collectors stages} {
-    if {[llength $currents] != [llength $collectors]} {
-        error "chain current needs as many collector currents as anode currents"
-    }
+# step back down the chain. With the deep n-wells on the rail it is drawn from the rail instead,
+# and the charge that it puts on node j has to be pumped up through every diode above. With 2N
+# equal diodes the rail then loses (2N + 1)/2 collector currents a diode on top of the net diode
+# current, which is (2N - 1)/2 more than the step back. With both wells of a stage on its hold
+# node, the second diode's npn has its collector on its base and steps back by one diode like the
+# junction, and the first one's takes its charge from the hold node above its cathode, one diode
+# more. That is half a collector current a diode more than the step back.
+proc diode::collector_weight {stages {tie {}}} {
+    if {$tie eq {}} { set tie $diode::tie }
     if {![string is integer -strict $stages] || $stages < 1} {
         error "chain current needs a stage count, not '$stages'"
     }
-    set weight [expr {(2 * $stages - 1) / 2.0}]
+    switch $tie {
+        rail { return [expr {(2 * $stages - 1) / 2.0}] }
+        hold { return 0.5 }
+        default { error "deep n-well tie '$tie' is neither rail nor hold" }
+    }
+}
+
+# The anode currents with the collector currents' extra cost added.
+proc diode::chain_currents {currents collectors stages {tie {}}} {
+    if {[llength $currents] != [llength $collectors]} {
+        error "chain current needs as many collector currents as anode currents"
+    }
+    set weight [diode::collector_weight $stages $tie]
     return [lmap i $currents c $collectors {expr {$i - $weight * max($c, 0.0)}}]
+}
+
+# Deep n-well above the cathode in the sweep: mid-chain on a 1.40 V rail, or on the cathode itself
+# where the second diode of a stage has it, which also gives the first one's npn its largest gain.
+proc diode::collector_bias {{tie {}}} {
+    if {$tie eq {}} { set tie $diode::tie }
+    return [expr {$tie eq "rail" ? 0.70 : 0.0}]
+}
+
+# The net of the deep n-well under the diode whose p-well is on well_net, in a chain of stages.
+proc diode::tie_net {well_net stages {tie {}}} {
+    if {$tie eq {}} { set tie $diode::tie }
+    if {$tie eq "rail" || $well_net eq "vrect"} { return vrect }
+    if {[regexp {^pump([0-9]+)$} $well_net -> k]} {
+        return [expr {$k == $stages ? "vrect" : "hold$k"}]
+    }
+    if {[regexp {^hold[0-9]+$} $well_net]} { return $well_net }
+    error "well on net '$well_net', which is neither a pump nor a hold node"
 }
 
 # REVERSE TABLE

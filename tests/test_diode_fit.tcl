@@ -110,8 +110,10 @@ case well_capacitance_known {
     expect_near [expr {$area + $edge}] 20.01e-15 0.05e-15 "near the rail"
     lassign [diode::well_cap 14 1.3417 2] area edge
     expect_near [expr {$area + $edge}] 14.47e-15 0.05e-15 "near vss"
-    expect_near [diode::pump_bias 1 12 1.4] 1.34167 1e-5 "first pump node"
-    expect_near [diode::pump_bias 12 12 1.4] 0.05833 1e-5 "last pump node"
+    expect_near [diode::pump_bias 1 12 1.4 rail] 1.34167 1e-5 "first pump node"
+    expect_near [diode::pump_bias 12 12 1.4 rail] 0.05833 1e-5 "last pump node"
+    expect_near [diode::pump_bias 1 12 1.4 hold] 0.05833 1e-5 "first pump node on its hold node"
+    expect_near [diode::pump_bias 7 14 2.8 hold] 0.1 1e-5 "half a step of another chain"
     expect_error { diode::well_cap 14 -0.1 2 }
 }
 
@@ -155,19 +157,37 @@ case subckt_carries_the_npn {
     set diode::with_npn 0
     expect {[string first npn [diode::subckt 9 cathode]] < 0} "no npn when off"
     set diode::with_npn 1
-    expect {[regexp -line {^vwell well 0 dc 0.7} [diode::deck "* header" 9 1.0]]} "sweep biases the deep n-well"
+    set diode::tie rail
+    expect {[regexp -line {^vwell well 0 dc 0.7$} [diode::deck "* header" 9 1.0]]} "deep n-well mid-chain on the rail"
+    set diode::tie hold
+    expect {[regexp -line {^vwell well 0 dc 0.0$} [diode::deck "* header" 9 1.0]]} "deep n-well on the cathode"
 }
 
 # N = 12: (2N - 1)/2 = 11.5 collector currents more than the anode current; a collector current
 # that runs the other way adds nothing.
 case chain_current_weights_the_collector {
-    set chain [diode::chain_currents {-1e-6 -2e-6 3e-6} {0.1e-6 0.2e-6 -1e-9} 12]
+    set chain [diode::chain_currents {-1e-6 -2e-6 3e-6} {0.1e-6 0.2e-6 -1e-9} 12 rail]
     expect_near [lindex $chain 0] -2.15e-6 1e-12 "first point"
     expect_near [lindex $chain 1] -4.3e-6 1e-12 "second point"
     expect_near [lindex $chain 2] 3e-6 1e-12 "forward point"
-    expect_near [lindex [diode::chain_currents {-1e-6} {0.1e-6} 4] 0] -1.35e-6 1e-12 "four stages"
-    expect_error { diode::chain_currents {-1e-6 0} {0.1e-6} 12 }
-    expect_error { diode::chain_currents {-1e-6} {0.1e-6} 0 }
+    expect_near [lindex [diode::chain_currents {-1e-6} {0.1e-6} 4 rail] 0] -1.35e-6 1e-12 "four stages"
+    expect_error { diode::chain_currents {-1e-6 0} {0.1e-6} 12 rail }
+    expect_error { diode::chain_currents {-1e-6} {0.1e-6} 0 rail }
+}
+
+# Wells on the hold nodes: half a collector current more than the anode current, at any count.
+case chain_current_on_hold_nodes {
+    expect_near [lindex [diode::chain_currents {-1e-6} {0.1e-6} 12 hold] 0] -1.05e-6 1e-12 "twelve stages"
+    expect_near [lindex [diode::chain_currents {-1e-6} {0.1e-6} 4 hold] 0] -1.05e-6 1e-12 "four stages"
+    expect_error { diode::chain_currents {-1e-6} {0.1e-6} 12 substrate }
+}
+
+case tie_nets {
+    expect {[diode::tie_net pump3 12 hold] eq "hold3"} "pump well on the stage's hold node"
+    expect {[diode::tie_net hold3 12 hold] eq "hold3"} "hold well on its own node"
+    expect {[diode::tie_net pump12 12 hold] eq "vrect"} "last pump well on the rail"
+    expect {[diode::tie_net pump3 12 rail] eq "vrect"} "every well on the rail"
+    expect_error { diode::tie_net rf 12 hold }
 }
 
 case sweep_with_collector_column {

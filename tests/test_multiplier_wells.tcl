@@ -17,7 +17,7 @@ proc wells_of {case {rail {}}} {
             expect {$name eq $body && $source eq $body && $drain eq $gate} "diode on its own well, got '$line'"
             dict set diodes $name $params
         }
-        if {[regexp {^Cwell_(\S+) vrect (\S+) (\S+)$} $line -> name net value]} {
+        if {[regexp {^Cwell_(\S+) (\S+) (\S+) (\S+)$} $line -> name tie net value]} {
             expect {$name eq $net} "capacitor named after its net"
             dict set values $net $value
         }
@@ -40,35 +40,38 @@ proc long_case {length} {
     return $path
 }
 
-# Hand values from the kit's pw2dn law on a 3.16 x 6.81 um p-well (9/0.35 um, two fingers):
-# 21.52 um2 x 0.3824 fF/um2 x (1 + V/0.58758)^-0.33982 + 19.94 um x 0.3743 fF/um x (1 + V/0.5348)^-0.23357,
-# 11.60 fF at 1.05 V. The npn on 1.305 um2 of anode carries 1.305 x 17.33 fF x (1 + V/0.58758)^-0.33982,
-# 15.97 fF at 1.05 V, so no capacitor is added.
+# Every deep n-well is on its stage's hold node (vrect for the last), so a pump well sits half a
+# step, 0.35 V, below its deep n-well in this two-stage chain on 1.40 V and a hold well has no
+# junction. Hand values from the kit's pw2dn law on a 3.16 x 6.81 um p-well (9/0.35 um, two
+# fingers): 21.52 um2 x 0.3824 fF/um2 x (1 + V/0.58758)^-0.33982 + 19.94 um x 0.3743 fF/um x
+# (1 + V/0.5348)^-0.23357, 13.66 fF at 0.35 V. The npn on 1.305 um2 of anode carries
+# 1.305 x 17.33 fF x (1 + V/0.58758)^-0.33982, 19.30 fF, so no capacitor is added.
 case npn_carries_the_narrow_wells {
     lassign [wells_of [case_file multiplier_two_stage.spice]] text values
     expect {[dict size $values] == 0} "no well capacitor beside the npns, got [dict keys $values]"
     expect {[string first "Cw0 rf vss 2.2e-14" $text] >= 0} "Magic's capacitors kept"
 }
 
-# At L = 2 um the p-well is 6.46 x 6.81 um (43.99 um2, 26.54 um): 11.88 + 7.71 = 19.58 fF at
-# 1.05 V against the npn's 15.97 fF, so 3.62 fF is added.
+# At L = 2 um the p-well is 6.46 x 6.81 um (43.99 um2, 26.54 um): 14.35 + 8.83 = 23.19 fF at
+# 0.35 V against the npn's 19.30 fF, so 3.89 fF is added between each pump node and its deep n-well.
 case wells_beyond_the_npn {
     lassign [wells_of [long_case 2]] text values
-    expect {[dict size $values] == 3} "three wells off the rail, got [dict keys $values]"
-    expect_near [dict get $values pump1] 3.62e-15 0.05e-15 "pump1 at 1.05 V"
-    expect {[dict get $values pump1] < [dict get $values hold1] && [dict get $values hold1] < [dict get $values pump2]} \
-        "less bias towards the rail"
-    expect {![dict exists $values vrect]} "the last well sits on the rail"
+    expect {[lsort [dict keys $values]] eq {pump1 pump2}} "pump wells only, got [dict keys $values]"
+    expect_near [dict get $values pump1] 3.89e-15 0.05e-15 "pump1 at 0.35 V"
+    expect_near [dict get $values pump2] 3.89e-15 0.05e-15 "pump2 at 0.35 V"
+    expect {[regexp -line {^Cwell_pump1 hold1 pump1 } $text]} "pump1's junction to hold1"
+    expect {[regexp -line {^Cwell_pump2 vrect pump2 } $text]} "pump2's junction to vrect"
     expect {[string last "\n.ends" $text] > [string last "Cwell_" $text]} "wells inside the subcircuit"
 }
 
-# Each well's npn: collector on vrect, base on the well, emitter on the anode, substrate on vss,
-# scaled to the 1.305 um2 anode strip.
+# Each well's npn: collector on the deep n-well's node, base on the well, emitter on the anode,
+# substrate on vss, scaled to the 1.305 um2 anode strip.
 case npn_on_every_well {
     lassign [wells_of [case_file multiplier_two_stage.spice]] text values diodes npns
     expect {[lsort [dict keys $npns]] eq {hold1 pump1 pump2 vrect}} "one npn a well, got [dict keys $npns]"
-    expect {[dict get $npns pump1] eq {vrect vss vss {m=1.305 mult=1.305}}} "pump1: [dict get $npns pump1]"
-    expect {[dict get $npns hold1] eq {vrect pump1 vss {m=1.305 mult=1.305}}} "hold1: [dict get $npns hold1]"
+    expect {[dict get $npns pump1] eq {hold1 vss vss {m=1.305 mult=1.305}}} "pump1: [dict get $npns pump1]"
+    expect {[dict get $npns hold1] eq {hold1 pump1 vss {m=1.305 mult=1.305}}} "hold1: [dict get $npns hold1]"
+    expect {[dict get $npns pump2] eq {vrect hold1 vss {m=1.305 mult=1.305}}} "pump2: [dict get $npns pump2]"
     expect {[dict get $npns vrect] eq {vrect pump2 vss {m=1.305 mult=1.305}}} "vrect: [dict get $npns vrect]"
     expect {[string last "\n.ends" $text] > [string last "Xnpn_" $text]} "npns inside the subcircuit"
 }
@@ -86,18 +89,15 @@ case fingers_join_on_each_well {
 
 case wells_follow_the_rail {
     lassign [wells_of [long_case 2] 2.8] text values
-    expect {[dict get $values pump1] < 3.62e-15 - 0.1e-15} "more reverse bias on a 2.8 V rail"
+    expect {[dict get $values pump1] < 3.89e-15 - 0.1e-15} "more reverse bias on a 2.8 V rail"
 }
 
-# Without the npns each well keeps its whole drawn junction: 11.60 fF at pump1 (1.05 V),
-# 12.44 fF at hold1 (0.70 V) and 13.66 fF at pump2 (0.35 V).
+# Without the npns each pump well keeps its whole drawn junction, 13.66 fF at 0.35 V.
 case no_npn_view_keeps_the_drawn_wells {
     lassign [wells_of "-no-npn [case_file multiplier_two_stage.spice]"] text values diodes npns
     expect {[dict size $npns] == 0} "no npn, got [dict keys $npns]"
-    expect {[dict size $values] == 3} "three wells off the rail, got [dict keys $values]"
-    expect_near [dict get $values pump1] 1.1600e-14 0.01e-14 "pump1 at 1.05 V"
-    expect_near [dict get $values hold1] 1.2442e-14 0.01e-14 "hold1 at 0.70 V"
-    expect_near [dict get $values pump2] 1.3656e-14 0.01e-14 "pump2 at 0.35 V"
+    expect {[lsort [dict keys $values]] eq {pump1 pump2}} "pump wells only, got [dict keys $values]"
+    expect_near [dict get $values pump1] 1.3656e-14 0.01e-14 "pump1 at 0.35 V"
 }
 
 case wells_refuse_what_they_cannot_read {
