@@ -11,7 +11,7 @@ The multiplier is a 12-stage Dickson chain of diode-connected nfet_01v8_lvt devi
 | Device | Size | Reason |
 |---|---|---|
 | diodes xd*a, xd*b | W/L 9/0.35 um, two 4.5 um fingers, anode on the inner strip | narrow for a low pin Q, which the held network needs at ss_cold and ff_hot; the inner anode halves the reversed drain junction |
-| wells | each device in its own p-well (on its cathode) over its own deep n-well on vrect | body on the source, as specified; the deep n-well on vrect gives the pump-side well the largest reverse bias |
+| wells | each device in its own p-well (on its cathode) over its own deep n-well, both deep n-wells of a stage on its hold node | body on the source, as specified; the deep n-well on the hold node returns the npn's collector current into the chain instead of taking it from vrect |
 | npns xnpn*a, xnpn*b | the kit's sky130_fd_pr__npn_05v5_W1p00L1p00, m = 1.305 | the anode n+, p-well and deep n-well of each diode, scaled to the 1.305 um2 anode strip over the model's 1 um2 emitter; an estimate, not an extraction |
 | coupling xcc* | cap_mim_m3_1, 20 x 20 um (about 0.8 pF), bottom plate on rf | a smaller one loses to the divider with the pump node, a larger one puts more bottom plate on the pin |
 | holding xch* | cap_mim_m3_1, 30 x 30 um (about 1.8 pF), bottom plate on vss | the kit generator's largest unit; 32 um gave 0.07 uA more at ss_cold than 20 um, 48 um only 0.02 uA more again |
@@ -23,17 +23,17 @@ Every capacitance that the layout will add is a plain capacitor in the schematic
 | Capacitor | Value at tt | Law |
 |---|---|---|
 | cbottom*, rf to vss, one a stage | 8.23 fF | metal3 to substrate, 12.37 aF/um2 and 40.99 aF/um (Magic's tech file) |
-| cwell*a, pump node to vrect | 11.1 fF (stage 1) to 15.3 fF (stage 12) | kit pw2dn law at the pump node's mean reverse bias, 21.5 um2 and 19.9 um of p-well as drawn |
-| cwell*b, hold node to vrect | 11.2 to 14.9 fF | the same at the hold node's bias |
-| cdnwell, vrect to vss | 0.46 pF | kit ps2dn law for 24 deep n-wells of 46.3 um2 and 28.2 um at 1.40 V |
+| cwell*a, pump node to its hold node | 15.3 fF drawn, none added | kit pw2dn law at half a stage step (58 mV), 21.5 um2 and 19.9 um of p-well as drawn, less the npn's cjc of 21.9 fF |
+| cwell*b | none | the p-well and its deep n-well are both on the hold node |
+| cdnwell_hold*, hold node to vss | 50.8 fF (hold1) to 39.4 fF (vrect) drawn, none added | kit ps2dn law for two deep n-wells of 46.3 um2 and 28.2 um at the hold node's voltage, less the npns' cjs |
 
 The bottom plates of the holding capacitors land on vss and add nothing. The pump-side capacitors scale by 1.21 at ss and 0.79 at ff.
 
-The npn models carry their own p-well to deep n-well (cjc) and deep n-well to substrate (cjs) junctions, and at this scale both are larger than the drawn ones (15.1 to 21.9 fF against the well capacitors above, and 0.51 pF against 0.46 pF). The generator therefore writes only what a drawn well has beyond its npn's junction, which for this cell leaves out every cwell and cdnwell, and says so beside each diode. The npn's emitter junction (cje, 7.2 fF at zero bias) doubles the anode junction that BSIM carries, so each pump node carries about 20 fF more than the layout will have (note 'Multiplier: the diodes' vertical npn').
+The npn models carry their own p-well to deep n-well (cjc) and deep n-well to substrate (cjs) junctions, and at this scale both are larger than the drawn ones (21.9 fF against 15.3 fF, and 71.9 fF against 50.8 fF at hold1). The generator therefore writes only what a drawn well has beyond its npn's junction, which for this cell leaves out every cwell and cdnwell, and says so beside each diode. With `-tie rail` it ties every deep n-well to vrect as the plan had it, and with `-npn 0` it leaves the npns out and writes the drawn wells. The npn's emitter junction (cje, 7.2 fF at zero bias) doubles the anode junction that BSIM carries, so each pump node carries about 20 fF more than the layout will have (note 'Multiplier: the diodes' vertical npn').
 
 ## Layout
 
-The cell is drawn by layout/multiplier.tcl and signed off by signoff/multiplier.toml (DRC, LVS, extraction and the held-rail row), and the macro's rows simulate the extracted view. Magic extracts no device for the diodes' npns, so layout/multiplier_wells.tcl puts the kit's npn beside every drawn diode on its well, anode and vrect, scaled to the drawn anode diffusion. The macro's configuration simulates that view and matches it against the schematic with its npns (build/cells/multiplier_npn.spice). The multiplier's own configuration compares its view with LVS, which finds no npn in the layout, so it simulates the view without them (`multiplier_wells.tcl -no-npn`, with each well's whole junction), and its held-rail row reads the cell without the npn. The note 'Multiplier layout and its extraction' gives its figures and what the extraction adds. The capacitors above stay in the schematic for the design scripts, and the drawn core is compared with the schematic less them.
+The cell is drawn by layout/multiplier.tcl and signed off by signoff/multiplier.toml (DRC, LVS, extraction and the held-rail row), and the macro's rows simulate the extracted view. Both deep n-well rings of a stage are tied by an m2 strap over their tops and an m3 drop onto the stage's hold-node link. Magic extracts no device for the diodes' npns, so layout/multiplier_wells.tcl puts the kit's npn beside every drawn diode on its well, anode and deep n-well node, scaled to the drawn anode diffusion. The macro's configuration simulates that view and matches it against the schematic with its npns (build/cells/multiplier_npn.spice). The multiplier's own configuration compares its view with LVS, which finds no npn in the layout, so it simulates the view without them (`multiplier_wells.tcl -no-npn`, with each well's whole junction), and its held-rail row reads the cell without the npn. The note 'Multiplier layout and its extraction' gives its figures and what the extraction adds. The capacitors above stay in the schematic for the design scripts, and the drawn core is compared with the schematic less them.
 
 ![multiplier layout](multiplier_layout.png)
 

@@ -52,4 +52,14 @@ The model bench (`signoff sim signoff/junco_wake.toml model --corner tt -j 1`, 2
 
 ## Fix
 
-None within the plan's deep n-well tie. The collector's drop is the rail minus the anode, up to 1.4 V, and its current is lost to the rail whatever N and W are. Tying each deep n-well to a stage node instead returns the collector current into the chain (doc/multiplier.md). The npn stays in the schematic and beside the drawn cell.
+The collector's drop is the rail minus the anode, up to 1.4 V, and its current is lost to the rail whatever N and W are. Both deep n-wells of each stage are now tied to the stage's hold node (vrect for the last stage), which changes the plan. The second diode's npn then has its collector on its base and steps back by one diode like the junction, and the first one's takes its charge from the hold node just above its cathode. No deep n-well swings with a pump node, and none goes below vss. The pump well's junction now sits near zero bias (15.3 fF drawn instead of 11.1 to 15.3 fF), and the deep n-wells' substrate capacitance moves from vrect to the hold nodes. DRC and LVS of the redrawn cell pass (`signoff run signoff/multiplier.toml -j 1`, 2026-12-24).
+
+The L-network was designed again on this view at tt (`make lnet`, 17.76 - j174.2 Ohm at 4 uA, 3.56 pF and 34.6 nH). The same benches as above then give the following (extracted, 2026-12-24).
+
+| Corner | Held rail at -10 dBm (uA, pin dBm) | 0 dBm rail |
+|---|---|---|
+| tt | 0.467, -13.17 | no value: not settled after two attempts, last level 1.571 V with 0.020 uA left |
+| ss_cold | 0.054, -13.30 | no value: not settled after two attempts, last level 1.619 V with 0.080 uA left |
+| ff_hot | 0.764, -13.53 | 1.3908 V |
+
+The strong field is mostly mended. At ff_hot the rail now settles at 1.391 V, 9 mV short of the 1.40 V floor, against 1.3615 V for the cell without the npn on the old network. At tt and ss_cold it stays near 1.57 and 1.62 V, although the bench does not accept those levels as settled. The -10 dBm point is not mended. The same view with the capacitance-free copy of the npn and its own network at 4 uA gives 2.36, 1.84 and 2.05 uA (a deck that is not kept), so with the hold-node tie the collector current costs only 0.1 to 0.3 uA, and the rest of the loss comes from the model's junction capacitances that double the drawn ones. Whether those capacitances are kept in the views is open.
