@@ -41,7 +41,7 @@ The picture is written by `$PYTHON_EXE layout/render.py build/layout/multiplier/
 
 ## Matching network
 
-The L-network (bench/lnet.inc, written by `make lnet`) has a shunt capacitor of 2.81 pF at the 50 Ohm side and a series coil of 45.3 nH with 8.68 Ohm of loss (Q of 30). It is designed at tt from the extracted multiplier for the pin impedance that the cell shows while it pushes 4 uA into a rail held at 1.40 V, 21.6 - j235.8 Ohm, and held at every corner. The schematic's pin was 37.8 - j311 Ohm at the same point, for which the first network (0.615 pF, 55.6 nH) was designed. The figures below the layout section come from the schematic with that first network.
+The L-network (bench/lnet.inc, written by `make lnet`) has a shunt capacitor of 3.56 pF at the 50 Ohm side and a series coil of 34.6 nH with 6.64 Ohm of loss (Q of 30). It is designed at tt from the extracted multiplier with its npns for the pin impedance that the cell shows while it pushes 4 uA into a rail held at 1.40 V, 17.76 - j174.2 Ohm, and held at every corner. Before the npns the extracted pin was 21.6 - j235.8 Ohm (2.81 pF, 45.3 nH), and the schematic's 37.8 - j311 Ohm, for which the first network (0.615 pF, 55.6 nH) was designed. The figures from "Choice of the cell" to "Efficiency" come from the cell without its npn and the networks of that time.
 
 We design at 4 uA rather than at the macro's draw of about 3 uA because the more resistive pin gives a network of lower Q. The held network then detunes less at the outer corners, where the pin is less resistive and more capacitive at ss_cold and more resistive at ff_hot. For the W = 10 um cell, 4 uA gave 2.01 uA at ss_cold and 2.43 uA at ff_hot at -10 dBm, against 1.94 and 2.41 uA when designed at 3 uA, for 3.04 against 3.08 uA at tt. Above about 4.5 uA the pin's resistance and the coil loss pass 50 Ohm, and this network can no longer match them.
 
@@ -98,15 +98,21 @@ With the cell drawn and extracted and the network designed from the extraction, 
 
 ## Vertical npn
 
-With the kit's npn on every diode and every deep n-well on vrect, the cell no longer powers the macro. The figures and their runs are in the note 'Multiplier: the diodes' vertical npn' and summed up here (extracted, 2026-12-24, the L-network designed without the npn).
+With the kit's npn on every diode and every deep n-well on vrect, the cell no longer powered the macro, and at 0 dBm the rail fell out of the regulation range at every corner. Both deep n-wells of each stage are therefore tied to its hold node, which changes the plan. The note 'Multiplier: the diodes' vertical npn' gives the runs, and doc/attempts/sensitivity-4.md the margins. All figures are extracted, 2026-12-24.
 
-| Corner | Held rail at -10 dBm, without / with npn (uA) | 0 dBm rail, without / with npn (V) |
+| Corner | Held rail at -10 dBm: no npn / npn, wells on vrect / npn, wells on hold nodes (uA) | 0 dBm rail: no npn / npn, wells on vrect / npn, wells on hold nodes (V) |
 |---|---|---|
-| tt | 2.573 / 0.007 | 1.6315 / no value, 24.0 uA short at 1.35 V |
-| ss_cold | 2.132 / -0.010 | 1.651 / no value, 2.1 uA short at 1.35 V |
-| ff_hot | 2.167 / 0.093 | 1.3615 / no value, 83.1 uA short at 1.35 V |
+| tt | 2.573 / 0.007 / 0.467 | 1.6315 / no value / 1.571, not settled |
+| ss_cold | 2.132 / -0.010 / 0.054 | 1.651 / no value / 1.619, not settled |
+| ff_hot | 2.167 / 0.093 / 0.764 | 1.3615 / no value / 1.3908 |
 
-The held rail comes from `signoff sim signoff/multiplier.toml held` without the npn and `signoff sim signoff/junco_wake.toml held` with it, the 0 dBm rail from `signoff sim signoff/junco_wake.toml clamp` (rail_max_v), at each corner with `-j 1`. With the npn the clamp bench finds the rail short of current at both of its held levels, so it prints no level. The collector current alone, without the model's extra capacitance, still leaves only 0.45, 1.10 and -1.94 uA in the held rail.
+The first two columns are held behind the network designed without the npn, the last behind the one designed with it. The held rail comes from `signoff sim signoff/multiplier.toml held` without the npn and `signoff sim signoff/junco_wake.toml held` with it, the 0 dBm rail from `signoff sim signoff/junco_wake.toml clamp` (rail_max_v, or the last level where the bench found the rail not settled), at each corner with `-j 1`. With the wells on vrect the clamp bench found the rail short of current at both of its held levels and printed no level.
+
+The multiplier's own held_rail row now reads the view without the npns behind a network designed for the view with them, which it does not match (0.018, 0.004 and 0.059 uA). It no longer says anything about the cell, and the macro's held bench gives the figure instead.
+
+The model bench gives 0.077 uA from the model against 0.467 uA on transistors at tt, so model_held reads 83.6 % (`signoff sim signoff/junco_wake.toml model --corner tt -j 1`). The held point now sits at the foot of the rail current's rise, where 0.39 uA is most of the value. ss_cold and ff_hot were not run.
+
+Most of the loss at -10 dBm comes from the npn model's own junction capacitances, which double the drawn ones. With a copy of the npn whose capacitances are zero, the cell with the hold-node tie gives 2.36, 1.84 and 2.05 uA, against 2.57, 2.13 and 2.17 uA without any npn.
 
 ## Efficiency
 

@@ -62,4 +62,4 @@ The L-network was designed again on this view at tt (`make lnet`, 17.76 - j174.2
 | ss_cold | 0.054, -13.30 | no value: not settled after two attempts, last level 1.619 V with 0.080 uA left |
 | ff_hot | 0.764, -13.53 | 1.3908 V |
 
-The strong field is mostly mended. At ff_hot the rail now settles at 1.391 V, 9 mV short of the 1.40 V floor, against 1.3615 V for the cell without the npn on the old network. At tt and ss_cold it stays near 1.57 and 1.62 V, although the bench does not accept those levels as settled. The -10 dBm point is not mended. The same view with the capacitance-free copy of the npn and its own network at 4 uA gives 2.36, 1.84 and 2.05 uA (a deck that is not kept), so with the hold-node tie the collector current costs only 0.1 to 0.3 uA, and the rest of the loss comes from the model's junction capacitances that double the drawn ones. Whether those capacitances are kept in the views is open.
+The strong field is mostly mended. At ff_hot the rail now settles at 1.391 V, 9 mV short of the 1.40 V floor, against 1.3615 V for the cell without the npn on the old network. At tt and ss_cold it stays near 1.57 and 1.62 V, although the bench does not accept those levels as settled. The -10 dBm point is not mended. The same view with the capacitance-free copy of the npn, behind a network designed for it at 4 uA with the pump wells still at their earlier bias, gives 2.36, 1.84 and 2.05 uA (a deck that is not kept), so with the hold-node tie the collector current costs only 0.1 to 0.3 uA, and the rest of the loss comes from the model's junction capacitances that double the drawn ones. Whether those capacitances are kept in the views is open.
