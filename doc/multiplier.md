@@ -110,7 +110,13 @@ The first two columns are held behind the network designed without the npn, the 
 
 The multiplier's own held_rail row now reads the view without the npns behind a network designed for the view with them, which it does not match (0.018, 0.004 and 0.059 uA). It no longer says anything about the cell, and the macro's held bench gives the figure instead.
 
-The model bench gives 0.077 uA from the model against 0.467 uA on transistors at tt, so model_held reads 83.6 % (`signoff sim signoff/junco_wake.toml model --corner tt -j 1`). The held point now sits at the foot of the rail current's rise, where 0.39 uA is most of the value. ss_cold and ff_hot were not run.
+The model bench (`signoff sim signoff/junco_wake.toml model --corner CORNER -j 1`) gives the held rail as follows, so model_held is met at ff_hot only. The held point now sits at the foot of the rail current's rise, where a few tenths of a microampere are most of the value.
+
+| Corner | Model (uA) | Transistors (uA) | model_held (%) |
+|---|---|---|---|
+| tt | 0.077 | 0.467 | 83.6 |
+| ss_cold | -0.001 | 0.054 | 101.4 |
+| ff_hot | 0.785 | 0.764 | 2.8 |
 
 Most of the loss at -10 dBm comes from the npn model's own junction capacitances, which double the drawn ones. With a copy of the npn whose capacitances are zero, the cell with the hold-node tie gives 2.36, 1.84 and 2.05 uA, against 2.57, 2.13 and 2.17 uA without any npn.
 
