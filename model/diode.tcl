@@ -1,6 +1,10 @@
 namespace eval diode {
     variable length 0.35
     variable fingers 2
+    variable npn sky130_fd_pr__npn_05v5_W1p00L1p00
+    variable tie hold         ;# deep n-wells on the stage's hold node, or on the rail
+    variable with_npn 1
+    variable stages 12        ;# the cell's count, for the npn's cost in the chain
 }
 
 # WELL GEOMETRY
@@ -35,6 +39,32 @@ proc diode::junction {width {fingers {}}} {
         [format %.4g [expr {2 * $drains * ($finger + 0.29)}]] \
         [format %.4g [expr {$sources * $finger * 0.29}]] \
         [format %.4g [expr {2 * $sources * ($finger + 0.29)}]]]
+}
+
+# VERTICAL NPN
+# The reversed diode's forward-biased diffusion (the anode with the body on the cathode), the p-well
+# and the deep n-well form an npn. The kit's 1 x 1 um npn stands in for it, scaled with m to that
+# diffusion's area. It is an estimate of the drawn structure, not an extraction.
+proc diode::npn_scale {width {body cathode} {fingers {}}} {
+    lassign [diode::junction $width $fingers] drain_area drain_perimeter source_area
+    return [expr {$body eq "cathode" ? $drain_area : $source_area}]
+}
+
+# Kit npn with collector on the deep n-well, base on the body and emitter on the other diffusion.
+proc diode::npn_line {name well body emitter substrate scale} {
+    return [format "%s %s %s %s %s %s m=%.4g mult=%.4g" $name $well $body $emitter $substrate $diode::npn $scale $scale]
+}
+
+# The npn model carries its own p-well to deep n-well (cjc, on the kit's pw2dn area law) and deep
+# n-well to substrate (cjs) junctions, each 1.4 to 2 times the drawn one at this scale. Those are
+# the typical values in F at a reverse bias, and the estimates beside the npn keep only what the
+# drawn well has beyond them.
+proc diode::npn_cjc {scale bias} {
+    return [expr {$scale * 17.3302e-15 * pow(1 + $bias / 0.58758, -0.33982)}]
+}
+
+proc diode::npn_cjs {scale bias} {
+    return [expr {$scale * 30.3477e-15 * pow(1 + $bias / 0.5348, -0.49)}]
 }
 
 # PLAIN CAPACITANCES
@@ -75,56 +105,92 @@ proc diode::corner_value {typical parameter nominal} {
 }
 
 # Reverse bias of the pump-side well of stage k, whose p-well sits at the pump node's mean and whose
-# deep n-well is on the rail.
-proc diode::pump_bias {k stages rail} {
+# deep n-well is on the rail or on the stage's hold node, half a step above.
+proc diode::pump_bias {k stages rail {tie {}}} {
+    if {$tie eq {}} { set tie $diode::tie }
+    if {$tie eq "hold"} {
+        return [expr {0.5 * $rail / $stages}]
+    }
     return [expr {$rail - ($k - 0.5) * $rail / $stages}]
 }
 
-# Mean pump-side well capacitance of a chain at typical, in F.
+# P-well to deep n-well that a well needs beside its npn, at typical in F: the drawn junction less
+# the npn's own cjc, and none where the npn's is larger.
+proc diode::well_beyond_npn {width bias {fingers {}}} {
+    lassign [diode::well_cap $width $bias $fingers] area edge
+    if {!$diode::with_npn} {
+        return [expr {$area + $edge}]
+    }
+    set npn [diode::npn_cjc [diode::npn_scale $width cathode $fingers] $bias]
+    return [expr {max(0.0, $area + $edge - $npn)}]
+}
+
+# The same for deep n-well to substrate, for all wells together.
+proc diode::dnwell_beyond_npn {width bias wells {fingers {}}} {
+    lassign [diode::dnwell_cap $width $bias $fingers] area edge
+    set drawn [expr {$wells * ($area + $edge)}]
+    if {!$diode::with_npn} {
+        return $drawn
+    }
+    set npn [expr {$wells * [diode::npn_cjs [diode::npn_scale $width cathode $fingers] $bias]}]
+    return [expr {max(0.0, $drawn - $npn)}]
+}
+
+# Mean pump-side well capacitance of a chain at typical beyond the npn's, in F.
 proc diode::mean_pump_well {width stages rail {fingers {}}} {
     set sum 0.0
     for {set k 1} {$k <= $stages} {incr k} {
-        lassign [diode::well_cap $width [diode::pump_bias $k $stages $rail] $fingers] area edge
-        set sum [expr {$sum + $area + $edge}]
+        set sum [expr {$sum + [diode::well_beyond_npn $width [diode::pump_bias $k $stages $rail] $fingers]}]
     }
     return [expr {$sum / $stages}]
 }
 
-# One diode-connected device as the cell places it (anode cathode).
+# One diode-connected device as the cell places it (anode cathode well), with its npn to the
+# deep n-well (well) unless with_npn is off.
 proc diode::subckt {width {body cathode} {fingers {}}} {
     if {$fingers eq {}} { set fingers $diode::fingers }
     lassign [diode::junction $width $fingers] ad pd as ps
-    set text ".subckt junco_diode anode cathode\n"
+    set text ".subckt junco_diode anode cathode well\n"
     append text "xm anode anode cathode $body sky130_fd_pr__nfet_01v8_lvt L=$diode::length W=$width nf=$fingers\n"
     append text "+ ad=$ad as=$as pd=$pd ps=$ps nrd=0 nrs=0 sa=0 sb=0 sd=0\n"
+    if {$diode::with_npn} {
+        set emitter [expr {$body eq "cathode" ? "anode" : "cathode"}]
+        append text "[diode::npn_line xq well $body $emitter 0 [diode::npn_scale $width $body $fingers]]\n"
+    }
     append text ".ends junco_diode\n"
     return $text
 }
 
 # CHARACTERISATION DECK
+# The deep n-well sits at its collector bias above the cathode, and its current is not part of the sweep's,
+# which is the anode's. The npn's collector current leaves through the anode, so the reverse
+# branch carries it.
 proc diode::deck {header width reverse {body cathode}} {
     set text "* junco-wake multiplier diode characterisation\n$header\n"
     append text [diode::subckt $width $body]
-    append text "xd anode 0 junco_diode\n"
+    append text "xd anode 0 well junco_diode\n"
     append text "va anode 0 dc 0\n"
+    append text "vwell well 0 dc [diode::collector_bias]\n"
     append text ".control\n"
     append text "set wr_singlescale\nset wr_vecnames\noption numdgt=8\n"
     append text "dc va -$reverse 0.9 0.005\n"
     append text "let id = -i(va)\n"
-    append text "wrdata sweep.txt id\n"
+    append text "let ic = -i(vwell)\n"
+    append text "wrdata sweep.txt id ic\n"
     append text ".endc\n.end\n"
     return $text
 }
 
-# Capacitances at the diode's two ends, each with the other end grounded, at a bias of -bias, and
-# the pump-side well capacitance as the corner evaluates it.
+# Capacitances at the diode's two ends, each with the other end and the deep n-well grounded, at a
+# bias of -bias, and the pump-side well capacitance as the corner evaluates it.
 proc diode::cap_deck {header width bias well {body cathode}} {
     set text "* junco-wake multiplier diode capacitance\n$header\n"
     append text [diode::subckt $width $body]
-    append text "xa node_a 0 junco_diode\n"
+    append text "xa node_a 0 well junco_diode\n"
     append text "va node_a 0 dc -$bias ac 1\n"
-    append text "xk 0 node_k junco_diode\n"
+    append text "xk 0 node_k well junco_diode\n"
     append text "vk node_k 0 dc $bias ac 1\n"
+    append text "vwell well 0 dc [diode::collector_bias]\n"
     append text "cwell node_w 0 $well\n"
     append text "vw node_w 0 dc 0 ac 1\n"
     append text ".control\nac lin 1 915e6 915e6\n"
@@ -146,6 +212,7 @@ proc diode::read_sweep {path} {
     }
     set volts {}
     set currents {}
+    set collectors {}
     foreach line [lrange $lines 1 end] {
         if {[llength $line] != [llength $header]} {
             error "sweep $path has a garbled line: $line"
@@ -157,11 +224,65 @@ proc diode::read_sweep {path} {
         }
         lappend volts [lindex $line 0]
         lappend currents [lindex $line 1]
+        if {[llength $header] > 2} {
+            lappend collectors [lindex $line 2]
+        }
     }
     if {[llength $volts] < 10} {
         error "sweep $path has too few points"
     }
+    if {[llength $header] > 2} {
+        return [list $volts $currents $collectors]
+    }
     return [list $volts $currents]
+}
+
+# CHAIN CURRENT
+# The npn's collector current leaves through the anode, so the sweep's anode current holds it as a
+# step back down the chain. With the deep n-wells on the rail it is drawn from the rail instead,
+# and the charge that it puts on node j has to be pumped up through every diode above. With 2N
+# equal diodes the rail then loses (2N + 1)/2 collector currents a diode on top of the net diode
+# current, which is (2N - 1)/2 more than the step back. With both wells of a stage on its hold
+# node, the second diode's npn has its collector on its base and steps back by one diode like the
+# junction, and the first one's takes its charge from the hold node above its cathode, one diode
+# more. That is half a collector current a diode more than the step back.
+proc diode::collector_weight {stages {tie {}}} {
+    if {$tie eq {}} { set tie $diode::tie }
+    if {![string is integer -strict $stages] || $stages < 1} {
+        error "chain current needs a stage count, not '$stages'"
+    }
+    switch $tie {
+        rail { return [expr {(2 * $stages - 1) / 2.0}] }
+        hold { return 0.5 }
+        default { error "deep n-well tie '$tie' is neither rail nor hold" }
+    }
+}
+
+# The anode currents with the collector currents' extra cost added.
+proc diode::chain_currents {currents collectors stages {tie {}}} {
+    if {[llength $currents] != [llength $collectors]} {
+        error "chain current needs as many collector currents as anode currents"
+    }
+    set weight [diode::collector_weight $stages $tie]
+    return [lmap i $currents c $collectors {expr {$i - $weight * max($c, 0.0)}}]
+}
+
+# Deep n-well above the cathode in the sweep: mid-chain on a 1.40 V rail, or on the cathode itself
+# where the second diode of a stage has it, which also gives the first one's npn its largest gain.
+proc diode::collector_bias {{tie {}}} {
+    if {$tie eq {}} { set tie $diode::tie }
+    return [expr {$tie eq "rail" ? 0.70 : 0.0}]
+}
+
+# The net of the deep n-well under the diode whose p-well is on well_net, in a chain of stages.
+proc diode::tie_net {well_net stages {tie {}}} {
+    if {$tie eq {}} { set tie $diode::tie }
+    if {$tie eq "rail" || $well_net eq "vrect"} { return vrect }
+    if {[regexp {^pump([0-9]+)$} $well_net -> k]} {
+        return [expr {$k == $stages ? "vrect" : "hold$k"}]
+    }
+    if {[regexp {^hold[0-9]+$} $well_net]} { return $well_net }
+    error "well on net '$well_net', which is neither a pump nor a hold node"
 }
 
 # REVERSE TABLE
@@ -250,11 +371,16 @@ proc diode::leakage {volts currents v0} {
 
 # CORNER CHARACTERISATION
 # Runs both decks on a corner header and returns the sweep and the node capacitances. well is the
-# typical pump-side well capacitance in F, which the corner scales.
+# typical pump-side well capacitance in F, which the corner scales. The sweep holds the voltages,
+# the chain currents at diode::stages, the collector currents and the anode currents.
 proc diode::characterise {dir header width reverse well {body cathode}} {
     file mkdir $dir
     spice::run $dir diode_sweep [diode::deck $header $width $reverse $body]
-    set sweep [diode::read_sweep [file join $dir sweep.txt]]
+    lassign [diode::read_sweep [file join $dir sweep.txt]] volts currents collectors
+    if {$collectors eq {}} {
+        set collectors [lrepeat [llength $currents] 0.0]
+    }
+    set sweep [list $volts [diode::chain_currents $currents $collectors $diode::stages] $collectors $currents]
     set expression [diode::corner_value $well sw_pw_dnw_cj 3.824e-4]
     set caps [spice::run $dir diode_caps [diode::cap_deck $header $width 0.3 $expression $body]]
     return [list sweep $sweep anode_cap [spice::get $caps anode_cap] \

@@ -51,28 +51,31 @@ set fits [dict create]
 foreach corner $corners {
     set corner_dir [file join $dir $corner]
     if {[catch {
-        set typical_well [diode::mean_pump_well $width $cell_stages [dict get $point_vout sensitivity]]
-        set data [diode::characterise $corner_dir [lnet::header $corner] $width 1.0 $typical_well $body]
-        lassign [dict get $data sweep] volts currents
+        set data [diode::characterise $corner_dir [lnet::header $corner] $width 1.0 1e-15 $body]
+        lassign [dict get $data sweep] volts currents collectors anode_currents
         foreach point $points {
             set iload [dict get $point_iload $point]
             dict set fits $corner $point [diode::fit $volts $currents [expr {3 * $iload}] [expr {15 * $iload}]]
         }
-        diode::write_reverse [file join $corner_dir reverse.txt] $volts $currents
+        foreach count $counts {
+            diode::write_reverse [file join $corner_dir reverse$count.txt] $volts \
+                [diode::chain_currents $anode_currents $collectors $count]
+        }
     } message]} {
         puts stderr "diode fit at $corner failed: $message"
         exit 1
     }
-    # The corner scales the well capacitance as it scales the cell's own well capacitors.
+    # The corner scales the well capacitance as it scales the cell's own well capacitors, which a
+    # 1 fF capacitor of the same law reads off.
     set device_cap [expr {[dict get $data anode_cap] + [dict get $data cathode_cap]}]
-    set well_scale [expr {$body eq "cathode" ? [dict get $data well_cap] / $typical_well : 0.0}]
+    set well_scale [expr {$body eq "cathode" ? [dict get $data well_cap] / 1e-15 : 0.0}]
     foreach point $points {
         lassign [dict get $fits $corner $point] von rd
         foreach count $counts {
             set well [expr {$well_scale * [diode::mean_pump_well $width $count [dict get $point_vout $point]]}]
             set keys [dict create stages $count von_v $von rd_ohm $rd coupling_f $coupling \
                 node_cap_f [expr {$device_cap + $well}] bottom_cap_f $bottom_cap frequency_hz 915e6]
-            set keys [dict merge $keys [blocks::reverse_keys [file join $corner_dir reverse.txt]]]
+            set keys [dict merge $keys [blocks::reverse_keys [file join $corner_dir reverse$count.txt]]]
             set params [blocks::write_params [file join $corner_dir $point$count.txt] $keys]
             set output [exec vvp -n $solver +params=$params \
                 +vout=[dict get $point_vout $point] +iload=[dict get $point_iload $point]]

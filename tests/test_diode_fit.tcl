@@ -110,11 +110,98 @@ case well_capacitance_known {
     expect_near [expr {$area + $edge}] 20.01e-15 0.05e-15 "near the rail"
     lassign [diode::well_cap 14 1.3417 2] area edge
     expect_near [expr {$area + $edge}] 14.47e-15 0.05e-15 "near vss"
-    expect_near [diode::pump_bias 1 12 1.4] 1.34167 1e-5 "first pump node"
-    expect_near [diode::pump_bias 12 12 1.4] 0.05833 1e-5 "last pump node"
+    expect_near [diode::pump_bias 1 12 1.4 rail] 1.34167 1e-5 "first pump node"
+    expect_near [diode::pump_bias 12 12 1.4 rail] 0.05833 1e-5 "last pump node"
+    expect_near [diode::pump_bias 1 12 1.4 hold] 0.05833 1e-5 "first pump node on its hold node"
+    expect_near [diode::pump_bias 7 14 2.8 hold] 0.1 1e-5 "half a step of another chain"
     expect_error { diode::well_cap 14 -0.1 2 }
 }
 
 case corner_expression {
     expect {[diode::corner_value 1.083e-14 sw_pw_dnw_cj 3.824e-4] eq "{1.0830e-14*sw_pw_dnw_cj/0.0003824}"}
+}
+
+# VERTICAL NPN
+# W = 9 um, two fingers: the anode is the inner 4.5 x 0.29 um strip, 1.305 um2 over the model's
+# 1 um2 emitter. With the body on the anode the emitter is the two outer strips, 2.61 um2.
+case npn_scale_from_the_diffusion {
+    set diode::length 0.35
+    expect_near [diode::npn_scale 9 cathode 2] 1.305 1e-9 "anode strip"
+    expect_near [diode::npn_scale 9 anode 2] 2.61 1e-9 "cathode strips"
+    expect_near [diode::npn_scale 14 cathode 2] 2.03 1e-9 "wider anode strip"
+}
+
+# 1.305 x 17.33 fF x (1 + 1.05/0.58758)^-0.33982 = 15.97 fF against 11.60 fF drawn, so nothing
+# beyond it; without the npn the drawn well stands.
+case well_beyond_the_npn {
+    set diode::length 0.35
+    expect_near [diode::npn_cjc 1.305 1.05] 15.97e-15 0.02e-15 "npn cjc"
+    expect_near [diode::npn_cjs 1.305 1.40] 21.09e-15 0.02e-15 "npn cjs"
+    expect {[diode::well_beyond_npn 9 1.05 2] == 0.0} "narrow well covered"
+    set diode::length 2.0
+    expect_near [diode::well_beyond_npn 9 1.05 2] 3.62e-15 0.02e-15 "long device's wider well"
+    set diode::length 0.35
+    set diode::with_npn 0
+    expect_near [diode::well_beyond_npn 9 1.05 2] 11.60e-15 0.02e-15 "drawn well without the npn"
+    set diode::with_npn 1
+}
+
+# The npn sits on the deep n-well pin with its base on the body and emitter on the other end.
+case subckt_carries_the_npn {
+    set diode::length 0.35
+    set diode::fingers 2
+    set text [diode::subckt 9 cathode]
+    expect {[regexp -line {^\.subckt junco_diode anode cathode well$} $text]} "deep n-well pin"
+    expect {[regexp -line {^xq well cathode anode 0 sky130_fd_pr__npn_05v5_W1p00L1p00 m=1.305 mult=1.305$} $text]} "npn line: $text"
+    expect {[regexp -line {^xq well anode cathode 0 .* m=2.61 } [diode::subckt 9 anode]]} "body on the anode"
+    set diode::with_npn 0
+    expect {[string first npn [diode::subckt 9 cathode]] < 0} "no npn when off"
+    set diode::with_npn 1
+    set diode::tie rail
+    expect {[regexp -line {^vwell well 0 dc 0.7$} [diode::deck "* header" 9 1.0]]} "deep n-well mid-chain on the rail"
+    set diode::tie hold
+    expect {[regexp -line {^vwell well 0 dc 0.0$} [diode::deck "* header" 9 1.0]]} "deep n-well on the cathode"
+}
+
+# N = 12: (2N - 1)/2 = 11.5 collector currents more than the anode current; a collector current
+# that runs the other way adds nothing.
+case chain_current_weights_the_collector {
+    set chain [diode::chain_currents {-1e-6 -2e-6 3e-6} {0.1e-6 0.2e-6 -1e-9} 12 rail]
+    expect_near [lindex $chain 0] -2.15e-6 1e-12 "first point"
+    expect_near [lindex $chain 1] -4.3e-6 1e-12 "second point"
+    expect_near [lindex $chain 2] 3e-6 1e-12 "forward point"
+    expect_near [lindex [diode::chain_currents {-1e-6} {0.1e-6} 4 rail] 0] -1.35e-6 1e-12 "four stages"
+    expect_error { diode::chain_currents {-1e-6 0} {0.1e-6} 12 rail }
+    expect_error { diode::chain_currents {-1e-6} {0.1e-6} 0 rail }
+}
+
+# Wells on the hold nodes: half a collector current more than the anode current, at any count.
+case chain_current_on_hold_nodes {
+    expect_near [lindex [diode::chain_currents {-1e-6} {0.1e-6} 12 hold] 0] -1.05e-6 1e-12 "twelve stages"
+    expect_near [lindex [diode::chain_currents {-1e-6} {0.1e-6} 4 hold] 0] -1.05e-6 1e-12 "four stages"
+    expect_error { diode::chain_currents {-1e-6} {0.1e-6} 12 substrate }
+}
+
+case tie_nets {
+    expect {[diode::tie_net pump3 12 hold] eq "hold3"} "pump well on the stage's hold node"
+    expect {[diode::tie_net hold3 12 hold] eq "hold3"} "hold well on its own node"
+    expect {[diode::tie_net pump12 12 hold] eq "vrect"} "last pump well on the rail"
+    expect {[diode::tie_net pump3 12 rail] eq "vrect"} "every well on the rail"
+    expect_error { diode::tie_net rf 12 hold }
+}
+
+case sweep_with_collector_column {
+    set path [file join [pwd] build tests sweep3.txt]
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts $handle "v-sweep id ic"
+    for {set k 0} {$k < 12} {incr k} { puts $handle "[expr {-0.1 * $k}] [expr {-1e-9 * $k}] [expr {1e-10 * $k}]" }
+    close $handle
+    lassign [diode::read_sweep $path] volts currents collectors
+    expect {[llength $collectors] == 12} "collector column read"
+    expect_near [lindex $collectors 3] 3e-10 1e-16 "collector value"
+    set handle [open $path a]
+    puts $handle "-1.2 -1e-8"
+    close $handle
+    expect_error { diode::read_sweep $path }
 }

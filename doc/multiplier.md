@@ -11,7 +11,8 @@ The multiplier is a 12-stage Dickson chain of diode-connected nfet_01v8_lvt devi
 | Device | Size | Reason |
 |---|---|---|
 | diodes xd*a, xd*b | W/L 9/0.35 um, two 4.5 um fingers, anode on the inner strip | narrow for a low pin Q, which the held network needs at ss_cold and ff_hot; the inner anode halves the reversed drain junction |
-| wells | each device in its own p-well (on its cathode) over its own deep n-well on vrect | body on the source, as specified; the deep n-well on vrect gives the pump-side well the largest reverse bias |
+| wells | each device in its own p-well (on its cathode) over its own deep n-well, both deep n-wells of a stage on its hold node | body on the source, as specified; the deep n-well on the hold node returns the npn's collector current into the chain instead of taking it from vrect |
+| npns xnpn*a, xnpn*b | the kit's sky130_fd_pr__npn_05v5_W1p00L1p00, m = 1.305 | the anode n+, p-well and deep n-well of each diode, scaled to the 1.305 um2 anode strip over the model's 1 um2 emitter; an estimate, not an extraction |
 | coupling xcc* | cap_mim_m3_1, 20 x 20 um (about 0.8 pF), bottom plate on rf | a smaller one loses to the divider with the pump node, a larger one puts more bottom plate on the pin |
 | holding xch* | cap_mim_m3_1, 30 x 30 um (about 1.8 pF), bottom plate on vss | the kit generator's largest unit; 32 um gave 0.07 uA more at ss_cold than 20 um, 48 um only 0.02 uA more again |
 
@@ -22,15 +23,17 @@ Every capacitance that the layout will add is a plain capacitor in the schematic
 | Capacitor | Value at tt | Law |
 |---|---|---|
 | cbottom*, rf to vss, one a stage | 8.23 fF | metal3 to substrate, 12.37 aF/um2 and 40.99 aF/um (Magic's tech file) |
-| cwell*a, pump node to vrect | 11.1 fF (stage 1) to 15.3 fF (stage 12) | kit pw2dn law at the pump node's mean reverse bias, 21.5 um2 and 19.9 um of p-well as drawn |
-| cwell*b, hold node to vrect | 11.2 to 14.9 fF | the same at the hold node's bias |
-| cdnwell, vrect to vss | 0.46 pF | kit ps2dn law for 24 deep n-wells of 46.3 um2 and 28.2 um at 1.40 V |
+| cwell*a, pump node to its hold node | 15.3 fF drawn, none added | kit pw2dn law at half a stage step (58 mV), 21.5 um2 and 19.9 um of p-well as drawn, less the npn's cjc of 21.9 fF |
+| cwell*b | none | the p-well and its deep n-well are both on the hold node |
+| cdnwell_hold*, hold node to vss | 50.8 fF (hold1) to 39.4 fF (vrect) drawn, none added | kit ps2dn law for two deep n-wells of 46.3 um2 and 28.2 um at the hold node's voltage, less the npns' cjs |
 
 The bottom plates of the holding capacitors land on vss and add nothing. The pump-side capacitors scale by 1.21 at ss and 0.79 at ff.
 
+The npn models carry their own p-well to deep n-well (cjc) and deep n-well to substrate (cjs) junctions, and at this scale both are larger than the drawn ones (21.9 fF against 15.3 fF, and 71.9 fF against 50.8 fF at hold1). The generator therefore writes only what a drawn well has beyond its npn's junction, which for this cell leaves out every cwell and cdnwell, and says so beside each diode. With `-tie rail` it ties every deep n-well to vrect as the plan had it, and with `-npn 0` it leaves the npns out and writes the drawn wells. The npn's emitter junction (cje, 7.2 fF at zero bias) doubles the anode junction that BSIM carries, so each pump node carries about 20 fF more than the layout will have (note 'Multiplier: the diodes' vertical npn').
+
 ## Layout
 
-The cell is drawn by layout/multiplier.tcl and signed off by signoff/multiplier.toml (DRC, LVS, extraction and the held-rail row), and the macro's rows simulate the extracted view. The note 'Multiplier layout and its extraction' gives its figures and what the extraction adds. The capacitors above stay in the schematic for the design scripts, and the drawn core is compared with the schematic less them.
+The cell is drawn by layout/multiplier.tcl and signed off by signoff/multiplier.toml (DRC, LVS, extraction and the held-rail row), and the macro's rows simulate the extracted view. Both deep n-well rings of a stage are tied by an m2 strap over their tops and an m3 drop onto the stage's hold-node link. Magic extracts no device for the diodes' npns, so layout/multiplier_wells.tcl puts the kit's npn beside every drawn diode on its well, anode and deep n-well node, scaled to the drawn anode diffusion. The macro's configuration simulates that view and matches it against the schematic with its npns (build/cells/multiplier_npn.spice). The multiplier's own configuration compares its view with LVS, which finds no npn in the layout, so it simulates the view without them (`multiplier_wells.tcl -no-npn`, with each well's whole junction), and its held-rail row reads the cell without the npn. The note 'Multiplier layout and its extraction' gives its figures and what the extraction adds. The capacitors above stay in the schematic for the design scripts, and the drawn core is compared with the schematic less them.
 
 ![multiplier layout](multiplier_layout.png)
 
@@ -38,7 +41,7 @@ The picture is written by `$PYTHON_EXE layout/render.py build/layout/multiplier/
 
 ## Matching network
 
-The L-network (bench/lnet.inc, written by `make lnet`) has a shunt capacitor of 2.81 pF at the 50 Ohm side and a series coil of 45.3 nH with 8.68 Ohm of loss (Q of 30). It is designed at tt from the extracted multiplier for the pin impedance that the cell shows while it pushes 4 uA into a rail held at 1.40 V, 21.6 - j235.8 Ohm, and held at every corner. The schematic's pin was 37.8 - j311 Ohm at the same point, for which the first network (0.615 pF, 55.6 nH) was designed. The figures below the layout section come from the schematic with that first network.
+The L-network (bench/lnet.inc, written by `make lnet`) has a shunt capacitor of 3.56 pF at the 50 Ohm side and a series coil of 34.6 nH with 6.64 Ohm of loss (Q of 30). It is designed at tt from the extracted multiplier with its npns for the pin impedance that the cell shows while it pushes 4 uA into a rail held at 1.40 V, 17.76 - j174.2 Ohm, and held at every corner. Before the npns the extracted pin was 21.6 - j235.8 Ohm (2.81 pF, 45.3 nH), and the schematic's 37.8 - j311 Ohm, for which the first network (0.615 pF, 55.6 nH) was designed. The figures from "Choice of the cell" to "Efficiency" come from the cell without its npn and the networks of that time.
 
 We design at 4 uA rather than at the macro's draw of about 3 uA because the more resistive pin gives a network of lower Q. The held network then detunes less at the outer corners, where the pin is less resistive and more capacitive at ss_cold and more resistive at ff_hot. For the W = 10 um cell, 4 uA gave 2.01 uA at ss_cold and 2.43 uA at ff_hot at -10 dBm, against 1.94 and 2.41 uA when designed at 3 uA, for 3.04 against 3.08 uA at tt. Above about 4.5 uA the pin's resistance and the coil loss pass 50 Ohm, and this network can no longer match them.
 
@@ -92,6 +95,30 @@ At N = 13 with the same diode and its own network the margins are +0.10, -0.94 a
 The whole macro on the carrier (`signoff sim signoff/junco_wake.toml rf --corner CORNER --at prf_dbm=-10`, 2026-12-24, schematic, today's quiescent current) agrees. At tt it is alive with a held rail balance of +0.185 uA. At ss_cold and ff_hot the balance is -0.733 and -0.673 uA and the rail falls. The lowest source power at which the whole macro is alive is -10.0 dBm at tt, -9.0 dBm at ss_cold and -8.25 dBm at ff_hot (`make sensitivity`, doc/sensitivity.md), as the held-rail margins predict.
 
 With the cell drawn and extracted and the network designed from the extraction, the macro's own current brought to 0.49, 0.44 and 0.62 uA at tt, ss_cold and ff_hot, the held rail balance at -10 dBm is +0.209, -0.207 and -0.347 uA (`.ci/run`, 2026-12-24, extracted multiplier and limiter). tt is alive and the outer corners are not. `make sensitivity` has not been run again on the extracted view, so doc/sensitivity.md still gives the schematic's edges.
+
+## Vertical npn
+
+With the kit's npn on every diode and every deep n-well on vrect, the cell no longer powered the macro, and at 0 dBm the rail fell out of the regulation range at every corner. Both deep n-wells of each stage are therefore tied to its hold node, which changes the plan. The note 'Multiplier: the diodes' vertical npn' gives the runs, and doc/attempts/sensitivity-4.md the margins. All figures are extracted, 2026-12-24.
+
+| Corner | Held rail at -10 dBm: no npn / npn, wells on vrect / npn, wells on hold nodes (uA) | 0 dBm rail: no npn / npn, wells on vrect / npn, wells on hold nodes (V) |
+|---|---|---|
+| tt | 2.573 / 0.007 / 0.467 | 1.6315 / no value / 1.571, not settled |
+| ss_cold | 2.132 / -0.010 / 0.054 | 1.651 / no value / 1.619, not settled |
+| ff_hot | 2.167 / 0.093 / 0.764 | 1.3615 / no value / 1.3908 |
+
+The first two columns are held behind the network designed without the npn, the last behind the one designed with it. The held rail comes from `signoff sim signoff/multiplier.toml held` without the npn and `signoff sim signoff/junco_wake.toml held` with it, the 0 dBm rail from `signoff sim signoff/junco_wake.toml clamp` (rail_max_v, or the last level where the bench found the rail not settled), at each corner with `-j 1`. With the wells on vrect the clamp bench found the rail short of current at both of its held levels and printed no level.
+
+The multiplier's own held_rail row now reads the view without the npns behind a network designed for the view with them, which it does not match (0.018, 0.004 and 0.059 uA). It no longer says anything about the cell, and the macro's held bench gives the figure instead.
+
+The model bench (`signoff sim signoff/junco_wake.toml model --corner CORNER -j 1`) gives the held rail as follows, so model_held is met at ff_hot only. The held point now sits at the foot of the rail current's rise, where a few tenths of a microampere are most of the value.
+
+| Corner | Model (uA) | Transistors (uA) | model_held (%) |
+|---|---|---|---|
+| tt | 0.077 | 0.467 | 83.6 |
+| ss_cold | -0.001 | 0.054 | 101.4 |
+| ff_hot | 0.785 | 0.764 | 2.8 |
+
+Most of the loss at -10 dBm comes from the npn model's own junction capacitances, which double the drawn ones. With a copy of the npn whose capacitances are zero, the cell with the hold-node tie gives 2.36, 1.84 and 2.05 uA, against 2.57, 2.13 and 2.17 uA without any npn.
 
 ## Efficiency
 
