@@ -13,70 +13,58 @@ C {devices/iopin.sym} -400 40 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -400 80 0 0 {name=p3 lab=vref}
 C {devices/ipin.sym} -400 120 0 0 {name=p4 lab=ib_lim}
 C {devices/ipin.sym} -400 160 0 0 {name=p5 lab=ref_ok}
-C {sky130_fd_pr/res_xhigh_po.sym} 0 0 0 0 {name=R1 W=0.35 L=980 model=res_xhigh_po spiceprefix=X mult=1}
-T {0.35 x 980: unit of 6, 6.7 MOhm, 37 nA for the chain at 1.5 V} 30 -50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 0 0 0 0 {name=R1 W=0.35 L=1960 model=res_xhigh_po spiceprefix=X mult=1}
+T {0.35 x 1960: unit of 6, 13.4 MOhm, 19 nA for the chain at 1.5 V} 30 -50 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=vrect}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 lab=d1}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=vss}
-C {sky130_fd_pr/res_xhigh_po.sym} 400 0 0 0 {name=R2 W=0.35 L=980 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po.sym} 400 0 0 0 {name=R2 W=0.35 L=1960 model=res_xhigh_po spiceprefix=X mult=1}
 T {unit} 430 -50 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 400 -30 0 0 {name=l4 lab=d1}
 C {devices/lab_pin.sym} 400 30 0 0 {name=l5 lab=d2}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l6 lab=vss}
-C {sky130_fd_pr/res_xhigh_po.sym} 800 0 0 0 {name=R3 W=0.35 L=980 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po.sym} 800 0 0 0 {name=R3 W=0.35 L=1960 model=res_xhigh_po spiceprefix=X mult=1}
 T {unit} 830 -50 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 800 -30 0 0 {name=l7 lab=d2}
 C {devices/lab_pin.sym} 800 30 0 0 {name=l8 lab=d3}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l9 lab=vss}
-C {sky130_fd_pr/res_xhigh_po.sym} 1200 0 0 0 {name=R4 W=0.35 L=980 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po.sym} 1200 0 0 0 {name=R4 W=0.35 L=1960 model=res_xhigh_po spiceprefix=X mult=1}
 T {unit, four on top for a 1/3 tap} 1230 -50 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1200 -30 0 0 {name=l10 lab=d3}
 C {devices/lab_pin.sym} 1200 30 0 0 {name=l11 lab=tap}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l12 lab=vss}
-C {sky130_fd_pr/res_xhigh_po.sym} 1600 0 0 0 {name=R5 W=0.35 L=980 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po.sym} 1600 0 0 0 {name=R5 W=0.35 L=1960 model=res_xhigh_po spiceprefix=X mult=1}
 T {unit} 1630 -50 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1600 -30 0 0 {name=l13 lab=tap}
 C {devices/lab_pin.sym} 1600 30 0 0 {name=l14 lab=d5}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l15 lab=vss}
-C {sky130_fd_pr/res_xhigh_po.sym} 2000 0 0 0 {name=R6 W=0.35 L=980 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po.sym} 2000 0 0 0 {name=R6 W=0.35 L=1960 model=res_xhigh_po spiceprefix=X mult=1}
 T {unit} 2030 -50 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 2000 -30 0 0 {name=l16 lab=d5}
 C {devices/lab_pin.sym} 2000 30 0 0 {name=l17 lab=vss}
 C {devices/lab_pin.sym} 1980 0 0 0 {name=l18 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=C1a model=cap_mim_m3_1 W=22.6 L=22.6 MF=1 spiceprefix=X}
-T {two 22.6 x 22.6 units (1022 um2, as one 32 x 32): 2.1 pF across the top leg, a lead above the divider pole that outweighs the rail coupled into vref through the OTA pair} 30 250 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 300 0 0 {name=C1b model=cap_mim_m3_1 W=22.6 L=22.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=C1a model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+T {two 16 x 16 units (512 um2): 1.05 pF across the top leg, a lead above the divider pole that outweighs the rail coupled into vref through the OTA pair. C1 and C2 are half of what the 40 MOhm divider had, so the lead keeps its time constant. At full size the rail lagged its level by about 0.16 V while it crept at 2 mV/us, and took some 85 us to settle.} 30 250 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 300 0 0 {name=C1b model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 270 0 0 {name=l87 lab=tap}
 C {devices/lab_pin.sym} 200 330 0 0 {name=l88 lab=vrect}
 C {devices/lab_pin.sym} 0 270 0 0 {name=l19 lab=tap}
 C {devices/lab_pin.sym} 0 330 0 0 {name=l20 lab=vrect}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 300 0 0 {name=C2 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-T {22 x 22: with C1 and the OTA gate, the tap takes about 0.6 of the rail at high frequency} 430 250 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 300 0 0 {name=C2 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
+T {15.6 x 15.6: with C1 and the OTA gate, the tap takes about half of the rail at high frequency} 430 250 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 400 270 0 0 {name=l21 lab=tap}
 C {devices/lab_pin.sym} 400 330 0 0 {name=l22 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=Mn1 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {W/L 2/8: ib_lim diode, below 0.5 V at 20 nA} 40 530 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 20 570 0 0 {name=l23 lab=ib_lim}
-C {devices/lab_pin.sym} -20 600 0 0 {name=l24 lab=ib_lim}
-C {devices/lab_pin.sym} 20 630 0 0 {name=l25 lab=vss}
-C {devices/lab_pin.sym} 20 600 0 0 {name=l26 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 600 0 0 {name=Mn2 L=8 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {W/L 1/8: half of ib_lim, 10 nA bias branch} 440 530 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 420 570 0 0 {name=l27 lab=bp}
-C {devices/lab_pin.sym} 380 600 0 0 {name=l28 lab=ib_lim}
-C {devices/lab_pin.sym} 420 630 0 0 {name=l29 lab=vss}
-C {devices/lab_pin.sym} 420 600 0 0 {name=l30 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 600 0 0 {name=Mp1 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {W/L 1/4: tail mirror diode, sums floor and replica} 840 530 0 0 0.15 0.15 {}
+T {W/L 1/4: replica mirror diode} 840 530 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 820 570 0 0 {name=l31 lab=vrect}
 C {devices/lab_pin.sym} 780 600 0 0 {name=l32 lab=bp}
 C {devices/lab_pin.sym} 820 630 0 0 {name=l33 lab=bp}
 C {devices/lab_pin.sym} 820 600 0 0 {name=l34 lab=vrect}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 600 0 0 {name=Mp2 L=4 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {W/L 5/4: tail, five times Mp1, 50 nA floor} 1240 530 0 0 0.15 0.15 {}
+T {W/L 5/4: five times the replica into the tail, on top of the 10 nA floor that ib_lim feeds straight in} 1240 530 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1220 570 0 0 {name=l35 lab=vrect}
 C {devices/lab_pin.sym} 1180 600 0 0 {name=l36 lab=bp}
-C {devices/lab_pin.sym} 1220 630 0 0 {name=l37 lab=tail}
+C {devices/lab_pin.sym} 1220 630 0 0 {name=l37 lab=ib_lim}
 C {devices/lab_pin.sym} 1220 600 0 0 {name=l38 lab=vrect}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 600 0 0 {name=Mn3 L=16 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 T {W/L 0.42/16: clamp replica near 1/1500, tail near 1/300 of the clamp} 1640 530 0 0 0.15 0.15 {}
@@ -86,13 +74,13 @@ C {devices/lab_pin.sym} 1620 630 0 0 {name=l41 lab=vss}
 C {devices/lab_pin.sym} 1620 600 0 0 {name=l42 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 900 0 0 {name=Mp3 L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {W/L 8/4: input pair, area for 8 mV of rail offset (1 sigma)} 40 830 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 20 870 0 0 {name=l43 lab=tail}
+C {devices/lab_pin.sym} 20 870 0 0 {name=l43 lab=ib_lim}
 C {devices/lab_pin.sym} -20 900 0 0 {name=l44 lab=tap}
 C {devices/lab_pin.sym} 20 930 0 0 {name=l45 lab=n1}
 C {devices/lab_pin.sym} 20 900 0 0 {name=l46 lab=vrect}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 900 0 0 {name=Mp4 L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 T {W/L 8/4: input pair} 440 830 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 420 870 0 0 {name=l47 lab=tail}
+C {devices/lab_pin.sym} 420 870 0 0 {name=l47 lab=ib_lim}
 C {devices/lab_pin.sym} 380 900 0 0 {name=l48 lab=vref}
 C {devices/lab_pin.sym} 420 930 0 0 {name=l49 lab=out}
 C {devices/lab_pin.sym} 420 900 0 0 {name=l50 lab=vrect}

@@ -96,17 +96,15 @@ proc next_to {right} {
 }
 
 # TRACKS
-set tracks {vss vrect vref ib_lim ref_ok tap d3 bp tail n1 out hold d1 d2 d5 j1 j2 j3 j4 j5 j6}
+set tracks {vss vrect vref ib_lim ref_ok tap d3 bp n1 out hold d1 d2 d5 j1 j2 j3 j4 j5 j6}
 
 # NFETS
 # One tie for each group of rings.
 set x 0
-set first [mos nfet_01v8_lvt mn1 2 8 ib_lim ib_lim vss $x]
+set first [mos nfet_01v8_lvt mn4 2 8 n1 n1 vss $x]
 ring_tie vss [expr {[lindex $first 0] - 2}] 0
 set x [lindex $first 1]
 foreach {type name w l d g s} {
-    nfet_01v8_lvt mn2 1 8 bp ib_lim vss
-    nfet_01v8_lvt mn4 2 8 n1 n1 vss
     nfet_01v8_lvt mn5 2 8 out n1 vss
     nfet_01v8_lvt mn8 2 0.5 out hold vss
     nfet_01v8 mn3 0.42 16 bp out vss
@@ -124,23 +122,23 @@ set first [mos pfet_01v8_lvt mp1 1 4 bp bp vrect $x]
 ring_tie vrect [expr {[lindex $first 0] - 1.07}] 0
 set x [lindex $first 1]
 foreach {name w l d g s} {
-    mp2 5 4 tail bp vrect
+    mp2 5 4 ib_lim bp vrect
     mp5 0.42 4 hold ref_ok vrect
     mpd1 4 4 vrect vrect vrect
-    mp3a 4 4 n1 tap tail
-    mp4a 4 4 out vref tail
-    mp4b 4 4 out vref tail
-    mp3b 4 4 n1 tap tail
+    mp3a 4 4 n1 tap ib_lim
+    mp4a 4 4 out vref ib_lim
+    mp4b 4 4 out vref ib_lim
+    mp3b 4 4 n1 tap ib_lim
     mpd2 4 4 vrect vrect vrect
 } {
     set x [lindex [mos pfet_01v8_lvt $name $w $l $d $g $s [next_to $x]] 1]
 }
 
 # DIVIDER
-# Six units of four 245 um segments in the order 123456654321123456654321, with a dummy at each
+# Six units of four 490 um segments in the order 123456654321123456654321, with a dummy at each
 # end. Segment k of a unit alternates its joints between bottom and top.
 set xr [expr {$x + 3}]
-set length 245
+set length 490
 generate sky130_fd_pr__res_xhigh_po_0p35 rdiv $xr 0 w 0.35 l $length nx 26 guard 1
 set cyr [expr {$length / 2.0 + 2.645}]
 set bottom [expr {$cyr - $length / 2.0 - 1.84}]
@@ -183,9 +181,9 @@ lappend connections(dummy) $xd
 set x 0
 set ycap 46
 foreach {name side top_net bottom_net} {
-    c1a 22.6 tap vrect
-    c1b 22.6 tap vrect
-    c2 22 tap vss
+    c1a 16 tap vrect
+    c1b 16 tap vrect
+    c2 15.6 tap vss
     c3a 26.9 out vrect
     c3b 26.9 out vrect
 } {
