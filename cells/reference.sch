@@ -233,7 +233,7 @@ C {devices/lab_pin.sym} 20 1530 0 0 {name=l75 lab=ng}
 C {devices/lab_pin.sym} -20 1500 0 0 {name=l76 lab=start}
 C {devices/lab_pin.sym} 20 1500 0 0 {name=l77 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1500 0 0 {name=Mp11a L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {W/L 4 x 0.42/20 in series: core copy charging the ref_ok delay} 440 1430 0 0 0.15 0.15 {}
+T {W/L 4 x 0.42/20 in series, and the same again in parallel (Mp11e to Mp11h): 20 nA charging the ref_ok delay, nothing once dly is at the rail} 440 1430 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 420 1470 0 0 {name=l297 lab=vrect}
 C {devices/lab_pin.sym} 420 1530 0 0 {name=l298 lab=mp11_1}
 C {devices/lab_pin.sym} 380 1500 0 0 {name=l299 lab=pg}
@@ -259,8 +259,8 @@ C {devices/lab_pin.sym} 820 1470 0 0 {name=l82 lab=dly}
 C {devices/lab_pin.sym} 820 1530 0 0 {name=l83 lab=vss}
 C {devices/lab_pin.sym} 780 1500 0 0 {name=l84 lab=start}
 C {devices/lab_pin.sym} 820 1500 0 0 {name=l85 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1500 0 0 {name=Mn11 L=20 W=7 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-T {W/L 7/20: delay gate capacitance on the 10 nA core copy, holds ref_ok for 45 to 63 us until vref and the POR copy of it have charged} 1240 1430 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1500 0 0 {name=Mn11 L=20 W=14 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {W/L 14/20: delay gate capacitance, holds ref_ok for 45 to 63 us until vref and the POR copy of it have charged. At 7/20 on a single copy the rail ramp lifted dly enough to pulse ref_ok high at 0.2 V of rail at ff_hot.} 1240 1430 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1220 1470 0 0 {name=l86 lab=vss}
 C {devices/lab_pin.sym} 1220 1530 0 0 {name=l87 lab=vss}
 C {devices/lab_pin.sym} 1180 1500 0 0 {name=l88 lab=dly}
@@ -341,3 +341,23 @@ C {devices/lab_pin.sym} 2320 -330 0 0 {name=l728 lab=mp6_7}
 C {devices/lab_pin.sym} 2320 -270 0 0 {name=l729 lab=ib_por}
 C {devices/lab_pin.sym} 2280 -300 0 0 {name=l730 lab=pg}
 C {devices/lab_pin.sym} 2320 -300 0 0 {name=l731 lab=vrect}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1200 0 0 {name=Mp11e L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 420 1170 0 0 {name=l800 lab=vrect}
+C {devices/lab_pin.sym} 420 1230 0 0 {name=l801 lab=mp11_5}
+C {devices/lab_pin.sym} 380 1200 0 0 {name=l802 lab=pg}
+C {devices/lab_pin.sym} 420 1200 0 0 {name=l803 lab=vrect}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 1200 0 0 {name=Mp11f L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 520 1170 0 0 {name=l804 lab=mp11_5}
+C {devices/lab_pin.sym} 520 1230 0 0 {name=l805 lab=mp11_6}
+C {devices/lab_pin.sym} 480 1200 0 0 {name=l806 lab=pg}
+C {devices/lab_pin.sym} 520 1200 0 0 {name=l807 lab=vrect}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1200 0 0 {name=Mp11g L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 620 1170 0 0 {name=l808 lab=mp11_6}
+C {devices/lab_pin.sym} 620 1230 0 0 {name=l809 lab=mp11_7}
+C {devices/lab_pin.sym} 580 1200 0 0 {name=l810 lab=pg}
+C {devices/lab_pin.sym} 620 1200 0 0 {name=l811 lab=vrect}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 1200 0 0 {name=Mp11h L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 720 1170 0 0 {name=l812 lab=mp11_7}
+C {devices/lab_pin.sym} 720 1230 0 0 {name=l813 lab=dly}
+C {devices/lab_pin.sym} 680 1200 0 0 {name=l814 lab=pg}
+C {devices/lab_pin.sym} 720 1200 0 0 {name=l815 lab=vrect}
