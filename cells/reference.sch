@@ -361,3 +361,7 @@ C {devices/lab_pin.sym} 720 1170 0 0 {name=l812 lab=mp11_7}
 C {devices/lab_pin.sym} 720 1230 0 0 {name=l813 lab=dly}
 C {devices/lab_pin.sym} 680 1200 0 0 {name=l814 lab=pg}
 C {devices/lab_pin.sym} 720 1200 0 0 {name=l815 lab=vrect}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 300 0 0 {name=XCR model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+T {5x5 um MIM, 50 fF: keeps ref_ok below half the rail while the rail ramps from zero. Without it the output inverter's leakage left ref_ok at half the rail below 0.4 V at ff_hot, and a first crossing there was read as ref_ok.} 2830 250 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 2800 270 0 0 {name=l402 lab=ref_ok}
+C {devices/lab_pin.sym} 2800 330 0 0 {name=l403 lab=vss}
