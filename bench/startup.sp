@@ -38,7 +38,7 @@ x4 vrect4 vreg4 rst_n4 0 startup_macro
 * CORE CURRENT
 * The core current is the voltage on R1 over R1, whose value at this corner is read from a copy.
 vsense sense 0 1
-xrsense sense 0 0 sky130_fd_pr__res_high_po W=0.35 L=7200
+xrsense sense 0 0 sky130_fd_pr__res_high_po W=0.35 L=3600
 
 .save v(vrect1) v(vrect2) v(vrect3) v(vrect4) v(vreg1) v(vreg2) v(vreg3) v(vreg4)
 .save v(rst_n1) v(rst_n2) v(rst_n3) v(rst_n4)

@@ -60,7 +60,7 @@ C {devices/lab_pin.sym} 720 30 0 0 {name=l230 lab=pg}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l231 lab=pg}
 C {devices/lab_pin.sym} 720 0 0 0 {name=l232 lab=vrect}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 0 0 0 {name=Mp3a L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {W/L 4 x 0.42/20 in series, and the same again in parallel (Mp3e to Mp3h): 20 nA for vref, twice the core current, matched to Mp2} 840 -70 0 0 0.15 0.15 {}
+T {W/L 4 x 0.42/20 in series: copy of the core current for vref, matched to Mp2} 840 -70 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 820 -30 0 0 {name=l233 lab=vrect}
 C {devices/lab_pin.sym} 820 30 0 0 {name=l234 lab=mp3_1}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l235 lab=pg}
@@ -93,7 +93,7 @@ C {devices/lab_pin.sym} 1220 -270 0 0 {name=l18 lab=dm}
 C {devices/lab_pin.sym} 1180 -300 0 0 {name=l19 lab=dm}
 C {devices/lab_pin.sym} 1220 -300 0 0 {name=l20 lab=vrect}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 0 0 0 {name=Mp5a L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {W/L 4 x 0.42/20 in series: 10 nA to the LDO, same stack as Mp2 so the ratio holds over the corners} 1640 -70 0 0 0.15 0.15 {}
+T {W/L 8 x 0.42/20 in series: 10 nA to the LDO, two stacks as Mp2 so the ratio holds over the corners} 1640 -70 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1620 -30 0 0 {name=l249 lab=vrect}
 C {devices/lab_pin.sym} 1620 30 0 0 {name=l250 lab=mp5_1}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l251 lab=pg}
@@ -110,11 +110,11 @@ C {devices/lab_pin.sym} 1780 0 0 0 {name=l259 lab=pg}
 C {devices/lab_pin.sym} 1820 0 0 0 {name=l260 lab=vrect}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 0 0 0 {name=Mp5d L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1920 -30 0 0 {name=l261 lab=mp5_3}
-C {devices/lab_pin.sym} 1920 30 0 0 {name=l262 lab=ib_ldo}
+C {devices/lab_pin.sym} 1920 30 0 0 {name=l262 lab=mp5_4}
 C {devices/lab_pin.sym} 1880 0 0 0 {name=l263 lab=pg}
 C {devices/lab_pin.sym} 1920 0 0 0 {name=l264 lab=vrect}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 0 0 0 {name=Mp6a L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {W/L 4 x 0.42/20 in series, and the same again in parallel (Mp6e to Mp6h): 20 nA to the POR} 2040 -70 0 0 0.15 0.15 {}
+T {W/L 4 x 0.42/20 in series: 20 nA to the POR} 2040 -70 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 2020 -30 0 0 {name=l265 lab=vrect}
 C {devices/lab_pin.sym} 2020 30 0 0 {name=l266 lab=mp6_1}
 C {devices/lab_pin.sym} 1980 0 0 0 {name=l267 lab=pg}
@@ -135,7 +135,7 @@ C {devices/lab_pin.sym} 2320 30 0 0 {name=l278 lab=ib_por}
 C {devices/lab_pin.sym} 2280 0 0 0 {name=l279 lab=pg}
 C {devices/lab_pin.sym} 2320 0 0 0 {name=l280 lab=vrect}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 0 0 0 {name=Mp7a L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {W/L 4 x 0.42/20 in series: 10 nA to the limiter, its OTA floor} 2440 -70 0 0 0.15 0.15 {}
+T {W/L 8 x 0.42/20 in series: 10 nA to the limiter, its OTA floor} 2440 -70 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 2420 -30 0 0 {name=l281 lab=vrect}
 C {devices/lab_pin.sym} 2420 30 0 0 {name=l282 lab=mp7_1}
 C {devices/lab_pin.sym} 2380 0 0 0 {name=l283 lab=pg}
@@ -152,7 +152,7 @@ C {devices/lab_pin.sym} 2580 0 0 0 {name=l291 lab=pg}
 C {devices/lab_pin.sym} 2620 0 0 0 {name=l292 lab=vrect}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2700 0 0 0 {name=Mp7d L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2720 -30 0 0 {name=l293 lab=mp7_3}
-C {devices/lab_pin.sym} 2720 30 0 0 {name=l294 lab=ib_lim}
+C {devices/lab_pin.sym} 2720 30 0 0 {name=l294 lab=mp7_4}
 C {devices/lab_pin.sym} 2680 0 0 0 {name=l295 lab=pg}
 C {devices/lab_pin.sym} 2720 0 0 0 {name=l296 lab=vrect}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=Mn1 L=16 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
@@ -168,7 +168,7 @@ C {devices/lab_pin.sym} 420 330 0 0 {name=l38 lab=ns}
 C {devices/lab_pin.sym} 380 300 0 0 {name=l39 lab=ng}
 C {devices/lab_pin.sym} 420 300 0 0 {name=l40 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 300 0 0 {name=Mn3 L=16 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {W/L 4/16: CTAT Vgs at the 20 nA of Mp3, 64 um2 for 0.7 mV on vref} 840 230 0 0 0.15 0.15 {}
+T {W/L 4/16: CTAT Vgs, density as Mn1, 64 um2 for 0.7 mV on vref} 840 230 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 820 270 0 0 {name=l41 lab=nv}
 C {devices/lab_pin.sym} 820 330 0 0 {name=l42 lab=vss}
 C {devices/lab_pin.sym} 780 300 0 0 {name=l43 lab=nv}
@@ -180,7 +180,7 @@ C {devices/lab_pin.sym} 1220 330 0 0 {name=l46 lab=nk}
 C {devices/lab_pin.sym} 1180 300 0 0 {name=l47 lab=ng}
 C {devices/lab_pin.sym} 1220 300 0 0 {name=l48 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 600 0 0 {name=Mn9 L=16 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-T {W/L 2/16: half-unit copy of Mn1 read from ng, 5 nA} 1240 530 0 0 0.15 0.15 {}
+T {W/L 2/16: half-unit copy of Mn1 read from ng, 10 nA} 1240 530 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1220 570 0 0 {name=l49 lab=dm}
 C {devices/lab_pin.sym} 1220 630 0 0 {name=l50 lab=vss}
 C {devices/lab_pin.sym} 1180 600 0 0 {name=l51 lab=ng}
@@ -191,8 +191,8 @@ C {devices/lab_pin.sym} 1620 270 0 0 {name=l53 lab=det}
 C {devices/lab_pin.sym} 1620 330 0 0 {name=l54 lab=vss}
 C {devices/lab_pin.sym} 1580 300 0 0 {name=l55 lab=vss}
 C {devices/lab_pin.sym} 1620 300 0 0 {name=l56 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 0 600 0 0 {name=R1 W=0.35 L=7200 model=res_high_po spiceprefix=X mult=1}
-T {0.35 x 7200: 7.4 MOhm, 10 nA at tt} 30 550 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 0 600 0 0 {name=R1 W=0.35 L=3600 model=res_high_po spiceprefix=X mult=1}
+T {0.35 x 3600: 3.7 MOhm, 20 nA at tt} 30 550 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 0 570 0 0 {name=l57 lab=ns}
 C {devices/lab_pin.sym} 0 630 0 0 {name=l58 lab=vss}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l59 lab=vss}
@@ -201,8 +201,8 @@ T {0.35 x 10780: PTAT part of vref, ratio to R1 sets the temperature slope, vref
 C {devices/lab_pin.sym} 400 570 0 0 {name=l60 lab=vref}
 C {devices/lab_pin.sym} 400 630 0 0 {name=l61 lab=nv}
 C {devices/lab_pin.sym} 380 600 0 0 {name=l62 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 800 600 0 0 {name=R3 W=0.35 L=16000 model=res_high_po spiceprefix=X mult=1}
-T {0.35 x 16000: 2.2 of R1 for the half-unit detector, trips near a third of the core current so that det stays high under mismatch} 830 550 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 800 600 0 0 {name=R3 W=0.35 L=8000 model=res_high_po spiceprefix=X mult=1}
+T {0.35 x 8000: 2.2 of R1 for the half-unit detector, trips near a third of the core current so that det stays high under mismatch} 830 550 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 800 570 0 0 {name=l63 lab=nk}
 C {devices/lab_pin.sym} 800 630 0 0 {name=l64 lab=vss}
 C {devices/lab_pin.sym} 780 600 0 0 {name=l65 lab=vss}
@@ -233,7 +233,7 @@ C {devices/lab_pin.sym} 20 1530 0 0 {name=l75 lab=ng}
 C {devices/lab_pin.sym} -20 1500 0 0 {name=l76 lab=start}
 C {devices/lab_pin.sym} 20 1500 0 0 {name=l77 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1500 0 0 {name=Mp11a L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {W/L 4 x 0.42/20 in series, and the same again in parallel (Mp11e to Mp11h): 20 nA charging the ref_ok delay, nothing once dly is at the rail} 440 1430 0 0 0.15 0.15 {}
+T {W/L 4 x 0.42/20 in series: core copy charging the ref_ok delay} 440 1430 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 420 1470 0 0 {name=l297 lab=vrect}
 C {devices/lab_pin.sym} 420 1530 0 0 {name=l298 lab=mp11_1}
 C {devices/lab_pin.sym} 380 1500 0 0 {name=l299 lab=pg}
@@ -260,7 +260,7 @@ C {devices/lab_pin.sym} 820 1530 0 0 {name=l83 lab=vss}
 C {devices/lab_pin.sym} 780 1500 0 0 {name=l84 lab=start}
 C {devices/lab_pin.sym} 820 1500 0 0 {name=l85 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1500 0 0 {name=Mn11 L=20 W=14 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-T {W/L 14/20: delay gate capacitance, holds ref_ok for 45 to 63 us until vref and the POR copy of it have charged. At 7/20 on a single copy the rail ramp lifted dly enough to pulse ref_ok high at 0.2 V of rail at ff_hot.} 1240 1430 0 0 0.15 0.15 {}
+T {W/L 14/20: delay gate capacitance, holds ref_ok for 45 to 63 us until vref and the POR copy of it have charged} 1240 1430 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1220 1470 0 0 {name=l86 lab=vss}
 C {devices/lab_pin.sym} 1220 1530 0 0 {name=l87 lab=vss}
 C {devices/lab_pin.sym} 1180 1500 0 0 {name=l88 lab=dly}
@@ -301,67 +301,47 @@ C {devices/lab_pin.sym} 2020 870 0 0 {name=l110 lab=ref_ok}
 C {devices/lab_pin.sym} 2020 930 0 0 {name=l111 lab=vss}
 C {devices/lab_pin.sym} 1980 900 0 0 {name=l112 lab=rdy_b}
 C {devices/lab_pin.sym} 2020 900 0 0 {name=l113 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -300 0 0 {name=Mp3e L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 820 -330 0 0 {name=l700 lab=vrect}
-C {devices/lab_pin.sym} 820 -270 0 0 {name=l701 lab=mp3_5}
-C {devices/lab_pin.sym} 780 -300 0 0 {name=l702 lab=pg}
-C {devices/lab_pin.sym} 820 -300 0 0 {name=l703 lab=vrect}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -300 0 0 {name=Mp3f L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 920 -330 0 0 {name=l704 lab=mp3_5}
-C {devices/lab_pin.sym} 920 -270 0 0 {name=l705 lab=mp3_6}
-C {devices/lab_pin.sym} 880 -300 0 0 {name=l706 lab=pg}
-C {devices/lab_pin.sym} 920 -300 0 0 {name=l707 lab=vrect}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -300 0 0 {name=Mp3g L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1020 -330 0 0 {name=l708 lab=mp3_6}
-C {devices/lab_pin.sym} 1020 -270 0 0 {name=l709 lab=mp3_7}
-C {devices/lab_pin.sym} 980 -300 0 0 {name=l710 lab=pg}
-C {devices/lab_pin.sym} 1020 -300 0 0 {name=l711 lab=vrect}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -300 0 0 {name=Mp3h L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1120 -330 0 0 {name=l712 lab=mp3_7}
-C {devices/lab_pin.sym} 1120 -270 0 0 {name=l713 lab=vref}
-C {devices/lab_pin.sym} 1080 -300 0 0 {name=l714 lab=pg}
-C {devices/lab_pin.sym} 1120 -300 0 0 {name=l715 lab=vrect}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 -300 0 0 {name=Mp6e L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2020 -330 0 0 {name=l716 lab=vrect}
-C {devices/lab_pin.sym} 2020 -270 0 0 {name=l717 lab=mp6_5}
-C {devices/lab_pin.sym} 1980 -300 0 0 {name=l718 lab=pg}
-C {devices/lab_pin.sym} 2020 -300 0 0 {name=l719 lab=vrect}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 -300 0 0 {name=Mp6f L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2120 -330 0 0 {name=l720 lab=mp6_5}
-C {devices/lab_pin.sym} 2120 -270 0 0 {name=l721 lab=mp6_6}
-C {devices/lab_pin.sym} 2080 -300 0 0 {name=l722 lab=pg}
-C {devices/lab_pin.sym} 2120 -300 0 0 {name=l723 lab=vrect}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 -300 0 0 {name=Mp6g L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2220 -330 0 0 {name=l724 lab=mp6_6}
-C {devices/lab_pin.sym} 2220 -270 0 0 {name=l725 lab=mp6_7}
-C {devices/lab_pin.sym} 2180 -300 0 0 {name=l726 lab=pg}
-C {devices/lab_pin.sym} 2220 -300 0 0 {name=l727 lab=vrect}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 -300 0 0 {name=Mp6h L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2320 -330 0 0 {name=l728 lab=mp6_7}
-C {devices/lab_pin.sym} 2320 -270 0 0 {name=l729 lab=ib_por}
-C {devices/lab_pin.sym} 2280 -300 0 0 {name=l730 lab=pg}
-C {devices/lab_pin.sym} 2320 -300 0 0 {name=l731 lab=vrect}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1200 0 0 {name=Mp11e L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 420 1170 0 0 {name=l800 lab=vrect}
-C {devices/lab_pin.sym} 420 1230 0 0 {name=l801 lab=mp11_5}
-C {devices/lab_pin.sym} 380 1200 0 0 {name=l802 lab=pg}
-C {devices/lab_pin.sym} 420 1200 0 0 {name=l803 lab=vrect}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 1200 0 0 {name=Mp11f L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 520 1170 0 0 {name=l804 lab=mp11_5}
-C {devices/lab_pin.sym} 520 1230 0 0 {name=l805 lab=mp11_6}
-C {devices/lab_pin.sym} 480 1200 0 0 {name=l806 lab=pg}
-C {devices/lab_pin.sym} 520 1200 0 0 {name=l807 lab=vrect}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1200 0 0 {name=Mp11g L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 620 1170 0 0 {name=l808 lab=mp11_6}
-C {devices/lab_pin.sym} 620 1230 0 0 {name=l809 lab=mp11_7}
-C {devices/lab_pin.sym} 580 1200 0 0 {name=l810 lab=pg}
-C {devices/lab_pin.sym} 620 1200 0 0 {name=l811 lab=vrect}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 1200 0 0 {name=Mp11h L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 720 1170 0 0 {name=l812 lab=mp11_7}
-C {devices/lab_pin.sym} 720 1230 0 0 {name=l813 lab=dly}
-C {devices/lab_pin.sym} 680 1200 0 0 {name=l814 lab=pg}
-C {devices/lab_pin.sym} 720 1200 0 0 {name=l815 lab=vrect}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -300 0 0 {name=Mp5e L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -330 0 0 {name=l600 lab=mp5_4}
+C {devices/lab_pin.sym} 1620 -270 0 0 {name=l601 lab=mp5_5}
+C {devices/lab_pin.sym} 1580 -300 0 0 {name=l602 lab=pg}
+C {devices/lab_pin.sym} 1620 -300 0 0 {name=l603 lab=vrect}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 -300 0 0 {name=Mp5f L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1720 -330 0 0 {name=l604 lab=mp5_5}
+C {devices/lab_pin.sym} 1720 -270 0 0 {name=l605 lab=mp5_6}
+C {devices/lab_pin.sym} 1680 -300 0 0 {name=l606 lab=pg}
+C {devices/lab_pin.sym} 1720 -300 0 0 {name=l607 lab=vrect}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -300 0 0 {name=Mp5g L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1820 -330 0 0 {name=l608 lab=mp5_6}
+C {devices/lab_pin.sym} 1820 -270 0 0 {name=l609 lab=mp5_7}
+C {devices/lab_pin.sym} 1780 -300 0 0 {name=l610 lab=pg}
+C {devices/lab_pin.sym} 1820 -300 0 0 {name=l611 lab=vrect}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 -300 0 0 {name=Mp5h L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1920 -330 0 0 {name=l612 lab=mp5_7}
+C {devices/lab_pin.sym} 1920 -270 0 0 {name=l613 lab=ib_ldo}
+C {devices/lab_pin.sym} 1880 -300 0 0 {name=l614 lab=pg}
+C {devices/lab_pin.sym} 1920 -300 0 0 {name=l615 lab=vrect}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 -300 0 0 {name=Mp7e L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2420 -330 0 0 {name=l616 lab=mp7_4}
+C {devices/lab_pin.sym} 2420 -270 0 0 {name=l617 lab=mp7_5}
+C {devices/lab_pin.sym} 2380 -300 0 0 {name=l618 lab=pg}
+C {devices/lab_pin.sym} 2420 -300 0 0 {name=l619 lab=vrect}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 -300 0 0 {name=Mp7f L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2520 -330 0 0 {name=l620 lab=mp7_5}
+C {devices/lab_pin.sym} 2520 -270 0 0 {name=l621 lab=mp7_6}
+C {devices/lab_pin.sym} 2480 -300 0 0 {name=l622 lab=pg}
+C {devices/lab_pin.sym} 2520 -300 0 0 {name=l623 lab=vrect}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 -300 0 0 {name=Mp7g L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2620 -330 0 0 {name=l624 lab=mp7_6}
+C {devices/lab_pin.sym} 2620 -270 0 0 {name=l625 lab=mp7_7}
+C {devices/lab_pin.sym} 2580 -300 0 0 {name=l626 lab=pg}
+C {devices/lab_pin.sym} 2620 -300 0 0 {name=l627 lab=vrect}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2700 -300 0 0 {name=Mp7h L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2720 -330 0 0 {name=l628 lab=mp7_7}
+C {devices/lab_pin.sym} 2720 -270 0 0 {name=l629 lab=ib_lim}
+C {devices/lab_pin.sym} 2680 -300 0 0 {name=l630 lab=pg}
+C {devices/lab_pin.sym} 2720 -300 0 0 {name=l631 lab=vrect}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 300 0 0 {name=XCR model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-T {5x5 um MIM, 50 fF: keeps ref_ok below half the rail while the rail ramps from zero. Without it the output inverter's leakage left ref_ok at half the rail below 0.4 V at ff_hot, and a first crossing there was read as ref_ok.} 2830 250 0 0 0.15 0.15 {}
+T {5x5 um MIM, 50 fF: keeps ref_ok below half the rail while the rail ramps from zero. Without it the output inverter's leakage left ref_ok near half the rail below 0.4 V at ff_hot.} 2830 250 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 2800 270 0 0 {name=l402 lab=ref_ok}
 C {devices/lab_pin.sym} 2800 330 0 0 {name=l403 lab=vss}
