@@ -78,18 +78,18 @@ C {devices/lab_pin.sym} 1220 270 0 0 {name=l26 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 1180 240 0 0 {name=l27 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 1220 240 0 0 {name=l28 sig_type=std_logic lab=vrect}
 T {W/L 6/6: matched to M3} 1240 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 240 0 0 {name=XCC model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 240 0 0 {name=XCC model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2000 210 0 0 {name=l33 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 2000 270 0 0 {name=l34 sig_type=std_logic lab=vreg}
-T {30x30 um MIM, 1.8 pF: unity gain near 5.4 kHz on the 10 nA tail, under gm(pass)/creg and the pass-gate pole at 0.2 uA, and a slew of 5.5 mV/us after the boost} 2040 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 480 0 0 {name=XCF model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
+T {25x25 um MIM, 1.27 pF: unity gain near 9 kHz on the 10 nA tail, under gm(pass)/creg and the pass-gate pole at 0.2 uA, and a slew of 8 mV/us after the boost. At 1.8 pF vreg crept up at 5.5 mV/us after the release at ff_hot, and the model, which reads the held approach from the first microseconds after boost, never released. At 0.9 pF the margin at ff_hot was 26 degrees.} 2040 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 480 0 0 {name=XCF model=cap_mim_m3_1 W=19 L=19 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 450 0 0 {name=l35 sig_type=std_logic lab=fb}
 C {devices/lab_pin.sym} 0 510 0 0 {name=l36 sig_type=std_logic lab=vreg}
-T {24x24 um MIM, 1.18 pF across the top leg. The poly of the 60 MOhm divider carries about 2 pF to vss along its length, which no lumped capacitor cancels, so XCF sits above the value that cancels the fb node alone (0.74 pF at 30 MOhm). With 0.74 pF fb lagged vreg by about 7 us after a boost and vreg ran to 1.42 V while rst was high.} 40 530 0 0 0.2 0.2 {}
-C {devices/capa.sym} 400 480 0 0 {name=cw_bottom m=1 value=27f}
+T {19x19 um MIM, 0.74 pF across the top leg, a little above the divider's own capacitance to vss (M1 gate, wire) times Rbottom/Rtop, so fb follows vreg nearly as the resistors do. The earlier 1 pF held fb high for tens of us after a boost and vreg sagged below its window after the release.} 40 530 0 0 0.2 0.2 {}
+C {devices/capa.sym} 400 480 0 0 {name=cw_bottom m=1 value=19f}
 C {devices/lab_pin.sym} 400 450 0 0 {name=l37 sig_type=std_logic lab=vreg}
 C {devices/lab_pin.sym} 400 510 0 0 {name=l38 sig_type=std_logic lab=vss}
-T {bottom plates of XCC and XCF on vreg: 12.37 aF/um2 x (900 + 576) um2 + 40.99 aF/um x (120 + 96) um} 440 530 0 0 0.2 0.2 {}
+T {bottom plates of XCC and XCF on vreg: 12.37 aF/um2 x (625 + 361) um2 + 40.99 aF/um x (100 + 76) um} 440 530 0 0 0.2 0.2 {}
 C {devices/capa.sym} 800 480 0 0 {name=cw_n1 m=1 value=3f}
 C {devices/lab_pin.sym} 800 450 0 0 {name=l39 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 800 510 0 0 {name=l40 sig_type=std_logic lab=vss}
@@ -221,26 +221,26 @@ C {devices/lab_pin.sym} 2020 1200 0 0 {name=l189 sig_type=std_logic lab=vss}
 T {W/L 1/0.15: en inverter} 2040 1250 0 0 0.2 0.2 {}
 T {DIVIDER AND TRIM} -40 1330 0 0 0.4 0.4 {}
 T {The trim segments sit at the top of the divider, because vreg is linear in the top leg, so every code step is the same 1 % of vreg. Their nodes are within 0.2 V of vreg, so pfet switches with the gate on the trim pin have over 1 V of drive.} -400 -280 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 1440 0 0 {name=RS3 L=4800 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 1440 0 0 {name=RS3 L=2400 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 1410 0 0 {name=l95 sig_type=std_logic lab=vreg}
 C {devices/lab_pin.sym} 0 1470 0 0 {name=l96 sig_type=std_logic lab=s3}
 C {devices/lab_pin.sym} -20 1440 0 0 {name=l97 sig_type=std_logic lab=vss}
-T {L 4800: trim3, 8 % of vreg, in while trim3 is high} 40 1490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 1440 0 0 {name=RS2 L=2400 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {L 2400: trim3, 8 % of vreg, in while trim3 is high} 40 1490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 1440 0 0 {name=RS2 L=1200 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 1410 0 0 {name=l98 sig_type=std_logic lab=s3}
 C {devices/lab_pin.sym} 400 1470 0 0 {name=l99 sig_type=std_logic lab=s2}
 C {devices/lab_pin.sym} 380 1440 0 0 {name=l100 sig_type=std_logic lab=vss}
-T {L 2400: trim2, 4 %} 440 1490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 800 1440 0 0 {name=RS1 L=1200 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {L 1200: trim2, 4 %} 440 1490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 800 1440 0 0 {name=RS1 L=600 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 1410 0 0 {name=l101 sig_type=std_logic lab=s2}
 C {devices/lab_pin.sym} 800 1470 0 0 {name=l102 sig_type=std_logic lab=s1}
 C {devices/lab_pin.sym} 780 1440 0 0 {name=l103 sig_type=std_logic lab=vss}
-T {L 1200: trim1, 2 %} 840 1490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1200 1440 0 0 {name=RS0 L=600 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {L 600: trim1, 2 %} 840 1490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1200 1440 0 0 {name=RS0 L=300 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 1410 0 0 {name=l104 sig_type=std_logic lab=s1}
 C {devices/lab_pin.sym} 1200 1470 0 0 {name=l105 sig_type=std_logic lab=t0}
 C {devices/lab_pin.sym} 1180 1440 0 0 {name=l106 sig_type=std_logic lab=vss}
-T {L 600: trim0, 1 % step at 0.59 V of vref, 2.03 % of the bottom leg} 1240 1490 0 0 0.2 0.2 {}
+T {L 300: trim0, 1 % step at 0.59 V of vref, 2.03 % of the bottom leg} 1240 1490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 1440 0 0 {name=MS3 L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 1410 0 0 {name=l107 sig_type=std_logic lab=vreg}
 C {devices/lab_pin.sym} 1620 1470 0 0 {name=l108 sig_type=std_logic lab=s3}
@@ -265,56 +265,56 @@ C {devices/lab_pin.sym} 420 1710 0 0 {name=l120 sig_type=std_logic lab=t0}
 C {devices/lab_pin.sym} 380 1680 0 0 {name=l121 sig_type=std_logic lab=trim0}
 C {devices/lab_pin.sym} 420 1680 0 0 {name=l122 sig_type=std_logic lab=vrect}
 T {W/L 4/0.35} 440 1730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 800 1680 0 0 {name=RT1 L=5200 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 800 1680 0 0 {name=RT1 L=2600 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 1650 0 0 {name=l123 sig_type=std_logic lab=t0}
 C {devices/lab_pin.sym} 800 1710 0 0 {name=l124 sig_type=std_logic lab=t1}
 C {devices/lab_pin.sym} 780 1680 0 0 {name=l125 sig_type=std_logic lab=vss}
-T {L 5200: top leg, 5 x 5.2 MOhm below the trim, 1.2 V near code 7 at tt} 840 1730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1200 1680 0 0 {name=RT2 L=5200 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {L 2600: top leg, 5 x 2.6 MOhm below the trim, 1.2 V near code 7 at tt} 840 1730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1200 1680 0 0 {name=RT2 L=2600 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 1650 0 0 {name=l126 sig_type=std_logic lab=t1}
 C {devices/lab_pin.sym} 1200 1710 0 0 {name=l127 sig_type=std_logic lab=t2}
 C {devices/lab_pin.sym} 1180 1680 0 0 {name=l128 sig_type=std_logic lab=vss}
-T {L 5200} 1240 1730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1600 1680 0 0 {name=RT3 L=5200 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {L 2600} 1240 1730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1600 1680 0 0 {name=RT3 L=2600 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1600 1650 0 0 {name=l129 sig_type=std_logic lab=t2}
 C {devices/lab_pin.sym} 1600 1710 0 0 {name=l130 sig_type=std_logic lab=t3}
 C {devices/lab_pin.sym} 1580 1680 0 0 {name=l131 sig_type=std_logic lab=vss}
-T {L 5200} 1640 1730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2000 1680 0 0 {name=RT4 L=5200 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {L 2600} 1640 1730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2000 1680 0 0 {name=RT4 L=2600 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2000 1650 0 0 {name=l132 sig_type=std_logic lab=t3}
 C {devices/lab_pin.sym} 2000 1710 0 0 {name=l133 sig_type=std_logic lab=t4}
 C {devices/lab_pin.sym} 1980 1680 0 0 {name=l134 sig_type=std_logic lab=vss}
-T {L 5200} 2040 1730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 1920 0 0 {name=RT5 L=5200 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {L 2600} 2040 1730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 1920 0 0 {name=RT5 L=2600 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 1890 0 0 {name=l135 sig_type=std_logic lab=t4}
 C {devices/lab_pin.sym} 0 1950 0 0 {name=l136 sig_type=std_logic lab=fb}
 C {devices/lab_pin.sym} -20 1920 0 0 {name=l137 sig_type=std_logic lab=vss}
-T {L 5200} 40 1970 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 1920 0 0 {name=RB1 L=5900 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {L 2600} 40 1970 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 1920 0 0 {name=RB1 L=2950 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 1890 0 0 {name=l138 sig_type=std_logic lab=fb}
 C {devices/lab_pin.sym} 400 1950 0 0 {name=l139 sig_type=std_logic lab=b1}
 C {devices/lab_pin.sym} 380 1920 0 0 {name=l140 sig_type=std_logic lab=vss}
-T {L 5900: bottom leg, 5 x 5.9 MOhm, 20 nA in all} 440 1970 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 800 1920 0 0 {name=RB2 L=5900 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {L 2950: bottom leg, 5 x 2.95 MOhm, 40 nA in all} 440 1970 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 800 1920 0 0 {name=RB2 L=2950 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 1890 0 0 {name=l141 sig_type=std_logic lab=b1}
 C {devices/lab_pin.sym} 800 1950 0 0 {name=l142 sig_type=std_logic lab=b2}
 C {devices/lab_pin.sym} 780 1920 0 0 {name=l143 sig_type=std_logic lab=vss}
-T {L 5900} 840 1970 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1200 1920 0 0 {name=RB3 L=5900 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {L 2950} 840 1970 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1200 1920 0 0 {name=RB3 L=2950 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 1890 0 0 {name=l144 sig_type=std_logic lab=b2}
 C {devices/lab_pin.sym} 1200 1950 0 0 {name=l145 sig_type=std_logic lab=b3}
 C {devices/lab_pin.sym} 1180 1920 0 0 {name=l146 sig_type=std_logic lab=vss}
-T {L 5900} 1240 1970 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1600 1920 0 0 {name=RB4 L=5900 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {L 2950} 1240 1970 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1600 1920 0 0 {name=RB4 L=2950 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1600 1890 0 0 {name=l147 sig_type=std_logic lab=b3}
 C {devices/lab_pin.sym} 1600 1950 0 0 {name=l148 sig_type=std_logic lab=b4}
 C {devices/lab_pin.sym} 1580 1920 0 0 {name=l149 sig_type=std_logic lab=vss}
-T {L 5900} 1640 1970 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2000 1920 0 0 {name=RB5 L=5900 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {L 2950} 1640 1970 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2000 1920 0 0 {name=RB5 L=2950 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2000 1890 0 0 {name=l150 sig_type=std_logic lab=b4}
 C {devices/lab_pin.sym} 2000 1950 0 0 {name=l151 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1980 1920 0 0 {name=l152 sig_type=std_logic lab=vss}
-T {L 5900} 2040 1970 0 0 0.2 0.2 {}
+T {L 2950} 2040 1970 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -600 0 0 0 {name=p1 lab=vrect}
 C {devices/iopin.sym} -600 40 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -600 80 0 0 {name=p3 lab=vref}
