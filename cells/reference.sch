@@ -93,7 +93,7 @@ C {devices/lab_pin.sym} 1220 -270 0 0 {name=l18 lab=dm}
 C {devices/lab_pin.sym} 1180 -300 0 0 {name=l19 lab=dm}
 C {devices/lab_pin.sym} 1220 -300 0 0 {name=l20 lab=vrect}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 0 0 0 {name=Mp5a L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {W/L 4 x 0.42/20 in series: 20 nA to the LDO, same stack as Mp2 so the ratio holds over the corners} 1640 -70 0 0 0.15 0.15 {}
+T {W/L 8 x 0.42/20 in series: 10 nA to the LDO, two stacks as Mp2 so the ratio holds over the corners} 1640 -70 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1620 -30 0 0 {name=l249 lab=vrect}
 C {devices/lab_pin.sym} 1620 30 0 0 {name=l250 lab=mp5_1}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l251 lab=pg}
@@ -110,7 +110,7 @@ C {devices/lab_pin.sym} 1780 0 0 0 {name=l259 lab=pg}
 C {devices/lab_pin.sym} 1820 0 0 0 {name=l260 lab=vrect}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 0 0 0 {name=Mp5d L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1920 -30 0 0 {name=l261 lab=mp5_3}
-C {devices/lab_pin.sym} 1920 30 0 0 {name=l262 lab=ib_ldo}
+C {devices/lab_pin.sym} 1920 30 0 0 {name=l262 lab=mp5_4}
 C {devices/lab_pin.sym} 1880 0 0 0 {name=l263 lab=pg}
 C {devices/lab_pin.sym} 1920 0 0 0 {name=l264 lab=vrect}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 0 0 0 {name=Mp6a L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
@@ -135,7 +135,7 @@ C {devices/lab_pin.sym} 2320 30 0 0 {name=l278 lab=ib_por}
 C {devices/lab_pin.sym} 2280 0 0 0 {name=l279 lab=pg}
 C {devices/lab_pin.sym} 2320 0 0 0 {name=l280 lab=vrect}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 0 0 0 {name=Mp7a L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {W/L 4 x 0.42/20 in series: 20 nA to the limiter} 2440 -70 0 0 0.15 0.15 {}
+T {W/L 8 x 0.42/20 in series: 10 nA to the limiter, its OTA floor} 2440 -70 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 2420 -30 0 0 {name=l281 lab=vrect}
 C {devices/lab_pin.sym} 2420 30 0 0 {name=l282 lab=mp7_1}
 C {devices/lab_pin.sym} 2380 0 0 0 {name=l283 lab=pg}
@@ -152,7 +152,7 @@ C {devices/lab_pin.sym} 2580 0 0 0 {name=l291 lab=pg}
 C {devices/lab_pin.sym} 2620 0 0 0 {name=l292 lab=vrect}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2700 0 0 0 {name=Mp7d L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2720 -30 0 0 {name=l293 lab=mp7_3}
-C {devices/lab_pin.sym} 2720 30 0 0 {name=l294 lab=ib_lim}
+C {devices/lab_pin.sym} 2720 30 0 0 {name=l294 lab=mp7_4}
 C {devices/lab_pin.sym} 2680 0 0 0 {name=l295 lab=pg}
 C {devices/lab_pin.sym} 2720 0 0 0 {name=l296 lab=vrect}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=Mn1 L=16 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
@@ -301,3 +301,47 @@ C {devices/lab_pin.sym} 2020 870 0 0 {name=l110 lab=ref_ok}
 C {devices/lab_pin.sym} 2020 930 0 0 {name=l111 lab=vss}
 C {devices/lab_pin.sym} 1980 900 0 0 {name=l112 lab=rdy_b}
 C {devices/lab_pin.sym} 2020 900 0 0 {name=l113 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -300 0 0 {name=Mp5e L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -330 0 0 {name=l600 lab=mp5_4}
+C {devices/lab_pin.sym} 1620 -270 0 0 {name=l601 lab=mp5_5}
+C {devices/lab_pin.sym} 1580 -300 0 0 {name=l602 lab=pg}
+C {devices/lab_pin.sym} 1620 -300 0 0 {name=l603 lab=vrect}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 -300 0 0 {name=Mp5f L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1720 -330 0 0 {name=l604 lab=mp5_5}
+C {devices/lab_pin.sym} 1720 -270 0 0 {name=l605 lab=mp5_6}
+C {devices/lab_pin.sym} 1680 -300 0 0 {name=l606 lab=pg}
+C {devices/lab_pin.sym} 1720 -300 0 0 {name=l607 lab=vrect}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -300 0 0 {name=Mp5g L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1820 -330 0 0 {name=l608 lab=mp5_6}
+C {devices/lab_pin.sym} 1820 -270 0 0 {name=l609 lab=mp5_7}
+C {devices/lab_pin.sym} 1780 -300 0 0 {name=l610 lab=pg}
+C {devices/lab_pin.sym} 1820 -300 0 0 {name=l611 lab=vrect}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 -300 0 0 {name=Mp5h L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1920 -330 0 0 {name=l612 lab=mp5_7}
+C {devices/lab_pin.sym} 1920 -270 0 0 {name=l613 lab=ib_ldo}
+C {devices/lab_pin.sym} 1880 -300 0 0 {name=l614 lab=pg}
+C {devices/lab_pin.sym} 1920 -300 0 0 {name=l615 lab=vrect}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 -300 0 0 {name=Mp7e L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2420 -330 0 0 {name=l616 lab=mp7_4}
+C {devices/lab_pin.sym} 2420 -270 0 0 {name=l617 lab=mp7_5}
+C {devices/lab_pin.sym} 2380 -300 0 0 {name=l618 lab=pg}
+C {devices/lab_pin.sym} 2420 -300 0 0 {name=l619 lab=vrect}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 -300 0 0 {name=Mp7f L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2520 -330 0 0 {name=l620 lab=mp7_5}
+C {devices/lab_pin.sym} 2520 -270 0 0 {name=l621 lab=mp7_6}
+C {devices/lab_pin.sym} 2480 -300 0 0 {name=l622 lab=pg}
+C {devices/lab_pin.sym} 2520 -300 0 0 {name=l623 lab=vrect}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 -300 0 0 {name=Mp7g L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2620 -330 0 0 {name=l624 lab=mp7_6}
+C {devices/lab_pin.sym} 2620 -270 0 0 {name=l625 lab=mp7_7}
+C {devices/lab_pin.sym} 2580 -300 0 0 {name=l626 lab=pg}
+C {devices/lab_pin.sym} 2620 -300 0 0 {name=l627 lab=vrect}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2700 -300 0 0 {name=Mp7h L=20 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2720 -330 0 0 {name=l628 lab=mp7_7}
+C {devices/lab_pin.sym} 2720 -270 0 0 {name=l629 lab=ib_lim}
+C {devices/lab_pin.sym} 2680 -300 0 0 {name=l630 lab=pg}
+C {devices/lab_pin.sym} 2720 -300 0 0 {name=l631 lab=vrect}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 300 0 0 {name=XCR model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+T {5x5 um MIM, 50 fF: keeps ref_ok below half the rail while the rail ramps from zero. Without it the output inverter's leakage left ref_ok near half the rail below 0.4 V at ff_hot.} 2830 250 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 2800 270 0 0 {name=l402 lab=ref_ok}
+C {devices/lab_pin.sym} 2800 330 0 0 {name=l403 lab=vss}
