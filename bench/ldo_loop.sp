@@ -16,7 +16,7 @@ vinj vref_out inj dc 0 ac 1
 vtap inj vref dc 0
 
 * LDO AT MID CODE
-xl vrect 0 vref ib_ldo en boost rst trim0 trim1 trim2 trim3 vreg ldo
+xl vrect 0 vref ib_ldo en boost rst trim0 trim1 trim2 trim3 vreg fb ldo
 ren vrect en 1k
 rboost boost 0 1k
 rrst rst 0 1k

@@ -327,3 +327,4 @@ C {devices/ipin.sym} -600 280 0 0 {name=p8 lab=trim1}
 C {devices/ipin.sym} -600 320 0 0 {name=p9 lab=trim2}
 C {devices/ipin.sym} -600 360 0 0 {name=p10 lab=trim3}
 C {devices/opin.sym} -600 400 0 0 {name=p11 lab=vreg}
+C {devices/opin.sym} -600 480 0 0 {name=p13 lab=fb}

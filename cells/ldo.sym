@@ -47,4 +47,7 @@ T {trim3} -55 194 0 0 0.15 0.15 {}
 B 5 -82.5 217.5 -77.5 222.5 {name=vreg dir=out}
 L 7 -80 220 -60 220 {}
 T {vreg} -55 214 0 0 0.15 0.15 {}
+B 5 -82.5 237.5 -77.5 242.5 {name=fb dir=out}
+L 7 -80 240 -60 240 {}
+T {fb} -55 234 0 0 0.15 0.15 {}
 T {@symname} -40 -40 0 0 0.2 0.2 {}
