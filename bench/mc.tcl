@@ -4,6 +4,7 @@ set root [pwd]
 source [file join $root bench lib spice.tcl]
 source [file join $root bench lib macro.tcl]
 source [file join $root bench lib figures.tcl]
+source [file join $root bench lib step.tcl]
 source [file join $root bench trim.tcl]
 
 set dir $env(SIGNOFF_DIR)
@@ -25,7 +26,7 @@ append deck ".save v(vreg) v(rst_n)\n"
 
 # Only the settled end is judged, so the step limit is the trim search's. A 50 ns limit gives
 # the same vreg in the judged windows within 1 uV and takes three times as long.
-append deck ".control\ntran 200n 400u\n"
+append deck ".control\nset filetype=ascii\ntran 200n 400u\nwrite sample.raw\n"
 append deck "meas tran vreg_v avg v(vreg) from=380u to=400u\n"
 append deck "meas tran vreg_early_v avg v(vreg) from=360u to=380u\n"
 append deck "meas tran vreg_min_v min v(vreg) from=380u to=400u\n"
@@ -45,3 +46,13 @@ puts "vreg_drift_mv = [expr {$drift * 1000.0}]"
 puts "vreg_mv = [expr {$vreg_v * 1000.0}]"
 puts "vreg_error_pct = [figures::error_pct $vreg_v $target]"
 puts "released = [figures::released [spice::get $values rst_n_min_v] [spice::get $values vreg_min_v]]"
+
+# RESET WINDOW
+# Lowest vreg from the first release of rst_n after pd falls to the end of the run, which the drift
+# check above shows to be settled.
+lassign [step::read_raw [file join $dir sample.raw]] names points
+set columns [step::columns $names {time vreg rst_n}]
+set window [figures::release_window [lmap point $points {lindex $point [dict get $columns time]}] \
+    [lmap point $points {lindex $point [dict get $columns vreg]}] \
+    [lmap point $points {lindex $point [dict get $columns rst_n]}] [expr {0.5 * $target}] 20.01e-6]
+puts "released_low_v = [dict get $window low]"

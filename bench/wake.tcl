@@ -37,7 +37,8 @@ if {abs([dict get $awake vreg] - 1.2) > 0.06} {
 
 # One transient from a settled state, timed from the last falling edge of pd. Returns the last
 # release after that edge, the number of times reset is asserted again after its first release,
-# and the peak and final vreg.
+# the peak and final vreg, vreg at the last release and the lowest vreg from the first release on.
+# vreg must have settled within 5 mV over the last 10 us for the lowest to count.
 proc wake_run {name state pd_source fall} {
     global circuit dir rail stop
     set release_level [expr {0.5 * 1.2}]
@@ -48,14 +49,16 @@ proc wake_run {name state pd_source fall} {
     append deck "meas tran release_vreg_v find v(vreg) when v(rst_n)=$release_level rise=last\n"
     append deck "meas tran vreg_peak_v max v(vreg) from=$fall to=$stop\n"
     append deck "meas tran vreg_end_v avg v(vreg) from=[expr {$stop - 5e-6}] to=$stop\n"
+    append deck "meas tran vreg_early_v avg v(vreg) from=[expr {$stop - 10e-6}] to=[expr {$stop - 5e-6}]\n"
     append deck "meas tran rst_n_end_v min v(rst_n) from=[expr {$stop - 5e-6}] to=$stop\n"
-    append deck "print release_vreg_v vreg_peak_v vreg_end_v rst_n_end_v\n.endc\n.end\n"
+    append deck "print release_vreg_v vreg_peak_v vreg_end_v vreg_early_v rst_n_end_v\n.endc\n.end\n"
     set values [spice::run $dir $name $deck]
 
     lassign [step::read_raw [file join $dir $name.raw]] names points
-    set columns [step::columns $names {time rst_n}]
+    set columns [step::columns $names {time rst_n vreg}]
     set times [lmap point $points {lindex $point [dict get $columns time]}]
     set levels [lmap point $points {lindex $point [dict get $columns rst_n]}]
+    set vreg [lmap point $points {lindex $point [dict get $columns vreg]}]
     set edges [figures::reset_edges $times $levels $release_level $fall]
     if {[dict get $edges first] < 0} {
         error "$name: rst_n was never released after pd fell"
@@ -63,14 +66,17 @@ proc wake_run {name state pd_source fall} {
     if {[spice::get $values rst_n_end_v] < $release_level} {
         error "$name: rst_n low again at the end of the run"
     }
+    figures::drift [spice::get $values vreg_early_v] [spice::get $values vreg_end_v] 5e-3 "$name: vreg"
+    set window [figures::release_window $times $vreg $levels $release_level $fall]
     return [list [expr {([dict get $edges last] - $fall) * 1e6}] [dict get $edges asserts] \
-        [spice::get $values vreg_peak_v] [spice::get $values vreg_end_v] [spice::get $values release_vreg_v]]
+        [spice::get $values vreg_peak_v] [spice::get $values vreg_end_v] [spice::get $values release_vreg_v] \
+        [dict get $window low]]
 }
 
 # WAKE FROM POWER-DOWN
 set fall_end [expr {$pd_fall + $edge}]
 set source "vpd pd_drive 0 pwl(0 $rail $pd_fall $rail $fall_end 0)"
-lassign [wake_run wake $asleep $source $fall_end] long_us asserts_wake peak_wake end_wake release_vreg
+lassign [wake_run wake $asleep $source $fall_end] long_us asserts_wake peak_wake end_wake release_vreg low_wake
 
 # SHORT POWER-DOWN PULSE
 # vreg starts at 1.2 V and is still near 1.15 V when pd falls, so boost stays off through vreg_hi
@@ -79,7 +85,7 @@ set rise_end [expr {$pd_fall + $edge}]
 set pulse_fall [expr {$rise_end + $pulse_width}]
 set pulse_end [expr {$pulse_fall + $edge}]
 set source "vpd pd_drive 0 pwl(0 0 $pd_fall 0 $rise_end $rail $pulse_fall $rail $pulse_end 0)"
-lassign [wake_run pulse $awake $source $pulse_end] pulse_us asserts_pulse peak_pulse end_pulse pulse_vreg
+lassign [wake_run pulse $awake $source $pulse_end] pulse_us asserts_pulse peak_pulse end_pulse pulse_vreg low_pulse
 
 # LOSS OF FIELD
 # The supply is cut from a settled awake state, so that cstore alone carries the macro and its
@@ -130,7 +136,8 @@ if {[catch {exec vvp -n $image +params=$params +rail_v=$rail} output]} {
 
 # FIGURES
 # wake_us is the later release of the two cases, and reasserts counts every assertion of reset
-# after a first release.
+# after a first release. released_low_v is the lowest vreg from the first release to the end of
+# either case.
 puts "wake_long_us = $long_us"
 puts "wake_us = [expr {max($long_us, $pulse_us)}]"
 puts "reasserts = [expr {$asserts_wake + $asserts_pulse}]"
@@ -141,6 +148,10 @@ puts "vreg_peak_pulse_v = $peak_pulse"
 puts "vreg_end_pulse_v = $end_pulse"
 puts "vreg_peak_v = [expr {max($peak_wake, $peak_pulse)}]"
 puts "release_vreg_v = $release_vreg"
+puts "pulse_release_vreg_v = $pulse_vreg"
+puts "released_low_wake_v = $low_wake"
+puts "released_low_pulse_v = $low_pulse"
+puts "released_low_v = [expr {min($low_wake, $low_pulse)}]"
 puts "assert_vreg_v = $assert_vreg"
 puts "assert_rail_v = [spice::get $values assert_rail_v]"
 if {$model ne {}} {

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -60 -20 60 -20 {}
-L 4 -60 220 60 220 {}
-L 4 -60 -20 -60 220 {}
-L 4 60 -20 60 220 {}
+L 4 -60 260 60 260 {}
+L 4 -60 -20 -60 260 {}
+L 4 60 -20 60 260 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=vrect dir=inout}
 L 7 -80 0 -60 0 {}
 T {vrect} -55 -6 0 0 0.15 0.15 {}
@@ -38,4 +38,10 @@ T {rst_n} -55 154 0 0 0.15 0.15 {}
 B 5 -82.5 177.5 -77.5 182.5 {name=vreg_hi dir=out}
 L 7 -80 180 -60 180 {}
 T {vreg_hi} -55 174 0 0 0.15 0.15 {}
+B 5 -82.5 197.5 -77.5 202.5 {name=vref dir=in}
+L 7 -80 200 -60 200 {}
+T {vref} -55 194 0 0 0.15 0.15 {}
+B 5 -82.5 217.5 -77.5 222.5 {name=fb dir=in}
+L 7 -80 220 -60 220 {}
+T {fb} -55 214 0 0 0.15 0.15 {}
 T {@symname} -40 -40 0 0 0.2 0.2 {}

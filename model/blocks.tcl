@@ -279,12 +279,12 @@ proc blocks::storage {top nets} {
 proc blocks::circuit {header netlist rail code} {
     variable root
     set top [spice::read_file [file join $root top junco_wake.spice]]
-    set nets {vrect vreg vref ib_ldo ib_por ib_lim ref_ok}
+    set nets {vrect vreg vref ib_ldo ib_por ib_lim ref_ok fb}
     set lines [list $header $netlist [blocks::storage $top $nets] ".include [file join $root bench load.inc]"]
     lappend lines "xref vrect 0 vref ib_ldo ib_por ib_lim ref_ok reference"
     lappend lines "xlim vrect 0 vref ib_lim ref_ok limiter"
-    lappend lines "xldo vrect 0 vref ib_ldo ldo_en boost rst trim0 trim1 trim2 trim3 vreg ldo"
-    lappend lines "xpor vrect 0 vreg ib_por por_en rst por_ok rst_n vreg_hi por"
+    lappend lines "xldo vrect 0 vref ib_ldo ldo_en boost rst trim0 trim1 trim2 trim3 vreg fb ldo"
+    lappend lines "xpor vrect 0 vreg ib_por por_en rst por_ok rst_n vreg_hi vref fb por"
     lappend lines "xload vreg 0 load2u" [macro::trim_straps $code]
     lappend lines "bhalf half 0 v = $blocks::half_logic*v(vrect)"
     return [join $lines \n]
@@ -361,19 +361,23 @@ proc blocks::bias {dir header netlist rail code} {
 # lead at the end of that rise. The thresholds are read on the tap over its resistive ratio,
 # which the model follows with the same lead.
 #
-# vreg is driven up and down at 13 mV/us on a held rail with the POR enabled, after the reference
-# has settled. The crossings of por_ok and vreg_hi give the thresholds, on the tap for por_ok and
-# on vreg for vreg_hi, whose stack sits on vreg itself. A last rise at 0.26 V/us, near the boost's
-# slope, gives the POR's delay after its threshold and the lead's half-life, and a 1 us power-down
-# with vreg held at its regulated level gives the time that the POR needs to decide once enabled.
+# vreg is driven up and down at 13 mV/us on a held rail with the POR enabled and rst high, after
+# the reference has settled, so the power-good comparator runs as it does on a wake. The
+# comparator's own output (c4) gives the release level on the tap, por_ok falling the assert level
+# on the tap, and por_ok rising the power-good level on vreg. The power-good comparator is slow
+# near its level, and a ramp of 13 mV/us is close to the approach that it sees on a wake, so its
+# level is read there with that lag in it. The crossings of vreg_hi give its thresholds on vreg,
+# whose stack sits on vreg itself. A last rise at 0.26 V/us, near the boost's slope, gives the
+# comparator's delay after its threshold and the lead's half-life, and a 1 us power-down with vreg
+# held at its regulated level gives the time that the POR needs to decide once enabled.
 proc blocks::por {dir header netlist rail code level} {
     set text "* junco-wake POR thresholds\n[blocks::circuit $header $netlist $rail $code]\n"
     append text "vrail supply 0 pwl(0 0 1u $rail)\nrrail supply vrect 10\n"
     append text "vdrive drive 0 dc 0 ac 1 pwl(0 0 100u 0 200u 1.3 300u 0 320u 0 325u 1.3 360u 1.3 361u $level)\n"
     append text "rdrive drive vreg 10\n"
     set enable "pwl(0 0 1u $rail 370u $rail 370.01u 0 371u 0 371.01u $rail)"
-    append text "[blocks::logic $rail [dict create por_en $enable rst "dc 0"]]\n"
-    append text ".save v(vreg) v(por_ok) v(vreg_hi) v(half) v(xpor.tap_assert)\n.option method=gear\n"
+    append text "[blocks::logic $rail [dict create por_en $enable rst "dc $rail"]]\n"
+    append text ".save v(vreg) v(por_ok) v(vreg_hi) v(half) v(xpor.tap_assert) v(xpor.c4)\n.option method=gear\n"
     append text ".control\nac dec 20 0.5 200meg\n"
     append text "meas ac tap_low find vm(xpor.tap_assert) at=1\nmeas ac tap_high find vm(xpor.tap_assert) at=100meg\n"
     append text "set ratio = \"\$&tap_low\"\n"
@@ -383,13 +387,13 @@ proc blocks::por {dir header netlist rail code level} {
     append text "meas tran lead_v find lead at=325u\n"
     append text "let lead_half = lead_v/2\n"
     append text "meas tran lead_half_s when lead=\$&lead_half fall=1 from=325u\n"
-    foreach {name node edge from} {release por_ok rise 100u assert por_ok fall 200u} {
+    foreach {name node edge from} {release xpor.c4 rise 100u assert por_ok fall 200u} {
         append text "meas tran ${name}_v find level when v($node)=v(half) $edge=1 from=$from\n"
     }
-    foreach {name node edge from} {hi_rise vreg_hi rise 100u hi_fall vreg_hi fall 200u} {
+    foreach {name node edge from} {good por_ok rise 100u hi_rise vreg_hi rise 100u hi_fall vreg_hi fall 200u} {
         append text "meas tran ${name}_v find v(vreg) when v($node)=v(half) $edge=1 from=$from\n"
     }
-    foreach {name node signal threshold} {release por_ok level release_v} {
+    foreach {name node signal threshold} {release xpor.c4 level release_v} {
         append text "meas tran ${name}_cross_s when $signal=\$&$threshold rise=1 from=320u\n"
         append text "meas tran ${name}_out_s when v($node)=v(half) rise=1 from=320u\n"
         append text "let ${name}_delay_s = ${name}_out_s - ${name}_cross_s\n"
@@ -397,7 +401,7 @@ proc blocks::por {dir header netlist rail code level} {
     append text "meas tran enable_s when v(por_ok)=v(half) rise=1 from=371u\n"
     append text "let enable_delay_s = enable_s - 371.01u\n"
     append text "print tap_low tap_high lead_v lead_half_s\n"
-    append text "print release_v assert_v hi_rise_v hi_fall_v release_delay_s enable_delay_s\n.endc\n.end\n"
+    append text "print release_v assert_v good_v hi_rise_v hi_fall_v release_delay_s enable_delay_s\n.endc\n.end\n"
     set values [spice::run $dir por $text]
     set low [spice::get $values tap_low]
     set high [spice::get $values tap_high]
@@ -412,6 +416,7 @@ proc blocks::por {dir header netlist rail code level} {
     set gain [expr {1.0 + [spice::get $values lead_v] / ($slope * $tau * (1.0 - exp(-5e-6 / $tau)))}]
     set keys [dict create por_tap_gain $gain por_tap_tau_s $tau \
         por_release_v [spice::get $values release_v] por_assert_v [spice::get $values assert_v] \
+        por_good_v [spice::get $values good_v] \
         vreg_hi_rise_v [spice::get $values hi_rise_v] vreg_hi_fall_v [spice::get $values hi_fall_v] \
         por_delay_s [spice::get $values release_delay_s] por_enable_s [spice::get $values enable_delay_s]]
     if {[dict get $keys por_release_v] <= [dict get $keys por_assert_v]} {
@@ -432,11 +437,11 @@ proc blocks::por {dir header netlist rail code level} {
 #
 # rst is held high until 230 us whatever the POR says, and follows por_ok after that. While rst is
 # high the amplifier runs on its raised tail and vreg carries the bleed. After boost, vreg first
-# jumps as the amplifier's output follows vreg through the Miller capacitor, rises to a peak about
-# a microsecond later, and then rings down and back over some 20 us. The model takes the rise to
-# the first peak as the held approach (blocks::approach_fit from vreg 0.1, 0.3 and 0.6 us after
-# boost), because the POR decides within it. The extra draw of the reset state is the rail
-# current over the last 5 us of the hold, less the awake draw and the load.
+# jumps as the amplifier's output follows vreg through the Miller capacitor and then approaches the
+# settled level, which the POR's power-good comparator waits for. The model takes that approach
+# from vreg 0.6, 6 and 12 us after boost (blocks::approach_fit toward the settled vreg). The extra
+# draw of the reset state is the rail current over the last 5 us of the hold, less the awake draw
+# and the load.
 #
 # Once rst falls the tail drops back and the approach to the settled vreg is read in the same way
 # from vreg 0.5, 10 and 20 us later. vreg creeps up for tens of microseconds after that, so it
@@ -468,11 +473,10 @@ proc blocks::ldo {dir header netlist rail code creg load} {
     append text "meas tran boost_vreg_v find v(vreg) at=\$&boost_end_s\n"
     append text "meas tran target_v avg v(vreg) from=300u to=320u\n"
     append text "meas tran early_v avg v(vreg) from=280u to=300u\n"
-    foreach {name offset} {before -0.2e-6 held01 0.1e-6 held03 0.3e-6 held06 0.6e-6 peak 3e-6} {
+    foreach {name offset} {before -0.2e-6 held06 0.6e-6 held6 6e-6 held12 12e-6} {
         append text "let ${name}_s = boost_end_s + $offset\n"
         append text "meas tran ${name}_v find v(vreg) at=\$&${name}_s\n"
     }
-    append text "meas tran held_v max v(vreg) from=\$&boost_end_s to=\$&peak_s\n"
     append text "meas tran hold_rail_a avg i(vrail) from=225u to=230u\n"
     append text "meas tran hold_vreg_v avg v(vreg) from=225u to=230u\n"
     append text "meas tran free_v find v(vreg) at=230.01u\n"
@@ -487,7 +491,7 @@ proc blocks::ldo {dir header netlist rail code creg load} {
     append text "meas tran ok_before_v find v(por_ok) at=415u\n"
     append text "meas tran drop_rail_v find v(vrect) when v(por_ok)=v(half) fall=1 from=420u\n"
     append text "meas tran drop_vreg_v find v(vreg) when v(por_ok)=v(half) fall=1 from=420u\n"
-    append text "print boost_end_s boost_vreg_v target_v early_v before_v held01_v held03_v held06_v held_v\n"
+    append text "print boost_end_s boost_vreg_v target_v early_v before_v held06_v held6_v held12_v\n"
     append text "print hold_rail_a hold_vreg_v free_v ok_free_v at05_v at10_v at20_v\n"
     append text "print irail_a restart_vreg_v restart_s ok_before_v\n"
     append text "meas tran dropout_vreg_v find v(vreg) when v(vrect)=1.0 fall=1 from=420u\n"
@@ -528,9 +532,8 @@ proc blocks::ldo {dir header netlist rail code creg load} {
     }
 
     # HELD APPROACH AND RESET DRAW
-    set held [spice::get $values held_v]
-    set gaps [lmap key {held01_v held03_v held06_v} {expr {$held - [spice::get $values $key]}}]
-    lassign [blocks::approach_fit [expr {$held - $boost_vreg}] {*}$gaps 0.1e-6 0.3e-6 0.6e-6] \
+    set gaps [lmap key {held06_v held6_v held12_v} {expr {$target - [spice::get $values $key]}}]
+    lassign [blocks::approach_fit [expr {$target - $boost_vreg}] {*}$gaps 0.6e-6 6e-6 12e-6] \
         held_fraction held_fast held_slow
     set load_current [expr {$load * tanh($blocks::load_per_v * $target)}]
     set awake [expr {-[spice::get $values irail_a] - $load_current}]
@@ -542,7 +545,7 @@ proc blocks::ldo {dir header netlist rail code creg load} {
     lassign [blocks::approach_fit [expr {$target - [spice::get $values free_v]}] {*}$gaps] fraction fast slow
     return [dict create boost_a [expr {$creg * $boost_vreg / $boost_time + $load}] \
         boost_vreg_v $boost_vreg boost_slope_v_s $end_slope vreg_target_v $target \
-        ldo_held_v $held ldo_held_fraction $held_fraction ldo_held_fast_tau_s $held_fast \
+        ldo_held_fraction $held_fraction ldo_held_fast_tau_s $held_fast \
         ldo_held_tau_s $held_slow iq_reset_a $reset_draw \
         ldo_fast_fraction $fraction ldo_fast_tau_s $fast ldo_slow_tau_s $slow \
         ldo_restart_s [expr {[spice::get $values restart_s] - $restart}] \

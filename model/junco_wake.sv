@@ -9,7 +9,7 @@ module junco_wake_model (
     input  logic boost,      // from wake_ctrl
     input  logic rst,        // from wake_ctrl
     output logic ref_ok,     // reference core current established
-    output logic por_ok,     // POR decision, with hysteresis
+    output logic por_ok,     // POR decision, with hysteresis, released once vreg is also good
     output logic vreg_hi,    // vreg above the vreg_hi threshold
     output logic rst_n       // low whenever rst is high or vreg has collapsed
 );
@@ -32,10 +32,10 @@ module junco_wake_model (
     // block parameters, named as in the parameter file
     real cstore, creg, load_a, load_per_v;
     real ref_delay, ref_start, ref_drop, iq_pd, iq_awake, iq_reset;
-    real por_release, por_assert, por_delay, por_enable, por_rail, tap_gain, tap_tau;
+    real por_release, por_assert, por_good, por_delay, por_enable, por_rail, tap_gain, tap_tau;
     real hi_rise, hi_fall, hi_delay;
     real boost_a, vreg_target, fast_fraction, fast_tau, slow_tau, ldo_restart, ldo_dropout, clamp_v, clamp_s;
-    real held_level, held_fraction, held_fast_tau, held_tau;
+    real held_fraction, held_fast_tau, held_tau;
     real fast_share, slow_share, held_fast_share, held_share;  // part of each gap closed in one step
 
     real rail_current[0:RAIL_POINTS - 1];  // multiplier output at each rail, carrier on
@@ -74,6 +74,7 @@ module junco_wake_model (
         iq_reset = keys.get("iq_reset_a");
         por_release = keys.positive("por_release_v");
         por_assert = keys.positive("por_assert_v");
+        por_good = keys.positive("por_good_v");
         por_delay = keys.get("por_delay_s");
         por_enable = keys.get("por_enable_s");
         por_rail = keys.positive("por_rail_v");
@@ -87,7 +88,6 @@ module junco_wake_model (
         fast_fraction = keys.get("ldo_fast_fraction");
         fast_tau = keys.positive("ldo_fast_tau_s");
         slow_tau = keys.positive("ldo_slow_tau_s");
-        held_level = keys.positive("ldo_held_v");
         held_fraction = keys.get("ldo_held_fraction");
         held_fast_tau = keys.positive("ldo_held_fast_tau_s");
         held_tau = keys.positive("ldo_held_tau_s");
@@ -115,7 +115,7 @@ module junco_wake_model (
 
     // STATE
     real reference_time, por_time, por_on_time, hi_time, ldo_on_time;
-    real carrier, draw, clamp, supply, load, goal, level, step, tap, fast_gap, vreg_last;
+    real carrier, draw, clamp, supply, load, goal, step, tap, fast_gap, vreg_last;
     real fraction, quick_share, settle_share, quick_step;
     bit por_state, hi_state, restarted, regulating, held, was_held;
 
@@ -180,13 +180,12 @@ module junco_wake_model (
             supply = boost_a;
             regulating = 0;
         end else begin
-            // While rst is high the raised tail carries vreg to the first peak of its loop, the held
-            // level. Once rst falls it approaches the settled level on the normal tail. Each gap
-            // closes in a fast and a slow part; the fast one is set up as regulation starts or rst
-            // changes, and whatever the goal does later falls to the slow one.
+            // While rst is high the raised tail carries vreg toward the settled level along its own
+            // approach, and once rst falls the normal tail takes over. Each gap closes in a fast
+            // and a slow part; the fast one is set up as regulation starts or rst changes, and
+            // whatever the goal does later falls to the slow one.
             held = rst === 1'b1;
-            level = held ? held_level : vreg_target;
-            goal = level < vrect - ldo_dropout ? level : vrect - ldo_dropout;
+            goal = vreg_target < vrect - ldo_dropout ? vreg_target : vrect - ldo_dropout;
             fraction = held ? held_fraction : fast_fraction;
             quick_share = held ? held_fast_share : fast_share;
             settle_share = held ? held_share : slow_share;
@@ -228,8 +227,9 @@ module junco_wake_model (
 
         // POR AND VREG_HI
         // Each comparator has hysteresis, and its output follows once it has held for its delay.
-        // The POR needs its own start time after an enable, and drops its decision on a rail too
-        // low for its comparator whatever vreg is.
+        // The POR releases only while vreg is also above the power-good level, which its latch
+        // then ignores until the POR asserts again. It needs its own start time after an enable,
+        // and drops its decision on a rail too low for its comparator whatever vreg is.
         if (por_en !== 1'b1) begin
             por_state = 0;
             por_time = 0.0;
@@ -237,7 +237,7 @@ module junco_wake_model (
             por_ok = 0;
         end else begin
             por_on_time = por_on_time + STEP;
-            if (tap >= por_release && vrect >= por_rail) por_state = 1;
+            if (tap >= por_release && vreg >= por_good && vrect >= por_rail) por_state = 1;
             else if (tap < por_assert || vrect < por_rail) por_state = 0;
             por_time = (por_state != por_ok) ? por_time + STEP : 0.0;
             if (por_time >= por_delay && (!por_state || por_on_time >= por_enable)) begin

@@ -24,19 +24,24 @@ case timing_model_known_wake {
     expect_near [spice::get $figures assert_vreg_v] 1.0 0.005 "vreg at the rail's reset"
 }
 
-# HELD LEVEL
-# The same wake with the held level at 1.15 V: vreg approaches it with 1 us while rst is high and
-# passes 1.1 V after ln 3 us, so the wake takes 2.199 us and vreg is 1.105 V at the release.
-# Swapped held and settled levels would give the 1.793 us above.
-case timing_model_held_level {
+# POWER-GOOD LEVEL
+# The same wake with the power-good level at 1.15 V, above the 1.1 V release: vreg passes it after
+# ln 4 us, so the wake takes 2.486 us and vreg is 1.155 V at the release. A level of 0.8 V, below
+# the release, leaves the 1.793 us above.
+proc timing_good_level {level} {
     set text [spice::read_file [case_file model_timing.txt]]
-    set held [file join $::timing_dir held.txt]
-    set handle [open $held w]
-    puts $handle [regsub -line {^ldo_held_v .*$} $text {ldo_held_v 1.15}]
+    set path [file join $::timing_dir good_$level.txt]
+    set handle [open $path w]
+    puts $handle [regsub -line {^por_good_v .*$} $text "por_good_v $level"]
     close $handle
-    set figures [spice::figures [exec vvp -n $::timing_image +params=$held +rail_v=1.5]]
-    expect_near [spice::get $figures wake_us] 2.199 0.02 "wake"
-    expect_near [spice::get $figures release_vreg_v] 1.105 0.005 "vreg at release"
+    return [spice::figures [exec vvp -n $::timing_image +params=$path +rail_v=1.5]]
+}
+case timing_model_good_level {
+    set figures [timing_good_level 1.15]
+    expect_near [spice::get $figures wake_us] 2.486 0.02 "wake"
+    expect_near [spice::get $figures release_vreg_v] 1.155 0.005 "vreg at release"
+    set figures [timing_good_level 0.8]
+    expect_near [spice::get $figures wake_us] 1.793 0.02 "wake below the release"
 }
 
 # A copy of the parameter file with one change, which the model must refuse.
@@ -54,6 +59,7 @@ case timing_model_rejects_garbled_parameters {
         missing_key [regsub -line {^boost_a .*$} $text {}] \
         garbled [regsub -line {^ldo_slow_tau_s .*$} $text {ldo_slow_tau_s 1u}] \
         no_held [regsub -line {^ldo_held_tau_s .*$} $text {}] \
+        no_good [regsub -line {^por_good_v .*$} $text {}] \
         unfraction [regsub -line {^ldo_held_fraction .*$} $text {ldo_held_fraction 1.5}] \
         swapped [string map {"por_release_v 1.1" "por_release_v 0.8"} $text]]
     foreach {name variant} $variants {

@@ -218,3 +218,38 @@ proc figures::reset_edges {times values level from} {
     }
     return [dict create first $first last $last asserts $asserts]
 }
+
+# RESET WINDOW
+# Lowest and highest vreg from the first release of rst_n through level after the time from, to
+# the last point. vreg at the release is interpolated like the edge. Fails where reset is never
+# released.
+proc figures::release_window {times vreg rst_n level from} {
+    if {[llength $vreg] != [llength $times]} {
+        error "release window needs one vreg value for each time"
+    }
+    set first [dict get [figures::reset_edges $times $rst_n $level $from] first]
+    if {$first < 0} {
+        error "rst_n is never released after $from s"
+    }
+    set low {}
+    set high {}
+    set previous_time {}
+    foreach time $times value $vreg {
+        figures::number $value "vreg"
+        if {$time >= $first} {
+            if {$low eq {}} {
+                set at $value
+                if {$previous_time ne {} && $time > $first} {
+                    set at [expr {$previous_value + ($value - $previous_value) * ($first - $previous_time) / ($time - $previous_time)}]
+                }
+                set low $at
+                set high $at
+            }
+            set low [expr {min($low, $value)}]
+            set high [expr {max($high, $value)}]
+        }
+        set previous_time $time
+        set previous_value $value
+    }
+    return [dict create release $first low $low high $high]
+}
