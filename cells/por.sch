@@ -323,106 +323,88 @@ C {devices/lab_pin.sym} 1980 2160 0 0 {name=l623 sig_type=std_logic lab=rst}
 C {devices/lab_pin.sym} 2020 2160 0 0 {name=l624 sig_type=std_logic lab=vss}
 T {W/L 1/0.15: rst inverter} 2040 2210 0 0 0.2 0.2 {}
 T {POWER GOOD} -40 2290 0 0 0.4 0.4 {}
-T {The power-good comparator reads the LDO's trimmed feedback tap against the shared vref, so its level is a fixed fraction of the trimmed vreg. It runs only while the POR is enabled and rst is high, and its output is held at not good while it is off. gb is held at the rail rather than at ground then, because the pair would otherwise conduct in reverse from the mirror diode into the pull-down.} -400 -360 0 0 0.3 0.3 {}
+T {The power-good comparator reads the LDO's trimmed feedback tap against the shared vref, so its level is a fixed fraction of the trimmed vreg. It runs all the time, so its mirror and tail have settled when en rises and its tail cannot kick vref. gb is held at the rail while en is low, so pg reads not good until the comparator itself pulls gb down.} -400 -360 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2400 0 0 {name=MGT L=16 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 2370 0 0 {name=l901 sig_type=std_logic lab=gtail}
-C {devices/lab_pin.sym} 20 2430 0 0 {name=l902 sig_type=std_logic lab=gs1}
+C {devices/lab_pin.sym} 20 2430 0 0 {name=l902 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -20 2400 0 0 {name=l903 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 20 2400 0 0 {name=l904 sig_type=std_logic lab=vss}
-T {20 nA tail, 1:1 with MB0} 40 2450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 2400 0 0 {name=MGTE L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 2370 0 0 {name=l905 sig_type=std_logic lab=gs1}
-C {devices/lab_pin.sym} 420 2430 0 0 {name=l906 sig_type=std_logic lab=gs2}
-C {devices/lab_pin.sym} 380 2400 0 0 {name=l907 sig_type=std_logic lab=en}
+T {W/L 4/16: 20 nA tail, 1:1 with MB0} 40 2450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 2400 0 0 {name=MGA L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 420 2370 0 0 {name=l905 sig_type=std_logic lab=ga}
+C {devices/lab_pin.sym} 420 2430 0 0 {name=l906 sig_type=std_logic lab=gtail}
+C {devices/lab_pin.sym} 380 2400 0 0 {name=l907 sig_type=std_logic lab=vref}
 C {devices/lab_pin.sym} 420 2400 0 0 {name=l908 sig_type=std_logic lab=vss}
-T {W/L 1/0.15: bias cut when en is low} 440 2450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 2400 0 0 {name=MGTR L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 2370 0 0 {name=l909 sig_type=std_logic lab=gs2}
-C {devices/lab_pin.sym} 820 2430 0 0 {name=l910 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 780 2400 0 0 {name=l911 sig_type=std_logic lab=rst}
+T {W/L 4/4: 16 um2, 1.4 mV of threshold sigma} 440 2450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 2400 0 0 {name=MGB L=4 W=5.6 nf=1 ad=1.624 as=1.624 pd=11.78 ps=11.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 820 2370 0 0 {name=l909 sig_type=std_logic lab=gb}
+C {devices/lab_pin.sym} 820 2430 0 0 {name=l910 sig_type=std_logic lab=gtail}
+C {devices/lab_pin.sym} 780 2400 0 0 {name=l911 sig_type=std_logic lab=fb}
 C {devices/lab_pin.sym} 820 2400 0 0 {name=l912 sig_type=std_logic lab=vss}
-T {W/L 1/0.15: bias cut once rst falls} 840 2450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 2400 0 0 {name=MGA L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1220 2370 0 0 {name=l913 sig_type=std_logic lab=ga}
-C {devices/lab_pin.sym} 1220 2430 0 0 {name=l914 sig_type=std_logic lab=gtail}
-C {devices/lab_pin.sym} 1180 2400 0 0 {name=l915 sig_type=std_logic lab=vref}
-C {devices/lab_pin.sym} 1220 2400 0 0 {name=l916 sig_type=std_logic lab=vss}
-T {W/L 4/4: 16 um2, 1.4 mV of threshold sigma} 1240 2450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 2400 0 0 {name=MGB L=4 W=5.6 nf=1 ad=1.624 as=1.624 pd=11.78 ps=11.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1620 2370 0 0 {name=l917 sig_type=std_logic lab=gb}
-C {devices/lab_pin.sym} 1620 2430 0 0 {name=l918 sig_type=std_logic lab=gtail}
-C {devices/lab_pin.sym} 1580 2400 0 0 {name=l919 sig_type=std_logic lab=fb}
-C {devices/lab_pin.sym} 1620 2400 0 0 {name=l920 sig_type=std_logic lab=vss}
-T {W/L 5.6/4: 1.4 times MGA, so the pair balances with fb at vref less n Vt ln 1.4, about 12 mV at 27 C} 1640 2450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 2400 0 0 {name=MGLA L=10 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {W/L 5.6/4: 1.4 times MGA, so the pair balances with fb at vref less n Vt ln 1.4, about 12 mV at 27 C} 840 2450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 2400 0 0 {name=MGLA L=8 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1220 2370 0 0 {name=l913 sig_type=std_logic lab=vrect}
+C {devices/lab_pin.sym} 1220 2430 0 0 {name=l914 sig_type=std_logic lab=ga}
+C {devices/lab_pin.sym} 1180 2400 0 0 {name=l915 sig_type=std_logic lab=ga}
+C {devices/lab_pin.sym} 1220 2400 0 0 {name=l916 sig_type=std_logic lab=vrect}
+T {W/L 8/8: lvt mirror diode for headroom at a 1.4 V rail, 64 um2 for 1.4 mV of sigma} 1240 2450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 2400 0 0 {name=MGLB L=8 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1620 2370 0 0 {name=l917 sig_type=std_logic lab=vrect}
+C {devices/lab_pin.sym} 1620 2430 0 0 {name=l918 sig_type=std_logic lab=gb}
+C {devices/lab_pin.sym} 1580 2400 0 0 {name=l919 sig_type=std_logic lab=ga}
+C {devices/lab_pin.sym} 1620 2400 0 0 {name=l920 sig_type=std_logic lab=vrect}
+T {W/L 8/8: gb falls once fb is near vref} 1640 2450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 2400 0 0 {name=MGOE L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 2370 0 0 {name=l921 sig_type=std_logic lab=vrect}
-C {devices/lab_pin.sym} 2020 2430 0 0 {name=l922 sig_type=std_logic lab=ga}
-C {devices/lab_pin.sym} 1980 2400 0 0 {name=l923 sig_type=std_logic lab=ga}
+C {devices/lab_pin.sym} 2020 2430 0 0 {name=l922 sig_type=std_logic lab=gb}
+C {devices/lab_pin.sym} 1980 2400 0 0 {name=l923 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 2020 2400 0 0 {name=l924 sig_type=std_logic lab=vrect}
-T {W/L 10/10: lvt mirror diode for headroom at a 1.4 V rail, 100 um2 for 1.1 mV of sigma} 2040 2450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 2400 0 0 {name=MGLB L=10 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2420 2370 0 0 {name=l925 sig_type=std_logic lab=vrect}
-C {devices/lab_pin.sym} 2420 2430 0 0 {name=l926 sig_type=std_logic lab=gb}
-C {devices/lab_pin.sym} 2380 2400 0 0 {name=l927 sig_type=std_logic lab=ga}
-C {devices/lab_pin.sym} 2420 2400 0 0 {name=l928 sig_type=std_logic lab=vrect}
-T {W/L 10/10: gb falls once fb is near vref} 2440 2450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2640 0 0 {name=MGOE L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 2610 0 0 {name=l929 sig_type=std_logic lab=vrect}
-C {devices/lab_pin.sym} 20 2670 0 0 {name=l930 sig_type=std_logic lab=gb}
-C {devices/lab_pin.sym} -20 2640 0 0 {name=l931 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 20 2640 0 0 {name=l932 sig_type=std_logic lab=vrect}
-T {W/L 1/1: gb high when en is low} 40 2690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 2640 0 0 {name=MGOR L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 2610 0 0 {name=l933 sig_type=std_logic lab=vrect}
-C {devices/lab_pin.sym} 420 2670 0 0 {name=l934 sig_type=std_logic lab=gb}
-C {devices/lab_pin.sym} 380 2640 0 0 {name=l935 sig_type=std_logic lab=rst}
-C {devices/lab_pin.sym} 420 2640 0 0 {name=l936 sig_type=std_logic lab=vrect}
-T {W/L 1/1: gb high once rst falls} 440 2690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 2640 0 0 {name=MGIP L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 2610 0 0 {name=l937 sig_type=std_logic lab=vrect}
-C {devices/lab_pin.sym} 820 2670 0 0 {name=l938 sig_type=std_logic lab=pg}
-C {devices/lab_pin.sym} 780 2640 0 0 {name=l939 sig_type=std_logic lab=gb}
-C {devices/lab_pin.sym} 820 2640 0 0 {name=l940 sig_type=std_logic lab=vrect}
-T {W/L 0.42/2: long inverter, little crossbar current on a slow gb} 840 2690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 2640 0 0 {name=MGIN L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 2610 0 0 {name=l941 sig_type=std_logic lab=pg}
-C {devices/lab_pin.sym} 1220 2670 0 0 {name=l942 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1180 2640 0 0 {name=l943 sig_type=std_logic lab=gb}
-C {devices/lab_pin.sym} 1220 2640 0 0 {name=l944 sig_type=std_logic lab=vss}
-T {W/L 0.42/2} 1240 2690 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2400 2640 0 0 {name=cw_gb m=1 value=3f}
-C {devices/lab_pin.sym} 2400 2610 0 0 {name=l945 sig_type=std_logic lab=gb}
-C {devices/lab_pin.sym} 2400 2670 0 0 {name=l946 sig_type=std_logic lab=vss}
-T {routing estimate} 2440 2690 0 0 0.2 0.2 {}
+T {W/L 1/1: gb high when en is low} 2040 2450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2640 0 0 {name=MGIP L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 2610 0 0 {name=l925 sig_type=std_logic lab=vrect}
+C {devices/lab_pin.sym} 20 2670 0 0 {name=l926 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} -20 2640 0 0 {name=l927 sig_type=std_logic lab=gb}
+C {devices/lab_pin.sym} 20 2640 0 0 {name=l928 sig_type=std_logic lab=vrect}
+T {W/L 0.42/1: small gates on the slow gb} 40 2690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 2640 0 0 {name=MGIN L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 2610 0 0 {name=l929 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 420 2670 0 0 {name=l930 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 380 2640 0 0 {name=l931 sig_type=std_logic lab=gb}
+C {devices/lab_pin.sym} 420 2640 0 0 {name=l932 sig_type=std_logic lab=vss}
+T {W/L 0.42/1} 440 2690 0 0 0.2 0.2 {}
+C {devices/capa.sym} 800 2640 0 0 {name=cw_gb m=1 value=3f}
+C {devices/lab_pin.sym} 800 2610 0 0 {name=l933 sig_type=std_logic lab=gb}
+C {devices/lab_pin.sym} 800 2670 0 0 {name=l934 sig_type=std_logic lab=vss}
+T {routing estimate} 840 2690 0 0 0.2 0.2 {}
 T {RELEASE LATCH} -40 2770 0 0 0.4 0.4 {}
 T {ok_b is the complement of c4 and en and (pg or por_ok), so pg sets por_ok only while the comparator is above its release level, and por_ok then holds itself until c4 or en falls.} -400 2760 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2880 0 0 {name=MNG L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 2850 0 0 {name=l947 sig_type=std_logic lab=latch}
-C {devices/lab_pin.sym} 20 2910 0 0 {name=l948 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} -20 2880 0 0 {name=l949 sig_type=std_logic lab=pg}
-C {devices/lab_pin.sym} 20 2880 0 0 {name=l950 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 2850 0 0 {name=l935 sig_type=std_logic lab=latch}
+C {devices/lab_pin.sym} 20 2910 0 0 {name=l936 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -20 2880 0 0 {name=l937 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 20 2880 0 0 {name=l938 sig_type=std_logic lab=vss}
 T {W/L 1/0.15: set by pg} 40 2930 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 2880 0 0 {name=MNF L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 2850 0 0 {name=l951 sig_type=std_logic lab=latch}
-C {devices/lab_pin.sym} 420 2910 0 0 {name=l952 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 380 2880 0 0 {name=l953 sig_type=std_logic lab=por_ok}
-C {devices/lab_pin.sym} 420 2880 0 0 {name=l954 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 420 2850 0 0 {name=l939 sig_type=std_logic lab=latch}
+C {devices/lab_pin.sym} 420 2910 0 0 {name=l940 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 380 2880 0 0 {name=l941 sig_type=std_logic lab=por_ok}
+C {devices/lab_pin.sym} 420 2880 0 0 {name=l942 sig_type=std_logic lab=vss}
 T {W/L 1/0.15: held by por_ok} 440 2930 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 2880 0 0 {name=MPG L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 2850 0 0 {name=l955 sig_type=std_logic lab=pf}
-C {devices/lab_pin.sym} 820 2910 0 0 {name=l956 sig_type=std_logic lab=ok_b}
-C {devices/lab_pin.sym} 780 2880 0 0 {name=l957 sig_type=std_logic lab=pg}
-C {devices/lab_pin.sym} 820 2880 0 0 {name=l958 sig_type=std_logic lab=vrect}
+C {devices/lab_pin.sym} 820 2850 0 0 {name=l943 sig_type=std_logic lab=pf}
+C {devices/lab_pin.sym} 820 2910 0 0 {name=l944 sig_type=std_logic lab=ok_b}
+C {devices/lab_pin.sym} 780 2880 0 0 {name=l945 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 820 2880 0 0 {name=l946 sig_type=std_logic lab=vrect}
 T {W/L 1/0.5: long, for low leakage at ff_hot} 840 2930 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 2880 0 0 {name=MPF L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 2850 0 0 {name=l959 sig_type=std_logic lab=vrect}
-C {devices/lab_pin.sym} 1220 2910 0 0 {name=l960 sig_type=std_logic lab=pf}
-C {devices/lab_pin.sym} 1180 2880 0 0 {name=l961 sig_type=std_logic lab=por_ok}
-C {devices/lab_pin.sym} 1220 2880 0 0 {name=l962 sig_type=std_logic lab=vrect}
+C {devices/lab_pin.sym} 1220 2850 0 0 {name=l947 sig_type=std_logic lab=vrect}
+C {devices/lab_pin.sym} 1220 2910 0 0 {name=l948 sig_type=std_logic lab=pf}
+C {devices/lab_pin.sym} 1180 2880 0 0 {name=l949 sig_type=std_logic lab=por_ok}
+C {devices/lab_pin.sym} 1220 2880 0 0 {name=l950 sig_type=std_logic lab=vrect}
 T {W/L 1/0.5} 1240 2930 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1600 2880 0 0 {name=cw_pg m=1 value=3f}
-C {devices/lab_pin.sym} 1600 2850 0 0 {name=l963 sig_type=std_logic lab=pg}
-C {devices/lab_pin.sym} 1600 2910 0 0 {name=l964 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1600 2850 0 0 {name=l951 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 1600 2910 0 0 {name=l952 sig_type=std_logic lab=vss}
 T {routing estimate} 1640 2930 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -600 0 0 0 {name=p1 lab=vrect}
 C {devices/iopin.sym} -600 40 0 0 {name=p2 lab=vss}

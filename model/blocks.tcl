@@ -10,6 +10,7 @@ namespace eval blocks {
     variable feed_low 10e-6        ;# clamp feeds, the field's few microamps to 0 dBm
     variable feed_high 100e-6
     variable bottom 0.2            ;# lowest rail of the reference's ramp (V)
+    variable good_step 0.02        ;# second power-good level above the regulated vreg (V)
 }
 
 # NUMBERS IN NETLISTS
@@ -361,27 +362,30 @@ proc blocks::bias {dir header netlist rail code} {
 # lead at the end of that rise. The thresholds are read on the tap over its resistive ratio,
 # which the model follows with the same lead.
 #
-# vreg is driven up and down at 13 mV/us on a held rail with the POR enabled and rst high, after
-# the reference has settled, so the power-good comparator runs as it does on a wake. The
-# comparator's own output (c4) gives the release level on the tap, por_ok falling the assert level
-# on the tap, and por_ok rising the power-good level on vreg. The power-good comparator is slow
-# near its level, and a ramp of 13 mV/us is close to the approach that it sees on a wake, so its
-# level is read there with that lag in it. The crossings of vreg_hi give its thresholds on vreg,
-# whose stack sits on vreg itself. A last rise at 0.26 V/us, near the boost's slope, gives the
+# vreg is driven up and down at 13 mV/us on a held rail with the POR enabled, after the reference
+# has settled. The comparator's own output (c4) gives the release level on the tap and por_ok
+# falling the assert level on the tap. The crossings of vreg_hi give its thresholds on vreg, whose
+# stack sits on vreg itself. A last rise at 0.26 V/us, near the boost's slope, gives the
 # comparator's delay after its threshold and the lead's half-life, and a 1 us power-down with vreg
-# held at its regulated level gives the time that the POR needs to decide once enabled.
+# held at its regulated level gives the time that the comparator needs to decide once enabled.
+#
+# The power-good comparator integrates: its output node starts at the rail after an enable and
+# falls at a rate that follows the distance of vreg above its level. Two power-downs of 1 us with
+# vreg held at the regulated level and 20 mV above it give two decision times, and the level and
+# the charge (in V s) follow from the two products of distance and time being equal.
 proc blocks::por {dir header netlist rail code level} {
     set text "* junco-wake POR thresholds\n[blocks::circuit $header $netlist $rail $code]\n"
     append text "vrail supply 0 pwl(0 0 1u $rail)\nrrail supply vrect 10\n"
-    append text "vdrive drive 0 dc 0 ac 1 pwl(0 0 100u 0 200u 1.3 300u 0 320u 0 325u 1.3 360u 1.3 361u $level)\n"
+    set above [expr {$level + $blocks::good_step}]
+    append text "vdrive drive 0 dc 0 ac 1 pwl(0 0 100u 0 200u 1.3 300u 0 320u 0 325u 1.3 360u 1.3 361u $level 395u $level 396u $above)\n"
     append text "rdrive drive vreg 10\n"
-    set enable "pwl(0 0 1u $rail 370u $rail 370.01u 0 371u 0 371.01u $rail)"
-    append text "[blocks::logic $rail [dict create por_en $enable rst "dc $rail"]]\n"
+    set enable "pwl(0 0 1u $rail 370u $rail 370.01u 0 371u 0 371.01u $rail 400u $rail 400.01u 0 401u 0 401.01u $rail)"
+    append text "[blocks::logic $rail [dict create por_en $enable rst "dc 0"]]\n"
     append text ".save v(vreg) v(por_ok) v(vreg_hi) v(half) v(xpor.tap_assert) v(xpor.c4)\n.option method=gear\n"
     append text ".control\nac dec 20 0.5 200meg\n"
     append text "meas ac tap_low find vm(xpor.tap_assert) at=1\nmeas ac tap_high find vm(xpor.tap_assert) at=100meg\n"
     append text "set ratio = \"\$&tap_low\"\n"
-    append text "tran 20n 420u uic\n"
+    append text "tran 20n 440u uic\n"
     append text "let level = v(xpor.tap_assert)/\$ratio\n"
     append text "let lead = level - v(vreg)\n"
     append text "meas tran lead_v find lead at=325u\n"
@@ -390,7 +394,7 @@ proc blocks::por {dir header netlist rail code level} {
     foreach {name node edge from} {release xpor.c4 rise 100u assert por_ok fall 200u} {
         append text "meas tran ${name}_v find level when v($node)=v(half) $edge=1 from=$from\n"
     }
-    foreach {name node edge from} {good por_ok rise 100u hi_rise vreg_hi rise 100u hi_fall vreg_hi fall 200u} {
+    foreach {name node edge from} {hi_rise vreg_hi rise 100u hi_fall vreg_hi fall 200u} {
         append text "meas tran ${name}_v find v(vreg) when v($node)=v(half) $edge=1 from=$from\n"
     }
     foreach {name node signal threshold} {release xpor.c4 level release_v} {
@@ -398,10 +402,15 @@ proc blocks::por {dir header netlist rail code level} {
         append text "meas tran ${name}_out_s when v($node)=v(half) rise=1 from=320u\n"
         append text "let ${name}_delay_s = ${name}_out_s - ${name}_cross_s\n"
     }
-    append text "meas tran enable_s when v(por_ok)=v(half) rise=1 from=371u\n"
+    append text "meas tran enable_s when v(xpor.c4)=v(half) rise=1 from=371u\n"
     append text "let enable_delay_s = enable_s - 371.01u\n"
+    append text "meas tran good_at_s when v(por_ok)=v(half) rise=1 from=371u\n"
+    append text "meas tran good_above_s when v(por_ok)=v(half) rise=1 from=401u\n"
+    append text "let good_at_delay_s = good_at_s - 371.01u\n"
+    append text "let good_above_delay_s = good_above_s - 401.01u\n"
     append text "print tap_low tap_high lead_v lead_half_s\n"
-    append text "print release_v assert_v good_v hi_rise_v hi_fall_v release_delay_s enable_delay_s\n.endc\n.end\n"
+    append text "print release_v assert_v hi_rise_v hi_fall_v release_delay_s enable_delay_s\n"
+    append text "print good_at_delay_s good_above_delay_s\n.endc\n.end\n"
     set values [spice::run $dir por $text]
     set low [spice::get $values tap_low]
     set high [spice::get $values tap_high]
@@ -416,18 +425,35 @@ proc blocks::por {dir header netlist rail code level} {
     set gain [expr {1.0 + [spice::get $values lead_v] / ($slope * $tau * (1.0 - exp(-5e-6 / $tau)))}]
     set keys [dict create por_tap_gain $gain por_tap_tau_s $tau \
         por_release_v [spice::get $values release_v] por_assert_v [spice::get $values assert_v] \
-        por_good_v [spice::get $values good_v] \
         vreg_hi_rise_v [spice::get $values hi_rise_v] vreg_hi_fall_v [spice::get $values hi_fall_v] \
         por_delay_s [spice::get $values release_delay_s] por_enable_s [spice::get $values enable_delay_s]]
     if {[dict get $keys por_release_v] <= [dict get $keys por_assert_v]} {
         error "the POR releases at [dict get $keys por_release_v] V, not above its assert level [dict get $keys por_assert_v] V"
     }
+    set keys [dict merge $keys [blocks::good_fit $level [spice::get $values good_at_delay_s] \
+        $above [spice::get $values good_above_delay_s]]]
     foreach key {por_delay_s por_enable_s} {
         if {[dict get $keys $key] < 0} {
             error "$key is negative: the output rose before its threshold was reached"
         }
     }
     return $keys
+}
+
+# Level and charge of the power-good comparator from two decision times, low_s at vreg low and
+# high_s at vreg high, each counted from an enable. The higher vreg must decide sooner, and the
+# level must lie below both.
+proc blocks::good_fit {low low_s high high_s} {
+    foreach value [list $low $low_s $high $high_s] {
+        if {![string is double -strict $value]} {
+            error "power-good fit needs numbers, not '$value'"
+        }
+    }
+    if {!($high > $low) || !($low_s > $high_s) || !($high_s > 0)} {
+        error "power-good decisions of $low_s s at $low V and $high_s s at $high V do not fall as vreg rises"
+    }
+    set level [expr {($low_s * $low - $high_s * $high) / ($low_s - $high_s)}]
+    return [dict create por_good_v $level por_good_vs [expr {$high_s * ($high - $level)}]]
 }
 
 # LDO

@@ -160,3 +160,19 @@ case approach_fit_rejects_garbled_gaps {
     expect_error {blocks::approach_fit 0.2 {} 0.01 0.001}
     expect_error {blocks::approach_fit 0.2 0.1 0.0l 0.001}
 }
+
+# POWER-GOOD FIT
+# A level of 1.15 V and a charge of 0.3 V us decide in 10 us at 1.18 V and in 6 us at 1.20 V.
+case good_fit_recovers_level_and_charge {
+    set keys [blocks::good_fit 1.18 10e-6 1.20 6e-6]
+    expect_near [dict get $keys por_good_v] 1.15 1e-9 "level"
+    expect_near [dict get $keys por_good_vs] 0.3e-6 1e-15 "charge"
+}
+
+case good_fit_rejects_garbled_decisions {
+    expect_error {blocks::good_fit 1.20 6e-6 1.18 10e-6}
+    expect_error {blocks::good_fit 1.18 6e-6 1.20 10e-6}
+    expect_error {blocks::good_fit 1.18 10e-6 1.20 0}
+    expect_error {blocks::good_fit 1.18 10u 1.20 6e-6}
+    expect_error {blocks::good_fit 1.18 {} 1.20 6e-6}
+}

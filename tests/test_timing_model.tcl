@@ -25,22 +25,28 @@ case timing_model_known_wake {
 }
 
 # POWER-GOOD LEVEL
-# The same wake with the power-good level at 1.15 V, above the 1.1 V release: vreg passes it after
-# ln 4 us, so the wake takes 2.486 us and vreg is 1.155 V at the release. A level of 0.8 V, below
-# the release, leaves the 1.793 us above.
-proc timing_good_level {level} {
+# The same wake with the power-good level at 1.15 V, above the 1.1 V release, and almost no charge:
+# vreg passes the level after ln 4 us, so the wake takes 2.486 us and vreg is 1.155 V at the
+# release. With a charge of 0.01 V us the comparator decides 0.707 us later (x - 1 + exp(-x) = 0.2
+# in units of the 1 us approach), so the wake takes 3.193 us and vreg is 1.178 V at the release.
+# A level of 0.8 V, below the release, leaves the 1.793 us above.
+proc timing_good_level {level charge} {
     set text [spice::read_file [case_file model_timing.txt]]
-    set path [file join $::timing_dir good_$level.txt]
+    set path [file join $::timing_dir good_${level}_$charge.txt]
+    set text [regsub -line {^por_good_v .*$} $text "por_good_v $level"]
     set handle [open $path w]
-    puts $handle [regsub -line {^por_good_v .*$} $text "por_good_v $level"]
+    puts $handle [regsub -line {^por_good_vs .*$} $text "por_good_vs $charge"]
     close $handle
     return [spice::figures [exec vvp -n $::timing_image +params=$path +rail_v=1.5]]
 }
 case timing_model_good_level {
-    set figures [timing_good_level 1.15]
+    set figures [timing_good_level 1.15 1e-12]
     expect_near [spice::get $figures wake_us] 2.486 0.02 "wake"
     expect_near [spice::get $figures release_vreg_v] 1.155 0.005 "vreg at release"
-    set figures [timing_good_level 0.8]
+    set figures [timing_good_level 1.15 1e-8]
+    expect_near [spice::get $figures wake_us] 3.193 0.02 "wake with charge"
+    expect_near [spice::get $figures release_vreg_v] 1.178 0.003 "vreg at release with charge"
+    set figures [timing_good_level 0.8 1e-12]
     expect_near [spice::get $figures wake_us] 1.793 0.02 "wake below the release"
 }
 
@@ -60,6 +66,7 @@ case timing_model_rejects_garbled_parameters {
         garbled [regsub -line {^ldo_slow_tau_s .*$} $text {ldo_slow_tau_s 1u}] \
         no_held [regsub -line {^ldo_held_tau_s .*$} $text {}] \
         no_good [regsub -line {^por_good_v .*$} $text {}] \
+        no_charge [regsub -line {^por_good_vs .*$} $text {}] \
         unfraction [regsub -line {^ldo_held_fraction .*$} $text {ldo_held_fraction 1.5}] \
         swapped [string map {"por_release_v 1.1" "por_release_v 0.8"} $text]]
     foreach {name variant} $variants {
