@@ -146,12 +146,12 @@ C {devices/lab_pin.sym} 20 990 0 0 {name=l78 sig_type=std_logic lab=c2}
 C {devices/lab_pin.sym} -20 960 0 0 {name=l79 sig_type=std_logic lab=c1}
 C {devices/lab_pin.sym} 20 960 0 0 {name=l80 sig_type=std_logic lab=vrect}
 T {W/L 1/1: second stage} 40 1010 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 960 0 0 {name=MC2N L=16 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 960 0 0 {name=MC2N L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 930 0 0 {name=l81 sig_type=std_logic lab=c2}
 C {devices/lab_pin.sym} 420 990 0 0 {name=l82 sig_type=std_logic lab=c2e}
-C {devices/lab_pin.sym} 380 960 0 0 {name=l83 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 380 960 0 0 {name=l83 sig_type=std_logic lab=c1}
 C {devices/lab_pin.sym} 420 960 0 0 {name=l84 sig_type=std_logic lab=vss}
-T {W/L 8/16: 40 nA second stage load, twice MB0, so that c2 falls twice as fast on a falling vreg} 440 1010 0 0 0.2 0.2 {}
+T {W/L 0.42/4: inverter pull-down, strong once c1 rises on a falling vreg and nearly off at the low level of c1 near 0.3 V} 440 1010 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 960 0 0 {name=MC2E L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 930 0 0 {name=l85 sig_type=std_logic lab=c2e}
 C {devices/lab_pin.sym} 820 990 0 0 {name=l86 sig_type=std_logic lab=vss}
@@ -324,12 +324,12 @@ C {devices/lab_pin.sym} 2020 2160 0 0 {name=l624 sig_type=std_logic lab=vss}
 T {W/L 1/0.15: rst inverter} 2040 2210 0 0 0.2 0.2 {}
 T {POWER GOOD} -40 2290 0 0 0.4 0.4 {}
 T {The power-good comparator reads the LDO's trimmed feedback tap against the shared vref, so its level is a fixed fraction of the trimmed vreg. It runs all the time, so its mirror and tail have settled when en rises and its tail cannot kick vref. gb is held at the rail while en is low, so pg reads not good until the comparator itself pulls gb down.} -400 -360 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2400 0 0 {name=MGT L=16 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2400 0 0 {name=MGT L=16 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 2370 0 0 {name=l901 sig_type=std_logic lab=gtail}
 C {devices/lab_pin.sym} 20 2430 0 0 {name=l902 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -20 2400 0 0 {name=l903 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 20 2400 0 0 {name=l904 sig_type=std_logic lab=vss}
-T {W/L 4/16: 20 nA tail, 1:1 with MB0} 40 2450 0 0 0.2 0.2 {}
+T {W/L 1/16: 5 nA tail, a quarter of MB0} 40 2450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 2400 0 0 {name=MGA L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 2370 0 0 {name=l905 sig_type=std_logic lab=ga}
 C {devices/lab_pin.sym} 420 2430 0 0 {name=l906 sig_type=std_logic lab=gtail}
@@ -339,7 +339,7 @@ T {W/L 4/4: 16 um2, 1.4 mV of threshold sigma} 440 2450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 2400 0 0 {name=MGB L=4 W=5.6 nf=1 ad=1.624 as=1.624 pd=11.78 ps=11.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 2370 0 0 {name=l909 sig_type=std_logic lab=gb}
 C {devices/lab_pin.sym} 820 2430 0 0 {name=l910 sig_type=std_logic lab=gtail}
-C {devices/lab_pin.sym} 780 2400 0 0 {name=l911 sig_type=std_logic lab=fb}
+C {devices/lab_pin.sym} 780 2400 0 0 {name=l911 sig_type=std_logic lab=fbf}
 C {devices/lab_pin.sym} 820 2400 0 0 {name=l912 sig_type=std_logic lab=vss}
 T {W/L 5.6/4: 1.4 times MGA, so the pair balances with fb at vref less n Vt ln 1.4, about 12 mV at 27 C} 840 2450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 2400 0 0 {name=MGLA L=8 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
@@ -360,51 +360,73 @@ C {devices/lab_pin.sym} 2020 2430 0 0 {name=l922 sig_type=std_logic lab=gb}
 C {devices/lab_pin.sym} 1980 2400 0 0 {name=l923 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 2020 2400 0 0 {name=l924 sig_type=std_logic lab=vrect}
 T {W/L 1/1: gb high when en is low} 2040 2450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 2400 0 0 {name=MGTB L=16 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2420 2370 0 0 {name=l925 sig_type=std_logic lab=gtail}
+C {devices/lab_pin.sym} 2420 2430 0 0 {name=l926 sig_type=std_logic lab=gtb}
+C {devices/lab_pin.sym} 2380 2400 0 0 {name=l927 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 2420 2400 0 0 {name=l928 sig_type=std_logic lab=vss}
+T {W/L 3/16: 15 nA more tail while rst is high} 2440 2450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 2520 0 0 {name=MGTS L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 2490 0 0 {name=l929 sig_type=std_logic lab=gtb}
+C {devices/lab_pin.sym} 2420 2550 0 0 {name=l930 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2380 2520 0 0 {name=l931 sig_type=std_logic lab=rst}
+C {devices/lab_pin.sym} 2420 2520 0 0 {name=l932 sig_type=std_logic lab=vss}
+T {W/L 1/0.15: tail switch} 2440 2570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 2640 0 0 {name=MGIP L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 2610 0 0 {name=l925 sig_type=std_logic lab=vrect}
-C {devices/lab_pin.sym} 20 2670 0 0 {name=l926 sig_type=std_logic lab=pg}
-C {devices/lab_pin.sym} -20 2640 0 0 {name=l927 sig_type=std_logic lab=gb}
-C {devices/lab_pin.sym} 20 2640 0 0 {name=l928 sig_type=std_logic lab=vrect}
+C {devices/lab_pin.sym} 20 2610 0 0 {name=l933 sig_type=std_logic lab=vrect}
+C {devices/lab_pin.sym} 20 2670 0 0 {name=l934 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} -20 2640 0 0 {name=l935 sig_type=std_logic lab=gb}
+C {devices/lab_pin.sym} 20 2640 0 0 {name=l936 sig_type=std_logic lab=vrect}
 T {W/L 0.42/1: small gates on the slow gb} 40 2690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 2640 0 0 {name=MGIN L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 2610 0 0 {name=l929 sig_type=std_logic lab=pg}
-C {devices/lab_pin.sym} 420 2670 0 0 {name=l930 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 380 2640 0 0 {name=l931 sig_type=std_logic lab=gb}
-C {devices/lab_pin.sym} 420 2640 0 0 {name=l932 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 420 2610 0 0 {name=l937 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 420 2670 0 0 {name=l938 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 380 2640 0 0 {name=l939 sig_type=std_logic lab=gb}
+C {devices/lab_pin.sym} 420 2640 0 0 {name=l940 sig_type=std_logic lab=vss}
 T {W/L 0.42/1} 440 2690 0 0 0.2 0.2 {}
 C {devices/capa.sym} 800 2640 0 0 {name=cw_gb m=1 value=3f}
-C {devices/lab_pin.sym} 800 2610 0 0 {name=l933 sig_type=std_logic lab=gb}
-C {devices/lab_pin.sym} 800 2670 0 0 {name=l934 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 800 2610 0 0 {name=l941 sig_type=std_logic lab=gb}
+C {devices/lab_pin.sym} 800 2670 0 0 {name=l942 sig_type=std_logic lab=vss}
 T {routing estimate} 840 2690 0 0 0.2 0.2 {}
+T {RPG and XCPG filter fb with about 5 us before the comparator, because fb leads vreg by 2 to 3 % for microseconds after a boost and the release would follow that lead. They also keep the gate of MGB off the LDO's feedback node.} -400 -400 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1200 2640 0 0 {name=RPG L=10000 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1200 2610 0 0 {name=l943 sig_type=std_logic lab=fb}
+C {devices/lab_pin.sym} 1200 2670 0 0 {name=l944 sig_type=std_logic lab=fbf}
+C {devices/lab_pin.sym} 1180 2640 0 0 {name=l945 sig_type=std_logic lab=vss}
+T {L 10000: 10 MOhm} 1240 2690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 2640 0 0 {name=XCPG model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1600 2610 0 0 {name=l946 sig_type=std_logic lab=fbf}
+C {devices/lab_pin.sym} 1600 2670 0 0 {name=l947 sig_type=std_logic lab=vss}
+T {16x16 um MIM, 0.5 pF, bottom plate on vss} 1640 2690 0 0 0.2 0.2 {}
 T {RELEASE LATCH} -40 2770 0 0 0.4 0.4 {}
 T {ok_b is the complement of c4 and en and (pg or por_ok), so pg sets por_ok only while the comparator is above its release level, and por_ok then holds itself until c4 or en falls.} -400 2760 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2880 0 0 {name=MNG L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 2850 0 0 {name=l935 sig_type=std_logic lab=latch}
-C {devices/lab_pin.sym} 20 2910 0 0 {name=l936 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} -20 2880 0 0 {name=l937 sig_type=std_logic lab=pg}
-C {devices/lab_pin.sym} 20 2880 0 0 {name=l938 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 2850 0 0 {name=l948 sig_type=std_logic lab=latch}
+C {devices/lab_pin.sym} 20 2910 0 0 {name=l949 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -20 2880 0 0 {name=l950 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 20 2880 0 0 {name=l951 sig_type=std_logic lab=vss}
 T {W/L 1/0.15: set by pg} 40 2930 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 2880 0 0 {name=MNF L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 2850 0 0 {name=l939 sig_type=std_logic lab=latch}
-C {devices/lab_pin.sym} 420 2910 0 0 {name=l940 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 380 2880 0 0 {name=l941 sig_type=std_logic lab=por_ok}
-C {devices/lab_pin.sym} 420 2880 0 0 {name=l942 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 420 2850 0 0 {name=l952 sig_type=std_logic lab=latch}
+C {devices/lab_pin.sym} 420 2910 0 0 {name=l953 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 380 2880 0 0 {name=l954 sig_type=std_logic lab=por_ok}
+C {devices/lab_pin.sym} 420 2880 0 0 {name=l955 sig_type=std_logic lab=vss}
 T {W/L 1/0.15: held by por_ok} 440 2930 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 2880 0 0 {name=MPG L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 2850 0 0 {name=l943 sig_type=std_logic lab=pf}
-C {devices/lab_pin.sym} 820 2910 0 0 {name=l944 sig_type=std_logic lab=ok_b}
-C {devices/lab_pin.sym} 780 2880 0 0 {name=l945 sig_type=std_logic lab=pg}
-C {devices/lab_pin.sym} 820 2880 0 0 {name=l946 sig_type=std_logic lab=vrect}
+C {devices/lab_pin.sym} 820 2850 0 0 {name=l956 sig_type=std_logic lab=pf}
+C {devices/lab_pin.sym} 820 2910 0 0 {name=l957 sig_type=std_logic lab=ok_b}
+C {devices/lab_pin.sym} 780 2880 0 0 {name=l958 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 820 2880 0 0 {name=l959 sig_type=std_logic lab=vrect}
 T {W/L 1/0.5: long, for low leakage at ff_hot} 840 2930 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 2880 0 0 {name=MPF L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 2850 0 0 {name=l947 sig_type=std_logic lab=vrect}
-C {devices/lab_pin.sym} 1220 2910 0 0 {name=l948 sig_type=std_logic lab=pf}
-C {devices/lab_pin.sym} 1180 2880 0 0 {name=l949 sig_type=std_logic lab=por_ok}
-C {devices/lab_pin.sym} 1220 2880 0 0 {name=l950 sig_type=std_logic lab=vrect}
+C {devices/lab_pin.sym} 1220 2850 0 0 {name=l960 sig_type=std_logic lab=vrect}
+C {devices/lab_pin.sym} 1220 2910 0 0 {name=l961 sig_type=std_logic lab=pf}
+C {devices/lab_pin.sym} 1180 2880 0 0 {name=l962 sig_type=std_logic lab=por_ok}
+C {devices/lab_pin.sym} 1220 2880 0 0 {name=l963 sig_type=std_logic lab=vrect}
 T {W/L 1/0.5} 1240 2930 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1600 2880 0 0 {name=cw_pg m=1 value=3f}
-C {devices/lab_pin.sym} 1600 2850 0 0 {name=l951 sig_type=std_logic lab=pg}
-C {devices/lab_pin.sym} 1600 2910 0 0 {name=l952 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1600 2850 0 0 {name=l964 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 1600 2910 0 0 {name=l965 sig_type=std_logic lab=vss}
 T {routing estimate} 1640 2930 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -600 0 0 0 {name=p1 lab=vrect}
 C {devices/iopin.sym} -600 40 0 0 {name=p2 lab=vss}

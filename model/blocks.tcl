@@ -368,9 +368,11 @@ proc blocks::bias {dir header netlist rail code} {
 # stack sits on vreg itself. A last rise at 0.26 V/us, near the boost's slope, gives the
 # comparator's delay after its threshold and the lead's half-life, and a 1 us power-down with vreg
 # held at its regulated level gives the time that the comparator needs to decide once enabled.
+# Each power-down comes 19 us or more after vreg last moved, so the filter below has settled.
 #
 # The power-good comparator integrates: its output node starts at the rail after an enable and
-# falls at a rate that follows the distance of vreg above its level. Two power-downs of 1 us with
+# falls at a rate that follows the distance of its input above its level. Its input is fb behind
+# an RC filter, whose time constant comes from the corner of the AC run. Two power-downs of 1 us with
 # vreg held at the regulated level and 20 mV above it give two decision times, and the level and
 # the charge (in V s) follow from the two products of distance and time being equal.
 proc blocks::por {dir header netlist rail code level} {
@@ -379,11 +381,13 @@ proc blocks::por {dir header netlist rail code level} {
     set above [expr {$level + $blocks::good_step}]
     append text "vdrive drive 0 dc 0 ac 1 pwl(0 0 100u 0 200u 1.3 300u 0 320u 0 325u 1.3 360u 1.3 361u $level 395u $level 396u $above)\n"
     append text "rdrive drive vreg 10\n"
-    set enable "pwl(0 0 1u $rail 370u $rail 370.01u 0 371u 0 371.01u $rail 400u $rail 400.01u 0 401u 0 401.01u $rail)"
+    set enable "pwl(0 0 1u $rail 380u $rail 380.01u 0 381u 0 381.01u $rail 415u $rail 415.01u 0 416u 0 416.01u $rail)"
     append text "[blocks::logic $rail [dict create por_en $enable rst "dc 0"]]\n"
     append text ".save v(vreg) v(por_ok) v(vreg_hi) v(half) v(xpor.tap_assert) v(xpor.c4)\n.option method=gear\n"
     append text ".control\nac dec 20 0.5 200meg\n"
     append text "meas ac tap_low find vm(xpor.tap_assert) at=1\nmeas ac tap_high find vm(xpor.tap_assert) at=100meg\n"
+    append text "let good_ratio = vm(xpor.fbf)/vm(fb)\n"
+    append text "meas ac good_corner_hz when good_ratio=0.7071 fall=1\n"
     append text "set ratio = \"\$&tap_low\"\n"
     append text "tran 20n 440u uic\n"
     append text "let level = v(xpor.tap_assert)/\$ratio\n"
@@ -402,13 +406,13 @@ proc blocks::por {dir header netlist rail code level} {
         append text "meas tran ${name}_out_s when v($node)=v(half) rise=1 from=320u\n"
         append text "let ${name}_delay_s = ${name}_out_s - ${name}_cross_s\n"
     }
-    append text "meas tran enable_s when v(xpor.c4)=v(half) rise=1 from=371u\n"
-    append text "let enable_delay_s = enable_s - 371.01u\n"
-    append text "meas tran good_at_s when v(por_ok)=v(half) rise=1 from=371u\n"
-    append text "meas tran good_above_s when v(por_ok)=v(half) rise=1 from=401u\n"
-    append text "let good_at_delay_s = good_at_s - 371.01u\n"
-    append text "let good_above_delay_s = good_above_s - 401.01u\n"
-    append text "print tap_low tap_high lead_v lead_half_s\n"
+    append text "meas tran enable_s when v(xpor.c4)=v(half) rise=1 from=381u\n"
+    append text "let enable_delay_s = enable_s - 381.01u\n"
+    append text "meas tran good_at_s when v(por_ok)=v(half) rise=1 from=381u\n"
+    append text "meas tran good_above_s when v(por_ok)=v(half) rise=1 from=416u\n"
+    append text "let good_at_delay_s = good_at_s - 381.01u\n"
+    append text "let good_above_delay_s = good_above_s - 416.01u\n"
+    append text "print tap_low tap_high lead_v lead_half_s good_corner_hz\n"
     append text "print release_v assert_v hi_rise_v hi_fall_v release_delay_s enable_delay_s\n"
     append text "print good_at_delay_s good_above_delay_s\n.endc\n.end\n"
     set values [spice::run $dir por $text]
@@ -430,6 +434,7 @@ proc blocks::por {dir header netlist rail code level} {
     if {[dict get $keys por_release_v] <= [dict get $keys por_assert_v]} {
         error "the POR releases at [dict get $keys por_release_v] V, not above its assert level [dict get $keys por_assert_v] V"
     }
+    dict set keys por_good_tau_s [expr {1.0 / (2.0 * acos(-1.0) * [spice::get $values good_corner_hz])}]
     set keys [dict merge $keys [blocks::good_fit $level [spice::get $values good_at_delay_s] \
         $above [spice::get $values good_above_delay_s]]]
     foreach key {por_delay_s por_enable_s} {
