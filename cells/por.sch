@@ -339,7 +339,7 @@ T {W/L 4/4: 16 um2, 1.4 mV of threshold sigma} 440 2450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 2400 0 0 {name=MGB L=4 W=5.6 nf=1 ad=1.624 as=1.624 pd=11.78 ps=11.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 2370 0 0 {name=l909 sig_type=std_logic lab=gb}
 C {devices/lab_pin.sym} 820 2430 0 0 {name=l910 sig_type=std_logic lab=gtail}
-C {devices/lab_pin.sym} 780 2400 0 0 {name=l911 sig_type=std_logic lab=fbf}
+C {devices/lab_pin.sym} 780 2400 0 0 {name=l911 sig_type=std_logic lab=fb}
 C {devices/lab_pin.sym} 820 2400 0 0 {name=l912 sig_type=std_logic lab=vss}
 T {W/L 5.6/4: 1.4 times MGA, so the pair balances with fb at vref less n Vt ln 1.4, about 12 mV at 27 C} 840 2450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 2400 0 0 {name=MGLA L=8 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
@@ -388,45 +388,35 @@ C {devices/capa.sym} 800 2640 0 0 {name=cw_gb m=1 value=3f}
 C {devices/lab_pin.sym} 800 2610 0 0 {name=l941 sig_type=std_logic lab=gb}
 C {devices/lab_pin.sym} 800 2670 0 0 {name=l942 sig_type=std_logic lab=vss}
 T {routing estimate} 840 2690 0 0 0.2 0.2 {}
-T {RPG and XCPG filter fb with about 5 us before the comparator, because fb leads vreg by 2 to 3 % for microseconds after a boost and the release would follow that lead. They also keep the gate of MGB off the LDO's feedback node.} -400 -400 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1200 2640 0 0 {name=RPG L=10000 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1200 2610 0 0 {name=l943 sig_type=std_logic lab=fb}
-C {devices/lab_pin.sym} 1200 2670 0 0 {name=l944 sig_type=std_logic lab=fbf}
-C {devices/lab_pin.sym} 1180 2640 0 0 {name=l945 sig_type=std_logic lab=vss}
-T {L 10000: 10 MOhm} 1240 2690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 2640 0 0 {name=XCPG model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1600 2610 0 0 {name=l946 sig_type=std_logic lab=fbf}
-C {devices/lab_pin.sym} 1600 2670 0 0 {name=l947 sig_type=std_logic lab=vss}
-T {16x16 um MIM, 0.5 pF, bottom plate on vss} 1640 2690 0 0 0.2 0.2 {}
 T {RELEASE LATCH} -40 2770 0 0 0.4 0.4 {}
 T {ok_b is the complement of c4 and en and (pg or por_ok), so pg sets por_ok only while the comparator is above its release level, and por_ok then holds itself until c4 or en falls.} -400 2760 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2880 0 0 {name=MNG L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 2850 0 0 {name=l948 sig_type=std_logic lab=latch}
-C {devices/lab_pin.sym} 20 2910 0 0 {name=l949 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} -20 2880 0 0 {name=l950 sig_type=std_logic lab=pg}
-C {devices/lab_pin.sym} 20 2880 0 0 {name=l951 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 2850 0 0 {name=l943 sig_type=std_logic lab=latch}
+C {devices/lab_pin.sym} 20 2910 0 0 {name=l944 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -20 2880 0 0 {name=l945 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 20 2880 0 0 {name=l946 sig_type=std_logic lab=vss}
 T {W/L 1/0.15: set by pg} 40 2930 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 2880 0 0 {name=MNF L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 2850 0 0 {name=l952 sig_type=std_logic lab=latch}
-C {devices/lab_pin.sym} 420 2910 0 0 {name=l953 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 380 2880 0 0 {name=l954 sig_type=std_logic lab=por_ok}
-C {devices/lab_pin.sym} 420 2880 0 0 {name=l955 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 420 2850 0 0 {name=l947 sig_type=std_logic lab=latch}
+C {devices/lab_pin.sym} 420 2910 0 0 {name=l948 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 380 2880 0 0 {name=l949 sig_type=std_logic lab=por_ok}
+C {devices/lab_pin.sym} 420 2880 0 0 {name=l950 sig_type=std_logic lab=vss}
 T {W/L 1/0.15: held by por_ok} 440 2930 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 2880 0 0 {name=MPG L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 2850 0 0 {name=l956 sig_type=std_logic lab=pf}
-C {devices/lab_pin.sym} 820 2910 0 0 {name=l957 sig_type=std_logic lab=ok_b}
-C {devices/lab_pin.sym} 780 2880 0 0 {name=l958 sig_type=std_logic lab=pg}
-C {devices/lab_pin.sym} 820 2880 0 0 {name=l959 sig_type=std_logic lab=vrect}
+C {devices/lab_pin.sym} 820 2850 0 0 {name=l951 sig_type=std_logic lab=pf}
+C {devices/lab_pin.sym} 820 2910 0 0 {name=l952 sig_type=std_logic lab=ok_b}
+C {devices/lab_pin.sym} 780 2880 0 0 {name=l953 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 820 2880 0 0 {name=l954 sig_type=std_logic lab=vrect}
 T {W/L 1/0.5: long, for low leakage at ff_hot} 840 2930 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 2880 0 0 {name=MPF L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 2850 0 0 {name=l960 sig_type=std_logic lab=vrect}
-C {devices/lab_pin.sym} 1220 2910 0 0 {name=l961 sig_type=std_logic lab=pf}
-C {devices/lab_pin.sym} 1180 2880 0 0 {name=l962 sig_type=std_logic lab=por_ok}
-C {devices/lab_pin.sym} 1220 2880 0 0 {name=l963 sig_type=std_logic lab=vrect}
+C {devices/lab_pin.sym} 1220 2850 0 0 {name=l955 sig_type=std_logic lab=vrect}
+C {devices/lab_pin.sym} 1220 2910 0 0 {name=l956 sig_type=std_logic lab=pf}
+C {devices/lab_pin.sym} 1180 2880 0 0 {name=l957 sig_type=std_logic lab=por_ok}
+C {devices/lab_pin.sym} 1220 2880 0 0 {name=l958 sig_type=std_logic lab=vrect}
 T {W/L 1/0.5} 1240 2930 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1600 2880 0 0 {name=cw_pg m=1 value=3f}
-C {devices/lab_pin.sym} 1600 2850 0 0 {name=l964 sig_type=std_logic lab=pg}
-C {devices/lab_pin.sym} 1600 2910 0 0 {name=l965 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1600 2850 0 0 {name=l959 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 1600 2910 0 0 {name=l960 sig_type=std_logic lab=vss}
 T {routing estimate} 1640 2930 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -600 0 0 0 {name=p1 lab=vrect}
 C {devices/iopin.sym} -600 40 0 0 {name=p2 lab=vss}

@@ -371,9 +371,10 @@ proc blocks::bias {dir header netlist rail code} {
 # Each power-down comes 19 us or more after vreg last moved, so the filter below has settled.
 #
 # The power-good comparator integrates: its output node starts at the rail after an enable and
-# falls at a rate that follows the distance of its input above its level. Its input is fb behind
-# an RC filter, whose time constant comes from the corner of the AC run. Two power-downs of 1 us with
-# vreg held at the regulated level and 20 mV above it give two decision times, and the level and
+# falls at a rate that follows the distance of fb above vref, counted in vreg against its level.
+# fb leads vreg through the LDO's feed-forward capacitor as the POR's own tap does, and its gain
+# and time constant are read in the same way. Two power-downs of 1 us with vreg held at the
+# regulated level and 20 mV above it give two decision times, and the level and
 # the charge (in V s) follow from the two products of distance and time being equal.
 proc blocks::por {dir header netlist rail code level} {
     set text "* junco-wake POR thresholds\n[blocks::circuit $header $netlist $rail $code]\n"
@@ -383,12 +384,11 @@ proc blocks::por {dir header netlist rail code level} {
     append text "rdrive drive vreg 10\n"
     set enable "pwl(0 0 1u $rail 380u $rail 380.01u 0 381u 0 381.01u $rail 415u $rail 415.01u 0 416u 0 416.01u $rail)"
     append text "[blocks::logic $rail [dict create por_en $enable rst "dc 0"]]\n"
-    append text ".save v(vreg) v(por_ok) v(vreg_hi) v(half) v(xpor.tap_assert) v(xpor.c4)\n.option method=gear\n"
+    append text ".save v(vreg) v(por_ok) v(vreg_hi) v(half) v(xpor.tap_assert) v(xpor.c4) v(fb)\n.option method=gear\n"
     append text ".control\nac dec 20 0.5 200meg\n"
     append text "meas ac tap_low find vm(xpor.tap_assert) at=1\nmeas ac tap_high find vm(xpor.tap_assert) at=100meg\n"
-    append text "let good_ratio = vm(xpor.fbf)/vm(fb)\n"
-    append text "meas ac good_corner_hz when good_ratio=0.7071 fall=1\n"
-    append text "set ratio = \"\$&tap_low\"\n"
+    append text "meas ac fb_low find vm(fb) at=1\nmeas ac fb_high find vm(fb) at=100meg\n"
+    append text "set ratio = \"\$&tap_low\"\nset fb_ratio = \"\$&fb_low\"\n"
     append text "tran 20n 440u uic\n"
     append text "let level = v(xpor.tap_assert)/\$ratio\n"
     append text "let lead = level - v(vreg)\n"
@@ -412,7 +412,12 @@ proc blocks::por {dir header netlist rail code level} {
     append text "meas tran good_above_s when v(por_ok)=v(half) rise=1 from=416u\n"
     append text "let good_at_delay_s = good_at_s - 381.01u\n"
     append text "let good_above_delay_s = good_above_s - 416.01u\n"
-    append text "print tap_low tap_high lead_v lead_half_s good_corner_hz\n"
+    append text "let fb_level = v(fb)/\$fb_ratio\n"
+    append text "let fb_lead = fb_level - v(vreg)\n"
+    append text "meas tran fb_lead_v find fb_lead at=325u\n"
+    append text "let fb_lead_half = fb_lead_v/2\n"
+    append text "meas tran fb_lead_half_s when fb_lead=\$&fb_lead_half fall=1 from=325u\n"
+    append text "print tap_low tap_high lead_v lead_half_s fb_low fb_high fb_lead_v fb_lead_half_s\n"
     append text "print release_v assert_v hi_rise_v hi_fall_v release_delay_s enable_delay_s\n"
     append text "print good_at_delay_s good_above_delay_s\n.endc\n.end\n"
     set values [spice::run $dir por $text]
@@ -424,17 +429,19 @@ proc blocks::por {dir header netlist rail code level} {
     if {[spice::get $values lead_v] <= 0} {
         error "the POR tap does not lead vreg on a fast rise"
     }
-    set tau [expr {([spice::get $values lead_half_s] - 325e-6) / log(2.0)}]
-    set slope [expr {1.3 / 5e-6}]
-    set gain [expr {1.0 + [spice::get $values lead_v] / ($slope * $tau * (1.0 - exp(-5e-6 / $tau)))}]
+    if {[spice::get $values fb_low] <= 0 || [spice::get $values fb_high] <= [spice::get $values fb_low]} {
+        error "the LDO's feedback tap is not a lead network: [spice::get $values fb_low] at 1 Hz, [spice::get $values fb_high] at 100 MHz"
+    }
+    lassign [blocks::lead_fit [spice::get $values lead_v] [spice::get $values lead_half_s]] gain tau
+    lassign [blocks::lead_fit [spice::get $values fb_lead_v] [spice::get $values fb_lead_half_s]] fb_gain fb_tau
     set keys [dict create por_tap_gain $gain por_tap_tau_s $tau \
+        por_fb_ratio [spice::get $values fb_low] por_fb_gain $fb_gain por_fb_tau_s $fb_tau \
         por_release_v [spice::get $values release_v] por_assert_v [spice::get $values assert_v] \
         vreg_hi_rise_v [spice::get $values hi_rise_v] vreg_hi_fall_v [spice::get $values hi_fall_v] \
         por_delay_s [spice::get $values release_delay_s] por_enable_s [spice::get $values enable_delay_s]]
     if {[dict get $keys por_release_v] <= [dict get $keys por_assert_v]} {
         error "the POR releases at [dict get $keys por_release_v] V, not above its assert level [dict get $keys por_assert_v] V"
     }
-    dict set keys por_good_tau_s [expr {1.0 / (2.0 * acos(-1.0) * [spice::get $values good_corner_hz])}]
     set keys [dict merge $keys [blocks::good_fit $level [spice::get $values good_at_delay_s] \
         $above [spice::get $values good_above_delay_s]]]
     foreach key {por_delay_s por_enable_s} {
@@ -443,6 +450,24 @@ proc blocks::por {dir header netlist rail code level} {
         }
     }
     return $keys
+}
+
+# Gain and time constant of a divider tap that leads vreg, from its lead (counted in vreg) at the end
+# of a rise of rise_v in rise_s and the time at which that lead has halved, both from the rise's
+# start at start_s.
+proc blocks::lead_fit {lead_v half_s {start_s 320e-6} {rise_v 1.3} {rise_s 5e-6}} {
+    foreach value [list $lead_v $half_s $start_s $rise_v $rise_s] {
+        if {![string is double -strict $value]} {
+            error "lead fit needs numbers, not '$value'"
+        }
+    }
+    set end_s [expr {$start_s + $rise_s}]
+    if {!($lead_v > 0) || !($half_s > $end_s)} {
+        error "a lead of $lead_v V halving at $half_s s is not a decaying lead after $end_s s"
+    }
+    set tau [expr {($half_s - $end_s) / log(2.0)}]
+    set slope [expr {$rise_v / $rise_s}]
+    return [list [expr {1.0 + $lead_v / ($slope * $tau * (1.0 - exp(-$rise_s / $tau)))}] $tau]
 }
 
 # Level and charge of the power-good comparator from two decision times, low_s at vreg low and
@@ -472,7 +497,7 @@ proc blocks::good_fit {low low_s high high_s} {
 # settled level, which the POR's power-good comparator waits for. The model takes that approach
 # from vreg 0.6, 6 and 12 us after boost (blocks::approach_fit toward the settled vreg). The extra
 # draw of the reset state is the rail current over the last 5 us of the hold, less the awake draw
-# and the load.
+# and the load. The enable pulls vref down, and its depth 0.5 and 5 us later gives the model's dip.
 #
 # Once rst falls the tail drops back and the approach to the settled vreg is read in the same way
 # from vreg 0.5, 10 and 20 us later. vreg creeps up for tens of microseconds after that, so it
@@ -498,7 +523,7 @@ proc blocks::ldo {dir header netlist rail code creg load} {
     append text "vhold free 0 pwl(0 0 230u 0 230.01u 1)\n"
     append text "brst rst_drive 0 v = $rail-v(ldo_en)*v(free)*(0.5+0.5*tanh((v(por_ok)-v(half))/20m))\n"
     append text "rrst rst_drive rst 1\n"
-    append text ".save v(vreg) v(boost) v(half) v(vrect) v(por_ok) i(vrail)\n.option method=gear\n"
+    append text ".save v(vreg) v(boost) v(half) v(vrect) v(por_ok) v(vref) i(vrail)\n.option method=gear\n"
     append text ".control\ntran 20n $droop_end uic\n"
     append text "meas tran boost_end_s when v(boost)=v(half) fall=1 from=$start\n"
     append text "meas tran boost_vreg_v find v(vreg) at=\$&boost_end_s\n"
@@ -516,6 +541,8 @@ proc blocks::ldo {dir header netlist rail code creg load} {
         append text "meas tran ${name}_v find v(vreg) at=$time\n"
     }
     append text "meas tran irail_a avg i(vrail) from=300u to=320u\n"
+    append text "meas tran vref_before_v avg v(vref) from=190u to=200u\n"
+    append text "meas tran vref_dip05_v find v(vref) at=200.51u\nmeas tran vref_dip5_v find v(vref) at=205.01u\n"
     append text "meas tran restart_vreg_v min v(vreg) from=$restart to=370u\n"
     append text "let restart_level = restart_vreg_v + 1e-3\n"
     append text "meas tran restart_s when v(vreg)=\$&restart_level rise=1 from=$restart\n"
@@ -524,7 +551,7 @@ proc blocks::ldo {dir header netlist rail code creg load} {
     append text "meas tran drop_vreg_v find v(vreg) when v(por_ok)=v(half) fall=1 from=420u\n"
     append text "print boost_end_s boost_vreg_v target_v early_v before_v held06_v held6_v held12_v\n"
     append text "print hold_rail_a hold_vreg_v free_v ok_free_v at05_v at10_v at20_v\n"
-    append text "print irail_a restart_vreg_v restart_s ok_before_v\n"
+    append text "print irail_a restart_vreg_v restart_s ok_before_v vref_before_v vref_dip05_v vref_dip5_v\n"
     append text "meas tran dropout_vreg_v find v(vreg) when v(vrect)=1.0 fall=1 from=420u\n"
     append text "print drop_rail_v drop_vreg_v dropout_vreg_v\n.endc\n.end\n"
     set values [spice::run $dir ldo $text]
@@ -574,7 +601,10 @@ proc blocks::ldo {dir header netlist rail code creg load} {
     # APPROACH AFTER RESET
     set gaps [lmap key {at05_v at10_v at20_v} {expr {$target - [spice::get $values $key]}}]
     lassign [blocks::approach_fit [expr {$target - [spice::get $values free_v]}] {*}$gaps] fraction fast slow
-    return [dict create boost_a [expr {$creg * $boost_vreg / $boost_time + $load}] \
+    set before [spice::get $values vref_before_v]
+    set dip [blocks::dip_fit [expr {$before - [spice::get $values vref_dip05_v]}] \
+        [expr {$before - [spice::get $values vref_dip5_v]}] 0.5e-6 5e-6]
+    return [dict create {*}$dip boost_a [expr {$creg * $boost_vreg / $boost_time + $load}] \
         boost_vreg_v $boost_vreg boost_slope_v_s $end_slope vreg_target_v $target \
         ldo_held_fraction $held_fraction ldo_held_fast_tau_s $held_fast \
         ldo_held_tau_s $held_slow iq_reset_a $reset_draw \
@@ -582,6 +612,28 @@ proc blocks::ldo {dir header netlist rail code creg load} {
         ldo_restart_s [expr {[spice::get $values restart_s] - $restart}] \
         iq_awake_a $awake \
         por_rail_v [spice::get $values drop_rail_v] ldo_dropout_v $dropout]
+}
+
+# The dip of vref after the LDO's enable, as one exponential through its depth first at first_s and
+# second at second_s after the enable. Returns the depth at the enable and the time constant. A dip
+# under 1 mV at the first reading counts as none, and one that does not recover fails.
+proc blocks::dip_fit {first second first_s second_s} {
+    foreach value [list $first $second $first_s $second_s] {
+        if {![string is double -strict $value]} {
+            error "dip fit needs numbers, not '$value'"
+        }
+    }
+    if {!($first_s > 0) || !($second_s > $first_s)} {
+        error "dip fit needs rising reading times, not $first_s and $second_s"
+    }
+    if {$first < 1e-3} {
+        return [dict create ref_dip_v 0.0 ref_dip_tau_s $first_s]
+    }
+    if {$second >= $first} {
+        error "vref does not recover after the enable: $first V then $second V low"
+    }
+    set tau [expr {$second <= 1e-4 ? $first_s : ($second_s - $first_s) / log($first / $second)}]
+    return [dict create ref_dip_v [expr {$first * exp($first_s / $tau)}] ref_dip_tau_s $tau]
 }
 
 # Two exponentials through the gaps to a level: delta at the start and first, second, third at

@@ -32,7 +32,7 @@ module junco_wake_model (
     // block parameters, named as in the parameter file
     real cstore, creg, load_a, load_per_v;
     real ref_delay, ref_start, ref_drop, iq_pd, iq_awake, iq_reset;
-    real por_release, por_assert, por_good, por_charge, good_tau, good_share, por_delay, por_enable, por_rail, tap_gain, tap_tau;
+    real por_release, por_assert, por_good, por_charge, fb_ratio, fb_gain, fb_tau, ref_dip, ref_dip_share, por_delay, por_enable, por_rail, tap_gain, tap_tau;
     real hi_rise, hi_fall, hi_delay;
     real boost_a, vreg_target, fast_fraction, fast_tau, slow_tau, ldo_restart, ldo_dropout, clamp_v, clamp_s;
     real held_fraction, held_fast_tau, held_tau;
@@ -76,8 +76,11 @@ module junco_wake_model (
         por_assert = keys.positive("por_assert_v");
         por_good = keys.positive("por_good_v");
         por_charge = keys.positive("por_good_vs");
-        good_tau = keys.positive("por_good_tau_s");
-        good_share = 1.0 - $exp(-STEP / good_tau);
+        fb_ratio = keys.positive("por_fb_ratio");
+        fb_gain = keys.positive("por_fb_gain");
+        fb_tau = keys.positive("por_fb_tau_s");
+        ref_dip = keys.get("ref_dip_v");
+        ref_dip_share = $exp(-STEP / keys.positive("ref_dip_tau_s"));
         por_delay = keys.get("por_delay_s");
         por_enable = keys.get("por_enable_s");
         por_rail = keys.positive("por_rail_v");
@@ -117,7 +120,7 @@ module junco_wake_model (
     end
 
     // STATE
-    real reference_time, por_time, por_on_time, hi_time, ldo_on_time, good_charge, good_input;
+    real reference_time, por_time, por_on_time, hi_time, ldo_on_time, good_charge, fb_level, vref_error;
     real carrier, draw, clamp, supply, load, goal, step, tap, fast_gap, vreg_last;
     real fraction, quick_share, settle_share, quick_step;
     bit por_state, hi_state, restarted, regulating, held, was_held;
@@ -129,7 +132,8 @@ module junco_wake_model (
         por_time = 0.0;
         por_on_time = 0.0;
         good_charge = 0.0;
-        good_input = 0.0;
+        fb_level = 0.0;
+        vref_error = 0.0;
         hi_time = 0.0;
         tap = 0.0;
         vreg_last = 0.0;
@@ -221,9 +225,16 @@ module junco_wake_model (
         // POR TAP
         // The divider's capacitors pass a fast change of vreg with more gain than its resistors,
         // so the tap, counted in vreg, leads vreg and settles back to it.
-        // The change is read from vreg itself, so that a bench may drive vreg.
+        // The change is read from vreg itself, so that a bench may drive vreg. The LDO's feedback
+        // tap, which the power-good comparator reads, leads vreg in the same way.
         tap = tap + tap_gain * (vreg - vreg_last) + (vreg - tap) * STEP / tap_tau;
+        fb_level = fb_level + fb_gain * (vreg - vreg_last) + (vreg - fb_level) * STEP / fb_tau;
         vreg_last = vreg;
+
+        // VREF
+        // The LDO's enable pulls the shared vref down, and it recovers over some microseconds.
+        if (ldo_en === 1'b1 && ldo_on_time <= STEP) vref_error = ref_dip;
+        else vref_error = vref_error * ref_dip_share;
 
         // REFERENCE
         if (vrect >= ref_start) reference_time = reference_time + STEP;
@@ -234,10 +245,9 @@ module junco_wake_model (
         // Each comparator has hysteresis, and its output follows once it has held for its delay.
         // The POR needs its own start time after an enable, and drops its decision on a rail too
         // low for its comparator whatever vreg is. It releases only once the power-good comparator
-        // also reports, whose output node integrates the distance of its filtered input above its
-        // level from the enable on and cannot rise above the rail; its latch then ignores it until
-        // the POR asserts. The input filter runs all the time.
-        good_input = good_input + (vreg - good_input) * good_share;
+        // also reports, whose output node integrates the distance of fb above vref from the enable
+        // on, counted in vreg against its level, and cannot rise above the rail. Its latch then
+        // ignores it until the POR asserts.
         if (por_en !== 1'b1) begin
             por_state = 0;
             por_time = 0.0;
@@ -246,7 +256,7 @@ module junco_wake_model (
             por_ok = 0;
         end else begin
             por_on_time = por_on_time + STEP;
-            good_charge = good_charge + (good_input - por_good) * STEP;
+            good_charge = good_charge + (fb_level + vref_error / fb_ratio - por_good) * STEP;
             if (good_charge < 0.0) good_charge = 0.0;
             if (good_charge > por_charge) good_charge = por_charge;
             if (tap >= por_release && good_charge >= por_charge && vrect >= por_rail) por_state = 1;

@@ -176,3 +176,35 @@ case good_fit_rejects_garbled_decisions {
     expect_error {blocks::good_fit 1.18 10u 1.20 6e-6}
     expect_error {blocks::good_fit 1.18 {} 1.20 6e-6}
 }
+
+# LEAD AND DIP FITS
+# A tap with gain 1.1 and 10 us behind a rise of 1.3 V in 5 us leads by 0.1 * 0.26 V/us * 10 us *
+# (1 - exp(-0.5)) = 0.1023 V at the end, and halves 6.93 us later.
+case lead_fit_recovers_gain_and_time {
+    lassign [blocks::lead_fit 0.10230 [expr {325e-6 + 10e-6 * log(2.0)}]] gain tau
+    expect_near $tau 10e-6 1e-9 "time constant"
+    expect_near $gain 1.1 1e-3 "gain"
+}
+
+case lead_fit_rejects_garbled_leads {
+    expect_error {blocks::lead_fit -0.01 330e-6}
+    expect_error {blocks::lead_fit 0.1 324e-6}
+    expect_error {blocks::lead_fit 0.1 {}}
+}
+
+# A dip of 50 mV recovering with 3 us is 42.3 mV deep after 0.5 us and 11.9 mV after 5 us.
+case dip_fit_recovers_depth_and_time {
+    set first [expr {0.05 * exp(-0.5 / 3.0)}]
+    set second [expr {0.05 * exp(-5.0 / 3.0)}]
+    set dip [blocks::dip_fit $first $second 0.5e-6 5e-6]
+    expect_near [dict get $dip ref_dip_v] 0.05 1e-6 "depth"
+    expect_near [dict get $dip ref_dip_tau_s] 3e-6 1e-9 "time constant"
+    set dip [blocks::dip_fit 0.0002 0.0001 0.5e-6 5e-6]
+    expect {[dict get $dip ref_dip_v] == 0.0} "no dip"
+}
+
+case dip_fit_rejects_garbled_dips {
+    expect_error {blocks::dip_fit 0.01 0.02 0.5e-6 5e-6}
+    expect_error {blocks::dip_fit 0.02 0.01 5e-6 0.5e-6}
+    expect_error {blocks::dip_fit 0.02 x 0.5e-6 5e-6}
+}

@@ -29,14 +29,17 @@ case timing_model_known_wake {
 # vreg passes the level after ln 4 us, so the wake takes 2.486 us and vreg is 1.155 V at the
 # release. With a charge of 0.01 V us the comparator decides 0.707 us later (x - 1 + exp(-x) = 0.2
 # in units of the 1 us approach), so the wake takes 3.193 us and vreg is 1.178 V at the release.
-# A level of 0.8 V, below the release, leaves the 1.793 us above. An input filter of 1 us on the
-# level of 1.15 V delays the release to 4.511 us, with vreg at 1.194 V (a numerical solution of
-# the filtered ramp and approach).
-proc timing_good_level {level charge {tau 1e-9}} {
+# A level of 0.8 V, below the release, leaves the 1.793 us above. With vref 50 mV low at the
+# enable and recovering with 1 us, fb reads 0.1 V of vreg high at first (ratio 0.5), and the
+# release comes at 2.283 us with vreg at 1.145 V. With fb leading vreg by a gain of 1.1 that decays
+# with 1 us, the release comes at 1.96 us with vreg at 1.123 V (numerical solutions).
+proc timing_good_level {level charge {changes {}}} {
     set text [spice::read_file [case_file model_timing.txt]]
-    set path [file join $::timing_dir good_${level}_${charge}_$tau.txt]
+    set path [file join $::timing_dir good_${level}_${charge}_[llength $changes].txt]
     set text [regsub -line {^por_good_v .*$} $text "por_good_v $level"]
-    set text [regsub -line {^por_good_tau_s .*$} $text "por_good_tau_s $tau"]
+    foreach {key value} $changes {
+        set text [regsub -line "^$key .*\$" $text "$key $value"]
+    }
     set handle [open $path w]
     puts $handle [regsub -line {^por_good_vs .*$} $text "por_good_vs $charge"]
     close $handle
@@ -51,9 +54,12 @@ case timing_model_good_level {
     expect_near [spice::get $figures release_vreg_v] 1.178 0.003 "vreg at release with charge"
     set figures [timing_good_level 0.8 1e-12]
     expect_near [spice::get $figures wake_us] 1.793 0.02 "wake below the release"
-    set figures [timing_good_level 1.15 1e-12 1e-6]
-    expect_near [spice::get $figures wake_us] 4.511 0.02 "wake behind the filter"
-    expect_near [spice::get $figures release_vreg_v] 1.194 0.003 "vreg at release behind the filter"
+    set figures [timing_good_level 1.15 1e-12 {ref_dip_v 0.05}]
+    expect_near [spice::get $figures wake_us] 2.283 0.02 "wake with vref low"
+    expect_near [spice::get $figures release_vreg_v] 1.145 0.003 "vreg at release with vref low"
+    set figures [timing_good_level 1.15 1e-12 {por_fb_gain 1.1}]
+    expect_near [spice::get $figures wake_us] 1.96 0.02 "wake with fb leading"
+    expect_near [spice::get $figures release_vreg_v] 1.123 0.003 "vreg at release with fb leading"
 }
 
 # A copy of the parameter file with one change, which the model must refuse.
@@ -73,7 +79,8 @@ case timing_model_rejects_garbled_parameters {
         no_held [regsub -line {^ldo_held_tau_s .*$} $text {}] \
         no_good [regsub -line {^por_good_v .*$} $text {}] \
         no_charge [regsub -line {^por_good_vs .*$} $text {}] \
-        no_filter [regsub -line {^por_good_tau_s .*$} $text {}] \
+        no_lead [regsub -line {^por_fb_tau_s .*$} $text {}] \
+        no_dip [regsub -line {^ref_dip_tau_s .*$} $text {}] \
         unfraction [regsub -line {^ldo_held_fraction .*$} $text {ldo_held_fraction 1.5}] \
         swapped [string map {"por_release_v 1.1" "por_release_v 0.8"} $text]]
     foreach {name variant} $variants {
