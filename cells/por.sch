@@ -146,12 +146,12 @@ C {devices/lab_pin.sym} 20 990 0 0 {name=l78 sig_type=std_logic lab=c2}
 C {devices/lab_pin.sym} -20 960 0 0 {name=l79 sig_type=std_logic lab=c1}
 C {devices/lab_pin.sym} 20 960 0 0 {name=l80 sig_type=std_logic lab=vrect}
 T {W/L 1/1: second stage} 40 1010 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 960 0 0 {name=MC2N L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 960 0 0 {name=MC2N L=16 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 930 0 0 {name=l81 sig_type=std_logic lab=c2}
 C {devices/lab_pin.sym} 420 990 0 0 {name=l82 sig_type=std_logic lab=c2e}
-C {devices/lab_pin.sym} 380 960 0 0 {name=l83 sig_type=std_logic lab=c1}
+C {devices/lab_pin.sym} 380 960 0 0 {name=l83 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 420 960 0 0 {name=l84 sig_type=std_logic lab=vss}
-T {W/L 0.42/4: inverter pull-down, strong once c1 rises on a falling vreg and nearly off at the low level of c1 near 0.3 V} 440 1010 0 0 0.2 0.2 {}
+T {W/L 8/16: 40 nA second stage load, twice MB0, so that c2 falls twice as fast on a falling vreg} 440 1010 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 960 0 0 {name=MC2E L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 930 0 0 {name=l85 sig_type=std_logic lab=c2e}
 C {devices/lab_pin.sym} 820 990 0 0 {name=l86 sig_type=std_logic lab=vss}

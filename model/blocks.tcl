@@ -362,8 +362,8 @@ proc blocks::bias {dir header netlist rail code} {
 # lead at the end of that rise. The thresholds are read on the tap over its resistive ratio,
 # which the model follows with the same lead.
 #
-# vreg is driven up and down at 13 mV/us on a held rail with the POR enabled, after the reference
-# has settled. The comparator's own output (c4) gives the release level on the tap and por_ok
+# vreg is driven up and down at 13 mV/us on a held rail with the POR enabled and rst high, as on a
+# wake, after the reference has settled. The comparator's own output (c4) gives the release level on the tap and por_ok
 # falling the assert level on the tap. The crossings of vreg_hi give its thresholds on vreg, whose
 # stack sits on vreg itself. A last rise at 0.26 V/us, near the boost's slope, gives the
 # comparator's delay after its threshold and the lead's half-life, and a 1 us power-down with vreg
@@ -373,7 +373,8 @@ proc blocks::bias {dir header netlist rail code} {
 # The power-good comparator integrates: its output node starts at the rail after an enable and
 # falls at a rate that follows the distance of fb above vref, counted in vreg against its level.
 # fb leads vreg through the LDO's feed-forward capacitor as the POR's own tap does, and its gain
-# and time constant are read in the same way. Two power-downs of 1 us with vreg held at the
+# and time constant are read in the same way. Its ratio is read on the held 1.3 V, because the
+# LDO's trim switches are off at the AC run's operating point with vreg at 0. Two power-downs of 1 us with vreg held at the
 # regulated level and 20 mV above it give two decision times, and the level and
 # the charge (in V s) follow from the two products of distance and time being equal.
 proc blocks::por {dir header netlist rail code level} {
@@ -383,12 +384,11 @@ proc blocks::por {dir header netlist rail code level} {
     append text "vdrive drive 0 dc 0 ac 1 pwl(0 0 100u 0 200u 1.3 300u 0 320u 0 325u 1.3 360u 1.3 361u $level 395u $level 396u $above)\n"
     append text "rdrive drive vreg 10\n"
     set enable "pwl(0 0 1u $rail 380u $rail 380.01u 0 381u 0 381.01u $rail 415u $rail 415.01u 0 416u 0 416.01u $rail)"
-    append text "[blocks::logic $rail [dict create por_en $enable rst "dc 0"]]\n"
+    append text "[blocks::logic $rail [dict create por_en $enable rst "dc $rail"]]\n"
     append text ".save v(vreg) v(por_ok) v(vreg_hi) v(half) v(xpor.tap_assert) v(xpor.c4) v(fb)\n.option method=gear\n"
     append text ".control\nac dec 20 0.5 200meg\n"
     append text "meas ac tap_low find vm(xpor.tap_assert) at=1\nmeas ac tap_high find vm(xpor.tap_assert) at=100meg\n"
-    append text "meas ac fb_low find vm(fb) at=1\nmeas ac fb_high find vm(fb) at=100meg\n"
-    append text "set ratio = \"\$&tap_low\"\nset fb_ratio = \"\$&fb_low\"\n"
+    append text "set ratio = \"\$&tap_low\"\n"
     append text "tran 20n 440u uic\n"
     append text "let level = v(xpor.tap_assert)/\$ratio\n"
     append text "let lead = level - v(vreg)\n"
@@ -412,12 +412,14 @@ proc blocks::por {dir header netlist rail code level} {
     append text "meas tran good_above_s when v(por_ok)=v(half) rise=1 from=416u\n"
     append text "let good_at_delay_s = good_at_s - 381.01u\n"
     append text "let good_above_delay_s = good_above_s - 416.01u\n"
-    append text "let fb_level = v(fb)/\$fb_ratio\n"
+    append text "meas tran fb_hold_v avg v(fb) from=350u to=360u\nmeas tran vreg_hold_v avg v(vreg) from=350u to=360u\n"
+    append text "let fb_ratio = fb_hold_v/vreg_hold_v\n"
+    append text "let fb_level = v(fb)/fb_ratio\n"
     append text "let fb_lead = fb_level - v(vreg)\n"
     append text "meas tran fb_lead_v find fb_lead at=325u\n"
     append text "let fb_lead_half = fb_lead_v/2\n"
     append text "meas tran fb_lead_half_s when fb_lead=\$&fb_lead_half fall=1 from=325u\n"
-    append text "print tap_low tap_high lead_v lead_half_s fb_low fb_high fb_lead_v fb_lead_half_s\n"
+    append text "print tap_low tap_high lead_v lead_half_s fb_ratio fb_lead_v fb_lead_half_s\n"
     append text "print release_v assert_v hi_rise_v hi_fall_v release_delay_s enable_delay_s\n"
     append text "print good_at_delay_s good_above_delay_s\n.endc\n.end\n"
     set values [spice::run $dir por $text]
@@ -429,13 +431,13 @@ proc blocks::por {dir header netlist rail code level} {
     if {[spice::get $values lead_v] <= 0} {
         error "the POR tap does not lead vreg on a fast rise"
     }
-    if {[spice::get $values fb_low] <= 0 || [spice::get $values fb_high] <= [spice::get $values fb_low]} {
-        error "the LDO's feedback tap is not a lead network: [spice::get $values fb_low] at 1 Hz, [spice::get $values fb_high] at 100 MHz"
+    if {!([spice::get $values fb_ratio] > 0 && [spice::get $values fb_ratio] < 1)} {
+        error "the LDO's feedback tap is at [spice::get $values fb_ratio] of vreg"
     }
     lassign [blocks::lead_fit [spice::get $values lead_v] [spice::get $values lead_half_s]] gain tau
     lassign [blocks::lead_fit [spice::get $values fb_lead_v] [spice::get $values fb_lead_half_s]] fb_gain fb_tau
     set keys [dict create por_tap_gain $gain por_tap_tau_s $tau \
-        por_fb_ratio [spice::get $values fb_low] por_fb_gain $fb_gain por_fb_tau_s $fb_tau \
+        por_fb_ratio [spice::get $values fb_ratio] por_fb_gain $fb_gain por_fb_tau_s $fb_tau \
         por_release_v [spice::get $values release_v] por_assert_v [spice::get $values assert_v] \
         vreg_hi_rise_v [spice::get $values hi_rise_v] vreg_hi_fall_v [spice::get $values hi_fall_v] \
         por_delay_s [spice::get $values release_delay_s] por_enable_s [spice::get $values enable_delay_s]]

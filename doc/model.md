@@ -15,7 +15,7 @@ Every parameter comes from a key and value file that `blocks::characterise DIR ?
 | pd | in | power-down pin |
 | ldo_en, por_en, boost, rst | in | from wake_ctrl |
 | ref_ok | out | reference core current established, to wake_ctrl |
-| por_ok | out | POR decision with hysteresis, to wake_ctrl |
+| por_ok | out | POR decision with hysteresis, released only once the power-good comparator also reports, to wake_ctrl |
 | vreg_hi | out | vreg above the vreg_hi level, to wake_ctrl |
 | rst_n | out | macro pin, low while rst is high or vreg is below half its regulated level |
 | vrect, vreg | real variables | rail and regulated supply in V, read hierarchically |
@@ -30,8 +30,9 @@ Every parameter comes from a key and value file that `blocks::characterise DIR ?
 
 - Rail: cstore dvrect/dt = I_field(vrect) - I_q - I_clamp - I_ldo. I_field is tabulated once at time 0 from the class-C solution through the network every 20 mV of rail. I_q is the power-down or awake draw, plus the reset draw while the LDO is enabled with rst high, scaled with the rail below the reference's start. I_clamp = G (vrect - Vclamp) above Vclamp.
 - Reference: ref_ok rises once the rail has stayed above the core's start level for the delay, and falls below the rail at which it was seen to drop.
-- LDO: while boost is high, creg dvreg/dt = I_boost - I_load. Otherwise vreg approaches min(V, vrect - Vdropout), and falls with the load alone above it, since the pass device only sources. While rst is high, V is the held level, which is the first peak that vreg reaches after a boost while the amplifier runs on its raised tail and vreg carries the bleed. Once rst falls, V is the settled level on the normal tail. Each approach has a fast part, while the amplifier's output follows vreg through the Miller capacitor, and a slow part, while the amplifier slews the rest. Both parts are set up again from the present gap when rst changes. After an enable without boost the LDO sources nothing for its restart time, which is short because its first stage is held at its operating point through power-down. It sources nothing before the reference core runs.
+- LDO: while boost is high, creg dvreg/dt = I_boost - I_load. Otherwise vreg approaches min(V, vrect - Vdropout), and falls with the load alone above it, since the pass device only sources. V is the settled level. While rst is high vreg approaches it along the approach seen with the raised tail and the bleed, and once rst falls along the one on the normal tail. Each approach has a fast part, while the amplifier's output follows vreg through the Miller capacitor, and a slow part, while the amplifier slews the rest. Both parts are set up again from the present gap when rst changes. After an enable without boost the LDO sources nothing for its restart time, which is short because its first stage is held at its operating point through power-down. It sources nothing before the reference core runs.
 - POR: the tap of the divider, counted in vreg, follows d(tap)/dt = g dvreg/dt + (vreg - tap)/tau, because the capacitors across the divider pass a fast change with more gain than its resistors. por_ok sets at the release level and clears at the assert level or on a rail below the comparator's own limit, each after its delay, and not before the POR's start time after por_en.
+- Power-good: the LDO's feedback tap, counted in vreg, leads vreg in the same way as the POR's tap, and the LDO's enable pulls vref down by a dip that decays exponentially. From por_en on, the comparator's charge q follows dq/dt = fb + dip/ratio - Vgood, held between 0 and Q, and por_ok can set only while q = Q. A power-down clears q. Once por_ok is set it no longer depends on q.
 - vreg_hi compares vreg itself with hysteresis and a delay. The delay is the one at the end of boost, where it decides how far boost charges vreg.
 
 | Key | Block run | Meaning |
@@ -42,15 +43,17 @@ Every parameter comes from a key and value file that `blocks::characterise DIR ?
 | cstore_f, creg_f | AC of the top level's storage | at the rail and at 1.2 V |
 | ref_delay_s, ref_start_v, ref_drop_v, iq_pd_a | bias | rail ramps in power-down |
 | boost_a, boost_vreg_v, boost_slope_v_s, vreg_target_v, ldo_restart_s, ldo_dropout_v, iq_awake_a, por_rail_v | ldo | enable with boost until vreg_hi, 1 us power-down, falling rail |
-| ldo_held_v, ldo_held_fraction, ldo_held_fast_tau_s, ldo_held_tau_s, iq_reset_a | ldo | rst held high for 30 us after the enable |
+| ldo_held_fraction, ldo_held_fast_tau_s, ldo_held_tau_s, iq_reset_a | ldo | rst held high for 30 us after the enable |
+| ref_dip_v, ref_dip_tau_s | ldo | vref 0.5 and 5 us after the enable, against its level before |
 | ldo_fast_fraction, ldo_fast_tau_s, ldo_slow_tau_s | ldo | approach after rst falls |
 | por_tap_gain, por_tap_tau_s, por_release_v, por_assert_v, por_delay_s, por_enable_s, vreg_hi_rise_v, vreg_hi_fall_v | por | AC of the tap, vreg triangle at 13 mV/us, fast rise, 1 us power-down |
+| por_fb_ratio, por_fb_gain, por_fb_tau_s, por_good_v, por_good_vs | por | AC and fast rise of fb, two 1 us power-downs with vreg at its settled level and 20 mV above |
 | vreg_hi_delay_s | ldo and por | vreg at the end of boost less the vreg_hi level, over the slope there |
 | clamp_v, clamp_s | clamp | rail fed with 10 and 100 uA in power-down |
 
-The block runs take about 85 s at one corner. In the LDO run rst is held high for 30 us after the enable, so that the held approach is seen whatever the POR decides. Its level is the highest vreg within 3 us of the end of boost, and the approach to it is read from vreg 0.1, 0.3 and 0.6 us after boost. The approach after rst falls is read from vreg 0.5, 10 and 20 us after the fall. In each, the slow part comes from the last two readings and the fast part from the rest. The reset draw is the rail current over the last 5 us of the hold, less the awake draw and the load.
+The block runs take about 85 s at one corner. In the LDO run rst is held high for 30 us after the enable, so that the held approach is seen whatever the POR decides. The approach to the settled vreg is read from vreg 0.6, 6 and 12 us after boost. The approach after rst falls is read from vreg 0.5, 10 and 20 us after the fall. In each, the slow part comes from the last two readings and the fast part from the rest. The reset draw is the rail current over the last 5 us of the hold, less the awake draw and the load.
 
-After boost with rst high, vreg peaks about 1.3 us later (1.125 V at tt, 1.199 V at ss_cold, 1.030 V at ff_hot) and then rings down to 1.017, 1.077 and 0.963 V, 4.5 to 7 us after boost, before it rises again over some 20 us. These figures are from probed copies of the LDO run of the wake bench at each corner (2026-12-24, schematic LDO and POR), made before the LDO's feed-forward capacitor went from 1 pF to 0.74 pF and its reset state from 100 nA and 1 uA to 40 nA and 0.2 uA, and not made again since. The POR releases within a microsecond of the end of boost at every corner, so the model stops at the peak and leaves out the ring.
+After boost with rst high, vreg peaks about 1.3 us later (1.125 V at tt, 1.199 V at ss_cold, 1.030 V at ff_hot) and then rings down to 1.017, 1.077 and 0.963 V, 4.5 to 7 us after boost, before it rises again over some 20 us. These figures are from probed copies of the LDO run of the wake bench at each corner (2026-12-24, schematic LDO and POR), made before the LDO's feed-forward capacitor went from 1 pF to 0.74 pF and its reset state from 100 nA and 1 uA to 40 nA and 0.2 uA, and not made again since. The model then stopped at the peak and left out the ring, because the POR released within a microsecond of the end of boost. Since the power-good comparator holds reset until vreg is near its settled level, the model follows the whole held approach instead.
 
 ## Agreement with the extracted multiplier
 
@@ -103,6 +106,6 @@ The fault boost_quarter draws the LDO's boost pull-down MBS at a quarter of its 
 - The forward fit is linear above Von, so the model misses the exponential knee below its window. At ff_hot the fit for 10 uA puts the model's peak at 1.5 V at 0.62 uA against the transistors' 2.28 uA, which is far below the fit's window.
 - The POR tap has one time constant, fitted to the lead's half-life after a 5 us rise. The divider settles with a fast and a slow part.
 - Each of the LDO's approaches is two exponentials through three points, and its restart after a power-down is a dead time.
-- With rst high the approach after boost ends at its first peak. The ring that follows is left out. The bleed is not a current of its own on vreg but sits inside the boost current, the held approach and the reset draw.
+- With rst high the approach after boost is two exponentials through three readings, so the ring after the first peak is smoothed. The bleed is not a current of its own on vreg but sits inside the boost current, the held approach and the reset draw.
 - At the wake's crossing the transistors' tap leads vreg by 87 mV (tt) and 90 mV (ff_hot), against about 60 mV in the model, so the model's POR decides somewhat later. The tap's capacitive gain at 100 MHz is 1.13 against the fitted 1.06.
 - The clamp is a line through two feeds.
