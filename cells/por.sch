@@ -149,9 +149,9 @@ T {W/L 1/1: second stage} 40 1010 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 960 0 0 {name=MC2N L=16 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 930 0 0 {name=l81 sig_type=std_logic lab=c2}
 C {devices/lab_pin.sym} 420 990 0 0 {name=l82 sig_type=std_logic lab=c2e}
-C {devices/lab_pin.sym} 380 960 0 0 {name=l83 sig_type=std_logic lab=nbias}
+C {devices/lab_pin.sym} 380 960 0 0 {name=l83 sig_type=std_logic lab=m5}
 C {devices/lab_pin.sym} 420 960 0 0 {name=l84 sig_type=std_logic lab=vss}
-T {W/L 8/16: 40 nA second stage load, twice MB0, so that c2 falls twice as fast on a falling vreg} 440 1010 0 0 0.2 0.2 {}
+T {W/L 8/16: second stage load at twice the current of M1, up to 40 nA, so that c2 falls fast on a falling vreg} 440 1010 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 960 0 0 {name=MC2E L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 930 0 0 {name=l85 sig_type=std_logic lab=c2e}
 C {devices/lab_pin.sym} 820 990 0 0 {name=l86 sig_type=std_logic lab=vss}
@@ -168,6 +168,23 @@ C {devices/capa.sym} 1600 960 0 0 {name=cw_c2 m=1 value=3f}
 C {devices/lab_pin.sym} 1600 930 0 0 {name=l93 sig_type=std_logic lab=c2}
 C {devices/lab_pin.sym} 1600 990 0 0 {name=l94 sig_type=std_logic lab=vss}
 T {routing estimate} 1640 1010 0 0 0.2 0.2 {}
+T {M5 copies the current of M1, the vref side of the pair, and M6 and MC2N mirror it twice into the second stage. M1 carries almost nothing while vreg is well above the assert level, so the second stage then draws about 2 nA instead of a fixed 40 nA, and reaches 40 nA as vreg falls to the threshold.} -400 -440 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 720 0 0 {name=M5 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2420 690 0 0 {name=l1201 sig_type=std_logic lab=vrect}
+C {devices/lab_pin.sym} 2420 750 0 0 {name=l1202 sig_type=std_logic lab=m5}
+C {devices/lab_pin.sym} 2380 720 0 0 {name=l1203 sig_type=std_logic lab=d1}
+C {devices/lab_pin.sym} 2420 720 0 0 {name=l1204 sig_type=std_logic lab=vrect}
+T {W/L 4/4: copy of M3} 2440 770 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 960 0 0 {name=M6 L=16 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2420 930 0 0 {name=l1205 sig_type=std_logic lab=m5}
+C {devices/lab_pin.sym} 2420 990 0 0 {name=l1206 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2380 960 0 0 {name=l1207 sig_type=std_logic lab=m5}
+C {devices/lab_pin.sym} 2420 960 0 0 {name=l1208 sig_type=std_logic lab=vss}
+T {W/L 4/16: mirror diode, half of MC2N} 2440 1010 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2800 960 0 0 {name=cw_m5 m=1 value=3f}
+C {devices/lab_pin.sym} 2800 930 0 0 {name=l1209 sig_type=std_logic lab=m5}
+C {devices/lab_pin.sym} 2800 990 0 0 {name=l1210 sig_type=std_logic lab=vss}
+T {routing estimate} 2840 1010 0 0 0.2 0.2 {}
 T {OUTPUT LOGIC} -40 1090 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=MI3P L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1170 0 0 {name=l95 sig_type=std_logic lab=vrect}
@@ -249,18 +266,18 @@ C {devices/lab_pin.sym} 820 1710 0 0 {name=l144 sig_type=std_logic lab=hi_b}
 C {devices/lab_pin.sym} 780 1680 0 0 {name=l145 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 820 1680 0 0 {name=l146 sig_type=std_logic lab=vrect}
 T {W/L 1/4: 2.5 nA pull-up} 840 1730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1680 0 0 {name=MV1 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1680 0 0 {name=MV1 L=2 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1650 0 0 {name=l147 sig_type=std_logic lab=hi_b}
 C {devices/lab_pin.sym} 1220 1710 0 0 {name=l148 sig_type=std_logic lab=hs}
 C {devices/lab_pin.sym} 1180 1680 0 0 {name=l149 sig_type=std_logic lab=vreg}
 C {devices/lab_pin.sym} 1220 1680 0 0 {name=l150 sig_type=std_logic lab=vss}
-T {W/L 4/2: two stacked gates set the threshold, 0.85 V at ff_hot to 1.1 V at ss_cold with the boost delay} 1240 1730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 1680 0 0 {name=MV2 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {W/L 6/2: two stacked gates set the threshold, about 0.85 V at ff_hot to 1.1 V at ss_cold with the boost delay; 6 um rather than 4, so that boost ends about 30 mV lower and the peak at ss_cold stays under 1.26 V while rst is held} 1240 1730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1680 0 0 {name=MV2 L=2 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 1650 0 0 {name=l151 sig_type=std_logic lab=hs}
 C {devices/lab_pin.sym} 1620 1710 0 0 {name=l152 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1580 1680 0 0 {name=l153 sig_type=std_logic lab=hs}
 C {devices/lab_pin.sym} 1620 1680 0 0 {name=l154 sig_type=std_logic lab=vss}
-T {W/L 4/2} 1640 1730 0 0 0.2 0.2 {}
+T {W/L 6/2} 1640 1730 0 0 0.2 0.2 {}
 C {devices/capa.sym} 2000 1680 0 0 {name=cw_hi m=1 value=3f}
 C {devices/lab_pin.sym} 2000 1650 0 0 {name=l155 sig_type=std_logic lab=hi_b}
 C {devices/lab_pin.sym} 2000 1710 0 0 {name=l156 sig_type=std_logic lab=vss}

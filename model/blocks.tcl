@@ -372,9 +372,7 @@ proc blocks::bias {dir header netlist rail code} {
 #
 # The power-good comparator integrates: its output node starts at the rail after an enable and
 # falls at a rate that follows the distance of fb above vref, counted in vreg against its level.
-# fb leads vreg through the LDO's feed-forward capacitor as the POR's own tap does, and its gain
-# and time constant are read in the same way. Its ratio is read on the held 1.3 V, because the
-# LDO's trim switches are off at the AC run's operating point with vreg at 0. Two power-downs of 1 us with vreg held at the
+# fb's lead and vref's dip come from the LDO run, where the LDO is enabled as on a wake. Two power-downs of 1 us with vreg held at the
 # regulated level and 20 mV above it give two decision times, and the level and
 # the charge (in V s) follow from the two products of distance and time being equal.
 proc blocks::por {dir header netlist rail code level} {
@@ -385,7 +383,7 @@ proc blocks::por {dir header netlist rail code level} {
     append text "rdrive drive vreg 10\n"
     set enable "pwl(0 0 1u $rail 380u $rail 380.01u 0 381u 0 381.01u $rail 415u $rail 415.01u 0 416u 0 416.01u $rail)"
     append text "[blocks::logic $rail [dict create por_en $enable rst "dc $rail"]]\n"
-    append text ".save v(vreg) v(por_ok) v(vreg_hi) v(half) v(xpor.tap_assert) v(xpor.c4) v(fb)\n.option method=gear\n"
+    append text ".save v(vreg) v(por_ok) v(vreg_hi) v(half) v(xpor.tap_assert) v(xpor.c4)\n.option method=gear\n"
     append text ".control\nac dec 20 0.5 200meg\n"
     append text "meas ac tap_low find vm(xpor.tap_assert) at=1\nmeas ac tap_high find vm(xpor.tap_assert) at=100meg\n"
     append text "set ratio = \"\$&tap_low\"\n"
@@ -412,14 +410,7 @@ proc blocks::por {dir header netlist rail code level} {
     append text "meas tran good_above_s when v(por_ok)=v(half) rise=1 from=416u\n"
     append text "let good_at_delay_s = good_at_s - 381.01u\n"
     append text "let good_above_delay_s = good_above_s - 416.01u\n"
-    append text "meas tran fb_hold_v avg v(fb) from=350u to=360u\nmeas tran vreg_hold_v avg v(vreg) from=350u to=360u\n"
-    append text "let fb_ratio = fb_hold_v/vreg_hold_v\n"
-    append text "let fb_level = v(fb)/fb_ratio\n"
-    append text "let fb_lead = fb_level - v(vreg)\n"
-    append text "meas tran fb_lead_v find fb_lead at=325u\n"
-    append text "let fb_lead_half = fb_lead_v/2\n"
-    append text "meas tran fb_lead_half_s when fb_lead=\$&fb_lead_half fall=1 from=325u\n"
-    append text "print tap_low tap_high lead_v lead_half_s fb_ratio fb_lead_v fb_lead_half_s\n"
+    append text "print tap_low tap_high lead_v lead_half_s\n"
     append text "print release_v assert_v hi_rise_v hi_fall_v release_delay_s enable_delay_s\n"
     append text "print good_at_delay_s good_above_delay_s\n.endc\n.end\n"
     set values [spice::run $dir por $text]
@@ -431,13 +422,8 @@ proc blocks::por {dir header netlist rail code level} {
     if {[spice::get $values lead_v] <= 0} {
         error "the POR tap does not lead vreg on a fast rise"
     }
-    if {!([spice::get $values fb_ratio] > 0 && [spice::get $values fb_ratio] < 1)} {
-        error "the LDO's feedback tap is at [spice::get $values fb_ratio] of vreg"
-    }
     lassign [blocks::lead_fit [spice::get $values lead_v] [spice::get $values lead_half_s]] gain tau
-    lassign [blocks::lead_fit [spice::get $values fb_lead_v] [spice::get $values fb_lead_half_s]] fb_gain fb_tau
     set keys [dict create por_tap_gain $gain por_tap_tau_s $tau \
-        por_fb_ratio [spice::get $values fb_ratio] por_fb_gain $fb_gain por_fb_tau_s $fb_tau \
         por_release_v [spice::get $values release_v] por_assert_v [spice::get $values assert_v] \
         vreg_hi_rise_v [spice::get $values hi_rise_v] vreg_hi_fall_v [spice::get $values hi_fall_v] \
         por_delay_s [spice::get $values release_delay_s] por_enable_s [spice::get $values enable_delay_s]]
@@ -500,6 +486,8 @@ proc blocks::good_fit {low low_s high high_s} {
 # from vreg 0.6, 6 and 12 us after boost (blocks::approach_fit toward the settled vreg). The extra
 # draw of the reset state is the rail current over the last 5 us of the hold, less the awake draw
 # and the load. The enable pulls vref down, and its depth 0.5 and 5 us later gives the model's dip.
+# fb leads vreg through the feed-forward capacitor during boost, and its lead at the end of boost
+# and the time in which that lead halves give its gain and time constant (blocks::lead_fit).
 #
 # Once rst falls the tail drops back and the approach to the settled vreg is read in the same way
 # from vreg 0.5, 10 and 20 us later. vreg creeps up for tens of microseconds after that, so it
@@ -525,7 +513,7 @@ proc blocks::ldo {dir header netlist rail code creg load} {
     append text "vhold free 0 pwl(0 0 230u 0 230.01u 1)\n"
     append text "brst rst_drive 0 v = $rail-v(ldo_en)*v(free)*(0.5+0.5*tanh((v(por_ok)-v(half))/20m))\n"
     append text "rrst rst_drive rst 1\n"
-    append text ".save v(vreg) v(boost) v(half) v(vrect) v(por_ok) v(vref) i(vrail)\n.option method=gear\n"
+    append text ".save v(vreg) v(boost) v(half) v(vrect) v(por_ok) v(vref) v(fb) i(vrail)\n.option method=gear\n"
     append text ".control\ntran 20n $droop_end uic\n"
     append text "meas tran boost_end_s when v(boost)=v(half) fall=1 from=$start\n"
     append text "meas tran boost_vreg_v find v(vreg) at=\$&boost_end_s\n"
@@ -545,6 +533,11 @@ proc blocks::ldo {dir header netlist rail code creg load} {
     append text "meas tran irail_a avg i(vrail) from=300u to=320u\n"
     append text "meas tran vref_before_v avg v(vref) from=190u to=200u\n"
     append text "meas tran vref_dip05_v find v(vref) at=200.51u\nmeas tran vref_dip5_v find v(vref) at=205.01u\n"
+    append text "meas tran fb_set_v avg v(fb) from=300u to=320u\n"
+    append text "let fb_lead = v(fb)*target_v/fb_set_v - v(vreg)\n"
+    append text "meas tran fb_lead_v find fb_lead at=\$&boost_end_s\n"
+    append text "let fb_lead_half = fb_lead_v/2\n"
+    append text "meas tran fb_lead_half_s when fb_lead=\$&fb_lead_half fall=1 from=\$&boost_end_s\n"
     append text "meas tran restart_vreg_v min v(vreg) from=$restart to=370u\n"
     append text "let restart_level = restart_vreg_v + 1e-3\n"
     append text "meas tran restart_s when v(vreg)=\$&restart_level rise=1 from=$restart\n"
@@ -554,6 +547,7 @@ proc blocks::ldo {dir header netlist rail code creg load} {
     append text "print boost_end_s boost_vreg_v target_v early_v before_v held06_v held6_v held12_v\n"
     append text "print hold_rail_a hold_vreg_v free_v ok_free_v at05_v at10_v at20_v\n"
     append text "print irail_a restart_vreg_v restart_s ok_before_v vref_before_v vref_dip05_v vref_dip5_v\n"
+    append text "print fb_set_v fb_lead_v fb_lead_half_s\n"
     append text "meas tran dropout_vreg_v find v(vreg) when v(vrect)=1.0 fall=1 from=420u\n"
     append text "print drop_rail_v drop_vreg_v dropout_vreg_v\n.endc\n.end\n"
     set values [spice::run $dir ldo $text]
@@ -603,10 +597,14 @@ proc blocks::ldo {dir header netlist rail code creg load} {
     # APPROACH AFTER RESET
     set gaps [lmap key {at05_v at10_v at20_v} {expr {$target - [spice::get $values $key]}}]
     lassign [blocks::approach_fit [expr {$target - [spice::get $values free_v]}] {*}$gaps] fraction fast slow
+    set boost_start [expr {[spice::get $values boost_end_s] - $boost_time}]
+    lassign [blocks::lead_fit [spice::get $values fb_lead_v] [spice::get $values fb_lead_half_s] \
+        $boost_start $boost_vreg $boost_time] fb_gain fb_tau
     set before [spice::get $values vref_before_v]
     set dip [blocks::dip_fit [expr {$before - [spice::get $values vref_dip05_v]}] \
         [expr {$before - [spice::get $values vref_dip5_v]}] 0.5e-6 5e-6]
-    return [dict create {*}$dip boost_a [expr {$creg * $boost_vreg / $boost_time + $load}] \
+    return [dict create {*}$dip fb_ratio [expr {[spice::get $values fb_set_v] / $target}] \
+        fb_gain $fb_gain fb_tau_s $fb_tau boost_a [expr {$creg * $boost_vreg / $boost_time + $load}] \
         boost_vreg_v $boost_vreg boost_slope_v_s $end_slope vreg_target_v $target \
         ldo_held_fraction $held_fraction ldo_held_fast_tau_s $held_fast \
         ldo_held_tau_s $held_slow iq_reset_a $reset_draw \

@@ -76,9 +76,9 @@ module junco_wake_model (
         por_assert = keys.positive("por_assert_v");
         por_good = keys.positive("por_good_v");
         por_charge = keys.positive("por_good_vs");
-        fb_ratio = keys.positive("por_fb_ratio");
-        fb_gain = keys.positive("por_fb_gain");
-        fb_tau = keys.positive("por_fb_tau_s");
+        fb_ratio = keys.positive("fb_ratio");
+        fb_gain = keys.positive("fb_gain");
+        fb_tau = keys.positive("fb_tau_s");
         ref_dip = keys.get("ref_dip_v");
         ref_dip_share = $exp(-STEP / keys.positive("ref_dip_tau_s"));
         por_delay = keys.get("por_delay_s");

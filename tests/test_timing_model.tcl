@@ -57,7 +57,7 @@ case timing_model_good_level {
     set figures [timing_good_level 1.15 1e-12 {ref_dip_v 0.05}]
     expect_near [spice::get $figures wake_us] 2.283 0.02 "wake with vref low"
     expect_near [spice::get $figures release_vreg_v] 1.145 0.003 "vreg at release with vref low"
-    set figures [timing_good_level 1.15 1e-12 {por_fb_gain 1.1}]
+    set figures [timing_good_level 1.15 1e-12 {fb_gain 1.1}]
     expect_near [spice::get $figures wake_us] 1.96 0.02 "wake with fb leading"
     expect_near [spice::get $figures release_vreg_v] 1.123 0.003 "vreg at release with fb leading"
 }
@@ -79,7 +79,7 @@ case timing_model_rejects_garbled_parameters {
         no_held [regsub -line {^ldo_held_tau_s .*$} $text {}] \
         no_good [regsub -line {^por_good_v .*$} $text {}] \
         no_charge [regsub -line {^por_good_vs .*$} $text {}] \
-        no_lead [regsub -line {^por_fb_tau_s .*$} $text {}] \
+        no_lead [regsub -line {^fb_tau_s .*$} $text {}] \
         no_dip [regsub -line {^ref_dip_tau_s .*$} $text {}] \
         unfraction [regsub -line {^ldo_held_fraction .*$} $text {ldo_held_fraction 1.5}] \
         swapped [string map {"por_release_v 1.1" "por_release_v 0.8"} $text]]

@@ -45,9 +45,10 @@ Every parameter comes from a key and value file that `blocks::characterise DIR ?
 | boost_a, boost_vreg_v, boost_slope_v_s, vreg_target_v, ldo_restart_s, ldo_dropout_v, iq_awake_a, por_rail_v | ldo | enable with boost until vreg_hi, 1 us power-down, falling rail |
 | ldo_held_fraction, ldo_held_fast_tau_s, ldo_held_tau_s, iq_reset_a | ldo | rst held high for 30 us after the enable |
 | ref_dip_v, ref_dip_tau_s | ldo | vref 0.5 and 5 us after the enable, against its level before |
+| fb_ratio, fb_gain, fb_tau_s | ldo | fb against vreg once settled, and fb's lead at the end of boost and its half-life |
 | ldo_fast_fraction, ldo_fast_tau_s, ldo_slow_tau_s | ldo | approach after rst falls |
 | por_tap_gain, por_tap_tau_s, por_release_v, por_assert_v, por_delay_s, por_enable_s, vreg_hi_rise_v, vreg_hi_fall_v | por | AC of the tap, vreg triangle at 13 mV/us, fast rise, 1 us power-down |
-| por_fb_ratio, por_fb_gain, por_fb_tau_s, por_good_v, por_good_vs | por | AC and fast rise of fb, two 1 us power-downs with vreg at its settled level and 20 mV above |
+| por_good_v, por_good_vs | por | two 1 us power-downs with rst high and vreg held at its settled level and 20 mV above |
 | vreg_hi_delay_s | ldo and por | vreg at the end of boost less the vreg_hi level, over the slope there |
 | clamp_v, clamp_s | clamp | rail fed with 10 and 100 uA in power-down |
 
