@@ -485,7 +485,8 @@ proc blocks::good_fit {low low_s high high_s} {
 # settled level, which the POR's power-good comparator waits for. The model takes that approach
 # from vreg 0.6, 6 and 12 us after boost (blocks::approach_fit toward the settled vreg). The extra
 # draw of the reset state is the rail current over the last 5 us of the hold, less the awake draw
-# and the load. The enable pulls vref down, and its depth 0.5 and 5 us later gives the model's dip.
+# and the load. The enable pulls vref down, and its depth 0.5 and 5 us later against its level late
+# in the hold gives the model's dip. vref also sits lower while rst is high than once it has fallen.
 # fb leads vreg through the feed-forward capacitor during boost, and its lead at the end of boost
 # and the time in which that lead halves give its gain and time constant (blocks::lead_fit).
 #
@@ -531,7 +532,7 @@ proc blocks::ldo {dir header netlist rail code creg load} {
         append text "meas tran ${name}_v find v(vreg) at=$time\n"
     }
     append text "meas tran irail_a avg i(vrail) from=300u to=320u\n"
-    append text "meas tran vref_before_v avg v(vref) from=190u to=200u\n"
+    append text "meas tran vref_hold_v avg v(vref) from=225u to=230u\nmeas tran vref_set_v avg v(vref) from=300u to=320u\n"
     append text "meas tran vref_dip05_v find v(vref) at=200.51u\nmeas tran vref_dip5_v find v(vref) at=205.01u\n"
     append text "meas tran fb_set_v avg v(fb) from=300u to=320u\n"
     append text "let fb_lead = v(fb)*target_v/fb_set_v - v(vreg)\n"
@@ -546,7 +547,7 @@ proc blocks::ldo {dir header netlist rail code creg load} {
     append text "meas tran drop_vreg_v find v(vreg) when v(por_ok)=v(half) fall=1 from=420u\n"
     append text "print boost_end_s boost_vreg_v target_v early_v before_v held06_v held6_v held12_v\n"
     append text "print hold_rail_a hold_vreg_v free_v ok_free_v at05_v at10_v at20_v\n"
-    append text "print irail_a restart_vreg_v restart_s ok_before_v vref_before_v vref_dip05_v vref_dip5_v\n"
+    append text "print irail_a restart_vreg_v restart_s ok_before_v vref_hold_v vref_set_v vref_dip05_v vref_dip5_v\n"
     append text "print fb_set_v fb_lead_v fb_lead_half_s\n"
     append text "meas tran dropout_vreg_v find v(vreg) when v(vrect)=1.0 fall=1 from=420u\n"
     append text "print drop_rail_v drop_vreg_v dropout_vreg_v\n.endc\n.end\n"
@@ -600,9 +601,10 @@ proc blocks::ldo {dir header netlist rail code creg load} {
     set boost_start [expr {[spice::get $values boost_end_s] - $boost_time}]
     lassign [blocks::lead_fit [spice::get $values fb_lead_v] [spice::get $values fb_lead_half_s] \
         $boost_start $boost_vreg $boost_time] fb_gain fb_tau
-    set before [spice::get $values vref_before_v]
-    set dip [blocks::dip_fit [expr {$before - [spice::get $values vref_dip05_v]}] \
-        [expr {$before - [spice::get $values vref_dip5_v]}] 0.5e-6 5e-6]
+    set hold [spice::get $values vref_hold_v]
+    set dip [blocks::dip_fit [expr {$hold - [spice::get $values vref_dip05_v]}] \
+        [expr {$hold - [spice::get $values vref_dip5_v]}] 0.5e-6 5e-6]
+    dict set dip ref_hold_v [expr {[spice::get $values vref_set_v] - $hold}]
     return [dict create {*}$dip fb_ratio [expr {[spice::get $values fb_set_v] / $target}] \
         fb_gain $fb_gain fb_tau_s $fb_tau boost_a [expr {$creg * $boost_vreg / $boost_time + $load}] \
         boost_vreg_v $boost_vreg boost_slope_v_s $end_slope vreg_target_v $target \

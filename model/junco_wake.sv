@@ -32,7 +32,7 @@ module junco_wake_model (
     // block parameters, named as in the parameter file
     real cstore, creg, load_a, load_per_v;
     real ref_delay, ref_start, ref_drop, iq_pd, iq_awake, iq_reset;
-    real por_release, por_assert, por_good, por_charge, fb_ratio, fb_gain, fb_tau, ref_dip, ref_dip_share, por_delay, por_enable, por_rail, tap_gain, tap_tau;
+    real por_release, por_assert, por_good, por_charge, fb_ratio, fb_gain, fb_tau, ref_dip, ref_dip_share, ref_hold, por_delay, por_enable, por_rail, tap_gain, tap_tau;
     real hi_rise, hi_fall, hi_delay;
     real boost_a, vreg_target, fast_fraction, fast_tau, slow_tau, ldo_restart, ldo_dropout, clamp_v, clamp_s;
     real held_fraction, held_fast_tau, held_tau;
@@ -80,6 +80,7 @@ module junco_wake_model (
         fb_gain = keys.positive("fb_gain");
         fb_tau = keys.positive("fb_tau_s");
         ref_dip = keys.get("ref_dip_v");
+        ref_hold = keys.get("ref_hold_v");
         ref_dip_share = $exp(-STEP / keys.positive("ref_dip_tau_s"));
         por_delay = keys.get("por_delay_s");
         por_enable = keys.get("por_enable_s");
@@ -232,7 +233,8 @@ module junco_wake_model (
         vreg_last = vreg;
 
         // VREF
-        // The LDO's enable pulls the shared vref down, and it recovers over some microseconds.
+        // The LDO's enable pulls the shared vref down, and it recovers over some microseconds to a
+        // level that stays lower while rst is high.
         if (ldo_en === 1'b1 && ldo_on_time <= STEP) vref_error = ref_dip;
         else vref_error = vref_error * ref_dip_share;
 
@@ -256,7 +258,7 @@ module junco_wake_model (
             por_ok = 0;
         end else begin
             por_on_time = por_on_time + STEP;
-            good_charge = good_charge + (fb_level + vref_error / fb_ratio - por_good) * STEP;
+            good_charge = good_charge + (fb_level + (vref_error + (rst === 1'b1 ? ref_hold : 0.0)) / fb_ratio - por_good) * STEP;
             if (good_charge < 0.0) good_charge = 0.0;
             if (good_charge > por_charge) good_charge = por_charge;
             if (tap >= por_release && good_charge >= por_charge && vrect >= por_rail) por_state = 1;

@@ -32,7 +32,9 @@ case timing_model_known_wake {
 # A level of 0.8 V, below the release, leaves the 1.793 us above. With vref 50 mV low at the
 # enable and recovering with 1 us, fb reads 0.1 V of vreg high at first (ratio 0.5), and the
 # release comes at 2.283 us with vreg at 1.145 V. With fb leading vreg by a gain of 1.1 that decays
-# with 1 us, the release comes at 1.96 us with vreg at 1.123 V (numerical solutions).
+# with 1 us, the release comes at 1.96 us with vreg at 1.123 V (numerical solutions). A level of
+# 1.18 V is passed after ln 10 us (wake 3.403 us), and with vref 10 mV low while rst is high it
+# acts as 1.16 V, passed after ln 5 us (wake 2.709 us, vreg 1.164 V at the release).
 proc timing_good_level {level charge {changes {}}} {
     set text [spice::read_file [case_file model_timing.txt]]
     set path [file join $::timing_dir good_${level}_${charge}_[llength $changes].txt]
@@ -57,6 +59,11 @@ case timing_model_good_level {
     set figures [timing_good_level 1.15 1e-12 {ref_dip_v 0.05}]
     expect_near [spice::get $figures wake_us] 2.283 0.02 "wake with vref low"
     expect_near [spice::get $figures release_vreg_v] 1.145 0.003 "vreg at release with vref low"
+    set figures [timing_good_level 1.18 1e-12]
+    expect_near [spice::get $figures wake_us] 3.403 0.02 "wake at 1.18 V"
+    set figures [timing_good_level 1.18 1e-12 {ref_hold_v 0.01}]
+    expect_near [spice::get $figures wake_us] 2.709 0.02 "wake with vref low while rst is high"
+    expect_near [spice::get $figures release_vreg_v] 1.164 0.003 "vreg at release with vref low while rst is high"
     set figures [timing_good_level 1.15 1e-12 {fb_gain 1.1}]
     expect_near [spice::get $figures wake_us] 1.96 0.02 "wake with fb leading"
     expect_near [spice::get $figures release_vreg_v] 1.123 0.003 "vreg at release with fb leading"
@@ -81,6 +88,7 @@ case timing_model_rejects_garbled_parameters {
         no_charge [regsub -line {^por_good_vs .*$} $text {}] \
         no_lead [regsub -line {^fb_tau_s .*$} $text {}] \
         no_dip [regsub -line {^ref_dip_tau_s .*$} $text {}] \
+        no_hold [regsub -line {^ref_hold_v .*$} $text {}] \
         unfraction [regsub -line {^ldo_held_fraction .*$} $text {ldo_held_fraction 1.5}] \
         swapped [string map {"por_release_v 1.1" "por_release_v 0.8"} $text]]
     foreach {name variant} $variants {

@@ -32,7 +32,7 @@ Every parameter comes from a key and value file that `blocks::characterise DIR ?
 - Reference: ref_ok rises once the rail has stayed above the core's start level for the delay, and falls below the rail at which it was seen to drop.
 - LDO: while boost is high, creg dvreg/dt = I_boost - I_load. Otherwise vreg approaches min(V, vrect - Vdropout), and falls with the load alone above it, since the pass device only sources. V is the settled level. While rst is high vreg approaches it along the approach seen with the raised tail and the bleed, and once rst falls along the one on the normal tail. Each approach has a fast part, while the amplifier's output follows vreg through the Miller capacitor, and a slow part, while the amplifier slews the rest. Both parts are set up again from the present gap when rst changes. After an enable without boost the LDO sources nothing for its restart time, which is short because its first stage is held at its operating point through power-down. It sources nothing before the reference core runs.
 - POR: the tap of the divider, counted in vreg, follows d(tap)/dt = g dvreg/dt + (vreg - tap)/tau, because the capacitors across the divider pass a fast change with more gain than its resistors. por_ok sets at the release level and clears at the assert level or on a rail below the comparator's own limit, each after its delay, and not before the POR's start time after por_en.
-- Power-good: the LDO's feedback tap, counted in vreg, leads vreg in the same way as the POR's tap, and the LDO's enable pulls vref down by a dip that decays exponentially. From por_en on, the comparator's charge q follows dq/dt = fb + dip/ratio - Vgood, held between 0 and Q, and por_ok can set only while q = Q. A power-down clears q. Once por_ok is set it no longer depends on q.
+- Power-good: the LDO's feedback tap, counted in vreg, leads vreg in the same way as the POR's tap, and the LDO's enable pulls vref down by a dip that decays exponentially to a level that stays lower while rst is high. From por_en on, the comparator's charge q follows dq/dt = fb + dip/ratio - Vgood, held between 0 and Q, and por_ok can set only while q = Q. A power-down clears q. Once por_ok is set it no longer depends on q.
 - vreg_hi compares vreg itself with hysteresis and a delay. The delay is the one at the end of boost, where it decides how far boost charges vreg.
 
 | Key | Block run | Meaning |
@@ -44,7 +44,7 @@ Every parameter comes from a key and value file that `blocks::characterise DIR ?
 | ref_delay_s, ref_start_v, ref_drop_v, iq_pd_a | bias | rail ramps in power-down |
 | boost_a, boost_vreg_v, boost_slope_v_s, vreg_target_v, ldo_restart_s, ldo_dropout_v, iq_awake_a, por_rail_v | ldo | enable with boost until vreg_hi, 1 us power-down, falling rail |
 | ldo_held_fraction, ldo_held_fast_tau_s, ldo_held_tau_s, iq_reset_a | ldo | rst held high for 30 us after the enable |
-| ref_dip_v, ref_dip_tau_s | ldo | vref 0.5 and 5 us after the enable, against its level before |
+| ref_dip_v, ref_dip_tau_s, ref_hold_v | ldo | vref 0.5 and 5 us after the enable against its level late in the hold, and that level against the settled one |
 | fb_ratio, fb_gain, fb_tau_s | ldo | fb against vreg once settled, and fb's lead at the end of boost and its half-life |
 | ldo_fast_fraction, ldo_fast_tau_s, ldo_slow_tau_s | ldo | approach after rst falls |
 | por_tap_gain, por_tap_tau_s, por_release_v, por_assert_v, por_delay_s, por_enable_s, vreg_hi_rise_v, vreg_hi_fall_v | por | AC of the tap, vreg triangle at 13 mV/us, fast rise, 1 us power-down |
