@@ -458,6 +458,27 @@ proc blocks::lead_fit {lead_v half_s {start_s 320e-6} {rise_v 1.3} {rise_s 5e-6}
     return [list [expr {1.0 + $lead_v / ($slope * $tau * (1.0 - exp(-$rise_s / $tau)))}] $tau]
 }
 
+# Gain and time constant of a tap that leads vreg, from its lead (counted in vreg) first at first_s
+# and second at second_s after the end of a rise of rise_v in rise_s. A lead that is not positive
+# and falling by then counts as none (gain 1).
+proc blocks::late_lead_fit {first second first_s second_s rise_v rise_s} {
+    foreach value [list $first $second $first_s $second_s $rise_v $rise_s] {
+        if {![string is double -strict $value]} {
+            error "lead fit needs numbers, not '$value'"
+        }
+    }
+    if {!($second_s > $first_s) || !($first_s >= 0) || !($rise_s > 0)} {
+        error "lead fit needs rising reading times and a rise time, not $first_s, $second_s and $rise_s"
+    }
+    if {!($second > 0) || !($first > $second)} {
+        return [list 1.0 $first_s]
+    }
+    set tau [expr {($second_s - $first_s) / log($first / $second)}]
+    set at_end [expr {$first * exp($first_s / $tau)}]
+    set slope [expr {$rise_v / $rise_s}]
+    return [list [expr {1.0 + $at_end / ($slope * $tau * (1.0 - exp(-$rise_s / $tau)))}] $tau]
+}
+
 # Level and charge of the power-good comparator from two decision times, low_s at vreg low and
 # high_s at vreg high, each counted from an enable. The higher vreg must decide sooner, and the
 # level must lie below both.
@@ -487,8 +508,9 @@ proc blocks::good_fit {low low_s high high_s} {
 # draw of the reset state is the rail current over the last 5 us of the hold, less the awake draw
 # and the load. The enable pulls vref down, and its depth 0.5 and 5 us later against its level late
 # in the hold gives the model's dip. vref also sits lower while rst is high than once it has fallen.
-# fb leads vreg through the feed-forward capacitor during boost, and its lead at the end of boost
-# and the time in which that lead halves give its gain and time constant (blocks::lead_fit).
+# fb leads vreg through the feed-forward capacitor during boost. Its lead falls fast at first and
+# then slowly, and the power-good comparator decides in the slow part, so the gain and time
+# constant come from the lead 1 and 6 us after boost (blocks::late_lead_fit).
 #
 # Once rst falls the tail drops back and the approach to the settled vreg is read in the same way
 # from vreg 0.5, 10 and 20 us later. vreg creeps up for tens of microseconds after that, so it
@@ -536,9 +558,10 @@ proc blocks::ldo {dir header netlist rail code creg load} {
     append text "meas tran vref_dip05_v find v(vref) at=200.51u\nmeas tran vref_dip5_v find v(vref) at=205.01u\n"
     append text "meas tran fb_set_v avg v(fb) from=300u to=320u\n"
     append text "let fb_lead = v(fb)*target_v/fb_set_v - v(vreg)\n"
-    append text "meas tran fb_lead_v find fb_lead at=\$&boost_end_s\n"
-    append text "let fb_lead_half = fb_lead_v/2\n"
-    append text "meas tran fb_lead_half_s when fb_lead=\$&fb_lead_half fall=1 from=\$&boost_end_s\n"
+    foreach {name offset} {fb_lead1 1e-6 fb_lead6 6e-6} {
+        append text "let ${name}_s = boost_end_s + $offset\n"
+        append text "meas tran ${name}_v find fb_lead at=\$&${name}_s\n"
+    }
     append text "meas tran restart_vreg_v min v(vreg) from=$restart to=370u\n"
     append text "let restart_level = restart_vreg_v + 1e-3\n"
     append text "meas tran restart_s when v(vreg)=\$&restart_level rise=1 from=$restart\n"
@@ -548,7 +571,7 @@ proc blocks::ldo {dir header netlist rail code creg load} {
     append text "print boost_end_s boost_vreg_v target_v early_v before_v held06_v held6_v held12_v\n"
     append text "print hold_rail_a hold_vreg_v free_v ok_free_v at05_v at10_v at20_v\n"
     append text "print irail_a restart_vreg_v restart_s ok_before_v vref_hold_v vref_set_v vref_dip05_v vref_dip5_v\n"
-    append text "print fb_set_v fb_lead_v fb_lead_half_s\n"
+    append text "print fb_set_v fb_lead1_v fb_lead6_v\n"
     append text "meas tran dropout_vreg_v find v(vreg) when v(vrect)=1.0 fall=1 from=420u\n"
     append text "print drop_rail_v drop_vreg_v dropout_vreg_v\n.endc\n.end\n"
     set values [spice::run $dir ldo $text]
@@ -598,9 +621,8 @@ proc blocks::ldo {dir header netlist rail code creg load} {
     # APPROACH AFTER RESET
     set gaps [lmap key {at05_v at10_v at20_v} {expr {$target - [spice::get $values $key]}}]
     lassign [blocks::approach_fit [expr {$target - [spice::get $values free_v]}] {*}$gaps] fraction fast slow
-    set boost_start [expr {[spice::get $values boost_end_s] - $boost_time}]
-    lassign [blocks::lead_fit [spice::get $values fb_lead_v] [spice::get $values fb_lead_half_s] \
-        $boost_start $boost_vreg $boost_time] fb_gain fb_tau
+    lassign [blocks::late_lead_fit [spice::get $values fb_lead1_v] [spice::get $values fb_lead6_v] 1e-6 6e-6 \
+        $boost_vreg $boost_time] fb_gain fb_tau
     set hold [spice::get $values vref_hold_v]
     set dip [blocks::dip_fit [expr {$hold - [spice::get $values vref_dip05_v]}] \
         [expr {$hold - [spice::get $values vref_dip5_v]}] 0.5e-6 5e-6]

@@ -208,3 +208,23 @@ case dip_fit_rejects_garbled_dips {
     expect_error {blocks::dip_fit 0.02 0.01 5e-6 0.5e-6}
     expect_error {blocks::dip_fit 0.02 x 0.5e-6 5e-6}
 }
+
+# A tap with gain 1.1 and 4 us behind a rise of 1.0 V in 2 us leads by 0.1 * 0.5 V/us * 4 us *
+# (1 - exp(-0.5)) = 0.07869 V at the end, 0.06128 V 1 us later and 0.01752 V 6 us later.
+case late_lead_fit_recovers_gain_and_time {
+    set end [expr {0.1 * 0.5e6 * 4e-6 * (1.0 - exp(-0.5))}]
+    lassign [blocks::late_lead_fit [expr {$end * exp(-0.25)}] [expr {$end * exp(-1.5)}] 1e-6 6e-6 1.0 2e-6] gain tau
+    expect_near $tau 4e-6 1e-9 "time constant"
+    expect_near $gain 1.1 1e-6 "gain"
+}
+
+case late_lead_fit_without_a_lead {
+    expect {[blocks::late_lead_fit 0.01 0.02 1e-6 6e-6 1.0 2e-6] eq {1.0 1e-6}} "rising lead"
+    expect {[blocks::late_lead_fit 0.02 -0.01 1e-6 6e-6 1.0 2e-6] eq {1.0 1e-6}} "lag"
+}
+
+case late_lead_fit_rejects_garbled_leads {
+    expect_error {blocks::late_lead_fit 0.02 0.01 1e-6 6e-6 1.0 0}
+    expect_error {blocks::late_lead_fit 0.02 0.01 6e-6 1e-6 1.0 2e-6}
+    expect_error {blocks::late_lead_fit 0.02 x 1e-6 6e-6 1.0 2e-6}
+}
