@@ -5,7 +5,7 @@ wake_ctrl (rtl/wake_ctrl.sv) is combinational and runs from the rail, so it keep
 | Port | Direction | Function |
 |---|---|---|
 | pd | in | power-down pin, active high |
-| por_ok | in | POR decision, with hysteresis |
+| por_ok | in | POR decision, with hysteresis, released only once the LDO's feedback is near vref |
 | ref_ok | in | reference core current established |
 | vreg_hi | in | vreg above about 1.0 V |
 | ldo_en | out | !pd |

@@ -45,14 +45,14 @@ Every parameter comes from a key and value file that `blocks::characterise DIR ?
 | boost_a, boost_vreg_v, boost_slope_v_s, vreg_target_v, ldo_restart_s, ldo_dropout_v, iq_awake_a, por_rail_v | ldo | enable with boost until vreg_hi, 1 us power-down, falling rail |
 | ldo_held_fraction, ldo_held_fast_tau_s, ldo_held_tau_s, iq_reset_a | ldo | rst held high for 30 us after the enable |
 | ref_dip_v, ref_dip_tau_s, ref_hold_v | ldo | vref 0.5 and 5 us after the enable against its level late in the hold, and that level against the settled one |
-| fb_ratio, fb_gain, fb_tau_s | ldo | fb against vreg once settled, and fb's lead at the end of boost and its half-life |
+| fb_ratio, fb_gain, fb_tau_s | ldo | fb against vreg once settled, and fb's lead 1 and 6 us after boost |
 | ldo_fast_fraction, ldo_fast_tau_s, ldo_slow_tau_s | ldo | approach after rst falls |
 | por_tap_gain, por_tap_tau_s, por_release_v, por_assert_v, por_delay_s, por_enable_s, vreg_hi_rise_v, vreg_hi_fall_v | por | AC of the tap, vreg triangle at 13 mV/us, fast rise, 1 us power-down |
 | por_good_v, por_good_vs | por | two 1 us power-downs with rst high and vreg held at its settled level and 20 mV above |
 | vreg_hi_delay_s | ldo and por | vreg at the end of boost less the vreg_hi level, over the slope there |
 | clamp_v, clamp_s | clamp | rail fed with 10 and 100 uA in power-down |
 
-The block runs take about 85 s at one corner. In the LDO run rst is held high for 30 us after the enable, so that the held approach is seen whatever the POR decides. The approach to the settled vreg is read from vreg 0.6, 6 and 12 us after boost. The approach after rst falls is read from vreg 0.5, 10 and 20 us after the fall. In each, the slow part comes from the last two readings and the fast part from the rest. The reset draw is the rail current over the last 5 us of the hold, less the awake draw and the load.
+The block runs take about 85 s at one corner. In the LDO run rst is held high for 30 us after the enable, so that the held approach is seen whatever the POR decides. The approach to the settled vreg is read from vreg 0.6, 6 and 12 us after boost. fb's lead falls by half within about a microsecond of the end of boost and then decays over several microseconds, and the power-good comparator decides in that slow part, so the lead is fitted from its value 1 and 6 us after boost. The approach after rst falls is read from vreg 0.5, 10 and 20 us after the fall. In each, the slow part comes from the last two readings and the fast part from the rest. The reset draw is the rail current over the last 5 us of the hold, less the awake draw and the load.
 
 After boost with rst high, vreg peaks about 1.3 us later (1.125 V at tt, 1.199 V at ss_cold, 1.030 V at ff_hot) and then rings down to 1.017, 1.077 and 0.963 V, 4.5 to 7 us after boost, before it rises again over some 20 us. These figures are from probed copies of the LDO run of the wake bench at each corner (2026-12-24, schematic LDO and POR), made before the LDO's feed-forward capacitor went from 1 pF to 0.74 pF and its reset state from 100 nA and 1 uA to 40 nA and 0.2 uA, and not made again since. The model then stopped at the peak and left out the ring, because the POR released within a microsecond of the end of boost. Since the power-good comparator holds reset until vreg is near its settled level, the model follows the whole held approach instead.
 
