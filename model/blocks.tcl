@@ -10,6 +10,7 @@ namespace eval blocks {
     variable feed_low 10e-6        ;# clamp feeds, the field's few microamps to 0 dBm
     variable feed_high 100e-6
     variable bottom 0.2            ;# lowest rail of the reference's ramp (V)
+    variable good_step 0.02        ;# second power-good level above the regulated vreg (V)
 }
 
 # NUMBERS IN NETLISTS
@@ -279,12 +280,12 @@ proc blocks::storage {top nets} {
 proc blocks::circuit {header netlist rail code} {
     variable root
     set top [spice::read_file [file join $root top junco_wake.spice]]
-    set nets {vrect vreg vref ib_ldo ib_por ib_lim ref_ok}
+    set nets {vrect vreg vref ib_ldo ib_por ib_lim ref_ok fb}
     set lines [list $header $netlist [blocks::storage $top $nets] ".include [file join $root bench load.inc]"]
     lappend lines "xref vrect 0 vref ib_ldo ib_por ib_lim ref_ok reference"
     lappend lines "xlim vrect 0 vref ib_lim ref_ok limiter"
-    lappend lines "xldo vrect 0 vref ib_ldo ldo_en boost rst trim0 trim1 trim2 trim3 vreg ldo"
-    lappend lines "xpor vrect 0 vreg ib_por por_en rst por_ok rst_n vreg_hi por"
+    lappend lines "xldo vrect 0 vref ib_ldo ldo_en boost rst trim0 trim1 trim2 trim3 vreg fb ldo"
+    lappend lines "xpor vrect 0 vreg ib_por por_en rst por_ok rst_n vreg_hi vref fb por"
     lappend lines "xload vreg 0 load2u" [macro::trim_straps $code]
     lappend lines "bhalf half 0 v = $blocks::half_logic*v(vrect)"
     return [join $lines \n]
@@ -361,43 +362,57 @@ proc blocks::bias {dir header netlist rail code} {
 # lead at the end of that rise. The thresholds are read on the tap over its resistive ratio,
 # which the model follows with the same lead.
 #
-# vreg is driven up and down at 13 mV/us on a held rail with the POR enabled, after the reference
-# has settled. The crossings of por_ok and vreg_hi give the thresholds, on the tap for por_ok and
-# on vreg for vreg_hi, whose stack sits on vreg itself. A last rise at 0.26 V/us, near the boost's
-# slope, gives the POR's delay after its threshold and the lead's half-life, and a 1 us power-down
-# with vreg held at its regulated level gives the time that the POR needs to decide once enabled.
+# vreg is driven up and down at 13 mV/us on a held rail with the POR enabled and rst high, as on a
+# wake, after the reference has settled. The comparator's own output (c4) gives the release level on the tap and por_ok
+# falling the assert level on the tap. The crossings of vreg_hi give its thresholds on vreg, whose
+# stack sits on vreg itself. A last rise at 0.26 V/us, near the boost's slope, gives the
+# comparator's delay after its threshold and the lead's half-life, and a 1 us power-down with vreg
+# held at its regulated level gives the time that the comparator needs to decide once enabled.
+# Each power-down comes 19 us or more after vreg last moved, so the filter below has settled.
+#
+# The power-good comparator integrates: its output node starts at the rail after an enable and
+# falls at a rate that follows the distance of fb above vref, counted in vreg against its level.
+# fb's lead and vref's dip come from the LDO run, where the LDO is enabled as on a wake. Two power-downs of 1 us with vreg held at the
+# regulated level and 20 mV above it give two decision times, and the level and
+# the charge (in V s) follow from the two products of distance and time being equal.
 proc blocks::por {dir header netlist rail code level} {
     set text "* junco-wake POR thresholds\n[blocks::circuit $header $netlist $rail $code]\n"
     append text "vrail supply 0 pwl(0 0 1u $rail)\nrrail supply vrect 10\n"
-    append text "vdrive drive 0 dc 0 ac 1 pwl(0 0 100u 0 200u 1.3 300u 0 320u 0 325u 1.3 360u 1.3 361u $level)\n"
+    set above [expr {$level + $blocks::good_step}]
+    append text "vdrive drive 0 dc 0 ac 1 pwl(0 0 100u 0 200u 1.3 300u 0 320u 0 325u 1.3 360u 1.3 361u $level 395u $level 396u $above)\n"
     append text "rdrive drive vreg 10\n"
-    set enable "pwl(0 0 1u $rail 370u $rail 370.01u 0 371u 0 371.01u $rail)"
-    append text "[blocks::logic $rail [dict create por_en $enable rst "dc 0"]]\n"
-    append text ".save v(vreg) v(por_ok) v(vreg_hi) v(half) v(xpor.tap_assert)\n.option method=gear\n"
+    set enable "pwl(0 0 1u $rail 380u $rail 380.01u 0 381u 0 381.01u $rail 415u $rail 415.01u 0 416u 0 416.01u $rail)"
+    append text "[blocks::logic $rail [dict create por_en $enable rst "dc $rail"]]\n"
+    append text ".save v(vreg) v(por_ok) v(vreg_hi) v(half) v(xpor.tap_assert) v(xpor.c4)\n.option method=gear\n"
     append text ".control\nac dec 20 0.5 200meg\n"
     append text "meas ac tap_low find vm(xpor.tap_assert) at=1\nmeas ac tap_high find vm(xpor.tap_assert) at=100meg\n"
     append text "set ratio = \"\$&tap_low\"\n"
-    append text "tran 20n 420u uic\n"
+    append text "tran 20n 440u uic\n"
     append text "let level = v(xpor.tap_assert)/\$ratio\n"
     append text "let lead = level - v(vreg)\n"
     append text "meas tran lead_v find lead at=325u\n"
     append text "let lead_half = lead_v/2\n"
     append text "meas tran lead_half_s when lead=\$&lead_half fall=1 from=325u\n"
-    foreach {name node edge from} {release por_ok rise 100u assert por_ok fall 200u} {
+    foreach {name node edge from} {release xpor.c4 rise 100u assert por_ok fall 200u} {
         append text "meas tran ${name}_v find level when v($node)=v(half) $edge=1 from=$from\n"
     }
     foreach {name node edge from} {hi_rise vreg_hi rise 100u hi_fall vreg_hi fall 200u} {
         append text "meas tran ${name}_v find v(vreg) when v($node)=v(half) $edge=1 from=$from\n"
     }
-    foreach {name node signal threshold} {release por_ok level release_v} {
+    foreach {name node signal threshold} {release xpor.c4 level release_v} {
         append text "meas tran ${name}_cross_s when $signal=\$&$threshold rise=1 from=320u\n"
         append text "meas tran ${name}_out_s when v($node)=v(half) rise=1 from=320u\n"
         append text "let ${name}_delay_s = ${name}_out_s - ${name}_cross_s\n"
     }
-    append text "meas tran enable_s when v(por_ok)=v(half) rise=1 from=371u\n"
-    append text "let enable_delay_s = enable_s - 371.01u\n"
+    append text "meas tran enable_s when v(xpor.c4)=v(half) rise=1 from=381u\n"
+    append text "let enable_delay_s = enable_s - 381.01u\n"
+    append text "meas tran good_at_s when v(por_ok)=v(half) rise=1 from=381u\n"
+    append text "meas tran good_above_s when v(por_ok)=v(half) rise=1 from=416u\n"
+    append text "let good_at_delay_s = good_at_s - 381.01u\n"
+    append text "let good_above_delay_s = good_above_s - 416.01u\n"
     append text "print tap_low tap_high lead_v lead_half_s\n"
-    append text "print release_v assert_v hi_rise_v hi_fall_v release_delay_s enable_delay_s\n.endc\n.end\n"
+    append text "print release_v assert_v hi_rise_v hi_fall_v release_delay_s enable_delay_s\n"
+    append text "print good_at_delay_s good_above_delay_s\n.endc\n.end\n"
     set values [spice::run $dir por $text]
     set low [spice::get $values tap_low]
     set high [spice::get $values tap_high]
@@ -407,9 +422,7 @@ proc blocks::por {dir header netlist rail code level} {
     if {[spice::get $values lead_v] <= 0} {
         error "the POR tap does not lead vreg on a fast rise"
     }
-    set tau [expr {([spice::get $values lead_half_s] - 325e-6) / log(2.0)}]
-    set slope [expr {1.3 / 5e-6}]
-    set gain [expr {1.0 + [spice::get $values lead_v] / ($slope * $tau * (1.0 - exp(-5e-6 / $tau)))}]
+    lassign [blocks::lead_fit [spice::get $values lead_v] [spice::get $values lead_half_s]] gain tau
     set keys [dict create por_tap_gain $gain por_tap_tau_s $tau \
         por_release_v [spice::get $values release_v] por_assert_v [spice::get $values assert_v] \
         vreg_hi_rise_v [spice::get $values hi_rise_v] vreg_hi_fall_v [spice::get $values hi_fall_v] \
@@ -417,12 +430,69 @@ proc blocks::por {dir header netlist rail code level} {
     if {[dict get $keys por_release_v] <= [dict get $keys por_assert_v]} {
         error "the POR releases at [dict get $keys por_release_v] V, not above its assert level [dict get $keys por_assert_v] V"
     }
+    set keys [dict merge $keys [blocks::good_fit $level [spice::get $values good_at_delay_s] \
+        $above [spice::get $values good_above_delay_s]]]
     foreach key {por_delay_s por_enable_s} {
         if {[dict get $keys $key] < 0} {
             error "$key is negative: the output rose before its threshold was reached"
         }
     }
     return $keys
+}
+
+# Gain and time constant of a divider tap that leads vreg, from its lead (counted in vreg) at the end
+# of a rise of rise_v in rise_s and the time at which that lead has halved, both from the rise's
+# start at start_s.
+proc blocks::lead_fit {lead_v half_s {start_s 320e-6} {rise_v 1.3} {rise_s 5e-6}} {
+    foreach value [list $lead_v $half_s $start_s $rise_v $rise_s] {
+        if {![string is double -strict $value]} {
+            error "lead fit needs numbers, not '$value'"
+        }
+    }
+    set end_s [expr {$start_s + $rise_s}]
+    if {!($lead_v > 0) || !($half_s > $end_s)} {
+        error "a lead of $lead_v V halving at $half_s s is not a decaying lead after $end_s s"
+    }
+    set tau [expr {($half_s - $end_s) / log(2.0)}]
+    set slope [expr {$rise_v / $rise_s}]
+    return [list [expr {1.0 + $lead_v / ($slope * $tau * (1.0 - exp(-$rise_s / $tau)))}] $tau]
+}
+
+# Gain and time constant of a tap that leads vreg, from its lead (counted in vreg) first at first_s
+# and second at second_s after the end of a rise of rise_v in rise_s. A lead that is not positive
+# and falling by then counts as none (gain 1).
+proc blocks::late_lead_fit {first second first_s second_s rise_v rise_s} {
+    foreach value [list $first $second $first_s $second_s $rise_v $rise_s] {
+        if {![string is double -strict $value]} {
+            error "lead fit needs numbers, not '$value'"
+        }
+    }
+    if {!($second_s > $first_s) || !($first_s >= 0) || !($rise_s > 0)} {
+        error "lead fit needs rising reading times and a rise time, not $first_s, $second_s and $rise_s"
+    }
+    if {!($second > 0) || !($first > $second)} {
+        return [list 1.0 $first_s]
+    }
+    set tau [expr {($second_s - $first_s) / log($first / $second)}]
+    set at_end [expr {$first * exp($first_s / $tau)}]
+    set slope [expr {$rise_v / $rise_s}]
+    return [list [expr {1.0 + $at_end / ($slope * $tau * (1.0 - exp(-$rise_s / $tau)))}] $tau]
+}
+
+# Level and charge of the power-good comparator from two decision times, low_s at vreg low and
+# high_s at vreg high, each counted from an enable. The higher vreg must decide sooner, and the
+# level must lie below both.
+proc blocks::good_fit {low low_s high high_s} {
+    foreach value [list $low $low_s $high $high_s] {
+        if {![string is double -strict $value]} {
+            error "power-good fit needs numbers, not '$value'"
+        }
+    }
+    if {!($high > $low) || !($low_s > $high_s) || !($high_s > 0)} {
+        error "power-good decisions of $low_s s at $low V and $high_s s at $high V do not fall as vreg rises"
+    }
+    set level [expr {($low_s * $low - $high_s * $high) / ($low_s - $high_s)}]
+    return [dict create por_good_v $level por_good_vs [expr {$high_s * ($high - $level)}]]
 }
 
 # LDO
@@ -432,11 +502,15 @@ proc blocks::por {dir header netlist rail code level} {
 #
 # rst is held high until 230 us whatever the POR says, and follows por_ok after that. While rst is
 # high the amplifier runs on its raised tail and vreg carries the bleed. After boost, vreg first
-# jumps as the amplifier's output follows vreg through the Miller capacitor, rises to a peak about
-# a microsecond later, and then rings down and back over some 20 us. The model takes the rise to
-# the first peak as the held approach (blocks::approach_fit from vreg 0.1, 0.3 and 0.6 us after
-# boost), because the POR decides within it. The extra draw of the reset state is the rail
-# current over the last 5 us of the hold, less the awake draw and the load.
+# jumps as the amplifier's output follows vreg through the Miller capacitor and then approaches the
+# settled level, which the POR's power-good comparator waits for. The model takes that approach
+# from vreg 0.6, 6 and 12 us after boost (blocks::approach_fit toward the settled vreg). The extra
+# draw of the reset state is the rail current over the last 5 us of the hold, less the awake draw
+# and the load. The enable pulls vref down, and its depth 0.5 and 5 us later against its level late
+# in the hold gives the model's dip. vref also sits lower while rst is high than once it has fallen.
+# fb leads vreg through the feed-forward capacitor during boost. Its lead falls fast at first and
+# then slowly, and the power-good comparator decides in the slow part, so the gain and time
+# constant come from the lead 1 and 6 us after boost (blocks::late_lead_fit).
 #
 # Once rst falls the tail drops back and the approach to the settled vreg is read in the same way
 # from vreg 0.5, 10 and 20 us later. vreg creeps up for tens of microseconds after that, so it
@@ -462,17 +536,16 @@ proc blocks::ldo {dir header netlist rail code creg load} {
     append text "vhold free 0 pwl(0 0 230u 0 230.01u 1)\n"
     append text "brst rst_drive 0 v = $rail-v(ldo_en)*v(free)*(0.5+0.5*tanh((v(por_ok)-v(half))/20m))\n"
     append text "rrst rst_drive rst 1\n"
-    append text ".save v(vreg) v(boost) v(half) v(vrect) v(por_ok) i(vrail)\n.option method=gear\n"
+    append text ".save v(vreg) v(boost) v(half) v(vrect) v(por_ok) v(vref) v(fb) i(vrail)\n.option method=gear\n"
     append text ".control\ntran 20n $droop_end uic\n"
     append text "meas tran boost_end_s when v(boost)=v(half) fall=1 from=$start\n"
     append text "meas tran boost_vreg_v find v(vreg) at=\$&boost_end_s\n"
     append text "meas tran target_v avg v(vreg) from=300u to=320u\n"
     append text "meas tran early_v avg v(vreg) from=280u to=300u\n"
-    foreach {name offset} {before -0.2e-6 held01 0.1e-6 held03 0.3e-6 held06 0.6e-6 peak 3e-6} {
+    foreach {name offset} {before -0.2e-6 held06 0.6e-6 held6 6e-6 held12 12e-6} {
         append text "let ${name}_s = boost_end_s + $offset\n"
         append text "meas tran ${name}_v find v(vreg) at=\$&${name}_s\n"
     }
-    append text "meas tran held_v max v(vreg) from=\$&boost_end_s to=\$&peak_s\n"
     append text "meas tran hold_rail_a avg i(vrail) from=225u to=230u\n"
     append text "meas tran hold_vreg_v avg v(vreg) from=225u to=230u\n"
     append text "meas tran free_v find v(vreg) at=230.01u\n"
@@ -481,15 +554,24 @@ proc blocks::ldo {dir header netlist rail code creg load} {
         append text "meas tran ${name}_v find v(vreg) at=$time\n"
     }
     append text "meas tran irail_a avg i(vrail) from=300u to=320u\n"
+    append text "meas tran vref_hold_v avg v(vref) from=225u to=230u\nmeas tran vref_set_v avg v(vref) from=300u to=320u\n"
+    append text "meas tran vref_dip05_v find v(vref) at=200.51u\nmeas tran vref_dip5_v find v(vref) at=205.01u\n"
+    append text "meas tran fb_set_v avg v(fb) from=300u to=320u\n"
+    append text "let fb_lead = v(fb)*target_v/fb_set_v - v(vreg)\n"
+    foreach {name offset} {fb_lead1 1e-6 fb_lead6 6e-6} {
+        append text "let ${name}_s = boost_end_s + $offset\n"
+        append text "meas tran ${name}_v find fb_lead at=\$&${name}_s\n"
+    }
     append text "meas tran restart_vreg_v min v(vreg) from=$restart to=370u\n"
     append text "let restart_level = restart_vreg_v + 1e-3\n"
     append text "meas tran restart_s when v(vreg)=\$&restart_level rise=1 from=$restart\n"
     append text "meas tran ok_before_v find v(por_ok) at=415u\n"
     append text "meas tran drop_rail_v find v(vrect) when v(por_ok)=v(half) fall=1 from=420u\n"
     append text "meas tran drop_vreg_v find v(vreg) when v(por_ok)=v(half) fall=1 from=420u\n"
-    append text "print boost_end_s boost_vreg_v target_v early_v before_v held01_v held03_v held06_v held_v\n"
+    append text "print boost_end_s boost_vreg_v target_v early_v before_v held06_v held6_v held12_v\n"
     append text "print hold_rail_a hold_vreg_v free_v ok_free_v at05_v at10_v at20_v\n"
-    append text "print irail_a restart_vreg_v restart_s ok_before_v\n"
+    append text "print irail_a restart_vreg_v restart_s ok_before_v vref_hold_v vref_set_v vref_dip05_v vref_dip5_v\n"
+    append text "print fb_set_v fb_lead1_v fb_lead6_v\n"
     append text "meas tran dropout_vreg_v find v(vreg) when v(vrect)=1.0 fall=1 from=420u\n"
     append text "print drop_rail_v drop_vreg_v dropout_vreg_v\n.endc\n.end\n"
     set values [spice::run $dir ldo $text]
@@ -528,9 +610,8 @@ proc blocks::ldo {dir header netlist rail code creg load} {
     }
 
     # HELD APPROACH AND RESET DRAW
-    set held [spice::get $values held_v]
-    set gaps [lmap key {held01_v held03_v held06_v} {expr {$held - [spice::get $values $key]}}]
-    lassign [blocks::approach_fit [expr {$held - $boost_vreg}] {*}$gaps 0.1e-6 0.3e-6 0.6e-6] \
+    set gaps [lmap key {held06_v held6_v held12_v} {expr {$target - [spice::get $values $key]}}]
+    lassign [blocks::approach_fit [expr {$target - $boost_vreg}] {*}$gaps 0.6e-6 6e-6 12e-6] \
         held_fraction held_fast held_slow
     set load_current [expr {$load * tanh($blocks::load_per_v * $target)}]
     set awake [expr {-[spice::get $values irail_a] - $load_current}]
@@ -540,14 +621,43 @@ proc blocks::ldo {dir header netlist rail code creg load} {
     # APPROACH AFTER RESET
     set gaps [lmap key {at05_v at10_v at20_v} {expr {$target - [spice::get $values $key]}}]
     lassign [blocks::approach_fit [expr {$target - [spice::get $values free_v]}] {*}$gaps] fraction fast slow
-    return [dict create boost_a [expr {$creg * $boost_vreg / $boost_time + $load}] \
+    lassign [blocks::late_lead_fit [spice::get $values fb_lead1_v] [spice::get $values fb_lead6_v] 1e-6 6e-6 \
+        $boost_vreg $boost_time] fb_gain fb_tau
+    set hold [spice::get $values vref_hold_v]
+    set dip [blocks::dip_fit [expr {$hold - [spice::get $values vref_dip05_v]}] \
+        [expr {$hold - [spice::get $values vref_dip5_v]}] 0.5e-6 5e-6]
+    dict set dip ref_hold_v [expr {[spice::get $values vref_set_v] - $hold}]
+    return [dict create {*}$dip fb_ratio [expr {[spice::get $values fb_set_v] / $target}] \
+        fb_gain $fb_gain fb_tau_s $fb_tau boost_a [expr {$creg * $boost_vreg / $boost_time + $load}] \
         boost_vreg_v $boost_vreg boost_slope_v_s $end_slope vreg_target_v $target \
-        ldo_held_v $held ldo_held_fraction $held_fraction ldo_held_fast_tau_s $held_fast \
+        ldo_held_fraction $held_fraction ldo_held_fast_tau_s $held_fast \
         ldo_held_tau_s $held_slow iq_reset_a $reset_draw \
         ldo_fast_fraction $fraction ldo_fast_tau_s $fast ldo_slow_tau_s $slow \
         ldo_restart_s [expr {[spice::get $values restart_s] - $restart}] \
         iq_awake_a $awake \
         por_rail_v [spice::get $values drop_rail_v] ldo_dropout_v $dropout]
+}
+
+# The dip of vref after the LDO's enable, as one exponential through its depth first at first_s and
+# second at second_s after the enable. Returns the depth at the enable and the time constant. A dip
+# under 1 mV at the first reading counts as none, and one that does not recover fails.
+proc blocks::dip_fit {first second first_s second_s} {
+    foreach value [list $first $second $first_s $second_s] {
+        if {![string is double -strict $value]} {
+            error "dip fit needs numbers, not '$value'"
+        }
+    }
+    if {!($first_s > 0) || !($second_s > $first_s)} {
+        error "dip fit needs rising reading times, not $first_s and $second_s"
+    }
+    if {$first < 1e-3} {
+        return [dict create ref_dip_v 0.0 ref_dip_tau_s $first_s]
+    }
+    if {$second >= $first} {
+        error "vref does not recover after the enable: $first V then $second V low"
+    }
+    set tau [expr {$second <= 1e-4 ? $first_s : ($second_s - $first_s) / log($first / $second)}]
+    return [dict create ref_dip_v [expr {$first * exp($first_s / $tau)}] ref_dip_tau_s $tau]
 }
 
 # Two exponentials through the gaps to a level: delta at the start and first, second, third at

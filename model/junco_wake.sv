@@ -9,7 +9,7 @@ module junco_wake_model (
     input  logic boost,      // from wake_ctrl
     input  logic rst,        // from wake_ctrl
     output logic ref_ok,     // reference core current established
-    output logic por_ok,     // POR decision, with hysteresis
+    output logic por_ok,     // POR decision, with hysteresis, released once vreg is also good
     output logic vreg_hi,    // vreg above the vreg_hi threshold
     output logic rst_n       // low whenever rst is high or vreg has collapsed
 );
@@ -32,10 +32,10 @@ module junco_wake_model (
     // block parameters, named as in the parameter file
     real cstore, creg, load_a, load_per_v;
     real ref_delay, ref_start, ref_drop, iq_pd, iq_awake, iq_reset;
-    real por_release, por_assert, por_delay, por_enable, por_rail, tap_gain, tap_tau;
+    real por_release, por_assert, por_good, por_charge, fb_ratio, fb_gain, fb_tau, ref_dip, ref_dip_share, ref_hold, por_delay, por_enable, por_rail, tap_gain, tap_tau;
     real hi_rise, hi_fall, hi_delay;
     real boost_a, vreg_target, fast_fraction, fast_tau, slow_tau, ldo_restart, ldo_dropout, clamp_v, clamp_s;
-    real held_level, held_fraction, held_fast_tau, held_tau;
+    real held_fraction, held_fast_tau, held_tau;
     real fast_share, slow_share, held_fast_share, held_share;  // part of each gap closed in one step
 
     real rail_current[0:RAIL_POINTS - 1];  // multiplier output at each rail, carrier on
@@ -74,6 +74,14 @@ module junco_wake_model (
         iq_reset = keys.get("iq_reset_a");
         por_release = keys.positive("por_release_v");
         por_assert = keys.positive("por_assert_v");
+        por_good = keys.positive("por_good_v");
+        por_charge = keys.positive("por_good_vs");
+        fb_ratio = keys.positive("fb_ratio");
+        fb_gain = keys.positive("fb_gain");
+        fb_tau = keys.positive("fb_tau_s");
+        ref_dip = keys.get("ref_dip_v");
+        ref_hold = keys.get("ref_hold_v");
+        ref_dip_share = $exp(-STEP / keys.positive("ref_dip_tau_s"));
         por_delay = keys.get("por_delay_s");
         por_enable = keys.get("por_enable_s");
         por_rail = keys.positive("por_rail_v");
@@ -87,7 +95,6 @@ module junco_wake_model (
         fast_fraction = keys.get("ldo_fast_fraction");
         fast_tau = keys.positive("ldo_fast_tau_s");
         slow_tau = keys.positive("ldo_slow_tau_s");
-        held_level = keys.positive("ldo_held_v");
         held_fraction = keys.get("ldo_held_fraction");
         held_fast_tau = keys.positive("ldo_held_fast_tau_s");
         held_tau = keys.positive("ldo_held_tau_s");
@@ -114,8 +121,8 @@ module junco_wake_model (
     end
 
     // STATE
-    real reference_time, por_time, por_on_time, hi_time, ldo_on_time;
-    real carrier, draw, clamp, supply, load, goal, level, step, tap, fast_gap, vreg_last;
+    real reference_time, por_time, por_on_time, hi_time, ldo_on_time, good_charge, fb_level, vref_error;
+    real carrier, draw, clamp, supply, load, goal, step, tap, fast_gap, vreg_last;
     real fraction, quick_share, settle_share, quick_step;
     bit por_state, hi_state, restarted, regulating, held, was_held;
 
@@ -125,6 +132,9 @@ module junco_wake_model (
         reference_time = 0.0;
         por_time = 0.0;
         por_on_time = 0.0;
+        good_charge = 0.0;
+        fb_level = 0.0;
+        vref_error = 0.0;
         hi_time = 0.0;
         tap = 0.0;
         vreg_last = 0.0;
@@ -180,13 +190,12 @@ module junco_wake_model (
             supply = boost_a;
             regulating = 0;
         end else begin
-            // While rst is high the raised tail carries vreg to the first peak of its loop, the held
-            // level. Once rst falls it approaches the settled level on the normal tail. Each gap
-            // closes in a fast and a slow part; the fast one is set up as regulation starts or rst
-            // changes, and whatever the goal does later falls to the slow one.
+            // While rst is high the raised tail carries vreg toward the settled level along its own
+            // approach, and once rst falls the normal tail takes over. Each gap closes in a fast
+            // and a slow part; the fast one is set up as regulation starts or rst changes, and
+            // whatever the goal does later falls to the slow one.
             held = rst === 1'b1;
-            level = held ? held_level : vreg_target;
-            goal = level < vrect - ldo_dropout ? level : vrect - ldo_dropout;
+            goal = vreg_target < vrect - ldo_dropout ? vreg_target : vrect - ldo_dropout;
             fraction = held ? held_fraction : fast_fraction;
             quick_share = held ? held_fast_share : fast_share;
             settle_share = held ? held_share : slow_share;
@@ -217,9 +226,17 @@ module junco_wake_model (
         // POR TAP
         // The divider's capacitors pass a fast change of vreg with more gain than its resistors,
         // so the tap, counted in vreg, leads vreg and settles back to it.
-        // The change is read from vreg itself, so that a bench may drive vreg.
+        // The change is read from vreg itself, so that a bench may drive vreg. The LDO's feedback
+        // tap, which the power-good comparator reads, leads vreg in the same way.
         tap = tap + tap_gain * (vreg - vreg_last) + (vreg - tap) * STEP / tap_tau;
+        fb_level = fb_level + fb_gain * (vreg - vreg_last) + (vreg - fb_level) * STEP / fb_tau;
         vreg_last = vreg;
+
+        // VREF
+        // The LDO's enable pulls the shared vref down, and it recovers over some microseconds to a
+        // level that stays lower while rst is high.
+        if (ldo_en === 1'b1 && ldo_on_time <= STEP) vref_error = ref_dip;
+        else vref_error = vref_error * ref_dip_share;
 
         // REFERENCE
         if (vrect >= ref_start) reference_time = reference_time + STEP;
@@ -229,15 +246,22 @@ module junco_wake_model (
         // POR AND VREG_HI
         // Each comparator has hysteresis, and its output follows once it has held for its delay.
         // The POR needs its own start time after an enable, and drops its decision on a rail too
-        // low for its comparator whatever vreg is.
+        // low for its comparator whatever vreg is. It releases only once the power-good comparator
+        // also reports, whose output node integrates the distance of fb above vref from the enable
+        // on, counted in vreg against its level, and cannot rise above the rail. Its latch then
+        // ignores it until the POR asserts.
         if (por_en !== 1'b1) begin
             por_state = 0;
             por_time = 0.0;
             por_on_time = 0.0;
+            good_charge = 0.0;
             por_ok = 0;
         end else begin
             por_on_time = por_on_time + STEP;
-            if (tap >= por_release && vrect >= por_rail) por_state = 1;
+            good_charge = good_charge + (fb_level + (vref_error + (rst === 1'b1 ? ref_hold : 0.0)) / fb_ratio - por_good) * STEP;
+            if (good_charge < 0.0) good_charge = 0.0;
+            if (good_charge > por_charge) good_charge = por_charge;
+            if (tap >= por_release && good_charge >= por_charge && vrect >= por_rail) por_state = 1;
             else if (tap < por_assert || vrect < por_rail) por_state = 0;
             por_time = (por_state != por_ok) ? por_time + STEP : 0.0;
             if (por_time >= por_delay && (!por_state || por_on_time >= por_enable)) begin

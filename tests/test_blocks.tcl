@@ -160,3 +160,71 @@ case approach_fit_rejects_garbled_gaps {
     expect_error {blocks::approach_fit 0.2 {} 0.01 0.001}
     expect_error {blocks::approach_fit 0.2 0.1 0.0l 0.001}
 }
+
+# POWER-GOOD FIT
+# A level of 1.15 V and a charge of 0.3 V us decide in 10 us at 1.18 V and in 6 us at 1.20 V.
+case good_fit_recovers_level_and_charge {
+    set keys [blocks::good_fit 1.18 10e-6 1.20 6e-6]
+    expect_near [dict get $keys por_good_v] 1.15 1e-9 "level"
+    expect_near [dict get $keys por_good_vs] 0.3e-6 1e-15 "charge"
+}
+
+case good_fit_rejects_garbled_decisions {
+    expect_error {blocks::good_fit 1.20 6e-6 1.18 10e-6}
+    expect_error {blocks::good_fit 1.18 6e-6 1.20 10e-6}
+    expect_error {blocks::good_fit 1.18 10e-6 1.20 0}
+    expect_error {blocks::good_fit 1.18 10u 1.20 6e-6}
+    expect_error {blocks::good_fit 1.18 {} 1.20 6e-6}
+}
+
+# LEAD AND DIP FITS
+# A tap with gain 1.1 and 10 us behind a rise of 1.3 V in 5 us leads by 0.1 * 0.26 V/us * 10 us *
+# (1 - exp(-0.5)) = 0.1023 V at the end, and halves 6.93 us later.
+case lead_fit_recovers_gain_and_time {
+    lassign [blocks::lead_fit 0.10230 [expr {325e-6 + 10e-6 * log(2.0)}]] gain tau
+    expect_near $tau 10e-6 1e-9 "time constant"
+    expect_near $gain 1.1 1e-3 "gain"
+}
+
+case lead_fit_rejects_garbled_leads {
+    expect_error {blocks::lead_fit -0.01 330e-6}
+    expect_error {blocks::lead_fit 0.1 324e-6}
+    expect_error {blocks::lead_fit 0.1 {}}
+}
+
+# A dip of 50 mV recovering with 3 us is 42.3 mV deep after 0.5 us and 11.9 mV after 5 us.
+case dip_fit_recovers_depth_and_time {
+    set first [expr {0.05 * exp(-0.5 / 3.0)}]
+    set second [expr {0.05 * exp(-5.0 / 3.0)}]
+    set dip [blocks::dip_fit $first $second 0.5e-6 5e-6]
+    expect_near [dict get $dip ref_dip_v] 0.05 1e-6 "depth"
+    expect_near [dict get $dip ref_dip_tau_s] 3e-6 1e-9 "time constant"
+    set dip [blocks::dip_fit 0.0002 0.0001 0.5e-6 5e-6]
+    expect {[dict get $dip ref_dip_v] == 0.0} "no dip"
+}
+
+case dip_fit_rejects_garbled_dips {
+    expect_error {blocks::dip_fit 0.01 0.02 0.5e-6 5e-6}
+    expect_error {blocks::dip_fit 0.02 0.01 5e-6 0.5e-6}
+    expect_error {blocks::dip_fit 0.02 x 0.5e-6 5e-6}
+}
+
+# A tap with gain 1.1 and 4 us behind a rise of 1.0 V in 2 us leads by 0.1 * 0.5 V/us * 4 us *
+# (1 - exp(-0.5)) = 0.07869 V at the end, 0.06128 V 1 us later and 0.01752 V 6 us later.
+case late_lead_fit_recovers_gain_and_time {
+    set end [expr {0.1 * 0.5e6 * 4e-6 * (1.0 - exp(-0.5))}]
+    lassign [blocks::late_lead_fit [expr {$end * exp(-0.25)}] [expr {$end * exp(-1.5)}] 1e-6 6e-6 1.0 2e-6] gain tau
+    expect_near $tau 4e-6 1e-9 "time constant"
+    expect_near $gain 1.1 1e-6 "gain"
+}
+
+case late_lead_fit_without_a_lead {
+    expect {[blocks::late_lead_fit 0.01 0.02 1e-6 6e-6 1.0 2e-6] eq {1.0 1e-6}} "rising lead"
+    expect {[blocks::late_lead_fit 0.02 -0.01 1e-6 6e-6 1.0 2e-6] eq {1.0 1e-6}} "lag"
+}
+
+case late_lead_fit_rejects_garbled_leads {
+    expect_error {blocks::late_lead_fit 0.02 0.01 1e-6 6e-6 1.0 0}
+    expect_error {blocks::late_lead_fit 0.02 0.01 6e-6 1e-6 1.0 2e-6}
+    expect_error {blocks::late_lead_fit 0.02 x 1e-6 6e-6 1.0 2e-6}
+}

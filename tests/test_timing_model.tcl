@@ -24,19 +24,49 @@ case timing_model_known_wake {
     expect_near [spice::get $figures assert_vreg_v] 1.0 0.005 "vreg at the rail's reset"
 }
 
-# HELD LEVEL
-# The same wake with the held level at 1.15 V: vreg approaches it with 1 us while rst is high and
-# passes 1.1 V after ln 3 us, so the wake takes 2.199 us and vreg is 1.105 V at the release.
-# Swapped held and settled levels would give the 1.793 us above.
-case timing_model_held_level {
+# POWER-GOOD LEVEL
+# The same wake with the power-good level at 1.15 V, above the 1.1 V release, and almost no charge:
+# vreg passes the level after ln 4 us, so the wake takes 2.486 us and vreg is 1.155 V at the
+# release. With a charge of 0.01 V us the comparator decides 0.707 us later (x - 1 + exp(-x) = 0.2
+# in units of the 1 us approach), so the wake takes 3.193 us and vreg is 1.178 V at the release.
+# A level of 0.8 V, below the release, leaves the 1.793 us above. With vref 50 mV low at the
+# enable and recovering with 1 us, fb reads 0.1 V of vreg high at first (ratio 0.5), and the
+# release comes at 2.283 us with vreg at 1.145 V. With fb leading vreg by a gain of 1.1 that decays
+# with 1 us, the release comes at 1.96 us with vreg at 1.123 V (numerical solutions). A level of
+# 1.18 V is passed after ln 10 us (wake 3.403 us), and with vref 10 mV low while rst is high it
+# acts as 1.16 V, passed after ln 5 us (wake 2.709 us, vreg 1.164 V at the release).
+proc timing_good_level {level charge {changes {}}} {
     set text [spice::read_file [case_file model_timing.txt]]
-    set held [file join $::timing_dir held.txt]
-    set handle [open $held w]
-    puts $handle [regsub -line {^ldo_held_v .*$} $text {ldo_held_v 1.15}]
+    set path [file join $::timing_dir good_${level}_${charge}_[llength $changes].txt]
+    set text [regsub -line {^por_good_v .*$} $text "por_good_v $level"]
+    foreach {key value} $changes {
+        set text [regsub -line "^$key .*\$" $text "$key $value"]
+    }
+    set handle [open $path w]
+    puts $handle [regsub -line {^por_good_vs .*$} $text "por_good_vs $charge"]
     close $handle
-    set figures [spice::figures [exec vvp -n $::timing_image +params=$held +rail_v=1.5]]
-    expect_near [spice::get $figures wake_us] 2.199 0.02 "wake"
-    expect_near [spice::get $figures release_vreg_v] 1.105 0.005 "vreg at release"
+    return [spice::figures [exec vvp -n $::timing_image +params=$path +rail_v=1.5]]
+}
+case timing_model_good_level {
+    set figures [timing_good_level 1.15 1e-12]
+    expect_near [spice::get $figures wake_us] 2.486 0.02 "wake"
+    expect_near [spice::get $figures release_vreg_v] 1.155 0.005 "vreg at release"
+    set figures [timing_good_level 1.15 1e-8]
+    expect_near [spice::get $figures wake_us] 3.193 0.02 "wake with charge"
+    expect_near [spice::get $figures release_vreg_v] 1.178 0.003 "vreg at release with charge"
+    set figures [timing_good_level 0.8 1e-12]
+    expect_near [spice::get $figures wake_us] 1.793 0.02 "wake below the release"
+    set figures [timing_good_level 1.15 1e-12 {ref_dip_v 0.05}]
+    expect_near [spice::get $figures wake_us] 2.283 0.02 "wake with vref low"
+    expect_near [spice::get $figures release_vreg_v] 1.145 0.003 "vreg at release with vref low"
+    set figures [timing_good_level 1.18 1e-12]
+    expect_near [spice::get $figures wake_us] 3.403 0.02 "wake at 1.18 V"
+    set figures [timing_good_level 1.18 1e-12 {ref_hold_v 0.01}]
+    expect_near [spice::get $figures wake_us] 2.709 0.02 "wake with vref low while rst is high"
+    expect_near [spice::get $figures release_vreg_v] 1.164 0.003 "vreg at release with vref low while rst is high"
+    set figures [timing_good_level 1.15 1e-12 {fb_gain 1.1}]
+    expect_near [spice::get $figures wake_us] 1.96 0.02 "wake with fb leading"
+    expect_near [spice::get $figures release_vreg_v] 1.123 0.003 "vreg at release with fb leading"
 }
 
 # A copy of the parameter file with one change, which the model must refuse.
@@ -54,6 +84,11 @@ case timing_model_rejects_garbled_parameters {
         missing_key [regsub -line {^boost_a .*$} $text {}] \
         garbled [regsub -line {^ldo_slow_tau_s .*$} $text {ldo_slow_tau_s 1u}] \
         no_held [regsub -line {^ldo_held_tau_s .*$} $text {}] \
+        no_good [regsub -line {^por_good_v .*$} $text {}] \
+        no_charge [regsub -line {^por_good_vs .*$} $text {}] \
+        no_lead [regsub -line {^fb_tau_s .*$} $text {}] \
+        no_dip [regsub -line {^ref_dip_tau_s .*$} $text {}] \
+        no_hold [regsub -line {^ref_hold_v .*$} $text {}] \
         unfraction [regsub -line {^ldo_held_fraction .*$} $text {ldo_held_fraction 1.5}] \
         swapped [string map {"por_release_v 1.1" "por_release_v 0.8"} $text]]
     foreach {name variant} $variants {
