@@ -113,6 +113,19 @@ while {[llength $levels]} {
     }
 }
 
+# STARVED RAIL
+# Where even the floor takes more current than the multiplier gives, no level from the floor up
+# settles, and the macro is not alive at this power.
+if {[figures::starved $points $level_floor]} {
+    puts "starved = 1"
+    puts "starved_below_v = $level_floor"
+    if {$mode ne "awake"} {
+        error "the rail is starved below $level_floor V with the macro powered down"
+    }
+    puts "alive = 0"
+    exit 0
+}
+
 # JUDGED RUN
 # The aimed level is held with the carrier on and then released. The held current there shows
 # how far the level is from the settled one. A level that misses is moved, on the line through

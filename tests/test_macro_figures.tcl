@@ -122,10 +122,37 @@ case next_level_kept_at_the_floor {
     expect_near [figures::next_level {{0.95 -3e-6} {1.25 -5e-6}} 0.3 0.8 1.95] 0.8 1e-9
     expect {[figures::next_level {{0.8 -2e-6} {1.1 -3e-6} {1.4 -4e-6}} 0.3 0.8 1.95] eq {}}
 }
+case next_level_starved_and_rising {
+    # Both negative and rising with the rail, as where the multiplier fades: a span further down.
+    expect_near [figures::next_level {{1.35 -2e-6} {1.65 -1e-6}} 0.3 0.8 1.95] 1.05 1e-9
+    expect_near [figures::next_level {{1.65 -1e-6} {1.35 -2e-6}} 0.3 0.8 1.95] 1.05 1e-9
+    # Both positive and falling slowly stays a span up.
+    expect_near [figures::next_level {{1.35 1e-6} {1.65 2e-6}} 0.3 0.8 1.95] 1.95 1e-9
+}
 case next_level_garbled {
     expect_error { figures::next_level {{1.35 x} {1.65 -2e-6}} 0.3 0.8 1.95 }
-    expect_error { figures::next_level {{1.35 -2e-6} {1.65 -1e-6}} 0.3 0.8 1.95 }
+    # Rising through zero has no settled level.
+    expect_error { figures::next_level {{1.35 -1e-6} {1.65 1e-6}} 0.3 0.8 1.95 }
     expect_error { figures::next_level {{1.35 -3e-6} {1.65 -5e-6}} 0 0.8 1.95 }
+}
+
+# STARVED RAIL
+case starved_at_the_floor {
+    expect {[figures::starved {{1.35 -1.86e-6} {1.65 -2.03e-6} {1.05 -1.97e-6} {0.8 -1.9e-6}} 0.8] == 1}
+    expect {[figures::starved {{0.8 -1.9e-6} {1.35 -1.86e-6}} 0.8] == 1}
+}
+case starved_not_while_one_level_feeds {
+    expect {[figures::starved {{1.35 -1.86e-6} {0.8 0.1e-6}} 0.8] == 0}
+    expect {[figures::starved {{0.8 0.1e-6} {1.35 -1.86e-6}} 0.8] == 0}
+}
+case starved_not_above_the_floor {
+    expect {[figures::starved {{1.35 -1.86e-6} {1.05 -1.97e-6}} 0.8] == 0}
+}
+case starved_garbled {
+    expect_error { figures::starved {} 0.8 }
+    expect_error { figures::starved {{0.8}} 0.8 }
+    expect_error { figures::starved {{0.8 x}} 0.8 }
+    expect_error { figures::starved {{0.8 -1e-6}} "" }
 }
 
 # ALIVE IN A STRONG FIELD

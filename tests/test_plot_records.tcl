@@ -50,12 +50,14 @@ case "plot records: raw columns without v(), times in microseconds" {
     expect_error {parse raw step_garbled.txt}
 }
 
-case "plot records: field range by power, failed runs kept without figures" {
+case "plot records: field range by power, failed and starved runs kept without figures" {
     set runs [parse field field_range_record.md]
     expect {[dict get $runs tt] eq {-12.0 0 0.968 0.0287 0.0 1 1.537 1.1886}} "got [dict get $runs tt]"
     expect {[dict get $runs ff_hot] eq {-2.0 1 1.412 1.161 6.0 None None None}} "got [dict get $runs ff_hot]"
+    expect {[dict get $runs ss_cold] eq {-12.0 0 None None}} "got [dict get $runs ss_cold]"
 }
 
 case "plot records: a garbled field range fails" {
     expect_error { parse field field_range_garbled.md }
+    expect_error { parse field field_range_starved_alive.md }
 }

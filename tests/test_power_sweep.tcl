@@ -25,6 +25,13 @@ case sweep_failed_run_keeps_its_error {
     expect {[string match "*far outside*" [dict get $result error]]} "got $result"
     expect {[string match "*bench failed: error: the balance level*" [sweep::row ss_cold -12 $result]]}
 }
+case sweep_starved_rail_is_not_alive {
+    set result [sweep::read_run [run_text strong_starved.txt]]
+    expect {[dict get $result alive] == 0}
+    expect_near [dict get $result starved_below_v] 0.8 1e-9 "floor"
+    set row [sweep::row ss_cold -12 $result]
+    expect {$row eq "| ss_cold | -12 | 0 | starved below 0.80 | | | |"} "got $row"
+}
 case sweep_missing_figure_fails {
     expect_error { sweep::read_run "strong tt prf_dbm=0: alive=1, settled=1, rail_v=1.5" }
 }

@@ -229,12 +229,13 @@ proc figures::next_level {points span floor ceiling} {
     if {$low_a >= 0 && $high_a <= 0} {
         return {}
     }
-    if {!($high_a < $low_a)} {
-        error "the held current does not fall from $low_v V to $high_v V"
-    }
-    set level [expr {$low_v + $low_a * ($high_v - $low_v) / ($low_a - $high_a)}]
-    if {$level >= $low_v - $span && $level <= $high_v + $span} {
-        return {}
+    if {$high_a < $low_a} {
+        set level [expr {$low_v + $low_a * ($high_v - $low_v) / ($low_a - $high_a)}]
+        if {$level >= $low_v - $span && $level <= $high_v + $span} {
+            return {}
+        }
+    } elseif {($low_a < 0) != ($high_a < 0)} {
+        error "the held current rises from $low_v V to $high_v V"
     }
     set next [expr {$low_a < 0 ? max($floor, $low_v - $span) : min($ceiling, $high_v + $span)}]
     foreach point $points {
@@ -243,6 +244,32 @@ proc figures::next_level {points span floor ceiling} {
         }
     }
     return $next
+}
+
+# STARVED RAIL
+# 1 where every held level takes more than the multiplier gives and the lowest of them is the
+# floor, so the rail cannot settle anywhere from the floor up. Points are {volts amps}.
+proc figures::starved {points floor} {
+    figures::number $floor "lowest level"
+    if {[llength $points] == 0} {
+        error "a starved rail needs at least one held level"
+    }
+    set lowest {}
+    foreach point $points {
+        if {[llength $point] != 2} {
+            error "held level '$point' is not a pair of volts and amps"
+        }
+        lassign $point volts amps
+        figures::number $volts "held level"
+        figures::number $amps "held current"
+        if {$amps >= 0} {
+            return 0
+        }
+        if {$lowest eq {} || $volts < $lowest} {
+            set lowest $volts
+        }
+    }
+    return [expr {$lowest <= $floor + 1e-9 ? 1 : 0}]
 }
 
 # Distance in mV from a held level to the settled one, from the held current there and the

@@ -57,7 +57,7 @@ def plot_field_range(out):
     runs = field_range(text)
     figure, (rail_axes, vreg_axes) = plt.subplots(2, 1, figsize=(6, 6), sharex=True)
     for corner in CORNERS:
-        points = [point for point in runs.get(corner, []) if point[1] is not None]
+        points = [point for point in runs.get(corner, []) if point[2] is not None]
         if not points:
             continue
         powers, alive, rails, vregs = zip(*points)

@@ -66,7 +66,8 @@ def sensitivity_runs(text):
 
 def field_range(text):
     """Per corner, the sweep's runs as (source power in dBm, alive, rail in V, lowest vreg in V), by
-    power, with alive, rail and vreg None where the bench failed."""
+    power, with alive, rail and vreg None where the bench failed, and rail and vreg None where the rail
+    was starved."""
     rows = table_rows(text, "| Corner | Source power")
     runs = {}
     for cells in rows[1:]:
@@ -75,6 +76,11 @@ def field_range(text):
         corner, power = cells[0], float(cells[1])
         if cells[2].startswith("bench failed"):
             runs.setdefault(corner, []).append((power, None, None, None))
+            continue
+        if cells[3].startswith("starved below"):
+            if cells[2] != "0":
+                raise RecordError(f"a starved rail at {corner} {power} dBm is marked alive")
+            runs.setdefault(corner, []).append((power, 0, None, None))
             continue
         if cells[2] not in ("0", "1"):
             raise RecordError(f"alive '{cells[2]}' at {corner} {power} dBm is not 0 or 1")
