@@ -272,6 +272,16 @@ case balance_pair_crossing {
     expect {[figures::balance_pair {{1.30 -1e-6} {1.50 -3e-6} {1.70 -6e-6}}] eq {1.30 -1e-6 1.50 -3e-6}} "all below zero"
     expect {[figures::balance_pair {{1.70 1e-6} {1.50 3e-6} {1.30 6e-6}}] eq {1.50 3e-6 1.70 1e-6}} "all above zero"
 }
+case balance_pair_wander_near_the_level {
+    # The two highest read in the wrong order: the outermost two give the line, in either order.
+    set points {{1.35 3.73e-6} {1.65 0.157e-6} {1.663 0.296e-6}}
+    expect {[figures::balance_pair $points] eq {1.35 3.73e-6 1.663 0.296e-6}} "got [figures::balance_pair $points]"
+    expect {[figures::balance_pair [lreverse $points]] eq {1.35 3.73e-6 1.663 0.296e-6}}
+    expect_near [figures::aimed_level {*}[figures::balance_pair $points]] 1.6900 1e-3
+    # The same below zero.
+    set points {{0.8 -0.3e-6} {0.812 -0.1e-6} {1.1 -3e-6}}
+    expect {[figures::balance_pair $points] eq {0.8 -0.3e-6 1.1 -3e-6}} "got [figures::balance_pair $points]"
+}
 case balance_pair_refused {
     expect_error { figures::balance_pair {{1.30 1e-6}} }
     expect_error { figures::balance_pair {{1.30 1e-6} {1.50}} }

@@ -175,7 +175,8 @@ proc figures::aimed_level {low_v low_a high_v high_a} {
 }
 
 # The two neighbouring held levels, as {low_v low_a high_v high_a}, between which the held current
-# changes sign, or the two next to zero where it does not. Points are {volts amps} in any order.
+# changes sign, or the two next to zero where it does not and they fall with the rail, or else the
+# outermost two. Points are {volts amps} in any order.
 proc figures::balance_pair {points} {
     if {[llength $points] < 2} {
         error "a balance needs at least two held levels"
@@ -197,9 +198,17 @@ proc figures::balance_pair {points} {
         }
     }
     if {[lindex $points 0 1] < 0} {
-        return [concat [lindex $points 0] [lindex $points 1]]
+        set pair [concat [lindex $points 0] [lindex $points 1]]
+    } else {
+        set pair [concat [lindex $points end-1] [lindex $points end]]
     }
-    return [concat [lindex $points end-1] [lindex $points end]]
+
+    # Two levels close together can read in the wrong order near the settled level, where the
+    # held current's own wander is larger than its change. The outermost two then give the line.
+    if {!([lindex $pair 3] < [lindex $pair 1]) && [lindex $points end 1] < [lindex $points 0 1]} {
+        set pair [concat [lindex $points 0] [lindex $points end]]
+    }
+    return $pair
 }
 
 # A released level counts as settled while its held current is steady, lies within level_mv of
