@@ -29,6 +29,7 @@ set level_ceiling 1.95
 set extra_levels 2
 set balance_cycles 300
 set held_cycles 600
+set held_cycles_limit 2400
 set free_cycles 500
 set trend_time 0.4e-6
 set attempts 6
@@ -126,33 +127,42 @@ if {[figures::starved $points $level_floor]} {
     exit 0
 }
 
+# Windows of a judged run that holds the rail for its first held cycles.
+proc judged_windows {held free} {
+    global period window trend_time release stop early_stop windows extra
+    set release [expr {$held * $period}]
+    set stop [expr {($held + $free) * $period}]
+    set judged_start [expr {$stop - $window}]
+    set early_stop [expr {$stop - $trend_time}]
+    set early_start [expr {$early_stop - $window}]
+    if {$early_start < $release} {
+        error "the early rail window starts before the release"
+    }
+    set windows [list \
+        start_early [expr {$release - 2 * $window}] [expr {$release - $window}] \
+        start_late [expr {$release - $window}] $release]
+    set extra [list \
+        rail_max_v "max v(vrect) from=$judged_start to=$stop" \
+        rail_min_v "min v(vrect) from=$judged_start to=$stop" \
+        rail_late_v "avg v(vrect) from=$judged_start to=$stop" \
+        rail_early_v "avg v(vrect) from=$early_start to=$early_stop" \
+        pin_w "avg v(pin_w) from=$judged_start to=$stop" \
+        vreg_min_v "min v(vreg) from=$judged_start to=$stop" \
+        vreg_max_v "max v(vreg) from=$judged_start to=$stop" \
+        rst_n_min_v "min v(rst_n) from=$judged_start to=$stop"]
+}
+
 # JUDGED RUN
 # The aimed level is held with the carrier on and then released. The held current there shows
 # how far the level is from the settled one. A level that misses is moved, on the line through
 # the two held levels nearest zero on either side, which every miss narrows.
-set release [expr {$held_cycles * $period}]
-set stop [expr {($held_cycles + $free_cycles) * $period}]
-set judged_start [expr {$stop - $window}]
-set early_stop [expr {$stop - $trend_time}]
-set early_start [expr {$early_stop - $window}]
-if {$early_start < $release} {
-    error "the early rail window starts before the release"
-}
-set windows [list \
-    start_early [expr {$release - 2 * $window}] [expr {$release - $window}] \
-    start_late [expr {$release - $window}] $release]
-set extra [list \
-    rail_max_v "max v(vrect) from=$judged_start to=$stop" \
-    rail_min_v "min v(vrect) from=$judged_start to=$stop" \
-    rail_late_v "avg v(vrect) from=$judged_start to=$stop" \
-    rail_early_v "avg v(vrect) from=$early_start to=$early_stop" \
-    pin_w "avg v(pin_w) from=$judged_start to=$stop" \
-    vreg_min_v "min v(vreg) from=$judged_start to=$stop" \
-    vreg_max_v "max v(vreg) from=$judged_start to=$stop" \
-    rst_n_min_v "min v(rst_n) from=$judged_start to=$stop"]
+set aim_again 0
 for {set attempt 1} {$attempt <= $attempts} {incr attempt} {
+    judged_windows $held_cycles $free_cycles
     set pair [figures::balance_pair $points]
-    set rail_start [figures::aimed_level {*}$pair]
+    if {!$aim_again} {
+        set rail_start [figures::aimed_level {*}$pair]
+    }
     lassign $pair low_v low_a high_v high_a
     set slope [expr {($high_a - $low_a) / ($high_v - $low_v)}]
     set rail_text "vhold held 0 dc $rail_start\nshold held vrect release 0 hold_switch\n"
@@ -169,7 +179,16 @@ for {set attempt 1} {$attempt <= $attempts} {incr attempt} {
     if {$settled} {
         break
     }
-    lappend points [list $rail_start $start_late]
+
+    # A level that lands but whose held current still wanders is held again for twice as long,
+    # because the pumps' own charge settles over microseconds at the higher powers.
+    set aim_again [expr {abs($offset_mv) < $figures::level_mv && abs($start_late) < $figures::held_limit_a && $held_cycles < $held_cycles_limit}]
+    if {$aim_again} {
+        set held_cycles [expr {2 * $held_cycles}]
+        puts "held_cycles = $held_cycles"
+    } else {
+        lappend points [list $rail_start $start_late]
+    }
 }
 
 # FIGURES
