@@ -321,3 +321,14 @@ case aimed_level_outside_a_bracket_on_the_line {
     # Both held currents negative: the line is extrapolated below the pair, as before.
     expect_near [figures::aimed_level 1.35 -2.0418e-6 1.65 -9.4791e-6] 1.26764 1e-4
 }
+case aimed_level_kept_within_a_span {
+    # Two close levels at the limiter's knee put the line at 1.8285 V: the aim stops one span on.
+    expect_near [figures::aimed_level 1.7896 0.133e-6 1.8058 0.0775e-6] 1.8220 1e-4
+    # The same below the pair.
+    expect_near [figures::aimed_level 0.8 -0.0775e-6 0.8162 -0.133e-6] 0.7838 1e-4
+}
+case aimed_level_refused {
+    expect_error { figures::aimed_level 1.7896 0.0775e-6 1.8058 0.133e-6 }
+    expect_error { figures::aimed_level 1.8058 0.133e-6 1.7896 0.0775e-6 }
+    expect_error { figures::aimed_level 1.35 x 1.65 -2e-6 }
+}

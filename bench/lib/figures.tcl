@@ -163,15 +163,32 @@ proc figures::balance_level {low_v low_a high_v high_a} {
 # Level to aim at from the two held levels nearest zero. Inside a bracket, a line that lands within
 # a tenth of the bracket from either end gives way to the bracket's middle, because at the knee
 # where the limiter takes over the line keeps landing next to the held level on the gentle side.
+# Outside a bracket the aim is kept within one span of the pair.
 proc figures::aimed_level {low_v low_a high_v high_a} {
-    set level [figures::balance_level $low_v $low_a $high_v $high_a]
     if {$low_a >= 0 && $high_a <= 0} {
+        set level [figures::balance_level $low_v $low_a $high_v $high_a]
         set margin [expr {0.1 * ($high_v - $low_v)}]
         if {$level < $low_v + $margin || $level > $high_v - $margin} {
             return [expr {0.5 * ($low_v + $high_v)}]
         }
+        return $level
     }
-    return $level
+
+    # Outside the pair the line may run far off where two close levels differ little, so the aim
+    # goes at most one span beyond them.
+    foreach {value what} [list $low_v "lower level" $low_a "lower held current" \
+            $high_v "upper level" $high_a "upper held current"] {
+        figures::number $value $what
+    }
+    if {!($high_v > $low_v)} {
+        error "held levels $low_v and $high_v are not in rising order"
+    }
+    if {!($high_a < $low_a)} {
+        error "the held current does not fall from $low_v V to $high_v V"
+    }
+    set span [expr {$high_v - $low_v}]
+    set level [expr {$low_v + $low_a * $span / ($low_a - $high_a)}]
+    return [expr {min($high_v + $span, max($low_v - $span, $level))}]
 }
 
 # The two neighbouring held levels, as {low_v low_a high_v high_a}, between which the held current
