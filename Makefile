@@ -11,6 +11,11 @@ NETLISTS := $(patsubst %,build/cells/%.spice,$(CELLS)) build/cells/wake_ctrl.spi
 
 export TMPDIR := /tmp
 
+# The hand view of the multiplier runs its npns on a copy of the kit's npn without its junction
+# capacitances, written outside the tree, because the kit's files are not copied into the repository.
+NPN_DIR ?= /tmp/junco-wake-npn
+export JUNCO_NPN_MODEL := $(abspath $(NPN_DIR))/junco_npn_dc.spice
+
 .PHONY: all netlists layout logic flow sim test tests signoff stages lnet sensitivity limiter-step crossings \
 	band-edges carrier-gap field-wake field-step wake-waveform power-sweep plots datasheet clean
 
@@ -19,7 +24,10 @@ LAYOUTS := build/layout/multiplier/multiplier.gds build/layout/limiter.gds
 
 all: netlists layout
 
-netlists: $(NETLISTS)
+netlists: $(JUNCO_NPN_MODEL) $(NETLISTS)
+
+$(JUNCO_NPN_MODEL): model/npn_copy.tcl
+	tclsh model/npn_copy.tcl $(PDK_ROOT)/sky130A/libs.tech/combined/continuous/models_bjt.spice $@
 
 # LEAF CELLS
 build/cells/%.spice: cells/%.sch cells/%.sym
@@ -60,8 +68,9 @@ build/layout/multiplier/multiplier_wells.spice: build/layout/multiplier/multipli
 	signoff extract signoff/multiplier.toml multiplier -D wells=
 	tclsh layout/multiplier_wells.tcl build/extracted/multiplier.spice $@
 	tclsh layout/multiplier_wells.tcl -no-npn build/extracted/multiplier.spice build/layout/multiplier/multiplier_drawn.spice
+	tclsh layout/multiplier_wells.tcl -copy build/extracted/multiplier.spice build/layout/multiplier/multiplier_dc.spice
 
-layout: $(LAYOUTS) build/layout/multiplier/multiplier_wells.spice
+layout: $(JUNCO_NPN_MODEL) $(LAYOUTS) build/layout/multiplier/multiplier_wells.spice
 
 # CONTROL LOGIC
 build/logic/wake_ctrl.v: rtl/wake_ctrl.sv flow/synth.tcl

@@ -8,9 +8,9 @@ namespace eval lnet {
     variable source_ohm 50.0
     variable inductor_q 30.0
     variable vrect 1.40
-    variable iload 4.0e-6       ;# design point, above the macro's draw of about 3 uA at 1.40 V
+    variable iload 2.5e-6       ;# design point, the macro's draw at 1.40 V with its own 0.49 uA
     variable source_dbm -10.0
-    variable view build/layout/multiplier/multiplier_wells.spice   ;# the extracted multiplier
+    variable view build/layout/multiplier/multiplier_dc.spice   ;# the extracted multiplier with the npn copy
 }
 
 # MATCH
@@ -318,8 +318,29 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
         puts "pin_dbm = [eff::dbm $power]"
         exit 0
     }
+    # HAND CHECK
+    # The same held rail outside signoff, on the kit's corner from its combined library, at a source
+    # power and on a view of choice, by default the one with the npn copy.
+    if {[lindex $argv 0] eq "hand"} {
+        lassign $argv - corner dbm view
+        if {$dbm ne {}} { set lnet::source_dbm $dbm }
+        if {$view eq {}} { set view $lnet::view }
+        if {[catch {
+            set netlist [spice::read_file [file join $root $view]]
+            set network [lnet::read [file join $root bench lnet.inc]]
+            set state [macro::even_split [macro::stages $netlist] $lnet::vrect xm]
+            set run_dir [file join $dir hand-$corner-$lnet::source_dbm-[file rootname [file tail $view]]]
+            file mkdir $run_dir
+            lassign [lnet::check $run_dir [lnet::header $corner] $netlist $state $network 2e-6 100] current power
+        } message]} {
+            puts stderr "held rail hand check failed: $message"
+            exit 1
+        }
+        puts "$corner $lnet::source_dbm dBm $view: held_ua = [format %.4f [expr {$current * 1e6}]] pin_dbm = [format %.2f [eff::dbm $power]]"
+        exit 0
+    }
     if {[llength $argv] != 0} {
-        puts stderr "usage: tclsh bench/lnet.tcl \[check\]"
+        puts stderr "usage: tclsh bench/lnet.tcl \[check | hand CORNER \[DBM \[VIEW\]\]\]"
         exit 1
     }
     if {[catch {

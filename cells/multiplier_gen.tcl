@@ -3,7 +3,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. model diode.tcl]
 
-set options [dict create -stages 12 -width 9 -length 0.35 -fingers 2 -coupling 20 -holding 30 -body cathode -npn 1 -tie hold -rail 1.40 -out [file join $here multiplier.sch]]
+set options [dict create -stages 12 -width 9 -length 0.35 -fingers 2 -coupling 20 -holding 30 -body cathode -npn 1 -tie below -rail 1.40 -out [file join $here multiplier.sch]]
 foreach {key value} $argv {
     if {![dict exists $options $key]} {
         puts stderr "unknown option $key"
@@ -31,8 +31,8 @@ if {$npn ni {0 1}} {
     puts stderr "-npn is 1 or 0"
     exit 1
 }
-if {$tie ni {hold rail} || ($tie eq "hold" && $body ne "cathode")} {
-    puts stderr "-tie is hold or rail, and hold needs the body on the cathode"
+if {$tie ni {below hold rail} || ($tie ne "rail" && $body ne "cathode")} {
+    puts stderr "-tie is below, hold or rail, and the hold-node ties need the body on the cathode"
     exit 1
 }
 set diode::with_npn $npn
@@ -94,7 +94,7 @@ proc vertical_npn {diode x y base emitter} {
     pin [expr {$x - 20}] $y $base
     pin [expr {$x + 20}] [expr {$y + 30}] $emitter
     pin [expr {$x + 20}] $y vss
-    note [expr {$x + 40}] [expr {$y + 20}] "vertical npn of $diode, emitter [format %.4g $scale] um2 of [expr {$body eq "cathode" ? "anode" : "cathode"}] diffusion over the model's 1 um2: an estimate of the drawn structure, not an extraction"
+    note [expr {$x + 40}] [expr {$y + 20}] "vertical npn of $diode, emitter [format %.4g $scale] um2 of [expr {$body eq "cathode" ? "anode" : "cathode"}] diffusion over the model's 1 um2: an estimate of the drawn structure, not an extraction. Its cjc and cjs stand for the drawn wells' junctions, and its cje doubles the drain junction"
 }
 
 proc mim {name x y top bottom side} {
@@ -111,30 +111,32 @@ proc hold_net {k} {
     return hold$k
 }
 
-# Well capacitor between the p-well at well_net and its deep n-well, at the reverse bias of that
-# node's mean with the rail at its design value. The npn's cjc carries the same junction, so only
-# what the drawn well has beyond it is added.
-proc well {name x y well_net bias} {
-    global width fingers pw_area pw_perimeter npn stages
+# Well capacitor between the p-well at well_net and its deep n-well, at the bias between the two
+# nodes' means with the rail at its design value. The kit npn's cjc carries the same junction, so
+# only what the drawn well has beyond it is added.
+proc well {name x y well_net} {
+    global width fingers pw_area pw_perimeter stages rail
     set tie_net [diode::tie_net $well_net $stages]
     if {$tie_net eq $well_net} {
         note [expr {$x + 30}] [expr {$y - 20}] "no p-well to deep n-well capacitor: the deep n-well is tied to the p-well's own node"
         return
     }
+    set bias [diode::well_bias $well_net $stages $rail]
     lassign [diode::well_cap $width $bias] area_part edge_part
     set typical [expr {$area_part + $edge_part}]
     set beyond [diode::well_beyond_npn $width $bias]
+    set sense [expr {$bias < 0 ? "forward" : "reverse"}]
     set law "[format %.4g $pw_area] um2 x 0.3824 fF/um2 x (1 + [format %.3f $bias]/0.58758)^-0.33982 + [format %.4g $pw_perimeter] um x 0.3743 fF/um x (1 + [format %.3f $bias]/0.5348)^-0.23357 = [femto $area_part] + [femto $edge_part] = [femto $typical] fF at tt"
-    if {$npn} {
+    if {[diode::npn_has_wells]} {
         set scale [diode::npn_scale $width cathode $fingers]
         append law ", against the npn's cjc of [format %.4g $scale] x 17.33 fF x (1 + [format %.3f $bias]/0.58758)^-0.33982 = [femto [diode::npn_cjc $scale $bias]] fF"
     }
     if {$beyond <= 0} {
-        note [expr {$x + 30}] [expr {$y - 20}] "no p-well to deep n-well capacitor at [format %.3f $bias] V reverse, because the npn carries it: $law"
+        note [expr {$x + 30}] [expr {$y - 20}] "no p-well to deep n-well capacitor at [format %.3f $bias] V $sense on $tie_net, because the npn carries it: $law"
         return
     }
     capacitor $name $x $y $tie_net $well_net [diode::corner_value $beyond sw_pw_dnw_cj 3.824e-4]
-    note [expr {$x + 30}] [expr {$y - 20}] "p-well to deep n-well at [format %.3f $bias] V reverse: $law, so [femto $beyond] fF, times sw_pw_dnw_cj/3.824e-4 at the corner"
+    note [expr {$x + 30}] [expr {$y - 20}] "p-well to deep n-well at [format %.3f $bias] V $sense on $tie_net: $law, so [femto $beyond] fF, times sw_pw_dnw_cj/3.824e-4 at the corner"
 }
 
 # BOTTOM PLATES
@@ -157,13 +159,13 @@ for {set k 1} {$k <= $stages} {incr k} {
     fet xd${k}a $x 200 $below $pump
     note [expr {$x + 60}] 180 "W/L $width/$length, nf $fingers: narrow for a low pin Q, which the held network needs at ss_cold and ff_hot; anode on the inner strip to halve the reversed junction"
     if {$body eq "cathode"} {
-        well cwell${k}a [expr {$x + 400}] 200 $pump [diode::pump_bias $k $stages $rail]
+        well cwell${k}a [expr {$x + 400}] 200 $pump
     }
 
     fet xd${k}b $x 400 $pump $above
     note [expr {$x + 60}] 380 "W/L $width/$length, nf $fingers: same as xd${k}a"
-    if {$body eq "cathode" && $above ne "vrect"} {
-        well cwell${k}b [expr {$x + 400}] 400 $above [expr {$rail - $k * $rail / $stages}]
+    if {$body eq "cathode"} {
+        well cwell${k}b [expr {$x + 400}] 400 $above
     }
 
     mim xch$k $x 600 $above vss $holding
@@ -172,7 +174,7 @@ for {set k 1} {$k <= $stages} {incr k} {
 
 # DEEP N-WELLS
 # Each net that ties deep n-wells gets their substrate capacitance as one capacitor, less what the
-# npn models carry as cjs: both wells of a stage on its hold node, or every well on vrect.
+# npns carry as cjs. A deep n-well on vss has none.
 set ties [dict create]
 for {set k 1} {$k <= $stages} {incr k} {
     foreach well_net [list pump$k [hold_net $k]] {
@@ -181,12 +183,17 @@ for {set k 1} {$k <= $stages} {incr k} {
 }
 set y 1000
 dict for {net dnwells} $ties {
-    set bias [expr {$net eq "vrect" ? $rail : [string range $net 4 end] * $rail / $stages}]
+    if {$net eq "vss"} {
+        note -170 [expr {$y - 20}] "no deep n-well capacitor on vss: $dnwells deep n-well at the substrate's own potential"
+        incr y 100
+        continue
+    }
+    set bias [diode::node_volts $net $stages $rail]
     lassign [diode::dnwell_cap $width $bias] dn_area_part dn_edge_part
     set dn_total [expr {$dnwells * ($dn_area_part + $dn_edge_part)}]
     set dn_beyond [diode::dnwell_beyond_npn $width $bias $dnwells]
     set dn_law "$dnwells deep n-wells to substrate at [format %.3f $bias] V: $dnwells x ([format %.4g $dn_area] um2 x 0.07743 fF/um2 x (1 + [format %.3f $bias]/0.5348)^-0.49 + [format %.4g $dn_perimeter] um x 0.81664 fF/um x (1 + [format %.3f $bias]/0.5348)^-0.20024) = [femto $dn_total] fF at tt"
-    if {$npn} {
+    if {[diode::npn_has_wells]} {
         set scale [diode::npn_scale $width cathode $fingers]
         append dn_law ", against the npns' cjs of $dnwells x [format %.4g $scale] x 30.35 fF x (1 + [format %.3f $bias]/0.5348)^-0.49 = [femto [expr {$dnwells * [diode::npn_cjs $scale $bias]}]] fF"
     }

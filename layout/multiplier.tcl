@@ -177,13 +177,23 @@ rect m3 0 0 $stage_w 2.0
 rect m3 0 [expr {$couple_top - 1.0}] $stage_w $stage_h
 rect m2 0 $bus_y0 $stage_w $bus_y1
 
-# deep n-well ties of both diodes to the stage's hold node, on an m2 strap over the rings and an
-# m3 drop onto the output link
+# deep n-well ties: the first diode's to the stage's hold node, on an m3 strap over both rings and
+# an m3 drop onto the output link, the second diode's to the hold node below, on an m2 jog above
+# the strap and an m3 drop onto the input link
 set strap_y [expr {$device_y + $device_h + $tub_margin + 0.03}]
 set strap_x [expr {$stage_w - 1.0}]
-rect m2 [expr {$in_x + $device_w / 2.0 - 0.25}] [expr {$strap_y - 0.25}] [expr {$strap_x + 0.4}] [expr {$strap_y + 0.25}]
-via via2 $strap_x $strap_y
+set in_tie [expr {$in_x + $device_w / 2.0}]
+via via2 $in_tie $strap_y
+rect m3 [expr {$in_tie - 0.4}] [expr {$strap_y - 0.4}] [expr {$strap_x + 0.4}] [expr {$strap_y + 0.4}]
 rect m3 [expr {$strap_x - 0.4}] [expr {$device_y + $link_y}] [expr {$strap_x + 0.4}] $strap_y
+
+set tie_jog_y [expr {$strap_y + 0.8}]
+set out_tie [expr {$out_x + $device_w / 2.0}]
+set drop_x 1.0
+rect m2 [expr {$out_tie - 0.25}] [expr {$strap_y - 0.25}] [expr {$out_tie + 0.25}] [expr {$tie_jog_y + 0.2}]
+rect m2 [expr {$drop_x - 0.4}] [expr {$tie_jog_y - 0.2}] [expr {$out_tie + 0.25}] [expr {$tie_jog_y + 0.2}]
+via via2 $drop_x $tie_jog_y
+rect m3 [expr {$drop_x - 0.4}] [expr {$device_y + $link_y}] [expr {$drop_x + 0.4}] $tie_jog_y
 
 # input link to the first diode's anode
 set y [expr {$device_y + $link_y}]

@@ -7,12 +7,20 @@ proc fail {message} {
 }
 
 # -no-npn leaves the npns out, for the view that LVS compares, and adds each well's whole junction.
-if {[lindex $argv 0] eq "-no-npn"} {
-    set diode::with_npn 0
-    set argv [lrange $argv 1 end]
+# -copy puts in the copy of the npn without its junction capacitances, for hand runs, and also adds
+# each well's whole junction.
+switch -- [lindex $argv 0] {
+    -no-npn {
+        set diode::with_npn 0
+        set argv [lrange $argv 1 end]
+    }
+    -copy {
+        set diode::npn_kind copy
+        set argv [lrange $argv 1 end]
+    }
 }
 if {[llength $argv] ni {2 3}} {
-    fail "usage: multiplier_wells.tcl \[-no-npn\] IN.spice OUT.spice \[rail\]"
+    fail "usage: multiplier_wells.tcl \[-no-npn | -copy\] IN.spice OUT.spice \[rail\]"
 }
 lassign $argv netlist target rail
 if {$rail eq ""} {
@@ -85,33 +93,38 @@ if {$stages == 0} {
 
 # CAPACITORS
 # Magic sees no p-well inside a deep n-well, so its extraction has no p-well to deep n-well
-# junction at all. Each well's junction comes from the kit's pw2dn law at the well node's mean
-# reverse bias, with the drawn well's area and perimeter, as the schematic estimates it, and only
-# what it has beyond its npn's own cjc is added. The value is the typical one at every corner,
-# because signoff reads plain values only, so the kit's corner spread of the junction
-# (sw_pw_dnw_cj, about 30 %) is lost. A well whose deep n-well is tied to its own node has no
-# junction voltage.
+# junction at all. Each well's junction comes from the kit's pw2dn law at the bias between the
+# well's and its deep n-well's mean voltages, with the drawn well's area and perimeter, as the
+# schematic estimates it. The value is the typical one at every corner, because signoff reads
+# plain values only, so the kit's corner spread of the junction (sw_pw_dnw_cj, about 30 %) is
+# lost. A well whose deep n-well is tied to its own node has no junction voltage. The kit's npn
+# carries its own cjc, so beside it only what the drawn well has beyond that is added.
+# Magic gives a deep n-well its area to substrate only, so the kit's sidewall part (ps2dn,
+# 0.81664 fF/um) is added on the node that ties it, unless the kit's npn carries its cjs there.
+# A deep n-well on vss has none.
 set lines {}
+set sidewalls [dict create]
 dict for {net well} [lsort -stride 2 -dictionary $wells] {
     if {[catch {diode::tie_net $net $stages} tie]} {
         fail $tie
     }
+    set diode::length [dict get $well length]
+    if {$tie ne "vss" && ![diode::npn_has_wells]} {
+        lassign [diode::dnwell_cap [dict get $well width] [diode::node_volts $tie $stages $rail] [dict get $well fingers]] area edge
+        dict set sidewalls $tie [expr {[expr {[dict exists $sidewalls $tie] ? [dict get $sidewalls $tie] : 0.0}] + $edge}]
+    }
     if {$tie eq $net} {
         continue
     }
-    if {[regexp {^pump([0-9]+)$} $net -> k]} {
-        set bias [diode::pump_bias $k $stages $rail]
-    } elseif {[regexp {^hold([0-9]+)$} $net -> k]} {
-        set bias [expr {$rail - $k * $rail / $stages}]
-    } else {
-        fail "well on net '$net', which is neither a pump nor a hold node"
+    if {[catch {diode::well_beyond_npn [dict get $well width] [diode::well_bias $net $stages $rail] [dict get $well fingers]} value]} {
+        fail "well on $net: $value"
     }
-    set diode::length [dict get $well length]
-    lassign [diode::well_cap [dict get $well width] $bias [dict get $well fingers]] area edge
-    set beyond [expr {$area + $edge - ($diode::with_npn ? [diode::npn_cjc [dict get $well ad] $bias] : 0.0)}]
-    if {$beyond > 0} {
-        lappend lines [format "Cwell_%s %s %s %.4e" $net $tie $net $beyond]
+    if {$value > 0} {
+        lappend lines [format "Cwell_%s %s %s %.4e" $net $tie $net $value]
     }
+}
+dict for {net value} [lsort -stride 2 -dictionary $sidewalls] {
+    lappend lines [format "Cdnwell_%s %s vss %.4e" $net $net $value]
 }
 dict for {net well} [lsort -stride 2 -dictionary $wells] {
     lappend lines [format "Xdiode_%s %s %s %s %s sky130_fd_pr__nfet_01v8_lvt w=%.6g l=%.6g nf=%d ad=%.6g as=%.6g pd=%.6g ps=%.6g" \
@@ -122,7 +135,8 @@ dict for {net well} [lsort -stride 2 -dictionary $wells] {
 # NPNS
 # Magic extracts no device for the anode n+, p-well and deep n-well, so each well gets the kit's
 # npn on its nets, scaled to the drawn anode diffusion, with its collector where the deep n-well
-# is tied. It is an estimate, not an extraction.
+# is tied. It is an estimate, not an extraction. The copy has no junction capacitances, because
+# the wells above and the diode's drain junction carry them.
 if {$diode::with_npn} {
     dict for {net well} [lsort -stride 2 -dictionary $wells] {
         lappend lines [diode::npn_line Xnpn_$net [diode::tie_net $net $stages] $net [dict get $well anode] vss [dict get $well ad]]
@@ -133,7 +147,11 @@ set ends [string last "\n.ends" $text]
 if {$ends < 0} {
     fail "no .ends in $netlist"
 }
-set header "* Generated by layout/multiplier_wells.tcl[expr {$diode::with_npn ? {} : { -no-npn}}] from $netlist at a $rail V rail; do not edit by hand.\n"
+set option [expr {!$diode::with_npn ? { -no-npn} : ($diode::npn_kind eq "copy" ? { -copy} : {})}]
+set header "* Generated by layout/multiplier_wells.tcl$option from $netlist at a $rail V rail; do not edit by hand.\n"
+if {$diode::with_npn && $diode::npn_kind eq "copy"} {
+    append header "[diode::npn_include]\n"
+}
 set text "$header[string range $text 0 $ends][join $lines \n][string range $text $ends end]"
 if {[catch {open $target w} handle]} {
     fail "cannot write $target"

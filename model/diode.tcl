@@ -1,8 +1,8 @@
 namespace eval diode {
     variable length 0.35
     variable fingers 2
-    variable npn sky130_fd_pr__npn_05v5_W1p00L1p00
-    variable tie hold         ;# deep n-wells on the stage's hold node, or on the rail
+    variable npn_kind kit     ;# the kit's npn, or its copy without junction capacitances
+    variable tie below        ;# deep n-wells on the hold nodes around the stage, on its own, or on the rail
     variable with_npn 1
     variable stages 12        ;# the cell's count, for the npn's cost in the chain
 }
@@ -44,7 +44,45 @@ proc diode::junction {width {fingers {}}} {
 # VERTICAL NPN
 # The reversed diode's forward-biased diffusion (the anode with the body on the cathode), the p-well
 # and the deep n-well form an npn. The kit's 1 x 1 um npn stands in for it, scaled with m to that
-# diffusion's area. It is an estimate of the drawn structure, not an extraction.
+# diffusion's area. It is an estimate of the drawn structure, not an extraction. Its three
+# junctions are the anode diffusion that BSIM carries and the drawn wells that the estimates and
+# the extraction carry, so the copy (model/npn_copy.tcl) keeps only its DC current. signoff takes
+# kit devices only into a cell's views, so those keep the kit's npn and drop the drawn wells'
+# estimates where its junctions cover them, and the copy serves the hand runs.
+proc diode::npn {} {
+    switch $diode::npn_kind {
+        kit { return sky130_fd_pr__npn_05v5_W1p00L1p00 }
+        copy { return junco_npn_dc }
+        default { error "npn '$diode::npn_kind' is neither kit nor copy" }
+    }
+}
+
+proc diode::npn_model_path {} {
+    if {[info exists ::env(JUNCO_NPN_MODEL)]} { return $::env(JUNCO_NPN_MODEL) }
+    return /tmp/junco-wake-npn/junco_npn_dc.spice
+}
+
+proc diode::npn_include {} {
+    if {$diode::npn_kind ne "copy"} { return "" }
+    return ".include [diode::npn_model_path]"
+}
+
+# The kit's npn carries its own p-well to deep n-well (cjc, on the kit's pw2dn area law) and deep
+# n-well to substrate (cjs) junctions, 1.4 to 2 times the drawn ones at this scale. Those are the
+# typical values in F at a reverse bias.
+proc diode::npn_cjc {scale bias} {
+    return [expr {$scale * 17.3302e-15 * pow(1 + $bias / 0.58758, -0.33982)}]
+}
+
+proc diode::npn_cjs {scale bias} {
+    return [expr {$scale * 30.3477e-15 * pow(1 + $bias / 0.5348, -0.49)}]
+}
+
+# Whether the npn in the views carries the wells' junctions.
+proc diode::npn_has_wells {} {
+    return [expr {$diode::with_npn && $diode::npn_kind eq "kit"}]
+}
+
 proc diode::npn_scale {width {body cathode} {fingers {}}} {
     lassign [diode::junction $width $fingers] drain_area drain_perimeter source_area
     return [expr {$body eq "cathode" ? $drain_area : $source_area}]
@@ -52,19 +90,7 @@ proc diode::npn_scale {width {body cathode} {fingers {}}} {
 
 # Kit npn with collector on the deep n-well, base on the body and emitter on the other diffusion.
 proc diode::npn_line {name well body emitter substrate scale} {
-    return [format "%s %s %s %s %s %s m=%.4g mult=%.4g" $name $well $body $emitter $substrate $diode::npn $scale $scale]
-}
-
-# The npn model carries its own p-well to deep n-well (cjc, on the kit's pw2dn area law) and deep
-# n-well to substrate (cjs) junctions, each 1.4 to 2 times the drawn one at this scale. Those are
-# the typical values in F at a reverse bias, and the estimates beside the npn keep only what the
-# drawn well has beyond them.
-proc diode::npn_cjc {scale bias} {
-    return [expr {$scale * 17.3302e-15 * pow(1 + $bias / 0.58758, -0.33982)}]
-}
-
-proc diode::npn_cjs {scale bias} {
-    return [expr {$scale * 30.3477e-15 * pow(1 + $bias / 0.5348, -0.49)}]
+    return [format "%s %s %s %s %s %s m=%.4g mult=%.4g" $name $well $body $emitter $substrate [diode::npn] $scale $scale]
 }
 
 # PLAIN CAPACITANCES
@@ -80,9 +106,11 @@ proc diode::bottom_plate {side} {
 # P-well to deep n-well at a reverse bias, from the kit's pw2dn law at its typical values
 # (0.3824 fF/um2, mj 0.33982, pb 0.58758; 0.3743 fF/um, mjsw 0.23357, php 0.5348). Returns the
 # area and edge parts in F. Every corner scales both by sw_pw_dnw_cj / 3.824e-4, as the kit does.
+# A forward bias of up to a quarter volt is taken on the same law, for the wells that sit one
+# stage step above their deep n-well.
 proc diode::well_cap {width bias {fingers {}}} {
-    if {![string is double -strict $bias] || $bias < 0} {
-        error "well bias '$bias' is not a reverse bias"
+    if {![string is double -strict $bias] || $bias < -0.25} {
+        error "well bias '$bias' is neither reverse nor a small forward bias"
     }
     lassign [diode::pwell $width $fingers] area perimeter
     return [list \
@@ -104,39 +132,55 @@ proc diode::corner_value {typical parameter nominal} {
     return [format "{%.4e*%s/%g}" $typical $parameter $nominal]
 }
 
-# Reverse bias of the pump-side well of stage k, whose p-well sits at the pump node's mean and whose
-# deep n-well is on the rail or on the stage's hold node, half a step above.
+# Mean voltage of a chain node with the rail at its design value: a hold node on its step, a pump
+# node half a step below it.
+proc diode::node_volts {net stages rail} {
+    if {$net eq "vss"} { return 0.0 }
+    if {$net eq "vrect"} { return [expr {double($rail)}] }
+    if {[regexp {^hold([0-9]+)$} $net -> k]} { return [expr {$k * $rail / $stages}] }
+    if {[regexp {^pump([0-9]+)$} $net -> k]} { return [expr {($k - 0.5) * $rail / $stages}] }
+    error "net '$net' is not a node of the chain"
+}
+
+# Reverse bias of the well on well_net against its deep n-well.
+proc diode::well_bias {well_net stages rail {tie {}}} {
+    set dnwell [diode::tie_net $well_net $stages $tie]
+    return [expr {[diode::node_volts $dnwell $stages $rail] - [diode::node_volts $well_net $stages $rail]}]
+}
+
+# Reverse bias of the pump-side well of stage k.
 proc diode::pump_bias {k stages rail {tie {}}} {
-    if {$tie eq {}} { set tie $diode::tie }
-    if {$tie eq "hold"} {
-        return [expr {0.5 * $rail / $stages}]
-    }
-    return [expr {$rail - ($k - 0.5) * $rail / $stages}]
+    return [diode::well_bias pump$k $stages $rail $tie]
 }
 
-# P-well to deep n-well that a well needs beside its npn, at typical in F: the drawn junction less
-# the npn's own cjc, and none where the npn's is larger.
-proc diode::well_beyond_npn {width bias {fingers {}}} {
+# P-well to deep n-well of a drawn well at typical in F.
+proc diode::well_total {width bias {fingers {}}} {
     lassign [diode::well_cap $width $bias $fingers] area edge
-    if {!$diode::with_npn} {
-        return [expr {$area + $edge}]
-    }
-    set npn [diode::npn_cjc [diode::npn_scale $width cathode $fingers] $bias]
-    return [expr {max(0.0, $area + $edge - $npn)}]
+    return [expr {$area + $edge}]
 }
 
-# The same for deep n-well to substrate, for all wells together.
+# The same less the kit npn's cjc where the views carry it, and none where that is larger. The
+# cjc is taken at the same bias, forward or reverse.
+proc diode::well_beyond_npn {width bias {fingers {}}} {
+    set drawn [diode::well_total $width $bias $fingers]
+    if {![diode::npn_has_wells]} {
+        return $drawn
+    }
+    return [expr {max(0.0, $drawn - [diode::npn_cjc [diode::npn_scale $width cathode $fingers] $bias])}]
+}
+
+# Deep n-well to substrate of wells drawn alike, at typical in F, less the kit npns' cjs where the
+# views carry it.
 proc diode::dnwell_beyond_npn {width bias wells {fingers {}}} {
     lassign [diode::dnwell_cap $width $bias $fingers] area edge
     set drawn [expr {$wells * ($area + $edge)}]
-    if {!$diode::with_npn} {
+    if {![diode::npn_has_wells]} {
         return $drawn
     }
-    set npn [expr {$wells * [diode::npn_cjs [diode::npn_scale $width cathode $fingers] $bias]}]
-    return [expr {max(0.0, $drawn - $npn)}]
+    return [expr {max(0.0, $drawn - $wells * [diode::npn_cjs [diode::npn_scale $width cathode $fingers] $bias])}]
 }
 
-# Mean pump-side well capacitance of a chain at typical beyond the npn's, in F.
+# Mean pump-side well capacitance of a chain at typical, in F.
 proc diode::mean_pump_well {width stages rail {fingers {}}} {
     set sum 0.0
     for {set k 1} {$k <= $stages} {incr k} {
@@ -150,7 +194,11 @@ proc diode::mean_pump_well {width stages rail {fingers {}}} {
 proc diode::subckt {width {body cathode} {fingers {}}} {
     if {$fingers eq {}} { set fingers $diode::fingers }
     lassign [diode::junction $width $fingers] ad pd as ps
-    set text ".subckt junco_diode anode cathode well\n"
+    set text ""
+    if {$diode::with_npn && $diode::npn_kind eq "copy"} {
+        append text "[diode::npn_include]\n"
+    }
+    append text ".subckt junco_diode anode cathode well\n"
     append text "xm anode anode cathode $body sky130_fd_pr__nfet_01v8_lvt L=$diode::length W=$width nf=$fingers\n"
     append text "+ ad=$ad as=$as pd=$pd ps=$ps nrd=0 nrs=0 sa=0 sb=0 sd=0\n"
     if {$diode::with_npn} {
@@ -245,7 +293,10 @@ proc diode::read_sweep {path} {
 # current, which is (2N - 1)/2 more than the step back. With both wells of a stage on its hold
 # node, the second diode's npn has its collector on its base and steps back by one diode like the
 # junction, and the first one's takes its charge from the hold node above its cathode, one diode
-# more. That is half a collector current a diode more than the step back.
+# more. That is half a collector current a diode more than the step back. With the second diode's
+# deep n-well on the hold node below, its collector current flows forward across the first diode
+# instead, one diode forward where the sweep counts one back, so the two together gain half a
+# collector current a diode.
 proc diode::collector_weight {stages {tie {}}} {
     if {$tie eq {}} { set tie $diode::tie }
     if {![string is integer -strict $stages] || $stages < 1} {
@@ -254,7 +305,8 @@ proc diode::collector_weight {stages {tie {}}} {
     switch $tie {
         rail { return [expr {(2 * $stages - 1) / 2.0}] }
         hold { return 0.5 }
-        default { error "deep n-well tie '$tie' is neither rail nor hold" }
+        below { return -0.5 }
+        default { error "deep n-well tie '$tie' is neither rail, hold nor below" }
     }
 }
 
@@ -268,21 +320,33 @@ proc diode::chain_currents {currents collectors stages {tie {}}} {
 }
 
 # Deep n-well above the cathode in the sweep: mid-chain on a 1.40 V rail, or on the cathode itself
-# where the second diode of a stage has it, which also gives the first one's npn its largest gain.
+# near where the hold-node ties put it, which also gives the first one's npn its largest gain.
 proc diode::collector_bias {{tie {}}} {
     if {$tie eq {}} { set tie $diode::tie }
     return [expr {$tie eq "rail" ? 0.70 : 0.0}]
 }
 
-# The net of the deep n-well under the diode whose p-well is on well_net, in a chain of stages.
+# The net of the deep n-well under the diode whose p-well is on well_net, in a chain of stages. A
+# pump well (the first diode's) has its deep n-well on the stage's hold node. A hold well (the
+# second diode's) has it on the same node (hold), or on the hold node below (below), so that its
+# npn's collector current comes up from there.
 proc diode::tie_net {well_net stages {tie {}}} {
     if {$tie eq {}} { set tie $diode::tie }
-    if {$tie eq "rail" || $well_net eq "vrect"} { return vrect }
+    if {$tie ni {rail hold below}} {
+        error "deep n-well tie '$tie' is neither rail, hold nor below"
+    }
+    if {$tie eq "rail"} { return vrect }
     if {[regexp {^pump([0-9]+)$} $well_net -> k]} {
         return [expr {$k == $stages ? "vrect" : "hold$k"}]
     }
-    if {[regexp {^hold[0-9]+$} $well_net]} { return $well_net }
-    error "well on net '$well_net', which is neither a pump nor a hold node"
+    if {$well_net eq "vrect"} {
+        set k $stages
+    } elseif {![regexp {^hold([0-9]+)$} $well_net -> k]} {
+        error "well on net '$well_net', which is neither a pump nor a hold node"
+    }
+    if {$tie eq "hold"} { return $well_net }
+    incr k -1
+    return [expr {$k == 0 ? "vss" : "hold$k"}]
 }
 
 # REVERSE TABLE

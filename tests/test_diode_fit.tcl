@@ -114,7 +114,7 @@ case well_capacitance_known {
     expect_near [diode::pump_bias 12 12 1.4 rail] 0.05833 1e-5 "last pump node"
     expect_near [diode::pump_bias 1 12 1.4 hold] 0.05833 1e-5 "first pump node on its hold node"
     expect_near [diode::pump_bias 7 14 2.8 hold] 0.1 1e-5 "half a step of another chain"
-    expect_error { diode::well_cap 14 -0.1 2 }
+    expect_error { diode::well_cap 14 -0.3 2 }
 }
 
 case corner_expression {
@@ -131,19 +131,35 @@ case npn_scale_from_the_diffusion {
     expect_near [diode::npn_scale 14 cathode 2] 2.03 1e-9 "wider anode strip"
 }
 
-# 1.305 x 17.33 fF x (1 + 1.05/0.58758)^-0.33982 = 15.97 fF against 11.60 fF drawn, so nothing
-# beyond it; without the npn the drawn well stands.
-case well_beyond_the_npn {
-    set diode::length 0.35
+# The drawn well whole: 11.60 fF at 1.05 V reverse on the 9/0.35 um device's 21.52 um2 and
+# 19.94 um, and 16.78 fF at one step (0.1167 V) forward. Beside the kit's npn, whose cjc is
+# 1.305 x 17.33 fF x (1 + 1.05/0.58758)^-0.33982 = 15.97 fF, nothing is left, and beside the copy
+# the drawn well stands.
+case well_beside_the_npn {
     expect_near [diode::npn_cjc 1.305 1.05] 15.97e-15 0.02e-15 "npn cjc"
     expect_near [diode::npn_cjs 1.305 1.40] 21.09e-15 0.02e-15 "npn cjs"
-    expect {[diode::well_beyond_npn 9 1.05 2] == 0.0} "narrow well covered"
-    set diode::length 2.0
-    expect_near [diode::well_beyond_npn 9 1.05 2] 3.62e-15 0.02e-15 "long device's wider well"
+    expect {[diode::well_beyond_npn 9 1.05 2] == 0.0} "narrow well covered by the kit's npn"
+    set diode::npn_kind copy
+    expect_near [diode::well_beyond_npn 9 1.05 2] 11.60e-15 0.02e-15 "drawn well beside the copy"
+    set diode::npn_kind kit
     set diode::length 0.35
+    expect_near [diode::well_total 9 1.05 2] 11.60e-15 0.02e-15 "reverse"
+    expect_near [diode::well_total 9 -0.11667 2] 16.78e-15 0.02e-15 "one step forward"
     set diode::with_npn 0
-    expect_near [diode::well_beyond_npn 9 1.05 2] 11.60e-15 0.02e-15 "drawn well without the npn"
+    expect_near [diode::well_total 9 1.05 2] 11.60e-15 0.02e-15 "without the npn"
     set diode::with_npn 1
+    expect_error { diode::well_total 9 -0.4 2 }
+}
+
+# Mean node voltages on a 1.40 V rail of 12 stages, and the wells' bias against their deep n-wells.
+case node_volts_and_well_bias {
+    expect_near [diode::node_volts hold3 12 1.4] 0.35 1e-12 "hold3"
+    expect_near [diode::node_volts pump3 12 1.4] 0.29167 1e-5 "pump3"
+    expect_near [diode::node_volts vrect 12 1.4] 1.4 1e-12 "vrect"
+    expect_near [diode::well_bias pump3 12 1.4 below] 0.05833 1e-5 "pump well half a step below"
+    expect_near [diode::well_bias hold3 12 1.4 below] -0.11667 1e-5 "hold well a step above"
+    expect_near [diode::well_bias pump3 12 1.4 rail] 1.10833 1e-5 "pump well on the rail"
+    expect_error { diode::node_volts rf 12 1.4 }
 }
 
 # The npn sits on the deep n-well pin with its base on the body and emitter on the other end.
@@ -153,13 +169,19 @@ case subckt_carries_the_npn {
     set text [diode::subckt 9 cathode]
     expect {[regexp -line {^\.subckt junco_diode anode cathode well$} $text]} "deep n-well pin"
     expect {[regexp -line {^xq well cathode anode 0 sky130_fd_pr__npn_05v5_W1p00L1p00 m=1.305 mult=1.305$} $text]} "npn line: $text"
+    expect {[string first ".include" $text] < 0} "the kit's npn needs no include"
+    set diode::npn_kind copy
+    set text [diode::subckt 9 cathode]
+    set diode::npn_kind kit
+    expect {[regexp -line {^xq well cathode anode 0 junco_npn_dc m=1.305 mult=1.305$} $text]} "copy's line: $text"
+    expect {[regexp -line "^\\.include [diode::npn_model_path]$" $text]} "copy of the npn included"
     expect {[regexp -line {^xq well anode cathode 0 .* m=2.61 } [diode::subckt 9 anode]]} "body on the anode"
     set diode::with_npn 0
     expect {[string first npn [diode::subckt 9 cathode]] < 0} "no npn when off"
     set diode::with_npn 1
     set diode::tie rail
     expect {[regexp -line {^vwell well 0 dc 0.7$} [diode::deck "* header" 9 1.0]]} "deep n-well mid-chain on the rail"
-    set diode::tie hold
+    set diode::tie below
     expect {[regexp -line {^vwell well 0 dc 0.0$} [diode::deck "* header" 9 1.0]]} "deep n-well on the cathode"
 }
 
@@ -182,12 +204,23 @@ case chain_current_on_hold_nodes {
     expect_error { diode::chain_currents {-1e-6} {0.1e-6} 12 substrate }
 }
 
+# Second diode's deep n-well on the hold node below: half a collector current less.
+case chain_current_below {
+    expect_near [lindex [diode::chain_currents {-1e-6} {0.1e-6} 12 below] 0] -0.95e-6 1e-12 "twelve stages"
+}
+
 case tie_nets {
     expect {[diode::tie_net pump3 12 hold] eq "hold3"} "pump well on the stage's hold node"
     expect {[diode::tie_net hold3 12 hold] eq "hold3"} "hold well on its own node"
     expect {[diode::tie_net pump12 12 hold] eq "vrect"} "last pump well on the rail"
     expect {[diode::tie_net pump3 12 rail] eq "vrect"} "every well on the rail"
+    expect {[diode::tie_net pump3 12 below] eq "hold3"} "pump well on the stage's hold node"
+    expect {[diode::tie_net hold3 12 below] eq "hold2"} "hold well on the node below"
+    expect {[diode::tie_net hold1 12 below] eq "vss"} "first hold well on vss"
+    expect {[diode::tie_net vrect 12 below] eq "hold11"} "last hold well on hold11"
+    expect {[diode::tie_net pump12 12 below] eq "vrect"} "last pump well on the rail"
     expect_error { diode::tie_net rf 12 hold }
+    expect_error { diode::tie_net hold3 12 substrate }
 }
 
 case sweep_with_collector_column {
