@@ -132,11 +132,11 @@ proc well {name x y well_net} {
         append law ", against the npn's cjc of [format %.4g $scale] x 17.33 fF x (1 + [format %.3f $bias]/0.58758)^-0.33982 = [femto [diode::npn_cjc $scale $bias]] fF"
     }
     if {$beyond <= 0} {
-        note [expr {$x + 30}] [expr {$y - 20}] "no p-well to deep n-well capacitor at [format %.3f $bias] V $sense on $tie_net, because the npn carries it: $law"
+        note [expr {$x + 30}] [expr {$y - 20}] "no p-well to deep n-well capacitor at [format %.3f [expr {abs($bias)}]] V $sense on $tie_net, because the npn carries it: $law"
         return
     }
     capacitor $name $x $y $tie_net $well_net [diode::corner_value $beyond sw_pw_dnw_cj 3.824e-4]
-    note [expr {$x + 30}] [expr {$y - 20}] "p-well to deep n-well at [format %.3f $bias] V $sense on $tie_net: $law, so [femto $beyond] fF, times sw_pw_dnw_cj/3.824e-4 at the corner"
+    note [expr {$x + 30}] [expr {$y - 20}] "p-well to deep n-well at [format %.3f [expr {abs($bias)}]] V $sense on $tie_net: $law, so [femto $beyond] fF, times sw_pw_dnw_cj/3.824e-4 at the corner"
 }
 
 # BOTTOM PLATES
