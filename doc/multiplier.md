@@ -11,7 +11,7 @@ The multiplier is a 12-stage Dickson chain of diode-connected nfet_01v8_lvt devi
 | Device | Size | Reason |
 |---|---|---|
 | diodes xd*a, xd*b | W/L 9/0.35 um, two 4.5 um fingers, anode on the inner strip | narrow for a low pin Q, which the held network needs at ss_cold and ff_hot; the inner anode halves the reversed drain junction |
-| wells | each device in its own p-well (on its cathode) over its own deep n-well, both deep n-wells of a stage on its hold node | body on the source, as specified; the deep n-well on the hold node returns the npn's collector current into the chain instead of taking it from vrect |
+| wells | each device in its own p-well (on its cathode) over its own deep n-well; the first diode's deep n-well on the stage's hold node, the second's on the hold node below (vss in the first stage) | body on the source, as specified; the second diode's collector current then flows forward from the hold node below into the pump node, and the first one's steps back two diodes instead of coming from vrect |
 | npns xnpn*a, xnpn*b | the kit's sky130_fd_pr__npn_05v5_W1p00L1p00, m = 1.305 | the anode n+, p-well and deep n-well of each diode, scaled to the 1.305 um2 anode strip over the model's 1 um2 emitter; an estimate, not an extraction |
 | coupling xcc* | cap_mim_m3_1, 20 x 20 um (about 0.8 pF), bottom plate on rf | a smaller one loses to the divider with the pump node, a larger one puts more bottom plate on the pin |
 | holding xch* | cap_mim_m3_1, 30 x 30 um (about 1.8 pF), bottom plate on vss | the kit generator's largest unit; 32 um gave 0.07 uA more at ss_cold than 20 um, 48 um only 0.02 uA more again |
@@ -23,17 +23,19 @@ Every capacitance that the layout will add is a plain capacitor in the schematic
 | Capacitor | Value at tt | Law |
 |---|---|---|
 | cbottom*, rf to vss, one a stage | 8.23 fF | metal3 to substrate, 12.37 aF/um2 and 40.99 aF/um (Magic's tech file) |
-| cwell*a, pump node to its hold node | 15.3 fF drawn, none added | kit pw2dn law at half a stage step (58 mV), 21.5 um2 and 19.9 um of p-well as drawn, less the npn's cjc of 21.9 fF |
-| cwell*b | none | the p-well and its deep n-well are both on the hold node |
-| cdnwell_hold*, hold node to vss | 50.8 fF (hold1) to 39.4 fF (vrect) drawn, none added | kit ps2dn law for two deep n-wells of 46.3 um2 and 28.2 um at the hold node's voltage, less the npns' cjs |
+| cwell*a, pump node to its hold node | 15.3 fF drawn, none added | kit pw2dn law at half a stage step (58 mV reverse), 21.5 um2 and 19.9 um of p-well as drawn, less the npn's cjc of 21.9 fF |
+| cwell*b, hold node to the hold node below | 16.8 fF drawn, none added | the same law at one stage step (117 mV) forward, less the npn's cjc of 24.4 fF |
+| cdnwell_*, hold node to vss | 50.8 fF (hold1, two wells) to 19.7 fF (vrect, one well) drawn, none added | kit ps2dn law for deep n-wells of 46.3 um2 and 28.2 um at the node's voltage, less the npns' cjs; the first stage's second well sits on vss and has none |
 
 The bottom plates of the holding capacitors land on vss and add nothing. The pump-side capacitors scale by 1.21 at ss and 0.79 at ff.
 
-The npn models carry their own p-well to deep n-well (cjc) and deep n-well to substrate (cjs) junctions, and at this scale both are larger than the drawn ones (21.9 fF against 15.3 fF, and 71.9 fF against 50.8 fF at hold1). The generator therefore writes only what a drawn well has beyond its npn's junction, which for this cell leaves out every cwell and cdnwell, and says so beside each diode. With `-tie rail` it ties every deep n-well to vrect as the plan had it, and with `-npn 0` it leaves the npns out and writes the drawn wells. The npn's emitter junction (cje, 7.2 fF at zero bias) doubles the anode junction that BSIM carries, so each pump node carries about 20 fF more than the layout will have (note 'Multiplier: the diodes' vertical npn').
+The kit's npn carries its own p-well to deep n-well (cjc) and deep n-well to substrate (cjs) junctions, and at this scale both are larger than the drawn ones (21.9 fF against 15.3 fF, and 71.9 fF against 50.8 fF at hold1). The generator therefore writes only what a drawn well has beyond its npn's junction, which for this cell leaves out every cwell and cdnwell, and says so beside each diode. With `-tie hold` both deep n-wells of a stage go on its hold node (attempt 4), with `-tie rail` every one goes on vrect as the plan had it, and with `-npn 0` the npns are left out and the drawn wells written. The npn's emitter junction (cje, 7.2 fF at zero bias) doubles the anode junction that BSIM carries, so each pump node carries about 20 fF more than the layout will have.
+
+The schematic and the views that signoff simulates must hold kit devices only, so they keep the kit's npn and this excess. For the design runs, `make layout` also writes a view with a copy of the npn whose junction capacitances are zero and every drawn well whole (build/layout/multiplier/multiplier_dc.spice, note 'Multiplier: the diodes' vertical npn').
 
 ## Layout
 
-The cell is drawn by layout/multiplier.tcl and signed off by signoff/multiplier.toml (DRC, LVS, extraction and the held-rail row), and the macro's rows simulate the extracted view. Both deep n-well rings of a stage are tied by an m2 strap over their tops and an m3 drop onto the stage's hold-node link. Magic extracts no device for the diodes' npns, so layout/multiplier_wells.tcl puts the kit's npn beside every drawn diode on its well, anode and deep n-well node, scaled to the drawn anode diffusion. The macro's configuration simulates that view and matches it against the schematic with its npns (build/cells/multiplier_npn.spice). The multiplier's own configuration compares its view with LVS, which finds no npn in the layout, so it simulates the view without them (`multiplier_wells.tcl -no-npn`, with each well's whole junction), and its held-rail row reads the cell without the npn. The note 'Multiplier layout and its extraction' gives its figures and what the extraction adds. The capacitors above stay in the schematic for the design scripts, and the drawn core is compared with the schematic less them.
+The cell is drawn by layout/multiplier.tcl and signed off by signoff/multiplier.toml (DRC, LVS, extraction and the held-rail row), and the macro's rows simulate the extracted view. The first diode's deep n-well ring is tied by an m3 strap over both rings and an m3 drop onto the stage's output link, and the second diode's by an m2 jog above that strap and an m3 drop onto the stage's input link at its left edge. Magic extracts no device for the diodes' npns, so layout/multiplier_wells.tcl puts the kit's npn beside every drawn diode on its well, anode and deep n-well node, scaled to the drawn anode diffusion. The macro's configuration simulates that view and matches it against the schematic with its npns (build/cells/multiplier_npn.spice). The multiplier's own configuration compares its view with LVS, which finds no npn in the layout, so it simulates the view without them (`multiplier_wells.tcl -no-npn`, with each well's whole junction), and its held-rail row reads the cell without the npn. The note 'Multiplier layout and its extraction' gives its figures and what the extraction adds. The capacitors above stay in the schematic for the design scripts, and the drawn core is compared with the schematic less them.
 
 ![multiplier layout](multiplier_layout.png)
 
@@ -41,9 +43,9 @@ The picture is written by `$PYTHON_EXE layout/render.py build/layout/multiplier/
 
 ## Matching network
 
-The L-network (bench/lnet.inc, written by `make lnet`) has a shunt capacitor of 3.56 pF at the 50 Ohm side and a series coil of 34.6 nH with 6.64 Ohm of loss (Q of 30). It is designed at tt from the extracted multiplier with its npns for the pin impedance that the cell shows while it pushes 4 uA into a rail held at 1.40 V, 17.76 - j174.2 Ohm, and held at every corner. Before the npns the extracted pin was 21.6 - j235.8 Ohm (2.81 pF, 45.3 nH), and the schematic's 37.8 - j311 Ohm, for which the first network (0.615 pF, 55.6 nH) was designed. The figures from "Choice of the cell" to "Efficiency" come from the cell without its npn and the networks of that time.
+The L-network (bench/lnet.inc, written by `make lnet`) has a shunt capacitor of 4.29 pF at the 50 Ohm side and a series coil of 44.5 nH with 8.53 Ohm of loss (Q of 30). It is designed at tt from the extracted multiplier with the npn copy (multiplier_dc.spice) for the pin impedance that the cell shows while it pushes 2.5 uA into a rail held at 1.40 V, 11.28 - j231.6 Ohm, and held at every corner. The design point is the macro's draw, the 2 uA load and its own 0.49 uA at tt, because the cut of that current to 0.25 uA has not been made. The same design on the view with the kit's npn gives 12.42 - j176.2 Ohm. Earlier networks were designed at 4 uA on the kit's npn with both wells of a stage on its hold node (17.76 - j174.2 Ohm), on the extracted cell without the npn (21.6 - j235.8 Ohm, 2.81 pF, 45.3 nH), and on the schematic (37.8 - j311 Ohm, 0.615 pF, 55.6 nH). The figures from "Choice of the cell" to "Efficiency" come from the cell without its npn and the networks of that time.
 
-We design at 4 uA rather than at the macro's draw of about 3 uA because the more resistive pin gives a network of lower Q. The held network then detunes less at the outer corners, where the pin is less resistive and more capacitive at ss_cold and more resistive at ff_hot. For the W = 10 um cell, 4 uA gave 2.01 uA at ss_cold and 2.43 uA at ff_hot at -10 dBm, against 1.94 and 2.41 uA when designed at 3 uA, for 3.04 against 3.08 uA at tt. Above about 4.5 uA the pin's resistance and the coil loss pass 50 Ohm, and this network can no longer match them.
+Those earlier networks were designed at 4 uA rather than at the macro's draw of about 3 uA because the more resistive pin gives a network of lower Q. The held network then detunes less at the outer corners, where the pin is less resistive and more capacitive at ss_cold and more resistive at ff_hot. For the W = 10 um cell, 4 uA gave 2.01 uA at ss_cold and 2.43 uA at ff_hot at -10 dBm, against 1.94 and 2.41 uA when designed at 3 uA, for 3.04 against 3.08 uA at tt. Above about 4.5 uA the pin's resistance and the coil loss pass 50 Ohm, and this network can no longer match them.
 
 ## Choice of the cell
 
@@ -98,27 +100,21 @@ With the cell drawn and extracted and the network designed from the extraction, 
 
 ## Vertical npn
 
-With the kit's npn on every diode and every deep n-well on vrect, the cell no longer powered the macro, and at 0 dBm the rail fell out of the regulation range at every corner. Both deep n-wells of each stage are therefore tied to its hold node, which changes the plan. The note 'Multiplier: the diodes' vertical npn' gives the runs, and doc/attempts/sensitivity-4.md the margins. All figures are extracted, 2026-12-24.
+With the kit's npn on every diode and every deep n-well on vrect, the cell no longer powered the macro, and at 0 dBm the rail fell out of the regulation range at every corner. Both deep n-wells of each stage were then tied to its hold node (attempt 4). The second diode's deep n-well now sits on the hold node below instead, so its collector current flows forward, and the npn is simulated for its DC current alone on the hand view. The note 'Multiplier: the diodes' vertical npn' gives the reasoning and the runs, and doc/attempts/sensitivity-4.md and -5.md the margins. All figures are extracted, 2026-12-24.
 
-| Corner | Held rail at -10 dBm: no npn / npn, wells on vrect / npn, wells on hold nodes (uA) | 0 dBm rail: no npn / npn, wells on vrect / npn, wells on hold nodes (V) |
+| Corner | Held rail at -10 dBm: no npn / npn, wells on vrect / npn, wells on hold nodes / npn copy, second well below (uA) | 0 dBm rail: no npn / npn, wells on vrect / npn, wells on hold nodes (V) |
 |---|---|---|
-| tt | 2.573 / 0.007 / 0.467 | 1.6315 / no value / 1.571, not settled |
-| ss_cold | 2.132 / -0.010 / 0.054 | 1.651 / no value / 1.619, not settled |
-| ff_hot | 2.167 / 0.093 / 0.764 | 1.3615 / no value / 1.3908 |
+| tt | 2.573 / 0.007 / 0.467 / 2.660 | 1.6315 / no value / 1.571, not settled |
+| ss_cold | 2.132 / -0.010 / 0.054 / 2.245 | 1.651 / no value / 1.619, not settled |
+| ff_hot | 2.167 / 0.093 / 0.764 / 2.352 | 1.3615 / no value / 1.3908 |
 
-The first two columns are held behind the network designed without the npn, the last behind the one designed with it. The held rail comes from `signoff sim signoff/multiplier.toml held` without the npn and `signoff sim signoff/junco_wake.toml held` with it, the 0 dBm rail from `signoff sim signoff/junco_wake.toml clamp` (rail_max_v, or the last level where the bench found the rail not settled), at each corner with `-j 1`. With the wells on vrect the clamp bench found the rail short of current at both of its held levels and printed no level.
+The first two columns are held behind the network designed without the npn, the third behind the one designed on the kit's npn with the hold-node tie, and the fourth behind today's. The held rail comes from `signoff sim signoff/multiplier.toml held` without the npn, `signoff sim signoff/junco_wake.toml held` with the kit's npn and `tclsh bench/lnet.tcl hand CORNER` with the copy, the 0 dBm rail from `signoff sim signoff/junco_wake.toml clamp` (rail_max_v, or the last level where the bench found the rail not settled), each at one corner with `-j 1`. With the wells on vrect the clamp bench found the rail short of current at both of its held levels and printed no level. The note gives the strong bench (awake and loaded) with today's tie.
 
-The multiplier's own held_rail row now reads the view without the npns behind a network designed for the view with them, which it does not match (0.018, 0.004 and 0.059 uA). It no longer says anything about the cell, and the macro's held bench gives the figure instead.
+The macro's configuration still simulates the kit's npn, because signoff takes kit devices only into a cell's views. Behind today's network that view gives 0.003, 0.002 and 0.085 uA, and the macro is not alive at -10 dBm at any corner (doc/attempts/sensitivity-5.md).
 
-The model bench (`signoff sim signoff/junco_wake.toml model --corner CORNER -j 1`) gives the held rail as follows, so model_held is met at ff_hot only. The held point now sits at the foot of the rail current's rise, where a few tenths of a microampere are most of the value.
+The multiplier's own held_rail row reads the view without the npns, which today's network matches within 0.02 uA of the view with the copy at tt and ss_cold (2.674, 2.263 and 2.173 uA at tt, ss_cold and ff_hot).
 
-| Corner | Model (uA) | Transistors (uA) | model_held (%) |
-|---|---|---|---|
-| tt | 0.077 | 0.467 | 83.6 |
-| ss_cold | -0.001 | 0.054 | 101.4 |
-| ff_hot | 0.785 | 0.764 | 2.8 |
-
-Most of the loss at -10 dBm comes from the npn model's own junction capacitances, which double the drawn ones. With a copy of the npn whose capacitances are zero, the cell with the hold-node tie gives 2.36, 1.84 and 2.05 uA, against 2.57, 2.13 and 2.17 uA without any npn.
+MODEL_SECTION
 
 ## Efficiency
 
