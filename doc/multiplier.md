@@ -112,9 +112,15 @@ The first two columns are held behind the network designed without the npn, the 
 
 The macro's configuration still simulates the kit's npn, because signoff takes kit devices only into a cell's views. Behind today's network that view gives 0.003, 0.002 and 0.085 uA, and the macro is not alive at -10 dBm at any corner (doc/attempts/sensitivity-5.md).
 
-The multiplier's own held_rail row reads the view without the npns, which today's network matches within 0.02 uA of the view with the copy at tt and ss_cold (2.674, 2.263 and 2.173 uA at tt, ss_cold and ff_hot).
+The multiplier's own held_rail row reads the view without the npns, whose held rail lies within 0.02 uA of the view with the copy at tt and ss_cold (2.674, 2.263 and 2.173 uA at tt, ss_cold and ff_hot).
 
-MODEL_SECTION
+The model bench (`signoff sim signoff/junco_wake.toml model --corner CORNER -j 1`, 2026-12-24) reads the same view with the kit's npn behind today's network, so both sides sit near zero and model_held is missed at every corner.
+
+| Corner | Model (uA) | Transistors (uA) | model_held (%) |
+|---|---|---|---|
+| tt | -0.00002 | 0.0028 | 100.8 |
+| ss_cold | -0.000001 | 0.0017 | 100.1 |
+| ff_hot | -0.00097 | 0.0847 | 101.2 |
 
 ## Efficiency
 
