@@ -21,7 +21,7 @@ The multiplier alone behind the held network with the rail held at 1.40 V throug
 
 With the npn for its DC current only, the cell is within 0.02 uA of the cell without it at tt and ss_cold, and 0.18 uA above it at ff_hot, where the second diodes' collector currents are largest and now run forward. It meets 2.5 uA at tt only and misses by 0.31 dB at ss_cold and 0.27 dB at ff_hot. At 2.25 uA it would miss at ss_cold only, by 0.01 dB.
 
-The kit's npn, with its capacitances, gives about 20 fF more on every pump node than the drawn cell, and behind this network its pin takes 6 to 7 dB less. A network designed on the kit's view instead (same procedure, 12.42 - j176.2 Ohm, 4.42 pF and 34.9 nH) gives 0.577 uA at tt, pin -12.86 dBm.
+The kit's npn, with its capacitances, gives about 20 fF more on every pump node than the drawn cell, and behind this network its pin takes 6 to 7 dB less. A network designed on the kit's view instead (same procedure, 12.42 - j176.2 Ohm, 4.42 pF and 34.9 nH, not kept) gives 0.577, 0.055 and 0.919 uA on that view at tt, ss_cold and ff_hot (pin -12.86, -13.28 and -13.25 dBm; `make lnet` on that view at tt, then the held bench at the outer corners), a little above attempt 4.
 
 ## Scale of the npn
 
