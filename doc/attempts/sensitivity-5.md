@@ -53,4 +53,19 @@ On the hand view the held rail misses by 0.3 dB at both outer corners, as the ce
 
 The macro's benches cannot show this, because signoff takes kit devices only into a cell's views, and the kit's npn brings its capacitances with it. Behind a network for the cell as drawn, that view takes 6 to 7 dB less at the pin. Until the copy can enter the views, the macro's figures carry about 20 fF a pump node that the layout does not have.
 
-The cell was not chosen again. Attempt 3 chose W = 9 um as the balance between ss_cold and ff_hot on the cell without the npn, and the hand view now follows that cell within 0.02 uA at ss_cold. A cell search on schematics would need the generator to write the copy as well, which it does not, and the time went to the views and the benches above.
+## Cells tried
+
+Schematic cells from cells/multiplier_gen.tcl with `-npn copy` (the drawn wells whole, the npns renamed to the copy), each with its own network designed at tt for 2.5 uA into 1.40 V and driven at -10 dBm (`tclsh bench/cell_trial.tcl STAGES WIDTH [OPTIONS]`, 2026-12-24). The schematic lacks the extraction's wiring, and its pin is less capacitive (19.8 - j302.7 Ohm against 11.28 - j231.6 Ohm drawn for N = 12, W = 9 um), so its currents differ from the drawn cell's. It ranks the cells and does not give their margins.
+
+| N | W (um) | L (um) | Pin at 2.5 uA (Ohm) | tt (uA) | ss_cold (uA) | ff_hot (uA) |
+|---|---|---|---|---|---|---|
+| 12 | 10 | 0.35 | 16.87 - j283.1 | 3.084 | 1.749 | 2.495 |
+| 12 | 9 | 0.35 | 19.84 - j302.7 | 3.057 | 1.903 | 2.457 |
+| 12 | 8 | 0.35 | 23.88 - j325.5 | 3.000 | 2.031 | 2.384 |
+| 12 | 7 | 0.35 | 29.35 - j352.3 | 2.890 | 2.121 | 2.263 |
+| 12 | 6 | 0.35 | no design point, the pin and coil loss pass 50 Ohm | | | |
+| 12 | 8 | 0.50 | 19.18 - j288.0 | 2.707 | 1.724 | 2.011 |
+| 13 | 8 | 0.35 | 20.28 - j301.4 | 3.008 | 1.861 | 2.534 |
+| 11 | 8 | 0.35 | 29.92 - j353.3 | 2.845 | 2.142 | 2.061 |
+
+A narrower diode trades ff_hot for ss_cold, as in attempt 3, and more or fewer stages or a longer diode lose at one outer corner or both. W = 8 um was therefore drawn (layout/multiplier.tcl and the generator at 8 um, DRC and LVS clean, 28184 um2) and its network designed on the extracted view with the copy (13.32 - j246.3 Ohm). It gives 2.633, 2.296 and 2.268 uA at tt, ss_cold and ff_hot at -10 dBm, and 3.051 and 2.761 uA at ss_cold and ff_hot at -9 dBm (`tclsh bench/lnet.tcl hand CORNER DBM`, 2026-12-24), so its margins at 2.5 uA are -0.27 dB at ss_cold and -0.47 dB at ff_hot. The worst corner moves to ff_hot and loses 0.16 dB against W = 9 um's -0.31 dB at ss_cold. The cell stays at W = 9 um, and the 8 um drawing was not kept.
