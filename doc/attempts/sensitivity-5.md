@@ -2,7 +2,7 @@
 
 ## Cell
 
-N = 12, diode W/L 9/0.35 um with two fingers sharing the inner anode strip, 20 x 20 um coupling and 30 x 30 um holding capacitors, as drawn by layout/multiplier.tcl. The cell was not chosen again (see the last section). Two things changed against attempt 4.
+N = 12, diode W/L 9/0.35 um with two fingers sharing the inner anode strip, 20 x 20 um coupling and 30 x 30 um holding capacitors, as drawn by layout/multiplier.tcl. The trials under 'Cells tried' kept it. Two things changed against attempt 4.
 
 - The first diode's deep n-well stays on its stage's hold node, and the second diode's moves to the hold node below (vss for the first stage), so the second diode's collector current flows forward across the first diode. The note 'Multiplier: the diodes' vertical npn' gives the reasoning.
 - The npn is simulated for its DC current only, on a copy of the kit's npn with its three junction capacitances at zero (model/npn_copy.tcl), and every drawn well carries its whole estimated junction. signoff does not accept the copy in a cell's views, so the figures with it come from the hand view build/layout/multiplier/multiplier_dc.spice, and the macro's benches still run the kit's npn.
@@ -21,7 +21,7 @@ The multiplier alone behind the held network with the rail held at 1.40 V throug
 
 With the npn for its DC current only, the cell is within 0.02 uA of the cell without it at tt and ss_cold, and 0.18 uA above it at ff_hot, where the second diodes' collector currents are largest and now run forward. It meets 2.5 uA at tt only and misses by 0.31 dB at ss_cold and 0.27 dB at ff_hot. At 2.25 uA it would miss at ss_cold only, by 0.01 dB.
 
-The kit's npn, with its capacitances, gives about 20 fF more on every pump node than the drawn cell, and behind this network its pin takes 6 to 7 dB less. A network designed on the kit's view instead (same procedure, 12.42 - j176.2 Ohm, 4.42 pF and 34.9 nH, not kept) gives 0.577, 0.055 and 0.919 uA on that view at tt, ss_cold and ff_hot (pin -12.86, -13.28 and -13.25 dBm; `make lnet` on that view at tt, then the held bench at the outer corners), a little above attempt 4.
+The kit's npn, with its capacitances, gives about 20 fF more on every pump node than the drawn cell, and behind this network its pin takes 6 to 7 dB less. A network designed on the kit's view instead (same procedure, 12.42 - j176.2 Ohm, 4.42 pF and 34.9 nH, not kept) gives 0.577, 0.055 and 0.919 uA on that view at tt, ss_cold and ff_hot (pin -12.86, -13.28 and -13.25 dBm, from `make lnet` on that view at tt and the held bench at the outer corners), a little above attempt 4.
 
 ## Scale of the npn
 
@@ -47,12 +47,6 @@ These runs use the macro's configuration and so the kit's npn (above), behind th
 
 The commands are `signoff sim signoff/junco_wake.toml rf --corner CORNER -j 1 --at prf_dbm=-10` and `signoff sim signoff/junco_wake.toml strong --corner CORNER -j 1`. vreg stays at 1.1826 V, 1.206 V and 1.1616 V at -10 dBm, but the rail falls at every corner. At 0 dBm the rail now stays above the 1.40 V floor at every corner, ff_hot included (1.261 V before the new tie). At tt it creeps near the limiter's onset of about 1.80 V and at ff_hot near 1.64 V, and the bench does not accept either as settled, so the strong_field row reads 0 there. vreg is 1.2065, 1.2129 and 1.1714 V.
 
-## Why it falls short
-
-On the hand view the held rail misses by 0.3 dB at both outer corners, as the cell without the npn did in attempt 3. The held network detunes at ss_cold, where the pin takes -13.34 dBm against -12.48 dBm at tt, and at ff_hot the reversed drain junctions conduct. With the macro's own current at 0.25 uA, only ss_cold would still miss, by 0.01 dB.
-
-The macro's benches cannot show this, because signoff takes kit devices only into a cell's views, and the kit's npn brings its capacitances with it. Behind a network for the cell as drawn, that view takes 6 to 7 dB less at the pin. Until the copy can enter the views, the macro's figures carry about 20 fF a pump node that the layout does not have.
-
 ## Cells tried
 
 Schematic cells from cells/multiplier_gen.tcl with `-npn copy` (the drawn wells whole, the npns renamed to the copy), each with its own network designed at tt for 2.5 uA into 1.40 V and driven at -10 dBm (`tclsh bench/cell_trial.tcl STAGES WIDTH [OPTIONS]`, 2026-12-24). The schematic lacks the extraction's wiring, and its pin is less capacitive (19.8 - j302.7 Ohm against 11.28 - j231.6 Ohm drawn for N = 12, W = 9 um), so its currents differ from the drawn cell's. It ranks the cells and does not give their margins.
@@ -69,3 +63,9 @@ Schematic cells from cells/multiplier_gen.tcl with `-npn copy` (the drawn wells 
 | 11 | 8 | 0.35 | 29.92 - j353.3 | 2.845 | 2.142 | 2.061 |
 
 A narrower diode trades ff_hot for ss_cold, as in attempt 3, and more or fewer stages or a longer diode lose at one outer corner or both. W = 8 um was therefore drawn (layout/multiplier.tcl and the generator at 8 um, DRC and LVS clean, 28184 um2) and its network designed on the extracted view with the copy (13.32 - j246.3 Ohm). It gives 2.633, 2.296 and 2.268 uA at tt, ss_cold and ff_hot at -10 dBm, and 3.051 and 2.761 uA at ss_cold and ff_hot at -9 dBm (`tclsh bench/lnet.tcl hand CORNER DBM`, 2026-12-24), so its margins at 2.5 uA are -0.27 dB at ss_cold and -0.47 dB at ff_hot. The worst corner moves to ff_hot and loses 0.16 dB against W = 9 um's -0.31 dB at ss_cold. The cell stays at W = 9 um, and the 8 um drawing was not kept.
+
+## Why it falls short
+
+On the hand view the held rail misses by 0.31 and 0.27 dB at ss_cold and ff_hot, much as the cell without the npn does behind the same network (2.263 and 2.173 uA). The held network detunes at ss_cold, where the pin takes -13.34 dBm against -12.48 dBm at tt, and at ff_hot the reversed drain junctions conduct. With the macro's own current at 0.25 uA, only ss_cold would still miss, by 0.01 dB.
+
+The macro's benches cannot show this, because signoff takes kit devices only into a cell's views, and the kit's npn brings its capacitances with it. Behind a network for the cell as drawn, that view takes 6 to 7 dB less at the pin. Until the copy can enter the views, the macro's figures carry about 20 fF a pump node that the layout does not have.
