@@ -45,7 +45,7 @@ These runs use the macro's configuration and so the kit's npn (above), behind th
 | ss_cold | -0.231 mV (-2.263 uA, -19.58 dBm), 0 | 1.4895 V, settled, 1 |
 | ff_hot | -0.240 mV (-2.340 uA, -17.84 dBm), 0 | 1.637 V, not settled after six attempts (0.06 mV/us), 0 |
 
-The commands are `signoff sim signoff/junco_wake.toml rf --corner CORNER -j 1 --at prf_dbm=-10` and `signoff sim signoff/junco_wake.toml strong --corner CORNER -j 1`. vreg stays at 1.1826 V, 1.206 V and 1.1616 V at -10 dBm, but the rail falls at every corner. At 0 dBm the rail now stays above the 1.40 V floor at every corner, ff_hot included (1.261 V before the new tie). At tt it creeps near the limiter's onset of about 1.80 V and at ff_hot near 1.64 V, and the bench does not accept either as settled, so the strong_field row reads 0 there. vreg is 1.2065, 1.2129 and 1.1714 V.
+The commands are `signoff sim signoff/junco_wake.toml rf --corner CORNER -j 1 --at prf_dbm=-10` and `signoff sim signoff/junco_wake.toml strong --corner CORNER -j 1`. vreg stays at 1.1826 V, 1.206 V and 1.1616 V at -10 dBm, but the rail falls at every corner. At 0 dBm the rail now stays above the 1.40 V floor at every corner, ff_hot included (1.261 V before the new tie). At tt it creeps near the limiter's onset of about 1.80 V and at ff_hot near 1.64 V, and the bench does not accept either as settled, so the strong_field row reads 0 there. vreg is 1.2065, 1.2129 and 1.1714 V. Powered down and unloaded, the clamp bench gives no level at any corner, because the rail climbs into the limiter's range (to 2.19 V at ss_cold in its judged runs), and the limiter row has no value (note 'Multiplier: the diodes' vertical npn').
 
 ## Cells tried
 

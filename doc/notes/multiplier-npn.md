@@ -116,3 +116,13 @@ All are extracted, 2026-12-24, behind the network designed on the view with the 
 With the npn for its DC current only, the cell follows the cell without it within 0.02 uA at tt and ss_cold and gains 0.18 uA at ff_hot. The kit's npn, with its capacitances, detunes the network for the drawn cell, and its pin takes -18.6, -19.4 and -17.5 dBm against -12.5, -13.3 and -12.0 dBm with the copy. doc/attempts/sensitivity-5.md gives the margins.
 
 At 0 dBm the view without the npn settles at tt and ss_cold, and at ff_hot 86 mV below the 1.40 V floor with vreg at 1.157 V (pin -2.84, -2.84 and -2.93 dBm). With the kit's npn the rail stays above the floor at every corner, because at 0 dBm the second diodes' collector currents now help, but the bench accepts it as settled at ss_cold only. At tt it was still rising by 0.15 mV/us near the limiter's onset after six attempts and at ff_hot by 0.06 mV/us (pin -5.94, -8.65 and -4.35 dBm). The strong field with the copy cannot be run under signoff.
+
+Powered down and unloaded (`signoff sim signoff/junco_wake.toml clamp --corner CORNER -j 1`, kit's npn, 2026-12-24), the rail now climbs into the limiter's range, and the bench gives no level at any corner.
+
+| Corner | Held current at 1.35 / 1.65 / 1.95 V (uA) | Bench result |
+|---|---|---|
+| tt | 6.16 / 3.41 / 0.20 | no value: judged at 1.969 V with 0.15 uA left, and the line through the levels meets zero at 2.03 V, outside them |
+| ss_cold | 2.47 / 1.57 / 0.66 | no value: not settled, last level 2.192 V with 0.010 uA left |
+| ff_hot | 6.33 / 1.85 / not run | no value: not settled, last level 1.771 V with -0.052 uA left |
+
+The held runs last a few microseconds, and the limiter's clamp gate moves at the OTA's floor current into its 3 pF Miller capacitor, about 17 mV/us, so these runs may not show the level that the limiter holds once its loop settles (note 'Limiter: the clamp bench read the clamp's own collapse'). The row limiter has no value at any corner on this state, and which level the rail settles to is open.
