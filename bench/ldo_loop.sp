@@ -20,6 +20,7 @@ xl vrect 0 vref ib_ldo en boost rst trim0 trim1 trim2 trim3 vreg fb ldo
 ren vrect en 1k
 rboost boost 0 1k
 rrst rst 0 1k
+rrst_high rst vrect 1e12
 rtrim0 trim0 0 1k
 rtrim1 trim1 0 1k
 rtrim2 trim2 0 1k
@@ -30,20 +31,29 @@ xcreg 0 vreg 0 0 sky130_fd_pr__nfet_01v8 w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.6 ps
 cw_vreg vreg 0 30f
 iload vreg 0 dc 0.2u
 
-.save v(xl.fb) v(inj) v(vreg)
+.save v(fb) v(inj) v(vreg)
 .control
 set units=degrees
 let pm_list = vector(2)
 let gm_list = vector(2)
 let ugf_list = vector(2)
 let failed = 0
+let pm_reset_list = vector(2)
 let index = 0
+
+* The loop runs awake and then with rst high, which raises the tail and adds the bleed on vreg.
+* The held state's margins are printed apart from pm_deg.
+foreach held 0 1
+if $held = 1
+  alter rrst r=1e12
+  alter rrst_high r=1k
+end
 foreach load 0.2u 2u
   alter iload dc=$load
   ac dec 100 10 100meg
 
   * LOOP GAIN
-  let ratio = v(xl.fb)/v(inj)
+  let ratio = v(fb)/v(inj)
   let loop = ratio/(1-ratio)
   let loop_db = db(loop)
   let loop_phase = cph(loop)
@@ -69,14 +79,23 @@ foreach load 0.2u 2u
     meas ac f180_hz when loop_phase=-180 fall=1
     meas ac gain_f180 find loop_db at=f180_hz
   end
-  if ugf_hz < 0 or f180_hz < 0 or phase_ugf > 0 or gain_f180 > 0
+  if index < 2 and (ugf_hz < 0 or f180_hz < 0 or phase_ugf > 0 or gain_f180 > 0)
     echo ldo_loop crossing not found at load $load
     let failed = failed + 1
   end
-  let pm_list[index] = 180 + phase_ugf
-  let gm_list[index] = -gain_f180
-  let ugf_list[index] = ugf_hz/1000
+  if index >= 2 and ugf_hz < 0
+    echo ldo_loop no unity gain with rst high at load $load
+    let failed = failed + 1
+  end
+  if index < 2
+    let pm_list[index] = 180 + phase_ugf
+    let gm_list[index] = -gain_f180
+    let ugf_list[index] = ugf_hz/1000
+  else
+    let pm_reset_list[index - 2] = 180 + phase_ugf
+  end
   let index = index + 1
+end
 end
 
 * FIGURES
@@ -90,7 +109,10 @@ else
   let pm_heavy_deg = pm_list[1]
   let ugf_light_khz = ugf_list[0]
   let ugf_heavy_khz = ugf_list[1]
+  let pm_reset_light_deg = pm_reset_list[0]
+  let pm_reset_heavy_deg = pm_reset_list[1]
   print pm_deg gm_db ugf_khz pm_light_deg pm_heavy_deg ugf_light_khz ugf_heavy_khz
+  print pm_reset_light_deg pm_reset_heavy_deg
 end
 .endc
 .end

@@ -207,12 +207,12 @@ C {devices/lab_pin.sym} 1220 1230 0 0 {name=l179 sig_type=std_logic lab=hse}
 C {devices/lab_pin.sym} 1180 1200 0 0 {name=l180 sig_type=std_logic lab=en_b}
 C {devices/lab_pin.sym} 1220 1200 0 0 {name=l181 sig_type=std_logic lab=vss}
 T {W/L 1/0.15: hold switch} 1240 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 1200 0 0 {name=MIEP L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 1200 0 0 {name=MIEP L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 1170 0 0 {name=l182 sig_type=std_logic lab=vrect}
 C {devices/lab_pin.sym} 1620 1230 0 0 {name=l183 sig_type=std_logic lab=en_b}
 C {devices/lab_pin.sym} 1580 1200 0 0 {name=l184 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 1620 1200 0 0 {name=l185 sig_type=std_logic lab=vrect}
-T {W/L 1/0.15: en inverter} 1640 1250 0 0 0.2 0.2 {}
+T {W/L 1/1: en inverter, long for low leakage at ff_hot} 1640 1250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 1200 0 0 {name=MIEN L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 1170 0 0 {name=l186 sig_type=std_logic lab=en_b}
 C {devices/lab_pin.sym} 2020 1230 0 0 {name=l187 sig_type=std_logic lab=vss}

@@ -32,12 +32,12 @@ C {devices/lab_pin.sym} 820 30 0 0 {name=l10 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l11 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l12 sig_type=std_logic lab=vss}
 T {W/L 1/0.15: bias cut when en is low} 840 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MENP L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MENP L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l13 sig_type=std_logic lab=vrect}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l14 sig_type=std_logic lab=en_b}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l15 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l16 sig_type=std_logic lab=vrect}
-T {W/L 1/0.15: en inverter} 1240 50 0 0 0.2 0.2 {}
+T {W/L 1/1: en inverter, long for low leakage at ff_hot} 1240 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MENN L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -30 0 0 {name=l17 sig_type=std_logic lab=en_b}
 C {devices/lab_pin.sym} 1620 30 0 0 {name=l18 sig_type=std_logic lab=vss}
@@ -210,18 +210,18 @@ C {devices/lab_pin.sym} 1220 1230 0 0 {name=l108 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1180 1200 0 0 {name=l109 sig_type=std_logic lab=c3}
 C {devices/lab_pin.sym} 1220 1200 0 0 {name=l110 sig_type=std_logic lab=vss}
 T {W/L 0.5/0.5} 1240 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 1200 0 0 {name=MNAP1 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 1200 0 0 {name=MNAP1 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 1170 0 0 {name=l111 sig_type=std_logic lab=vrect}
 C {devices/lab_pin.sym} 1620 1230 0 0 {name=l112 sig_type=std_logic lab=ok_b}
 C {devices/lab_pin.sym} 1580 1200 0 0 {name=l113 sig_type=std_logic lab=c4}
 C {devices/lab_pin.sym} 1620 1200 0 0 {name=l114 sig_type=std_logic lab=vrect}
-T {W/L 1/0.15: nand of c4 and en} 1640 1250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 1200 0 0 {name=MNAP2 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+T {W/L 1/0.5: nand of c4 and en, long for low leakage at ff_hot} 1640 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 1200 0 0 {name=MNAP2 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 1170 0 0 {name=l115 sig_type=std_logic lab=vrect}
 C {devices/lab_pin.sym} 2020 1230 0 0 {name=l116 sig_type=std_logic lab=ok_b}
 C {devices/lab_pin.sym} 1980 1200 0 0 {name=l117 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 2020 1200 0 0 {name=l118 sig_type=std_logic lab=vrect}
-T {W/L 1/0.15} 2040 1250 0 0 0.2 0.2 {}
+T {W/L 1/0.5} 2040 1250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1440 0 0 {name=MNAN1 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1410 0 0 {name=l119 sig_type=std_logic lab=ok_b}
 C {devices/lab_pin.sym} 20 1470 0 0 {name=l120 sig_type=std_logic lab=nand}
@@ -303,12 +303,12 @@ C {devices/lab_pin.sym} 20 2190 0 0 {name=l602 sig_type=std_logic lab=rst_n}
 C {devices/lab_pin.sym} -20 2160 0 0 {name=l603 sig_type=std_logic lab=rst_h}
 C {devices/lab_pin.sym} 20 2160 0 0 {name=l604 sig_type=std_logic lab=vreg}
 T {W/L 0.42/1: weak vreg-side pull-up, the nfets overpower it} 40 2210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 2160 0 0 {name=MRQ L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 2160 0 0 {name=MRQ L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 2130 0 0 {name=l605 sig_type=std_logic lab=vreg}
 C {devices/lab_pin.sym} 420 2190 0 0 {name=l606 sig_type=std_logic lab=rst_h}
 C {devices/lab_pin.sym} 380 2160 0 0 {name=l607 sig_type=std_logic lab=rst_n}
 C {devices/lab_pin.sym} 420 2160 0 0 {name=l608 sig_type=std_logic lab=vreg}
-T {W/L 0.42/1: cross-coupled with MRP, lvt so that it holds the reset state on a collapsing rail} 440 2210 0 0 0.2 0.2 {}
+T {W/L 0.42/4: cross-coupled with MRP, lvt so that it holds the reset state on a collapsing rail, long because at L = 1 it leaked 8 nA from vreg while off} 440 2210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 2160 0 0 {name=MRN L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 2130 0 0 {name=l609 sig_type=std_logic lab=rst_n}
 C {devices/lab_pin.sym} 820 2190 0 0 {name=l610 sig_type=std_logic lab=vss}
@@ -347,42 +347,42 @@ C {devices/lab_pin.sym} 20 2430 0 0 {name=l902 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -20 2400 0 0 {name=l903 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 20 2400 0 0 {name=l904 sig_type=std_logic lab=vss}
 T {W/L 1/16: 5 nA tail, a quarter of MB0} 40 2450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 2400 0 0 {name=MGA L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 2400 0 0 {name=MGA L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 2370 0 0 {name=l905 sig_type=std_logic lab=ga}
 C {devices/lab_pin.sym} 420 2430 0 0 {name=l906 sig_type=std_logic lab=gtail}
 C {devices/lab_pin.sym} 380 2400 0 0 {name=l907 sig_type=std_logic lab=vref}
 C {devices/lab_pin.sym} 420 2400 0 0 {name=l908 sig_type=std_logic lab=vss}
-T {W/L 4/4: 16 um2, 1.4 mV of threshold sigma} 440 2450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 2400 0 0 {name=MGB L=4 W=5.6 nf=1 ad=1.624 as=1.624 pd=11.78 ps=11.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {W/L 4/8: 32 um2, 1.0 mV of threshold sigma} 440 2450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 2400 0 0 {name=MGB L=8 W=4.4 nf=1 ad=1.276 as=1.276 pd=9.38 ps=9.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 2370 0 0 {name=l909 sig_type=std_logic lab=gb}
 C {devices/lab_pin.sym} 820 2430 0 0 {name=l910 sig_type=std_logic lab=gtail}
 C {devices/lab_pin.sym} 780 2400 0 0 {name=l911 sig_type=std_logic lab=fb}
 C {devices/lab_pin.sym} 820 2400 0 0 {name=l912 sig_type=std_logic lab=vss}
-T {W/L 5.6/4: 1.4 times MGA, so the pair balances with fb at vref less n Vt ln 1.4, about 12 mV at 27 C} 840 2450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 2400 0 0 {name=MGLA L=8 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {W/L 4.4/8: 1.1 times MGA, so the pair balances with fb about 6 mV below vref at 27 C and 7 mV at 0 C} 840 2450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 2400 0 0 {name=MGLA L=12 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 2370 0 0 {name=l913 sig_type=std_logic lab=vrect}
 C {devices/lab_pin.sym} 1220 2430 0 0 {name=l914 sig_type=std_logic lab=ga}
 C {devices/lab_pin.sym} 1180 2400 0 0 {name=l915 sig_type=std_logic lab=ga}
 C {devices/lab_pin.sym} 1220 2400 0 0 {name=l916 sig_type=std_logic lab=vrect}
-T {W/L 8/8: lvt mirror diode for headroom at a 1.4 V rail, 64 um2 for 1.4 mV of sigma} 1240 2450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 2400 0 0 {name=MGLB L=8 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {W/L 8/12: mirror diode, a regular pfet for its lower mismatch, 96 um2 for 0.6 mV of sigma, still saturated at ss_cold on 1.4 V} 1240 2450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 2400 0 0 {name=MGLB L=12 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 2370 0 0 {name=l917 sig_type=std_logic lab=vrect}
 C {devices/lab_pin.sym} 1620 2430 0 0 {name=l918 sig_type=std_logic lab=gb}
 C {devices/lab_pin.sym} 1580 2400 0 0 {name=l919 sig_type=std_logic lab=ga}
 C {devices/lab_pin.sym} 1620 2400 0 0 {name=l920 sig_type=std_logic lab=vrect}
-T {W/L 8/8: gb falls once fb is near vref} 1640 2450 0 0 0.2 0.2 {}
+T {W/L 8/12: gb falls once fb is near vref} 1640 2450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 2400 0 0 {name=MGOE L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 2370 0 0 {name=l921 sig_type=std_logic lab=vrect}
 C {devices/lab_pin.sym} 2020 2430 0 0 {name=l922 sig_type=std_logic lab=gb}
 C {devices/lab_pin.sym} 1980 2400 0 0 {name=l923 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 2020 2400 0 0 {name=l924 sig_type=std_logic lab=vrect}
 T {W/L 1/1: gb high when en is low} 2040 2450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 2400 0 0 {name=MGTB L=16 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 2400 0 0 {name=MGTB L=16 W=21 nf=1 ad=6.09 as=6.09 pd=42.58 ps=42.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2420 2370 0 0 {name=l925 sig_type=std_logic lab=gtail}
 C {devices/lab_pin.sym} 2420 2430 0 0 {name=l926 sig_type=std_logic lab=gtb}
 C {devices/lab_pin.sym} 2380 2400 0 0 {name=l927 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 2420 2400 0 0 {name=l928 sig_type=std_logic lab=vss}
-T {W/L 3/16: 15 nA more tail while rst is high} 2440 2450 0 0 0.2 0.2 {}
+T {W/L 21/16: 105 nA more tail while rst is high, so the decision trails a rising fb by about 1.5 us} 2440 2450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 2520 0 0 {name=MGTS L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 2490 0 0 {name=l929 sig_type=std_logic lab=gtb}
 C {devices/lab_pin.sym} 2420 2550 0 0 {name=l930 sig_type=std_logic lab=vss}
