@@ -67,6 +67,18 @@ case ldo_loop_light_load_worst {
     expect_near [spice::get $values ugf_khz] [expr {max($ugf, $ugf_heavy)}] [expr {0.02 * $ugf_heavy}] ugf_khz
 }
 
+# With rst high the toy's second pole is ten times higher, and those margins stay out of pm_deg.
+case ldo_loop_held_state_apart {
+    set values [loop_run ldo_loop_light_worst.sp]
+    lassign [loop_margins {10 20e3 1e6}] pm
+    lassign [loop_margins {10 200e3 1e6}] pm_held_light
+    lassign [loop_margins {10 2e6 1e6}] pm_held_heavy
+    expect {$pm_held_light > $pm + 10}
+    expect_near [spice::get $values pm_reset_light_deg] $pm_held_light 0.5 pm_reset_light_deg
+    expect_near [spice::get $values pm_reset_heavy_deg] $pm_held_heavy 0.5 pm_reset_heavy_deg
+    expect_near [spice::get $values pm_deg] $pm 0.5 pm_deg
+}
+
 case ldo_loop_heavy_load_worst {
     set values [loop_run ldo_loop_heavy_worst.sp]
     lassign [loop_margins {10 20e3 1e6}] pm_light

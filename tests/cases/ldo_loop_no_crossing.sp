@@ -1,5 +1,5 @@
 * loop gain below one at every frequency
-.subckt toy inj vreg
+.subckt toy inj vreg fb rst
 g1 0 n1 inj fb 1e-3
 r1 n1 0 500
 c1 n1 0 31.83e-6
@@ -11,6 +11,9 @@ r3 fb 0 1e3
 c3 fb 0 159.15494e-12
 .ends
 vinj 0 inj dc 0 ac 1
-xl inj vreg toy
+xl inj vreg fb rst toy
+vhigh high 0 dc 1
+rrst rst 0 1k
+rrst_high rst high 1e12
 iload vreg 0 dc 0.2u
 rload vreg 0 1e6
