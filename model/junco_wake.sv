@@ -35,7 +35,7 @@ module junco_wake_model (
     real por_release, por_assert, por_good, por_charge, fb_ratio, fb_gain, fb_tau, ref_dip, ref_dip_share, ref_hold, por_delay, por_enable, por_rail, tap_gain, tap_tau;
     real hi_rise, hi_fall, hi_delay;
     real boost_a, vreg_target, fast_fraction, fast_tau, slow_tau, ldo_restart, ldo_dropout, clamp_v, clamp_s;
-    real held_fraction, held_fast_tau, held_tau;
+    real held_fraction, held_fast_tau, held_tau, held_slew;
     real fast_share, slow_share, held_fast_share, held_share;  // part of each gap closed in one step
 
     real rail_current[0:RAIL_POINTS - 1];  // multiplier output at each rail, carrier on
@@ -98,6 +98,7 @@ module junco_wake_model (
         held_fraction = keys.get("ldo_held_fraction");
         held_fast_tau = keys.positive("ldo_held_fast_tau_s");
         held_tau = keys.positive("ldo_held_tau_s");
+        held_slew = keys.positive("ldo_held_slew_v_s");
         if (fast_fraction < 0.0 || fast_fraction > 1.0) $fatal(1, "ldo_fast_fraction %g is not a fraction", fast_fraction);
         if (held_fraction < 0.0 || held_fraction > 1.0) $fatal(1, "ldo_held_fraction %g is not a fraction", held_fraction);
         fast_share = 1.0 - $exp(-STEP / fast_tau);
@@ -123,7 +124,7 @@ module junco_wake_model (
     // STATE
     real reference_time, por_time, por_on_time, hi_time, ldo_on_time, good_charge, fb_level, vref_error;
     real carrier, draw, clamp, supply, load, goal, step, tap, fast_gap, vreg_last;
-    real fraction, quick_share, settle_share, quick_step;
+    real fraction, quick_share, settle_share, quick_step, slow_step;
     bit por_state, hi_state, restarted, regulating, held, was_held;
 
     initial begin
@@ -204,7 +205,10 @@ module junco_wake_model (
             was_held = held;
             quick_step = fast_gap * quick_share;
             if (goal > vreg) begin
-                step = quick_step + (goal - vreg - fast_gap) * settle_share;
+                // With rst high the slow part climbs no faster than the raised tail slews.
+                slow_step = (goal - vreg - fast_gap) * settle_share;
+                if (held && slow_step > held_slew * STEP) slow_step = held_slew * STEP;
+                step = quick_step + slow_step;
                 supply = load + creg * step / STEP;
             end else begin
                 step = -load * STEP / creg;

@@ -149,6 +149,29 @@ case approach_fit_at_given_times {
     expect {[blocks::approach_fit -0.1 -0.05 -0.01 -0.001 0.1e-6 0.3e-6 0.6e-6] eq {1.0 0.1e-6 0.1e-6}} "closed gap"
 }
 
+# A held approach that passes the settled level: 0.3 V to close, a jump of 60 mV and then 30 mV/us,
+# so the gaps are 0.222 V at 0.6 us, 0.06 V at 6 us and -0.05 V at 12 us.
+case held_fit_reads_the_slew_after_an_overshoot {
+    lassign [blocks::held_fit 0.3 0.222 0.06 -0.05] fraction fast slow slew
+    expect_near $slew 30e3 1 "slew"
+    expect_near $fraction 0.2 1e-6 "jump"
+    expect_near $fast 0.2e-6 1e-12 "jump time constant"
+    expect_near $slow [expr {0.6e-6 / log(0.3 / 0.222)}] 1e-12 "tail time constant"
+}
+
+# Without an overshoot the two exponentials stand and nothing limits the slew.
+case held_fit_keeps_the_exponentials_otherwise {
+    lassign [blocks::held_fit [held_gap 0] [held_gap 0.6e-6] [held_gap 6e-6] [held_gap 12e-6]] fraction fast slow slew
+    expect {[list $fraction $fast $slow] eq [blocks::approach_fit [held_gap 0] [held_gap 0.6e-6] [held_gap 6e-6] [held_gap 12e-6] 0.6e-6 6e-6 12e-6]} "same fit"
+    expect {$slew >= 1e9} "no slew limit"
+    expect_near [lindex [blocks::held_fit 0.3 0.06 0.222 -0.05] 3] 1e9 1 "opening gap, no slew"
+}
+
+case held_fit_rejects_garbled_gaps {
+    expect_error {blocks::held_fit 0.3 {} 0.06 -0.05}
+    expect_error {blocks::held_fit 0.3 0.222 0.06 -0.05x}
+}
+
 case approach_fit_rejects_garbled_times {
     expect_error {blocks::approach_fit 0.13 0.08 0.03 0.01 0.3e-6 0.1e-6 0.6e-6}
     expect_error {blocks::approach_fit 0.13 0.08 0.03 0.01 0.1e-6 0.3e-6 0.3e-6}

@@ -69,6 +69,16 @@ case timing_model_good_level {
     expect_near [spice::get $figures release_vreg_v] 1.123 0.003 "vreg at release with fb leading"
 }
 
+# SLEW WITH RST HIGH
+# The known wake with the held approach limited to 50 mV/us: vreg climbs from 1.0 V at boost's end
+# (1.0 us) and passes the 1.1 V release 2 us later, so the wake takes 3.1 us and vreg is 1.105 V
+# when the POR follows.
+case timing_model_held_slew {
+    set figures [timing_good_level 0.8 1e-12 {ldo_held_slew_v_s 5e4}]
+    expect_near [spice::get $figures wake_us] 3.1 0.02 "wake at the slew"
+    expect_near [spice::get $figures release_vreg_v] 1.105 0.003 "vreg at release at the slew"
+}
+
 # A copy of the parameter file with one change, which the model must refuse.
 proc timing_variant {name text} {
     set path [file join $::timing_dir $name.txt]
@@ -84,6 +94,7 @@ case timing_model_rejects_garbled_parameters {
         missing_key [regsub -line {^boost_a .*$} $text {}] \
         garbled [regsub -line {^ldo_slow_tau_s .*$} $text {ldo_slow_tau_s 1u}] \
         no_held [regsub -line {^ldo_held_tau_s .*$} $text {}] \
+        no_slew [regsub -line {^ldo_held_slew_v_s .*$} $text {}] \
         no_good [regsub -line {^por_good_v .*$} $text {}] \
         no_charge [regsub -line {^por_good_vs .*$} $text {}] \
         no_lead [regsub -line {^fb_tau_s .*$} $text {}] \
