@@ -78,6 +78,20 @@ foreach case 1 2 3 4
 end
 echo "released = $&released"
 
+* RELEASE WINDOW
+* Lowest vreg while rst_n is released on the power-ups of cases 1 and 2, before their rails ramp
+* down. vref is still settling when the POR decides, so the release can come early. A point where
+* rst_n is low counts 10 V high.
+let window1 = v(vreg1) + 10 * (v(rst_n1) lt 0.5*v(vreg1))
+let window2 = v(vreg2) + 10 * (v(rst_n2) lt 0.5*v(vreg2))
+meas tran released_low1 min window1 from=1u to=100u
+meas tran released_low2 min window2 from=100u to=220u
+let released_low_v = released_low1
+if released_low2 < released_low1
+  let released_low_v = released_low2
+end
+echo "released_low_v = $&released_low_v"
+
 meas tran ns_v avg v(x1.xdut.xref.ns) from=80u to=95u
 meas tran sense_a avg i(vsense) from=80u to=95u
 let iref_na = -ns_v*sense_a*1e9

@@ -303,12 +303,12 @@ C {devices/lab_pin.sym} 20 2190 0 0 {name=l602 sig_type=std_logic lab=rst_n}
 C {devices/lab_pin.sym} -20 2160 0 0 {name=l603 sig_type=std_logic lab=rst_h}
 C {devices/lab_pin.sym} 20 2160 0 0 {name=l604 sig_type=std_logic lab=vreg}
 T {W/L 0.42/1: weak vreg-side pull-up, the nfets overpower it} 40 2210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 2160 0 0 {name=MRQ L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 2160 0 0 {name=MRQ L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 2130 0 0 {name=l605 sig_type=std_logic lab=vreg}
 C {devices/lab_pin.sym} 420 2190 0 0 {name=l606 sig_type=std_logic lab=rst_h}
 C {devices/lab_pin.sym} 380 2160 0 0 {name=l607 sig_type=std_logic lab=rst_n}
 C {devices/lab_pin.sym} 420 2160 0 0 {name=l608 sig_type=std_logic lab=vreg}
-T {W/L 0.42/4: cross-coupled with MRP, lvt so that it holds the reset state on a collapsing rail, long because at L = 1 it leaked 8 nA from vreg while off} 440 2210 0 0 0.2 0.2 {}
+T {W/L 0.42/1: cross-coupled with MRP, lvt so that it holds the reset state on a collapsing rail} 440 2210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 2160 0 0 {name=MRN L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 2130 0 0 {name=l609 sig_type=std_logic lab=rst_n}
 C {devices/lab_pin.sym} 820 2190 0 0 {name=l610 sig_type=std_logic lab=vss}
@@ -377,12 +377,12 @@ C {devices/lab_pin.sym} 2020 2430 0 0 {name=l922 sig_type=std_logic lab=gb}
 C {devices/lab_pin.sym} 1980 2400 0 0 {name=l923 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 2020 2400 0 0 {name=l924 sig_type=std_logic lab=vrect}
 T {W/L 1/1: gb high when en is low} 2040 2450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 2400 0 0 {name=MGTB L=16 W=21 nf=1 ad=6.09 as=6.09 pd=42.58 ps=42.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 2400 0 0 {name=MGTB L=16 W=7 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2420 2370 0 0 {name=l925 sig_type=std_logic lab=gtail}
 C {devices/lab_pin.sym} 2420 2430 0 0 {name=l926 sig_type=std_logic lab=gtb}
 C {devices/lab_pin.sym} 2380 2400 0 0 {name=l927 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 2420 2400 0 0 {name=l928 sig_type=std_logic lab=vss}
-T {W/L 21/16: 105 nA more tail while rst is high, so the decision trails a rising fb by about 1.5 us} 2440 2450 0 0 0.2 0.2 {}
+T {W/L 7/16: 35 nA more tail while rst is high. At 105 nA reset was released while vreg still climbed on the raised LDO tail, and vreg overshot to 1.29 V at ss_cold.} 2440 2450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 2520 0 0 {name=MGTS L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 2490 0 0 {name=l929 sig_type=std_logic lab=gtb}
 C {devices/lab_pin.sym} 2420 2550 0 0 {name=l930 sig_type=std_logic lab=vss}

@@ -612,6 +612,7 @@ proc blocks::ldo {dir header netlist rail code creg load} {
     # HELD APPROACH AND RESET DRAW
     set gaps [lmap key {held06_v held6_v held12_v} {expr {$target - [spice::get $values $key]}}]
     lassign [blocks::held_fit [expr {$target - $boost_vreg}] {*}$gaps] held_fraction held_fast held_slow held_slew
+    set held_peak [expr {$held_slew < 1e9 ? max($target, [spice::get $values held12_v]) : $target}]
     set load_current [expr {$load * tanh($blocks::load_per_v * $target)}]
     set awake [expr {-[spice::get $values irail_a] - $load_current}]
     set hold_load [expr {$load * tanh($blocks::load_per_v * [spice::get $values hold_vreg_v])}]
@@ -630,7 +631,7 @@ proc blocks::ldo {dir header netlist rail code creg load} {
         fb_gain $fb_gain fb_tau_s $fb_tau boost_a [expr {$creg * $boost_vreg / $boost_time + $load}] \
         boost_vreg_v $boost_vreg boost_slope_v_s $end_slope vreg_target_v $target \
         ldo_held_fraction $held_fraction ldo_held_fast_tau_s $held_fast \
-        ldo_held_tau_s $held_slow ldo_held_slew_v_s $held_slew iq_reset_a $reset_draw \
+        ldo_held_tau_s $held_slow ldo_held_slew_v_s $held_slew ldo_held_peak_v $held_peak iq_reset_a $reset_draw \
         ldo_fast_fraction $fraction ldo_fast_tau_s $fast ldo_slow_tau_s $slow \
         ldo_restart_s [expr {[spice::get $values restart_s] - $restart}] \
         iq_awake_a $awake \
@@ -662,7 +663,7 @@ proc blocks::dip_fit {first second first_s second_s} {
 # The approach with rst high, from the gaps to the settled vreg at the end of boost (delta) and 0.6,
 # 6 and 12 us later. Where vreg has passed the settled level by 12 us, the raised tail slews the
 # amplifier's output and vreg climbs at a nearly constant rate, which no pair of exponentials
-# follows. The slew is then the rate from 0.6 to 6 us, the fast part is the jump left over at 0.6 us
+# follows. The model then climbs to the level of the 12 us reading, which is near the peak. The slew is then the rate from 0.6 to 6 us, the fast part is the jump left over at 0.6 us
 # and closes with 0.2 us, and the rest closes with the time constant of one exponential through the
 # first reading, at no more than the slew. Otherwise the two exponentials of blocks::approach_fit
 # stand, with no slew limit. Returns the fast part's fraction, the two time constants in s and the

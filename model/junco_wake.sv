@@ -35,7 +35,7 @@ module junco_wake_model (
     real por_release, por_assert, por_good, por_charge, fb_ratio, fb_gain, fb_tau, ref_dip, ref_dip_share, ref_hold, por_delay, por_enable, por_rail, tap_gain, tap_tau;
     real hi_rise, hi_fall, hi_delay;
     real boost_a, vreg_target, fast_fraction, fast_tau, slow_tau, ldo_restart, ldo_dropout, clamp_v, clamp_s;
-    real held_fraction, held_fast_tau, held_tau, held_slew;
+    real held_fraction, held_fast_tau, held_tau, held_slew, held_peak;
     real fast_share, slow_share, held_fast_share, held_share;  // part of each gap closed in one step
 
     real rail_current[0:RAIL_POINTS - 1];  // multiplier output at each rail, carrier on
@@ -99,6 +99,7 @@ module junco_wake_model (
         held_fast_tau = keys.positive("ldo_held_fast_tau_s");
         held_tau = keys.positive("ldo_held_tau_s");
         held_slew = keys.positive("ldo_held_slew_v_s");
+        held_peak = keys.positive("ldo_held_peak_v");
         if (fast_fraction < 0.0 || fast_fraction > 1.0) $fatal(1, "ldo_fast_fraction %g is not a fraction", fast_fraction);
         if (held_fraction < 0.0 || held_fraction > 1.0) $fatal(1, "ldo_held_fraction %g is not a fraction", held_fraction);
         fast_share = 1.0 - $exp(-STEP / fast_tau);
@@ -196,7 +197,9 @@ module junco_wake_model (
             // and a slow part; the fast one is set up as regulation starts or rst changes, and
             // whatever the goal does later falls to the slow one.
             held = rst === 1'b1;
-            goal = vreg_target < vrect - ldo_dropout ? vreg_target : vrect - ldo_dropout;
+            // The raised tail carries vreg past its settled level, to the peak seen with rst high.
+            goal = held && held_peak > vreg_target ? held_peak : vreg_target;
+            if (goal > vrect - ldo_dropout) goal = vrect - ldo_dropout;
             fraction = held ? held_fraction : fast_fraction;
             quick_share = held ? held_fast_share : fast_share;
             settle_share = held ? held_share : slow_share;

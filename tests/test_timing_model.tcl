@@ -79,6 +79,14 @@ case timing_model_held_slew {
     expect_near [spice::get $figures release_vreg_v] 1.105 0.003 "vreg at release at the slew"
 }
 
+# With rst high the approach aims at a peak of 1.4 V instead of 1.2 V. With 1 us it passes the
+# 1.1 V release after ln 4/3 us, so the wake takes 1.388 us and vreg is 1.129 V at the release.
+case timing_model_held_peak {
+    set figures [timing_good_level 0.8 1e-12 {ldo_held_peak_v 1.4}]
+    expect_near [spice::get $figures wake_us] 1.388 0.02 "wake toward the peak"
+    expect_near [spice::get $figures release_vreg_v] 1.129 0.005 "vreg at release toward the peak"
+}
+
 # A copy of the parameter file with one change, which the model must refuse.
 proc timing_variant {name text} {
     set path [file join $::timing_dir $name.txt]
@@ -95,6 +103,7 @@ case timing_model_rejects_garbled_parameters {
         garbled [regsub -line {^ldo_slow_tau_s .*$} $text {ldo_slow_tau_s 1u}] \
         no_held [regsub -line {^ldo_held_tau_s .*$} $text {}] \
         no_slew [regsub -line {^ldo_held_slew_v_s .*$} $text {}] \
+        no_peak [regsub -line {^ldo_held_peak_v .*$} $text {}] \
         no_good [regsub -line {^por_good_v .*$} $text {}] \
         no_charge [regsub -line {^por_good_vs .*$} $text {}] \
         no_lead [regsub -line {^fb_tau_s .*$} $text {}] \
