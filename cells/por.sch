@@ -358,7 +358,7 @@ C {devices/lab_pin.sym} 820 2370 0 0 {name=l909 sig_type=std_logic lab=gb}
 C {devices/lab_pin.sym} 820 2430 0 0 {name=l910 sig_type=std_logic lab=gtail}
 C {devices/lab_pin.sym} 780 2400 0 0 {name=l911 sig_type=std_logic lab=fb}
 C {devices/lab_pin.sym} 820 2400 0 0 {name=l912 sig_type=std_logic lab=vss}
-T {W/L 4.4/8: 1.1 times MGA, so the pair balances with fb about 6 mV below vref at 27 C and 7 mV at 0 C} 840 2450 0 0 0.2 0.2 {}
+T {W/L 4.4/8: 1.1 times MGA, so the pair balances with fb about 5 mV below vref at 27 C and 6 mV at 0 C} 840 2450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 2400 0 0 {name=MGLA L=12 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 2370 0 0 {name=l913 sig_type=std_logic lab=vrect}
 C {devices/lab_pin.sym} 1220 2430 0 0 {name=l914 sig_type=std_logic lab=ga}
