@@ -41,6 +41,9 @@ dict for {name na} [split::currents $values $pins] {
     puts "iq_[string range $name 1 end]_na = [format %.2f $na]"
 }
 puts "iq_total_na = [format %.2f $total]"
+
+# The POR's draw from vreg is its divider and the rst_n latch, given apart from its rail current.
+puts "iq_por_vreg_na = [format %.2f [expr {1e9 * [spice::get $values iq_xpor_vreg_a]}]]"
 set rail_na [expr {-1e9 * [spice::get $values rail_a] - 2000.0}]
 puts "iq_rail_na = [format %.2f $rail_na]"
 puts "iq_drift_na = [format %.3f [expr {1e9 * abs([spice::get $values rail_a] - [spice::get $values rail_early_a])}]]"

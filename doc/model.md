@@ -43,7 +43,7 @@ Every parameter comes from a key and value file that `blocks::characterise DIR ?
 | cstore_f, creg_f | AC of the top level's storage | at the rail and at 1.2 V |
 | ref_delay_s, ref_start_v, ref_drop_v, iq_pd_a | bias | rail ramps in power-down |
 | boost_a, boost_vreg_v, boost_slope_v_s, vreg_target_v, ldo_restart_s, ldo_dropout_v, iq_awake_a, por_rail_v | ldo | enable with boost until vreg_hi, 1 us power-down, falling rail |
-| ldo_held_fraction, ldo_held_fast_tau_s, ldo_held_tau_s, iq_reset_a | ldo | rst held high for 30 us after the enable |
+| ldo_held_fraction, ldo_held_fast_tau_s, ldo_held_tau_s, ldo_held_slew_v_s, ldo_held_peak_v, iq_reset_a | ldo | rst held high for 30 us after the enable |
 | ref_dip_v, ref_dip_tau_s, ref_hold_v | ldo | vref 0.5 and 5 us after the enable against its level late in the hold, and that level against the settled one |
 | fb_ratio, fb_gain, fb_tau_s | ldo | fb against vreg once settled, and fb's lead 1 and 6 us after boost |
 | ldo_fast_fraction, ldo_fast_tau_s, ldo_slow_tau_s | ldo | approach after rst falls |
@@ -52,7 +52,7 @@ Every parameter comes from a key and value file that `blocks::characterise DIR ?
 | vreg_hi_delay_s | ldo and por | vreg at the end of boost less the vreg_hi level, over the slope there |
 | clamp_v, clamp_s | clamp | rail fed with 10 and 100 uA in power-down |
 
-The block runs take about 85 s at one corner. In the LDO run rst is held high for 30 us after the enable, so that the held approach is seen whatever the POR decides. The approach to the settled vreg is read from vreg 0.6, 6 and 12 us after boost. fb's lead falls by half within about a microsecond of the end of boost and then decays over several microseconds, and the power-good comparator decides in that slow part, so the lead is fitted from its value 1 and 6 us after boost. The approach after rst falls is read from vreg 0.5, 10 and 20 us after the fall. In each, the slow part comes from the last two readings and the fast part from the rest. The reset draw is the rail current over the last 5 us of the hold, less the awake draw and the load.
+The block runs take about 85 s at one corner. In the LDO run rst is held high for 30 us after the enable, so that the held approach is seen whatever the POR decides. The approach to the settled vreg is read from vreg 0.6, 6 and 12 us after boost. On this design vreg has passed its settled level by the 12 us reading at every corner, because the raised tail slews the amplifier. The model then climbs at the rate seen from 0.6 to 6 us (the slew) toward the 12 us reading (the peak), after the jump that is left at 0.6 us (blocks::held_fit, note 'Model: the held climb on the merged design'). fb's lead falls by half within about a microsecond of the end of boost and then decays over several microseconds, and the power-good comparator decides in that slow part, so the lead is fitted from its value 1 and 6 us after boost. The approach after rst falls is read from vreg 0.5, 10 and 20 us after the fall. In each, the slow part comes from the last two readings and the fast part from the rest. The reset draw is the rail current over the last 5 us of the hold, less the awake draw and the load.
 
 After boost with rst high, vreg peaks about 1.3 us later (1.125 V at tt, 1.199 V at ss_cold, 1.030 V at ff_hot) and then rings down to 1.017, 1.077 and 0.963 V, 4.5 to 7 us after boost, before it rises again over some 20 us. These figures are from probed copies of the LDO run of the wake bench at each corner (2026-12-24, schematic LDO and POR), made before the LDO's feed-forward capacitor went from 1 pF to 0.74 pF and its reset state from 100 nA and 1 uA to 40 nA and 0.2 uA, and not made again since. The model then stopped at the peak and left out the ring, because the POR released within a microsecond of the end of boost. Since the power-good comparator holds reset until vreg is near its settled level, the model follows the whole held approach instead.
 
@@ -88,15 +88,15 @@ The wake bench (bench/wake.tcl) runs the model with wake_ctrl beside its transis
 
 | Corner | Wake, model (us) | Wake, transistors (us) | Release, model (V) | Release, transistors (V) | Assert, model (V) | Assert, transistors (V) |
 |---|---|---|---|---|---|---|
-| tt | 3.55 | 3.37 | 1.118 | 1.114 | 1.081 | 1.086 |
-| ss_cold | 4.58 | 4.32 | 1.195 | 1.188 | 1.090 | 1.096 |
-| ff_hot | 2.77 | 2.54 | 1.030 | 1.027 | 1.039 | 1.043 |
+| tt | 14.80 | 15.52 | 1.237 | 1.243 | 1.043 | 1.053 |
+| ss_cold | 15.29 | 17.79 | 1.267 | 1.283 | 1.049 | 1.064 |
+| ff_hot | 13.55 | 13.72 | 1.204 | 1.220 | 1.003 | 1.009 |
 
-Figures from the wake bench in the clean-clone CI of commit b5dfcc7 (2026-12-24), model against the schematic of the reference, LDO, POR and wake_ctrl with the extracted multiplier and limiter. The wake differs by 5.3, 5.9 and 9.0 %, the release level by 3.5, 7.1 and 2.4 mV and the assert level by 5.4, 6.6 and 4.1 mV at tt, ss_cold and ff_hot.
+Figures from `signoff sim signoff/junco_wake.toml wake --corner CORNER` on commit 2c1aadb (2026-12-24), model against the schematic of the reference, LDO, POR and wake_ctrl with the extracted multiplier and limiter. The wake differs by 4.6, 14.1 and 1.2 %, the release level by 6.6, 15.1 and 15.5 mV and the assert level by 10.4, 15.7 and 5.8 mV at tt, ss_cold and ff_hot. The wake now ends on the power-good comparator, which waits for vreg near its settled level, so it takes much longer than the 2.5 to 4.3 us of the design before the comparator.
 
-The rows model_wake, model_release and model_assert hold the model to these figures. The wake may differ by 20 % of the transistors' time, which leaves the 20 us limit far from either. The two levels may differ by 30 mV, a third of the POR's hysteresis.
+The rows model_wake, model_release and model_assert hold the model to these figures. The wake may differ by 20 % of the transistors' time. The two levels may differ by 30 mV, a third of the POR's hysteresis.
 
-After the 1 us power-down both release rst_n once, 1.66, 1.97 and 1.34 us after pd falls on transistors at tt, ss_cold and ff_hot, and 1.46, 1.73 and 1.20 us in the model (same run). The model's release there is set by the POR's start time after por_en, while the transistors' LDO also has to bring its pass gate down from the rail. That figure is printed (pulse_release_us, model_pulse_release_us) but has no row.
+After the 1 us power-down both release rst_n once, 2.48, 2.77 and 2.14 us after pd falls on transistors at tt, ss_cold and ff_hot, and 4.83, 5.33 and 3.81 us in the model (same runs). The model's restart after a power-down is a dead time followed by the held climb at its slew, while the transistors' LDO restarts near its operating point and recovers faster. That figure is printed (pulse_release_us, model_pulse_release_us) but has no row.
 
 ## Planted fault
 
@@ -107,6 +107,6 @@ The fault boost_quarter draws the LDO's boost pull-down MBS at a quarter of its 
 - The forward fit is linear above Von, so the model misses the exponential knee below its window. At ff_hot the fit for 10 uA puts the model's peak at 1.5 V at 0.62 uA against the transistors' 2.28 uA, which is far below the fit's window.
 - The POR tap has one time constant, fitted to the lead's half-life after a 5 us rise. The divider settles with a fast and a slow part.
 - Each of the LDO's approaches is two exponentials through three points, and its restart after a power-down is a dead time.
-- With rst high the approach after boost is two exponentials through three readings, so the ring after the first peak is smoothed. The bleed is not a current of its own on vreg but sits inside the boost current, the held approach and the reset draw.
+- With rst high the climb after boost is a jump, a slew and an exponential toward the 12 us reading, so the model holds vreg at that peak for as long as rst stays high, while the transistors' vreg settles back from it. The bleed is not a current of its own on vreg but sits inside the boost current, the held approach and the reset draw.
 - At the wake's crossing the transistors' tap leads vreg by 87 mV (tt) and 90 mV (ff_hot), against about 60 mV in the model, so the model's POR decides somewhat later. The tap's capacitive gain at 100 MHz is 1.13 against the fitted 1.06.
 - The clamp is a line through two feeds.

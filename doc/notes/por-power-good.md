@@ -20,10 +20,12 @@ fb leads vreg by 2 to 5 % for some microseconds after a boost (the LDO's feed-fo
 
 ## Result
 
-From `signoff sim signoff/junco_wake.toml wake --corner CORNER` (schematic, 2026-12-24), lowest vreg from the first release to the end of the run (released_low_v, row reset_in_window):
+From `signoff sim signoff/junco_wake.toml wake --corner CORNER` on commit 2c1aadb (schematic, 2026-12-24), with the comparator of note 'POR: power-good release on mismatch', lowest vreg from the first release to the end of the run (released_low_v, row reset_in_window):
 
 | Corner | Wake (us) | vreg at release, wake (V) | released_low_v (V) |
 |---|---|---|---|
-| tt | | | |
-| ss_cold | | | |
-| ff_hot | | | |
+| tt | 15.52 | 1.243 | 1.182 |
+| ss_cold | 17.79 | 1.283 | 1.205 |
+| ff_hot | 13.72 | 1.220 | 1.157 |
+
+reset_in_window and wake are met at every corner. The lowest vreg comes after the release of the 1 us power-down in each case. wake_peak is missed at ss_cold (1.295 V, note 'LDO: the held state').
