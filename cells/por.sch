@@ -353,19 +353,19 @@ C {devices/lab_pin.sym} 420 2430 0 0 {name=l906 sig_type=std_logic lab=gtail}
 C {devices/lab_pin.sym} 380 2400 0 0 {name=l907 sig_type=std_logic lab=vref}
 C {devices/lab_pin.sym} 420 2400 0 0 {name=l908 sig_type=std_logic lab=vss}
 T {W/L 4/8: 32 um2, 1.0 mV of threshold sigma} 440 2450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 2400 0 0 {name=MGB L=8 W=4.4 nf=1 ad=1.276 as=1.276 pd=9.38 ps=9.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 2400 0 0 {name=MGB L=8 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 2370 0 0 {name=l909 sig_type=std_logic lab=gb}
 C {devices/lab_pin.sym} 820 2430 0 0 {name=l910 sig_type=std_logic lab=gtail}
 C {devices/lab_pin.sym} 780 2400 0 0 {name=l911 sig_type=std_logic lab=fb}
 C {devices/lab_pin.sym} 820 2400 0 0 {name=l912 sig_type=std_logic lab=vss}
-T {W/L 4.4/8: 1.1 times MGA, so the pair balances with fb about 5 mV below vref at 27 C and 6 mV at 0 C} 840 2450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 2400 0 0 {name=MGLA L=12 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+T {W/L 5/8: 1.25 times MGA, so with the lvt mirror the pair balances with fb about 6 mV below vref at 27 C and 7 mV at 0 C} 840 2450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 2400 0 0 {name=MGLA L=12 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 2370 0 0 {name=l913 sig_type=std_logic lab=vrect}
 C {devices/lab_pin.sym} 1220 2430 0 0 {name=l914 sig_type=std_logic lab=ga}
 C {devices/lab_pin.sym} 1180 2400 0 0 {name=l915 sig_type=std_logic lab=ga}
 C {devices/lab_pin.sym} 1220 2400 0 0 {name=l916 sig_type=std_logic lab=vrect}
-T {W/L 8/12: mirror diode, a regular pfet for its lower mismatch, 96 um2 for 0.6 mV of sigma, still saturated at ss_cold on 1.4 V} 1240 2450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 2400 0 0 {name=MGLB L=12 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+T {W/L 8/12: lvt mirror diode, 96 um2 for 1.1 mV of sigma. A regular pfet matched better, but at ss_cold its diode took 15 us to come down from the rail after the reference started, and gb read good with fb 50 mV below vref meanwhile.} 1240 2450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 2400 0 0 {name=MGLB L=12 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 2370 0 0 {name=l917 sig_type=std_logic lab=vrect}
 C {devices/lab_pin.sym} 1620 2430 0 0 {name=l918 sig_type=std_logic lab=gb}
 C {devices/lab_pin.sym} 1580 2400 0 0 {name=l919 sig_type=std_logic lab=ga}
