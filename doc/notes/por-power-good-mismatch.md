@@ -8,17 +8,21 @@ The same deck showed why the wake was slow. With fb ramped at 10 mV/us, the comp
 
 ## Fix
 
-- The pair is 4/8 on vref and 4.4/8 on fb. With the raised tail the 1.1 ratio puts the trip 4.8 mV below vref at tt and 6.0 mV at ss_cold.
-- The mirror is two pfet_01v8 8/12. The regular pfet matches about twice as well as the lvt one per area, and at 40 nA it stays saturated at ss_cold on a 1.40 V rail.
+- The pair is 4/8 on vref and 5/8 on fb (nfet_01v8_lvt). The 1.25 ratio puts the static trip 6.0 mV below vref at tt, 7.2 mV at ss_cold and 5.6 mV at ff_hot.
+- The mirror is two pfet_01v8_lvt 8/12 (96 um2 each).
 - The raised tail while rst is high is 35 nA (MGTB 7/16) instead of 15 nA.
 
-On the same deck this gives a mean trip 7.3 mV below vref, a sigma of 1.68 mV and a lowest sample 10.0 mV below (30 seeds, ss_cold). The decision trails fb at 10 mV/us by 2.9 us at ss_cold, against 3.6 us before.
+On the same deck this gives a mean trip 7.4 mV below vref at ss_cold, a sigma of 1.70 mV and a lowest sample 10.0 mV below (30 seeds). The decision trails fb at 10 mV/us by 2.1 us at ss_cold, against 3.6 us before.
 
 A 16 um long pair (sigma 1.37 mV) was not kept, because its gates would add about 0.1 pF to fb and to the shared vref.
 
 ## Failure on the way: a 105 nA raised tail
 
 With MGTB at 21/16 the decision trailed fb by only 1.5 us. On the wake bench at ss_cold (`signoff sim signoff/junco_wake.toml wake --corner ss_cold`, 2026-12-24, schematic) reset was then released at 1.258 V while vreg was still climbing on the LDO's raised tail. Once rst fell, the LDO's tail dropped to 10 nA, vreg ran on to 1.292 V and was still falling at 1 mV/us 60 us after pd fell, so the bench stopped with "vreg not settled". The slower decision releases near the top of the LDO's climb instead (see note 'LDO: the held state').
+
+## Failure on the way: a regular pfet mirror
+
+A mirror of two pfet_01v8 8/12 matched better (sigma 1.68 mV with the pair at 4/8 and 4.4/8) and met reset_in_window and wake on the wake bench at every corner. The mc bench at ss_cold then released reset with vreg at 1.115 to 1.201 V, 18 of its 30 samples below 1.14 V (`signoff sim signoff/junco_wake.toml mc --corner ss_cold`, commit 2c1aadb, 2026-12-24). In that bench pd falls 20 us after the rail comes up, before the reference has started. A probed copy of sample 27 showed the comparator's mirror diode (ga) still 1.29 V up at 55 us and coming down at about 55 mV/us on the tail current, because the regular pfet at ss_cold needs about 1 V of gate drive. Until it had come down the mirror sourced nothing into gb, and the fb device pulled gb low with fb 53 mV below vref. The lvt mirror needs half the swing, and on the same probed sample it released at 1.252 V with the lowest vreg after the release at 1.203 V.
 
 ## Result
 
