@@ -14,7 +14,9 @@ set settle_time 150e-6
 set edge 10e-9
 set pd_fall 2e-6
 set pulse_width 1e-6
-set stop 60e-6
+# After a release during the LDO's climb at ss_cold, vreg comes down from its overshoot at about
+# 1 mV/us on the 10 nA tail, and 60 us did not leave it settled.
+set stop 80e-6
 set loss 2e-6
 set loss_stop 130e-6
 
