@@ -88,15 +88,15 @@ The wake bench (bench/wake.tcl) runs the model with wake_ctrl beside its transis
 
 | Corner | Wake, model (us) | Wake, transistors (us) | Release, model (V) | Release, transistors (V) | Assert, model (V) | Assert, transistors (V) |
 |---|---|---|---|---|---|---|
-| tt | 14.80 | 15.52 | 1.237 | 1.243 | 1.043 | 1.053 |
-| ss_cold | 15.29 | 17.79 | 1.267 | 1.283 | 1.049 | 1.064 |
-| ff_hot | 13.55 | 13.72 | 1.204 | 1.220 | 1.003 | 1.009 |
+| tt | 14.30 | 14.66 | 1.235 | 1.232 | 1.044 | 1.054 |
+| ss_cold | 14.33 | 16.81 | 1.249 | 1.270 | 1.049 | 1.065 |
+| ff_hot | 12.94 | 12.94 | 1.203 | 1.215 | 1.004 | 1.010 |
 
-Figures from `signoff sim signoff/junco_wake.toml wake --corner CORNER` on commit 2c1aadb (2026-12-24), model against the schematic of the reference, LDO, POR and wake_ctrl with the extracted multiplier and limiter. The wake differs by 4.6, 14.1 and 1.2 %, the release level by 6.6, 15.1 and 15.5 mV and the assert level by 10.4, 15.7 and 5.8 mV at tt, ss_cold and ff_hot. The wake now ends on the power-good comparator, which waits for vreg near its settled level, so it takes much longer than the 2.5 to 4.3 us of the design before the comparator.
+Figures from `signoff sim signoff/junco_wake.toml wake --corner CORNER` on commit 94fdaf4 (2026-12-24), model against the schematic of the reference, LDO, POR and wake_ctrl with the extracted multiplier and limiter. The wake differs by 2.4, 14.7 and 0.1 %, the release level by 3.3, 21.1 and 11.8 mV and the assert level by 10.3, 16.0 and 5.7 mV at tt, ss_cold and ff_hot. The wake now ends on the power-good comparator, which waits for vreg near its settled level, so it takes much longer than the 2.5 to 4.3 us of the design before the comparator.
 
 The rows model_wake, model_release and model_assert hold the model to these figures. The wake may differ by 20 % of the transistors' time. The two levels may differ by 30 mV, a third of the POR's hysteresis.
 
-After the 1 us power-down both release rst_n once, 2.48, 2.77 and 2.14 us after pd falls on transistors at tt, ss_cold and ff_hot, and 4.83, 5.33 and 3.81 us in the model (same runs). The model's restart after a power-down is a dead time followed by the held climb at its slew, while the transistors' LDO restarts near its operating point and recovers faster. That figure is printed (pulse_release_us, model_pulse_release_us) but has no row.
+After the 1 us power-down both release rst_n once, 2.41, 2.69 and 2.05 us after pd falls on transistors at tt, ss_cold and ff_hot, and 3.80, 4.40 and 2.98 us in the model (same runs). The model's restart after a power-down is a dead time followed by the held climb at its slew, while the transistors' LDO restarts near its operating point and recovers faster. That figure is printed (pulse_release_us, model_pulse_release_us) but has no row.
 
 ## Planted fault
 

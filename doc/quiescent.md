@@ -33,7 +33,13 @@ A second-stage load that no longer follows M1 and a longer POR divider are the n
 
 ## Power-down
 
-PD_TABLE
+From `signoff sim signoff/junco_wake.toml pd --corner CORNER` on commit cedd1c3 (2026-12-24, schematic), rail at 1.65 V, pd high, vreg unloaded.
+
+| Figure | tt | ss_cold | ff_hot | Row and limit |
+|---|---|---|---|---|
+| ipd_ua (uA) | 0.191 | 0.164 | 0.258 | powerdown, at most 0.5 |
+
+In power-down rst is high, so the power-good comparator draws its raised tail, 40 nA in all.
 
 ## LDO line and load steps
 
@@ -66,4 +72,13 @@ From `signoff sim signoff/junco_wake.toml ldo_loop --corner CORNER` and `limiter
 
 ## Mismatch
 
-MC_TABLE
+From `signoff sim signoff/junco_wake.toml mc --corner ss_cold` on commit cedd1c3 (2026-12-24, schematic, 30 fixed-seed samples, 1.40 V rail, 2 uA load, trim code 4 from the search at 27 C). pd falls 20 us after the rail comes up, so each sample wakes while its reference is still starting.
+
+| Row | Figure | Limit |
+|---|---|---|
+| mismatch_vreg | 2.66 % (sample 26) | at most 5 % |
+| mismatch_sigma | 7.61 mV | at most 13.2 mV |
+| mismatch_reset | released in 30 of 30 | every sample |
+| reset_in_window_mismatch | 1.194 V (sample 7), samples from 1.194 to 1.223 V | at least 1.14 V |
+
+vreg settles between 1.2025 and 1.2319 V. With the power-good mirror on regular pfets (commit 2c1aadb) the same run gave 1.115 V for reset_in_window_mismatch, 18 samples below 1.14 V (note 'POR: power-good release on mismatch').

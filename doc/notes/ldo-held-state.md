@@ -16,4 +16,4 @@ From `signoff sim signoff/junco_wake.toml ldo_loop --corner CORNER` on 2026-12-2
 
 ## Overshoot of the climb after boost
 
-After boost the raised tail slews the amplifier, and vreg climbs at 28 mV/us (tt), 21 mV/us (ss_cold) and 37 mV/us (ff_hot) past its settled level. In the model's LDO run (rst held high for 30 us) vreg is 1.258, 1.296 and 1.197 V 12 us after boost, against settled levels of 1.199, 1.218 and 1.180 V. If reset is released during the climb, the tail falls to 10 nA and vreg runs on. On the wake bench at ss_cold the peak is 1.279 V on the merged design and 1.295 V with the power-good comparator of note 'POR: power-good release on mismatch', against the 1.26 V of row wake_peak. The climb itself is the LDO's, but the new comparator raised the 12 us reading of the LDO run at ss_cold from 1.279 to 1.296 V. Its larger pair and tail sit on the shared vref, which is the likely path, and this was not probed further. wake_peak at ss_cold is listed as a miss.
+After boost the raised tail slews the amplifier, and vreg climbs at 28 mV/us (tt), 21 mV/us (ss_cold) and 37 mV/us (ff_hot) past its settled level. In the model's LDO run (rst held high for 30 us) vreg is 1.258, 1.296 and 1.197 V 12 us after boost, against settled levels of 1.199, 1.218 and 1.180 V. If reset is released during the climb, the tail falls to 10 nA and vreg runs on. On the wake bench at ss_cold the peak is 1.279 V on the merged design and 1.297 V with the power-good comparator of note 'POR: power-good release on mismatch', against the 1.26 V of row wake_peak. The faster comparator releases during the climb, at 1.270 V, and vreg then takes some 40 us to come back to 1.219 V on the 10 nA tail, which is why the wake bench now runs for 80 us. The climb itself is the LDO's, but the new comparator raised the 12 us reading of the LDO run at ss_cold from 1.279 to 1.296 V. Its larger pair and tail sit on the shared vref, which is the likely path, and this was not probed further. wake_peak at ss_cold is listed as a miss.

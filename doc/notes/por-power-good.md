@@ -20,12 +20,12 @@ fb leads vreg by 2 to 5 % for some microseconds after a boost (the LDO's feed-fo
 
 ## Result
 
-From `signoff sim signoff/junco_wake.toml wake --corner CORNER` on commit 2c1aadb (schematic, 2026-12-24), with the comparator of note 'POR: power-good release on mismatch', lowest vreg from the first release to the end of the run (released_low_v, row reset_in_window):
+From `signoff sim signoff/junco_wake.toml wake --corner CORNER` on commit 94fdaf4 (schematic, 2026-12-24), with the comparator of note 'POR: power-good release on mismatch', lowest vreg from the first release to the end of the run (released_low_v, row reset_in_window):
 
-| Corner | Wake (us) | vreg at release, wake (V) | released_low_v (V) |
-|---|---|---|---|
-| tt | 15.52 | 1.243 | 1.182 |
-| ss_cold | 17.79 | 1.283 | 1.205 |
-| ff_hot | 13.72 | 1.220 | 1.157 |
+| Corner | Wake (us) | vreg at release, wake (V) | released_low_v (V) | Highest vreg (V) |
+|---|---|---|---|---|
+| tt | 14.66 | 1.232 | 1.183 | 1.255 |
+| ss_cold | 16.81 | 1.270 | 1.207 | 1.297 |
+| ff_hot | 12.94 | 1.215 | 1.157 | 1.229 |
 
-reset_in_window and wake are met at every corner. The lowest vreg comes after the release of the 1 us power-down in each case. wake_peak is missed at ss_cold (1.295 V, note 'LDO: the held state').
+reset_in_window, wake and wake_reset_once are met at every corner. The lowest vreg comes after the release of the 1 us power-down in each case. wake_peak is missed at ss_cold (note 'LDO: the held state').
