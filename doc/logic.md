@@ -48,7 +48,7 @@ The logic bench in the clean-clone CI of commit b5dfcc7 (2026-12-24) gave these 
 | reset after the field is lost | 55.2 us | 55.2 us |
 | reset release on a power-up with pd low | 349.7 us | 349.7 us |
 
-On the merged design (the bias cut, the power-good comparator and the multiplier with its npns) the bench fails 19 checks on each view, 38 in all, with no unknown output. The carrier at -10 dBm takes 1206 us to bring the rail to the reference's start in power-down, against 209.8 us above, and the first wake in the field leaves vreg at 0.706 V with rst_n low. Every later sequence then starts from a collapsed rail and fails in turn. The same count comes with the power-good comparator and the model's held climb of this branch (reference start at 1306.5 us). Both are from `signoff sim signoff/junco_wake.toml logic --corner tt` on 2026-12-24, the first on a copy of the merged design and the second on commit cedd1c3. The field drive of the model at tt is 2.62 uA into a held 1.40 V (doc/model.md), against an awake draw of 2.31 uA with the load, so the margin that the wake in the field needs is gone. This was not traced further here.
+On the merged design (the bias cut, the power-good comparator and the multiplier with its npns) the bench fails 19 checks on each view, 38 in all, with no unknown output. The carrier at -10 dBm takes 1206 us to bring the rail to the reference's start in power-down, against 209.8 us above, and the first wake in the field leaves vreg at 0.706 V with rst_n low. Every later sequence then starts from a collapsed rail and fails in turn. The same count comes with the power-good comparator and the model's held climb of this branch (reference start at 1306.5 us). Both are from `signoff sim signoff/junco_wake.toml logic --corner tt` on 2026-12-24, the first on a copy of the merged design and the second on commit cedd1c3. Why the model's field falls short on the merged design was not traced here.
 
 With the LDO's earlier reset state (100 nA more tail and a 1 uA bleed), which drew about 1.2 uA more than the awake state, the falling vreg and the power-up with pd low failed three checks each on both views. The rail stalled near 1.0 V with vreg at 0.98 V, because the field at -10 dBm spares only about 0.8 uA over the awake draw near the POR's release rail (note 'LDO reset draw against the field at -10 dBm'). The smaller tail and bleed draw 0.29 uA (iq_reset_a at tt), and both sequences pass.
 
