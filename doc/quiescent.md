@@ -18,7 +18,7 @@ From `signoff sim signoff/junco_wake.toml iq --corner CORNER` and `iq_split` on 
 | multiplier, logic, creg (nA) | 1.6 | 2.2 | 2.4 | |
 | sum of the meters, 1.40 V (nA) | 307.1 | 275.3 | 372.8 | |
 
-quiescent_low is missed at every corner, by 57, 25 and 123 nA. On the merged design before this branch the 1.40 V figures were 0.308, 0.275 and 0.409 uA.
+quiescent_low is missed at every corner, by 57, 25 and 123 nA. On the merged design before this branch (the same benches on commit 2eab78b) the 1.40 V figures were 0.308, 0.275 and 0.409 uA.
 
 ### Where it goes
 
@@ -43,7 +43,7 @@ In power-down rst is high, so the power-good comparator draws its raised tail, 4
 
 ## LDO line and load steps
 
-From `signoff sim signoff/junco_wake.toml ldo_step --corner CORNER` (2026-12-24, schematic). The bench trims at its own search, settles the awake macro on a 1.55 V rail with the 2 uA load, then steps the rail to 1.45 V and back in 1 us, and the load from 2 to 0.2 uA and back in 0.1 us. The LDO's circuit is that of the merged design except for the length of its enable inverter, and the figures agree with the merged design's within 2 mV.
+From `signoff sim signoff/junco_wake.toml ldo_step --corner CORNER` on commits 2c1aadb (tt) and cedd1c3 (ss_cold, ff_hot), which differ only in the power-good comparator (2026-12-24, schematic). The bench trims at its own search, settles the awake macro on a 1.55 V rail with the 2 uA load, then steps the rail to 1.45 V and back in 1 us, and the load from 2 to 0.2 uA and back in 0.1 us. The LDO's circuit is that of the merged design except for the length of its enable inverter, and the figures agree with the merged design's within 2 mV.
 
 | Figure | tt | ss_cold | ff_hot | Row and limit |
 |---|---|---|---|---|
@@ -58,7 +58,7 @@ All four rows are missed at every corner. The amplifier runs on 10 nA, so its ou
 
 ## Loops
 
-From `signoff sim signoff/junco_wake.toml ldo_loop --corner CORNER` and `limiter_loop` (2026-12-24, schematic). ldo_loop now also runs with rst high (note 'LDO: the held state'), and those margins are printed apart from pm_deg, which row ldo_stability reads. The limiter was not changed on this branch.
+From `signoff sim signoff/junco_wake.toml ldo_loop --corner CORNER` on commit 2c1aadb and `limiter_loop` on commit 2eab78b (2026-12-24, schematic). ldo_loop now also runs with rst high (note 'LDO: the held state'), and those margins are printed apart from pm_deg, which row ldo_stability reads. The limiter was not changed on this branch.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
