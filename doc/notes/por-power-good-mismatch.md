@@ -18,7 +18,7 @@ A 16 um long pair (sigma 1.37 mV) was not kept, because its gates would add abou
 
 ## Failure on the way: a 105 nA raised tail
 
-With MGTB at 21/16 the decision trailed fb by only 1.5 us. On the wake bench at ss_cold (`signoff sim signoff/junco_wake.toml wake --corner ss_cold`, 2026-12-24, schematic) reset was then released at 1.258 V while vreg was still climbing on the LDO's raised tail. Once rst fell, the LDO's tail dropped to 10 nA, vreg ran on to 1.292 V and was still falling at 1 mV/us 60 us after pd fell, so the bench stopped with "vreg not settled". The slower decision releases near the top of the LDO's climb instead (see note 'LDO: the held state').
+With MGTB at 21/16 (and the regular pfet mirror of the next section) the decision trailed fb by only 1.5 us. On the wake bench at ss_cold (`signoff sim signoff/junco_wake.toml wake --corner ss_cold`, 2026-12-24, schematic) reset was then released at 1.258 V while vreg was still climbing on the LDO's raised tail. Once rst fell, the LDO's tail dropped to 10 nA, vreg ran on to 1.292 V and was still falling at 1 mV/us 60 us after pd fell, so the bench stopped with "vreg not settled". At 35 nA with the final mirror the decision trails by 2.1 us. Reset is then released at 1.270 V, still during the climb, and vreg comes back from its 1.297 V peak within the 80 us that the wake bench now runs (note 'LDO: the held state').
 
 ## Failure on the way: a regular pfet mirror
 
