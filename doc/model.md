@@ -100,7 +100,7 @@ After the 1 us power-down both release rst_n once, 2.41, 2.69 and 2.05 us after 
 
 ## Planted fault
 
-The fault boost_quarter draws the LDO's boost pull-down MBS at a quarter of its width. With the power-good comparator of this design the transistors' wake then takes 26.0 us at tt, 32.4 us at ss_cold and 20.2 us at ff_hot, against 14.7, 16.8 and 12.9 us without the fault. At ff_hot the bench prints 20.197 us and the row wake fails. At tt and ss_cold the model's LDO run refuses the weak boost ("vref does not recover after the enable" and "boost ran past 220 us"), so the bench stops without figures and the row has no value there, which fails it too. The two transistor times are read from the bench's own wake waveforms. These are from `signoff sim signoff/junco_wake.toml wake --corner CORNER` on a patched copy of commit 399317e (2026-12-24). Before the comparator the fault stood as a listed miss, with wakes of 14.4, 18.3 and 11.3 us.
+The fault boost_quarter draws the LDO's boost pull-down MBS at a quarter of its width. With the power-good comparator of this design the transistors' wake then takes 26.0 us at tt, 32.4 us at ss_cold and 20.2 us at ff_hot, against 14.7, 16.8 and 12.9 us without the fault. At ff_hot the bench prints 20.197 us and the row wake fails. At tt and ss_cold the model's LDO run refuses the weak boost ("vref does not recover after the enable" and "boost ran past 220 us"), so the bench stops without figures and the row has no value there, which fails it too. The two transistor times are read from the bench's own wake waveforms. These are from `signoff sim signoff/junco_wake.toml wake --corner CORNER` on a patched copy of commit 6d292eb (2026-12-24). Before the comparator the fault stood as a listed miss, with wakes of 14.4, 18.3 and 11.3 us.
 
 ## Limits of the model
 
