@@ -6,7 +6,7 @@ On the merged design the model released reset too early. The wake bench gave a m
 
 ## Cause
 
-With rst high the raised tail slews the LDO's amplifier, and vreg climbs at a nearly constant rate past its settled level (note 'LDO: the held state'). In the model's LDO run at tt, vreg was 1.009, 1.160 and 1.258 V 0.6, 6 and 12 us after boost, against 1.199 V settled. The gap at 12 us is negative, so blocks::approach_fit fell back to one exponential through the 0.6 us reading, with a time constant of 1.6 us. The model's vreg then reached the power-good level within a few microseconds of boost, while the transistors' climb took about 7 us, and the model stopped at the settled level while the transistors' vreg went on above it.
+With rst high the raised tail slews the LDO's amplifier, and vreg climbs at a nearly constant rate past its settled level (note 'LDO: the held state'). In the model's LDO run at tt (with a trial power-good comparator of this branch), vreg was 1.009, 1.160 and 1.258 V 0.6, 6 and 12 us after boost, against 1.199 V settled. At ss_cold and ff_hot on the merged design it was 1.279 and 1.197 V at 12 us, against 1.218 and 1.180 V. The gap at 12 us is negative, so blocks::approach_fit fell back to one exponential through the 0.6 us reading, with a time constant of 1.6 us. The model's vreg then reached the power-good level within a few microseconds of boost, while the transistors' climb took about 7 us, and the model stopped at the settled level while the transistors' vreg went on above it.
 
 ## Fix
 
