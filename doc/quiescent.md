@@ -4,11 +4,11 @@ The macro's own current from the rail sets the draw at the sensitivity point, so
 
 ## Quiescent current
 
-From `signoff sim signoff/junco_wake.toml iq --corner CORNER` and `iq_split` on the circuit of commit 2c1aadb (2026-12-24, schematic of the reference, LDO, POR and logic with the extracted multiplier and limiter). iq runs at trim code 8 and reads the current 280 to 300 us after power-up with pd lifted at 20 us. iq_split meters every instance's pins on vrect and vreg in the same state on a 1.40 V rail. The power-good comparator changed after this commit only in its input and mirror devices, which draw the same 5 nA while rst is low.
+From `signoff sim signoff/junco_wake.toml iq --corner CORNER` and `iq_split` on commit ca904cc (2026-12-24, schematic of the reference, LDO, POR and logic with the extracted multiplier and limiter). iq runs at trim code 8 and reads the current 280 to 300 us after power-up with pd lifted at 20 us. iq_split meters every instance's pins on vrect and vreg in the same state on a 1.40 V rail.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
-| iq_ua, 1.5 V rail (row quiescent, tt only) | 0.311 | 0.278 | 0.379 | at most 2.5 |
+| iq_ua, 1.5 V rail (row quiescent, tt only) | 0.310 | 0.278 | 0.378 | at most 2.5 |
 | iq_1v4_ua, 1.40 V rail (row quiescent_low) | 0.307 | 0.275 | 0.373 | at most 0.25 |
 | reference (nA) | 115.4 | 99.2 | 146.8 | |
 | limiter (nA) | 16.2 | 14.1 | 19.6 | |
