@@ -17,20 +17,20 @@ case sweep_reads_the_strong_line {
     expect_near [dict get $result pin_dbm] 2.85 1e-9 "pin power"
 }
 case sweep_row_keeps_lowest_and_highest_apart {
-    set row [sweep::row ff_hot 4 [sweep::read_run [run_text strong_run.txt]]]
-    expect {$row eq "| ff_hot | 4 | 1 | 1.721 | 1.1931 | 1.2044 | 2.85 |"} "got $row"
+    set row [sweep::row ff_hot 4 [sweep::read_run [run_text strong_run.txt]] "2026-12-25 01:40 d6fbbcd"]
+    expect {$row eq "| ff_hot | 4 | 1 | 1.721 | 1.1931 | 1.2044 | 2.85 | 2026-12-25 01:40 d6fbbcd |"} "got $row"
 }
 case sweep_failed_run_keeps_its_error {
     set result [sweep::read_run [run_text strong_failed.txt]]
     expect {[string match "*far outside*" [dict get $result error]]} "got $result"
-    expect {[string match "*bench failed: error: the balance level*" [sweep::row ss_cold -12 $result]]}
+    expect {[string match "*bench failed: error: the balance level*" [sweep::row ss_cold -12 $result run]]}
 }
 case sweep_starved_rail_is_not_alive {
     set result [sweep::read_run [run_text strong_starved.txt]]
     expect {[dict get $result alive] == 0}
     expect_near [dict get $result starved_below_v] 0.8 1e-9 "floor"
-    set row [sweep::row ss_cold -12 $result]
-    expect {$row eq "| ss_cold | -12 | 0 | starved below 0.80 | | | |"} "got $row"
+    set row [sweep::row ss_cold -12 $result run]
+    expect {$row eq "| ss_cold | -12 | 0 | starved below 0.80 | | | | run |"} "got $row"
 }
 case sweep_missing_figure_fails {
     expect_error { sweep::read_run "strong tt prf_dbm=0: alive=1, settled=1, rail_v=1.5" }
@@ -41,4 +41,25 @@ case sweep_garbled_alive_fails {
 }
 case sweep_empty_output_is_no_result {
     expect {[dict exists [sweep::read_run ""] error]}
+}
+
+case sweep_later_run_replaces_its_own_rows {
+    set earlier [sweep::earlier_rows [run_text field_range_record.md]]
+    expect {[dict size $earlier] == 5} "got [dict size $earlier] rows"
+    set new [dict create {tt 0} "| tt | 0 | 1 | 1.600 | 1.2000 | 1.2010 | -2.00 | later |" \
+        {tt -14} "| tt | -14 | 0 | starved below 0.80 | | | | later |"]
+    set lines [sweep::merged_rows $earlier $new]
+    expect {[llength $lines] == 6} "got [llength $lines] lines"
+    expect {[lindex $lines 0] eq "| tt | -14 | 0 | starved below 0.80 | | | | later |"} "got [lindex $lines 0]"
+    expect {[string match "| tt | -12 |*" [lindex $lines 1]]} "got [lindex $lines 1]"
+    expect {[lindex $lines 2] eq "| tt | 0 | 1 | 1.600 | 1.2000 | 1.2010 | -2.00 | later |"} "got [lindex $lines 2]"
+    expect {[string match "| ff_hot | -2 |*" [lindex $lines 3]]} "got [lindex $lines 3]"
+    expect {[string match "| ff_hot | 6 |*" [lindex $lines 4]]} "got [lindex $lines 4]"
+}
+case sweep_garbled_earlier_record_fails {
+    expect_error { sweep::earlier_rows "| tt | 0 | 1 | 1.600 |" }
+    expect_error { sweep::earlier_rows "| tt | high | 1 | 1.600 | 1.2 | 1.2 | -2 | run |" }
+}
+case sweep_record_without_table_has_no_rows {
+    expect {[dict size [sweep::earlier_rows "# Field range\n\nno runs yet\n"]] == 0}
 }

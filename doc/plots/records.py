@@ -71,7 +71,7 @@ def field_range(text):
     rows = table_rows(text, "| Corner | Source power")
     runs = {}
     for cells in rows[1:]:
-        if len(cells) != 7:
+        if len(cells) != 8:
             raise RecordError(f"garbled row {cells}")
         corner, power = cells[0], float(cells[1])
         if cells[2].startswith("bench failed"):
