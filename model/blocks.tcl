@@ -11,6 +11,7 @@ namespace eval blocks {
     variable feed_high 100e-6
     variable bottom 0.2            ;# lowest rail of the reference's ramp (V)
     variable good_step 0.02        ;# second power-good level above the regulated vreg (V)
+    variable multiplier_view {}    ;# multiplier netlist for the diode fit, if not the macro's own
 }
 
 # NUMBERS IN NETLISTS
@@ -172,6 +173,28 @@ proc blocks::multiplier {dir header netlist rail iload} {
     set reverse [file join $dir reverse.txt]
     diode::write_reverse $reverse $volts $currents
     return [dict merge $keys [blocks::reverse_keys $reverse]]
+}
+
+# The multiplier fit on the macro's netlist, or on blocks::multiplier_view where a bench names
+# one. A view that holds the npn copy is fitted with the copy, so its diodes match the view's.
+proc blocks::multiplier_from_view {dir header netlist} {
+    variable root
+    variable multiplier_view
+    if {$multiplier_view eq {}} {
+        return [blocks::multiplier $dir $header $netlist $lnet::vrect $lnet::iload]
+    }
+    set path [file join $root $multiplier_view]
+    if {![file exists $path]} {
+        error "no multiplier view $multiplier_view (make layout writes it)"
+    }
+    set view [spice::read_file $path]
+    set kind $diode::npn_kind
+    if {[regexp {\mjunco_npn_dc\M} $view]} {
+        set diode::npn_kind copy
+    }
+    catch {blocks::multiplier $dir $header $view $lnet::vrect $lnet::iload} result options
+    set diode::npn_kind $kind
+    return -options $options $result
 }
 
 # The reverse table that diode::write_reverse writes, as numbered keys.
@@ -791,7 +814,7 @@ proc blocks::characterise {dir {code {}}} {
     set keys [blocks::load]
     variable load_per_v [dict get $keys load_per_v]
     set keys [dict merge $keys [blocks::storage_caps $dir $header $rail]]
-    set keys [dict merge $keys [blocks::multiplier [file join $dir multiplier] $header $netlist $lnet::vrect $lnet::iload]]
+    set keys [dict merge $keys [blocks::multiplier_from_view [file join $dir multiplier] $header $netlist]]
     set keys [dict merge $keys [blocks::network_keys]]
 
     set keys [dict merge $keys [blocks::bias $dir $header $netlist $rail $code]]
