@@ -3,6 +3,7 @@
 set root [pwd]
 source [file join $root bench lib icarus.tcl]
 source [file join $root model blocks.tcl]
+source [file join $root bench trim.tcl]
 
 if {[llength $argv] == 1} {
     set dir [file normalize [lindex $argv 0]]
@@ -29,7 +30,9 @@ if {[catch {
     # The kit npn's junction capacitances in the views that signoff simulates detune that network,
     # and the field at -10 dBm then brings almost nothing, which the sensitivity rows judge.
     set blocks::multiplier_view [file join build layout multiplier multiplier_dc.spice]
-    set params [blocks::characterise [file join $dir blocks]]
+    set code [trim::search [file join $dir trim]]
+    puts "trim_code = $code"
+    set params [blocks::characterise [file join $dir blocks] $code]
 
     # RUNS
     set totals [dict create failures 0 unknown_outputs 0]

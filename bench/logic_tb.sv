@@ -10,6 +10,7 @@ module logic_tb;
   localparam real VREG_LOW = 1.14;
   localparam real VREG_HIGH = 1.26;
   localparam real SETTLED = 0.005;        // V that vreg may move over the last 10 us of a settled state
+  localparam real VREG_BOTTOM = 0.5;      // V at the end of the falling vreg, below vreg_hi's falling level
 
   int failures = 0;
   int unknown_outputs = 0;
@@ -218,13 +219,13 @@ module logic_tb;
     rises = boost_rises;
     ramp = model.vreg;
     force model.vreg = ramp;
-    while (ramp > 0.6) begin
+    while (ramp > VREG_BOTTOM) begin
       #(100);
       ramp -= 0.001;
     end
     #(STEADY);
     check(rst_n === 1'b0 && rst_n_falls == falls + 1, "falling vreg: rst_n not asserted once");
-    check(boost === 1'b1, "falling vreg: boost off with vreg at 0.6 V");
+    check(boost === 1'b1, $sformatf("falling vreg: boost off with vreg at %.2f V", VREG_BOTTOM));
     release model.vreg;
     mark = $realtime;
     vreg_peak = 0;
