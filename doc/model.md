@@ -52,6 +52,8 @@ Every parameter comes from a key and value file that `blocks::characterise DIR ?
 | vreg_hi_delay_s | ldo and por | vreg at the end of boost less the vreg_hi level, over the slope there |
 | clamp_v, clamp_s | clamp | rail fed with 10 and 100 uA in power-down |
 
+The diode sweep and the stage's AC run read the multiplier in the netlist that signoff simulates. The logic bench names another view instead (blocks::multiplier_view), the extracted cell with the npn copy on which bench/lnet.inc was designed, because the kit's npn in signoff's views leaves the macro dead at -10 dBm (doc/logic.md).
+
 The block runs take about 85 s at one corner. In the LDO run rst is held high for 30 us after the enable, so that the held approach is seen whatever the POR decides. The approach to the settled vreg is read from vreg 0.6, 6 and 12 us after boost. On this design vreg has passed its settled level by the 12 us reading at every corner, because the raised tail slews the amplifier. The model then climbs at the rate seen from 0.6 to 6 us (the slew) toward the 12 us reading (the peak), after the jump that is left at 0.6 us (blocks::held_fit, note 'Model: the held climb on the merged design'). fb's lead falls by half within about a microsecond of the end of boost and then decays over several microseconds, and the power-good comparator decides in that slow part, so the lead is fitted from its value 1 and 6 us after boost. The approach after rst falls is read from vreg 0.5, 10 and 20 us after the fall. In each, the slow part comes from the last two readings and the fast part from the rest. The reset draw is the rail current over the last 5 us of the hold, less the awake draw and the load.
 
 After boost with rst high, vreg peaks about 1.3 us later (1.125 V at tt, 1.199 V at ss_cold, 1.030 V at ff_hot) and then rings down to 1.017, 1.077 and 0.963 V, 4.5 to 7 us after boost, before it rises again over some 20 us. These figures are from probed copies of the LDO run of the wake bench at each corner (2026-12-24, schematic LDO and POR), made before the LDO's feed-forward capacitor went from 1 pF to 0.74 pF and its reset state from 100 nA and 1 uA to 40 nA and 0.2 uA, and not made again since. The model then stopped at the peak and left out the ring, because the POR released within a microsecond of the end of boost. Since the power-good comparator holds reset until vreg is near its settled level, the model follows the whole held approach instead.
