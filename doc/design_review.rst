@@ -277,3 +277,155 @@ The LDO's change (first-stage output held on the boost replica at 5 nA in power-
      - Not run.
 
 The reviewer found these closed: the quiescent row (rst low when it is taken), the trim search and the settled RF and mismatch benches, the POR's hysteresis with the bleed, the boost's charge time, the mismatch run at 1.40 V, the logic decode and start-up from an empty rail.
+
+Review of the complete first design
+===================================
+
+The complete first design (the five blocks on transistors, the multiplier and limiter drawn and extracted, the model, the logic and its flow) was reviewed from its clean-clone CI run and from short runs of single benches. The last column names the test or run that covers each case now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The diodes' vertical npn (anode n+, p-well, deep n-well) is simulated in no view. Its collector current leaves the rail and grows with the field: about 3 % of the drain junction's current at 0.5 V of forward bias and 13 % at 0.7 V.
+     - moderate
+     - The kit's npn (sky130_fd_pr__npn_05v5_W1p00L1p00, m = 1.305 from the anode strip) on every diode in the schematic, beside the extracted cell and in the diode fit. The deep n-wells moved from vrect to the hold nodes (review of the deep n-well tie below).
+     - Rows sensitivity_rail, function, held_rail and strong_field on the views with the kit's npn. The held rail with and without the npn at every corner is in note 'Multiplier: the diodes' vertical npn' and doc/attempts/sensitivity-4.md and -5.md. The kit's npn carries junction capacitances that the views already have, and signoff takes only kit devices into a view, so the capacitance-free copy runs on a hand view outside signoff (pending ``npn_copy_in_views``).
+   * - At 0 dBm, powered down and unloaded, the extracted multiplier settles at 1.362 V at ff_hot, below the 1.40 V floor of the regulation range. No row covers the field between -10 and 0 dBm.
+     - serious
+     - The deep n-well tie returns the npn's collector current forward. A row strong_field in the project's configuration, the macro awake with its 2 uA load at 0 dBm, and a power sweep from -12 to +10 dBm.
+     - Row ``strong_field`` at every corner (strong bench), row ``limiter`` (clamp bench) and ``make power-sweep`` (doc/power_sweep.md). Where they miss they stand in ``signoff/pending`` with their figures.
+   * - The macro's own current (0.48, 0.44 and 0.62 uA at tt, ss_cold and ff_hot) is the cheapest decibel: the held rail at -10 dBm is short by 0.202 uA at ss_cold and 0.357 uA at ff_hot.
+     - serious
+     - The reference core stays at 20 nA, ib_ldo and ib_lim are 10 nA, the limiter's OTA runs on ib_lim with an 80 MOhm divider, the LDO on a 10 nA tail, and the logic pfets that leaked at ff_hot are longer (notes 'Reference outputs cut, core kept', 'Limiter on a 10 nA floor' and 'LDO on a 10 nA tail').
+     - Row ``quiescent_low`` at every corner, from the iq bench at 1.40 V: 0.307, 0.275 and 0.373 uA at tt, ss_cold and ff_hot (schematic, 2026-12-24), missed and pending. The split per block is in doc/quiescent.md (iq_split bench).
+   * - Reset is released with vreg below the window: 1.114 V at tt and 1.027 V at ff_hot on the wake bench's 1.5 V rail, and vreg enters 1.14 V about 16 us after the release at ff_hot.
+     - serious
+     - A power-good comparator in the POR compares the LDO's feedback tap with vref and holds reset until fb is near vref. Its decision sets the POR's output latch, so once reset is released only the comparator asserts it again (note 'POR: reset released below the window').
+     - Row ``reset_in_window`` on the wake bench at every corner (1.183, 1.207 and 1.157 V at tt, ss_cold and ff_hot) and row ``reset_in_window_mismatch`` on the 30 samples at ss_cold (1.194 V), with row ``wake`` met (schematic, 2026-12-24).
+   * - The 9 um cell that -10 dBm needs cannot hold 1.5 V into 150 kOhm at any power up to +4 dBm, so efficiency and model_agreement have no value; the 40 um cell loses -10 dBm.
+     - information
+     - None. The cell stays the one chosen for -10 dBm.
+     - Rows ``efficiency`` and ``model_agreement`` stay pending with no value, with the records in doc/attempts/.
+   * - Two faults are caught only by the limiter's own configuration (clamp_drain_open, tap_on_wrong_joint) and boost_quarter by no row.
+     - information
+     - None needed. They stand as listed misses.
+     - ``signoff/pending``, rows of the limiter's configuration clamp_sink and onset.
+
+Review of the power-good release
+================================
+
+Reset is now released only once the LDO's feedback is near vref: a power-good comparator in the POR compares fb with vref and its decision is latched into por_ok. This change to the POR's sensing was reviewed by analysis of the specification and the changed plan alone. The last column names the run that has since been made, or says that none has.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Suggested fix
+     - Covered by
+   * - On mismatch the release can fall below 1.14 V. A 1.4:1 pair has an offset of about 1.7 to 2.1 % of fb at 0 C, and the release sits at 0.97 of the settled level, so a three-sigma sample releases outside the window.
+     - serious
+     - The input pair is 4/8 um on vref and 5/8 um on fb with an lvt mirror of 8/12 um. On a single POR deck at ss_cold over 30 seeds the trip sits 7.4 mV below vref with a sigma of 1.70 mV (10.2 and 2.18 mV before).
+     - Row ``reset_in_window_mismatch``: lowest vreg after the release 1.194 V over the 30 samples at ss_cold (mc bench, schematic, 2026-12-24). Note 'POR: power-good release on mismatch'.
+   * - The wake at ff_hot passes 20 us once it is budgeted to the release level: the LDO's time constant of 5 to 6 us and the comparator's slew of 3 to 7 us at its current.
+     - serious
+     - A raised tail of 35 nA while rst is high brings the comparator's decision to about 2.1 us.
+     - Row ``wake``: 14.66, 16.81 and 12.94 us at tt, ss_cold and ff_hot on the wake bench (schematic, 2026-12-24), against 20 us.
+   * - The POR's bias cut may not hold against the LDO's overshoot at ff_hot, a short pd pulse may end boost before the comparator has decided, and a power-up with vref still settling may release early.
+     - moderate
+     - Boost ends on por_ok, pd and vreg_hi (wake_ctrl). The start-up bench runs the power-ups from zero with the reference starting.
+     - Row ``wake_reset_once`` and the wake bench's 1 us pulse case. The start-up bench now prints the lowest vreg after the release on the power-ups: at ff_hot case 2 releases with vreg at 1.134 V while vref is still settling (pending ``power_up_release_ff_hot``). The bias cut against the LDO's overshoot at ff_hot was not run on its own.
+   * - The latch's definition, the comparator's input device and the raised-tail state are not covered by the LDO's loop bench.
+     - minor
+     - The latch is the POR's rst_n pair, powered from vreg and set from the rail's domain. The comparator's pair was sized for mismatch instead of moved to lvt devices. ldo_loop now also runs with rst high.
+     - ldo_loop prints the margins with rst high apart from the row's: -29.7, -11.6 and -40.1 degrees at a 0.2 uA load at tt, ss_cold and ff_hot, 65 degrees or more at 2 uA (pending ``ldo_held_margin``).
+
+The reviewer found these closed: the offset arithmetic of the nominal design, the corner release without mismatch (1.146 V at ff_hot), the capacitance on fb, the comparator's currents, a long power-down, the loss of the field and the order of the comparator's decisions.
+
+Review of the deep n-well tie
+=============================
+
+The multiplier's deep n-wells were moved from vrect to the stage's hold nodes, so that the vertical npn's collector current no longer leaves the rail. This change was reviewed from the schematic and the figures of the fourth sensitivity attempt. The last column names the run that has since been made, or says that none has.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Suggested fix
+     - Covered by
+   * - -10 dBm fails at every corner. With both wells of a stage on its own hold node, the second diode's npn still takes (1 + bf) times its junction's current from the stage.
+     - serious
+     - The second diode's deep n-well goes to the hold node below, so its collector current flows forward and only the base current is lost.
+     - Hand view with the capacitance-free copy at -10 dBm: 2.660, 2.245 and 2.352 uA at tt, ss_cold and ff_hot against 2.5 uA (``tclsh bench/lnet.tcl hand``, extracted, doc/attempts/sensitivity-5.md). The macro's rows on the kit's npn miss at every corner (pending ``sensitivity_rail``).
+   * - The npn's junction capacitances are counted twice: its cje lies across the anode junction that BSIM already carries, and its cjc and cjs across the wells that the schematic and the extraction estimate. That is about 20 fF a pump node, 0.21 pF at a 0.99 pF pin.
+     - serious
+     - A copy of the kit's npn with its capacitances at zero, generated at build time outside the repository, and the wells' whole estimated junctions back in the views.
+     - model/npn_copy.tcl writes the copy at build time into a folder outside the repository (tests/test_npn_copy.tcl). signoff takes only kit devices into a view and refuses the copy, so it runs on the hand view build/layout/multiplier/multiplier_dc.spice only (pending ``npn_copy_in_views``).
+   * - The rail falls as the field rises at ff_hot.
+     - serious
+     - The tie above, which returns the collector current forward.
+     - Row ``strong_field`` and ``make power-sweep`` (doc/power_sweep.md).
+   * - The first diode's p-well forward-biases into its deep n-well at the crests (0.56 to 0.68 V at 0 dBm), and the substrate pnp is not modelled.
+     - moderate
+     - Report the peak forward bias of every well junction with the chosen tie.
+     - bench/well_bias.tcl at 0 dBm on the hand view: the pump wells are forward-biased by 0.685 to 0.704 V at tt, 0.723 to 0.743 V at ss_cold and 0.635 to 0.652 V at ff_hot, the hold wells by 0.116 to 0.165 V. The p-well to deep n-well diode current and the substrate pnp are in no view (pending ``well_forward_bias``).
+   * - LVS cannot see the deep n-well's tie.
+     - moderate
+     - A check of the tie on the drawn cell and a planted layout fault.
+     - Not built. Pending ``dnw_tie_lvs``.
+   * - The npn is scaled by area only. The anode strip's perimeter is 1.84 times that of the model's emitter, and the lateral npn to the ring is missing.
+     - moderate
+     - Run the sensitivity case with m = 2.40.
+     - Hand view at -10 dBm with m = 2.40: 2.647, 2.231 and 2.475 uA at tt, ss_cold and ff_hot against 2.660, 2.245 and 2.352 uA at m = 1.305 (doc/attempts/sensitivity-5.md).
+   * - The limiter is idle at 0 dBm, the pump wells' capacitance was taken at the earlier bias, and the network was designed at 4 uA.
+     - minor
+     - Design the network again at the macro's draw with the wells at their new bias.
+     - Network designed again at tt, 1.40 V and 2.5 uA on the hand view (11.28 - j231.6 Ohm, ``make lnet``).
+
+The reviewer found these closed: the deep n-well to substrate bias, latch-up, the loss of the field, the layout's spacing and the wording of the specification.
+
+Findings on the merged design
+=============================
+
+These came up while the quiescent cut, the power-good release and the deep n-well tie were first run together.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - With rst high the LDO's loop at a 0.2 uA load has a negative phase margin: -29.7, -11.6 and -40.1 degrees at tt, ss_cold and ff_hot. The benches load 2 uA during a wake, so no transient has shown it.
+     - serious
+     - None yet.
+     - ldo_loop's figures ``pm_reset_*`` (no row). Pending ``ldo_held_margin``.
+   * - On the start-up bench's power-up at ff_hot, reset is released with vreg at 1.134 V while vref is still settling.
+     - moderate
+     - None yet.
+     - Start-up bench, ``released_low_v`` (no row). Pending ``power_up_release_ff_hot``.
+   * - A power-good mirror of regular pfets came down from the rail too slowly after a start-up at ss_cold, and the mc bench released 18 of 30 samples below 1.14 V.
+     - serious
+     - The mirror went back to lvt pfets (8/12 um).
+     - Row ``reset_in_window_mismatch``.
+   * - The mc bench wakes 20 us after power-up, while the reference may still be starting.
+     - minor
+     - None. ref_ok holds reset until the reference has started.
+     - Row ``mismatch_reset``.
+   * - With the new deep n-well tie the multiplier alone pushes the powered-down rail into the limiter's range at 0 dBm, where the macro's clamp bench shows the clamp's gate near 0.4 V and the rail above 1.95 V at tt and ss_cold.
+     - serious
+     - @@LIM_FIX
+     - @@LIM_COVER
+   * - The logic bench failed 38 checks at tt once the diode fit carried the kit's npn, because the model's multiplier no longer starts the reference at -10 dBm.
+     - serious
+     - The logic bench fits the model's multiplier on the hand view with the capacitance-free npn, the view that the held network was designed on, and runs its own trim search. The falling-vreg sequence now goes down to 0.5 V, below vreg_hi's falling level of 0.590 V at tt (note 'Logic bench: the model's multiplier in the field').
+     - Row ``logic_bench``: 0 failed checks on the RTL and the gate netlist at tt; the planted fault boost_past_vreg_hi still fails it. Pending ``logic_multiplier_view``.

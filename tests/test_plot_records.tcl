@@ -52,7 +52,7 @@ case "plot records: raw columns without v(), times in microseconds" {
 
 case "plot records: field range by power, failed and starved runs kept without figures" {
     set runs [parse field field_range_record.md]
-    expect {[dict get $runs tt] eq {-12.0 0 0.968 0.0287 0.0 1 1.537 1.1886}} "got [dict get $runs tt]"
+    expect {[dict get $runs tt] eq {-12.0 0 0.968 0.0287 -2.0 0 1.607 1.1952 0.0 1 1.537 1.1886}} "got [dict get $runs tt]"
     expect {[dict get $runs ff_hot] eq {-2.0 1 1.412 1.161 6.0 None None None}} "got [dict get $runs ff_hot]"
     expect {[dict get $runs ss_cold] eq {-12.0 0 None None}} "got [dict get $runs ss_cold]"
 }

@@ -45,16 +45,18 @@ case sweep_empty_output_is_no_result {
 
 case sweep_later_run_replaces_its_own_rows {
     set earlier [sweep::earlier_rows [run_text field_range_record.md]]
-    expect {[dict size $earlier] == 5} "got [dict size $earlier] rows"
+    expect {[dict size $earlier] == 6} "got [dict size $earlier] rows"
     set new [dict create {tt 0} "| tt | 0 | 1 | 1.600 | 1.2000 | 1.2010 | -2.00 | later |" \
         {tt -14} "| tt | -14 | 0 | starved below 0.80 | | | | later |"]
     set lines [sweep::merged_rows $earlier $new]
-    expect {[llength $lines] == 6} "got [llength $lines] lines"
+    expect {[llength $lines] == 7} "got [llength $lines] lines"
     expect {[lindex $lines 0] eq "| tt | -14 | 0 | starved below 0.80 | | | | later |"} "got [lindex $lines 0]"
     expect {[string match "| tt | -12 |*" [lindex $lines 1]]} "got [lindex $lines 1]"
-    expect {[lindex $lines 2] eq "| tt | 0 | 1 | 1.600 | 1.2000 | 1.2010 | -2.00 | later |"} "got [lindex $lines 2]"
-    expect {[string match "| ff_hot | -2 |*" [lindex $lines 3]]} "got [lindex $lines 3]"
-    expect {[string match "| ff_hot | 6 |*" [lindex $lines 4]]} "got [lindex $lines 4]"
+    expect {[string match "| tt | -2 |*" [lindex $lines 2]]} "got [lindex $lines 2]"
+    expect {[lindex $lines 3] eq "| tt | 0 | 1 | 1.600 | 1.2000 | 1.2010 | -2.00 | later |"} "got [lindex $lines 3]"
+    expect {[string match "| ff_hot | -2 |*" [lindex $lines 4]]} "got [lindex $lines 4]"
+    expect {[string match "| ff_hot | 6 |*" [lindex $lines 5]]} "got [lindex $lines 5]"
+    expect {[string match "| ss_cold | -12 |*" [lindex $lines 6]]} "got [lindex $lines 6]"
 }
 case sweep_garbled_earlier_record_fails {
     expect_error { sweep::earlier_rows "| tt | 0 | 1 | 1.600 |" }
@@ -62,4 +64,10 @@ case sweep_garbled_earlier_record_fails {
 }
 case sweep_record_without_table_has_no_rows {
     expect {[dict size [sweep::earlier_rows "# Field range\n\nno runs yet\n"]] == 0}
+}
+
+case sweep_unsettled_run_is_marked {
+    set text [string map {settled=1 settled=0 alive=1 alive=0} [run_text strong_run.txt]]
+    set row [sweep::row tt -2 [sweep::read_run $text] run]
+    expect {$row eq "| tt | -2 | 0, not settled | 1.721 | 1.1931 | 1.2044 | 2.85 | run |"} "got $row"
 }

@@ -82,6 +82,8 @@ def field_range(text):
                 raise RecordError(f"a starved rail at {corner} {power} dBm is marked alive")
             runs.setdefault(corner, []).append((power, 0, None, None))
             continue
+        if cells[2] == "0, not settled":
+            cells[2] = "0"
         if cells[2] not in ("0", "1"):
             raise RecordError(f"alive '{cells[2]}' at {corner} {power} dBm is not 0 or 1")
         runs.setdefault(corner, []).append((power, int(cells[2]), float(cells[3]), float(cells[4])))
