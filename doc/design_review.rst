@@ -427,5 +427,5 @@ These came up while the quiescent cut, the power-good release and the deep n-wel
      - @@LIM_COVER
    * - The logic bench failed 38 checks at tt once the diode fit carried the kit's npn, because the model's multiplier no longer starts the reference at -10 dBm.
      - serious
-     - The logic bench fits the model's multiplier on the hand view with the capacitance-free npn, the view that the held network was designed on, and runs its own trim search. The falling-vreg sequence now goes down to 0.5 V, below vreg_hi's falling level of 0.590 V at tt (note 'Logic bench: the model's multiplier in the field').
+     - The logic bench fits the model's multiplier on the hand view with the capacitance-free npn, the view that the held network was designed on, and runs its own trim search. The falling-vreg sequence now goes down to 0.5 V, below vreg_hi's falling level of 0.590 V at tt (note 'Logic: the field sequences on the multiplier with the kit's npn').
      - Row ``logic_bench``: 0 failed checks on the RTL and the gate netlist at tt; the planted fault boost_past_vreg_hi still fails it. Pending ``logic_multiplier_view``.
