@@ -2,15 +2,15 @@
 .param vdd=1.5
 
 * LIMITER
-* vref and the bias come through source impedances like the reference's own, and the hold is
-* released through 1 kOhm.
+* vref comes through a source impedance like the reference's own, and the hold is released
+* through 1 kOhm. ib_lim is fed from the rail as the reference's pfet stack feeds it in the macro
+* (9.9 nA at tt on a 1.8 V rail), not from a fixed source through a resistor.
 xdut vrect 0 vref ib_lim ref_ok limiter
 vrail rail 0 1.5
 rrail rail vrect 10
 vvref vref_source 0 0.6
 rvref vref_source vref 100k
-vbias bias 0 2
-rbias bias ib_lim 80meg
+ibias vrect ib_lim 10n
 rrefok ref_ok vrect 1k
 
 .control

@@ -102,11 +102,8 @@ C {devices/lab_pin.sym} 20 1170 0 0 {name=l59 lab=vrect}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l60 lab=out}
 C {devices/lab_pin.sym} 20 1230 0 0 {name=l61 lab=vss}
 C {devices/lab_pin.sym} 20 1200 0 0 {name=l62 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1200 0 0 {name=C3a model=cap_mim_m3_1 W=26.9 L=26.9 MF=1 spiceprefix=X}
-T {two 26.9 x 26.9 units (1447 um2, as one 38 x 38): 3 pF Miller capacitor, OTA output dominant at 10 uA} 430 1150 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1200 0 0 {name=C3b model=cap_mim_m3_1 W=26.9 L=26.9 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 600 1170 0 0 {name=l89 lab=out}
-C {devices/lab_pin.sym} 600 1230 0 0 {name=l90 lab=vrect}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1200 0 0 {name=C3 model=cap_mim_m3_1 W=26.9 L=26.9 MF=1 spiceprefix=X}
+T {one 26.9 x 26.9 unit (724 um2): 1.5 pF Miller capacitor, OTA output dominant at 10 uA. At 3 pF the 10 nA floor took about 300 us to lift the clamp gate from zero, longer than a held rail settles in the macro} 430 1150 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 400 1170 0 0 {name=l63 lab=out}
 C {devices/lab_pin.sym} 400 1230 0 0 {name=l64 lab=vrect}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1200 0 0 {name=Mp5 L=4 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8_lvt spiceprefix=X}

@@ -184,8 +184,7 @@ foreach {name side top_net bottom_net} {
     c1a 16 tap vrect
     c1b 16 tap vrect
     c2 15.6 tap vss
-    c3a 26.9 out vrect
-    c3b 26.9 out vrect
+    c3 26.9 out vrect
 } {
     generate sky130_fd_pr__cap_mim_m3_1 $name $x $ycap w $side l $side
     set half [expr {$side / 2.0}]

@@ -7,7 +7,7 @@ The limiter is drawn by layout/limiter.tcl, which places the kit's Magic device 
 - One row holds the nfets and then the pfets, each group on one tie (vss for the p-taps, vrect for the n-well rings). Every terminal drops a metal2 stub to a metal3 track of its net in a channel below the row.
 - The input pair is four 4/4 units in the order Mp3, Mp4, Mp4, Mp3 with a shorted dummy at each end, so both halves share one centroid.
 - The divider is one array of 26 res_xhigh_po strips of 245 um. Each 980 um unit is four strips in series, placed in the order 123456654321123456654321, so every unit has the same centroid, with a dummy strip on vss at each end. The joints between strips alternate between the channel below and a second channel above the array.
-- The five MIM units sit in one row above the devices, and each plate's metal4 runs straight down to its track. C1 and C3 are drawn as two units each, because the generator stops at 30 um. The schematic has the same units.
+- The four MIM units sit in one row above the devices, and each plate's metal4 runs straight down to its track. C1 is drawn as two units, because the generator stops at 30 um, and C3 is one unit since it was halved (note 'Limiter: the clamp gate slewed too slowly on a 10 nA floor'). The schematic has the same units.
 - The ports vrect, vss, vref, ib_lim and ref_ok are labelled on their metal3 tracks at the left edge of the channel. All p-taps go to vss, the one substrate ground.
 
 | Figure | Value |
