@@ -44,17 +44,18 @@ The limiter's own configuration passes with the drawn C3 of one unit: DRC clean,
 
 ## The clamp bench after the fix
 
-The limiter now takes over inside the settling run, and the held current at 1.95 V is -4136 uA (tt) and -4985 uA (ss_cold) with the clamp fully on. The bench's search then brackets the knee where the limiter takes over, but it gives no figure, because the held current before the release never agrees within 20 nA over its last two windows of 100 cycles.
+The limiter now takes over inside the settling run, and the held current at 1.95 V is -4136 uA (tt) and -4985 uA (ss_cold) with the clamp fully on. At ff_hot the first judged level, 1.766 V, already reads -1534 uA. The bench's search then brackets the knee where the limiter takes over, but it gives no figure, because the held current before the release never agrees within 20 nA over its last two windows of 100 cycles.
 
 | Corner | Held levels of the judged runs (V) and held current there (uA) | Last level (V) | Held current there, early and late (uA) | Trend (mV/us) |
 |---|---|---|---|---|
 | tt | 1.800 (-56.4), 1.725 (+2.79), 1.7625 (+1.76), 1.7813 (-0.60), 1.7765 (+0.34) | 1.7782 | -0.030, +0.017 | +0.18 |
 | ss_cold | 1.800 (+1.08), 1.875 (-7.86), 1.8091 (+0.99), 1.8164 (+0.90), 1.8225 (+0.79) | 1.8487 | -0.171, -0.148 | -0.19 |
+| ff_hot | 1.7656 (-1534), 1.7078 (-4.16), 1.6671 (+1.53), 1.6780 (+1.15), 1.6845 (+0.82) | 1.6883 | +0.519, +0.550 | +1.12 |
 
-`signoff sim signoff/junco_wake.toml clamp --corner CORNER -j 1`, extracted multiplier and limiter, schematic for the other blocks, 2026-12-24. Both runs end with "the judged rail is not settled" after six attempts, so row limiter has no value.
+`signoff sim signoff/junco_wake.toml clamp --corner CORNER -j 1`, extracted multiplier and limiter, schematic for the other blocks, 2026-12-24. All three runs end with "the judged rail is not settled" after six attempts, so row limiter has no value. At ff_hot the search was still approaching the knee from below (+0.55 uA at 1.688 V), so the rail there lies between 1.688 and 1.708 V on this reading.
 
 The held current drifts by about 47 nA per 100 cycles at tt at every level, also at 1.725 V where the clamp is idle, and the balance runs below the onset drift in the same way (6.00 to 6.14 uA at 1.35 V). The drift is therefore the multiplier's own settling, not the limiter's. The last attempt would be held for twice as long, but the bench allows no seventh.
 
-The rail at 0 dBm nevertheless lies below 1.95 V at both corners. The held current at the last level is within 0.2 uA of zero and the released rail moves by less than 0.2 mV/us. In the limiter's own configuration, the clamp takes 1 mA at 1.82 V or less at every corner (row clamp_sink), which is far more than the few microamps that the multiplier gives at 0 dBm.
+The rail at 0 dBm nevertheless lies below 1.95 V at every corner. At tt and ss_cold the held current at the last level is within 0.2 uA of zero and the released rail moves by less than 0.2 mV/us. In the limiter's own configuration, the clamp takes 1 mA at 1.82 V or less at every corner (row clamp_sink), which is far more than the few microamps that the multiplier gives at 0 dBm.
 
 Note that the settling run still starts with the rail forced up in 1 us. While the divider's lead holds the tap high for some tens of microseconds afterwards, the OTA drives the clamp gate up, and the gate is still coming down again at the end of the 150 us. Near the knee the held current therefore includes some clamp current that a slowly rising rail would not have, which moves the level found by the search down. At ff_hot the search read -4.16 uA at 1.708 V, while the limiter's own onset bench gives 1.805 V with vref at 0.6 V.
