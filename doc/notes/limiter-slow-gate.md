@@ -21,7 +21,7 @@ That bench fed ib_lim from 2 V through 80 MOhm, about 11.3 nA at tt, where the r
 
 ## Fix
 
-C3 is now one 26.9 x 26.9 MIM unit (1.5 pF) instead of two, in the schematic and in layout/limiter.tcl. The OTA's floor and the divider are unchanged, so the quiescent current is unchanged. The smaller C3 moves the loop's unity-gain frequency up and costs phase margin, which still exceeds the 45 degree limit. The smaller Miller current lifts the gate less on a rising rail, so the start-up peak rose at tt.
+C3 is now one 26.9 x 26.9 MIM unit (1.5 pF) instead of two, in the schematic and in layout/limiter.tcl. The OTA's floor and the divider are unchanged, so the quiescent current is unchanged. The smaller C3 moves the loop's unity-gain frequency up and costs phase margin, which still exceeds the 45 degree limit. The smaller Miller current also lifts the gate less on a rising rail. The start-up peak was not rerun with C3 at 3 pF on the 10 nA floor, so its change is not known.
 
 | Figure | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
