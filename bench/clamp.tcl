@@ -171,7 +171,8 @@ for {set attempt 1} {$attempt <= $attempts} {incr attempt} {
     set judged [held_run judged$attempt $rail_start $rail_text $stop $windows $extra "v(vrect) i(vhold) v(pin_w) v(vreg) v(rst_n)"]
     dict with judged {}
     set offset_mv [figures::level_offset_mv $start_late $slope]
-    set settled [figures::level_settled $start_early $start_late $offset_mv]
+    set bracket [expr {$low_a >= 0 && $high_a <= 0 ? $high_v - $low_v : 0}]
+    set settled [figures::level_settled $start_early $start_late $offset_mv $slope $bracket]
     puts "rail_start_v = $rail_start"
     puts "rail_balance_ua = [figures::microamps $start_late]"
     puts "rail_balance_early_ua = [figures::microamps $start_early]"

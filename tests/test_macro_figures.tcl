@@ -303,7 +303,22 @@ case level_settled_each_miss {
     expect {[figures::level_settled 0.19e-6 0.188e-6 2.6] == 1} "near the knee, on its local slope"
     expect {[figures::level_settled 0.25e-6 0.25e-6 0.3] == 0} "just over the held limit"
 }
+case level_settled_under_the_clamp {
+    # 47 nA of creep on a local slope of 200 uA/V across a 10 mV bracket moves the level 0.24 mV.
+    expect {[figures::level_settled 0.030e-6 0.077e-6 0.4 -200e-6 0.01] == 1}
+    expect {[figures::level_settled 0.077e-6 0.030e-6 0.15 -200e-6 0.01] == 1}
+    # The same creep on the pumps' own 10 uA/V moves it 4.7 mV.
+    expect {[figures::level_settled 0.030e-6 0.077e-6 0.4 -10e-6 0.01] == 0}
+    # A wide bracket's slope is not the local one.
+    expect {[figures::level_settled 0.030e-6 0.077e-6 0.4 -200e-6 0.3] == 0}
+    # No bracket.
+    expect {[figures::level_settled 0.030e-6 0.077e-6 0.4 -200e-6 0] == 0}
+    # The held limit and the offset still apply.
+    expect {[figures::level_settled 0.230e-6 0.277e-6 1.4 -200e-6 0.01] == 0}
+}
 case level_settled_garbled {
+    expect_error { figures::level_settled 0.03e-6 0.077e-6 0.4 x 0.01 }
+    expect_error { figures::level_settled 0.03e-6 0.077e-6 0.4 -200e-6 "" }
     expect_error { figures::level_settled 12e-9 10e-9 "" }
     expect_error { figures::level_settled x 10e-9 0.4 }
 }

@@ -6,6 +6,8 @@ namespace eval figures {
     variable settle_a 20e-9
     variable level_mv 5.0
     variable held_limit_a 0.2e-6
+    variable drift_mv 1.0
+    variable bracket_v 0.02
     variable rail_low 1.40
     variable rail_high 1.95
 }
@@ -232,11 +234,25 @@ proc figures::balance_pair {points} {
 # zero on the slope of the held levels, and is below held_limit_a itself. The last guards the knee
 # where the limiter takes over: there the slope between two held levels is steep and a level far
 # from the settled one still reads close.
-proc figures::level_settled {early_a late_a offset_mv} {
+#
+# Where the limiter holds the rail, the pumps' own current still creeps by tens of nanoamps for
+# microseconds, but the clamp takes it up with millivolts to spare. Inside a bracket narrower than
+# bracket_v, whose slope is then the local one, the held current also counts as steady where its
+# change moves the level by less than drift_mv.
+proc figures::level_settled {early_a late_a offset_mv {slope {}} {bracket {}}} {
     variable level_mv
     variable held_limit_a
+    variable drift_mv
+    variable bracket_v
     figures::number $offset_mv "level offset"
     set steady [figures::settled $early_a $late_a]
+    if {!$steady && $slope ne {}} {
+        figures::number $slope "held current's slope"
+        figures::number $bracket "bracket width"
+        if {$slope < 0 && $bracket > 0 && $bracket < $bracket_v} {
+            set steady [expr {1e3 * abs($late_a - $early_a) / abs($slope) < $drift_mv}]
+        }
+    }
     return [expr {$steady && abs($offset_mv) < $level_mv && abs($late_a) < $held_limit_a ? 1 : 0}]
 }
 
