@@ -79,7 +79,8 @@ make test    # build, measurement tests, signoff run on every configuration, ope
 make stages  # stage-count table, doc/stages.md
 make lnet    # L-network from the extracted multiplier, bench/lnet.inc
 make sensitivity  # lowest live source power at each corner, doc/sensitivity.md (13 RF runs, over an hour)
-make layout  # multiplier and limiter layouts and the extracted multiplier
+make layout  # multiplier and limiter layouts, the extracted multiplier and its hand view with the capacitance-free npn
+make power-sweep  # settled rail and vreg from -12 to +10 dBm at every corner, doc/power_sweep.md (not part of CI)
 make flow    # wake_ctrl through the stock OpenROAD flow
 make band-edges carrier-gap field-wake field-step  # recorded runs, doc/recorded_runs.md
 make plots   # PNGs in doc/ (needs python3-matplotlib, not part of CI)
