@@ -24,6 +24,8 @@ try:
         elif kind == "field":
             for corner, points in records.field_range(text).items():
                 print(corner, *[f"{power} {alive} {rail} {vreg}" for power, alive, rail, vreg in points])
+        elif kind == "field_runs":
+            print(*[run.replace(" ", "_") for run in records.field_runs(text)])
         elif kind == "record":
             print(records.netlists(text), records.generated_on(text).replace(" ", "_"))
         else:

@@ -61,3 +61,8 @@ case "plot records: a garbled field range fails" {
     expect_error { parse field field_range_garbled.md }
     expect_error { parse field field_range_starved_alive.md }
 }
+
+case "plot records: the field range's runs, each once" {
+    expect {[dict keys [parse field_runs field_range_record.md]] eq "2026-12-24_23:10_817ab06"} "got [parse field_runs field_range_record.md]"
+    expect_error { parse field_runs field_range_no_run.md }
+}

@@ -10,7 +10,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from records import RecordError, field_range, generated_on, netlists, read_raw, read_trace, sensitivity_runs, stage_curves  # noqa: E402
+from records import RecordError, field_range, field_runs, generated_on, netlists, read_raw, read_trace, sensitivity_runs, stage_curves  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 DOC = os.path.join(ROOT, "doc")
@@ -79,7 +79,7 @@ def plot_field_range(out):
     rail_axes.legend(title="filled: alive")
     figure.subplots_adjust(bottom=0.16)
     caption(figure, f"Extracted multiplier and limiter, whole macro awake with the 2 uA load through the held "
-            f"L-network at 915 MHz, settled rail. make power-sweep, {generated_on(text)} UTC.")
+            f"L-network at 915 MHz, settled rail. make power-sweep, runs {', '.join(field_runs(text))} (UTC, commit).")
     figure.savefig(out, dpi=100)
     plt.close(figure)
 

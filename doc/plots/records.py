@@ -92,6 +92,20 @@ def field_range(text):
     return {corner: sorted(points) for corner, points in runs.items()}
 
 
+def field_runs(text):
+    """The distinct runs that the field range table names, in their first order."""
+    rows = table_rows(text, "| Corner | Source power")
+    runs = []
+    for cells in rows[1:]:
+        if len(cells) != 8 or not cells[7]:
+            raise RecordError(f"row without its run {cells}")
+        if cells[7] not in runs:
+            runs.append(cells[7])
+    if not runs:
+        raise RecordError("no run in the field range table")
+    return runs
+
+
 def stage_curves(text):
     """Per column of the sensitivity-point table, the (N, pin power in dBm) pairs that have a value."""
     rows = table_rows(text, "## Sensitivity point")
