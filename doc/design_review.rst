@@ -423,8 +423,8 @@ These came up while the quiescent cut, the power-good release and the deep n-wel
      - Row ``mismatch_reset``.
    * - With the new deep n-well tie the multiplier alone pushes the powered-down rail into the limiter's range at 0 dBm, where the macro's clamp bench shows the clamp's gate near 0.4 V and the rail above 1.95 V at tt and ss_cold.
      - serious
-     - @@LIM_FIX
-     - @@LIM_COVER
+     - The limiter's Miller capacitor was halved to one 1.5 pF unit, so the clamp's gate slews on the 10 nA floor, and the limiter's onset bench now feeds ib_lim from the rail as the reference does (note 'Limiter: the clamp gate slewed too slowly on a 10 nA floor'). The clamp bench holds a level whose held current still creeps for twice as long, and under the clamp judges the creep by the level it moves.
+     - Row ``limiter``: 1.778 V settled at tt; at ss_cold and ff_hot the judged rail does not settle within six attempts (last levels 1.849 and 1.689 V), pending. Rows ``limiter_stability`` (62.4 degrees worst), ``limiter_overshoot`` and ``limiter_recovery`` met, and the limiter's own configuration passes (clamp_sink 1.823 V worst).
    * - The logic bench failed 38 checks at tt once the diode fit carried the kit's npn, because the model's multiplier no longer starts the reference at -10 dBm.
      - serious
      - The logic bench fits the model's multiplier on the hand view with the capacitance-free npn, the view that the held network was designed on, and runs its own trim search. The falling-vreg sequence now goes down to 0.5 V, below vreg_hi's falling level of 0.590 V at tt (note 'Logic: the field sequences on the multiplier with the kit's npn').
