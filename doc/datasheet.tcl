@@ -22,7 +22,7 @@ namespace eval datasheet {
         model_wake "model against the schematic"
         model_release "model against the schematic"
         model_assert "model against the schematic"
-        logic_bench "model with RTL and gate netlist"
+        logic_bench "model, its multiplier fitted on the extracted cell with the capacitance-free npn, with RTL and gate netlist"
         logic_reset "RTL and gate netlist"
         flow_violations "routed gate netlist"
         flow_setup "routed gate netlist"
