@@ -142,8 +142,8 @@ proc figures::settled {early_a late_a} {
 
 # SETTLED LEVEL
 # Rail level where the held current crosses zero, on the line through two held levels. The current
-# must fall as the rail rises, and the level may lie at most one interval outside the two.
-proc figures::balance_level {low_v low_a high_v high_a} {
+# must fall as the rail rises.
+proc figures::line_level {low_v low_a high_v high_a} {
     foreach {value what} [list $low_v "lower level" $low_a "lower held current" \
             $high_v "upper level" $high_a "upper held current"] {
         figures::number $value $what
@@ -154,8 +154,13 @@ proc figures::balance_level {low_v low_a high_v high_a} {
     if {!($high_a < $low_a)} {
         error "the held current does not fall from $low_v V to $high_v V"
     }
+    return [expr {$low_v + $low_a * ($high_v - $low_v) / ($low_a - $high_a)}]
+}
+
+# The same level, which may lie at most one interval outside the two.
+proc figures::balance_level {low_v low_a high_v high_a} {
+    set level [figures::line_level $low_v $low_a $high_v $high_a]
     set span [expr {$high_v - $low_v}]
-    set level [expr {$low_v + $low_a * $span / ($low_a - $high_a)}]
     if {$level < $low_v - $span || $level > $high_v + $span} {
         error "the balance level $level V lies far outside $low_v to $high_v V"
     }
@@ -178,18 +183,8 @@ proc figures::aimed_level {low_v low_a high_v high_a} {
 
     # Outside the pair the line may run far off where two close levels differ little, so the aim
     # goes at most one span beyond them.
-    foreach {value what} [list $low_v "lower level" $low_a "lower held current" \
-            $high_v "upper level" $high_a "upper held current"] {
-        figures::number $value $what
-    }
-    if {!($high_v > $low_v)} {
-        error "held levels $low_v and $high_v are not in rising order"
-    }
-    if {!($high_a < $low_a)} {
-        error "the held current does not fall from $low_v V to $high_v V"
-    }
+    set level [figures::line_level $low_v $low_a $high_v $high_a]
     set span [expr {$high_v - $low_v}]
-    set level [expr {$low_v + $low_a * $span / ($low_a - $high_a)}]
     return [expr {min($high_v + $span, max($low_v - $span, $level))}]
 }
 

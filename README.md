@@ -26,7 +26,7 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the operating conditi
 
 ## Results
 
-Each figure below is from `signoff run` as CI runs it (`.ci/run` on a clean clone of b3b79f1, 2026-12-25: 76 minutes on 8 cores, 276.3 core-minutes, over the budget of 30 minutes and 150 core-minutes, see `ci_budget` in `signoff/pending`). Later commits changed only documents, the pending list and the plot's caption code. The macro's rows simulate the multiplier and the limiter as drawn and extracted, with the kit's npn under every diode, and the reference, LDO, POR and control logic as schematics. The worst corner is given where a row runs at several. Rows that are not met stand in `signoff/pending` with the reason. The datasheet gives each row's lowest, typical and highest figure.
+Each figure below is from `signoff run` as CI runs it (`.ci/run` on a clean clone of b3b79f1, 2026-12-25: 76 minutes on 8 cores, 276.3 core-minutes, over the budget of 30 minutes and 150 core-minutes, see `ci_budget` in `signoff/pending`). Later commits changed only documents, the pending list, the plot's caption code and, without a change of result, the clamp bench's line helper (measurement tests green). The macro's rows simulate the multiplier and the limiter as drawn and extracted, with the kit's npn under every diode, and the reference, LDO, POR and control logic as schematics. The worst corner is given where a row runs at several. Rows that are not met stand in `signoff/pending` with the reason. The datasheet gives each row's lowest, typical and highest figure.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
