@@ -108,6 +108,9 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
         puts stderr "usage: power_sweep.tcl CORNERS POWERS JOBS FOLDER RECORD"
         exit 2
     }
+    # The run is named before the first job starts, so that a tree without git fails at once rather
+    # than after every run.
+    set run "[clock format [clock seconds] -format {%Y-%m-%d %H:%M} -gmt 1] [exec git describe --always --dirty]"
     file mkdir $folder
     set queue {}
     foreach corner $corners {
@@ -162,7 +165,6 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
     }
     vwait ::done
 
-    set run "[clock format [clock seconds] -format {%Y-%m-%d %H:%M} -gmt 1] [exec git describe --always --dirty]"
     set new [dict create]
     foreach corner $corners {
         foreach power $powers {

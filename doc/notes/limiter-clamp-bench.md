@@ -95,4 +95,4 @@ A first version kept the levels at 1.40 and 1.65 V and held the judged level for
 
 With the deep n-wells on the hold nodes the multiplier alone pushes the powered-down rail past the limiter's onset at 0 dBm, and the bench's search then works at the knee. Three faults of the search showed there, at tt on the merged design (scratch runs of the strong and clamp benches, 2026-12-24 and 25): two close levels read in the wrong order because the held current wanders by more than it changes between them, the line through them then aimed far outside the pair, and a level that landed was refused because its held current still crept by about 50 nA a hundred cycles. The pair now falls back to the outermost two levels, the aim stops one span beyond the pair, a level that lands with its current still creeping is held again for twice as long (up to 2400 cycles), and inside a bracket narrower than 20 mV a creep that moves the level by less than 1 mV counts as steady. A rail that the multiplier cannot feed even at the 0.8 V floor is reported as starved and not alive.
 
-In the CI run of 2026-12-25 the clamp bench settled at 1.778 V at tt and gave no value at ss_cold and ff_hot after six attempts (last levels 1.849 and 1.689 V), and each corner took about 20 minutes. The search has to settle in fewer, shorter runs before the row can stand in CI's budget.
+In the CI run of 2026-12-25 the clamp bench settled at 1.778 V at tt and gave no value at ss_cold and ff_hot after six attempts (last levels 1.849 and 1.689 V), and each corner took about 20 minutes. The search has to settle in fewer, shorter runs before the row can stand in CI's budget. The strong bench, awake and loaded, did not settle at tt at 0 dBm in the same run either (last level 1.731 V, still rising 1.3 mV/us).
