@@ -405,7 +405,7 @@ These came up while the quiescent cut, the power-good release and the deep n-wel
      - Severity
      - Fix
      - Covered by
-   * - With rst high the LDO's loop at a 0.2 uA load has a negative phase margin: -29.7, -11.6 and -40.1 degrees at tt, ss_cold and ff_hot. The benches load 2 uA during a wake, so no transient has shown it.
+   * - With rst high the LDO's loop at a 0.2 uA load has a negative phase margin: -29.7, -11.6 and -40.1 degrees at tt, ss_cold and ff_hot. The benches load 2 uA during a wake; held in that state at a 0.2 uA load, vreg rings.
      - serious
      - None yet.
      - ldo_loop's figures ``pm_reset_*`` (no row). Pending ``ldo_held_margin``.
@@ -429,3 +429,7 @@ These came up while the quiescent cut, the power-good release and the deep n-wel
      - serious
      - The logic bench fits the model's multiplier on the hand view with the capacitance-free npn, the view that the held network was designed on, and runs its own trim search. The falling-vreg sequence now goes down to 0.5 V, below vreg_hi's falling level of 0.590 V at tt (note 'Logic: the field sequences on the multiplier with the kit's npn').
      - Row ``logic_bench``: 0 failed checks on the RTL and the gate netlist at tt; the planted fault boost_past_vreg_hi still fails it. Pending ``logic_multiplier_view``.
+   * - On millisecond ramps with ff at 70 C the start-up pulse ends before the core runs; reset follows the rail by about a millisecond.
+     - minor
+     - None; the datasheet says so and gives ldo_stability's state.
+     - No row sets power-up time.

@@ -53,7 +53,7 @@ Each figure below is from `signoff run` as CI runs it (`.ci/run` on a clean clon
 | reset_in_window_mismatch (project row) | at least 1.14 V | 1.193 V | ss_cold, 30 samples | met |
 | ldo_line_low, ldo_line_high (project rows) | 1.14 to 1.26 V | 1.062 V, 1.324 V | ff_hot, ss_cold | missed |
 | ldo_load_high, ldo_load_low (project rows) | 1.14 to 1.26 V | 1.316 V, 1.084 V | ss_cold, ff_hot | missed |
-| ldo_stability | at least 45 deg | 56.2 deg | ff_hot | met |
+| ldo_stability | at least 45 deg | 56.2 deg | ff_hot | met with rst low; with rst high at 0.2 uA the margin is negative at every corner (ldo_held_margin) |
 | limiter_stability | at least 45 deg | 62.4 deg | ff_hot | met |
 | reference_startup | released | 0 | ff_hot | missed at ff_hot |
 | model_agreement | at most 1.5 dB | no value | every corner (doc/model.md) | missed |

@@ -97,6 +97,8 @@ The source says what was simulated. On the macro the multiplier and the limiter 
 | onset | rail at 1 uA of clamp current, limiter alone on a slow ramp with vref at 0.6 V | at least 1.65, at most 1.95 | 1.805 | 1.805 | 1.805 | V | extracted, limiter alone | met |
 | clamp_sink | rail at 1 mA of clamp current, limiter alone on a slow ramp with vref at 0.6 V | at most 1.95 | 1.818 | 1.819 | 1.823 | V | extracted, limiter alone | met |
 
+ldo_stability is measured with rst low. With rst high, as during every wake and power-up until reset is released, the loop at a 0.2 uA load has a negative phase margin at every corner, and vreg rings while held in that state.
+
 ## Sensitivity
 
 On the views that signoff simulates the macro is not alive at -10 dBm at any corner. Those views carry the kit's vertical npn under every diode, and the kit's model brings junction capacitances that the extracted wells and the diodes' drain junctions already carry, about 20 fF more on every pump node. Behind the network designed for the drawn cell the pin then takes 6 to 7 dB less. signoff takes only kit devices into a view, so the copy of the npn without its capacitances runs on a hand view of the extracted cell outside signoff. On that view the multiplier alone gives 2.660, 2.245 and 2.352 uA into a held 1.40 V at -10 dBm at tt, ss_cold and ff_hot, against the 2.5 uA that the macro draws (`tclsh bench/lnet.tcl hand CORNER`, extracted, 2026-12-24, doc/attempts/sensitivity-5.md). That is a margin of +0.23, -0.31 and -0.27 dB.
@@ -124,6 +126,8 @@ The model solves the class-C conduction equations from each corner's diode fit (
 ## Wake-up
 
 After power-down is lifted, wake_ctrl enables the LDO with its boost, ends the boost when vreg passes the POR's upper level and releases reset once the POR decides. The wake bench forces the rail to 1.5 V through 10 Ohm and times the later of a wake from a long power-down and one from a 1 us pulse with creg charged.
+
+Start-up is shown on rail ramps of 1 us and 100 us. On slower ramps at 70 C with fast nfets the start-up pulse ends before the core runs, and the core then starts on leakage alone, so reset is released on the order of a millisecond after the rail is up.
 
 ![Wake on a forced rail at tt](wake.png)
 
