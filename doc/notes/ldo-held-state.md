@@ -12,7 +12,7 @@ ldo_loop now runs the loop a second time with rst high and prints the margins of
 | ss_cold | 68.6 | -11.6 | 76.2 |
 | ff_hot | 56.2 | -40.1 | 65.2 |
 
-From `signoff sim signoff/junco_wake.toml ldo_loop --corner CORNER` on commit 2c1aadb, 2026-12-24 (schematic). The LDO's loop bench holds no POR, and the LDO has not changed since. Every bench loads vreg with 2 uA during a wake, where the held loop keeps 65 degrees or more. Held in that state at a 0.2 uA load, vreg rings, as it would in a tag whose logic draws little while it is held in reset. A raised tail of about 20 nA, or a larger bleed, would restore the margin, but either slows the climb after boost (see below) or costs current that the field at -10 dBm does not spare.
+From `signoff sim signoff/junco_wake.toml ldo_loop --corner CORNER` on commit 2c1aadb, 2026-12-24 (schematic). The LDO's loop bench holds no POR, and the LDO has not changed since. Every bench of the project loads vreg with 2 uA during a wake, where the held loop keeps 65 degrees or more, so none of them holds the light-load state. Held in that state at a 0.2 uA load, in transients on the schematic from decks that are not kept, vreg rings, as it would in a tag whose logic draws little while it is held in reset. A raised tail of about 20 nA, or a larger bleed, would restore the margin, but either slows the climb after boost (see below) or costs current that the field at -10 dBm does not spare.
 
 ## Overshoot of the climb after boost
 
