@@ -46,7 +46,7 @@ Each figure below is from `signoff run` as CI runs it (`.ci/run` on a clean clon
 | quiescent | at most 2.5 uA | 0.311 uA | tt | met |
 | quiescent_low (project row) | at most 0.25 uA | 0.373 uA | ff_hot (tt 0.307, ss_cold 0.275 uA) | missed |
 | powerdown | at most 0.5 uA | 0.258 uA | ff_hot | met |
-| wake | at most 20 us | 16.81 us | ss_cold | met |
+| wake | at most 20 us | 16.81 us | ss_cold | met; missed at the crossed corner ff, 70 C with high passives (22.64 us, wake_crossing) |
 | wake_peak (project row) | at most 1.26 V | 1.297 V | ss_cold | missed at ss_cold |
 | wake_reset_once (project row) | 0 | 0 | every corner | met |
 | reset_in_window (project row) | at least 1.14 V | 1.158 V | ff_hot | met |

@@ -24,11 +24,22 @@ Command, for each bench and corner (schematic, 2026-12-24):
 | reference_startup (released) | 1 | 1 | 1 |
 | rail of startup case 3 (V) | 1.741 | 1.672 | 1.929 |
 
-The LDO loop, the quiescent current and the start-up and reset cases hold in every crossed case.
+The LDO loop, the quiescent current and the start-up and reset cases hold in every crossed case. The wake does not (below).
 
-- With low resistors at ss and 0 C the core runs 35 % above its ss_cold current and vref rises with it, so code 8 gives 1.295 V. Code 0 is eight steps lower, near 1.20 V, so the trim only just reaches this case, and no bench runs a trim there yet. This case should become a corner of the mismatch and wake rows, which run the trim search.
+- With low resistors at ss and 0 C the core runs 35 % above its ss_cold current and vref rises with it, so code 8 gives 1.295 V. Code 0 is eight steps lower, near 1.20 V, so the trim only just reaches this case, where the wake bench's search below picks code 1. This case should become a corner of the mismatch row, which runs the trim search too.
 - In the same case the limiter holds case 3's rail at 1.929 V, 21 mV from the 1.95 V limit, because its untrimmed threshold follows the high vref. This case should become a corner of the limiter row.
 - The ramp-down margin of reference_startup is thinnest at ff_hot (note 'POR on a falling rail'), and ff_hot_low_rail passes with it. That case should become a corner of reference_startup.
+
+The configuration also holds the wake row (reset release at most 20 us after pd falls, rail forced to 1.5 V), with the trim code chosen at each corner's process and passives at 27 C. Command `signoff sim signoff/crossings/bias.toml wake --corner CORNER --at vdd=1.5` (schematic, 2026-12-25):
+
+| Figure | ff_hot_low_rail | ff_hot_passives_high | ss_cold_passives_low |
+|---|---|---|---|
+| trim code | 8 | 11 | 1 |
+| wake (us), at most 20 | 12.97 | 22.64 | 9.22 |
+| vreg peak (V) | 1.231 | 1.211 | 1.313 |
+
+- With fast nfets at 70 C and high passives the wake misses, because vreg_hi ends the boost near 0.70 V and the amplifier then slews on the lowest tail into the largest XCC (note 'LDO: slow climb after boost at a crossed corner'). It is listed as wake_crossing.
+- With low passives at ss and 0 C the wake peaks at 1.313 V, past the 1.26 V of row wake_peak, as ss_cold does (1.297 V). That row is not held in this configuration, and the case is listed under wake_crossing.
 
 ## Multiplier
 

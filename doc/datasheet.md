@@ -127,6 +127,8 @@ The model solves the class-C conduction equations from each corner's diode fit (
 
 After power-down is lifted, wake_ctrl enables the LDO with its boost, ends the boost when vreg passes the POR's upper level and releases reset once the POR decides. The wake bench forces the rail to 1.5 V through 10 Ohm and times the later of a wake from a long power-down and one from a 1 us pulse with creg charged.
 
+With fast nfets at 70 C and the resistors and capacitors both at their high corner, a case outside the corners above, reset is released 22.6 us after power-down is lifted on a 1.5 V rail (schematic, `signoff sim signoff/crossings/bias.toml wake --corner ff_hot_passives_high --at vdd=1.5`, 2026-12-25), past the 20 us of row wake.
+
 Start-up is shown on rail ramps of 1 us and 100 us. On slower ramps at 70 C with fast nfets the start-up pulse ends before the core runs, and the core then starts on leakage alone, so reset is released on the order of a millisecond after the rail is up.
 
 ![Wake on a forced rail at tt](wake.png)
