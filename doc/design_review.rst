@@ -433,7 +433,7 @@ These came up while the quiescent cut, the power-good release and the deep n-wel
      - minor
      - None; the datasheet says so and gives ldo_stability's state.
      - No row sets power-up time.
-   * - At ff and 70 C with high resistors and capacitors, boost ends near 0.70 V and reset releases 22.6 us after pd falls.
+   * - At ff and 70 C with high resistors and capacitors, boost ends at 0.75 V and reset releases 22.6 us after pd falls.
      - serious
      - None. Four attempts each lost a row that holds.
      - Crossed configuration, row ``wake``. Pending ``wake_crossing``.

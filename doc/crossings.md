@@ -38,7 +38,7 @@ The configuration also holds the wake row (reset release at most 20 us after pd 
 | wake (us), at most 20 | 12.97 | 22.64 | 9.22 |
 | vreg peak (V) | 1.231 | 1.211 | 1.313 |
 
-- With fast nfets at 70 C and high passives the wake misses, because vreg_hi ends the boost near 0.70 V and the amplifier then slews on the lowest tail into the largest XCC (note 'LDO: slow climb after boost at a crossed corner'). It is listed as wake_crossing.
+- With fast nfets at 70 C and high passives the wake misses, because vreg_hi ends the boost at 0.75 V and the amplifier then slews on the lowest tail into the largest XCC (note 'LDO: slow climb after boost at a crossed corner'). It is listed as wake_crossing.
 - With low passives at ss and 0 C the wake peaks at 1.313 V, past the 1.26 V of row wake_peak, as ss_cold does (1.297 V). That row is not held in this configuration, and the case is listed under wake_crossing.
 
 ## Multiplier

@@ -6,7 +6,7 @@ With fast nfets at 70 C and the resistors and capacitors both at their high corn
 
 ## Cause
 
-boost ends when vreg passes vreg_hi, two stacked nfet gates against 2.5 nA, which trip near 0.70 V with fast nfets at 70 C (1.0 V at ss_cold). From there the amplifier slews vreg on its raised tail into XCC. High resistors give the lowest bias currents and high capacitors the largest XCC, so the climb runs at about 28 mV/us and takes about 13 us to reach the power-good level. The power-good decision then trails fb by about 3 us.
+boost ends when vreg passes vreg_hi, two stacked nfet gates against 2.5 nA, which trip at 0.752 V at this corner, against 0.933 V at tt and 1.032 V at ss_cold (vreg when boost falls, in replays of the bench's wake transient). From there the amplifier slews vreg on its raised tail into XCC. High resistors give the lowest bias currents and high capacitors the largest XCC, so the climb runs at about 28 mV/us and takes about 13 us to reach the power-good level. The power-good decision then trails fb by about 3 us.
 
 ## Attempts
 
@@ -19,7 +19,7 @@ Four changes were tried (doc/attempts/wake-crossing-1.md to -4.md). Each meets t
 
 ## Found on the way
 
-In one replay (tt, MTB at 12 um) reset was released with vreg at 1.067 V. c4 rose while pg was low, and ok_b shared its charge with the floating node of its NAND stack deeply enough for por_ok to latch. Moving MNG and MNF next to ok_b removed it in the same replay. No bench of the project shows it on the design, and the POR is unchanged.
+In one replay (tt, MTB at 12 um) reset was released with vreg at 1.067 V. c4 rose while pg was low, and ok_b shared its charge with the floating node of its NAND stack deeply enough for por_ok to latch. Moving MNG and MNF next to ok_b removed it in the same replay. No bench of the project shows it on the design. The reordering is not applied here, because this change takes no other work, and the case is listed as por_release_race.
 
 ## Status
 
